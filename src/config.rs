@@ -1,0 +1,260 @@
+//! One configuration: one device, one wiring, one corner, one sweep, one frequency grid
+//! (plan section 4). Units are SI in the file. Every key is required; a value that is missing,
+//! of another type, negative or zero where it can't be, or outside the kit's range is refused
+//! with the key's name, before any run.
+
+use serde::{Deserialize, Serialize};
+use std::path::Path;
+
+#[derive(Debug, thiserror::Error)]
+pub enum ConfigError {
+    #[error("{file}: cannot read: {source}")]
+    Read { file: String, source: std::io::Error },
+    #[error("{file}: {msg}")]
+    Parse { file: String, msg: String },
+    #[error("{file}: key `{key}`: {msg}")]
+    Value { file: String, key: String, msg: String },
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Device {
+    /// Kit subcircuit, npn13G2 in this release.
+    pub model: String,
+    /// Emitters, 1..10.
+    pub nx: u32,
+    /// Drawn emitter length and width (m).
+    pub le: f64,
+    pub we: f64,
+    /// Transport excess-phase factor m of the paper's appendix form.
+    pub m: f64,
+}
+
+/// Wiring placed by the project around the device.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Wiring {
+    pub cpbe: f64,
+    pub cpbc: f64,
+    pub cpce: f64,
+    pub rb: f64,
+    pub lb: f64,
+    pub re: f64,
+    pub le: f64,
+    pub rc: f64,
+    pub lc: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Bias {
+    /// Constant VCB at the device terminals (V).
+    pub vcb: f64,
+    /// Fit currents (A), rising.
+    pub ic: Vec<f64>,
+    /// Currents never used by any fit (A).
+    pub ic_unseen: Vec<f64>,
+    /// One cold point with VBE = VBC = 0.
+    pub cold: bool,
+    /// Reverse volts on both junctions, for Cbeo and Cbco.
+    pub cold_reverse: Vec<f64>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Frequency {
+    pub start: f64,
+    pub stop: f64,
+    pub per_decade: u32,
+    /// "midpoints": the log mid-points of the fit grid.
+    pub unseen: String,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    /// hbt_typ, hbt_bcs, hbt_wcs sections of the kit's cornerHBT.lib.
+    pub hbt: String,
+    pub temp: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Config {
+    pub device: Device,
+    pub wiring: Wiring,
+    pub bias: Bias,
+    pub frequency: Frequency,
+    pub corner: Corner,
+    /// Name, from the file's stem (not a key of the file).
+    #[serde(skip)]
+    pub name: String,
+}
+
+/// The kit's valid range for npn13G2 (plan section 2): Ic below 3 mA per emitter.
+pub const IC_MAX_PER_EMITTER: f64 = 3e-3;
+/// The fit grid's lowest allowed density and the reverse-bias range of the cold points.
+pub const VCE_MIN: f64 = 0.4;
+pub const VCE_MAX: f64 = 2.0;
+/// Devices this release knows.
+pub const MODELS: &[&str] = &["npn13G2"];
+pub const HBT_CORNERS: &[&str] = &["typ", "bcs", "wcs"];
+
+impl Config {
+    pub fn load(path: &Path) -> Result<Config, ConfigError> {
+        let file = path.display().to_string();
+        let text = std::fs::read_to_string(path).map_err(|source| ConfigError::Read {
+            file: file.clone(),
+            source,
+        })?;
+        let mut cfg = Config::parse(&text, &file)?;
+        cfg.name = path
+            .file_stem()
+            .map(|s| s.to_string_lossy().to_string())
+            .unwrap_or_else(|| "config".into());
+        Ok(cfg)
+    }
+
+    pub fn parse(text: &str, file: &str) -> Result<Config, ConfigError> {
+        let cfg: Config = toml::from_str(text).map_err(|e| ConfigError::Parse {
+            file: file.to_string(),
+            msg: e.to_string().replace('\n', " "),
+        })?;
+        cfg.check(file)?;
+        Ok(cfg)
+    }
+
+    fn check(&self, file: &str) -> Result<(), ConfigError> {
+        let err = |key: &str, msg: String| ConfigError::Value {
+            file: file.to_string(),
+            key: key.to_string(),
+            msg,
+        };
+        let pos = |key: &str, v: f64| -> Result<(), ConfigError> {
+            if v.is_finite() && v > 0.0 {
+                Ok(())
+            } else {
+                Err(err(key, format!("must be a finite value above zero, got {v}")))
+            }
+        };
+        let d = &self.device;
+        if !MODELS.contains(&d.model.as_str()) {
+            return Err(err("device.model", format!("`{}` is not one of {:?}", d.model, MODELS)));
+        }
+        if !(1..=10).contains(&d.nx) {
+            return Err(err("device.nx", format!("{} is outside 1..10", d.nx)));
+        }
+        pos("device.le", d.le)?;
+        pos("device.we", d.we)?;
+        if !(d.m.is_finite() && d.m >= 0.0) {
+            return Err(err("device.m", format!("must be zero or above, got {}", d.m)));
+        }
+        let w = &self.wiring;
+        for (k, v) in [
+            ("wiring.cpbe", w.cpbe),
+            ("wiring.cpbc", w.cpbc),
+            ("wiring.cpce", w.cpce),
+            ("wiring.rb", w.rb),
+            ("wiring.lb", w.lb),
+            ("wiring.re", w.re),
+            ("wiring.le", w.le),
+            ("wiring.rc", w.rc),
+            ("wiring.lc", w.lc),
+        ] {
+            pos(k, v)?;
+        }
+        let b = &self.bias;
+        // VCB at the terminals: VCE = VBE + VCB must stay within the kit's 0.4 V to 2.0 V
+        // for VBE in its valid 0.65 V to 0.96 V.
+        if !(b.vcb.is_finite() && b.vcb >= VCE_MIN - 0.65 && b.vcb + 0.96 <= VCE_MAX) {
+            return Err(err(
+                "bias.vcb",
+                format!("{} V puts VCE outside {VCE_MIN} V to {VCE_MAX} V", b.vcb),
+            ));
+        }
+        let imax = IC_MAX_PER_EMITTER * d.nx as f64;
+        for (key, list) in [("bias.ic", &b.ic), ("bias.ic_unseen", &b.ic_unseen)] {
+            if list.is_empty() {
+                return Err(err(key, "is empty".into()));
+            }
+            for &i in list.iter() {
+                pos(key, i)?;
+                if i >= imax {
+                    return Err(err(
+                        key,
+                        format!("{i} A is not below the kit's {imax} A ({IC_MAX_PER_EMITTER} A per emitter)"),
+                    ));
+                }
+            }
+            if list.windows(2).any(|p| p[1] <= p[0]) {
+                return Err(err(key, "currents must rise".into()));
+            }
+        }
+        if b.ic.len() < 5 {
+            return Err(err("bias.ic", format!("{} fit currents; a window needs at least 5", b.ic.len())));
+        }
+        for &u in &b.ic_unseen {
+            if b.ic.iter().any(|&i| (i - u).abs() <= 1e-12 * i) {
+                return Err(err("bias.ic_unseen", format!("{u} A is also a fit current")));
+            }
+            if u <= b.ic[0] || u >= *b.ic.last().unwrap() {
+                return Err(err(
+                    "bias.ic_unseen",
+                    format!("{u} A lies outside the fit currents, where no interpolation holds"),
+                ));
+            }
+        }
+        if !b.cold {
+            return Err(err("bias.cold", "the cold point is required by the cold step".into()));
+        }
+        for &v in &b.cold_reverse {
+            if !(v.is_finite() && v > 0.0 && v <= 1.5) {
+                return Err(err("bias.cold_reverse", format!("{v} V is outside (0, 1.5] V")));
+            }
+        }
+        if b.cold_reverse.windows(2).any(|p| p[1] <= p[0]) {
+            return Err(err("bias.cold_reverse", "reverse volts must rise".into()));
+        }
+        let f = &self.frequency;
+        pos("frequency.start", f.start)?;
+        pos("frequency.stop", f.stop)?;
+        if f.stop <= f.start {
+            return Err(err("frequency.stop", format!("{} is not above start {}", f.stop, f.start)));
+        }
+        if !(1..=200).contains(&f.per_decade) {
+            return Err(err("frequency.per_decade", format!("{} is outside 1..200", f.per_decade)));
+        }
+        if f.unseen != "midpoints" {
+            return Err(err("frequency.unseen", format!("`{}`: only \"midpoints\" is known", f.unseen)));
+        }
+        if self.fit_freqs().len() < 5 {
+            return Err(err("frequency.per_decade", "the fit grid holds fewer than 5 points".into()));
+        }
+        let c = &self.corner;
+        if !HBT_CORNERS.contains(&c.hbt.as_str()) {
+            return Err(err("corner.hbt", format!("`{}` is not one of {:?}", c.hbt, HBT_CORNERS)));
+        }
+        if !(c.temp.is_finite() && (-55.0..=150.0).contains(&c.temp)) {
+            return Err(err("corner.temp", format!("{} is outside -55 to 150 degC", c.temp)));
+        }
+        Ok(())
+    }
+
+    /// The fit grid: `per_decade` points a decade from start, up to stop (within 1e-9).
+    pub fn fit_freqs(&self) -> Vec<f64> {
+        log_grid(self.frequency.start, self.frequency.stop, self.frequency.per_decade)
+    }
+
+    /// The unseen grid: the log mid-points of the fit grid.
+    pub fn unseen_freqs(&self) -> Vec<f64> {
+        let g = self.fit_freqs();
+        g.windows(2).map(|p| (p[0] * p[1]).sqrt()).collect()
+    }
+}
+
+pub fn log_grid(start: f64, stop: f64, per_decade: u32) -> Vec<f64> {
+    let n = ((stop / start).log10() * per_decade as f64 + 1e-9).floor() as usize;
+    (0..=n)
+        .map(|k| start * 10f64.powf(k as f64 / per_decade as f64))
+        .collect()
+}

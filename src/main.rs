@@ -1,0 +1,4 @@
+fn main() {
+    eprintln!("radiohbt-extract: not built yet");
+    std::process::exit(2);
+}
