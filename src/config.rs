@@ -212,8 +212,21 @@ impl Config {
                 return Err(err("bias.cold_reverse", format!("{v} V is outside (0, 1.5] V")));
             }
         }
-        if b.cold_reverse.windows(2).any(|p| p[1] <= p[0]) {
-            return Err(err("bias.cold_reverse", "reverse volts must rise".into()));
+        // The second pad method (docs/method.md) takes first and second differences against
+        // reverse bias: the cold points must be evenly spaced from 0 V, at least 7 with the
+        // zero-bias point, and one must lie at the hot points' VCB (for Cbcx and Cbci there).
+        let nrev = b.cold_reverse.len();
+        if nrev + 1 < 7 {
+            return Err(err("bias.cold_reverse", format!("{nrev} reverse points; the second pad method needs at least 6 besides 0 V")));
+        }
+        let h = b.cold_reverse[0];
+        for (k, &v) in b.cold_reverse.iter().enumerate() {
+            if (v - h * (k + 1) as f64).abs() > 1e-9 {
+                return Err(err("bias.cold_reverse", format!("{v} V breaks the even spacing of {h} V from 0 V")));
+            }
+        }
+        if !b.cold_reverse.iter().any(|v| (v - b.vcb).abs() <= 1e-9) {
+            return Err(err("bias.cold_reverse", format!("no reverse point at the hot VCB {} V", b.vcb)));
         }
         let f = &self.frequency;
         pos("frequency.start", f.start)?;

@@ -3,5 +3,19 @@
 //! June 2000) applied to Z-parameters from the project's own ngspice runs of IHP SG13G2's
 //! npn13G2 and the wiring placed around it.
 
+pub mod cache;
 pub mod config;
 pub mod elements;
+pub mod fit;
+pub mod geometry;
+pub mod network;
+pub mod touchstone;
+pub mod twoport;
+pub mod extract;
+pub mod validate;
+pub mod pipeline;
+pub mod report;
+pub mod wrdata;
+pub mod deck;
+pub mod ngspice;
+pub mod runs;

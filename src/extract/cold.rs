@@ -1,0 +1,496 @@
+//! Step 3, the cold HBT (the paper's Section III, Figs. 2 and 3, eqs. (7), (8), (13)), on the
+//! bn-open two-port and the three-port, with the pads removed.
+//!
+//! At a cold point both junctions are at zero or reverse bias: no transport, junction
+//! resistances far beyond the capacitances' reactance. Below the network's RC corner the port
+//! currents divide between the capacitances by capacitance ratio, and each series resistance
+//! carries a fixed share of a port current; the real parts of Z then settle at sums of the
+//! resistances weighted by those shares (docs/method.md derives them):
+//!
+//! - Re Z11 = (RBX + RBI + RE) ke²
+//! - Re Z12 = RE ke² + RBI ke (ke - ki) + RBX ke (ke - ki - kx)
+//! - Re Z22 = RCX (kx+ki)² + RCI ki² + RBP kx² + RBI (ke-ki)² + RBX (ke-ki-kx)² + RE ke²
+//! - Re (Z22 - Z23) = RCX (kx + ki) + RBP kx            (port 3 is the substrate pin)
+//! - Re (Z33 - Z23) = RCX ko + RBP (ki + ko) + Re zsub   (zsub falls as 1/w² above its corner)
+//!
+//! with ke = Cbe/(Cbe+Cbeo), kx = Cbcx/Cbct, ki = Cbci/Cbct, ko = Cbco/Cbct, Cbct = Cbco+Cbcx+Cbci.
+//! Cbeo and Cbco come from the paper's second pad method: the total capacitances against reverse
+//! bias, with the depletion law's grading m and potential phi found from the ratio of the first
+//! and second derivatives, which is a straight line in V: (-C')/C'' = (phi + V)/(m + 1).
+
+use super::{ExtractError, NamedFit, Point, alg, fit, omega};
+use crate::elements::Elements;
+use crate::twoport::{M2, z2_bn_open, z_to_y};
+use serde::Serialize;
+
+const STEP: &str = "cold";
+/// Validity ratio of the low-frequency cold relations: w * R * C at most this (docs/method.md).
+pub const LOW_FREQ_RATIO: f64 = 0.1;
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Cold {
+    /// Reverse volts of each cold point (0 first) and the total capacitances there.
+    pub v: Vec<f64>,
+    pub cbe_tot: Vec<f64>,
+    pub cbc_tot: Vec<f64>,
+    pub cbeo: f64,
+    pub cbco: f64,
+    pub m_be: f64,
+    pub phi_be: f64,
+    pub m_bc: f64,
+    pub phi_bc: f64,
+    /// Area ratio Cbci/Cbcx from the geometry of the device as simulated.
+    pub ratio: f64,
+    /// Zero-bias junction capacitances and the current shares.
+    pub cbe0: f64,
+    pub cbcx0: f64,
+    pub cbci0: f64,
+    pub ke: f64,
+    pub kx: f64,
+    pub ki: f64,
+    pub ko: f64,
+    /// Saturated real parts (Ohm): Re Z11, Re Z12, Re Z22, Re Z23, Re (Z33 - Z23).
+    pub r11: f64,
+    pub r12: f64,
+    pub r22: f64,
+    pub r23: f64,
+    pub r33m23: f64,
+    /// Worst residual of the paper's three cold lines, in percent of their intercepts.
+    pub sat_worst_residual_pct: f64,
+    /// Base-collector capacitances at the hot points' VCB (the cold point at that reverse bias).
+    pub cbcx_hot: f64,
+    pub cbci_hot: f64,
+    pub rcx: f64,
+    pub rbp: f64,
+    /// Set by `resistances` for the RE in force.
+    pub rbx: f64,
+    pub rbi0: f64,
+    pub rci: f64,
+    pub lb: f64,
+    pub le: f64,
+    pub lc: f64,
+    /// Worst residual of the three w*Im(Z) lines, in percent of the fitted range.
+    pub w_im_z_worst_residual_pct: f64,
+    pub fits: Vec<NamedFit>,
+}
+
+/// Start of the upper third of a rising grid in log frequency.
+pub fn upper_third(f: &[f64]) -> f64 {
+    f[0].powf(1.0 / 3.0) * f[f.len() - 1].powf(2.0 / 3.0) * (1.0 - 1e-12)
+}
+
+fn window_str(f: &[f64]) -> String {
+    format!("{:.4e} Hz to {:.4e} Hz", f.first().copied().unwrap_or(0.0), f.last().copied().unwrap_or(0.0))
+}
+
+/// Low-frequency total capacitances of one cold point from the bn-open Y, and the frequencies
+/// where the low-frequency cold relations hold (w * Re(Z11) * (CBE + CBC) <= LOW_FREQ_RATIO).
+fn caps_and_window(p: &Point) -> Result<(f64, f64, Vec<usize>, Vec<M2>), ExtractError> {
+    let mut zo = Vec::new();
+    let mut yo = Vec::new();
+    for y3 in &p.y3 {
+        let z = alg(STEP, z2_bn_open(y3))?;
+        yo.push(alg(STEP, z_to_y(&z))?);
+        zo.push(z);
+    }
+    let w0 = omega(p.freqs[0]);
+    let c0 = (yo[0][(0, 0)].im) / w0;
+    let idx: Vec<usize> = (0..p.freqs.len())
+        .filter(|&k| omega(p.freqs[k]) * zo[k][(0, 0)].re.abs() * c0 <= LOW_FREQ_RATIO)
+        .collect();
+    if idx.len() < crate::fit::MIN_POINTS {
+        return Err(ExtractError::Step {
+            step: STEP,
+            msg: format!("{}: {} frequencies meet w*R*C <= {LOW_FREQ_RATIO}; at least {} needed", p.label, idx.len(), crate::fit::MIN_POINTS),
+        });
+    }
+    let x: Vec<f64> = idx.iter().map(|&k| omega(p.freqs[k]).powi(2)).collect();
+    let be: Vec<f64> = idx.iter().map(|&k| (yo[k][(0, 0)] + yo[k][(0, 1)]).im / omega(p.freqs[k])).collect();
+    let bc: Vec<f64> = idx.iter().map(|&k| -yo[k][(0, 1)].im / omega(p.freqs[k])).collect();
+    let fbe = fit(STEP, &format!("{} C_BE against w^2", p.label), &x, &be)?;
+    let fbc = fit(STEP, &format!("{} C_BC against w^2", p.label), &x, &bc)?;
+    Ok((fbe.intercept, fbc.intercept, idx, zo))
+}
+
+/// The bias-independent part of a total capacitance against reverse bias (second pad method):
+/// returns (Co, m, phi, fits). `v` must be evenly spaced from 0.
+pub fn second_pad_method(name: &str, v: &[f64], c: &[f64]) -> Result<(f64, f64, f64, Vec<NamedFit>), ExtractError> {
+    let n = v.len();
+    if n < crate::fit::MIN_POINTS + 2 {
+        return Err(ExtractError::Step {
+            step: STEP,
+            msg: format!("{name}: {n} cold points; the derivative rule needs at least {}", crate::fit::MIN_POINTS + 2),
+        });
+    }
+    let h = v[1] - v[0];
+    if v[0] != 0.0 || !(h > 0.0) || v.windows(2).any(|p| ((p[1] - p[0]) - h).abs() > 1e-9 * h.max(1.0)) {
+        return Err(ExtractError::Step { step: STEP, msg: format!("{name}: reverse volts {v:?} are not evenly spaced from 0") });
+    }
+    let mut x = Vec::new();
+    let mut r = Vec::new();
+    for k in 1..n - 1 {
+        let d1 = -(c[k + 1] - c[k - 1]) / (2.0 * h);
+        let d2 = (c[k + 1] - 2.0 * c[k] + c[k - 1]) / (h * h);
+        x.push(v[k]);
+        r.push(d1 / d2);
+    }
+    let l1 = fit(STEP, &format!("{name}: -C'/C'' against V"), &x, &r)?;
+    let m = 1.0 / l1.slope - 1.0;
+    let phi = l1.intercept / l1.slope;
+    if !(m > 0.0 && m.is_finite() && phi > 0.0 && phi.is_finite()) {
+        return Err(ExtractError::Step {
+            step: STEP,
+            msg: format!("{name}: the derivative line gives grading m = {m} and potential phi = {phi} V; both must be above 0"),
+        });
+    }
+    let u: Vec<f64> = v.iter().map(|v| (1.0 + v / phi).powf(-m)).collect();
+    let l2 = fit(STEP, &format!("{name}: C against (1+V/phi)^-m"), &u, c)?;
+    if !(l2.intercept >= 0.0) {
+        return Err(ExtractError::Step {
+            step: STEP,
+            msg: format!("{name}: the bias-independent part comes out {} F, below 0", l2.intercept),
+        });
+    }
+    let fits = vec![
+        NamedFit::new(&format!("{name} derivative ratio"), "V (V)", "-C'/C'' (V)", format!("{} V to {} V", x[0], x[x.len() - 1]), &l1, "values"),
+        NamedFit::new(&format!("{name} depletion line"), "(1+V/phi)^-m", "C (F)", format!("{} V to {} V", v[0], v[n - 1]), &l2, "values"),
+    ];
+    Ok((l2.intercept, m, phi, fits))
+}
+
+/// Everything of the cold step that does not depend on RE: capacitances, Cbeo and Cbco, the
+/// saturated real parts, RCX and RBP. `cold` is sorted by reverse volts, zero first.
+pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractError> {
+    if cold.is_empty() || cold[0].cold_reverse != Some(0.0) {
+        return Err(ExtractError::Step { step: STEP, msg: "the zero-bias cold point is missing".into() });
+    }
+    if !(ratio.is_finite() && ratio > 0.0) {
+        return Err(ExtractError::Step { step: STEP, msg: format!("area ratio Cbci/Cbcx {ratio} is not above 0") });
+    }
+    let mut v = Vec::new();
+    let mut cbe_tot = Vec::new();
+    let mut cbc_tot = Vec::new();
+    let mut zero = None;
+    for p in cold {
+        let (cbe, cbc, idx, zo) = caps_and_window(p)?;
+        v.push(p.cold_reverse.unwrap_or(f64::NAN));
+        cbe_tot.push(cbe);
+        cbc_tot.push(cbc);
+        if zero.is_none() {
+            zero = Some((idx, zo));
+        }
+    }
+    let (idx, zo) = zero.unwrap();
+    let mut fits = Vec::new();
+    let (cbeo, m_be, phi_be, f1) = second_pad_method("C_BE", &v, &cbe_tot)?;
+    let (cbco, m_bc, phi_bc, f2) = second_pad_method("C_BC", &v, &cbc_tot)?;
+    fits.extend(f1);
+    fits.extend(f2);
+
+    let p0 = cold[0];
+    let cbe0 = cbe_tot[0] - cbeo;
+    let cbc0 = cbc_tot[0] - cbco;
+    if !(cbe0 > 0.0 && cbc0 > 0.0) {
+        return Err(ExtractError::Step { step: STEP, msg: format!("zero-bias junction capacitances Cbe {cbe0} F, Cbc {cbc0} F are not above 0") });
+    }
+    let cbcx0 = cbc0 / (1.0 + ratio);
+    let cbci0 = cbc0 - cbcx0;
+    let ke = cbe0 / cbe_tot[0];
+    let kx = cbcx0 / cbc_tot[0];
+    let ki = cbci0 / cbc_tot[0];
+    let ko = cbco / cbc_tot[0];
+
+    // The paper's three cold real parts against 1/w^2 over the low-frequency window.
+    let fw: Vec<f64> = idx.iter().map(|&k| p0.freqs[k]).collect();
+    let x: Vec<f64> = fw.iter().map(|f| 1.0 / omega(*f).powi(2)).collect();
+    let a: Vec<f64> = idx.iter().map(|&k| (zo[k][(0, 0)] - zo[k][(0, 1)]).re).collect();
+    let b: Vec<f64> = idx.iter().map(|&k| zo[k][(0, 1)].re).collect();
+    let c: Vec<f64> = idx.iter().map(|&k| (zo[k][(1, 1)] - zo[k][(1, 0)]).re).collect();
+    let la = fit(STEP, "cold Re(Z11-Z12) against 1/w^2", &x, &a)?;
+    let lb = fit(STEP, "cold Re(Z12) against 1/w^2", &x, &b)?;
+    let lc = fit(STEP, "cold Re(Z22-Z21) against 1/w^2", &x, &c)?;
+    let win = window_str(&fw);
+    let mut sat_worst: f64 = 0.0;
+    for (name, l, yl) in [
+        ("cold Re(Z11-Z12)", &la, "Re(Z11-Z12) (Ohm)"),
+        ("cold Re(Z12)", &lb, "Re(Z12) (Ohm)"),
+        ("cold Re(Z22-Z21)", &lc, "Re(Z22-Z21) (Ohm)"),
+    ] {
+        let nf = NamedFit::new(name, "1/w^2 (s^2)", yl, win.clone(), l, "intercept");
+        match nf.worst_residual_pct {
+            Some(p) => sat_worst = sat_worst.max(p),
+            None => return Err(ExtractError::Step { step: STEP, msg: format!("{name}: intercept 0, residual undefined") }),
+        }
+        fits.push(nf);
+    }
+    let r12 = lb.intercept;
+    let r11 = la.intercept + r12;
+    // Reciprocal at cold: Z21 = Z12 to the data's precision; Re Z22 = Re(Z22-Z21) + Re Z21.
+    let z21: Vec<f64> = idx.iter().map(|&k| zo[k][(1, 0)].re).collect();
+    let l21 = fit(STEP, "cold Re(Z21) against 1/w^2", &x, &z21)?;
+    let r22 = lc.intercept + l21.intercept;
+
+    // Port 3: the three-port Z of the zero-bias point.
+    let mut z3 = Vec::new();
+    for y3 in &p0.y3 {
+        z3.push(y3.try_inverse().ok_or_else(|| ExtractError::Step { step: STEP, msg: "zero-bias three-port Y is singular".into() })?);
+    }
+    let z23: Vec<f64> = idx.iter().map(|&k| z3[k][(1, 2)].re).collect();
+    let l23 = fit(STEP, "cold Re(Z23) against 1/w^2", &x, &z23)?;
+    fits.push(NamedFit::new("cold Re(Z23)", "1/w^2 (s^2)", "Re(Z23) (Ohm)", win.clone(), &l23, "intercept"));
+    let r23 = l23.intercept;
+    // Upper third of the grid in log frequency, where the substrate branch's real part has fallen
+    // as 1/w^2 (its corner 1/(2 pi Rsub Csub) lies well below; checked by the substrate step).
+    let n = p0.freqs.len();
+    let f_hi = upper_third(&p0.freqs);
+    let hi: Vec<usize> = (0..n).filter(|&k| p0.freqs[k] >= f_hi).collect();
+    let xh: Vec<f64> = hi.iter().map(|&k| 1.0 / omega(p0.freqs[k]).powi(2)).collect();
+    let d33: Vec<f64> = hi.iter().map(|&k| (z3[k][(2, 2)] - z3[k][(1, 2)]).re).collect();
+    let l33 = fit(STEP, "cold Re(Z33-Z23) against 1/w^2", &xh, &d33)?;
+    fits.push(NamedFit::new(
+        "cold Re(Z33-Z23)",
+        "1/w^2 (s^2)",
+        "Re(Z33-Z23) (Ohm)",
+        window_str(&hi.iter().map(|&k| p0.freqs[k]).collect::<Vec<_>>()),
+        &l33,
+        "intercept",
+    ));
+    let r33m23 = l33.intercept;
+    // RCX (kx+ki) + RBP kx = r22 - r23;  RCX ko + RBP (ki+ko) = r33m23; determinant = ki.
+    let det = (kx + ki) * (ki + ko) - kx * ko;
+    let rcx = ((r22 - r23) * (ki + ko) - kx * r33m23) / det;
+    let rbp = ((kx + ki) * r33m23 - ko * (r22 - r23)) / det;
+    if !(rcx > 0.0 && rbp > 0.0) {
+        return Err(ExtractError::Step { step: STEP, msg: format!("RCX = {rcx} Ohm, RBP = {rbp} Ohm: not both above 0") });
+    }
+
+    // Base-collector capacitances at the hot points' VCB: the cold point at that reverse bias.
+    let k = v
+        .iter()
+        .position(|x| (x - vcb).abs() < 1e-9)
+        .ok_or_else(|| ExtractError::Step { step: STEP, msg: format!("no cold point at the hot VCB {vcb} V") })?;
+    let cbc_hot = cbc_tot[k] - cbco;
+    let cbcx_hot = cbc_hot / (1.0 + ratio);
+    let cbci_hot = cbc_hot - cbcx_hot;
+
+    Ok(Cold {
+        v,
+        cbe_tot,
+        cbc_tot,
+        cbeo,
+        cbco,
+        m_be,
+        phi_be,
+        m_bc,
+        phi_bc,
+        ratio,
+        cbe0,
+        cbcx0,
+        cbci0,
+        ke,
+        kx,
+        ki,
+        ko,
+        r11,
+        r12,
+        r22,
+        r23,
+        r33m23,
+        sat_worst_residual_pct: sat_worst,
+        cbcx_hot,
+        cbci_hot,
+        rcx,
+        rbp,
+        rbx: f64::NAN,
+        rbi0: f64::NAN,
+        rci: f64::NAN,
+        lb: f64::NAN,
+        le: f64::NAN,
+        lc: f64::NAN,
+        w_im_z_worst_residual_pct: f64::NAN,
+        fits,
+    })
+}
+
+/// RBX, RBI (cold) and RCI from the cold real parts for a given RE.
+pub fn resistances(c: &mut Cold, re: f64) -> Result<(), ExtractError> {
+    let (ke, kx, ki) = (c.ke, c.kx, c.ki);
+    let p = c.r11 / (ke * ke) - re;
+    let rbx = (ke * (ke - ki) * p - (c.r12 - re * ke * ke)) / (ke * kx);
+    let rbi0 = p - rbx;
+    let rci = (c.r22
+        - c.rcx * (kx + ki).powi(2)
+        - c.rbp * kx * kx
+        - rbi0 * (ke - ki).powi(2)
+        - rbx * (ke - ki - kx).powi(2)
+        - re * ke * ke)
+        / (ki * ki);
+    for (name, val) in [("RBX", rbx), ("RBI", rbi0), ("RCI", rci)] {
+        if !(val > 0.0 && val.is_finite()) {
+            return Err(ExtractError::Step { step: STEP, msg: format!("{name} = {val} Ohm at RE = {re} Ohm: not above 0") });
+        }
+    }
+    c.rbx = rbx;
+    c.rbi0 = rbi0;
+    c.rci = rci;
+    Ok(())
+}
+
+/// The cold network as elements (pads and inductances zero: they are not in the data's RC part).
+pub fn cold_network(c: &Cold, re: f64) -> Elements {
+    Elements {
+        cpbe: 0.0,
+        cpbc: 0.0,
+        cpce: 0.0,
+        lb: 0.0,
+        le: 0.0,
+        lc: 0.0,
+        cbeo: c.cbeo,
+        cbco: c.cbco,
+        rbx: c.rbx,
+        re,
+        rcx: c.rcx,
+        rci: c.rci,
+        rbi: c.rbi0,
+        cbcx: c.cbcx0,
+        rbcx: None,
+        rbp: c.rbp,
+        cbci: c.cbci0,
+        rbci: None,
+        rej: 1e15,
+        cbe: c.cbe0,
+        alpha0: 0.0,
+        tau_a: 0.0,
+        tau_d: 0.0,
+        // The substrate branch hangs free in the bn-open two-port; any finite values serve.
+        ccs: 1e-15,
+        rsub: 1e3,
+        csub: 1e-14,
+    }
+}
+
+/// LB, LE, LC: w*Im(Z) against w^2 (the paper's Fig. 3) on the zero-bias point, after the cold
+/// network's RC part, computed by the exact nodal model at the current values, is taken out:
+/// its second-order terms act as a negative inductance of a few pH (docs/method.md).
+pub fn inductances(c: &mut Cold, p0: &Point, re: f64) -> Result<Vec<NamedFit>, ExtractError> {
+    let el = cold_network(c, re);
+    let mut x = Vec::new();
+    let mut yb = Vec::new();
+    let mut ye = Vec::new();
+    let mut yc = Vec::new();
+    for (f, y3) in p0.freqs.iter().zip(&p0.y3) {
+        let w = omega(*f);
+        let zd = alg(STEP, z2_bn_open(y3))?;
+        let ym = crate::network::y3(&el, *f).map_err(|e| ExtractError::Network { step: STEP, msg: e.to_string() })?;
+        let zm = alg(STEP, z2_bn_open(&ym))?;
+        let d = zd - zm;
+        x.push(w * w);
+        yb.push(w * (d[(0, 0)] - d[(0, 1)]).im);
+        ye.push(w * d[(0, 1)].im);
+        yc.push(w * (d[(1, 1)] - d[(1, 0)]).im);
+    }
+    let win = window_str(&p0.freqs);
+    let mut fits = Vec::new();
+    let mut worst: f64 = 0.0;
+    let mut l = [0.0; 3];
+    for (i, (name, y)) in [("LB: w*Im(Z11-Z12)", &yb), ("LE: w*Im(Z12)", &ye), ("LC: w*Im(Z22-Z21)", &yc)].into_iter().enumerate() {
+        let lf = fit(STEP, name, &x, y)?;
+        let nf = NamedFit::new(name, "w^2 (rad^2/s^2)", "w*Im(Z - Z_RC) (Ohm rad/s)", win.clone(), &lf, "range");
+        match nf.worst_residual_pct {
+            Some(p) => worst = worst.max(p),
+            None => return Err(ExtractError::Step { step: STEP, msg: format!("{name}: flat line, residual undefined") }),
+        }
+        l[i] = lf.slope;
+        fits.push(nf);
+    }
+    for (name, val) in [("LB", l[0]), ("LE", l[1]), ("LC", l[2])] {
+        if !(val >= 0.0 && val.is_finite()) {
+            return Err(ExtractError::Step { step: STEP, msg: format!("{name} = {val} H: below 0") });
+        }
+    }
+    c.lb = l[0];
+    c.le = l[1];
+    c.lc = l[2];
+    c.w_im_z_worst_residual_pct = worst;
+    Ok(fits)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn second_pad_method_recovers_a_power_law() {
+        // C = Co + Cj0 (1 + V/phi)^-m, every value different from the kit's.
+        let (co, cj0, phi, m): (f64, f64, f64, f64) = (0.3e-15, 1.7e-15, 0.7, 0.3);
+        let v: Vec<f64> = (0..21).map(|k| 0.05 * k as f64).collect();
+        let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
+        let (got, gm, gphi, _) = second_pad_method("test", &v, &c).unwrap();
+        // The finite differences bias m and phi slightly; Co within 3%.
+        assert!((got - co).abs() / co < 0.03, "Co {got}");
+        assert!((gm - m).abs() / m < 0.03, "m {gm}");
+        assert!((gphi - phi).abs() / phi < 0.03, "phi {gphi}");
+    }
+
+    #[test]
+    fn second_pad_method_refuses_uneven_or_short_sweeps() {
+        let v = vec![0.0, 0.1, 0.2, 0.35, 0.4, 0.5, 0.6];
+        let c: Vec<f64> = v.iter().map(|v: &f64| 1e-15 * (1.0 + v).powf(-0.3)).collect();
+        assert!(second_pad_method("t", &v, &c).is_err());
+        let v = vec![0.0, 0.1, 0.2, 0.3, 0.4, 0.5];
+        let c: Vec<f64> = v.iter().map(|v: &f64| 1e-15 * (1.0 + v).powf(-0.3)).collect();
+        assert!(second_pad_method("t", &v, &c).is_err());
+    }
+
+    #[test]
+    fn resistances_invert_the_cold_relations() {
+        // Forward: build the saturated real parts from known resistances and shares.
+        let (rbx, rbi, re, rcx, rci, rbp): (f64, f64, f64, f64, f64, f64) = (31.0, 78.0, 29.0, 56.0, 50.0, 21.0);
+        let (ke, kx, ki): (f64, f64, f64) = (0.91, 0.47, 0.21);
+        let ko = 1.0 - kx - ki;
+        let r11 = (rbx + rbi + re) * ke * ke;
+        let r12 = re * ke * ke + rbi * ke * (ke - ki) + rbx * ke * (ke - ki - kx);
+        let r22 = rcx * (kx + ki).powi(2) + rci * ki * ki + rbp * kx * kx + rbi * (ke - ki).powi(2) + rbx * (ke - ki - kx).powi(2) + re * ke * ke;
+        let mut c = Cold {
+            v: vec![],
+            cbe_tot: vec![],
+            cbc_tot: vec![],
+            cbeo: 0.0,
+            cbco: 0.0,
+            m_be: 0.0,
+            phi_be: 0.0,
+            m_bc: 0.0,
+            phi_bc: 0.0,
+            ratio: 0.4,
+            cbe0: 0.0,
+            cbcx0: 0.0,
+            cbci0: 0.0,
+            ke,
+            kx,
+            ki,
+            ko,
+            r11,
+            r12,
+            r22,
+            r23: 0.0,
+            r33m23: 0.0,
+            sat_worst_residual_pct: 0.0,
+            cbcx_hot: 0.0,
+            cbci_hot: 0.0,
+            rcx,
+            rbp,
+            rbx: 0.0,
+            rbi0: 0.0,
+            rci: 0.0,
+            lb: 0.0,
+            le: 0.0,
+            lc: 0.0,
+            w_im_z_worst_residual_pct: 0.0,
+            fits: vec![],
+        };
+        resistances(&mut c, re).unwrap();
+        assert!((c.rbx - rbx).abs() < 1e-9 && (c.rbi0 - rbi).abs() < 1e-9 && (c.rci - rci).abs() < 1e-9);
+        // An RE past the cold Re(Z11) share leaves no room for RBX + RBI: refused, never clamped.
+        assert!(resistances(&mut c, r11 / (ke * ke) + 1.0).is_err());
+    }
+}

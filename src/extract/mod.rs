@@ -1,0 +1,218 @@
+//! The extraction, in the reference paper's order (plan section 7; derivations in docs/method.md):
+//! pads, de-embedding, cold HBT, hot HBT with the RE iteration, transport, substrate branch.
+//!
+//! Every element comes from closed-form relations of the section-3 network and straight-line
+//! fits over windows chosen by stated rules; nothing is found by numerical optimisation. The one
+//! loop is the paper's RE iteration (cold step, hot step, cold step ...), bounded by count.
+
+pub mod cold;
+pub mod hot;
+pub mod pads;
+pub mod substrate;
+
+use crate::elements::Elements;
+use crate::fit::{FitError, LineFit};
+use crate::twoport::{C64, M2, M3, TwoPortError};
+use serde::Serialize;
+
+#[derive(Debug, thiserror::Error)]
+pub enum ExtractError {
+    #[error("extraction step {step}: {msg}")]
+    Step { step: &'static str, msg: String },
+    #[error("extraction step {step}: fit {fit}: {source}")]
+    Fit { step: &'static str, fit: String, source: FitError },
+    #[error("extraction step {step}: {source}")]
+    Algebra { step: &'static str, source: TwoPortError },
+    #[error("extraction step {step}: network: {msg}")]
+    Network { step: &'static str, msg: String },
+}
+
+pub(crate) fn fit(step: &'static str, name: &str, x: &[f64], y: &[f64]) -> Result<LineFit, ExtractError> {
+    crate::fit::fit_line(x, y).map_err(|source| ExtractError::Fit { step, fit: name.to_string(), source })
+}
+
+pub(crate) fn alg<T>(step: &'static str, r: Result<T, TwoPortError>) -> Result<T, ExtractError> {
+    r.map_err(|source| ExtractError::Algebra { step, source })
+}
+
+pub fn mean(v: &[f64]) -> f64 {
+    v.iter().sum::<f64>() / v.len() as f64
+}
+
+pub fn omega(f: f64) -> f64 {
+    2.0 * std::f64::consts::PI * f
+}
+
+/// One measured bias point after pad de-embedding: the three-port Y (ports base, collector,
+/// substrate pin bn, against the emitter) at each frequency of the fit grid, and its operating point.
+#[derive(Debug, Clone)]
+pub struct Point {
+    pub label: String,
+    /// Reverse volts on both junctions for a cold point (0 for the zero-bias point); None when hot.
+    pub cold_reverse: Option<f64>,
+    /// Collector current at the terminal (A), as measured; the 1/Ic fits use this, not the target.
+    pub ic: f64,
+    pub ib: f64,
+    pub vbe: f64,
+    pub vce: f64,
+    /// Junction temperature rise (K) from the subcircuit's thermal node.
+    pub tj_rise: f64,
+    /// The instance's gm (S) at this operating point, from ngspice.
+    pub gm: f64,
+    pub freqs: Vec<f64>,
+    pub y3: Vec<M3>,
+}
+
+/// A named straight-line fit with its window, for the report.
+#[derive(Debug, Clone, Serialize)]
+pub struct NamedFit {
+    pub name: String,
+    pub x_label: String,
+    pub y_label: String,
+    pub window: String,
+    pub n: usize,
+    pub slope: f64,
+    pub intercept: f64,
+    pub worst_residual_pct: Option<f64>,
+    pub residual_basis: String,
+}
+
+impl NamedFit {
+    pub fn new(name: &str, x_label: &str, y_label: &str, window: String, f: &LineFit, basis: &str) -> NamedFit {
+        let pct = match basis {
+            "intercept" => f.worst_residual_pct_of_intercept(),
+            "range" => f.worst_residual_pct_of_range(),
+            _ => f.worst_residual_pct_of_values(),
+        };
+        NamedFit {
+            name: name.into(),
+            x_label: x_label.into(),
+            y_label: y_label.into(),
+            window,
+            n: f.n,
+            slope: f.slope,
+            intercept: f.intercept,
+            worst_residual_pct: pct,
+            residual_basis: basis.into(),
+        }
+    }
+}
+
+/// The bias-independent outer part of the network that the hot step peels off.
+#[derive(Debug, Clone, Serialize)]
+pub struct Outer {
+    pub lb: f64,
+    pub le: f64,
+    pub lc: f64,
+    pub cbeo: f64,
+    pub cbco: f64,
+    pub rbx: f64,
+    pub re: f64,
+    pub rcx: f64,
+    pub rbp: f64,
+    /// Extrinsic base-collector capacitance at the hot points' VCB.
+    pub cbcx: f64,
+    pub rci: f64,
+}
+
+/// Peels the outer network off a bn-open two-port Z (pads already removed) at angular frequency
+/// w, exactly: series inductances, terminal capacitances Cbeo and Cbco, series RBX, RE, RCX, and
+/// the extrinsic branch (Cbcx in series with RBP) between B1 and C1. What is left is the
+/// two-port at (B1, C1) against E1 without that branch: Z = Z_T + diag(RBI, RCI), where Z_T is
+/// the intrinsic T (docs/method.md, section "Peeling").
+pub fn peel(z: &M2, w: f64, o: &Outer, step: &'static str) -> Result<M2, ExtractError> {
+    let s = C64::new(0.0, w);
+    let mut z = *z;
+    z[(0, 0)] -= s * (o.lb + o.le);
+    z[(0, 1)] -= s * o.le;
+    z[(1, 0)] -= s * o.le;
+    z[(1, 1)] -= s * (o.lc + o.le);
+    let mut y = alg(step, crate::twoport::z_to_y(&z))?;
+    let yb = s * o.cbeo;
+    let yc = s * o.cbco;
+    y[(0, 0)] -= yb + yc;
+    y[(0, 1)] += yc;
+    y[(1, 0)] += yc;
+    y[(1, 1)] -= yc;
+    let mut z = alg(step, crate::twoport::y_to_z(&y))?;
+    z[(0, 0)] -= C64::from(o.rbx + o.re);
+    z[(0, 1)] -= C64::from(o.re);
+    z[(1, 0)] -= C64::from(o.re);
+    z[(1, 1)] -= C64::from(o.rcx + o.re);
+    let mut y = alg(step, crate::twoport::z_to_y(&z))?;
+    let yx = C64::from(1.0) / (C64::from(1.0) / (s * o.cbcx) + o.rbp);
+    y[(0, 0)] -= yx;
+    y[(0, 1)] += yx;
+    y[(1, 0)] += yx;
+    y[(1, 1)] -= yx;
+    alg(step, crate::twoport::y_to_z(&y))
+}
+
+/// Elements for one fit current, with the fits that gave them.
+#[derive(Debug, Clone, Serialize)]
+pub struct HotResult {
+    pub label: String,
+    pub ic: f64,
+    pub elements: Elements,
+    pub fits: Vec<NamedFit>,
+}
+
+/// Everything the extraction found for one configuration.
+#[derive(Debug, Clone, Serialize)]
+pub struct Extraction {
+    pub pads: pads::Pads,
+    pub cold: cold::Cold,
+    pub outer: Outer,
+    pub re_iteration: hot::ReIteration,
+    pub re_lines: hot::ReLines,
+    pub hot: Vec<HotResult>,
+}
+
+/// Runs every step on one configuration's data. `open` is the open structure's two-port Y;
+/// `cold` and `hot` carry the measured three-port Y with the pads still in (they are removed
+/// here with the pad values just found).
+pub fn extract_all(
+    open: (&[f64], &[M2]),
+    placed_pads: [f64; 3],
+    cold: &[Point],
+    hot: &[Point],
+    ratio: f64,
+    vcb: f64,
+    temp_c: f64,
+) -> Result<Extraction, ExtractError> {
+    let pads = pads::extract(open.0, open.1, placed_pads)?;
+    let deembed = |p: &Point| -> Point {
+        let mut q = p.clone();
+        for (f, y) in q.freqs.iter().zip(q.y3.iter_mut()) {
+            let yp = crate::twoport::pad_y2(pads.cpbe, pads.cpbc, pads.cpce, omega(*f));
+            *y = crate::twoport::deembed_y3(y, &yp);
+        }
+        q
+    };
+    let mut cold_d: Vec<Point> = cold.iter().map(deembed).collect();
+    cold_d.sort_by(|a, b| a.cold_reverse.partial_cmp(&b.cold_reverse).unwrap_or(std::cmp::Ordering::Equal));
+    let mut hot_d: Vec<Point> = hot.iter().map(deembed).collect();
+    hot_d.sort_by(|a, b| a.ic.partial_cmp(&b.ic).unwrap_or(std::cmp::Ordering::Equal));
+    if hot_d.is_empty() {
+        return Err(ExtractError::Step { step: "hot", msg: "no hot points".into() });
+    }
+    let cold_refs: Vec<&Point> = cold_d.iter().collect();
+    let hot_refs: Vec<&Point> = hot_d.iter().collect();
+    let mut c = cold::prepare(&cold_refs, ratio, vcb)?;
+    let re0 = hot::first_re(hot_refs[hot_refs.len() - 1])?;
+    let (outer, re_iteration, lfits) = hot::re_iteration(&mut c, cold_refs[0], &hot_refs, re0)?;
+    c.fits.extend(lfits);
+    let re_lines = hot::re_lines(&hot_refs, &outer, temp_c)?;
+    let pad_vals = [pads.cpbe, pads.cpbc, pads.cpce];
+    let mut results = Vec::new();
+    for p in &hot_refs {
+        let mut h = hot::hot_point(p, &outer, pad_vals)?;
+        let s = substrate::extract(p, &h.elements)?;
+        h.elements.ccs = s.ccs;
+        h.elements.rsub = s.rsub;
+        h.elements.csub = s.csub;
+        h.fits.extend(s.fits);
+        results.push(h);
+    }
+    Ok(Extraction { pads, cold: c, outer, re_iteration, re_lines, hot: results })
+}

@@ -1,0 +1,1209 @@
+//! The exact model (plan section 6): the section-3 network solved by complex nodal analysis (MNA)
+//! at each frequency, with no approximation, to the three-port Y with ports B, C and S against E.
+//! Also the filler of `decks/network.sp.tpl`, the same network as a four-pin SPICE subcircuit
+//! (pins `c b e s`, npn13G2's order) with an AC bench around it (plan section 8.3).
+//!
+//! Network (nodes: terminals B C E S; inner BD CD ED B1 B2 E1 C1 C2 CP S1):
+//! Cpbe B-E, Cpbc B-C, Cpce C-E; LB B-BD, LE E-ED, LC C-CD; Cbeo BD-ED, Cbco BD-CD; RBX BD-B1;
+//! RE ED-E1; RCX CD-C1; RCI C1-C2; RBI B1-B2; Cbcx || Rbcx B1-CP; RBP CP-C1; Cbci || Rbci B2-C2;
+//! re || Cbe B2-E1 carrying ie (B2 to E1); alpha(w)*ie taken out of C2 and delivered into B2, with
+//! alpha(w) = alpha0*exp(-j w tauD)/(1 + j w tauA); Ccs CP-S1; Rsub || Csub S1-S.
+//!
+//! MNA form: shunt elements (capacitors, junction pairs, the substrate pair) are stamped as
+//! admittances; the series elements (LB, LE, LC, RBX, RE, RCX, RCI, RBI, RBP) and the emitter
+//! junction are branches with their current as an unknown, `V(a) - V(b) - z*i = 0`, so a zero
+//! inductance or a zero series resistance is an exact short, and ie is an unknown of the system.
+//! The system is solved after row and column equilibration; a system whose reciprocal condition
+//! number (1-norm, equilibrated) is below `RCOND_MIN` is refused as singular.
+
+use crate::elements::Elements;
+use nalgebra::{DMatrix, Matrix3};
+use num_complex::Complex64;
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::PathBuf;
+
+/// Reciprocal condition number (1-norm, after equilibration) below which the nodal system is
+/// refused as singular.
+pub const RCOND_MIN: f64 = 1e-13;
+
+/// The template of the subcircuit and its bench, relative to the crate root.
+pub const TEMPLATE: &str = "decks/network.sp.tpl";
+
+/// The bench's output files, one per excitation (port B, C, S driven with 1 V AC in turn); each
+/// holds the frequency and the currents `i(vb) i(vc) i(vs)` of the three port sources.
+pub const BENCH_FILES: [&str; 3] = ["p1.dat", "p2.dat", "p3.dat"];
+/// The vectors each bench file holds, in order.
+pub const BENCH_VECTORS: [&str; 3] = ["i(vb)", "i(vc)", "i(vs)"];
+
+/// Marker lines that bound the subcircuit inside the template.
+const SUBCKT_BEGIN: &str = "*@subckt begin";
+const SUBCKT_END: &str = "*@subckt end";
+
+#[derive(Debug, thiserror::Error)]
+pub enum NetworkError {
+    #[error("element {name}: {msg} (value {value:e})")]
+    Value {
+        name: &'static str,
+        value: f64,
+        msg: &'static str,
+    },
+    #[error("frequency {f:e} Hz: {msg}")]
+    Frequency { f: f64, msg: &'static str },
+    #[error(
+        "singular nodal system at {f:e} Hz: reciprocal condition {rcond:e} below {RCOND_MIN:e}"
+    )]
+    Singular { f: f64, rcond: f64 },
+    #[error("{file}: cannot read: {source}")]
+    Read {
+        file: String,
+        source: std::io::Error,
+    },
+    #[error("{file}:{line}: {msg}")]
+    Template {
+        file: String,
+        line: usize,
+        msg: String,
+    },
+    #[error("{file}: {msg}")]
+    TemplateFile { file: String, msg: String },
+    #[error("subcircuit name `{0}`: must be a letter followed by letters, digits or '_'")]
+    Name(String),
+    #[error("bench: {0}")]
+    Bench(String),
+}
+
+/// alpha(w) = alpha0 * exp(-j w tauD) / (1 + j w tauA), at frequency f (Hz).
+pub fn alpha(el: &Elements, f: f64) -> Complex64 {
+    let w = 2.0 * std::f64::consts::PI * f;
+    let delay = Complex64::from_polar(1.0, -w * el.tau_d);
+    el.alpha0 * delay / Complex64::new(1.0, w * el.tau_a)
+}
+
+/// Refuses an element set the network cannot take, naming the element: a value that is not
+/// finite; a negative capacitance, inductance, series resistance, tauA or tauD; a junction or
+/// substrate resistance (re, Rbcx, Rbci, Rsub) that is not above zero (None is open, allowed).
+pub fn check(el: &Elements) -> Result<(), NetworkError> {
+    for (name, v, _) in el.named() {
+        if let Some(v) = v.filter(|v| !v.is_finite()) {
+            return Err(NetworkError::Value {
+                name,
+                value: v,
+                msg: "not a finite number",
+            });
+        }
+    }
+    let non_negative = [
+        ("Cpbe", el.cpbe),
+        ("Cpbc", el.cpbc),
+        ("Cpce", el.cpce),
+        ("LB", el.lb),
+        ("LE", el.le),
+        ("LC", el.lc),
+        ("Cbeo", el.cbeo),
+        ("Cbco", el.cbco),
+        ("RBX", el.rbx),
+        ("RE", el.re),
+        ("RCX", el.rcx),
+        ("RCI", el.rci),
+        ("RBI", el.rbi),
+        ("Cbcx", el.cbcx),
+        ("RBP", el.rbp),
+        ("Cbci", el.cbci),
+        ("Cbe", el.cbe),
+        ("tauA", el.tau_a),
+        ("tauD", el.tau_d),
+        ("Ccs", el.ccs),
+        ("Csub", el.csub),
+    ];
+    for (name, v) in non_negative {
+        if v < 0.0 {
+            return Err(NetworkError::Value {
+                name,
+                value: v,
+                msg: "negative",
+            });
+        }
+    }
+    let positive = [
+        ("re", Some(el.rej)),
+        ("Rsub", Some(el.rsub)),
+        ("Rbcx", el.rbcx),
+        ("Rbci", el.rbci),
+    ];
+    for (name, v) in positive {
+        if let Some(v) = v.filter(|&v| v <= 0.0) {
+            return Err(NetworkError::Value {
+                name,
+                value: v,
+                msg: "must be above zero",
+            });
+        }
+    }
+    Ok(())
+}
+
+fn check_frequency(f: f64) -> Result<(), NetworkError> {
+    if !f.is_finite() {
+        return Err(NetworkError::Frequency {
+            f,
+            msg: "not a finite number",
+        });
+    }
+    if f < 0.0 {
+        return Err(NetworkError::Frequency { f, msg: "negative" });
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------------------------
+// MNA
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Node {
+    E,
+    B,
+    C,
+    S,
+    Bd,
+    Cd,
+    Ed,
+    B1,
+    B2,
+    E1,
+    C1,
+    C2,
+    Cp,
+    S1,
+}
+
+#[derive(Debug, Clone, Copy)]
+enum Idx {
+    Node(usize),
+    Branch(usize),
+}
+
+/// A growing MNA system: node voltages (E is the reference and has none) and branch currents.
+#[derive(Default)]
+struct Mna {
+    nodes: Vec<Node>,
+    n_branch: usize,
+    entries: Vec<(Idx, Idx, Complex64)>,
+}
+
+impl Mna {
+    fn node(&mut self, n: Node) -> Option<usize> {
+        if n == Node::E {
+            return None;
+        }
+        match self.nodes.iter().position(|&m| m == n) {
+            Some(i) => Some(i),
+            None => {
+                self.nodes.push(n);
+                Some(self.nodes.len() - 1)
+            }
+        }
+    }
+
+    fn branch(&mut self) -> usize {
+        self.n_branch += 1;
+        self.n_branch - 1
+    }
+
+    fn put(&mut self, r: Idx, c: Idx, v: Complex64) {
+        self.entries.push((r, c, v));
+    }
+
+    /// Admittance y between a and b.
+    fn adm(&mut self, a: Node, b: Node, y: Complex64) {
+        let (a, b) = (self.node(a), self.node(b));
+        if let Some(a) = a {
+            self.put(Idx::Node(a), Idx::Node(a), y);
+        }
+        if let Some(b) = b {
+            self.put(Idx::Node(b), Idx::Node(b), y);
+        }
+        if let (Some(a), Some(b)) = (a, b) {
+            self.put(Idx::Node(a), Idx::Node(b), -y);
+            self.put(Idx::Node(b), Idx::Node(a), -y);
+        }
+    }
+
+    /// Impedance branch a -> b: unknown current i from a to b, equation V(a) - V(b) - z i = 0.
+    fn series(&mut self, a: Node, b: Node, z: Complex64) -> usize {
+        let (a, b) = (self.node(a), self.node(b));
+        let k = self.branch();
+        let one = Complex64::new(1.0, 0.0);
+        if let Some(a) = a {
+            self.put(Idx::Node(a), Idx::Branch(k), one);
+            self.put(Idx::Branch(k), Idx::Node(a), one);
+        }
+        if let Some(b) = b {
+            self.put(Idx::Node(b), Idx::Branch(k), -one);
+            self.put(Idx::Branch(k), Idx::Node(b), -one);
+        }
+        self.put(Idx::Branch(k), Idx::Branch(k), -z);
+        k
+    }
+
+    /// Ideal voltage source from the reference to node a: unknown current i delivered into a;
+    /// the right-hand side of its branch row is the source voltage.
+    fn source(&mut self, a: Node) -> usize {
+        let a = self
+            .node(a)
+            .expect("a source sits on a node other than the reference");
+        let k = self.branch();
+        let one = Complex64::new(1.0, 0.0);
+        self.put(Idx::Node(a), Idx::Branch(k), -one);
+        self.put(Idx::Branch(k), Idx::Node(a), one);
+        k
+    }
+
+    /// Current g * i(branch k) taken out of node `from` and delivered into node `to`.
+    fn cccs(&mut self, from: Node, to: Node, k: usize, g: Complex64) {
+        if let Some(a) = self.node(from) {
+            self.put(Idx::Node(a), Idx::Branch(k), g);
+        }
+        if let Some(b) = self.node(to) {
+            self.put(Idx::Node(b), Idx::Branch(k), -g);
+        }
+    }
+
+    fn index(&self, i: Idx) -> usize {
+        match i {
+            Idx::Node(n) => n,
+            Idx::Branch(k) => self.nodes.len() + k,
+        }
+    }
+
+    fn size(&self) -> usize {
+        self.nodes.len() + self.n_branch
+    }
+
+    fn matrix(&self) -> DMatrix<Complex64> {
+        let n = self.size();
+        let mut a = DMatrix::from_element(n, n, Complex64::new(0.0, 0.0));
+        for &(r, c, v) in &self.entries {
+            let (r, c) = (self.index(r), self.index(c));
+            a[(r, c)] += v;
+        }
+        a
+    }
+
+    /// Solves A x = b for each right-hand side (a list of (unknown, value) per column), after
+    /// row and column equilibration; refuses a singular or ill-conditioned system.
+    fn solve(
+        &self,
+        f: f64,
+        rhs: &[Vec<(Idx, Complex64)>],
+    ) -> Result<DMatrix<Complex64>, NetworkError> {
+        let n = self.size();
+        let mut a = self.matrix();
+        let singular = |rcond: f64| NetworkError::Singular { f, rcond };
+        // Row scaling, then column scaling, by the largest modulus.
+        let mut rs = vec![1.0; n];
+        for (i, r) in rs.iter_mut().enumerate() {
+            let m = (0..n).map(|j| a[(i, j)].norm()).fold(0.0, f64::max);
+            if m == 0.0 {
+                return Err(singular(0.0));
+            }
+            *r = 1.0 / m;
+        }
+        for i in 0..n {
+            for j in 0..n {
+                a[(i, j)] *= rs[i];
+            }
+        }
+        let mut cs = vec![1.0; n];
+        for (j, c) in cs.iter_mut().enumerate() {
+            let m = (0..n).map(|i| a[(i, j)].norm()).fold(0.0, f64::max);
+            if m == 0.0 {
+                return Err(singular(0.0));
+            }
+            *c = 1.0 / m;
+        }
+        for j in 0..n {
+            for i in 0..n {
+                a[(i, j)] *= cs[j];
+            }
+        }
+        let norm1 = |m: &DMatrix<Complex64>| {
+            (0..m.ncols())
+                .map(|j| (0..m.nrows()).map(|i| m[(i, j)].norm()).sum::<f64>())
+                .fold(0.0, f64::max)
+        };
+        let lu = a.clone().full_piv_lu();
+        let inv = lu.try_inverse().ok_or_else(|| singular(0.0))?;
+        let rcond = 1.0 / (norm1(&a) * norm1(&inv));
+        if rcond.is_nan() || rcond < RCOND_MIN {
+            return Err(singular(if rcond.is_finite() { rcond } else { 0.0 }));
+        }
+        let mut b = DMatrix::from_element(n, rhs.len(), Complex64::new(0.0, 0.0));
+        for (col, entries) in rhs.iter().enumerate() {
+            for &(i, v) in entries {
+                let i = self.index(i);
+                b[(i, col)] += v * rs[i];
+            }
+        }
+        let mut x = lu.solve(&b).ok_or_else(|| singular(rcond))?;
+        for i in 0..n {
+            for col in 0..rhs.len() {
+                x[(i, col)] *= cs[i];
+            }
+        }
+        if x.iter().any(|v| !v.re.is_finite() || !v.im.is_finite()) {
+            return Err(singular(rcond));
+        }
+        Ok(x)
+    }
+}
+
+/// Stamps the section-3 network at frequency f; the substrate branch (Ccs, Rsub || Csub) only
+/// when `substrate`.
+fn stamp(el: &Elements, f: f64, substrate: bool) -> Mna {
+    use Node::*;
+    let w = 2.0 * std::f64::consts::PI * f;
+    let jw = |x: f64| Complex64::new(0.0, w * x);
+    let r = |x: f64| Complex64::new(x, 0.0);
+    let g = |x: Option<f64>| x.map_or(0.0, |x| 1.0 / x);
+    let mut m = Mna::default();
+    // Pads at the terminals.
+    m.adm(B, E, jw(el.cpbe));
+    m.adm(B, C, jw(el.cpbc));
+    m.adm(C, E, jw(el.cpce));
+    // Series inductances.
+    m.series(B, Bd, jw(el.lb));
+    m.series(E, Ed, jw(el.le));
+    m.series(C, Cd, jw(el.lc));
+    // The device's terminal capacitances.
+    m.adm(Bd, Ed, jw(el.cbeo));
+    m.adm(Bd, Cd, jw(el.cbco));
+    // Series resistances.
+    m.series(Bd, B1, r(el.rbx));
+    m.series(Ed, E1, r(el.re));
+    m.series(Cd, C1, r(el.rcx));
+    m.series(C1, C2, r(el.rci));
+    m.series(B1, B2, r(el.rbi));
+    m.series(Cp, C1, r(el.rbp));
+    // Base-collector junctions.
+    m.adm(B1, Cp, jw(el.cbcx) + g(el.rbcx));
+    m.adm(B2, C2, jw(el.cbci) + g(el.rbci));
+    // Emitter junction as a branch: its current is ie, B2 to E1.
+    let ze = el.rej / Complex64::new(1.0, w * el.rej * el.cbe);
+    let ie = m.series(B2, E1, ze);
+    // Transport: alpha(w) ie out of C2, into B2.
+    m.cccs(C2, B2, ie, alpha(el, f));
+    if substrate {
+        m.adm(Cp, S1, jw(el.ccs));
+        m.adm(S1, S, Complex64::new(1.0 / el.rsub, w * el.csub));
+    }
+    m
+}
+
+fn y3_with(el: &Elements, f: f64, substrate: bool) -> Result<Matrix3<Complex64>, NetworkError> {
+    check(el)?;
+    check_frequency(f)?;
+    let mut m = stamp(el, f, substrate);
+    let src = [m.source(Node::B), m.source(Node::C), m.source(Node::S)];
+    let one = Complex64::new(1.0, 0.0);
+    let rhs: Vec<Vec<(Idx, Complex64)>> =
+        src.iter().map(|&k| vec![(Idx::Branch(k), one)]).collect();
+    let x = m.solve(f, &rhs)?;
+    let mut y = Matrix3::from_element(Complex64::new(0.0, 0.0));
+    for j in 0..3 {
+        for k in 0..3 {
+            y[(j, k)] = x[(m.index(Idx::Branch(src[j])), k)];
+        }
+    }
+    Ok(y)
+}
+
+/// The three-port admittance at frequency f (Hz): ports B, C, S against E. Column k is port k
+/// driven with 1 V and the other two at E; Y[(j, k)] is the current into terminal j.
+pub fn y3(el: &Elements, f: f64) -> Result<Matrix3<Complex64>, NetworkError> {
+    y3_with(el, f, true)
+}
+
+/// `y3` at each frequency, in order; the first refused frequency is the error.
+pub fn y3_sweep(el: &Elements, freqs: &[f64]) -> Result<Vec<Matrix3<Complex64>>, NetworkError> {
+    freqs.iter().map(|&f| y3(el, f)).collect()
+}
+
+/// `y3` with the substrate branch (Ccs, Rsub || Csub) left out: the S pin connects to nothing,
+/// so row 3 and column 3 are zero and the upper 2x2 block is the two-port with `bn` open.
+pub fn y3_without_substrate(el: &Elements, f: f64) -> Result<Matrix3<Complex64>, NetworkError> {
+    y3_with(el, f, false)
+}
+
+/// The impedance seen at node CP to the reference with B, C and E all at the reference and the
+/// substrate branch removed. Port 3 of `y3` is then `1/Y33 = z_sub + z_cp` with
+/// `z_sub = 1/(j w Ccs) + Rsub || Csub`.
+pub fn z_cp(el: &Elements, f: f64) -> Result<Complex64, NetworkError> {
+    check(el)?;
+    check_frequency(f)?;
+    let mut m = stamp(el, f, false);
+    m.source(Node::B);
+    m.source(Node::C);
+    let cp = m.node(Node::Cp).expect("CP is an inner node");
+    // 1 A delivered into CP: the right-hand side of CP's current balance.
+    let x = m.solve(f, &[vec![(Idx::Node(cp), Complex64::new(1.0, 0.0))]])?;
+    Ok(x[(m.index(Idx::Node(cp)), 0)])
+}
+
+// ---------------------------------------------------------------------------------------------
+// Template filler
+
+/// Path of the template in the crate's decks/ folder.
+pub fn template_path() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(TEMPLATE)
+}
+
+#[derive(Debug, Clone)]
+enum Hole {
+    /// An element value; None: the element is absent (an open resistor, tauD = 0).
+    Value(Option<f64>),
+    Text(String),
+}
+
+fn element_holes(el: &Elements) -> BTreeMap<String, Hole> {
+    let mut h = BTreeMap::new();
+    for (name, v, _) in el.named() {
+        // tauD = 0 writes no delay element: its lines are guarded, its value absent.
+        let v = if name == "tauD" {
+            v.filter(|&t| t > 0.0)
+        } else {
+            v
+        };
+        h.insert(name.to_string(), Hole::Value(v));
+    }
+    h
+}
+
+fn check_name(name: &str) -> Result<(), NetworkError> {
+    let mut ch = name.chars();
+    let ok = ch.next().is_some_and(|c| c.is_ascii_alphabetic())
+        && ch.all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if ok {
+        Ok(())
+    } else {
+        Err(NetworkError::Name(name.to_string()))
+    }
+}
+
+/// Splits a line into its holes: (name, byte start, byte end) of each `{{name}}`.
+fn holes_of(
+    line: &str,
+    file: &str,
+    lineno: usize,
+) -> Result<Vec<(String, usize, usize)>, NetworkError> {
+    let err = |msg: String| NetworkError::Template {
+        file: file.to_string(),
+        line: lineno,
+        msg,
+    };
+    let mut out = Vec::new();
+    let mut pos = 0;
+    while let Some(s) = line[pos..].find("{{") {
+        let start = pos + s;
+        let Some(e) = line[start + 2..].find("}}") else {
+            return Err(err("`{{` without a closing `}}`".into()));
+        };
+        let inner = &line[start + 2..start + 2 + e];
+        let end = start + 2 + e + 2;
+        let bare = inner.strip_prefix(['?', '!']).unwrap_or(inner);
+        if bare.is_empty() || !bare.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            return Err(err(format!("malformed hole `{{{{{inner}}}}}`")));
+        }
+        out.push((inner.to_string(), start, end));
+        pos = end;
+    }
+    let mut rest = line.to_string();
+    for (_, s, e) in out.iter().rev() {
+        rest.replace_range(*s..*e, "");
+    }
+    if rest.contains("}}") {
+        return Err(err("`}}` without an opening `{{`".into()));
+    }
+    Ok(out)
+}
+
+/// Fills the lines `lines` (numbered from `first_line`) of `file`: a line that starts with the
+/// guard `{{?X}}` is kept only when X is present, `{{!X}}` only when X is absent; every other
+/// hole is replaced by its value (numbers as `{:.16e}`, 17 significant digits). Refused: a hole
+/// or guard with no value, a guard that is not at the start of the line or names no element
+/// value, an absent value's hole on a line that is kept, and a name in `required` with no hole.
+fn fill_lines(
+    lines: &[&str],
+    first_line: usize,
+    file: &str,
+    values: &BTreeMap<String, Hole>,
+    required: &BTreeSet<String>,
+) -> Result<String, NetworkError> {
+    let mut out = String::new();
+    let mut seen = BTreeSet::new();
+    for (i, line) in lines.iter().enumerate() {
+        let lineno = first_line + i;
+        let err = |msg: String| NetworkError::Template {
+            file: file.to_string(),
+            line: lineno,
+            msg,
+        };
+        let holes = holes_of(line, file, lineno)?;
+        let mut keep = true;
+        let mut body_from = 0;
+        for (k, (inner, start, end)) in holes.iter().enumerate() {
+            let guard = inner.starts_with(['?', '!']);
+            let bare = &inner[guard as usize..];
+            let Some(v) = values.get(bare) else {
+                return Err(err(format!("unknown hole `{bare}`")));
+            };
+            if guard {
+                if k != 0 || *start != 0 {
+                    return Err(err(format!("guard `{inner}` not at the start of the line")));
+                }
+                let Hole::Value(v) = v else {
+                    return Err(err(format!("guard `{inner}` names no element value")));
+                };
+                keep = v.is_some() == inner.starts_with('?');
+                body_from = *end;
+            } else {
+                seen.insert(bare.to_string());
+            }
+        }
+        if !keep {
+            continue;
+        }
+        let mut text = String::new();
+        let mut pos = body_from;
+        for (inner, start, end) in holes.iter().filter(|(n, _, _)| !n.starts_with(['?', '!'])) {
+            text.push_str(&line[pos..*start]);
+            match &values[inner.as_str()] {
+                Hole::Value(Some(v)) => text.push_str(&format!("{v:.16e}")),
+                Hole::Value(None) => {
+                    return Err(err(format!(
+                        "`{inner}` is absent but its hole stands on a line kept without a `{{{{?{inner}}}}}` guard"
+                    )));
+                }
+                Hole::Text(t) => text.push_str(t),
+            }
+            pos = *end;
+        }
+        text.push_str(&line[pos..]);
+        out.push_str(&text);
+        out.push('\n');
+    }
+    if let Some(missing) = required.iter().find(|n| !seen.contains(*n)) {
+        return Err(NetworkError::TemplateFile {
+            file: file.to_string(),
+            msg: format!("no hole for `{missing}`"),
+        });
+    }
+    Ok(out)
+}
+
+/// The line range (0-based, exclusive of the markers) of the subcircuit inside the template.
+fn subckt_range(lines: &[&str], file: &str) -> Result<(usize, usize), NetworkError> {
+    let find = |marker: &str| -> Result<usize, NetworkError> {
+        let at: Vec<usize> = lines
+            .iter()
+            .enumerate()
+            .filter(|(_, l)| l.trim_end() == marker)
+            .map(|(i, _)| i)
+            .collect();
+        match at.as_slice() {
+            [i] => Ok(*i),
+            [] => Err(NetworkError::TemplateFile {
+                file: file.into(),
+                msg: format!("no `{marker}` line"),
+            }),
+            _ => Err(NetworkError::TemplateFile {
+                file: file.into(),
+                msg: format!("`{marker}` stands {} times", at.len()),
+            }),
+        }
+    };
+    let (b, e) = (find(SUBCKT_BEGIN)?, find(SUBCKT_END)?);
+    if e < b {
+        return Err(NetworkError::TemplateFile {
+            file: file.into(),
+            msg: format!(
+                "`{SUBCKT_END}` (line {}) before `{SUBCKT_BEGIN}` (line {})",
+                e + 1,
+                b + 1
+            ),
+        });
+    }
+    Ok((b + 1, e))
+}
+
+fn read_template() -> Result<(String, String), NetworkError> {
+    let path = template_path();
+    let file = path.display().to_string();
+    let text = std::fs::read_to_string(&path).map_err(|source| NetworkError::Read {
+        file: file.clone(),
+        source,
+    })?;
+    Ok((text, file))
+}
+
+fn required_elements(el: &Elements) -> BTreeSet<String> {
+    el.named()
+        .into_iter()
+        .map(|(n, _, _)| n.to_string())
+        .chain(["NAME".to_string()])
+        .collect()
+}
+
+/// Fills the subcircuit part of a template text (`file` names it in errors).
+pub fn fill_subckt(
+    template: &str,
+    file: &str,
+    el: &Elements,
+    name: &str,
+) -> Result<String, NetworkError> {
+    check(el)?;
+    check_name(name)?;
+    let lines: Vec<&str> = template.lines().collect();
+    let (b, e) = subckt_range(&lines, file)?;
+    let mut values = element_holes(el);
+    values.insert("NAME".into(), Hole::Text(name.into()));
+    fill_lines(&lines[b..e], b + 1, file, &values, &required_elements(el))
+}
+
+/// Fills the whole template text: the subcircuit and the AC bench around it, `ac dec
+/// per_decade fstart fstop`, three excitations, one wrdata file each (`BENCH_FILES`).
+pub fn fill_bench(
+    template: &str,
+    file: &str,
+    el: &Elements,
+    name: &str,
+    fstart: f64,
+    fstop: f64,
+    per_decade: u32,
+) -> Result<String, NetworkError> {
+    check(el)?;
+    check_name(name)?;
+    if !(fstart.is_finite() && fstart > 0.0) {
+        return Err(NetworkError::Bench(format!(
+            "start frequency {fstart:e} must be above zero"
+        )));
+    }
+    if !(fstop.is_finite() && fstop > fstart) {
+        return Err(NetworkError::Bench(format!(
+            "stop frequency {fstop:e} must be above the start {fstart:e}"
+        )));
+    }
+    if per_decade == 0 {
+        return Err(NetworkError::Bench(
+            "points per decade must be at least 1".into(),
+        ));
+    }
+    let lines: Vec<&str> = template.lines().collect();
+    subckt_range(&lines, file)?;
+    let mut values = element_holes(el);
+    values.insert("NAME".into(), Hole::Text(name.into()));
+    values.insert("FSTART".into(), Hole::Text(format!("{fstart:.16e}")));
+    values.insert("FSTOP".into(), Hole::Text(format!("{fstop:.16e}")));
+    values.insert("NPD".into(), Hole::Text(per_decade.to_string()));
+    let mut required = required_elements(el);
+    required.extend(["FSTART", "FSTOP", "NPD"].map(String::from));
+    fill_lines(&lines, 1, file, &values, &required)
+}
+
+/// The four-pin subcircuit `name` (pins `c b e s`) of `decks/network.sp.tpl`, filled with `el`.
+pub fn subckt_text(el: &Elements, name: &str) -> Result<String, NetworkError> {
+    let (text, file) = read_template()?;
+    fill_subckt(&text, &file, el, name)
+}
+
+/// The whole deck of `decks/network.sp.tpl`: the subcircuit and its AC bench.
+pub fn bench_text(
+    el: &Elements,
+    name: &str,
+    fstart: f64,
+    fstop: f64,
+    per_decade: u32,
+) -> Result<String, NetworkError> {
+    let (text, file) = read_template()?;
+    fill_bench(&text, &file, el, name, fstart, fstop, per_decade)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use nalgebra::Matrix2;
+
+    fn c(re: f64, im: f64) -> Complex64 {
+        Complex64::new(re, im)
+    }
+
+    /// SG13G2-like, every value different.
+    fn synthetic() -> Elements {
+        Elements {
+            cpbe: 8e-15,
+            cpbc: 3e-15,
+            cpce: 6e-15,
+            lb: 30e-12,
+            le: 15e-12,
+            lc: 25e-12,
+            cbeo: 0.2e-15,
+            cbco: 0.6e-15,
+            rbx: 30.0,
+            re: 31.0,
+            rcx: 55.0,
+            rci: 50.0,
+            rbi: 60.0,
+            cbcx: 0.83e-15,
+            rbcx: Some(7e6),
+            rbp: 22.0,
+            cbci: 0.36e-15,
+            rbci: Some(5e6),
+            rej: 40.0,
+            cbe: 6e-15,
+            alpha0: 0.9986,
+            tau_a: 0.45e-12,
+            tau_d: 0.07e-12,
+            ccs: 1.1e-15,
+            rsub: 400.0,
+            csub: 21.5e-15,
+        }
+    }
+
+    /// Every capacitance and inductance zero, alpha0 zero.
+    fn resistive() -> Elements {
+        Elements {
+            cpbe: 0.0,
+            cpbc: 0.0,
+            cpce: 0.0,
+            lb: 0.0,
+            le: 0.0,
+            lc: 0.0,
+            cbeo: 0.0,
+            cbco: 0.0,
+            rbx: 30.0,
+            re: 30.0,
+            rcx: 55.0,
+            rci: 50.0,
+            rbi: 60.0,
+            cbcx: 0.0,
+            rbcx: Some(78.0),
+            rbp: 22.0,
+            cbci: 0.0,
+            rbci: Some(190.0),
+            rej: 40.0,
+            cbe: 0.0,
+            alpha0: 0.0,
+            tau_a: 0.0,
+            tau_d: 0.0,
+            ccs: 0.0,
+            rsub: 400.0,
+            csub: 0.0,
+        }
+    }
+
+    fn rel(a: Complex64, b: Complex64) -> f64 {
+        (a - b).norm() / b.norm()
+    }
+
+    fn upper(y: &Matrix3<Complex64>) -> Matrix2<Complex64> {
+        Matrix2::new(y[(0, 0)], y[(0, 1)], y[(1, 0)], y[(1, 1)])
+    }
+
+    fn freqs() -> Vec<f64> {
+        (0..=40)
+            .map(|i| 1e10 * 10f64.powf(i as f64 / 20.0))
+            .collect()
+    }
+
+    #[test]
+    fn resistor_network_by_hand() {
+        // Caps, L and alpha0 zero. The base-collector bridge is the triangle B1-B2 (RBI = 60),
+        // B2-C1 (Rbci + RCI = 240), C1-B1 (Rbcx + RBP = 100), sum 400; as a star: 60*100/400 = 15
+        // at B1, 60*240/400 = 36 at B2, 100*240/400 = 60 at C1. With ze = re + RE = 70:
+        // Z11 = 30 + 15 + 36 + 70 = 151, Z12 = Z21 = 36 + 70 = 106, Z22 = 55 + 60 + 36 + 70 = 221,
+        // det = 151*221 - 106^2 = 22135. S sees Rsub into S1, which has no other path: row 3 is 0.
+        let y = y3(&resistive(), 1e9).unwrap();
+        let d = 22135.0;
+        let want = [[221.0 / d, -106.0 / d], [-106.0 / d, 151.0 / d]];
+        for j in 0..2 {
+            for k in 0..2 {
+                assert!(
+                    rel(y[(j, k)], c(want[j][k], 0.0)) < 1e-13,
+                    "Y{}{} = {}",
+                    j + 1,
+                    k + 1,
+                    y[(j, k)]
+                );
+            }
+        }
+        for k in 0..3 {
+            assert!(y[(2, k)].norm() < 1e-18 && y[(k, 2)].norm() < 1e-18);
+        }
+    }
+
+    #[test]
+    fn pure_t_intrinsic() {
+        // Everything extrinsic zero or open: Z = [[RBI + ze, ze], [ze - alpha zbc, RCI + ze +
+        // (1 - alpha) zbc]], ze = re || Cbe, zbc = Rbci || Cbci.
+        let mut el = resistive();
+        (el.rbx, el.re, el.rcx, el.rbp) = (0.0, 0.0, 0.0, 13.0);
+        el.rbcx = None;
+        el.cbcx = 0.0;
+        (el.rbi, el.rci, el.rej, el.cbe) = (60.0, 50.0, 40.0, 6e-15);
+        (el.rbci, el.cbci) = (Some(5e6), 0.36e-15);
+        (el.alpha0, el.tau_a, el.tau_d) = (0.9986, 0.45e-12, 0.1e-12);
+        for f in [1e9, 1e10, 1e11, 1e12] {
+            let w = 2.0 * std::f64::consts::PI * f;
+            let ze = 1.0 / c(1.0 / el.rej, w * el.cbe);
+            let zbc = 1.0 / c(1.0 / el.rbci.unwrap(), w * el.cbci);
+            let a = el.alpha0 * Complex64::from_polar(1.0, -w * el.tau_d) / c(1.0, w * el.tau_a);
+            let want = Matrix2::new(el.rbi + ze, ze, ze - a * zbc, el.rci + ze + (1.0 - a) * zbc);
+            let z = upper(&y3(&el, f).unwrap()).try_inverse().unwrap();
+            for j in 0..2 {
+                for k in 0..2 {
+                    assert!(
+                        rel(z[(j, k)], want[(j, k)]) < 1e-10,
+                        "f {f:e} Z{}{}",
+                        j + 1,
+                        k + 1
+                    );
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn reciprocal_without_transport() {
+        let mut el = synthetic();
+        el.alpha0 = 0.0;
+        for f in freqs() {
+            let y = y3(&el, f).unwrap();
+            for (j, k) in [(0, 1), (0, 2), (1, 2)] {
+                assert!(
+                    rel(y[(j, k)], y[(k, j)]) < 1e-11,
+                    "f {f:e}: Y{}{} != Y{}{}",
+                    j + 1,
+                    k + 1,
+                    k + 1,
+                    j + 1
+                );
+            }
+        }
+        // With transport the network is not reciprocal: Y21 differs from Y12 by far.
+        let y = y3(&synthetic(), 1e10).unwrap();
+        assert!(rel(y[(1, 0)], y[(0, 1)]) > 1.0);
+    }
+
+    #[test]
+    fn passive_without_transport() {
+        // A network of R, L and C only: the Hermitian part of Y is positive semidefinite, and the
+        // port input conductances are above zero.
+        let mut el = synthetic();
+        el.alpha0 = 0.0;
+        for f in freqs() {
+            let y = y3(&el, f).unwrap();
+            let h = (y + y.adjoint()) * c(0.5, 0.0);
+            let eig = h.symmetric_eigenvalues();
+            let scale = y.iter().map(|v| v.norm()).fold(0.0, f64::max);
+            assert!(eig.min() > -1e-12 * scale, "f {f:e}: eigenvalues {eig}");
+            for j in 0..3 {
+                assert!(
+                    y[(j, j)].re > 0.0,
+                    "f {f:e}: Re Y{0}{0} = {1:e}",
+                    j + 1,
+                    y[(j, j)].re
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn input_conductances_positive_with_transport() {
+        let el = synthetic();
+        for f in freqs() {
+            let y = y3(&el, f).unwrap();
+            for j in 0..3 {
+                assert!(
+                    y[(j, j)].re > 0.0,
+                    "f {f:e}: Re Y{0}{0} = {1:e}",
+                    j + 1,
+                    y[(j, j)].re
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn zero_inductance_is_a_short() {
+        let mut el = synthetic();
+        (el.lb, el.le, el.lc) = (0.0, 0.0, 0.0);
+        let mut tiny = el.clone();
+        (tiny.lb, tiny.le, tiny.lc) = (1e-27, 2e-27, 3e-27);
+        for f in [1e10, 1e12] {
+            let (y0, y1) = (y3(&el, f).unwrap(), y3(&tiny, f).unwrap());
+            for (a, b) in y0.iter().zip(y1.iter()) {
+                assert!(rel(*a, *b) < 1e-9);
+            }
+        }
+        // Zero series resistances too (RBP = 0 when it is not extracted).
+        el.rbp = 0.0;
+        el.re = 0.0;
+        assert!(y3(&el, 1e11).is_ok());
+    }
+
+    #[test]
+    fn substrate_port_is_z_sub_plus_z_cp() {
+        let el = synthetic();
+        for f in [1e10, 1e11, 1e12] {
+            let w = 2.0 * std::f64::consts::PI * f;
+            let z_sub = 1.0 / c(0.0, w * el.ccs) + 1.0 / c(1.0 / el.rsub, w * el.csub);
+            let y = y3(&el, f).unwrap();
+            let zcp = z_cp(&el, f).unwrap();
+            assert!(rel(1.0 / y[(2, 2)], z_sub + zcp) < 1e-11, "f {f:e}");
+            assert!(zcp.re > 0.0);
+        }
+    }
+
+    #[test]
+    fn without_substrate_is_bn_open() {
+        // Leaving the branch out equals port 3 open: the Schur complement of Y3 on port 3.
+        let el = synthetic();
+        for f in [1e10, 3e11] {
+            let y = y3(&el, f).unwrap();
+            let yo = y3_without_substrate(&el, f).unwrap();
+            for j in 0..2 {
+                for k in 0..2 {
+                    let open = y[(j, k)] - y[(j, 2)] * y[(2, k)] / y[(2, 2)];
+                    assert!(rel(yo[(j, k)], open) < 1e-11, "f {f:e} Y{}{}", j + 1, k + 1);
+                }
+            }
+            for k in 0..3 {
+                assert_eq!(yo[(2, k)], c(0.0, 0.0));
+                assert_eq!(yo[(k, 2)], c(0.0, 0.0));
+            }
+        }
+    }
+
+    #[test]
+    fn open_junction_resistors_differ_from_large_ones() {
+        let mut open = synthetic();
+        (open.rbcx, open.rbci) = (None, None);
+        let mut large = synthetic();
+        (large.rbcx, large.rbci) = (Some(1e15), Some(1e15));
+        let (yo, yl) = (y3(&open, 1e10).unwrap(), y3(&large, 1e10).unwrap());
+        for (a, b) in yo.iter().zip(yl.iter()) {
+            assert!(rel(*a, *b) < 1e-7);
+        }
+        assert_ne!(yo, y3(&synthetic(), 1e10).unwrap());
+    }
+
+    #[test]
+    fn sweep_in_order() {
+        let el = synthetic();
+        let fs = [1e12, 1e10, 3e11];
+        let ys = y3_sweep(&el, &fs).unwrap();
+        for (f, y) in fs.iter().zip(&ys) {
+            assert_eq!(*y, y3(&el, *f).unwrap());
+        }
+        let e = y3_sweep(&el, &[1e10, -1.0]).unwrap_err();
+        assert!(e.to_string().contains("-1e0"), "{e}");
+    }
+
+    #[test]
+    fn singular_system_is_an_error() {
+        // At DC with the junction capacitances open, Rbcx and Rbci open and all ports at E, a
+        // current ie circulates with no drive when (RE + re) + (RBX + RBI)(1 - alpha0) = 0:
+        // alpha0 = 1 + 70/90 is singular; alpha0 just below is solved.
+        let mut el = resistive();
+        (el.rbcx, el.rbci) = (None, None);
+        el.alpha0 = 1.0 + 70.0 / 90.0;
+        let e = y3(&el, 0.0).unwrap_err();
+        assert!(matches!(e, NetworkError::Singular { .. }), "{e}");
+        el.alpha0 = 1.0 + 69.0 / 90.0;
+        let y = y3(&el, 0.0).unwrap();
+        assert!(y.iter().all(|v| v.re.is_finite() && v.im.is_finite()));
+        el.alpha0 = 1.0 + 71.0 / 90.0;
+        assert!(y3(&el, 0.0).is_ok());
+    }
+
+    #[test]
+    fn refused_values_name_the_element() {
+        type Case = (fn(&mut Elements), &'static str);
+        let cases: Vec<Case> = vec![
+            (|e| e.rbx = -1e-30, "RBX"),
+            (|e| e.cbe = f64::NAN, "Cbe"),
+            (|e| e.lc = -1e-15, "LC"),
+            (|e| e.rej = 0.0, "re"),
+            (|e| e.rbci = Some(0.0), "Rbci"),
+            (|e| e.rbcx = Some(-5.0), "Rbcx"),
+            (|e| e.rsub = f64::INFINITY, "Rsub"),
+            (|e| e.tau_d = -1e-15, "tauD"),
+            (|e| e.alpha0 = f64::NAN, "alpha0"),
+        ];
+        for (set, name) in cases {
+            let mut el = synthetic();
+            set(&mut el);
+            let e = y3(&el, 1e10).unwrap_err();
+            assert!(
+                e.to_string().starts_with(&format!("element {name}:")),
+                "{name}: {e}"
+            );
+            assert!(subckt_text(&el, "x").is_err());
+        }
+        // Just inside: zero series resistance and tiny positive junction resistance.
+        let mut el = synthetic();
+        (el.rbx, el.rej) = (0.0, 1e-30);
+        assert!(check(&el).is_ok());
+        for f in [f64::NAN, -1e-3, f64::INFINITY] {
+            assert!(matches!(
+                y3(&synthetic(), f),
+                Err(NetworkError::Frequency { .. })
+            ));
+        }
+        assert!(y3(&synthetic(), 0.0).is_ok());
+    }
+
+    fn value_lines(text: &str) -> BTreeMap<String, String> {
+        text.lines()
+            .filter(|l| !l.starts_with('*') && !l.starts_with('.') && !l.trim().is_empty())
+            .map(|l| {
+                let f: Vec<&str> = l.split_whitespace().collect();
+                (f[0].to_string(), l.to_string())
+            })
+            .collect()
+    }
+
+    #[test]
+    fn subckt_writes_every_value_exactly() {
+        let el = synthetic();
+        let text = subckt_text(&el, "hbt_a").unwrap();
+        assert!(text.starts_with(".subckt hbt_a c b e s\n"), "{text}");
+        assert!(text.trim_end().ends_with(".ends hbt_a"));
+        assert!(!text.contains("{{") && !text.contains("}}"));
+        // Every value reads back bit for bit from its 17 significant digits.
+        let lines = value_lines(&text);
+        let last = |inst: &str| -> f64 {
+            let l = lines
+                .get(inst)
+                .unwrap_or_else(|| panic!("no line {inst} in\n{text}"));
+            l.split_whitespace().last().unwrap().parse().unwrap()
+        };
+        // Element name (as in Elements::named) -> instance that carries it.
+        let instance = BTreeMap::from([
+            ("Cpbe", "Cpbe"),
+            ("Cpbc", "Cpbc"),
+            ("Cpce", "Cpce"),
+            ("LB", "LB"),
+            ("LE", "LE"),
+            ("LC", "LC"),
+            ("Cbeo", "Cbeo"),
+            ("Cbco", "Cbco"),
+            ("RBX", "RBX"),
+            ("RE", "RE"),
+            ("RCX", "RCX"),
+            ("RCI", "RCI"),
+            ("RBI", "RBI"),
+            ("Cbcx", "Cbcx"),
+            ("Rbcx", "Rbcx"),
+            ("RBP", "RBP"),
+            ("Cbci", "Cbci"),
+            ("Rbci", "Rbci"),
+            ("re", "Rrej"),
+            ("Cbe", "Cbe"),
+            ("alpha0", "Gt"),
+            ("tauA", "Cxa"),
+            ("Ccs", "Ccs"),
+            ("Rsub", "Rsub"),
+            ("Csub", "Csub"),
+        ]);
+        for (name, v, _) in el.named() {
+            let v = v.unwrap();
+            if name == "tauD" {
+                let td = lines["Td"].split_whitespace().last().unwrap();
+                let back: f64 = td.strip_prefix("TD=").unwrap().parse().unwrap();
+                assert_eq!(back.to_bits(), v.to_bits(), "tauD");
+                continue;
+            }
+            let inst = instance
+                .get(name)
+                .unwrap_or_else(|| panic!("no instance for {name}"));
+            assert_eq!(last(inst).to_bits(), v.to_bits(), "{name} on {inst}");
+        }
+    }
+
+    #[test]
+    fn open_resistors_and_zero_delay_write_no_line() {
+        let mut el = synthetic();
+        (el.rbcx, el.rbci, el.tau_d) = (None, None, 0.0);
+        let text = subckt_text(&el, "hbt_b").unwrap();
+        let lines = value_lines(&text);
+        for inst in ["Rbcx", "Rbci", "Td", "Rtd", "Ed"] {
+            assert!(!lines.contains_key(inst), "{inst} written:\n{text}");
+        }
+        assert!(lines["Gt"].contains(" xa e "), "{}", lines["Gt"]);
+        // Both in the other order: resistors present, delay above zero.
+        let text = subckt_text(&synthetic(), "hbt_c").unwrap();
+        let lines = value_lines(&text);
+        for inst in ["Rbcx", "Rbci", "Td", "Rtd", "Ed"] {
+            assert!(lines.contains_key(inst), "{inst} missing:\n{text}");
+        }
+        assert!(lines["Gt"].contains(" xt e "), "{}", lines["Gt"]);
+    }
+
+    #[test]
+    fn bench_fills_every_hole() {
+        let text = bench_text(&synthetic(), "hbt_d", 1e10, 1e12, 20).unwrap();
+        assert!(!text.contains("{{"));
+        assert!(
+            text.contains("ac dec 20 1.0000000000000000e10 1.0000000000000000e12"),
+            "{text}"
+        );
+        for f in BENCH_FILES {
+            assert!(text.contains(&format!("wrdata {f}")), "{f}");
+        }
+        assert!(bench_text(&synthetic(), "hbt_d", 1e12, 1e12, 20).is_err());
+        assert!(bench_text(&synthetic(), "hbt_d", 0.0, 1e12, 20).is_err());
+        assert!(bench_text(&synthetic(), "hbt_d", 1e10, 1e12, 0).is_err());
+    }
+
+    #[test]
+    fn refused_templates_name_file_and_line() {
+        let el = synthetic();
+        let good = std::fs::read_to_string(template_path()).unwrap();
+        let check_err = |t: &str, want: &str| {
+            let e = fill_subckt(t, "t.tpl", &el, "x").unwrap_err().to_string();
+            assert!(
+                e.starts_with("t.tpl") && e.contains(want),
+                "want `{want}`, got `{e}`"
+            );
+        };
+        // Unknown hole.
+        check_err(&good.replace("{{RBX}}", "{{RBQ}}"), "unknown hole `RBQ`");
+        // A hole of an element that the template no longer holds.
+        check_err(&good.replace("{{Csub}}", "1e-15"), "no hole for `Csub`");
+        // Unclosed and stray braces.
+        check_err(&good.replace("{{RBX}}", "{{RBX"), "without a closing");
+        check_err(&good.replace("{{RBX}}", "RBX}}"), "without an opening");
+        // An open resistor's hole on an unguarded line.
+        let mut open = el.clone();
+        open.rbci = None;
+        let t = good.replace("{{?Rbci}}", "");
+        let e = fill_subckt(&t, "t.tpl", &open, "x")
+            .unwrap_err()
+            .to_string();
+        assert!(e.contains("`Rbci` is absent"), "{e}");
+        // Markers.
+        check_err(&good.replace(SUBCKT_END, "* end"), "no `*@subckt end` line");
+        check_err(&format!("{good}\n{SUBCKT_BEGIN}\n"), "stands 2 times");
+        // The line number is the template's own.
+        let bad = good.replace("{{RBI}}", "{{RBJ}}");
+        let n = bad.lines().position(|l| l.contains("{{RBJ}}")).unwrap() + 1;
+        check_err(&bad, &format!("t.tpl:{n}: unknown hole `RBJ`"));
+        // Bad subcircuit names.
+        for name in ["", "1x", "a b", "x.y"] {
+            assert!(
+                matches!(subckt_text(&el, name), Err(NetworkError::Name(_))),
+                "{name:?}"
+            );
+        }
+    }
+}

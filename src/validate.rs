@@ -1,0 +1,261 @@
+//! Proof at points the fit never saw (plan section 8.1): Z rebuilt from the extracted elements by
+//! the exact nodal model, against the reference deck's Z, both on the two-port with bn on the
+//! emitter; at the unseen frequencies (the log mid-points of the fit grid) at every fit current,
+//! and at every frequency at the unseen currents, whose elements come from the two neighbouring
+//! fit currents by interpolation in 1/Ic.
+
+use crate::elements::Elements;
+use crate::extract::{HotResult, Point};
+use crate::fit::{interp_inv_ic_vec, worst};
+use crate::twoport::{C64, M2, y_to_z, y2_bn_grounded};
+use serde::Serialize;
+use std::collections::BTreeMap;
+
+/// The accuracy bound of row z_unseen (the specification's), in percent.
+pub const Z_UNSEEN_MAX_PCT: f64 = 5.0;
+
+#[derive(Debug, thiserror::Error)]
+pub enum ValidateError {
+    #[error("validate: {0}")]
+    Msg(String),
+}
+
+fn err<T>(m: String) -> Result<T, ValidateError> {
+    Err(ValidateError::Msg(m))
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct BiasCheck {
+    /// Name used in misses.txt and the pending list: `ic=<target>` or `unseen ic=<target>`.
+    pub name: String,
+    pub ic: f64,
+    pub unseen_current: bool,
+    /// Worst |Zrebuilt - Zref| / |Zref| per entry Z11, Z12, Z21, Z22, in percent.
+    pub worst_pct: [f64; 4],
+    pub worst: f64,
+    pub points: usize,
+}
+
+impl BiasCheck {
+    pub fn passes(&self) -> bool {
+        self.worst <= Z_UNSEEN_MAX_PCT
+    }
+}
+
+/// The pending list's project-own key for a bias point of a configuration that misses.
+pub fn miss_key(config: &str, name: &str) -> String {
+    format!("miss:bias:{config}/{}", name.replace(' ', "_"))
+}
+
+/// Element values that interpolate linearly in 1/Ic: re and re*Cbe (both are linear in 1/Ic by
+/// the paper's Fig. 5), the rest as they are; Rbci as a conductance (an open one is 0).
+fn to_row(e: &Elements) -> Vec<f64> {
+    vec![
+        e.rej,
+        e.rej * e.cbe,
+        e.rbi,
+        e.cbci,
+        e.rbci.map(|r| 1.0 / r).unwrap_or(0.0),
+        e.alpha0,
+        e.tau_a,
+        e.ccs,
+        e.rsub,
+        e.csub,
+    ]
+}
+
+fn from_row(base: &Elements, r: &[f64]) -> Elements {
+    let mut e = base.clone();
+    e.rej = r[0];
+    e.cbe = r[1] / r[0];
+    e.rbi = r[2];
+    e.cbci = r[3];
+    e.rbci = if r[4] > 0.0 { Some(1.0 / r[4]) } else { None };
+    e.alpha0 = r[5];
+    e.tau_a = r[6];
+    e.ccs = r[7];
+    e.rsub = r[8];
+    e.csub = r[9];
+    e
+}
+
+/// Elements at any current within the fit currents, by interpolation in 1/Ic.
+pub fn elements_at(hot: &[HotResult], ic: f64) -> Result<Elements, ValidateError> {
+    let ics: Vec<f64> = hot.iter().map(|h| h.ic).collect();
+    let rows: Vec<Vec<f64>> = hot.iter().map(|h| to_row(&h.elements)).collect();
+    let r = interp_inv_ic_vec(&ics, &rows, ic).map_err(|e| ValidateError::Msg(format!("interpolation at {ic} A: {e}")))?;
+    Ok(from_row(&hot[0].elements, &r))
+}
+
+fn zgnd_of_y3(y3: &crate::twoport::M3, what: &str) -> Result<M2, ValidateError> {
+    y_to_z(&y2_bn_grounded(y3)).map_err(|e| ValidateError::Msg(format!("{what}: {e}")))
+}
+
+/// Worst error per entry of the rebuilt Z against the reference at the given frequency indices.
+pub fn compare(el: &Elements, r: &Point, idx: &[usize]) -> Result<[f64; 4], ValidateError> {
+    if idx.is_empty() {
+        return err(format!("{}: no frequencies to compare", r.label));
+    }
+    let mut w = [0.0f64; 4];
+    for &k in idx {
+        let f = r.freqs[k];
+        let zr = zgnd_of_y3(&r.y3[k], &r.label)?;
+        let yn = crate::network::y3(el, f).map_err(|e| ValidateError::Msg(format!("{}: network at {f} Hz: {e}", r.label)))?;
+        let zn = zgnd_of_y3(&yn, "rebuilt")?;
+        for (i, (a, b)) in [(0, 0), (0, 1), (1, 0), (1, 1)].iter().enumerate() {
+            let d: C64 = zn[(*a, *b)] - zr[(*a, *b)];
+            let e = 100.0 * d.norm() / zr[(*a, *b)].norm();
+            if !e.is_finite() {
+                return err(format!("{}: error at {f} Hz is not finite", r.label));
+            }
+            w[i] = w[i].max(e);
+        }
+    }
+    Ok(w)
+}
+
+fn on_grid(f: f64, grid: &[f64]) -> bool {
+    grid.iter().any(|g| (f - g).abs() <= 1e-9 * g)
+}
+
+/// Checks every reference point: fit currents (matched by target) at the frequencies off the
+/// fit grid, unseen currents at every frequency.
+pub fn check_all(
+    hot: &[HotResult],
+    fit_targets: &[f64],
+    unseen_targets: &[f64],
+    reference: &[(f64, Point)],
+    fit_grid: &[f64],
+) -> Result<Vec<BiasCheck>, ValidateError> {
+    let mut out = Vec::new();
+    for (target, r) in reference {
+        let is_fit = fit_targets.iter().any(|t| (t - target).abs() <= 1e-12 * t);
+        let is_unseen = unseen_targets.iter().any(|t| (t - target).abs() <= 1e-12 * t);
+        if is_fit == is_unseen {
+            return err(format!("{}: target {target} A is neither one fit current nor one unseen current", r.label));
+        }
+        let (el, idx, name) = if is_fit {
+            let h = hot
+                .iter()
+                .zip(fit_targets)
+                .find(|(_, t)| (*t - target).abs() <= 1e-12 * *t)
+                .map(|(h, _)| h)
+                .ok_or_else(|| ValidateError::Msg(format!("fit current {target} A has no extracted elements")))?;
+            let idx: Vec<usize> = (0..r.freqs.len()).filter(|&k| !on_grid(r.freqs[k], fit_grid)).collect();
+            (h.elements.clone(), idx, format!("ic={target:e}"))
+        } else {
+            (elements_at(hot, r.ic)?, (0..r.freqs.len()).collect(), format!("unseen ic={target:e}"))
+        };
+        let w = compare(&el, r, &idx)?;
+        let worst_v = w.iter().cloned().fold(0.0, f64::max);
+        out.push(BiasCheck { name, ic: r.ic, unseen_current: !is_fit, worst_pct: w, worst: worst_v, points: idx.len() });
+    }
+    Ok(out)
+}
+
+/// Row z_unseen: the worst error over every checked point that is not named on the committed
+/// pending list (finding 2 of the second review: a new miss fails the row until it is listed
+/// by name). Absent (None) over an empty set.
+pub fn z_unseen_figure(checks: &[BiasCheck], config: &str, pending_keys: &[String]) -> Result<Option<f64>, ValidateError> {
+    let items: Vec<(&str, f64)> = checks
+        .iter()
+        .filter(|c| !pending_keys.contains(&miss_key(config, &c.name)))
+        .map(|c| (c.name.as_str(), c.worst))
+        .collect();
+    worst(items).map(|o| o.map(|(_, v)| v)).map_err(|e| ValidateError::Msg(e.to_string()))
+}
+
+/// The keys (first words) of a pending list's rows; a missing file is an empty list.
+pub fn pending_keys(path: &std::path::Path) -> Result<Vec<String>, ValidateError> {
+    let text = match std::fs::read_to_string(path) {
+        Ok(t) => t,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(vec![]),
+        Err(e) => return err(format!("{}: {e}", path.display())),
+    };
+    Ok(text
+        .lines()
+        .map(|l| l.trim())
+        .filter(|l| !l.is_empty() && !l.starts_with('#'))
+        .filter_map(|l| l.split_whitespace().next().map(|s| s.to_string()))
+        .collect())
+}
+
+/// Row deck_agreement: device and wiring entries that differ between two decks as run.
+pub fn deck_mismatches(a: &BTreeMap<String, BTreeMap<String, f64>>, b: &BTreeMap<String, BTreeMap<String, f64>>) -> usize {
+    let mut n = 0;
+    let names: std::collections::BTreeSet<&String> = a.keys().chain(b.keys()).collect();
+    for name in names {
+        match (a.get(name), b.get(name)) {
+            (Some(pa), Some(pb)) => {
+                let keys: std::collections::BTreeSet<&String> = pa.keys().chain(pb.keys()).collect();
+                for k in keys {
+                    match (pa.get(k), pb.get(k)) {
+                        (Some(x), Some(y)) if x == y || (x - y).abs() <= 1e-12 * x.abs().max(y.abs()) => {}
+                        _ => n += 1,
+                    }
+                }
+            }
+            _ => n += 1,
+        }
+    }
+    n
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn check(name: &str, worst: f64) -> BiasCheck {
+        BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, worst_pct: [worst, 0.0, 0.0, 0.0], worst, points: 5 }
+    }
+
+    #[test]
+    fn z_unseen_takes_the_worst_in_both_orders_and_skips_only_listed_points() {
+        let a = vec![check("ic=1e-3", 2.0), check("ic=2e-3", 7.0)];
+        let b = vec![check("ic=2e-3", 7.0), check("ic=1e-3", 2.0)];
+        assert_eq!(z_unseen_figure(&a, "c", &[]).unwrap(), Some(7.0));
+        assert_eq!(z_unseen_figure(&b, "c", &[]).unwrap(), Some(7.0));
+        // Listed by name: left out of the figure.
+        let keys = vec![miss_key("c", "ic=2e-3")];
+        assert_eq!(z_unseen_figure(&a, "c", &keys).unwrap(), Some(2.0));
+        // Listed for another configuration: not left out.
+        let keys = vec![miss_key("other", "ic=2e-3")];
+        assert_eq!(z_unseen_figure(&a, "c", &keys).unwrap(), Some(7.0));
+        // Everything listed: the figure is absent, never 0.
+        let keys = vec![miss_key("c", "ic=2e-3"), miss_key("c", "ic=1e-3")];
+        assert_eq!(z_unseen_figure(&a, "c", &keys).unwrap(), None);
+    }
+
+    #[test]
+    fn a_point_just_past_five_percent_misses() {
+        assert!(check("x", 5.0).passes());
+        assert!(!check("x", 5.0001).passes());
+    }
+
+    #[test]
+    fn deck_mismatches_count_each_differing_entry() {
+        let mut a = BTreeMap::new();
+        let mut p = BTreeMap::new();
+        p.insert("nx".to_string(), 1.0);
+        p.insert("le".to_string(), 0.9e-6);
+        a.insert("xq".to_string(), p.clone());
+        let mut b = a.clone();
+        assert_eq!(deck_mismatches(&a, &b), 0);
+        b.get_mut("xq").unwrap().insert("le".to_string(), 1.8e-6);
+        assert_eq!(deck_mismatches(&a, &b), 1);
+        assert_eq!(deck_mismatches(&b, &a), 1);
+        b.insert("rb".to_string(), BTreeMap::new());
+        assert_eq!(deck_mismatches(&a, &b), 2);
+    }
+
+    #[test]
+    fn pending_keys_read_first_words_and_a_missing_file_is_empty() {
+        let d = std::env::temp_dir().join(format!("radiohbt-pending-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let f = d.join("pending");
+        std::fs::write(&f, "# comment\nmiss:bias:c/ic=1e-3  7.1% > 5%\n\nunbuilt:row:x reason\n").unwrap();
+        assert_eq!(pending_keys(&f).unwrap(), vec!["miss:bias:c/ic=1e-3".to_string(), "unbuilt:row:x".to_string()]);
+        assert_eq!(pending_keys(&d.join("none")).unwrap(), Vec::<String>::new());
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+}

@@ -1,0 +1,388 @@
+//! Deck templates, the template filler and the ngspice runner (plan 5.1, 5.2). The runs here
+//! use ngspice with the kit (PDK_ROOT must name it); each is one small sweep. Run folders and
+//! caches go to a fresh folder under the target's tmp folder.
+
+use radiohbt_extract::config::Config;
+use radiohbt_extract::deck;
+use radiohbt_extract::ngspice::{self, Expected, NgspiceError};
+use radiohbt_extract::runs::{self, DeckKind, RunCtx};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicU32, Ordering};
+
+fn cfg() -> Config {
+    Config::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("configs/npn13g2_nx1_typ.toml")).unwrap()
+}
+
+fn fresh_root(name: &str) -> PathBuf {
+    static N: AtomicU32 = AtomicU32::new(0);
+    let d = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join(format!("decks-{name}-{}-{}", std::process::id(), N.fetch_add(1, Ordering::SeqCst)));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+fn plain(root: &Path) -> RunCtx {
+    RunCtx { root: root.to_path_buf(), header: None, netlist: None }
+}
+
+fn bench_vars() -> BTreeMap<String, String> {
+    runs::deck_vars(DeckKind::Bench, &cfg(), &plain(Path::new("/unused"))).unwrap()
+}
+
+#[test]
+fn render_refuses_a_missing_and_an_unknown_hole() {
+    let mut v = bench_vars();
+    deck::render("bench.sp.tpl", &v).unwrap();
+    v.remove("wire_lc");
+    let e = deck::render("bench.sp.tpl", &v).unwrap_err().to_string();
+    assert!(e.contains("bench.sp.tpl: line") && e.contains("hole `{{wire_lc}}` has no value"), "{e}");
+    let mut v = bench_vars();
+    v.insert("wire_lx".into(), "1".into());
+    let e = deck::render("bench.sp.tpl", &v).unwrap_err().to_string();
+    assert!(e.contains("bench.sp.tpl: variable `wire_lx` fills no hole"), "{e}");
+    let e = deck::render("nokit.sp.tpl", &bench_vars()).unwrap_err().to_string();
+    assert!(e.contains("nokit.sp.tpl: cannot read template"), "{e}");
+}
+
+#[test]
+fn device_lines_agree_across_decks() {
+    let c = cfg();
+    let ctx = plain(Path::new("/unused"));
+    let bench = deck::device_lines(&runs::render_deck(DeckKind::Bench, &c, &ctx).unwrap()).unwrap();
+    let reference = deck::device_lines(&runs::render_deck(DeckKind::Reference, &c, &ctx).unwrap()).unwrap();
+    let twin = deck::device_lines(&runs::render_deck(DeckKind::Twin, &c, &ctx).unwrap()).unwrap();
+    let dut = deck::device_lines(&runs::write_dut(&c, "npn13g2_nx1_typ_cell").unwrap()).unwrap();
+    assert_eq!(bench.len(), 10, "{bench:?}");
+    assert_eq!(bench["xq"]["le"], 0.9e-6);
+    assert_eq!(bench["le"]["value"], 15e-12);
+    assert_eq!(bench["cpce"]["value"], 6e-15);
+    assert_eq!(bench, reference);
+    assert_eq!(bench, twin);
+    assert_eq!(bench, dut);
+}
+
+/// Entries (element, parameter) whose values differ, or that one side lacks.
+fn differing(a: &BTreeMap<String, BTreeMap<String, f64>>, b: &BTreeMap<String, BTreeMap<String, f64>>) -> Vec<String> {
+    let mut keys: Vec<(String, String)> = Vec::new();
+    for m in [a, b] {
+        for (e, p) in m {
+            for k in p.keys() {
+                if !keys.contains(&(e.clone(), k.clone())) {
+                    keys.push((e.clone(), k.clone()));
+                }
+            }
+        }
+    }
+    keys.into_iter()
+        .filter(|(e, k)| a.get(e).and_then(|p| p.get(k)) != b.get(e).and_then(|p| p.get(k)))
+        .map(|(e, k)| format!("{e}.{k}"))
+        .collect()
+}
+
+#[test]
+fn device_lines_differ_by_one_entry_when_le_differs() {
+    let c = cfg();
+    let mut doubled = c.clone();
+    doubled.device.le *= 2.0;
+    let ctx = plain(Path::new("/unused"));
+    let bench = deck::device_lines(&runs::render_deck(DeckKind::Bench, &doubled, &ctx).unwrap()).unwrap();
+    let reference = deck::device_lines(&runs::render_deck(DeckKind::Reference, &c, &ctx).unwrap()).unwrap();
+    assert_eq!(differing(&bench, &reference), vec!["xq.le".to_string()]);
+    assert_eq!(differing(&reference, &bench), vec!["xq.le".to_string()]);
+    // the wiring's LE is another entry
+    let mut wle = c.clone();
+    wle.wiring.le *= 1.5;
+    let w = deck::device_lines(&runs::render_deck(DeckKind::Bench, &wle, &ctx).unwrap()).unwrap();
+    assert_eq!(differing(&w, &reference), vec!["le.value".to_string()]);
+}
+
+#[test]
+fn instance_geometry_reads_nx_le_we_back() {
+    let mut c = cfg();
+    c.device.nx = 3;
+    c.device.le = 1.8e-6;
+    c.device.we = 0.1e-6;
+    let t = runs::render_deck(DeckKind::Bench, &c, &plain(Path::new("/unused"))).unwrap();
+    assert_eq!(deck::instance_geometry(&t).unwrap(), (3, 1.8e-6, 0.1e-6));
+    let t = runs::render_deck(DeckKind::Bench, &cfg(), &plain(Path::new("/unused"))).unwrap();
+    assert_eq!(deck::instance_geometry(&t).unwrap(), (1, 0.9e-6, 0.07e-6));
+}
+
+#[test]
+fn bench_run() {
+    let c = cfg();
+    let root = fresh_root("bench");
+    let (run, sweeps) = runs::run_bench(&c, &plain(&root)).unwrap();
+    assert!(!run.cached);
+    // cold points first (zero, then each reverse volt), then every fit current
+    let ncold = 1 + c.bias.cold_reverse.len();
+    assert_eq!(sweeps.len(), ncold + c.bias.ic.len());
+    assert_eq!(sweeps[0].op.cold_reverse, Some(0.0));
+    for (k, vr) in c.bias.cold_reverse.iter().enumerate() {
+        assert_eq!(sweeps[1 + k].op.cold_reverse, Some(*vr));
+        assert!(sweeps[1 + k].op.steps.is_none());
+    }
+    // exactly the expected file set
+    let mut names: Vec<String> =
+        std::fs::read_dir(&run.dir).unwrap().map(|d| d.unwrap().file_name().to_string_lossy().to_string()).collect();
+    names.sort();
+    let mut want: Vec<String> = [".spiceinit", "deck.sp", "ngspice.log", "ngspice.out"].map(String::from).to_vec();
+    for kk in 0..sweeps.len() {
+        want.extend([
+            format!("op_{kk}.txt"),
+            format!("show_{kk}.txt"),
+            format!("bias_{kk}_p1.dat"),
+            format!("bias_{kk}_p2.dat"),
+            format!("bias_{kk}_p3.dat"),
+        ]);
+    }
+    want.sort();
+    assert_eq!(names, want);
+    let mut steps = Vec::new();
+    for (s, it) in sweeps[ncold..].iter().zip(&c.bias.ic) {
+        assert_eq!(s.op.ic_target, Some(*it));
+        assert!((s.op.ic / it - 1.0).abs() <= 1e-4, "{}: Ic {}", s.op.label, s.op.ic);
+        assert!((s.op.vcb - c.bias.vcb).abs() <= 1e-4, "{}: VCB {}", s.op.label, s.op.vcb);
+        assert!(s.op.show.len() == 22 && s.op.gm > 0.0 && s.op.tj_rise > 0.0);
+        assert!(s.freqs.iter().zip(c.fit_freqs()).all(|(a, b)| (a / b - 1.0).abs() <= 1e-11));
+        assert_eq!(s.freqs.len(), c.fit_freqs().len());
+        assert_eq!(s.y3.len(), s.freqs.len());
+        steps.push((s.op.label.clone(), s.op.steps.unwrap(), s.op.ic, s.op.tj_rise));
+    }
+    // Y21 at the lowest frequency is about gm at a hot point (the collector takes the current)
+    let top = sweeps.last().unwrap();
+    assert!(top.y3[0][(1, 0)].re > 0.0);
+    println!("bench: ngspice {:.3} s, run folder {}", run.ngspice_seconds, run.dir.display());
+    for (l, n, ic, tj) in &steps {
+        println!("bench: {l}: {n} steps, Ic {ic:.9e} A, Tj rise {tj:.3} K");
+    }
+    // a second run is a cache hit with the same numbers
+    let (again, s2) = runs::run_bench(&c, &plain(&root)).unwrap();
+    assert!(again.cached);
+    assert_eq!(again.ngspice_seconds, 0.0);
+    assert_eq!(s2.len(), sweeps.len());
+    assert_eq!(s2.last().unwrap().op, sweeps.last().unwrap().op);
+    assert_eq!(s2.last().unwrap().y3, sweeps.last().unwrap().y3);
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn open_run_is_the_pads() {
+    let c = cfg();
+    let root = fresh_root("open");
+    let (run, freqs, y) = runs::run_open(&c, &plain(&root)).unwrap();
+    assert_eq!(freqs.len(), c.fit_freqs().len());
+    assert!(freqs.iter().zip(c.fit_freqs()).all(|(a, b)| (a / b - 1.0).abs() <= 1e-11));
+    let w = &c.wiring;
+    let mut worst: f64 = 0.0;
+    for (f, y) in freqs.iter().zip(&y) {
+        let jw = num_complex::Complex64::new(0.0, 2.0 * std::f64::consts::PI * f);
+        for (got, want) in [
+            (y[(0, 0)], jw * (w.cpbe + w.cpbc)),
+            (y[(0, 1)], -jw * w.cpbc),
+            (y[(1, 0)], -jw * w.cpbc),
+            (y[(1, 1)], jw * (w.cpce + w.cpbc)),
+        ] {
+            worst = worst.max((got - want).norm() / want.norm());
+        }
+    }
+    assert!(worst < 1e-9, "worst {worst:e}");
+    println!("open: ngspice {:.3} s, worst |Y - jwC|/|jwC| {worst:.2e}", run.ngspice_seconds);
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn reference_run() {
+    let c = cfg();
+    let root = fresh_root("reference");
+    let (run, sweeps) = runs::run_reference(&c, &plain(&root)).unwrap();
+    let mut all: Vec<f64> = c.bias.ic.iter().chain(&c.bias.ic_unseen).copied().collect();
+    all.sort_by(f64::total_cmp);
+    assert_eq!(sweeps.len(), all.len());
+    let fit = c.fit_freqs();
+    let unseen = c.unseen_freqs();
+    for (s, it) in sweeps.iter().zip(&all) {
+        assert!((s.op.ic / it - 1.0).abs() <= 1e-4, "{}: Ic {}", s.op.label, s.op.ic);
+        assert_eq!(s.freqs.len(), fit.len() + unseen.len());
+        for (k, f) in fit.iter().enumerate() {
+            assert!((s.freqs[2 * k] / f - 1.0).abs() <= 1e-11);
+        }
+        for (k, f) in unseen.iter().enumerate() {
+            assert!((s.freqs[2 * k + 1] / f - 1.0).abs() <= 1e-11);
+        }
+    }
+    println!("reference: ngspice {:.3} s", run.ngspice_seconds);
+    for s in &sweeps {
+        println!("reference: {}: {} steps", s.op.label, s.op.steps.unwrap());
+    }
+    // the reference deck's device and wiring agree with the bench's
+    let bench = runs::render_deck(DeckKind::Bench, &c, &plain(&root)).unwrap();
+    assert_eq!(deck::device_lines(&bench).unwrap(), deck::device_lines(&run.deck_text).unwrap());
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn twin_run_thermal_share_falls_with_frequency() {
+    let c = cfg();
+    let root = fresh_root("twin");
+    let (run, freqs, shares) = runs::run_twin(&c, &plain(&root)).unwrap();
+    assert_eq!(freqs.len(), shares.len());
+    assert!((freqs[0] / (c.frequency.start / 100.0) - 1.0).abs() < 1e-9);
+    let at = |f0: f64| {
+        let k = freqs.iter().position(|f| (f / f0 - 1.0).abs() < 1e-6).unwrap();
+        shares[k]
+    };
+    let (lo, hi) = (at(1e8), at(c.frequency.start));
+    for e in 0..4 {
+        assert!(lo[e] > hi[e], "entry {e}: {} at 100 MHz, {} at start", lo[e], hi[e]);
+    }
+    println!("twin: ngspice {:.3} s", run.ngspice_seconds);
+    for f0 in [1e8, 1e9, 6.30957344480193e9, 1e10, 1e11] {
+        let s = at(f0);
+        println!(
+            "twin: {f0:.3e} Hz: Z11 {:.3}%  Z12 {:.3}%  Z21 {:.3}%  Z22 {:.3}%",
+            100.0 * s[0],
+            100.0 * s[1],
+            100.0 * s[2],
+            100.0 * s[3]
+        );
+    }
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+const RC_DECK: &str = "* rc\nr1 a 0 1k\nc1 a 0 1p\nv1 a 0 dc 0 ac 1\n.control\nset wr_vecnames\nset wr_singlescale\noption numdgt=15\nac dec 10 1e6 1e9\nwrdata rc.dat i(v1)\n.endc\n.end\n";
+
+#[test]
+fn a_deck_with_an_error_line_fails() {
+    let root = fresh_root("error");
+    let deck = RC_DECK.replace("r1 a 0 1k\n", "r1 a 0 1k\n.lib cornerHBT.lib hbt_nokit\n");
+    let e = ngspice::run_fresh(&root, "e0", "probe", &deck, &[Expected::data("rc.dat", 31)]).unwrap_err();
+    assert!(matches!(e, NgspiceError::Log { .. } | NgspiceError::Exit { .. }), "{e}");
+    println!("error deck: {e}");
+    let deck = RC_DECK.replace("wrdata rc.dat i(v1)", "wrdata rc.dat i(v9)");
+    let e = ngspice::run_fresh(&root, "e1", "probe", &deck, &[Expected::data("rc.dat", 31)]).unwrap_err().to_string();
+    assert!(e.contains("probe run:") && e.contains("ngspice.log: line"), "{e}");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn short_missing_and_extra_files_fail() {
+    let root = fresh_root("files");
+    ngspice::run_fresh(&root, "f0", "probe", RC_DECK, &[Expected::data("rc.dat", 31)]).unwrap();
+    let e = ngspice::run_fresh(&root, "f1", "probe", RC_DECK, &[Expected::data("rc.dat", 32)]).unwrap_err().to_string();
+    assert!(e.contains("rc.dat: short: 31 data rows, the grid has 32"), "{e}");
+    let e = ngspice::run_fresh(&root, "f2", "probe", RC_DECK, &[Expected::data("rc.dat", 31), Expected::data("rc2.dat", 31)])
+        .unwrap_err()
+        .to_string();
+    assert!(e.contains("rc2.dat: missing"), "{e}");
+    let deck = RC_DECK.replace("wrdata rc.dat i(v1)", "wrdata rc.dat i(v1)\nwrdata old.dat i(v1)");
+    let e = ngspice::run_fresh(&root, "f3", "probe", &deck, &[Expected::data("rc.dat", 31)]).unwrap_err().to_string();
+    assert!(e.contains("extra file(s) the deck should not write: old.dat"), "{e}");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn a_bias_point_that_does_not_converge_fails_by_name() {
+    // 1e-30 A lies below the device's leakage: 40 clamped steps cannot reach it.
+    let mut v = bench_vars();
+    v.insert("cold_vr".into(), deck::num(0.0));
+    v.insert("ic_targets".into(), format!("{} {}", deck::num(2e-5), deck::num(1e-30)));
+    let text = deck::render("bench.sp.tpl", &v).unwrap();
+    let rows = cfg().fit_freqs().len();
+    let expected: Vec<Expected> = (0..3)
+        .flat_map(|kk| {
+            [
+                Expected::record(format!("op_{kk}.txt")),
+                Expected::record(format!("show_{kk}.txt")),
+                Expected::data(format!("bias_{kk}_p1.dat"), rows),
+                Expected::data(format!("bias_{kk}_p2.dat"), rows),
+                Expected::data(format!("bias_{kk}_p3.dat"), rows),
+            ]
+        })
+        .collect();
+    let root = fresh_root("noconv");
+    let e = ngspice::run_fresh(&root, "n0", "bench", &text, &expected).unwrap_err();
+    let s = e.to_string();
+    assert!(matches!(e, NgspiceError::NotConverged { .. }), "{s}");
+    assert!(s.contains("point 2 target 1E-30 A") && s.contains("after 40 steps"), "{s}");
+    // and through the cache, nothing is stored
+    let e = ngspice::run_deck(&root, None, "bench", &text, &expected).unwrap_err();
+    assert!(matches!(e, NgspiceError::NotConverged { .. }), "{e}");
+    assert!(!root.join("cache").exists() || std::fs::read_dir(root.join("cache")).unwrap().next().is_none());
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn side_by_side_runs_use_different_folders() {
+    let root = fresh_root("side");
+    let r2 = root.clone();
+    let a = std::thread::spawn(move || ngspice::run_fresh(&r2, "samekey", "probe", RC_DECK, &[Expected::data("rc.dat", 31)]));
+    let b = ngspice::run_fresh(&root, "samekey", "probe", RC_DECK, &[Expected::data("rc.dat", 31)]).unwrap();
+    let a = a.join().unwrap().unwrap();
+    assert_ne!(a.dir, b.dir);
+    assert_eq!(std::fs::read(a.dir.join("rc.dat")).unwrap(), std::fs::read(b.dir.join("rc.dat")).unwrap());
+    // and two cached runs of one deck side by side both succeed
+    let r3 = root.clone();
+    let c = std::thread::spawn(move || ngspice::run_deck(&r3, None, "probe", RC_DECK, &[Expected::data("rc.dat", 31)]));
+    let d = ngspice::run_deck(&root, None, "probe", RC_DECK, &[Expected::data("rc.dat", 31)]).unwrap();
+    let c = c.join().unwrap().unwrap();
+    assert!(c.dir.join("rc.dat").is_file() && d.dir.join("rc.dat").is_file());
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn signoff_corner_refused_before_any_run() {
+    // Outside sign-off's own environment SIGNOFF_TEMP is unset here: the run is refused, and
+    // no run folder is made.
+    if std::env::var_os("SIGNOFF_TEMP").is_some() {
+        panic!("SIGNOFF_TEMP is set in the test's environment; this test needs it unset");
+    }
+    let root = fresh_root("signoff");
+    let header = root.join("header.spice");
+    std::fs::write(&header, ".lib cornerHBT.lib hbt_typ\n.temp 85\n").unwrap();
+    let netlist = root.join("cells.spice");
+    std::fs::write(&netlist, runs::write_dut(&cfg(), "cell").unwrap()).unwrap();
+    let ctx = RunCtx { root: root.clone(), header: Some(header), netlist: Some(netlist) };
+    let e = runs::run_bench(&cfg(), &ctx).unwrap_err().to_string();
+    assert!(e.contains("SIGNOFF_TEMP is required"), "{e}");
+    assert!(!root.join("runs").exists());
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn dut_netlist_loads_in_ngspice() {
+    let c = cfg();
+    let root = fresh_root("dut");
+    let cell = runs::write_dut(&c, "npn13g2_nx1_typ_cell").unwrap();
+    std::fs::write(root.join("cell.sp"), &cell).unwrap();
+    let deck = format!(
+        "* dut\n.lib cornerHBT.lib hbt_typ\n.include \"{}\"\nvb b 0 dc 0.85\nvc c 0 dc 1.4\nxd c b 0 0 npn13g2_nx1_typ_cell\n\
+         .control\noption numdgt=15\nop\nprint -i(vc) > ic.txt\n.endc\n.end\n",
+        root.join("cell.sp").display()
+    );
+    let o = ngspice::run_fresh(&root.join("runs"), "d0", "dut", &deck, &[Expected::record("ic.txt")]).unwrap();
+    let t = std::fs::read_to_string(o.dir.join("ic.txt")).unwrap();
+    let ic: f64 = t.split('=').nth(1).unwrap().trim().parse().unwrap();
+    assert!(ic > 1e-4 && ic < 3e-3, "{ic}");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn ngspice_grid_equals_log_grid_where_the_floor_rounds_down() {
+    // Given log_grid's own last point as its stop, ngspice took one step less on the first two
+    // grids (floor of 14.999999999999998); the decks' stop is raised by runs::STOP_NUDGE.
+    let root = fresh_root("grid");
+    for (pd, start, stop) in [(13, 1.7e10, 2.5e11), (25, 1.7e10, 2.5e11), (20, 1e10, 3e11)] {
+        let mut c = cfg();
+        c.frequency.per_decade = pd;
+        c.frequency.start = start;
+        c.frequency.stop = stop;
+        let (_, freqs, _) = runs::run_open(&c, &plain(&root)).unwrap();
+        let want = c.fit_freqs();
+        assert_eq!(freqs.len(), want.len(), "per_decade {pd}, {start:e} to {stop:e} Hz");
+        assert!(freqs.iter().zip(&want).all(|(a, b)| (a / b - 1.0).abs() <= 1e-11));
+    }
+    std::fs::remove_dir_all(&root).unwrap();
+}
