@@ -62,7 +62,10 @@ fn load(p: &Path, corner: &Option<String>) -> Result<Config> {
 }
 
 fn run_one(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<()> {
-    let o = pipeline::run_config(cfg, ctx, pending)?;
+    let o = match pipeline::run_config(cfg, ctx, pending)? {
+        pipeline::Run::Done(o) => o,
+        pipeline::Run::Stopped { reason, .. } => bail!("{reason}"),
+    };
     radiohbt_extract::report::write_all(&o, pending)?;
     let missed: Vec<String> = o.checks.iter().filter(|c| !c.passes()).map(|c| format!("{} {:.3}%", c.name, c.worst)).collect();
     eprintln!(
@@ -111,12 +114,23 @@ fn real_main(cli: Cli) -> Result<()> {
             }
             let cfg = Config::load(&config)?;
             let keys = radiohbt_extract::validate::pending_keys(&pending)?;
-            let o = pipeline::run_config(&cfg, &ctx, &keys)?;
-            radiohbt_extract::report::write_all(&o, &keys)?;
-            for (n, v) in pipeline::figures(&o) {
+            // A run stopped at a failed invariant prints the figures measured up to there; the
+            // rows of the steps not run then fail as not measured. A failed simulation or a
+            // refused step is an error (exit status 1).
+            let (figs, stopped) = match pipeline::run_config(&cfg, &ctx, &keys)? {
+                pipeline::Run::Done(o) => {
+                    radiohbt_extract::report::write_all(&o, &keys)?;
+                    (pipeline::figures(&o), None)
+                }
+                pipeline::Run::Stopped { figures, reason } => (figures, Some(reason)),
+            };
+            for (n, v) in figs {
                 if let Some(v) = v {
                     println!("{n} = {v:.9e}");
                 }
+            }
+            if let Some(r) = stopped {
+                eprintln!("radiohbt-extract: {r}");
             }
             Ok(())
         }

@@ -136,7 +136,14 @@ fn note(run: &DeckRun, t: &mut Timing) {
     }
 }
 
-pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Outcome> {
+/// A configuration's run: done, or stopped at an invariant whose failure voids every later step
+/// (the figures measured up to there stand; the rest are absent and their rows fail).
+pub enum Run {
+    Done(Box<Outcome>),
+    Stopped { figures: Vec<(String, Option<f64>)>, reason: String },
+}
+
+pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run> {
     let t0 = std::time::Instant::now();
     let mut timing = Timing { ngspice_seconds: 0.0, total_seconds: 0.0, runs_cached: 0, runs: 0 };
     if let Some(n) = &ctx.netlist {
@@ -159,7 +166,7 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Outc
     let hot_sweeps: Vec<&Sweep> = sweeps.iter().filter(|s| s.op.cold_reverse.is_none()).collect();
     let hot: Vec<Point> = hot_sweeps.iter().map(|s| to_point(s)).collect();
     let bias_steps: Vec<(String, Option<u32>)> = hot_sweeps.iter().map(|s| (s.op.label.clone(), s.op.steps)).collect();
-    let extraction = crate::extract::extract_all(
+    let extraction = match crate::extract::extract_all(
         (&of, &oy),
         [cfg.wiring.cpbe, cfg.wiring.cpbc, cfg.wiring.cpce],
         &cold,
@@ -167,8 +174,16 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Outc
         geometry.ratio,
         cfg.bias.vcb,
         cfg.corner.temp,
-    )
-    .with_context(|| format!("configuration {}", cfg.name))?;
+    ) {
+        Ok(e) => e,
+        Err(crate::extract::ExtractError::Stopped { step, msg, figures }) => {
+            return Ok(Run::Stopped {
+                figures,
+                reason: format!("configuration {}: stopped after step {step}: {msg}", cfg.name),
+            });
+        }
+        Err(e) => return Err(anyhow::Error::new(e).context(format!("configuration {}", cfg.name))),
+    };
     let mut beta = Vec::new();
     for (h, s) in extraction.hot.iter().zip(&hot_sweeps) {
         let a = h.elements.alpha0;
@@ -189,7 +204,7 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Outc
         &crate::deck::device_lines(&reference.deck_text)?,
     );
     timing.total_seconds = t0.elapsed().as_secs_f64();
-    Ok(Outcome {
+    Ok(Run::Done(Box::new(Outcome {
         config: cfg.name.clone(),
         corner: cfg.corner.hbt.clone(),
         thermal,
@@ -203,7 +218,7 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Outc
         timing,
         out_dir: out_dir(ctx, cfg),
         reference: refs,
-    })
+    })))
 }
 
 /// The figures that the sign-off rows read, `name = value`; a figure with no value is left out
@@ -221,7 +236,8 @@ pub fn figures(o: &Outcome) -> Vec<(String, Option<f64>)> {
         ("deck_mismatches".into(), Some(o.deck_mismatches as f64)),
         ("z_unseen_worst_err_pct".into(), o.z_unseen),
     ];
-    // Printed figures with no bound of the specification.
+    // Printed figures with no bound of the specification (some bounded by the project's goals).
+    v.push(("deembed_residual_pct".into(), e.pads.deembedded_residual_pct));
     let written = o.checks.iter().filter(|c| !c.unseen_current && c.passes()).count();
     v.push(("biases_written".into(), Some(written as f64)));
     v.push(("biases_missed".into(), Some(o.checks.iter().filter(|c| !c.passes()).count() as f64)));

@@ -141,6 +141,18 @@ pub fn re_iteration(c: &mut Cold, p0: &Point, hot: &[&Point], re0: f64) -> Resul
     let mut last_delta = f64::NAN;
     let mut lfits = Vec::new();
     for step in 1..=MAX_STEPS {
+        // Row re_below_cold's invariant, on every RE the iteration takes (the first guess too):
+        // the cold Re(Z12) saturation holds RE plus shares of RBI and RBX, so RE lies below it.
+        if !(re < c.r12) {
+            return Err(ExtractError::Stopped {
+                step: STEP,
+                msg: format!(
+                    "RE iteration step {step}: RE = {re:.4} Ohm is not below the cold Re(Z12) saturation {:.4} Ohm; the cold step cannot hold it",
+                    c.r12
+                ),
+                figures: vec![("re_margin_ohm".into(), Some(c.r12 - re))],
+            });
+        }
         cold::resistances(c, re)?;
         lfits = cold::inductances(c, p0, re)?;
         let o = outer_of(c, re);

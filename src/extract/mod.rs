@@ -25,7 +25,15 @@ pub enum ExtractError {
     Algebra { step: &'static str, source: TwoPortError },
     #[error("extraction step {step}: network: {msg}")]
     Network { step: &'static str, msg: String },
+    /// An invariant failed its bound with later steps resting on it: the chain stops there and
+    /// the figures measured so far stand; the rest are not measured (their rows fail).
+    #[error("stopped after step {step}: {msg}")]
+    Stopped { step: &'static str, msg: String, figures: Vec<(String, Option<f64>)> },
 }
+
+/// The de-embedding invariant's bound, in percent of the placed Cpce: the specification's bound
+/// for pad errors (row pad_open) taken for the project's own pad figure. Past it the chain stops.
+pub const DEEMBED_RESIDUAL_MAX_PCT: f64 = 0.01;
 
 pub(crate) fn fit(step: &'static str, name: &str, x: &[f64], y: &[f64]) -> Result<LineFit, ExtractError> {
     crate::fit::fit_line(x, y).map_err(|source| ExtractError::Fit { step, fit: name.to_string(), source })
@@ -180,17 +188,37 @@ pub fn extract_all(
     vcb: f64,
     temp_c: f64,
 ) -> Result<Extraction, ExtractError> {
-    let pads = pads::extract(open.0, open.1, placed_pads)?;
+    let mut pads = pads::extract(open.0, open.1, placed_pads)?;
+    let (cpbe, cpbc, cpce) = (pads.cpbe, pads.cpbc, pads.cpce);
     let deembed = |p: &Point| -> Point {
         let mut q = p.clone();
         for (f, y) in q.freqs.iter().zip(q.y3.iter_mut()) {
-            let yp = crate::twoport::pad_y2(pads.cpbe, pads.cpbc, pads.cpce, omega(*f));
+            let yp = crate::twoport::pad_y2(cpbe, cpbc, cpce, omega(*f));
             *y = crate::twoport::deembed_y3(y, &yp);
         }
         q
     };
     let mut cold_d: Vec<Point> = cold.iter().map(deembed).collect();
     cold_d.sort_by(|a, b| a.cold_reverse.partial_cmp(&b.cold_reverse).unwrap_or(std::cmp::Ordering::Equal));
+    let zero = cold_d
+        .first()
+        .filter(|p| p.cold_reverse == Some(0.0) && !p.y3.is_empty())
+        .ok_or_else(|| ExtractError::Step { step: "pads", msg: "the zero-bias cold point is missing".into() })?;
+    let yo = alg("pads", crate::twoport::z2_bn_open(&zero.y3[0]).and_then(|z| crate::twoport::z_to_y(&z)))?;
+    pads::residual(&mut pads, zero.freqs[0], &yo, placed_pads[2]);
+    let resid = pads.deembedded_residual_pct.unwrap_or(f64::NAN);
+    if !(resid <= DEEMBED_RESIDUAL_MAX_PCT) {
+        return Err(ExtractError::Stopped {
+            step: "pads",
+            msg: format!(
+                "the de-embedded cold device keeps {resid:.4}% of Cpce between collector and emitter (bound {DEEMBED_RESIDUAL_MAX_PCT}%); every later step rests on the de-embedding and is not run"
+            ),
+            figures: vec![
+                ("pad_worst_err_pct".into(), Some(pads.worst_err_pct)),
+                ("deembed_residual_pct".into(), pads.deembedded_residual_pct),
+            ],
+        });
+    }
     let mut hot_d: Vec<Point> = hot.iter().map(deembed).collect();
     hot_d.sort_by(|a, b| a.ic.partial_cmp(&b.ic).unwrap_or(std::cmp::Ordering::Equal));
     if hot_d.is_empty() {
@@ -200,7 +228,19 @@ pub fn extract_all(
     let hot_refs: Vec<&Point> = hot_d.iter().collect();
     let mut c = cold::prepare(&cold_refs, ratio, vcb)?;
     let re0 = hot::first_re(hot_refs[hot_refs.len() - 1])?;
-    let (outer, re_iteration, lfits) = hot::re_iteration(&mut c, cold_refs[0], &hot_refs, re0)?;
+    let (outer, re_iteration, lfits) = match hot::re_iteration(&mut c, cold_refs[0], &hot_refs, re0) {
+        Ok(r) => r,
+        Err(ExtractError::Stopped { step, msg, figures }) => {
+            let mut f = vec![
+                ("pad_worst_err_pct".to_string(), Some(pads.worst_err_pct)),
+                ("deembed_residual_pct".to_string(), pads.deembedded_residual_pct),
+                ("cold_sat_worst_residual_pct".to_string(), Some(c.sat_worst_residual_pct)),
+            ];
+            f.extend(figures);
+            return Err(ExtractError::Stopped { step, msg, figures: f });
+        }
+        Err(e) => return Err(e),
+    };
     c.fits.extend(lfits);
     let re_lines = hot::re_lines(&hot_refs, &outer, temp_c)?;
     let pad_vals = [pads.cpbe, pads.cpbc, pads.cpce];

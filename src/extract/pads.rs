@@ -13,7 +13,15 @@ pub struct Pads {
     pub cpbe: f64,
     pub cpbc: f64,
     pub cpce: f64,
-    /// Worst |extracted - placed| / placed over the three, in percent (row pad_open).
+    /// Worst |extracted - placed| / placed over the three, in percent.
+    pub extracted_err_pct: f64,
+    /// What the de-embedded cold device keeps of the pads: its collector-emitter capacitance with
+    /// bn open, Im(Y22 + Y12)/w at the lowest fit frequency, against the placed Cpce, in percent.
+    /// The device has no collector-emitter element (the substrate branch floats with bn open),
+    /// so this is near zero when the pads are removed and 200% when they are added (set by
+    /// `residual`). The project's own invariant (figure deembed_residual_pct), not row pad_open.
+    pub deembedded_residual_pct: Option<f64>,
+    /// Row pad_open: the extracted pads against the placed ones (the same as extracted_err_pct).
     pub worst_err_pct: f64,
 }
 
@@ -41,7 +49,15 @@ pub fn extract(freqs: &[f64], y: &[M2], placed: [f64; 3]) -> Result<Pads, Extrac
         }
         worst = worst.max(100.0 * (got - want).abs() / want);
     }
-    Ok(Pads { cpbe, cpbc, cpce, worst_err_pct: worst })
+    Ok(Pads { cpbe, cpbc, cpce, extracted_err_pct: worst, deembedded_residual_pct: None, worst_err_pct: worst })
+}
+
+/// Sets the de-embedding residual from the zero-bias cold point's bn-open Y (pads removed).
+pub fn residual(p: &mut Pads, f: f64, yo: &M2, placed_cpce: f64) {
+    let w = 2.0 * std::f64::consts::PI * f;
+    let c_ce = (yo[(1, 1)] + yo[(0, 1)]).im / w;
+    let r = 100.0 * c_ce.abs() / placed_cpce;
+    p.deembedded_residual_pct = Some(r);
 }
 
 #[cfg(test)]

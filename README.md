@@ -1,0 +1,51 @@
+# radiohbt-extract
+
+Small-signal models of IHP SG13G2's `npn13G2` HBT and the wiring placed around it, for the
+integrators of bipolar CML and emitter-follower output cells. The tool applies the fully analytic
+T-equivalent extraction of *Stepping Toward Standard Methods of Small-Signal Parameter Extraction for
+HBT's* (Sotoodeh et al., IEEE Transactions on Electron Devices 47(6), June 2000) to Z-parameters
+from its own ngspice runs of the kit's VBIC model, with no numerical optimisation, and proves the
+network at bias points and frequencies that no fit used.
+
+## The two commands
+
+    bash scripts/main.sh     # set up (packages, build) and run the main job: configs/npn13g2_nx1_typ.toml
+    bash scripts/test.sh     # the tests: cargo test, then signoff run signoff/radiohbt.toml
+
+`scripts/main.sh` writes `build/out/npn13g2_nx1_typ/typ/`: `elements.csv` and `elements.json` (one
+row per bias point that passed the unseen-point check), `report.md` (every fit with its window,
+slope, intercept and residual; the 1/Ic plots; the proof per bias point), a Touchstone pair per
+written bias point (`bench_*.s2p`, the reference deck; `rebuilt_*.s2p`, the extracted network) and
+`misses.txt` (each bias point that missed, with its measured error and its pending-list key).
+
+## Sign-off
+
+The project needs `signoff`, the machine's tested sign-off command (`signoff help`). Its last line
+is the verdict, and only `SIGNOFF PASS` is signed off; `scripts/test.sh` also accepts `SIGNOFF OPEN`
+while every open item stands on `signoff/pending` with its reason, and never with an accuracy row
+on that list. The specification's locked part is `signoff/radiohbt.limits.toml` (a copy of the
+lock); `signoff/radiohbt.toml` adds the cell netlist, the bench (`radiohbt-extract bench`) and the
+project's goals. `signoff/pending` lists what is not met or not built yet.
+
+## Needs
+
+On the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`, with its ngspice
+`.spiceinit`), `$PYTHON_EXE` with the `klayout` module (the npn13G2 PCell's geometry), Rust (rustup
+under `/root/.rustup`) and `signoff`. `scripts/setup.sh` installs the Debian packages it uses
+(`patch`, `rsync`), checks the rest by name and builds with `cargo build --release --locked`.
+Every ngspice run gets `PDK=ihp-sg13g2`, the kit's `.spiceinit` beside its deck, one thread, and a
+fresh run folder; results are cached by content under `build/cache/`.
+
+## Commands
+
+    radiohbt-extract run configs/*.toml -j 8 [--corner typ]    # all steps; cache used
+    radiohbt-extract check configs/*.toml                      # refuse a bad configuration, run nothing
+    radiohbt-extract netlist CONFIG --name CELL -o FILE        # the cell netlist (device and wiring)
+    radiohbt-extract bench --config CONFIG                     # sign-off's bench: prints name = value
+
+## Documents
+
+`docs/method.md` derives every relation the extraction uses from the network of the plan's section 3
+and gives the measured size of each approximation; `docs/review.md` holds the design review's
+findings D1 to D16 and this project's own, each with the test or run that shows it;
+`doc/design_review.rst` the cases of the second review of the plan.
