@@ -204,6 +204,7 @@ pub fn deck_mismatches(a: &BTreeMap<String, BTreeMap<String, f64>>, b: &BTreeMap
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::extract::HotResult;
 
     fn check(name: &str, worst: f64) -> BiasCheck {
         BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, worst_pct: [worst, 0.0, 0.0, 0.0], worst, points: 5 }
@@ -224,6 +225,46 @@ mod tests {
         // Everything listed: the figure is absent, never 0.
         let keys = vec![miss_key("c", "ic=2e-3"), miss_key("c", "ic=1e-3")];
         assert_eq!(z_unseen_figure(&a, "c", &keys).unwrap(), None);
+    }
+
+    #[test]
+    fn compare_reads_a_known_scaling_error() {
+        // Reference Z 1.03 times the network's: |dZ|/|Zref| = 0.03/1.03 on every entry.
+        let el = crate::extract::testdata::elements();
+        let mut p = crate::extract::testdata::point(&el, 5e-4);
+        for y in p.y3.iter_mut() {
+            *y /= C64::from(1.03);
+        }
+        let w = compare(&el, &p, &[0, 5, 29]).unwrap();
+        for e in w {
+            assert!((e - 100.0 * 0.03 / 1.03).abs() < 1e-9, "{e}");
+        }
+        assert!(compare(&el, &p, &[]).is_err());
+    }
+
+    #[test]
+    fn elements_interpolate_in_inverse_ic_off_grid_and_in_the_last_interval() {
+        // Three fit currents whose values all differ; re and re*Cbe are linear in 1/Ic.
+        let base = crate::extract::testdata::elements();
+        let mk = |ic: f64, rej: f64, cbe: f64, rbi: f64| HotResult {
+            label: format!("{ic}"),
+            ic,
+            elements: Elements { rej, cbe, rbi, ..base.clone() },
+            fits: vec![],
+        };
+        let hot = vec![mk(1e-4, 260.0, 4e-15, 70.0), mk(2e-4, 131.0, 5e-15, 64.0), mk(4e-4, 66.0, 7e-15, 55.0)];
+        for (ic, lo, hi) in [(1.5e-4, 0, 1), (3e-4, 1, 2)] {
+            let t = (1.0 / ic - 1.0 / hot[lo].ic) / (1.0 / hot[hi].ic - 1.0 / hot[lo].ic);
+            let e = elements_at(&hot, ic).unwrap();
+            let (a, b) = (&hot[lo].elements, &hot[hi].elements);
+            let rej = a.rej + t * (b.rej - a.rej);
+            let tau = a.rej * a.cbe + t * (b.rej * b.cbe - a.rej * a.cbe);
+            assert!((e.rej - rej).abs() < 1e-9 * rej, "re at {ic}");
+            assert!((e.cbe - tau / rej).abs() < 1e-9 * e.cbe, "Cbe at {ic}");
+            assert!((e.rbi - (a.rbi + t * (b.rbi - a.rbi))).abs() < 1e-9, "RBI at {ic}");
+        }
+        assert!(elements_at(&hot, 5e-4).is_err());
+        assert!(elements_at(&hot, 0.9e-4).is_err());
     }
 
     #[test]

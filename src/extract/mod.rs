@@ -256,3 +256,128 @@ pub fn extract_all(
     }
     Ok(Extraction { pads, cold: c, outer, re_iteration, re_lines, hot: results })
 }
+
+#[cfg(test)]
+pub(crate) mod testdata {
+    use super::*;
+
+    /// A synthetic element set, every value different, SG13G2-like but not the kit's.
+    pub fn elements() -> Elements {
+        Elements {
+            cpbe: 7.5e-15,
+            cpbc: 2.5e-15,
+            cpce: 5.5e-15,
+            lb: 28e-12,
+            le: 13e-12,
+            lc: 22e-12,
+            cbeo: 0.25e-15,
+            cbco: 0.5e-15,
+            rbx: 33.0,
+            re: 27.0,
+            rcx: 60.0,
+            rci: 45.0,
+            rbi: 71.0,
+            cbcx: 0.9e-15,
+            rbcx: None,
+            rbp: 19.0,
+            cbci: 0.34e-15,
+            rbci: Some(3.0e6),
+            rej: 41.0,
+            cbe: 9.0e-15,
+            alpha0: 0.9983,
+            tau_a: 0.37e-12,
+            tau_d: 0.0,
+            ccs: 1.05e-15,
+            rsub: 450.0,
+            csub: 18e-15,
+        }
+    }
+
+    /// A hot point whose three-port Y is the exact network's (pads in), on the fit grid.
+    pub fn point(el: &Elements, ic: f64) -> Point {
+        let freqs = crate::config::log_grid(10e9, 300e9, 20);
+        let y3 = freqs.iter().map(|f| crate::network::y3(el, *f).unwrap()).collect();
+        Point {
+            label: "synthetic".into(),
+            cold_reverse: None,
+            ic,
+            ib: ic * (1.0 - el.alpha0) / el.alpha0,
+            vbe: 0.85,
+            vce: 1.35,
+            tj_rise: 0.0,
+            gm: el.alpha0 / el.rej,
+            freqs,
+            y3,
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_peel_returns_the_intrinsic_elements_of_an_exact_network() {
+        let el = testdata::elements();
+        let mut p = testdata::point(&el, 6.3e-4);
+        for (f, y) in p.freqs.iter().zip(p.y3.iter_mut()) {
+            *y = crate::twoport::deembed_y3(y, &crate::twoport::pad_y2(el.cpbe, el.cpbc, el.cpce, omega(*f)));
+        }
+        let o = Outer {
+            lb: el.lb,
+            le: el.le,
+            lc: el.lc,
+            cbeo: el.cbeo,
+            cbco: el.cbco,
+            rbx: el.rbx,
+            re: el.re,
+            rcx: el.rcx,
+            rbp: el.rbp,
+            cbcx: el.cbcx,
+            rci: el.rci,
+        };
+        let h = hot::hot_point(&p, &o, [el.cpbe, el.cpbc, el.cpce]).unwrap();
+        let e = &h.elements;
+        let rel = |a: f64, b: f64| (a - b).abs() / b.abs();
+        assert!(rel(e.rbi, el.rbi) < 1e-9, "RBI {}", e.rbi);
+        assert!(rel(e.rej, el.rej) < 1e-9, "re {}", e.rej);
+        assert!(rel(e.cbe, el.cbe) < 1e-9, "Cbe {}", e.cbe);
+        assert!(rel(e.cbci, el.cbci) < 1e-9, "Cbci {}", e.cbci);
+        assert!(rel(e.rbci.unwrap(), el.rbci.unwrap()) < 1e-6, "Rbci {:?}", e.rbci);
+        assert!(rel(e.alpha0, el.alpha0) < 1e-12, "alpha0 {}", e.alpha0);
+        assert!(rel(e.tau_a, el.tau_a) < 1e-9, "tauA {}", e.tau_a);
+        // RE + re of the emitter block: the low-frequency limit is exact for a constant re.
+        assert!(rel(hot::re_plus_rej(&p, &o).unwrap(), el.re + el.rej) < 1e-9);
+        // The substrate branch from port 3 with everything else known.
+        let s = substrate::extract(&p, &h.elements).unwrap();
+        assert!(rel(s.rsub, el.rsub) < 1e-9 && rel(s.csub, el.csub) < 1e-9 && rel(s.ccs, el.ccs) < 1e-9, "{s:?}");
+    }
+
+    #[test]
+    fn a_wrong_re_moves_the_emitter_block_by_the_same_amount() {
+        // RE 10% high in the outer part: RE + re read from the data stays the data's to 1%,
+        // so the line's intercept carries the error back (the RE iteration's fixed point).
+        let el = testdata::elements();
+        let mut p = testdata::point(&el, 6.3e-4);
+        for (f, y) in p.freqs.iter().zip(p.y3.iter_mut()) {
+            *y = crate::twoport::deembed_y3(y, &crate::twoport::pad_y2(el.cpbe, el.cpbc, el.cpce, omega(*f)));
+        }
+        let mut o = Outer {
+            lb: el.lb,
+            le: el.le,
+            lc: el.lc,
+            cbeo: el.cbeo,
+            cbco: el.cbco,
+            rbx: el.rbx,
+            re: el.re * 1.1,
+            rcx: el.rcx,
+            rbp: el.rbp,
+            cbcx: el.cbcx,
+            rci: el.rci,
+        };
+        let got = hot::re_plus_rej(&p, &o).unwrap();
+        assert!((got - (el.re + el.rej)).abs() / (el.re + el.rej) < 0.01, "{got}");
+        o.re = el.re;
+        assert!((hot::re_plus_rej(&p, &o).unwrap() - (el.re + el.rej)).abs() < 1e-6);
+    }
+}

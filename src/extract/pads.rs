@@ -77,6 +77,31 @@ mod tests {
     }
 
     #[test]
+    fn just_past_the_bound_reads_past_it() {
+        let f: Vec<f64> = (0..6).map(|k| 1e10 * 1.5f64.powi(k)).collect();
+        let y: Vec<M2> = f.iter().map(|f| pad_y2(8e-15, 3e-15, 6e-15, 2.0 * std::f64::consts::PI * f)).collect();
+        // Cpce placed 0.0101% away from the simulated one.
+        let p = extract(&f, &y, [8e-15, 3e-15, 6e-15 / (1.0 + 1.01e-4)]).unwrap();
+        assert!(p.worst_err_pct > 0.01 && p.worst_err_pct < 0.0102, "{}", p.worst_err_pct);
+    }
+
+    #[test]
+    fn deembedding_residual_reads_what_is_left_of_cpce() {
+        let mut p = Pads { cpbe: 8e-15, cpbc: 3e-15, cpce: 6e-15, extracted_err_pct: 0.0, deembedded_residual_pct: None, worst_err_pct: 0.0 };
+        let f = 1e10;
+        let w = 2.0 * std::f64::consts::PI * f;
+        // The pads added instead of subtracted leave 2 Cpce between collector and emitter.
+        let y = pad_y2(2.0 * 8e-15, 2.0 * 3e-15, 2.0 * 6e-15, w);
+        residual(&mut p, f, &y, 6e-15);
+        assert!((p.deembedded_residual_pct.unwrap() - 200.0).abs() < 1e-9);
+        // Nothing left: 0; one part in 1e4 of Cpce left: 0.01%.
+        residual(&mut p, f, &pad_y2(1e-15, 1e-15, 0.0, w), 6e-15);
+        assert!(p.deembedded_residual_pct.unwrap() < 1e-9);
+        residual(&mut p, f, &pad_y2(0.0, 0.0, 6e-19, w), 6e-15);
+        assert!((p.deembedded_residual_pct.unwrap() - 0.01).abs() < 1e-9);
+    }
+
+    #[test]
     fn too_few_points_fail() {
         let f = vec![1e10, 2e10];
         let y: Vec<M2> = f.iter().map(|f| pad_y2(8e-15, 3e-15, 6e-15, 2.0 * std::f64::consts::PI * f)).collect();
