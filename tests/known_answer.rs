@@ -1,4 +1,4 @@
-//! Known-answer test of the extraction (plan sections 6 and 7; docs/known_answer.md).
+//! Known-answer test of the extraction (plan sections 6 and 7; docs/method.md, section 8).
 //!
 //! A synthetic element set, every value different and SG13G2-like but not the kit's, gives
 //! three-port Y data (pads in) at the fit grid, 10 GHz to 300 GHz at 20 points a decade: 25 cold
@@ -15,7 +15,7 @@
 //! lines on the exact outer network, substrate step on the exact elements), so that the errors
 //! of the full run are traced to the second pad method and the cold saturations.
 //!
-//! `cargo test --test known_answer -- --nocapture` prints the tables of docs/known_answer.md.
+//! `cargo test --test known_answer -- --nocapture` prints the tables of docs/method.md, section 8.
 
 use radiohbt_extract::config::log_grid;
 use radiohbt_extract::elements::Elements;
@@ -340,7 +340,7 @@ fn table_check_fails_just_past_a_bound() {
     }
 }
 
-// Why each bound is what it is (measured errors in docs/known_answer.md).
+// Why each bound is what it is (measured errors in docs/method.md, section 8).
 const EXACT_PADS: &str = "exact: Im(Y) of the open structure; rounding only";
 const PAD2_CBEO: &str = "second pad method: central differences at h = 0.05 V bias -C'/C'' by O(h^2) \
     (-0.83% on exact totals), and the second difference lifts the totals' 3e-6 w^2-intercept error to a further -1.1%";
@@ -556,7 +556,7 @@ fn refused_inputs_name_the_cause() {
     assert!(e.contains("area ratio Cbci/Cbcx 0 is not above 0"), "{e}");
 }
 
-/// Where the errors of the full run come from (figures for docs/known_answer.md, printed, not
+/// Where the errors of the full run come from (figures for docs/method.md, section 8, printed, not
 /// bounded): each approximation alone, every other input exact.
 #[test]
 fn error_sources() {

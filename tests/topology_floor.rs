@@ -19,7 +19,7 @@
 //! subcircuit, sg13g2_hbt_mod.lib).
 //!
 //! The bound: the full network within 5% on every entry at every fit current, bn on the emitter.
-//! Table: `cargo test --test topology_floor -- --nocapture` (docs/topology_floor.md).
+//! Table: `cargo test --test topology_floor -- --nocapture` (docs/method.md, section 9).
 //! The bench's cache lives under target/ (CARGO_TARGET_TMPDIR/topology_floor) and is reused.
 
 use anyhow::{Context, Result, anyhow, bail};

@@ -180,7 +180,6 @@ pub fn re_iteration(c: &mut Cold, p0: &Point, hot: &[&Point], re0: f64) -> Resul
 /// The figures of the 1/Ic plots for the outer network in force.
 pub fn re_lines(hot: &[&Point], o: &Outer, temp_c: f64) -> Result<ReLines, ExtractError> {
     let (lg, ng) = gm_line(hot, o)?;
-    let xg: Vec<f64> = hot.iter().map(|p| 1.0 / p.gm).collect();
     let gm_fit = NamedFit::new(
         "RE + re against 1/gm",
         "1/gm (Ohm)",
@@ -189,7 +188,6 @@ pub fn re_lines(hot: &[&Point], o: &Outer, temp_c: f64) -> Result<ReLines, Extra
         &lg,
         "values",
     );
-    let _ = xg;
     let mut x = Vec::new();
     let mut y = Vec::new();
     let mut y11 = Vec::new();
@@ -236,7 +234,6 @@ pub fn hot_point(p: &Point, o: &Outer, pads: [f64; 3]) -> Result<HotResult, Extr
     let mut b_e = Vec::new();
     let mut b_bc = Vec::new();
     let mut g_bc = Vec::new();
-    let mut ia_re = Vec::new();
     let mut ia_im = Vec::new();
     let mut inv_a2 = Vec::new();
     for (f, y3) in p.freqs.iter().zip(&p.y3) {
@@ -254,7 +251,6 @@ pub fn hot_point(p: &Point, o: &Outer, pads: [f64; 3]) -> Result<HotResult, Extr
         g_bc.push(ybc.re);
         let a = (zi[(0, 1)] - zi[(1, 0)]) / zbc;
         let ia = C64::from(1.0) / a;
-        ia_re.push(ia.re);
         ia_im.push(ia.im);
         inv_a2.push(1.0 / a.norm_sqr());
     }
@@ -266,7 +262,14 @@ pub fn hot_point(p: &Point, o: &Outer, pads: [f64; 3]) -> Result<HotResult, Extr
     fits.push(NamedFit::new("Im(1/ze) against w (Cbe)", "w (rad/s)", "Im(1/ze) (S)", win.clone(), &le, "range"));
     let lbc = fit(STEP, &format!("{}: Im(1/zbc) against w", p.label), &w, &b_bc)?;
     fits.push(NamedFit::new("Im(1/zbc) against w (Cbci)", "w (rad/s)", "Im(1/zbc) (S)", win.clone(), &lbc, "range"));
+    // Rbci: resolved when the mean junction conductance stands clear of its own uncertainty
+    // (three standard errors of the mean over the grid) and of the arithmetic's noise against
+    // the junction's susceptance; otherwise unresolved, the paper's large value (open).
     let gbc = mean(&g_bc);
+    let n = g_bc.len() as f64;
+    let sd = (g_bc.iter().map(|g| (g - gbc).powi(2)).sum::<f64>() / (n - 1.0)).sqrt();
+    let bmax = b_bc.iter().map(|b| b.abs()).fold(0.0, f64::max);
+    let rbci_resolved = gbc > 3.0 * sd / n.sqrt() && gbc > 1e-9 * bmax;
     // alpha0 is the common-base DC current gain (the paper's definition under eq. (A9)), from
     // the same run's operating point: the 1/|alpha|^2 line of Fig. 7 extrapolates it from 10 GHz
     // up, where 1 - alpha0 (about 0.002) is far below what the band resolves (second review,
@@ -307,7 +310,7 @@ pub fn hot_point(p: &Point, o: &Outer, pads: [f64; 3]) -> Result<HotResult, Extr
         rbp: o.rbp,
         cbci,
         // The paper: where the junction conductance is not resolved, a large value (open).
-        rbci: if gbc > 0.0 { Some(1.0 / gbc) } else { None },
+        rbci: if rbci_resolved { Some(1.0 / gbc) } else { None },
         rej,
         cbe,
         alpha0,

@@ -224,8 +224,235 @@ frequency from which every share passes. Here: 0.084% at 10 GHz; the lowest pass
 3.98 GHz. (The decks' helper measured 7.7% at 1 GHz and 0.20% at 6.3 GHz for Z11 at 2.5 mA, about a
 third of the planning figures 26% and 0.65%; the difference is not explained yet.)
 
-## 8. Known answer and topology floor
+## 8. Known-answer test of the extraction
 
-See `docs/known_answer.md` (the extraction on a synthetic element set built with the exact model)
-and `docs/topology_floor.md` (the network fed with the instance's own operating-point values
-against ngspice, finding D16).
+Produced by `cargo test --test known_answer -- --nocapture` (source: `tests/known_answer.rs`; the
+tables below are its printed output, rounded). No ngspice run is involved: the data come from the
+section-3 network itself, so every element of the answer is known.
+
+### Data
+
+A synthetic element set, every value different, SG13G2-like but not the kit's values:
+
+| element | value | element | value |
+|---|---|---|---|
+| Cpbe, Cpbc, Cpce | 7.5 fF, 2.5 fF, 5.5 fF | RBX, RE, RCX, RCI, RBP | 33, 27, 60, 45, 19 Ω |
+| LB, LE, LC | 28 pH, 13 pH, 22 pH | Rbcx, Rbci | open |
+| Cbeo, Cbco | 0.25 fF, 0.5 fF | Ccs | 1.0 fF cold; hot 1.0 fF falling 0.4% a current step |
+| Cbe(V) | 2.0 fF (1+V/0.85)^-0.15 | Rsub, Csub | 450 Ω, 18 fF |
+| Cbc(V) | 1.3 fF (1+V/0.6)^-0.14, Cbci/Cbcx = 0.375 | | |
+
+- Cold points at reverse volts V = 0, 0.05, ..., 1.2 on both junctions (25 points, the spacing of
+  `configs/npn13g2_nx1_typ.toml`): alpha0 = 0, re = 1e15 Ω, RBI = 80 Ω.
+- Hot points at 10 currents, 2e-5 A to 2.5e-3 A, log spaced, VCB = 0.5 V (Cbcx, Cbci those at
+  V = 0.5): re = n Vt/Ic (1 + Ic/IKF) with n = 1.02, Vt = k·300.15 K/q, IKF = 3 mA; gm = alpha0/re;
+  Cbe = 2.6 fF + tauF/re with tauF = 0.25 ps; RBI = 80 Ω/(1 + Ic/1.5 mA); alpha0 = 0.998 with
+  ib = ic (1 - alpha0)/alpha0; tauA = re·Cbe, tauD = 0; tj_rise = 0.
+- Fit grid `log_grid(10e9, 300e9, 20)` (31 frequencies); three-port Y with the pads in; the open
+  structure from `twoport::pad_y2`. `extract_all` gets the cold and hot points in falling order
+  (it sorts them itself), area ratio 0.375, vcb 0.5, 27 °C.
+
+The data are computed by a closed form of the section-3 network in the test (intrinsic T as a Z,
+the extrinsic and substrate branches stamped and CP eliminated, series elements in Z, shunt
+capacitances in Y). It equals the exact nodal model `network::y3` within 9.2e-14 (worst
+|ΔY|/|Y| over 4 element sets, cold and hot, at 10 GHz, 95 GHz, 300 GHz and 1 THz; bound 2e-13).
+The closed form is used because `network::y3` costs about 11 ms a call in a debug build, and
+the data take about 1100 calls.
+
+### Bias-independent elements
+
+Bounds are about twice the error measured on this data; the last column names what sets the
+error (figures under "Where the errors come from").
+
+| element | synthetic | extracted | error | bound | approximation |
+|---|---|---|---|---|---|
+| Cpbe | 7.5 fF | 7.5 fF | -4e-14 % | 1e-12 % | exact relation on the open structure; rounding |
+| Cpbc | 2.5 fF | 2.5 fF | +3e-14 % | 1e-12 % | as Cpbe |
+| Cpce | 5.5 fF | 5.5 fF | +3e-14 % | 1e-12 % | as Cpbe |
+| Cbeo | 0.25 fF | 0.24523 fF | -1.91 % | 4 % | second pad method: O(h²) difference bias at h = 0.05 V (-0.83 % on exact totals), plus the totals' 3e-6 intercept error through the second difference (-1.1 %) |
+| Cbco | 0.5 fF | 0.49912 fF | -0.175 % | 0.35 % | second pad method (-0.44 % on exact totals) |
+| m (B-E) | 0.15 | 0.14952 | -0.319 % | 0.7 % | second pad method, O(h²) |
+| phi (B-E) | 0.85 V | 0.84914 V | -0.101 % | 0.2 % | second pad method, O(h²) |
+| m (B-C) | 0.14 | 0.13982 | -0.125 % | 0.25 % | second pad method, O(h²) |
+| phi (B-C) | 0.6 V | 0.59945 V | -0.092 % | 0.2 % | second pad method, O(h²) |
+| Cbe, cold 0 V | 2.0 fF | 2.00478 fF | +0.239 % | 0.5 % | total less Cbeo: Cbeo's absolute error |
+| Cbcx, cold 0 V | 0.94545 fF | 0.94609 fF | +0.067 % | 0.15 % | total less Cbco, split by the ratio |
+| Cbci, cold 0 V | 0.35455 fF | 0.35478 fF | +0.067 % | 0.15 % | as Cbcx |
+| Cbcx at VCB (hot) | 0.86853 fF | 0.86917 fF | +0.073 % | 0.15 % | as Cbcx |
+| Cbci, cold at VCB | 0.32570 fF | 0.32594 fF | +0.073 % | 0.15 % | as Cbcx |
+| LB | 28 pH | 27.966 pH | -0.120 % | 0.25 % | w·Im(Z) line, exact on the exact cold RC model; carries the cold RBI and Cbeo errors |
+| LE | 13 pH | 12.944 pH | -0.432 % | 0.9 % | as LB |
+| LC | 22 pH | 22.018 pH | +0.082 % | 0.17 % | as LB |
+| RBX | 33 Ω | 33.010 Ω | +0.029 % | 0.06 % | cold saturations (0.01 %) through the shares ke, kx, ki, which carry the Cbeo, Cbco errors |
+| RBI, cold | 80 Ω | 79.315 Ω | -0.857 % | 1.7 % | as RBX (ke +0.24 % from Cbeo dominates) |
+| RCI | 45 Ω | 44.314 Ω | -1.53 % | 3 % | as RBX, divided by ki² = 0.039 (-0.55 % with exact shares) |
+| RCX | 60 Ω | 59.883 Ω | -0.194 % | 0.4 % | port-3 line Re(Z33-Z23) over the upper third: the substrate branch's 1/w⁴ remainder (w·Rsub·Csub ≥ 4.9 there) |
+| RBP | 19 Ω | 19.091 Ω | +0.479 % | 1 % | as RCX |
+| RE | 27 Ω | 26.9955 Ω | -0.017 % | 0.035 % | intercept of RE + re against 1/gm; the peel carries the outer errors |
+| n | 1.02 | 1.020056 | +0.005 % | 0.012 % | slope of RE + re against kTj/(q·Ic) |
+| RE + n·Vt/IKF | 35.7941 Ω | 35.7901 Ω | -0.011 % | 0.025 % | intercept of the paper's kTj/(q·Ic) line: the knee adds n·Vt/IKF = 8.79 Ω to RE there; the 1/gm line keeps it out |
+
+The RE iteration converged in 2 steps (27.0363, 26.9955, 26.9955 Ω). Both 1/Ic lines are
+straight on this data (re = n·Vt/Ic + n·Vt/IKF is linear in 1/Ic), so both current windows hold
+all 10 currents.
+
+### Per bias
+
+At the lowest and the top current, and the worst over the 10 currents:
+
+| element | synthetic at 2e-5 A | extracted | error | synthetic at 2.5e-3 A | extracted | error | worst of 10 | bound | approximation |
+|---|---|---|---|---|---|---|---|---|---|
+| RBI | 78.947 Ω | 78.560 Ω | -0.49 % | 30.000 Ω | 29.843 Ω | -0.52 % | -0.52 % | 1 % | hot relations exact on the exact outer network; carries the outer errors (Cbco, Cbcx) |
+| re | 1327.9 Ω | 1327.3 Ω | -0.043 % | 19.347 Ω | 19.342 Ω | -0.023 % | -0.043 % | 0.09 % | as RBI |
+| Cbe | 2.7883 fF | 2.7931 fF | +0.17 % | 15.522 fF | 15.273 fF | -1.61 % | -1.61 % | 3.2 % | as RBI; grows with current as Cbe's reactance falls toward that of LB, LE and Cbco's share |
+| Cbci | 0.32570 fF | 0.32604 fF | +0.11 % | 0.32570 fF | 0.32613 fF | +0.13 % | +0.16 % | 0.32 % | as RBI (Cbco, Cbcx) |
+| alpha0 | 0.998 | 0.998 | 0 | 0.998 | 0.998 | +1e-14 % | 1e-14 % | 1e-12 % | ic/(ic+ib) of the operating point: exact |
+| tauA | 3.7026 ps | 3.7098 ps | +0.20 % | 0.30030 ps | 0.30086 ps | +0.19 % | +0.20 % | 0.4 % | as RBI (Cbeo) |
+| Ccs | 1.0 fF | 0.99998 fF | -0.0017 % | 0.964 fF | 0.96398 fF | -0.0022 % | -0.0022 % | 0.005 % | substrate relations exact on the exact elements; zcp carries the extracted elements' errors |
+| Rsub | 450 Ω | 449.78 Ω | -0.050 % | 450 Ω | 449.78 Ω | -0.049 % | -0.050 % | 0.1 % | as Ccs |
+| Csub | 18 fF | 17.9988 fF | -0.0067 % | 18 fF | 17.9988 fF | -0.0068 % | -0.0068 % | 0.014 % | as Ccs |
+
+Rbcx comes out open and Rbci open (None) at every current, as in the data.
+
+### Z rebuilt from the extracted elements
+
+`network::y3` of each bias point's extracted elements, bn on the emitter (Z of the upper 2×2
+block of Y3), against the synthetic Z, at the 30 log mid-points of the fit grid, 10 currents:
+
+| entry | worst \|ΔZ\|/\|Z\| | bound |
+|---|---|---|
+| Z11 | 0.084 % | 0.17 % |
+| Z12 | 0.072 % | 0.15 % |
+| Z21 | 0.175 % | 0.35 % |
+| Z22 | 0.052 % | 0.1 % |
+
+### RE doubled in the data
+
+The same set with RE = 54 Ω in the data (not in the extraction): the extracted RE goes from
+26.995532 Ω to 53.995062 Ω, a move of 26.999531 Ω against 27 Ω (-0.0017 %; bound 2 %).
+
+### Where the errors come from
+
+Test `step_relations_are_exact_on_exact_inputs`: fed the exact outer network, the hot step returns
+RBI, re, Cbe, Cbci, tauA and RE + re; fed the exact cold RC network, the inductance lines return
+LB, LE, LC; fed the exact elements, the substrate step returns Ccs, Rsub, Csub; all within
+2.5e-13 relative (bound 1e-11). So these steps add no error of their own, and every error in the
+tables above enters through the cold step. Test `error_sources` prints each approximation with
+every other input exact:
+
+| source | figure |
+|---|---|
+| cold total capacitances, intercept of C against w² over w·R·C ≤ 0.1 | 2.8e-6 (C_BE), 2.3e-6 (C_BC) worst relative |
+| second pad method on exact totals (h = 0.05 V) | Cbeo -0.83 %, m -0.15 %, phi -0.067 %; Cbco -0.44 %, m -0.25 %, phi -0.12 % |
+| cold saturations against their low-frequency relations (exact shares) | Re Z11 -0.010 %, Re Z12 -0.0067 %, Re Z22 -0.0037 %, Re(Z22-Z23) -0.0010 % |
+| port-3 line Re(Z33-Z23), upper third | -0.098 % |
+| shares from the extracted Cbeo, Cbco | ke +0.24 %, kx +0.067 %, ki +0.067 %, ko -0.18 % |
+| cold resistances from the data's saturations with exact shares and RE | RBX -0.025 %, RBI -0.0078 %, RCI -0.55 %, RCX +0.11 %, RBP -0.48 % |
+| LE with one extracted value in the exact cold model | RBI: -0.32 %, Cbeo: -0.17 % |
+| top current, one extracted outer value in the exact outer network | Cbe: LB -0.78 %, LE -0.73 %, Cbco -0.87 %, Cbeo +0.52 %, Cbcx +0.32 %; RBI: Cbco -0.56 %, Cbcx +0.20 % |
+
+The chain: the second pad method sets Cbeo off by -1.9 %: -0.83 % its own O(h²) difference bias,
+the other -1.1 % the cold totals' 3e-6 intercept error, which the second difference over
+h = 0.05 V lifts that far. Cbeo moves ke by +0.24 %, and through ke the cold RBI (-0.86 %) and RCI (-1.5 %);
+the cold model that carries them moves the inductances (LE -0.43 %); the outer network so found
+moves the hot elements, most of all Cbe at the top current (-1.6 %), where its reactance is
+smallest. The low-frequency cold relations themselves, with their (w·R·C)² terms over the window
+w·R·C ≤ 0.1, contribute 0.01 % or less. Even so, Z rebuilt from these elements is within 0.18 % of
+the data at every mid-point, far inside the 5 % gate of row z_unseen.
+
+Run time, debug build: 6.0 s (default test threads), 5.7 s with `--test-threads=2`, 10.8 s with
+one thread.
+
+## 9. The topology floor (finding D16)
+
+The exact nodal model (`network::y3`, plan section 6) fed element values taken from the
+instance's own operating point, against ngspice's three-port of the same device and wiring at the
+same bias: the best each network can do. Data: the bench deck of `configs/npn13g2_nx1_typ.toml`
+(npn13G2, Nx = 1, typ, 27 °C, VCB 0.5 V at the device pins, the configuration's wiring), all ten fit
+currents, fit grid 10 GHz to 281.8 GHz at 20 points per decade (30 points; the log grid's last
+point below the configured 300 GHz stop).
+
+Element values (per bias, from `show` and `showmod`): RBX = rbx + wiring rb, RE = re + wiring re,
+RCX = rcx + wiring rc, LB/LE/LC and the pads from the wiring; RBI = 1/gx; RCI = rci; RBP = rbp;
+Cbeo = cbeo; Cbco = cbco; Cbcx = cbep; Cbci = cbc; Rbci = 1/gmu (open if gmu <= 0); Rbcx open;
+re = 1/(gm + gpi); Cbe = cbe; alpha0 = gm/(gm + gpi); tauA = re·Cbe; tauD = 0; Ccs = cbcp;
+Rsub = 300 + 100·Nx, Csub = 23 fF − 1.5 fF·Nx (the kit's npn13G2 subcircuit). `go` is not mapped.
+
+Networks: (a) the paper's: Cbeo = Cbco = 0, RCI merged into RCX (RCI = 1 µΩ), RBP = 1 µΩ,
+substrate branch kept; (b) (a) plus Cbeo, Cbco; (c) (b) with RCX and RCI split; (d) (c) plus RBP,
+the full section-3 network. Row (d') is (d) with the device parts of RE, RBX, RCX and RCI taken at
+the junction temperature Tj = 27 °C + v(xq.t) with the card's exponents (xre −0.42, xrb 0.90,
+xrc 0.245, tnom 27 °C; RBP kept, the card gives no xrbp): `showmod` prints these at tnom, while the
+self-heated instance runs 1.2 K hot at 80 µA, 7.6 K at 0.5 mA, 12.4 K at 0.8 mA, 18.9 K at 1.2 mA and
+40.7 K at 2.5 mA.
+
+Figure: worst |ΔZ|/|Z| per entry over the fit grid, in %; in brackets the frequency of the worst,
+GHz. Made by `cargo test --test topology_floor -- --nocapture` (which prints every fit current;
+three are shown here). The test asserts (d) within 5% on every entry at every fit current with
+`bn` on the emitter; it passes.
+
+`bn` on the emitter (Z = (Y3[1..2, 1..2])⁻¹):
+
+| network | Ic (A) | Z11 | Z12 | Z21 | Z22 | worst |
+|---|---|---|---|---|---|---|
+| (a) paper | 8e-5 | 7.29 (282) | 11.37 (282) | 11.61 (10) | 7.52 (282) | 11.61 |
+| (a) paper | 5e-4 | 8.52 (10) | 9.28 (282) | 13.80 (10) | 11.87 (10) | 13.80 |
+| (a) paper | 2.5e-3 | 10.69 (10) | 7.49 (178) | 13.82 (10) | 16.35 (10) | 16.35 |
+| (b) (a) + Cbeo, Cbco | 8e-5 | 0.21 (282) | 1.59 (282) | 4.04 (282) | 2.76 (282) | 4.04 |
+| (b) (a) + Cbeo, Cbco | 5e-4 | 0.42 (282) | 1.12 (282) | 8.20 (282) | 2.99 (282) | 8.20 |
+| (b) (a) + Cbeo, Cbco | 2.5e-3 | 1.92 (18) | 3.30 (10) | 8.80 (282) | 6.16 (10) | 8.80 |
+| (c) (b) + RCX/RCI split | 8e-5 | 0.55 (282) | 1.20 (282) | 1.32 (282) | 1.66 (282) | 1.66 |
+| (c) (b) + RCX/RCI split | 5e-4 | 0.63 (282) | 1.03 (282) | 1.49 (282) | 1.72 (282) | 1.72 |
+| (c) (b) + RCX/RCI split | 2.5e-3 | 1.93 (28) | 3.30 (10) | 3.21 (282) | 1.84 (282) | 3.30 |
+| (d) (c) + RBP, full | 8e-5 | 0.53 (282) | 0.61 (282) | 0.66 (282) | 0.24 (282) | 0.66 |
+| (d) (c) + RBP, full | 5e-4 | 0.64 (282) | 0.53 (282) | 0.97 (282) | 0.34 (282) | 0.97 |
+| (d) (c) + RBP, full | 2.5e-3 | 1.95 (178) | 3.30 (10) | 3.17 (282) | 1.62 (10) | 3.30 |
+| (d') (d), resistances at Tj | 8e-5 | 0.52 (282) | 0.60 (282) | 0.64 (282) | 0.23 (282) | 0.64 |
+| (d') (d), resistances at Tj | 5e-4 | 0.48 (282) | 0.53 (282) | 0.69 (282) | 0.31 (282) | 0.69 |
+| (d') (d), resistances at Tj | 2.5e-3 | 0.48 (282) | 0.48 (282) | 0.74 (282) | 0.38 (282) | 0.74 |
+
+`bn` open (Z = (Y3⁻¹)[1..2, 1..2]):
+
+| network | Ic (A) | Z11 | Z12 | Z21 | Z22 | worst |
+|---|---|---|---|---|---|---|
+| (a) paper | 8e-5 | 6.97 (282) | 9.52 (282) | 11.84 (10) | 7.71 (10) | 11.84 |
+| (a) paper | 5e-4 | 7.99 (10) | 8.75 (282) | 13.79 (10) | 11.89 (10) | 13.79 |
+| (a) paper | 2.5e-3 | 10.07 (11) | 8.89 (178) | 13.82 (10) | 16.36 (10) | 16.36 |
+| (b) (a) + Cbeo, Cbco | 8e-5 | 0.46 (224) | 0.88 (282) | 1.86 (282) | 0.62 (282) | 1.86 |
+| (b) (a) + Cbeo, Cbco | 5e-4 | 1.54 (224) | 1.21 (200) | 3.59 (282) | 2.66 (10) | 3.59 |
+| (b) (a) + Cbeo, Cbco | 2.5e-3 | 2.97 (200) | 3.30 (10) | 4.54 (126) | 6.13 (10) | 6.13 |
+| (c) (b) + RCX/RCI split | 8e-5 | 0.70 (282) | 0.90 (282) | 0.94 (282) | 0.34 (282) | 0.94 |
+| (c) (b) + RCX/RCI split | 5e-4 | 0.80 (282) | 0.70 (282) | 1.12 (282) | 0.43 (282) | 1.12 |
+| (c) (b) + RCX/RCI split | 2.5e-3 | 2.09 (224) | 3.30 (10) | 3.14 (282) | 1.63 (10) | 3.30 |
+| (d) (c) + RBP, full | 8e-5 | 0.55 (282) | 0.50 (282) | 0.59 (282) | 0.14 (282) | 0.59 |
+| (d) (c) + RBP, full | 5e-4 | 0.67 (282) | 0.44 (282) | 0.93 (282) | 0.23 (282) | 0.93 |
+| (d) (c) + RBP, full | 2.5e-3 | 2.00 (224) | 3.30 (10) | 3.06 (282) | 1.63 (10) | 3.30 |
+| (d') (d), resistances at Tj | 8e-5 | 0.53 (282) | 0.50 (282) | 0.57 (282) | 0.14 (282) | 0.57 |
+| (d') (d), resistances at Tj | 5e-4 | 0.50 (282) | 0.44 (282) | 0.66 (282) | 0.22 (282) | 0.66 |
+| (d') (d), resistances at Tj | 2.5e-3 | 0.51 (282) | 0.47 (158) | 0.73 (282) | 0.28 (282) | 0.73 |
+
+Worst over all ten fit currents (20 µA to 2.5 mA), in %, beside the planning figures of D16
+(npn13G2, Nx = 1, typ, 0.94 mA, VCB 0.4 V, `bn` on the emitter unless said, 10 GHz to 1 THz unless
+said; the planning run's wiring and files are not in the repository):
+
+| network | bn on the emitter | bn open | D16 (planning) |
+|---|---|---|---|
+| (a) paper | 16.35 | 16.36 | 49 |
+| (b) (a) + Cbeo, Cbco | 9.13 | 6.13 | 21 |
+| (c) (b) + RCX/RCI split | 3.30 | 3.30 | 10.5; 3.3 to 300 GHz; bn open 2.5 |
+| (d) (c) + RBP, full | 3.30 | 3.30 | 1.0 |
+| (d') (d), resistances at Tj | 0.74 | 0.73 | — |
+
+Differences from the planning figures. The order is the same: at every fit current the worst
+error falls with each element that D16 added (one tie, below), and the full network stays within
+the 5% bound at every fit current. The figures for (a) and (b) are lower here because the band
+stops at 282 GHz, not 1 THz. At the neighbours of D16's 0.94 mA (0.8 mA and 1.2 mA), (c) gives
+1.75% and 1.92% with `bn` on the emitter against the planning's 3.3% to 300 GHz, and 1.34% and
+1.70% with `bn` open against its 2.5%. The full network (d) gives 1.24% and 1.65% there, above the
+planning's 1.0% to 1 THz, and 3.30% at 2.5 mA. Its rise with current comes from two entries: Z12
+at 10 GHz, the same in (b), (c) and (d) (0.70%, 1.25%, 2.17%, 3.30% at 0.8, 1.2, 1.8, 2.5 mA), and
+Z21 at 282 GHz (1.24% to 3.17% over the same currents). With the device's RE, RBX, RCX and RCI taken
+at Tj (row d') both stay below 0.75% at every fit current and both `bn` connections, so the excess
+is the tnom values of `showmod` on a self-heated device, not the topology. At 2.5 mA with `bn` open,
+(c) comes out 0.0005 points below (d) (3.3026% against 3.3031%), both set by Z12 at 10 GHz, where
+RBP does not act; on the other three entries at that point (d) is lower or equal.

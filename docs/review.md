@@ -22,7 +22,7 @@ what it showed. "Run" means `radiohbt-extract run configs/npn13g2_nx1_typ.toml` 
 | D13 | a worst over nothing printed 0 | `validate::tests::z_unseen_takes_the_worst_in_both_orders_and_skips_only_listed_points` (everything listed gives an absent figure) | absent, so the row fails as not measured |
 | D14 | fit currents not checked at their own bias | `validate::check_all`: fit currents at the 29 mid-point frequencies, unseen currents at 59 | all 13 points in the report, end currents included |
 | D15 | the run folder's .spiceinit is the one read | decks set num_threads=1; under sign-off no `.temp`, the header's stands; outside it `.temp` from the configuration (second review, case 3) | `tests/decks_signoff.rs`: temp 85 against SIGNOFF_TEMP 27 refused before any run |
-| D16 | the paper's network can't reach 5% | `tests/topology_floor.rs`, table in `docs/topology_floor.md` | see that file |
+| D16 | the paper's network can't reach 5% | `tests/topology_floor.rs`, table in `docs/method.md` section 9 | over the ten fit currents, 10 GHz to 282 GHz, bn on the emitter: paper's network 16.4%, with Cbeo and Cbco 9.1%, with RCX/RCI split 3.30%, full network 3.30% (0.74% with the device resistances taken at the junction temperature); the extraction's own worst, 1.82%, lies below that floor because it fits what the instance does at temperature |
 
 ## Findings of this project
 
@@ -40,12 +40,29 @@ what it showed. "Run" means `radiohbt-extract run configs/npn13g2_nx1_typ.toml` 
 
 | fault | where | caught by | value under the fault |
 |---|---|---|---|
-| z12_z21_exchanged | `twoport::z2_bn_open` | re_below_cold (the first RE lies above the cold Re(Z12) saturation) | see the closing report of the session that ran it |
+| z12_z21_exchanged | `twoport::z2_bn_open` | re_below_cold: the first RE, 204.2 Ohm, lies above the cold Re(Z12) saturation, 83.3 Ohm; the chain stops and prints the margin | re_margin_ohm -120.9 |
 | ic_scaled_1000 | `hot::re_lines`, the k Tj/(q Ic) abscissa | re_vs_gm | 98,919% |
 | pad_admittance_added | `twoport::deembed_y3` | deembed_residual (project row) | 200% of Cpce |
 | emitter_length_doubled | `decks/bench.sp.tpl` (value filled in `runs.rs`) | deck_agreement | 1 |
 
-## Listed misses
+Values from `signoff run signoff/radiohbt.toml` (build/signoff/radiohbt/faults/*/run/.../command.log).
+Sign-off names the first failing row of a fault run: for the two faults that stop the chain it names
+a row that the stop left unmeasured (w_im_z_linear, cold_saturation); the rows above fail on the
+values shown, which the command logs hold.
+
+## Listed misses and open points
 
 - D8 has no synthetic case of a loop that oscillates: the cap's behaviour (no step count, last
   |dRE| printed) is in the code and unexercised by a test.
+- Topology floor: at 2.5 mA with bn open, network (c) reads 3.3026% against the full network's
+  3.3031% (the same Z12 entry at 10 GHz, where RBP has no effect); the test bounds only the full
+  network at 5%, so this is recorded, not asserted.
+- The band from 300 GHz to 1 THz: a configuration with stop = 1e12 fails the hot step (RE + re
+  against 1/gm: the local slope holds over 2 currents), because the emitter block's line against
+  w^2 spans a band where Re(1/ze) no longer follows w^2; on the pending list.
+- Budgets (plan 14), measured once with the release build while another build ran: one
+  configuration from an empty cache 4.5 s, of which ngspice 3.4 s (budget 3 s) and the rest 1.1 s
+  (budget 5% of ngspice); a cache hit 0.30 s to 0.45 s (budget 0.3 s); memory 14 MB (budget
+  200 MB). Not met: ngspice time and the rest's share; not yet profiled.
+- `showmod`'s resistances are at tnom while the instance runs up to 40.7 K hot at 2.5 mA: the VBIC
+  comparison (plan 8.2, not built) will need them at the junction temperature.
