@@ -271,3 +271,76 @@ pub fn log_grid(start: f64, stop: f64, per_decade: u32) -> Vec<f64> {
         .map(|k| start * 10f64.powf(k as f64 / per_decade as f64))
         .collect()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn shipped() -> String {
+        std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("configs/npn13g2_nx1_typ.toml")).unwrap()
+    }
+
+    fn refused(text: &str, key: &str) {
+        match Config::parse(text, "t.toml") {
+            Ok(_) => panic!("accepted; expected a refusal naming {key}"),
+            Err(e) => assert!(e.to_string().contains(key), "{e} does not name {key}"),
+        }
+    }
+
+    #[test]
+    fn the_shipped_configuration_reads() {
+        let c = Config::parse(&shipped(), "t.toml").unwrap();
+        assert_eq!(c.fit_freqs().len(), 30);
+        assert_eq!(c.unseen_freqs().len(), 29);
+        assert!((c.unseen_freqs()[0] - (1e10f64 * c.fit_freqs()[1]).sqrt()).abs() < 1.0);
+    }
+
+    #[test]
+    fn each_bad_value_is_refused_with_its_key() {
+        let s = shipped();
+        refused(&s.replace("nx = 1 ", "nx = 11 "), "device.nx");
+        refused(&s.replace("nx = 1 ", "nx = 0 "), "device.nx");
+        refused(&s.replace("model = \"npn13G2\"", "model = \"nokit\""), "device.model");
+        refused(&s.replace("le = 0.9e-6", "le = -0.9e-6"), "device.le");
+        refused(&s.replace("rb = 4.0", "rb = 0.0"), "wiring.rb");
+        refused(&s.replace("lb = 30e-12", "lb = \"30p\""), "lb");
+        refused(&s.replace("cpce = 6e-15\n", ""), "cpce");
+        refused(&s.replace("2.5e-3]", "3.0e-3]"), "bias.ic");
+    }
+
+    #[test]
+    fn currents_and_grid_limits() {
+        let s = shipped();
+        // Just below the kit's 3 mA per emitter: accepted; at it: refused.
+        assert!(Config::parse(&s.replace("2.5e-3]", "2.9999e-3]"), "t").is_ok());
+        refused(&s.replace("2.5e-3]", "3e-3]"), "bias.ic");
+        refused(&s.replace("ic_unseen = [5.7e-5,", "ic_unseen = [1e-5,"), "bias.ic_unseen");
+        refused(&s.replace("ic_unseen = [5.7e-5,", "ic_unseen = [8e-5,"), "bias.ic_unseen");
+        refused(&s.replace("stop = 300e9", "stop = 5e9"), "frequency.stop");
+        refused(&s.replace("unseen = \"midpoints\"", "unseen = \"all\""), "frequency.unseen");
+        refused(&s.replace("hbt = \"typ\"", "hbt = \"fast\""), "corner.hbt");
+        refused(&s.replace("vcb = 0.5 ", "vcb = 1.5 "), "bias.vcb");
+    }
+
+    #[test]
+    fn cold_points_must_be_even_and_hold_the_hot_vcb() {
+        let s = shipped();
+        refused(&s.replace("0.05, 0.1, 0.15,", "0.05, 0.1, 0.16,"), "bias.cold_reverse");
+        refused(&s.replace("vcb = 0.5 ", "vcb = 0.52 "), "bias.cold_reverse");
+        let short = s.replace(
+            "cold_reverse = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6,\n                0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.2]",
+            "cold_reverse = [0.1, 0.2, 0.3, 0.4, 0.5]",
+        );
+        refused(&short, "bias.cold_reverse");
+        let six = short.replace("[0.1, 0.2, 0.3, 0.4, 0.5]", "[0.1, 0.2, 0.3, 0.4, 0.5, 0.6]");
+        assert!(Config::parse(&six, "t").is_ok());
+    }
+
+    #[test]
+    fn unknown_keys_and_garbled_files_fail() {
+        let s = shipped();
+        refused(&s.replace("[corner]", "[corner]\nseed = 3"), "seed");
+        refused("[device\nmodel = 1", "t.toml");
+        assert!(Config::load(Path::new("/nonexistent/nokit.toml")).is_err());
+    }
+}

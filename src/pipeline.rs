@@ -261,6 +261,28 @@ mod tests {
     use super::*;
 
     #[test]
+    fn the_signoff_netlist_must_be_the_configurations() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cfg = Config::load(&root.join("configs/npn13g2_nx1_typ.toml")).unwrap();
+        let d = std::env::temp_dir().join(format!("radiohbt-netlist-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let cell = d.join("cell.sp");
+        let cells = d.join("cells.spice");
+        std::fs::write(&cells, format!(".include \"{}\"\n", cell.display())).unwrap();
+        let good = runs::write_dut(&cfg, "npn13g2_nx1_typ").unwrap();
+        std::fs::write(&cell, &good).unwrap();
+        check_signoff_netlist(&cfg, &cells).unwrap();
+        // One wiring value off: refused, naming the count.
+        std::fs::write(&cell, good.replace("Rwb b1 bd 4.0000000000000000e0", "Rwb b1 bd 4.5")).unwrap();
+        let e = check_signoff_netlist(&cfg, &cells).unwrap_err().to_string();
+        assert!(e.contains("1 device or wiring values"), "{e}");
+        // No device block at all: refused.
+        std::fs::write(&cell, "* nothing\n").unwrap();
+        assert!(check_signoff_netlist(&cfg, &cells).is_err());
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    #[test]
     fn thermal_rule_names_the_lowest_passing_frequency() {
         let f = vec![1e8, 1e9, 3e9, 1e10, 3e10];
         let s = vec![[0.3, 0.1, 0.1, 0.1], [0.02, 0.0, 0.0, 0.0], [0.006, 0.0, 0.0, 0.0], [0.004, 0.0, 0.0, 0.001], [0.001, 0.0, 0.0, 0.0]];
