@@ -366,7 +366,7 @@ mod tests {
         let (cpbe, cpbc, cpce) = (8e-15, 3e-15, 5e-15);
         let w = 2.0 * std::f64::consts::PI * 10e9;
         let p = pad_y2(cpbe, cpbc, cpce, w);
-        // By hand: w = 6.283185307179586e10; w*11f, w*3f, w*8f.
+        // Hand calculation: w = 6.283185307179586e10; w*11f, w*3f, w*8f.
         let hand = M2::new(
             c(0.0, 6.283185307179586e10 * 11e-15),
             c(0.0, -6.283185307179586e10 * 3e-15),
@@ -374,7 +374,7 @@ mod tests {
             c(0.0, 6.283185307179586e10 * 8e-15),
         );
         assert!(rel(&p, &hand) < 1e-12);
-        // Ymeas built as Ydut + Ypad, each entry added by hand.
+        // Ymeas built as Ydut + Ypad, entry by entry.
         let ydut = y_hand();
         let ymeas = M2::new(
             ydut[(0, 0)] + hand[(0, 0)],

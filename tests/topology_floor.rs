@@ -46,7 +46,7 @@ enum Net {
     Split,
     Full,
     /// The full network with the instance's series resistances at the junction temperature
-    /// (a finding beside the table; the bound is on `Full`, the mapping of the brief).
+    /// (a finding beside the table; the bound is on `Full`, the mapping stated above).
     FullTj,
 }
 

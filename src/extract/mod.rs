@@ -293,6 +293,23 @@ pub(crate) mod testdata {
         }
     }
 
+    /// The outer part of an element set, as the hot step peels it.
+    pub fn outer(el: &Elements) -> Outer {
+        Outer {
+            lb: el.lb,
+            le: el.le,
+            lc: el.lc,
+            cbeo: el.cbeo,
+            cbco: el.cbco,
+            rbx: el.rbx,
+            re: el.re,
+            rcx: el.rcx,
+            rbp: el.rbp,
+            cbcx: el.cbcx,
+            rci: el.rci,
+        }
+    }
+
     /// A hot point whose three-port Y is the exact network's (pads in), on the fit grid.
     pub fn point(el: &Elements, ic: f64) -> Point {
         let freqs = crate::config::log_grid(10e9, 300e9, 20);
@@ -323,19 +340,7 @@ mod tests {
         for (f, y) in p.freqs.iter().zip(p.y3.iter_mut()) {
             *y = crate::twoport::deembed_y3(y, &crate::twoport::pad_y2(el.cpbe, el.cpbc, el.cpce, omega(*f)));
         }
-        let o = Outer {
-            lb: el.lb,
-            le: el.le,
-            lc: el.lc,
-            cbeo: el.cbeo,
-            cbco: el.cbco,
-            rbx: el.rbx,
-            re: el.re,
-            rcx: el.rcx,
-            rbp: el.rbp,
-            cbcx: el.cbcx,
-            rci: el.rci,
-        };
+        let o = testdata::outer(&el);
         let h = hot::hot_point(&p, &o, [el.cpbe, el.cpbc, el.cpce]).unwrap();
         let e = &h.elements;
         let rel = |a: f64, b: f64| (a - b).abs() / b.abs();
@@ -362,19 +367,7 @@ mod tests {
         for (f, y) in p.freqs.iter().zip(p.y3.iter_mut()) {
             *y = crate::twoport::deembed_y3(y, &crate::twoport::pad_y2(el.cpbe, el.cpbc, el.cpce, omega(*f)));
         }
-        let mut o = Outer {
-            lb: el.lb,
-            le: el.le,
-            lc: el.lc,
-            cbeo: el.cbeo,
-            cbco: el.cbco,
-            rbx: el.rbx,
-            re: el.re * 1.1,
-            rcx: el.rcx,
-            rbp: el.rbp,
-            cbcx: el.cbcx,
-            rci: el.rci,
-        };
+        let mut o = Outer { re: el.re * 1.1, ..testdata::outer(&el) };
         let got = hot::re_plus_rej(&p, &o).unwrap();
         assert!((got - (el.re + el.rej)).abs() / (el.re + el.rej) < 0.01, "{got}");
         o.re = el.re;
