@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
 # Installs what radiohbt-extract uses and checks the tools this machine must already have.
-# Debian's packages: patch (sign-off plants the fault patches with it), rsync (copies the lock).
+# Debian's package: patch (sign-off plants the fault patches with it).
 # Rust from the machine's rustup (RUSTUP_HOME=/root/.rustup); crates from crates.io by Cargo.lock.
 # On the machine, not from a registry: ngspice 45, the IHP SG13G2 kit under $PDK_ROOT,
 # $PYTHON_EXE with the klayout module, and `signoff`. A missing one fails here, by name.
 set -euo pipefail
 need_apt=()
-for p in patch rsync; do
+for p in patch; do
   command -v "$p" >/dev/null 2>&1 || need_apt+=("$p")
 done
 if [ ${#need_apt[@]} -gt 0 ]; then

@@ -31,8 +31,8 @@ project's goals. `signoff/pending` lists what is not met or not built yet.
 
 On the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`, with its ngspice
 `.spiceinit`), `$PYTHON_EXE` with the `klayout` module (the npn13G2 PCell's geometry), Rust (rustup
-under `/root/.rustup`) and `signoff`. `scripts/setup.sh` installs the Debian packages it uses
-(`patch`, `rsync`), checks the rest by name and builds with `cargo build --release --locked`.
+under `/root/.rustup`) and `signoff`. `scripts/setup.sh` installs the Debian package it uses
+(`patch`), checks the rest by name and builds with `cargo build --release --locked`.
 Every ngspice run gets `PDK=ihp-sg13g2`, the kit's `.spiceinit` beside its deck, one thread, and a
 fresh run folder; results are cached by content under `build/cache/`.
 
