@@ -185,7 +185,11 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run>
         Err(e) => return Err(anyhow::Error::new(e).context(format!("configuration {}", cfg.name))),
     };
     let mut beta = Vec::new();
-    for (h, s) in extraction.hot.iter().zip(&hot_sweeps) {
+    for h in &extraction.hot {
+        let s = hot_sweeps
+            .iter()
+            .find(|s| s.op.label == h.label)
+            .ok_or_else(|| anyhow!("{}: no bench point of that label", h.label))?;
         let a = h.elements.alpha0;
         let gpi = *s.op.show.get("gpi").ok_or_else(|| anyhow!("{}: no gpi recorded", s.op.label))?;
         beta.push((h.label.clone(), a, a / (1.0 - a), s.op.gm / gpi));
@@ -219,6 +223,19 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run>
         out_dir: out_dir(ctx, cfg),
         reference: refs,
     })))
+}
+
+/// Each fit current's elements with its unseen-frequency check, paired by label.
+pub fn fit_pairs(o: &Outcome) -> Result<Vec<(&crate::extract::HotResult, &BiasCheck)>> {
+    o.checks
+        .iter()
+        .filter(|c| !c.unseen_current)
+        .map(|c| {
+            let label = c.hot_label.as_deref().ok_or_else(|| anyhow!("{}: no extracted elements named", c.name))?;
+            let h = o.extraction.hot.iter().find(|h| h.label == label).ok_or_else(|| anyhow!("{}: no extracted elements {label}", c.name))?;
+            Ok((h, c))
+        })
+        .collect()
 }
 
 /// The figures that the sign-off rows read, `name = value`; a figure with no value is left out

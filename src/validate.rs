@@ -30,6 +30,8 @@ pub struct BiasCheck {
     pub name: String,
     pub ic: f64,
     pub unseen_current: bool,
+    /// The fit current's extracted elements (label of its HotResult); None at an unseen current.
+    pub hot_label: Option<String>,
     /// Worst |Zrebuilt - Zref| / |Zref| per entry Z11, Z12, Z21, Z22, in percent.
     pub worst_pct: [f64; 4],
     pub worst: f64,
@@ -127,6 +129,9 @@ pub fn check_all(
     reference: &[(f64, Point)],
     fit_grid: &[f64],
 ) -> Result<Vec<BiasCheck>, ValidateError> {
+    if hot.len() != fit_targets.len() {
+        return err(format!("{} extracted fit currents against {} configured", hot.len(), fit_targets.len()));
+    }
     let mut out = Vec::new();
     for (target, r) in reference {
         let is_fit = fit_targets.iter().any(|t| (t - target).abs() <= 1e-12 * t);
@@ -134,7 +139,7 @@ pub fn check_all(
         if is_fit == is_unseen {
             return err(format!("{}: target {target} A is neither one fit current nor one unseen current", r.label));
         }
-        let (el, idx, name) = if is_fit {
+        let (el, idx, name, hot_label) = if is_fit {
             let h = hot
                 .iter()
                 .zip(fit_targets)
@@ -142,13 +147,13 @@ pub fn check_all(
                 .map(|(h, _)| h)
                 .ok_or_else(|| ValidateError::Msg(format!("fit current {target} A has no extracted elements")))?;
             let idx: Vec<usize> = (0..r.freqs.len()).filter(|&k| !on_grid(r.freqs[k], fit_grid)).collect();
-            (h.elements.clone(), idx, format!("ic={target:e}"))
+            (h.elements.clone(), idx, format!("ic={target:e}"), Some(h.label.clone()))
         } else {
-            (elements_at(hot, r.ic)?, (0..r.freqs.len()).collect(), format!("unseen ic={target:e}"))
+            (elements_at(hot, r.ic)?, (0..r.freqs.len()).collect(), format!("unseen ic={target:e}"), None)
         };
         let w = compare(&el, r, &idx)?;
         let worst_v = w.iter().cloned().fold(0.0, f64::max);
-        out.push(BiasCheck { name, ic: r.ic, unseen_current: !is_fit, worst_pct: w, worst: worst_v, points: idx.len() });
+        out.push(BiasCheck { name, ic: r.ic, unseen_current: !is_fit, hot_label, worst_pct: w, worst: worst_v, points: idx.len() });
     }
     Ok(out)
 }
@@ -207,7 +212,7 @@ mod tests {
     use crate::extract::HotResult;
 
     fn check(name: &str, worst: f64) -> BiasCheck {
-        BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, worst_pct: [worst, 0.0, 0.0, 0.0], worst, points: 5 }
+        BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct: [worst, 0.0, 0.0, 0.0], worst, points: 5 }
     }
 
     #[test]

@@ -116,19 +116,22 @@ pub fn first_re(top: &Point) -> Result<f64, ExtractError> {
     Ok(re)
 }
 
-/// The line of RE + re against 1/gm over its window (the hot points sorted by rising Ic).
-fn gm_line(hot: &[&Point], o: &Outer) -> Result<(crate::fit::LineFit, usize), ExtractError> {
-    // Rising current is falling 1/gm; the window runs from the lowest current.
+/// RE + re of every hot point for the outer network in force (the ordinate of both 1/Ic plots).
+fn ordinates(hot: &[&Point], o: &Outer) -> Result<Vec<f64>, ExtractError> {
+    hot.iter().map(|p| re_plus_rej(p, o)).collect()
+}
+
+/// The line of RE + re against 1/gm over its window (the hot points sorted by rising Ic, so the
+/// window runs from the lowest current, at the largest 1/gm).
+fn gm_line(hot: &[&Point], y: &[f64]) -> Result<(crate::fit::LineFit, usize), ExtractError> {
     let mut x = Vec::new();
-    let mut y = Vec::new();
     for p in hot {
         if !(p.gm > 0.0) {
             return Err(ExtractError::Step { step: STEP, msg: format!("{}: gm {} S is not above 0", p.label, p.gm) });
         }
         x.push(1.0 / p.gm);
-        y.push(re_plus_rej(p, o)?);
     }
-    let n = current_window(&x, &y, "RE + re against 1/gm")?;
+    let n = current_window(&x, y, "RE + re against 1/gm")?;
     Ok((fit(STEP, "RE + re against 1/gm", &x[..n], &y[..n])?, n))
 }
 
@@ -156,7 +159,7 @@ pub fn re_iteration(c: &mut Cold, p0: &Point, hot: &[&Point], re0: f64) -> Resul
         cold::resistances(c, re)?;
         lfits = cold::inductances(c, p0, re)?;
         let o = outer_of(c, re);
-        let (l, _) = gm_line(hot, &o)?;
+        let (l, _) = gm_line(hot, &ordinates(hot, &o)?)?;
         let re_new = l.intercept;
         if !(re_new > 0.0 && re_new.is_finite()) {
             return Err(ExtractError::Step { step: STEP, msg: format!("RE iteration step {step}: RE = {re_new} Ohm") });
@@ -179,7 +182,8 @@ pub fn re_iteration(c: &mut Cold, p0: &Point, hot: &[&Point], re0: f64) -> Resul
 
 /// The figures of the 1/Ic plots for the outer network in force.
 pub fn re_lines(hot: &[&Point], o: &Outer, temp_c: f64) -> Result<ReLines, ExtractError> {
-    let (lg, ng) = gm_line(hot, o)?;
+    let y = ordinates(hot, o)?;
+    let (lg, ng) = gm_line(hot, &y)?;
     let gm_fit = NamedFit::new(
         "RE + re against 1/gm",
         "1/gm (Ohm)",
@@ -189,16 +193,14 @@ pub fn re_lines(hot: &[&Point], o: &Outer, temp_c: f64) -> Result<ReLines, Extra
         "values",
     );
     let mut x = Vec::new();
-    let mut y = Vec::new();
     let mut y11 = Vec::new();
     for p in hot {
         let tj = temp_c + 273.15 + p.tj_rise;
         x.push(K_OVER_Q * tj / p.ic);
-        y.push(re_plus_rej(p, o)?);
         let z = super::alg(STEP, z2_bn_open(&p.y3[0]))?;
         y11.push((z[(0, 0)] - z[(0, 1)]).re);
     }
-    // Rising current is falling abscissa; reverse so that the window runs from the lowest current.
+    // Rising current is falling abscissa: the window runs from the lowest current.
     let n = current_window(&x, &y, "RE + re against kTj/(q Ic)")?;
     let l = fit(STEP, "RE + re against kTj/(q Ic)", &x[..n], &y[..n])?;
     let win = format!("{:.4e} A to {:.4e} A", hot[0].ic, hot[n - 1].ic);

@@ -72,7 +72,7 @@ capacitive division) for the section-3 network. Check against the instance's own
 prototype at zero bias: showmod's resistances plus the wiring, show's capacitances): Re Z11
 118.0 Ohm predicted against 118.8 measured, Re Z12 84.0 against 83.3, Re(Z22-Z23) 48.1 against 49.0.
 
-Window: the fit-grid frequencies where `w·Re(Z11)·C_BE <= 0.1` (10 GHz to 28 GHz here, 10 points).
+Window: the fit-grid frequencies where `w·Re(Z11)·(C_BE + C_BC) <= 0.1` (the capacitance from Im(Y11)/w at the lowest frequency) (10 GHz to 28 GHz here, 10 points).
 The real parts are fitted against 1/w^2 and the intercept taken, as the paper does where a real part
 does not quite settle; row cold_saturation reads the worst residual in percent of the intercept
 (0.0042%). The port-3 line Re(Z33-Z23) uses the upper third of the grid in log frequency (96 GHz to
