@@ -238,13 +238,27 @@ pub fn area_ratio_with(
         std::process::id(),
         SEQ.fetch_add(1, Ordering::Relaxed)
     ));
-    let result = run_script(python, &script, nx, le_nm, we_nm, &tmp).and_then(|()| {
+    // The kit's PCell library writes its preprocessed modules to fixed names in the temporary
+    // folder (`<module>_pre.py`) and deletes them after import, so two draws at once in one
+    // temporary folder remove each other's files (seen: FileNotFoundError at import when
+    // configurations of several Nx ran side by side). Each draw gets a folder of its own.
+    let scratch = cache_dir.join(format!(
+        ".{name}.tmpdir{}.{}",
+        std::process::id(),
+        SEQ.fetch_add(1, Ordering::Relaxed)
+    ));
+    std::fs::create_dir(&scratch).map_err(|source| GeometryError::Cache {
+        path: scratch.display().to_string(),
+        source,
+    })?;
+    let result = run_script(python, &script, nx, le_nm, we_nm, &tmp, &scratch).and_then(|()| {
         let g = from_json(&tmp)?;
         check_params(&g, nx, le_nm, we_nm, &tmp)?;
         Ok(g)
     });
     match result {
         Ok(g) => {
+            let _ = std::fs::remove_dir_all(&scratch);
             let path = cache_dir.join(&name);
             std::fs::rename(&tmp, &path).map_err(|source| GeometryError::Cache {
                 path: path.display().to_string(),
@@ -254,6 +268,7 @@ pub fn area_ratio_with(
         }
         Err(e) => {
             let _ = std::fs::remove_file(&tmp);
+            let _ = std::fs::remove_dir_all(&scratch);
             Err(e)
         }
     }
@@ -266,8 +281,10 @@ fn run_script(
     le_nm: i64,
     we_nm: i64,
     out: &Path,
+    tmpdir: &Path,
 ) -> Result<(), GeometryError> {
     let output = Command::new(python)
+        .env("TMPDIR", tmpdir)
         .arg(script)
         .args([
             "--nx",
@@ -732,6 +749,34 @@ mod tests {
             .map(|e| e.unwrap().file_name())
             .collect();
         assert_eq!(names.len(), 2, "{names:?}"); // no temporary file left
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+    /// Six draws at once into one cache folder, each a different Nx: every one must succeed (the
+    /// kit's PCell library writes fixed temporary names; each draw has a folder of its own) and
+    /// no temporary file or folder is left.
+    #[test]
+    fn draws_side_by_side_do_not_disturb_each_other() {
+        let python = std::env::var_os("PYTHON_EXE")
+            .filter(|p| !p.is_empty())
+            .expect("PYTHON_EXE is not set: this test draws the npn13G2 PCell with KLayout");
+        let d = scratch("side-by-side");
+        let nxs = [3u32, 4, 5, 6, 7, 9];
+        let results: Vec<Result<Geometry, String>> = std::thread::scope(|s| {
+            let hs: Vec<_> = nxs
+                .iter()
+                .map(|&nx| {
+                    let (d, py) = (&d, &python);
+                    s.spawn(move || area_ratio_with(nx, 0.9e-6, 0.07e-6, d, None, Some(Path::new(py))).map_err(|e| e.to_string()))
+                })
+                .collect();
+            hs.into_iter().map(|h| h.join().unwrap()).collect()
+        });
+        for (nx, r) in nxs.iter().zip(&results) {
+            let g = r.as_ref().unwrap_or_else(|e| panic!("Nx {nx}: {e}"));
+            assert_eq!(g.nx, *nx);
+        }
+        let names: Vec<_> = std::fs::read_dir(&d).unwrap().map(|e| e.unwrap().file_name()).collect();
+        assert_eq!(names.len(), nxs.len(), "{names:?}");
         std::fs::remove_dir_all(&d).unwrap();
     }
 }

@@ -254,7 +254,8 @@ pub fn figures(o: &Outcome) -> Vec<(String, Option<f64>)> {
         ("z_unseen_worst_err_pct".into(), o.z_unseen),
     ];
     // Printed figures with no bound of the specification (some bounded by the project's goals).
-    v.push(("deembed_residual_pct".into(), e.pads.deembedded_residual_pct));
+    v.push(("deembed_open_residual_pct".into(), e.pads.deembed_open_residual_pct));
+    v.push(("device_cce_pct".into(), e.pads.device_cce_pct));
     let written = o.checks.iter().filter(|c| !c.unseen_current && c.passes()).count();
     v.push(("biases_written".into(), Some(written as f64)));
     v.push(("biases_missed".into(), Some(o.checks.iter().filter(|c| !c.passes()).count() as f64)));

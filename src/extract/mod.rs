@@ -31,9 +31,10 @@ pub enum ExtractError {
     Stopped { step: &'static str, msg: String, figures: Vec<(String, Option<f64>)> },
 }
 
-/// The de-embedding invariant's bound, in percent of the placed Cpce: the specification's bound
-/// for pad errors (row pad_open) taken for the project's own pad figure. Past it the chain stops.
-pub const DEEMBED_RESIDUAL_MAX_PCT: f64 = 0.01;
+/// The de-embedding invariant's bound, in percent of the open structure's admittance: the
+/// specification's bound for pad errors (row pad_open) taken for the project's own figure (row
+/// deembed_open). Past it the chain stops.
+pub const DEEMBED_OPEN_MAX_PCT: f64 = 0.01;
 
 pub(crate) fn fit(step: &'static str, name: &str, x: &[f64], y: &[f64]) -> Result<LineFit, ExtractError> {
     crate::fit::fit_line(x, y).map_err(|source| ExtractError::Fit { step, fit: name.to_string(), source })
@@ -205,17 +206,19 @@ pub fn extract_all(
         .filter(|p| p.cold_reverse == Some(0.0) && !p.y3.is_empty())
         .ok_or_else(|| ExtractError::Step { step: "pads", msg: "the zero-bias cold point is missing".into() })?;
     let yo = alg("pads", crate::twoport::z2_bn_open(&zero.y3[0]).and_then(|z| crate::twoport::z_to_y(&z)))?;
-    pads::residual(&mut pads, zero.freqs[0], &yo, placed_pads[2]);
-    let resid = pads.deembedded_residual_pct.unwrap_or(f64::NAN);
-    if !(resid <= DEEMBED_RESIDUAL_MAX_PCT) {
+    pads::device_cce(&mut pads, zero.freqs[0], &yo, placed_pads[2]);
+    pads::open_residual(&mut pads, open.0, open.1)?;
+    let resid = pads.deembed_open_residual_pct.unwrap_or(f64::NAN);
+    if !(resid <= DEEMBED_OPEN_MAX_PCT) {
         return Err(ExtractError::Stopped {
             step: "pads",
             msg: format!(
-                "the de-embedded cold device keeps {resid:.4}% of Cpce between collector and emitter (bound {DEEMBED_RESIDUAL_MAX_PCT}%); every later step rests on the de-embedding and is not run"
+                "the open structure de-embedded with the pads found keeps {resid:.4}% of its admittance (bound {DEEMBED_OPEN_MAX_PCT}%); every later step rests on the de-embedding and is not run"
             ),
             figures: vec![
                 ("pad_worst_err_pct".into(), Some(pads.worst_err_pct)),
-                ("deembed_residual_pct".into(), pads.deembedded_residual_pct),
+                ("deembed_open_residual_pct".into(), pads.deembed_open_residual_pct),
+                ("device_cce_pct".into(), pads.device_cce_pct),
             ],
         });
     }
@@ -233,7 +236,8 @@ pub fn extract_all(
         Err(ExtractError::Stopped { step, msg, figures }) => {
             let mut f = vec![
                 ("pad_worst_err_pct".to_string(), Some(pads.worst_err_pct)),
-                ("deembed_residual_pct".to_string(), pads.deembedded_residual_pct),
+                ("deembed_open_residual_pct".to_string(), pads.deembed_open_residual_pct),
+                ("device_cce_pct".to_string(), pads.device_cce_pct),
                 ("cold_sat_worst_residual_pct".to_string(), Some(c.sat_worst_residual_pct)),
             ];
             f.extend(figures);

@@ -5,7 +5,7 @@
 //! `Cpbe = Im(Y11+Y12)/w`, `Cpbc = -Im(Y12)/w`, `Cpce = Im(Y22+Y12)/w` at every frequency.
 
 use super::{ExtractError, mean};
-use crate::twoport::M2;
+use crate::twoport::{M2, M3, deembed_y3, pad_y2};
 use serde::Serialize;
 
 #[derive(Debug, Clone, Serialize)]
@@ -15,12 +15,19 @@ pub struct Pads {
     pub cpce: f64,
     /// Worst |extracted - placed| / placed over the three, in percent.
     pub extracted_err_pct: f64,
-    /// What the de-embedded cold device keeps of the pads: its collector-emitter capacitance with
-    /// bn open, Im(Y22 + Y12)/w at the lowest fit frequency, against the placed Cpce, in percent.
-    /// The device has no collector-emitter element (the substrate branch floats with bn open),
-    /// so this is near zero when the pads are removed and 200% when they are added (set by
-    /// `residual`). The project's own invariant (figure deembed_residual_pct), not row pad_open.
-    pub deembedded_residual_pct: Option<f64>,
+    /// The open structure de-embedded by the same function as every bench point
+    /// (`twoport::deembed_y3` with the pad values just found): worst |Y_open - Y_pad| / |Y_open|
+    /// (Frobenius norms of the 2x2 blocks) over the grid, in percent. Zero for a right
+    /// de-embedding whatever the device behind the pads, 200% when the pads are added instead of
+    /// subtracted (set by `open_residual`). The project's own invariant (figure
+    /// deembed_open_residual_pct, row deembed_open), not row pad_open.
+    pub deembed_open_residual_pct: Option<f64>,
+    /// The de-embedded cold device's own collector-emitter capacitance with bn open,
+    /// Im(Y22 + Y12)/w at the lowest fit frequency, against the placed Cpce, in percent (set by
+    /// `device_cce`). A printed figure with no bound: the device's T network seen with bn open has
+    /// a C-E admittance of its own (the star of Cbe, Cbc and the base resistance has a delta with a
+    /// C-E branch), which grows with the junction capacitances and so with Nx.
+    pub device_cce_pct: Option<f64>,
     /// Row pad_open: the extracted pads against the placed ones (the same as extracted_err_pct).
     pub worst_err_pct: f64,
 }
@@ -49,21 +56,60 @@ pub fn extract(freqs: &[f64], y: &[M2], placed: [f64; 3]) -> Result<Pads, Extrac
         }
         worst = worst.max(100.0 * (got - want).abs() / want);
     }
-    Ok(Pads { cpbe, cpbc, cpce, extracted_err_pct: worst, deembedded_residual_pct: None, worst_err_pct: worst })
+    Ok(Pads {
+        cpbe,
+        cpbc,
+        cpce,
+        extracted_err_pct: worst,
+        deembed_open_residual_pct: None,
+        device_cce_pct: None,
+        worst_err_pct: worst,
+    })
 }
 
-/// Sets the de-embedding residual from the zero-bias cold point's bn-open Y (pads removed).
-pub fn residual(p: &mut Pads, f: f64, yo: &M2, placed_cpce: f64) {
+/// Sets the de-embedding figure: the open structure (pads alone, its measured two-port Y per
+/// frequency) de-embedded by `twoport::deembed_y3`, the function every bench point goes through,
+/// with the pad values found. Fails on mismatched lengths, an empty grid, or a zero open.
+pub fn open_residual(p: &mut Pads, freqs: &[f64], y_open: &[M2]) -> Result<(), ExtractError> {
+    if freqs.is_empty() || freqs.len() != y_open.len() {
+        return Err(ExtractError::Step {
+            step: "pads",
+            msg: format!("de-embedding figure: {} frequencies and {} open matrices", freqs.len(), y_open.len()),
+        });
+    }
+    let mut worst: f64 = 0.0;
+    for (f, y) in freqs.iter().zip(y_open) {
+        let w = 2.0 * std::f64::consts::PI * f;
+        let mut y3 = M3::zeros();
+        for r in 0..2 {
+            for c in 0..2 {
+                y3[(r, c)] = y[(r, c)];
+            }
+        }
+        let d = deembed_y3(&y3, &pad_y2(p.cpbe, p.cpbc, p.cpce, w));
+        let left = (0..2).flat_map(|r| (0..2).map(move |c| (r, c))).map(|rc| d[rc].norm_sqr()).sum::<f64>().sqrt();
+        let open = y.iter().map(|v| v.norm_sqr()).sum::<f64>().sqrt();
+        if !(open > 0.0 && open.is_finite() && left.is_finite()) {
+            return Err(ExtractError::Step { step: "pads", msg: format!("de-embedding figure: open structure admittance {open} S at {f:e} Hz") });
+        }
+        worst = worst.max(100.0 * left / open);
+    }
+    p.deembed_open_residual_pct = Some(worst);
+    Ok(())
+}
+
+/// Sets the device's own collector-emitter capacitance with bn open from the zero-bias cold
+/// point's bn-open Y (pads removed), against the placed Cpce (a printed figure).
+pub fn device_cce(p: &mut Pads, f: f64, yo: &M2, placed_cpce: f64) {
     let w = 2.0 * std::f64::consts::PI * f;
     let c_ce = (yo[(1, 1)] + yo[(0, 1)]).im / w;
-    let r = 100.0 * c_ce.abs() / placed_cpce;
-    p.deembedded_residual_pct = Some(r);
+    p.device_cce_pct = Some(100.0 * c_ce.abs() / placed_cpce);
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::twoport::pad_y2;
+    use crate::twoport::{C64, pad_y2};
 
     #[test]
     fn exact_pads_come_back_and_a_wrong_one_is_measured() {
@@ -85,20 +131,87 @@ mod tests {
         assert!(p.worst_err_pct > 0.01 && p.worst_err_pct < 0.0102, "{}", p.worst_err_pct);
     }
 
+    fn pads() -> Pads {
+        Pads {
+            cpbe: 8e-15,
+            cpbc: 3e-15,
+            cpce: 6e-15,
+            extracted_err_pct: 0.0,
+            deembed_open_residual_pct: None,
+            device_cce_pct: None,
+            worst_err_pct: 0.0,
+        }
+    }
+
+    fn open(f: &[f64], cpbe: f64, cpbc: f64, cpce: f64) -> Vec<M2> {
+        f.iter().map(|f| pad_y2(cpbe, cpbc, cpce, 2.0 * std::f64::consts::PI * f)).collect()
+    }
+
     #[test]
-    fn deembedding_residual_reads_what_is_left_of_cpce() {
-        let mut p = Pads { cpbe: 8e-15, cpbc: 3e-15, cpce: 6e-15, extracted_err_pct: 0.0, deembedded_residual_pct: None, worst_err_pct: 0.0 };
+    fn the_open_structure_deembeds_to_nothing_and_a_wrong_sign_reads_200_percent() {
+        let f: Vec<f64> = (0..6).map(|k| 1e10 * 1.5f64.powi(k)).collect();
+        let mut p = pads();
+        open_residual(&mut p, &f, &open(&f, 8e-15, 3e-15, 6e-15)).unwrap();
+        assert!(p.deembed_open_residual_pct.unwrap() < 1e-12, "{:?}", p.deembed_open_residual_pct);
+        // Pads added instead of subtracted (the fault; here by pad values of the other sign): the
+        // open de-embeds to 2 Y_open, 200% of it.
+        let mut q = pads();
+        q.cpbe = -8e-15;
+        q.cpbc = -3e-15;
+        q.cpce = -6e-15;
+        open_residual(&mut q, &f, &open(&f, 8e-15, 3e-15, 6e-15)).unwrap();
+        assert!((q.deembed_open_residual_pct.unwrap() - 200.0).abs() < 1e-9, "{:?}", q.deembed_open_residual_pct);
+    }
+
+    #[test]
+    fn the_open_residual_takes_the_worst_frequency_in_both_orders_and_reads_a_factor_two() {
+        // One frequency whose open holds 2 Cpbc (the pads found hold 1): |Y - Ypad|/|Y| there.
+        let f = vec![1e10, 2e10, 4e10];
+        let mut y = open(&f, 8e-15, 3e-15, 6e-15);
+        let w = 2.0 * std::f64::consts::PI * 2e10;
+        y[1] = pad_y2(8e-15, 6e-15, 6e-15, w);
+        let want = 100.0 * (pad_y2(0.0, 3e-15, 0.0, w).iter().map(|v| v.norm_sqr()).sum::<f64>().sqrt())
+            / y[1].iter().map(|v| v.norm_sqr()).sum::<f64>().sqrt();
+        let mut p = pads();
+        open_residual(&mut p, &f, &y).unwrap();
+        assert!((p.deembed_open_residual_pct.unwrap() - want).abs() < 1e-9 * want);
+        let (mut fr, mut yr) = (f.clone(), y.clone());
+        fr.reverse();
+        yr.reverse();
+        let mut p = pads();
+        open_residual(&mut p, &fr, &yr).unwrap();
+        assert!((p.deembed_open_residual_pct.unwrap() - want).abs() < 1e-9 * want);
+        // Just past the row's 0.01%: Cpce in the open 2.5e-4 above the one found leaves
+        // w 1.5e-18 F in Y22 against |Y_open| = w sqrt(11^2 + 3^2 + 3^2 + 9^2) fF: 0.0101%.
+        let y = open(&f, 8e-15, 3e-15, 6e-15 * (1.0 + 2.5e-4));
+        let mut p = pads();
+        open_residual(&mut p, &f, &y).unwrap();
+        let r = p.deembed_open_residual_pct.unwrap();
+        assert!(r > 0.01 && r < 0.0102, "{r}");
+    }
+
+    #[test]
+    fn the_open_residual_refuses_missing_or_garbled_input() {
+        let f = vec![1e10, 2e10];
+        let mut p = pads();
+        assert!(open_residual(&mut p, &f, &open(&f[..1], 8e-15, 3e-15, 6e-15)).is_err());
+        assert!(open_residual(&mut p, &[], &[]).is_err());
+        assert!(open_residual(&mut p, &f, &[M2::zeros(), M2::zeros()]).is_err());
+        let mut bad = open(&f, 8e-15, 3e-15, 6e-15);
+        bad[0][(0, 0)] = C64::new(f64::NAN, 0.0);
+        assert!(open_residual(&mut p, &f, &bad).is_err());
+        assert!(p.deembed_open_residual_pct.is_none());
+    }
+
+    #[test]
+    fn the_device_cce_reads_what_is_left_of_cpce() {
+        let mut p = pads();
         let f = 1e10;
         let w = 2.0 * std::f64::consts::PI * f;
-        // The pads added instead of subtracted leave 2 Cpce between collector and emitter.
-        let y = pad_y2(2.0 * 8e-15, 2.0 * 3e-15, 2.0 * 6e-15, w);
-        residual(&mut p, f, &y, 6e-15);
-        assert!((p.deembedded_residual_pct.unwrap() - 200.0).abs() < 1e-9);
-        // Nothing left: 0; one part in 1e4 of Cpce left: 0.01%.
-        residual(&mut p, f, &pad_y2(1e-15, 1e-15, 0.0, w), 6e-15);
-        assert!(p.deembedded_residual_pct.unwrap() < 1e-9);
-        residual(&mut p, f, &pad_y2(0.0, 0.0, 6e-19, w), 6e-15);
-        assert!((p.deembedded_residual_pct.unwrap() - 0.01).abs() < 1e-9);
+        device_cce(&mut p, f, &pad_y2(2.0 * 8e-15, 2.0 * 3e-15, 2.0 * 6e-15, w), 6e-15);
+        assert!((p.device_cce_pct.unwrap() - 200.0).abs() < 1e-9);
+        device_cce(&mut p, f, &pad_y2(0.0, 0.0, 6e-19, w), 6e-15);
+        assert!((p.device_cce_pct.unwrap() - 0.01).abs() < 1e-9);
     }
 
     #[test]

@@ -34,11 +34,21 @@ The open deck holds the placed pads alone, so `Cpbe = Im(Y11+Y12)/w`, `Cpbc = -I
 compares them with the placed values (3.9e-14% in the run above). De-embedding subtracts the pad
 admittance from the upper block of every three-port.
 
-De-embedding invariant (the project's own, figure `deembed_residual_pct`, goal 0.01%): with bn open
-the cold device has no element between collector and emitter (the substrate branch floats), so its
-`Im(Y22+Y12)/w` after de-embedding is what is left of Cpce. It reads 0.0041% of Cpce in the run
-above; with the pads added instead of subtracted it reads 200%. Past its bound every later step
-would rest on a wrong de-embedding, so the chain stops there and prints what it measured.
+De-embedding invariant (the project's own row `deembed_open`, figure `deembed_open_residual_pct`,
+bound 0.01%): the open structure's two-port Y, put through the same function that de-embeds every
+bench point (`twoport::deembed_y3`, with the pad values just found), must leave nothing: the figure
+is the worst |Y_open - Y_pad| / |Y_open| (Frobenius norms) over the grid. It does not depend on the
+device behind the pads, so it is zero for a right de-embedding at any emitter count, and it reads
+200% with the pads added instead of subtracted. Past its bound every later step would rest on a
+wrong de-embedding, so the chain stops there and prints what it measured.
+
+The figure it replaces read the de-embedded cold device's collector-emitter capacitance with bn
+open, `Im(Y22+Y12)/w`, against Cpce, on the reasoning that the device has no C-E element there. It
+has one: seen with bn open, the star of Cbe, Cbc and the base resistance has a delta with a C-E
+branch, Yb·Yc/(Ya+Yb+Yc), which grows with the junction capacitances, so the figure grew with Nx
+(0.0576 %, 0.1066 %, 0.4445 % of Cpce at Nx = 3, 4, 8 with the shipped wiring) and stopped
+configurations whose de-embedding was right. It is still printed, with no bound, as
+`device_cce_pct`.
 
 ## 3. Cold HBT (Section III, Figs. 2 and 3, eqs. (7), (8), (13))
 
