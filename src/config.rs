@@ -225,7 +225,8 @@ impl Config {
                 return Err(err("bias.cold_reverse", format!("{v} V breaks the even spacing of {h} V from 0 V")));
             }
         }
-        if !b.cold_reverse.iter().any(|v| (v - b.vcb).abs() <= 1e-9) {
+        // VCB = 0 V is the zero-bias cold point itself (`cold = true` is required above).
+        if b.vcb.abs() > 1e-9 && !b.cold_reverse.iter().any(|v| (v - b.vcb).abs() <= 1e-9) {
             return Err(err("bias.cold_reverse", format!("no reverse point at the hot VCB {} V", b.vcb)));
         }
         let f = &self.frequency;
@@ -327,6 +328,9 @@ mod tests {
         let s = shipped();
         refused(&s.replace("0.05, 0.1, 0.15,", "0.05, 0.1, 0.16,"), "bias.cold_reverse");
         refused(&s.replace("vcb = 0.5 ", "vcb = 0.52 "), "bias.cold_reverse");
+        // VCB = 0 V is the zero-bias cold point: accepted; just off it, refused.
+        Config::parse(&s.replace("vcb = 0.5 ", "vcb = 0.0 "), "t.toml").unwrap();
+        refused(&s.replace("vcb = 0.5 ", "vcb = 0.025 "), "bias.cold_reverse");
         let short = s.replace(
             "cold_reverse = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6,\n                0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.2]",
             "cold_reverse = [0.1, 0.2, 0.3, 0.4, 0.5]",
