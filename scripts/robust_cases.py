@@ -11,9 +11,8 @@ random.Random(SEED):
   L lb, le, lc from 5 pH to 60 pH. Each kind's 36 values (3 a case, 12 cases) are drawn
   log-uniform, one in each of 36 equal log strata, the two end strata pinned to the range's
   ends, rounded to 3 significant digits, all different, then shuffled over the cases;
-- VCB on the shipped even 0.05 V grid of the cold reverse points, 0.05 V to 1.0 V, twelve
-  different values with both ends among them. VCB = 0 V is left out: the configuration check
-  asks for a cold reverse point at the hot VCB, and reverse points lie above 0 V;
+- VCB on the shipped even 0.05 V grid of the cold points, 0 V (the zero-bias cold point) to
+  1.0 V, twelve different values with both ends among them;
 - Nx from 1 to 10: each of 1 to 10 once and two more drawn, shuffled over the cases, with
   the shipped fit and unseen currents scaled by Nx;
 - the shipped device, cold reverse grid, frequency grid and corner (typ, 27 C).
@@ -81,7 +80,7 @@ def draw_kind(rng, lo, hi, n):
 def draw(rng):
     pools = {kind: draw_kind(rng, lo, hi, 3 * CASES) for kind, (lo, hi) in KINDS.items()}
     grid = [round(COLD_STEP * (k + 1), 10) for k in range(COLD_POINTS)]
-    vcb_grid = [v for v in grid if v <= 1.0 + 1e-9]
+    vcb_grid = [0.0] + [v for v in grid if v <= 1.0 + 1e-9]
     inner = [v for v in vcb_grid if v not in (vcb_grid[0], vcb_grid[-1])]
     vcbs = [vcb_grid[0], vcb_grid[-1]] + rng.sample(inner, CASES - 2)
     rng.shuffle(vcbs)
