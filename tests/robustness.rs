@@ -343,21 +343,6 @@ fn robustness_cases_reach_a_verdict_that_agrees_with_the_pending_list() {
     assert_eq!(files.len(), CASES, "tests/cases/robust/ holds {} configurations", files.len());
     let cfgs: Vec<Config> = files.iter().map(|p| Config::load(p).unwrap_or_else(|e| panic!("{e}"))).collect();
     let ctx = RunCtx { root: fresh_root(), header: None, netlist: None };
-    // The kit's PCell library writes and removes one fixed file per module under the temporary
-    // folder on import, so PCell draws side by side collide. Each device's geometry is drawn
-    // once here, one after the other, into the cache that the runs read (root/pcell); a draw
-    // that fails here is drawn again by its run, whose verdict then carries the error.
-    let t_draw = Instant::now();
-    let mut drawn = BTreeSet::new();
-    for c in &cfgs {
-        let key = (c.device.nx, c.device.le.to_bits(), c.device.we.to_bits());
-        if drawn.insert(key) {
-            if let Err(e) = radiohbt_extract::geometry::area_ratio(c.device.nx, c.device.le, c.device.we, &ctx.root.join("pcell")) {
-                println!("{}: geometry drawn before the runs failed: {e}", c.name);
-            }
-        }
-    }
-    println!("{} device geometries drawn one after the other: {:.0} s", drawn.len(), t_draw.elapsed().as_secs_f64());
     let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1).min(cfgs.len());
     let next = AtomicUsize::new(0);
     let results: Mutex<Vec<Option<(Result<Verdict, String>, f64)>>> = Mutex::new(vec![None; cfgs.len()]);
