@@ -33,11 +33,22 @@ set wr_singlescale
 option numdgt=15
 
 * Cold points: reverse volts on both junctions, VBE = VBC = -VR, bn at 0 (the first, 0, is the
-* zero-bias point). Then the fit currents, rising.
-compose s_coldvr values {{cold_vr}}
-compose s_ictgt values {{ic_targets}}
-let s_ncold = length(s_coldvr)
-let s_npts = s_ncold + length(s_ictgt)
+* zero-bias point). Then the fit currents, rising. Each list opens with a 0 that is not a point,
+* so that a list of no points is still a vector; the counts say how many points follow it. A
+* deck of one point (one cold point alone, or one fit current alone) comes from the same text.
+compose s_coldvr values 0 {{cold_vr}}
+compose s_ictgt values 0 {{ic_targets}}
+let s_ncold = {{ncold}}
+let s_nic = {{nic}}
+let s_nlist = length(s_coldvr) - 1
+if s_nlist <> s_ncold
+  echo "Error: the cold list holds $&s_nlist points, its count says $&s_ncold"
+end
+let s_nlist = length(s_ictgt) - 1
+if s_nlist <> s_nic
+  echo "Error: the current list holds $&s_nlist points, its count says $&s_nic"
+end
+let s_npts = s_ncold + s_nic
 * VCB held at the device pins; wiring resistances; first slope n*Vt + Ic*(wiring RE + 30 Ohm)
 let s_vcb = {{vcb}}
 let s_rwb = {{wire_rb}}
@@ -104,7 +115,7 @@ while s_kp < s_npts
   set kk = "$&s_kp"
   if s_kp < s_ncold
     * cold point: never a starting point of the bias search
-    let s_vr = s_coldvr[s_kp]
+    let s_vr = s_coldvr[s_kp + 1]
     alter vb dc = -s_vr
     alter vc dc = 0
     op
@@ -115,7 +126,7 @@ while s_kp < s_npts
     * hot point: secant steps on (VB, ln Ic) from the last two hot operating points,
     * clamped to 30 mV a step, at most 40 steps, to 1e-4 relative in Ic; VC follows so
     * that VCB at the device pins stays at its value.
-    let s_it = s_ictgt[s_kp - s_ncold]
+    let s_it = s_ictgt[s_kp - s_ncold + 1]
     let s_lt = ln(s_it)
     let s_nst = 0
     let s_conv = 0

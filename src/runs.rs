@@ -328,7 +328,9 @@ pub fn deck_vars(kind: DeckKind, cfg: &Config, ctx: &RunCtx) -> Result<Vars> {
             search_vars(&mut v, cfg);
             set(&mut v, "fstart", num(cfg.frequency.start));
             let cold: Vec<f64> = std::iter::once(0.0).chain(cfg.bias.cold_reverse.iter().copied()).collect();
+            set(&mut v, "ncold", cold.len().to_string());
             set(&mut v, "cold_vr", list(&cold));
+            set(&mut v, "nic", cfg.bias.ic.len().to_string());
             set(&mut v, "ic_targets", list(&cfg.bias.ic));
         }
         DeckKind::Reference => {
@@ -386,7 +388,7 @@ fn rec(r: &BTreeMap<String, f64>, path: &Path, key: &str) -> Result<f64> {
 }
 
 /// One point's operating-point records, checked against what the deck was asked to do.
-fn read_op(
+pub fn read_op(
     dir: &Path,
     kk: usize,
     cfg: &Config,
@@ -513,7 +515,8 @@ fn read_excitations(
     Ok((scale.unwrap_or_default(), out))
 }
 
-fn expected_point_files(kk: usize, rows: usize) -> Vec<Expected> {
+/// The files that a bench or reference deck writes for its point `kk` over a grid of `rows`.
+pub fn expected_point_files(kk: usize, rows: usize) -> Vec<Expected> {
     vec![
         Expected::record(format!("op_{kk}.txt")),
         Expected::record(format!("show_{kk}.txt")),
@@ -543,15 +546,32 @@ fn run_sweeps(
     let run = run_kind(kind, cfg, ctx, &expected)?;
     let mut sweeps = Vec::with_capacity(points.len());
     for (kk, (label, cold, target)) in points.into_iter().enumerate() {
-        let op = read_op(&run.dir, kk, cfg, &label, cold, target)
-            .with_context(|| format!("configuration {}: {} deck", cfg.name, kind.name()))?;
-        let files = [1, 2, 3].map(|p| format!("bias_{kk}_p{p}.dat"));
-        let (freqs, cols) = read_excitations(&run.dir, files, PORT_VECTORS, &grid)
-            .with_context(|| format!("configuration {}: {} deck, point {kk} ({label})", cfg.name, kind.name()))?;
-        let y3 = cols.into_iter().map(twoport::y3_from_excitations).collect();
-        sweeps.push(Sweep { op, freqs, y3 });
+        sweeps.push(
+            read_point(&run.dir, kk, cfg, &label, cold, target, &grid)
+                .with_context(|| format!("configuration {}: {} deck", cfg.name, kind.name()))?,
+        );
     }
     Ok((run, sweeps))
+}
+
+/// Point `kk` of a bench or reference run in `dir`: its operating point (checked by `read_op`)
+/// and its three-port Y over `grid`. `cold` is Some(VR) for a cold point, `target` Some(Ic)
+/// for a hot one.
+pub fn read_point(
+    dir: &Path,
+    kk: usize,
+    cfg: &Config,
+    label: &str,
+    cold: Option<f64>,
+    target: Option<f64>,
+    grid: &[f64],
+) -> Result<Sweep> {
+    let op = read_op(dir, kk, cfg, label, cold, target)?;
+    let files = [1, 2, 3].map(|p| format!("bias_{kk}_p{p}.dat"));
+    let (freqs, cols) =
+        read_excitations(dir, files, PORT_VECTORS, grid).with_context(|| format!("point {kk} ({label})"))?;
+    let y3 = cols.into_iter().map(twoport::y3_from_excitations).collect();
+    Ok(Sweep { op, freqs, y3 })
 }
 
 /// The open structure (pads alone): two-port Y (b, c against e) over the fit grid.

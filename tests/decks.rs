@@ -287,7 +287,9 @@ fn short_missing_and_extra_files_fail() {
 fn a_bias_point_that_does_not_converge_fails_by_name() {
     // 1e-30 A lies below the device's leakage: 40 clamped steps cannot reach it.
     let mut v = bench_vars();
+    v.insert("ncold".into(), "1".into());
     v.insert("cold_vr".into(), deck::num(0.0));
+    v.insert("nic".into(), "2".into());
     v.insert("ic_targets".into(), format!("{} {}", deck::num(2e-5), deck::num(1e-30)));
     let text = deck::render("bench.sp.tpl", &v).unwrap();
     let rows = cfg().fit_freqs().len();
@@ -311,6 +313,50 @@ fn a_bias_point_that_does_not_converge_fails_by_name() {
     let e = ngspice::run_deck(&root, None, "bench", &text, &expected).unwrap_err();
     assert!(matches!(e, NgspiceError::NotConverged { .. }), "{e}");
     assert!(!root.join("cache").exists() || std::fs::read_dir(root.join("cache")).unwrap().next().is_none());
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+/// The bench template with its lists overridden: `cold` reverse volts, then `ics` fit currents.
+fn bench_deck_of(cold: &[f64], ics: &[f64]) -> String {
+    let mut v = bench_vars();
+    let list = |xs: &[f64]| xs.iter().map(|&x| deck::num(x)).collect::<Vec<_>>().join(" ");
+    v.insert("ncold".into(), cold.len().to_string());
+    v.insert("cold_vr".into(), list(cold));
+    v.insert("nic".into(), ics.len().to_string());
+    v.insert("ic_targets".into(), list(ics));
+    deck::render("bench.sp.tpl", &v).unwrap()
+}
+
+#[test]
+fn bench_deck_of_one_point() {
+    // One cold point alone, then one fit current alone, from the bench template with its lists
+    // and counts overridden; each runs and reads back like a point of the full bench.
+    let c = cfg();
+    let grid = c.fit_freqs();
+    let root = fresh_root("one");
+    let cold = bench_deck_of(&[0.5], &[]);
+    assert!(cold.contains("\ncompose s_coldvr values 0 5.0000000000000000e-1\n"), "{cold}");
+    assert!(cold.contains("\ncompose s_ictgt values 0 \n"), "{cold}");
+    let o = ngspice::run_fresh(&root, "c1", "bench", &cold, &runs::expected_point_files(0, grid.len())).unwrap();
+    let s = runs::read_point(&o.dir, 0, &c, "cold VR=0.5 V", Some(0.5), None, &grid).unwrap();
+    assert_eq!(s.op.cold_reverse, Some(0.5));
+    assert!((s.op.vbe + 0.5).abs() <= 1e-3 && (s.op.vcb - 0.5).abs() <= 1e-3, "{:?}", s.op);
+    assert_eq!(s.y3.len(), grid.len());
+    let hot = bench_deck_of(&[], &[3e-4]);
+    let o = ngspice::run_fresh(&root, "h1", "bench", &hot, &runs::expected_point_files(0, grid.len())).unwrap();
+    let s = runs::read_point(&o.dir, 0, &c, "fit Ic=3e-4 A", None, Some(3e-4), &grid).unwrap();
+    assert!((s.op.ic / 3e-4 - 1.0).abs() <= 1e-4, "{:?}", s.op);
+    assert!(s.op.steps.unwrap() >= 1);
+    println!("one point: cold VR 0.5 V and fit Ic 3e-4 A ({} steps), each in its own ngspice run", s.op.steps.unwrap());
+    // a count that disagrees with its list fails the run on the deck's own error line
+    let mut v = bench_vars();
+    v.insert("ncold".into(), "2".into());
+    v.insert("cold_vr".into(), deck::num(0.5));
+    v.insert("nic".into(), "0".into());
+    v.insert("ic_targets".into(), String::new());
+    let bad = deck::render("bench.sp.tpl", &v).unwrap();
+    let e = ngspice::run_fresh(&root, "b1", "bench", &bad, &runs::expected_point_files(0, grid.len())).unwrap_err().to_string();
+    assert!(e.contains("the cold list holds 1 points, its count says 2"), "{e}");
     std::fs::remove_dir_all(&root).unwrap();
 }
 
