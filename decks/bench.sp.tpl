@@ -114,10 +114,15 @@ let m_tf = 0
 while s_kp < s_npts
   set kk = "$&s_kp"
   if s_kp < s_ncold
-    * cold point: never a starting point of the bias search
+    * cold point: never a starting point of the bias search. The instance is flagged off, so
+    * that ngspice starts its op (and the op inside each ac) from zero junction voltages rather
+    * than from the junctions' critical voltage: from there the direct Newton iteration fails
+    * at these near-zero currents and every analysis went through gmin stepping. The flag
+    * changes the start only, not the equations or the solution.
     let s_vr = s_coldvr[s_kp + 1]
     alter vb dc = -s_vr
     alter vc dc = 0
+    alter @q.xq.qnpn13g2[off] = 1
     op
     let r_target = 0
     let r_vr = s_vr
@@ -126,6 +131,7 @@ while s_kp < s_npts
     * hot point: secant steps on (VB, ln Ic) from the last two hot operating points,
     * clamped to 30 mV a step, at most 40 steps, to 1e-4 relative in Ic; VC follows so
     * that VCB at the device pins stays at its value.
+    alter @q.xq.qnpn13g2[off] = 0
     let s_it = s_ictgt[s_kp - s_ncold + 1]
     let s_lt = ln(s_it)
     let s_nst = 0
