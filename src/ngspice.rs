@@ -7,11 +7,19 @@
 //! is written as `deck.sp`, and `ngspice -b deck.sp -o ngspice.log` runs there with
 //! `PDK=ihp-sg13g2` and one thread (the deck sets `num_threads=1`).
 //!
-//! A run fails by name, and is not cached, on: a non-zero exit; a line of the log (or of
-//! ngspice's own output) holding `error` (any case), `no convergence`, `singular`, a failed
-//! measure, an unavailable vector, or the bias search's not-converged line; a missing, short
-//! or extra output file. A cache hit (`cache.rs`, keyed by the deck text, every file it loads,
-//! the `.spiceinit`, `ngspice --version` and the sign-off header's text) skips ngspice.
+//! The log is read in the order its lines stand (`scan_log`). A run fails by name, and is not
+//! cached, on what voids a result: a line holding `error` (any case); a failed operating point
+//! (`solution failed`, `operating point failed`, `no convergence`, `timestep too small`,
+//! `simulation(s) aborted`); a failed homotopy (every stepping method of an operating point
+//! failed); a warning that no completion of its stepping sequence (or of a later method of the
+//! same operating point) follows; a failed measure; an unavailable vector; the bias search's
+//! not-converged line; a non-zero exit; a missing, short or extra output file. A warning inside
+//! a dynamic gmin, true gmin, spice3 gmin, source stepping or transient-op sequence that ends in
+//! completion is kept: counted per run with its file and line (`LogScan`), never fatal. So is
+//! the VBIC line "The temperature limiting function received NaN." wherever it stands. A
+//! cache hit (`cache.rs`, keyed by the deck text, every file it loads, the `.spiceinit`,
+//! `ngspice --version` and the sign-off header's text) skips ngspice and scans the stored log
+//! again, so that its kept warnings travel with it.
 
 use crate::cache;
 use std::path::{Path, PathBuf};
@@ -56,6 +64,8 @@ pub struct RunOutcome {
     /// Seconds that the ngspice process took (0 on a cache hit); a figure, never a limit.
     pub ngspice_seconds: f64,
     pub key: String,
+    /// The kept warnings and stepping sequences of its log (scanned again on a cache hit).
+    pub log: LogScan,
 }
 
 #[derive(Debug, thiserror::Error)]
@@ -130,32 +140,249 @@ pub fn version() -> Result<String, NgspiceError> {
     .map_err(NgspiceError::Env)
 }
 
-/// Why a log line voids a run, if it does.
+/// Why a log line voids a run by itself, if it does (the stepping rules are `scan_log`'s).
 pub fn log_line_problem(line: &str) -> Option<&'static str> {
     let l = line.to_ascii_lowercase();
     if line.contains(NOT_CONVERGED_MARK) {
         Some("bias point did not converge")
     } else if l.contains("error") {
         Some("error line")
-    } else if l.contains("no convergence") {
-        Some("no convergence")
-    } else if l.contains("singular") {
-        Some("singular matrix")
+    } else if l.contains("solution failed")
+        || l.contains("operating point failed")
+        || l.contains("no convergence")
+        || l.contains("timestep too small")
+        || l.contains("simulation(s) aborted")
+    {
+        Some("failed operating point")
     } else if l.contains("meas") && l.contains("fail") {
         Some("failed measure")
-    } else if l.contains("checkvalid") || l.contains("is not available") {
+    } else if l.contains("checkvalid") || l.contains("is not available") || l.contains("no such vector") {
         Some("vector not available")
     } else {
         None
     }
 }
 
-/// Every line of `text` that voids a run: (line number from 1, line, why).
-pub fn scan_log(text: &str) -> Vec<(usize, String, &'static str)> {
-    text.lines()
-        .enumerate()
-        .filter_map(|(i, l)| log_line_problem(l).map(|why| (i + 1, l.trim().to_string(), why)))
-        .collect()
+/// The methods ngspice 45 tries, in order, when an operating point's direct Newton iteration
+/// fails (cktop.c): dynamic gmin, true gmin (or spice3 gmin), source stepping, transient op.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, serde::Serialize)]
+pub enum Stepping {
+    DynamicGmin,
+    TrueGmin,
+    Spice3Gmin,
+    Source,
+    TransientOp,
+}
+
+impl Stepping {
+    pub const ALL: [Stepping; 5] =
+        [Stepping::DynamicGmin, Stepping::TrueGmin, Stepping::Spice3Gmin, Stepping::Source, Stepping::TransientOp];
+    /// (start, completed, failed): the phrases of ngspice 45's lines, lower case.
+    fn phrases(self) -> (&'static str, &'static str, &'static str) {
+        match self {
+            Stepping::DynamicGmin => {
+                ("starting dynamic gmin stepping", "dynamic gmin stepping completed", "dynamic gmin stepping failed")
+            }
+            Stepping::TrueGmin => ("starting true gmin stepping", "true gmin stepping completed", "true gmin stepping failed"),
+            Stepping::Spice3Gmin => {
+                ("starting spice3 gmin stepping", "spice3 gmin stepping completed", "spice3 gmin stepping failed")
+            }
+            Stepping::Source => ("starting source stepping", "source stepping completed", "source stepping failed"),
+            Stepping::TransientOp => ("transient op started", "transient op finished successfully", "transient op failed"),
+        }
+    }
+    pub fn name(self) -> &'static str {
+        match self {
+            Stepping::DynamicGmin => "dynamic gmin stepping",
+            Stepping::TrueGmin => "true gmin stepping",
+            Stepping::Spice3Gmin => "spice3 gmin stepping",
+            Stepping::Source => "source stepping",
+            Stepping::TransientOp => "transient op",
+        }
+    }
+}
+
+/// A warning line kept: it stands inside an operating point whose stepping completed (or is
+/// the VBIC temperature-limiting note).
+#[derive(Debug, Clone, PartialEq, serde::Serialize)]
+pub struct KeptWarning {
+    pub file: String,
+    /// Line number from 1.
+    pub line: usize,
+    pub text: String,
+}
+
+/// One stepping sequence that ngspice ran, with the line that started it.
+#[derive(Debug, Clone, PartialEq, serde::Serialize)]
+pub struct SteppingRun {
+    pub file: String,
+    pub line: usize,
+    pub method: Stepping,
+    pub completed: bool,
+}
+
+/// A finding of the log that voids the run.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LogProblem {
+    pub file: String,
+    /// Line number from 1.
+    pub line: usize,
+    pub text: String,
+    pub why: &'static str,
+}
+
+/// What a log holds besides its results: the warnings kept, the stepping sequences, and every
+/// finding that voids the run, each in the order the lines stand.
+#[derive(Debug, Clone, Default, PartialEq, serde::Serialize)]
+pub struct LogScan {
+    pub warnings: Vec<KeptWarning>,
+    pub steppings: Vec<SteppingRun>,
+    #[serde(skip)]
+    pub problems: Vec<LogProblem>,
+}
+
+impl LogScan {
+    fn append(&mut self, other: LogScan) {
+        self.warnings.extend(other.warnings);
+        self.steppings.extend(other.steppings);
+        self.problems.extend(other.problems);
+    }
+}
+
+/// The VBIC note on a NaN at its temperature limiter: kept as a warning wherever it stands (its
+/// treatment is its own issue's); the two lines ngspice prints after it are part of it.
+pub const TEMP_NAN_NOTE: &str = "the temperature limiting function received nan";
+
+fn is_warning(lower: &str) -> bool {
+    lower.trim_start().starts_with("warning") || lower.contains("singular")
+}
+
+/// The state of one operating point (from one `Doing analysis` line to the next).
+#[derive(Default)]
+struct OpState {
+    /// The method running: (method, index into steppings, line).
+    open: Option<(Stepping, usize, usize)>,
+    /// Warnings since the point began or since its last completion.
+    pending: Vec<KeptWarning>,
+    /// The methods that failed in this point since its last completion, with line and text.
+    failed: Vec<(Stepping, usize, String)>,
+}
+
+/// Reads a log in the order its lines stand; `file` names it in what it keeps.
+///
+/// An operating point runs from one `Doing analysis` line to the next (or to the end). A
+/// warning line in it (a line opening with `warning`, or naming a singular matrix) is kept when
+/// a later line of the same point completes the stepping sequence it stands in, or a later
+/// method; else it voids the run: as a failed homotopy when a method failed and none completed
+/// after it, as a warning with no completion otherwise. A completion or a failure of a method
+/// that was not started, a start while another method runs, and a start with no end are
+/// findings too (the log is not what this reader knows).
+pub fn scan_log(file: &str, text: &str) -> LogScan {
+    let mut out = LogScan::default();
+    let mut st = OpState::default();
+    let problem = |line: usize, text: &str, why: &'static str| LogProblem { file: file.to_string(), line, text: text.to_string(), why };
+    let close = |st: &mut OpState, out: &mut LogScan| {
+        if let Some((m, _, line)) = st.open {
+            out.problems.push(problem(line, &format!("{} started and never ended", m.name()), "stepping with no end"));
+        } else if let Some((_, line, text)) = st.failed.first() {
+            let mut t = text.clone();
+            if st.failed.len() > 1 {
+                let rest: Vec<&str> = st.failed[1..].iter().map(|f| f.0.name()).collect();
+                t = format!("{t}; then {} failed", rest.join(", "));
+            }
+            out.problems.push(problem(*line, &t, "failed homotopy (every stepping method failed)"));
+        } else if let Some(w) = st.pending.first() {
+            out.problems.push(problem(w.line, &w.text, "warning with no completion after it"));
+        }
+        *st = OpState::default();
+    };
+    for (i, raw) in text.lines().enumerate() {
+        let line = i + 1;
+        let t = raw.trim();
+        let l = t.to_ascii_lowercase();
+        if l.contains("doing analysis at") {
+            close(&mut st, &mut out);
+            continue;
+        }
+        if let Some(why) = log_line_problem(t) {
+            out.problems.push(problem(line, t, why));
+        }
+        let kept = KeptWarning { file: file.to_string(), line, text: t.to_string() };
+        if l.contains(TEMP_NAN_NOTE) {
+            out.warnings.push(kept);
+            continue;
+        }
+        let mut stepping_line = false;
+        for m in Stepping::ALL {
+            let (start, done, failed) = m.phrases();
+            if l.contains(start) {
+                stepping_line = true;
+                if st.open.is_some() {
+                    out.problems.push(problem(line, t, "stepping started while another had not ended"));
+                }
+                out.steppings.push(SteppingRun { file: file.to_string(), line, method: m, completed: false });
+                st.open = Some((m, out.steppings.len() - 1, line));
+            } else if l.contains(done) {
+                stepping_line = true;
+                match st.open {
+                    Some((o, k, _)) if o == m => {
+                        out.steppings[k].completed = true;
+                        out.warnings.append(&mut st.pending);
+                        st.failed.clear();
+                        st.open = None;
+                    }
+                    _ => out.problems.push(problem(line, t, "completion of a stepping that was not started")),
+                }
+            } else if l.contains(failed) {
+                stepping_line = true;
+                match st.open {
+                    Some((o, _, _)) if o == m => {
+                        st.pending.push(kept.clone());
+                        st.failed.push((m, line, t.to_string()));
+                        st.open = None;
+                    }
+                    _ => out.problems.push(problem(line, t, "failure of a stepping that was not started")),
+                }
+            }
+        }
+        if !stepping_line && is_warning(&l) {
+            st.pending.push(kept);
+        }
+    }
+    close(&mut st, &mut out);
+    // A finding decided at the end of its point stands at the line it names.
+    out.problems.sort_by_key(|p| p.line);
+    out
+}
+
+/// Scans the log and ngspice's own output in `dir`.
+pub fn scan_run_logs(dir: &Path, kind: &str) -> Result<LogScan, NgspiceError> {
+    let mut scan = LogScan::default();
+    for f in [LOG_FILE, OUT_FILE] {
+        let p = dir.join(f);
+        let text = std::fs::read_to_string(&p).map_err(|e| NgspiceError::Files {
+            kind: kind.into(),
+            dir: dir.display().to_string(),
+            msg: format!("{f}: cannot read: {e}"),
+        })?;
+        scan.append(scan_log(&p.display().to_string(), &text));
+    }
+    Ok(scan)
+}
+
+/// The finding that voids the run, if any: the bias search's not-converged line first (it
+/// names the point), then the first finding in the order of the lines.
+pub fn log_error(kind: &str, scan: &LogScan) -> Option<NgspiceError> {
+    if let Some(p) = scan.problems.iter().find(|p| p.text.contains(NOT_CONVERGED_MARK)) {
+        return Some(NgspiceError::NotConverged { kind: kind.into(), file: p.file.clone(), line: p.line, text: p.text.clone() });
+    }
+    scan.problems.first().map(|p| NgspiceError::Log {
+        kind: kind.into(),
+        file: p.file.clone(),
+        line: p.line,
+        why: p.why.into(),
+        text: p.text.clone(),
+    })
 }
 
 fn data_rows(text: &str) -> usize {
@@ -241,30 +468,16 @@ pub fn run_fresh(
         .status()
         .map_err(|e| NgspiceError::Spawn { kind: kind.into(), dir: dir_s.clone(), msg: e.to_string() })?;
     let seconds = t0.elapsed().as_secs_f64();
-    // The not-converged line names the point; report it before any follow-on error.
-    let mut problems = Vec::new();
-    for f in [LOG_FILE, OUT_FILE] {
-        let p = dir.join(f);
-        let text = std::fs::read_to_string(&p).map_err(|e| NgspiceError::Files {
-            kind: kind.into(),
-            dir: dir_s.clone(),
-            msg: format!("{f}: cannot read: {e}"),
-        })?;
-        for (line, t, why) in scan_log(&text) {
-            problems.push((p.display().to_string(), line, t, why));
-        }
-    }
-    if let Some((file, line, text, _)) = problems.iter().find(|p| p.2.contains(NOT_CONVERGED_MARK)) {
-        return Err(NgspiceError::NotConverged { kind: kind.into(), file: file.clone(), line: *line, text: text.clone() });
+    // The log's own findings say more than the exit status: they come first.
+    let log = scan_run_logs(&dir, kind)?;
+    if let Some(e) = log_error(kind, &log) {
+        return Err(e);
     }
     if !status.success() {
         return Err(NgspiceError::Exit { kind: kind.into(), dir: dir_s, status: status.to_string() });
     }
-    if let Some((file, line, text, why)) = problems.into_iter().next() {
-        return Err(NgspiceError::Log { kind: kind.into(), file, line, why: why.into(), text });
-    }
     check_outputs(&dir, expected, true).map_err(|msg| NgspiceError::Files { kind: kind.into(), dir: dir_s, msg })?;
-    Ok(RunOutcome { dir, cached: false, ngspice_seconds: seconds, key: key.to_string() })
+    Ok(RunOutcome { dir, cached: false, ngspice_seconds: seconds, key: key.to_string(), log })
 }
 
 /// The cache key of a deck: its text, every file it loads (resolved through the kit's
@@ -308,7 +521,13 @@ pub fn run_deck(
             dir: dir.display().to_string(),
             msg: format!("cache entry: {msg}"),
         })?;
-        return Ok(RunOutcome { dir, cached: true, ngspice_seconds: 0.0, key });
+        // The stored log is read again: its kept warnings travel with the hit, and a log that
+        // this reader refuses fails the hit as it would fail a fresh run.
+        let log = scan_run_logs(&dir, kind)?;
+        if let Some(e) = log_error(kind, &log) {
+            return Err(e);
+        }
+        return Ok(RunOutcome { dir, cached: true, ngspice_seconds: 0.0, key, log });
     }
     let run = run_fresh(&runs_root, &key, kind, deck_text, expected)?;
     let mut files: Vec<String> = expected.iter().map(|e| e.name.clone()).collect();
@@ -321,19 +540,166 @@ pub fn run_deck(
 mod tests {
     use super::*;
 
+    fn whys(s: &LogScan) -> Vec<(usize, &'static str)> {
+        s.problems.iter().map(|p| (p.line, p.why)).collect()
+    }
+
     #[test]
     fn log_lines_that_void_a_run() {
         let log = "Circuit: * bench\nDoing analysis at TEMP = 27\nNote: Starting dynamic gmin stepping\n\
                    The temperature limiting function received NaN.\nError: no such vector x\n\
                    Warning: singular matrix: check node b\nop: no convergence in DC\n\
                    RADIOHBT-BIAS-NOT-CONVERGED point 7 target 0.0025 A\nmeasure tdel failed!\n\
-                   Warning from checkvalid: vector v(q) is not available or has zero length.\n";
-        let p = scan_log(log);
-        let lines: Vec<usize> = p.iter().map(|x| x.0).collect();
-        assert_eq!(lines, vec![5, 6, 7, 8, 9, 10]);
-        assert_eq!(p[3].2, "bias point did not converge");
-        assert_eq!(p[4].2, "failed measure");
-        assert!(scan_log("No. of Data Rows : 30\nNote: Simulation executed from .control section\n").is_empty());
+                   Warning from checkvalid: vector v(q) is not available or has zero length.\n\
+                   DC solution failed -\nAC operating point failed -\nop simulation(s) aborted\n\
+                   doAnalyses: OP:  Timestep too small; trouble with node \"a\"\n";
+        let s = scan_log("x.log", log);
+        assert_eq!(
+            whys(&s),
+            vec![
+                (3, "stepping with no end"),
+                (5, "error line"),
+                (7, "failed operating point"),
+                (8, "bias point did not converge"),
+                (9, "failed measure"),
+                (10, "vector not available"),
+                (11, "failed operating point"),
+                (12, "failed operating point"),
+                (13, "failed operating point"),
+                (14, "failed operating point"),
+            ]
+        );
+        assert!(s.problems.iter().all(|p| p.file == "x.log"));
+        // the not-converged line names the point: it is the error reported
+        let e = log_error("bench", &s).unwrap().to_string();
+        assert!(e.contains("bias point did not converge: x.log: line 8: RADIOHBT-BIAS-NOT-CONVERGED point 7"), "{e}");
+        let clean = scan_log("x.log", "No. of Data Rows : 30\nNote: Simulation executed from .control section\n");
+        assert_eq!(clean, LogScan::default());
+        assert!(log_error("bench", &clean).is_none());
+    }
+
+    fn case(name: &str) -> String {
+        let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ngspice").join(name);
+        std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+    }
+
+    #[test]
+    fn a_recovered_gmin_sequence_is_kept_and_counted() {
+        // A real bench log (trimmed): a singular matrix inside dynamic gmin stepping, which fails,
+        // then true gmin stepping completes; four analyses of one cold point.
+        let s = scan_log("recovered_gmin.log.txt", &case("recovered_gmin.log.txt"));
+        assert!(s.problems.is_empty(), "{:?}", s.problems);
+        let lines: Vec<usize> = s.warnings.iter().map(|w| w.line).collect();
+        assert_eq!(lines, vec![12, 38, 40, 49, 51, 60, 62, 71, 73]);
+        assert!(s.warnings[0].text.starts_with("The temperature limiting function received NaN."));
+        assert_eq!(s.warnings[1].text, "Warning: singular matrix:  check nodes q.xq.qnpn13g2#emitter and xq.s1");
+        assert_eq!(s.warnings[2].text, "Warning: Dynamic gmin stepping failed");
+        let count = |m: Stepping, done: bool| s.steppings.iter().filter(|x| x.method == m && x.completed == done).count();
+        assert_eq!(count(Stepping::DynamicGmin, true), 3);
+        assert_eq!(count(Stepping::DynamicGmin, false), 4);
+        assert_eq!(count(Stepping::TrueGmin, true), 4);
+        assert_eq!(s.steppings.len(), 11);
+        assert!(log_error("bench", &s).is_none());
+    }
+
+    #[test]
+    fn a_failed_homotopy_fails() {
+        // A real log: every method of ngspice 45 fails on an operating point with no solution.
+        let s = scan_log("failed_homotopy.log.txt", &case("failed_homotopy.log.txt"));
+        let first = &s.problems[0];
+        assert_eq!((first.line, first.why), (11, "failed homotopy (every stepping method failed)"));
+        assert_eq!(
+            first.text,
+            "Warning: Dynamic gmin stepping failed; then true gmin stepping, source stepping, transient op failed"
+        );
+        let w = whys(&s);
+        assert!(w.contains(&(17, "error line")) && w.contains(&(24, "failed operating point")), "{w:?}");
+        let e = log_error("probe", &s).unwrap().to_string();
+        assert!(e.contains("failed_homotopy.log.txt: line 11: failed homotopy"), "{e}");
+        assert!(s.warnings.is_empty());
+    }
+
+    #[test]
+    fn a_warning_with_no_completion_after_it_fails() {
+        let rec = case("recovered_gmin.log.txt");
+        // the recovered log with the last point's completion taken out: its dynamic gmin failure
+        // has no later method that completes
+        let cut: String = rec
+            .lines()
+            .enumerate()
+            .filter(|(i, _)| *i + 1 != 75)
+            .map(|(_, l)| format!("{l}\n"))
+            .collect();
+        assert!(rec.lines().nth(74).unwrap().contains("True gmin stepping completed"));
+        let s = scan_log("cut", &cut);
+        assert_eq!(whys(&s), vec![(74, "stepping with no end")]);
+        // ... and with its start taken out as well: a failure, then nothing
+        let cut2: String = rec
+            .lines()
+            .enumerate()
+            .filter(|(i, _)| *i + 1 != 74 && *i + 1 != 75)
+            .map(|(_, l)| format!("{l}\n"))
+            .collect();
+        let s = scan_log("cut2", &cut2);
+        assert_eq!(whys(&s), vec![(73, "failed homotopy (every stepping method failed)")]);
+        // a warning with no stepping at all
+        let d = "Doing analysis at TEMP = 27\nWarning: singular matrix:  check node b\n\nNo. of Data Rows : 1\n";
+        assert_eq!(whys(&scan_log("d", d)), vec![(2, "warning with no completion after it")]);
+        // a warning after the completion, in the same point
+        let d = "Doing analysis at TEMP = 27\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\
+                 Warning: singular matrix:  check node b\n";
+        assert_eq!(whys(&scan_log("d", d)), vec![(4, "warning with no completion after it")]);
+        // a completion in the next point does not cover a warning of this one
+        let d = "Doing analysis at TEMP = 27\nWarning: singular matrix:  check node b\nDoing analysis at TEMP = 27\n\
+                 Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n";
+        let s = scan_log("d", d);
+        assert_eq!(whys(&s), vec![(2, "warning with no completion after it")]);
+        // a warning before any analysis has no completion to follow it
+        let d = "Warning: model npn: parameter xyz ignored\nDoing analysis at TEMP = 27\n";
+        assert_eq!(whys(&scan_log("d", d)), vec![(1, "warning with no completion after it")]);
+    }
+
+    #[test]
+    fn stepping_rules_just_past_each() {
+        // a warning of the direct Newton iteration, before the ladder, is kept by its completion
+        let d = "Doing analysis at TEMP = 27\nWarning: singular matrix:  check node b\n\
+                 Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n";
+        let s = scan_log("d", d);
+        assert!(s.problems.is_empty() && s.warnings.len() == 1 && s.warnings[0].line == 2, "{s:?}");
+        // every method fails but the transient op finishes: kept (source stepping and the
+        // transient op are later methods of the same point)
+        let d = "Doing analysis at TEMP = 27\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n\
+                 Note: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\n\
+                 Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n";
+        let s = scan_log("d", d);
+        assert!(s.problems.is_empty(), "{:?}", s.problems);
+        assert_eq!(s.warnings.len(), 3);
+        assert_eq!(s.steppings.iter().filter(|x| x.completed).count(), 1);
+        // source stepping completes after both gmin methods failed
+        let d = "Doing analysis at TEMP = 27\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n\
+                 Note: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\n\
+                 Note: Source stepping completed\n";
+        assert!(scan_log("d", d).problems.is_empty());
+        // the same, one line short: source stepping fails, nothing after it
+        let d = d.replace("Note: Source stepping completed", "Warning: source stepping failed");
+        assert_eq!(whys(&scan_log("d", &d)), vec![(3, "failed homotopy (every stepping method failed)")]);
+        // a completion of another method than the one started
+        let d = "Doing analysis at TEMP = 27\nNote: Starting dynamic gmin stepping\nNote: True gmin stepping completed\n";
+        assert_eq!(
+            whys(&scan_log("d", d)),
+            vec![(2, "stepping with no end"), (3, "completion of a stepping that was not started")]
+        );
+        // a failure with no start, a start while another runs
+        let d = "Doing analysis at TEMP = 27\nWarning: True gmin stepping failed\n";
+        assert_eq!(whys(&scan_log("d", d)), vec![(2, "failure of a stepping that was not started")]);
+        let d = "Doing analysis at TEMP = 27\nNote: Starting dynamic gmin stepping\nNote: Starting true gmin stepping\n\
+                 Note: True gmin stepping completed\n";
+        assert_eq!(whys(&scan_log("d", d)), vec![(3, "stepping started while another had not ended")]);
+        // the VBIC temperature note is kept wherever it stands, with no stepping
+        let d = "Doing analysis at TEMP = 27\nThe temperature limiting function received NaN.\n\
+                 Please check your power dissipation and improve your heat sink Rth!\n    This message will be shown only once.\n";
+        let s = scan_log("d", d);
+        assert!(s.problems.is_empty() && s.warnings.len() == 1 && s.steppings.is_empty(), "{s:?}");
     }
 
     fn tmp(name: &str) -> PathBuf {

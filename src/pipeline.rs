@@ -44,6 +44,9 @@ pub struct Outcome {
     pub beta: Vec<(String, f64, f64, f64)>,
     pub bias_steps: Vec<(String, Option<u32>)>,
     pub timing: Timing,
+    /// Per ngspice run (its kind, in the order run): the solver warnings kept by the log scan,
+    /// with file and line, and the stepping sequences.
+    pub solver_warnings: Vec<(String, crate::ngspice::LogScan)>,
     pub out_dir: PathBuf,
     /// The reference points (target current, data), for the Touchstone files.
     #[serde(skip)]
@@ -220,6 +223,7 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run>
         beta,
         bias_steps,
         timing,
+        solver_warnings: [&twin, &open, &bench, &reference].iter().map(|r| (r.kind.clone(), r.log.clone())).collect(),
         out_dir: out_dir(ctx, cfg),
         reference: refs,
     })))

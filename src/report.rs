@@ -165,7 +165,26 @@ fn report_md(o: &Outcome, written: &[(String, String)]) -> String {
         let _ = writeln!(s, "| {} | {} | {:.3}% | {:.3}% | {:.3}% | {:.3}% | {:.3}% |", c.name, c.points, c.worst_pct[0], c.worst_pct[1], c.worst_pct[2], c.worst_pct[3], c.worst);
     }
     let _ = writeln!(s, "\nRuns: {} of which {} from the cache; ngspice {:.2} s; whole configuration {:.2} s.", o.timing.runs, o.timing.runs_cached, o.timing.ngspice_seconds, o.timing.total_seconds);
+    solver_warnings_md(&mut s, &o.solver_warnings);
     s
+}
+
+/// The section "Solver warnings kept": per ngspice run, the count of warnings that the log scan
+/// kept (each inside an operating point whose stepping completed, or the VBIC temperature note)
+/// and of stepping sequences, then each warning with its file and line.
+fn solver_warnings_md(s: &mut String, runs: &[(String, crate::ngspice::LogScan)]) {
+    let _ = writeln!(s, "\n## Solver warnings kept\n");
+    let _ = writeln!(s, "| run | warnings kept | stepping sequences (completed) |");
+    let _ = writeln!(s, "|---|---|---|");
+    for (kind, scan) in runs {
+        let done = scan.steppings.iter().filter(|x| x.completed).count();
+        let _ = writeln!(s, "| {kind} | {} | {} ({done}) |", scan.warnings.len(), scan.steppings.len());
+    }
+    for (kind, scan) in runs {
+        for w in &scan.warnings {
+            let _ = writeln!(s, "- {kind}: {}: line {}: `{}`", w.file, w.line, w.text.replace('`', "'"));
+        }
+    }
 }
 
 /// Writes `path` only if its text differs (for committed samples).
@@ -174,4 +193,29 @@ pub fn write_if_changed(path: &Path, text: &str) -> Result<()> {
         return Ok(());
     }
     std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ngspice::{KeptWarning, LogScan, Stepping, SteppingRun};
+
+    #[test]
+    fn solver_warnings_section_counts_per_run_and_lists_each_line() {
+        let w = |line: usize, text: &str| KeptWarning { file: "/r/bench/ngspice.log".into(), line, text: text.into() };
+        let st = |line: usize, method: Stepping, completed: bool| SteppingRun { file: "/r/bench/ngspice.log".into(), line, method, completed };
+        let bench = LogScan {
+            warnings: vec![w(38, "Warning: singular matrix:  check nodes a and b"), w(40, "Warning: Dynamic gmin stepping failed")],
+            steppings: vec![st(37, Stepping::DynamicGmin, false), st(41, Stepping::TrueGmin, true)],
+            problems: vec![],
+        };
+        let runs = vec![("twin".to_string(), LogScan::default()), ("bench".to_string(), bench)];
+        let mut s = String::new();
+        solver_warnings_md(&mut s, &runs);
+        assert!(s.starts_with("\n## Solver warnings kept\n"), "{s}");
+        assert!(s.contains("| twin | 0 | 0 (0) |\n| bench | 2 | 2 (1) |\n"), "{s}");
+        assert!(s.contains("- bench: /r/bench/ngspice.log: line 38: `Warning: singular matrix:  check nodes a and b`\n"), "{s}");
+        assert!(s.contains("- bench: /r/bench/ngspice.log: line 40: `Warning: Dynamic gmin stepping failed`\n"), "{s}");
+        assert_eq!(s.matches("\n- ").count(), 2);
+    }
 }

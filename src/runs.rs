@@ -128,6 +128,8 @@ pub struct DeckRun {
     pub dir: PathBuf,
     pub cached: bool,
     pub ngspice_seconds: f64,
+    /// Kept warnings and stepping sequences of the run's log (of the stored log on a cache hit).
+    pub log: ngspice::LogScan,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -531,7 +533,14 @@ fn run_kind(kind: DeckKind, cfg: &Config, ctx: &RunCtx, expected: &[Expected]) -
     let text = render_deck(kind, cfg, ctx)?;
     let o = ngspice::run_deck(&ctx.root, ctx.header.as_deref(), kind.name(), &text, expected)
         .with_context(|| format!("configuration {}: {} deck", cfg.name, kind.name()))?;
-    Ok(DeckRun { kind: kind.name().into(), deck_text: text, dir: o.dir, cached: o.cached, ngspice_seconds: o.ngspice_seconds })
+    Ok(DeckRun {
+        kind: kind.name().into(),
+        deck_text: text,
+        dir: o.dir,
+        cached: o.cached,
+        ngspice_seconds: o.ngspice_seconds,
+        log: o.log,
+    })
 }
 
 fn run_sweeps(

@@ -151,6 +151,9 @@ fn bench_run() {
         assert_eq!(s.y3.len(), s.freqs.len());
         steps.push((s.op.label.clone(), s.op.steps.unwrap(), s.op.ic, s.op.tj_rise));
     }
+    // every op, and the op inside every ac, converged by the direct Newton iteration: the log
+    // holds no stepping sequence and no warning
+    assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
     // Y21 at the lowest frequency is about gm at a hot point (the collector takes the current)
     let top = sweeps.last().unwrap();
     assert!(top.y3[0][(1, 0)].re > 0.0);
@@ -165,6 +168,7 @@ fn bench_run() {
     assert_eq!(s2.len(), sweeps.len());
     assert_eq!(s2.last().unwrap().op, sweeps.last().unwrap().op);
     assert_eq!(s2.last().unwrap().y3, sweeps.last().unwrap().y3);
+    assert_eq!(again.log, run.log);
     std::fs::remove_dir_all(&root).unwrap();
 }
 
@@ -214,6 +218,7 @@ fn reference_run() {
         }
     }
     println!("reference: ngspice {:.3} s", run.ngspice_seconds);
+    assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
     for s in &sweeps {
         println!("reference: {}: {} steps", s.op.label, s.op.steps.unwrap());
     }
@@ -239,6 +244,7 @@ fn twin_run_thermal_share_falls_with_frequency() {
         assert!(lo[e] > hi[e], "entry {e}: {} at 100 MHz, {} at start", lo[e], hi[e]);
     }
     println!("twin: ngspice {:.3} s", run.ngspice_seconds);
+    assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
     for f0 in [1e8, 1e9, 6.30957344480193e9, 1e10, 1e11] {
         let s = at(f0);
         println!(
@@ -264,6 +270,42 @@ fn a_deck_with_an_error_line_fails() {
     let deck = RC_DECK.replace("wrdata rc.dat i(v1)", "wrdata rc.dat i(v9)");
     let e = ngspice::run_fresh(&root, "e1", "probe", &deck, &[Expected::data("rc.dat", 31)]).unwrap_err().to_string();
     assert!(e.contains("probe run:") && e.contains("ngspice.log: line"), "{e}");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+/// The kit's npn13G2 at zero bias, its instance not flagged off: the direct Newton iteration
+/// fails, dynamic gmin stepping completes, and VBIC prints its temperature-limiting note.
+const GMIN_DECK: &str = "* npn13G2 at zero bias\n.lib cornerHBT.lib hbt_typ\nvb b 0 dc 0\nvc c 0 dc 0\n\
+                         xq c b 0 0 npn13G2 Nx=1\n.control\nset num_threads=1\noption numdgt=15\nop\n\
+                         print -i(vc) > ic.txt\n.endc\n.end\n";
+
+#[test]
+fn kept_warnings_travel_with_a_cache_hit() {
+    let root = fresh_root("kept");
+    let expected = [Expected::record("ic.txt")];
+    let a = ngspice::run_deck(&root, None, "probe", GMIN_DECK, &expected).unwrap();
+    assert!(!a.cached);
+    assert_eq!(a.log.steppings.len(), 1, "{:?}", a.log);
+    assert!(a.log.steppings[0].method == ngspice::Stepping::DynamicGmin && a.log.steppings[0].completed);
+    assert_eq!(a.log.warnings.len(), 1, "{:?}", a.log);
+    assert!(a.log.warnings[0].text.contains("temperature limiting function received NaN"));
+    assert!(a.log.warnings[0].file.ends_with("ngspice.log"));
+    let b = ngspice::run_deck(&root, None, "probe", GMIN_DECK, &expected).unwrap();
+    assert!(b.cached);
+    assert_eq!(b.log.steppings.len(), 1);
+    assert_eq!(b.log.warnings.len(), 1);
+    assert_eq!((b.log.warnings[0].line, &b.log.warnings[0].text), (a.log.warnings[0].line, &a.log.warnings[0].text));
+    assert!(b.log.warnings[0].file.starts_with(root.join("cache").to_str().unwrap()), "{}", b.log.warnings[0].file);
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn a_failed_homotopy_fails_the_run() {
+    // The committed deck whose operating point has no solution: the log's finding is the error.
+    let deck = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ngspice/failed_homotopy.sp")).unwrap();
+    let root = fresh_root("homotopy");
+    let e = ngspice::run_fresh(&root, "h0", "probe", &deck, &[]).unwrap_err().to_string();
+    assert!(e.contains("ngspice.log: line 11: failed homotopy (every stepping method failed): Warning: Dynamic gmin stepping failed"), "{e}");
     std::fs::remove_dir_all(&root).unwrap();
 }
 
