@@ -7,21 +7,23 @@
 {{signoff_on}}.include "{{header}}"
 {{signoff_on}}.include "{{netlist}}"
 
-* Ports against the emitter terminal (node 0): 1 base, 2 collector, 3 the substrate pin bn.
-* Each ideal source sets the DC bias and carries the AC excitation.
+* Ports against the emitter terminal e: 1 base, 2 collector, 3 the substrate pin bn. Each ideal
+* source sets the DC bias and carries the AC excitation. ve (0 V) holds e at ground and measures
+* the emitter current, so that the operating point's terminal currents can be summed.
 vb b 0 dc 0 ac 0
 vc c 0 dc 0 ac 0
 vs bn 0 dc 0 ac 0
+ve e 0 dc 0 ac 0
 
 * begin device and wiring
-Cpbe b 0 {{cpbe}}
+Cpbe b e {{cpbe}}
 Cpbc b c {{cpbc}}
-Cpce c 0 {{cpce}}
+Cpce c e {{cpce}}
 LB b b1 {{wire_lb}}
 Rwb b1 bd {{wire_rb}}
 LC c c1 {{wire_lc}}
 Rwc c1 cd {{wire_rc}}
-LE 0 e1 {{wire_le}}
+LE e e1 {{wire_le}}
 Rwe e1 ed {{wire_re}}
 xq cd bd ed bn npn13G2 Nx={{nx}} le={{le}} we={{we}}
 * end device and wiring
@@ -83,6 +85,8 @@ let r_vr = 0
 let r_steps = 0
 let r_ic = 0
 let r_ib = 0
+let r_is = 0
+let r_ie = 0
 let r_vbe = 0
 let r_vce = 0
 let r_vcb = 0
@@ -190,6 +194,8 @@ while s_kp < s_npts
   * operating point records
   let r_ic = -i(vc)
   let r_ib = -i(vb)
+  let r_is = -i(vs)
+  let r_ie = -i(ve)
   let r_vbe = v(bd) - v(ed)
   let r_vce = v(cd) - v(ed)
   let r_vcb = v(cd) - v(bd)
@@ -217,7 +223,7 @@ while s_kp < s_npts
   let m_cbeo = @xq:npn13g2_nx_vbic[cbeo]
   let m_cbco = @xq:npn13g2_nx_vbic[cbco]
   let m_tf = @xq:npn13g2_nx_vbic[tf]
-  print r_target r_vr r_steps r_ic r_ib r_vbe r_vce r_vcb r_tj r_gm > op_{$kk}.txt
+  print r_target r_vr r_steps r_ic r_ib r_is r_ie r_vbe r_vce r_vcb r_tj r_gm > op_{$kk}.txt
   print i_cbe i_cbc i_cbep i_cbcp i_gm i_gpi i_gmu i_gx i_go >> op_{$kk}.txt
   print m_re m_rbx m_rbi m_rcx m_rci m_rbp m_cje m_cjc m_cjep m_cjcp m_cbeo m_cbco m_tf >> op_{$kk}.txt
   show q.xq.qnpn13g2 > show_{$kk}.txt

@@ -9,20 +9,22 @@
 {{signoff_on}}.include "{{header}}"
 {{signoff_on}}.include "{{netlist}}"
 
-* Free: ports against the emitter terminal (node 0): 1 base, 2 collector, 3 the substrate pin bn.
+* Free: ports against the emitter terminal e: 1 base, 2 collector, 3 the substrate pin bn; ve
+* (0 V) holds e at ground and measures the emitter current.
 vb b 0 dc 0 ac 0
 vc c 0 dc 0 ac 0
 vs bn 0 dc 0 ac 0
+ve e 0 dc 0 ac 0
 
 * begin device and wiring
-Cpbe b 0 {{cpbe}}
+Cpbe b e {{cpbe}}
 Cpbc b c {{cpbc}}
-Cpce c 0 {{cpce}}
+Cpce c e {{cpce}}
 LB b b1 {{wire_lb}}
 Rwb b1 bd {{wire_rb}}
 LC c c1 {{wire_lc}}
 Rwc c1 cd {{wire_rc}}
-LE 0 e1 {{wire_le}}
+LE e e1 {{wire_le}}
 Rwe e1 ed {{wire_re}}
 xq cd bd ed bn npn13G2 Nx={{nx}} le={{le}} we={{we}}
 * end device and wiring
@@ -31,14 +33,15 @@ xq cd bd ed bn npn13G2 Nx={{nx}} le={{le}} we={{we}}
 vbf bf 0 dc 0 ac 0
 vcf cf 0 dc 0 ac 0
 vsf bnf 0 dc 0 ac 0
-Cpbef bf 0 {{cpbe}}
+vef ef 0 dc 0 ac 0
+Cpbef bf ef {{cpbe}}
 Cpbcf bf cf {{cpbc}}
-Cpcef cf 0 {{cpce}}
+Cpcef cf ef {{cpce}}
 LBf bf b1f {{wire_lb}}
 Rwbf b1f bdf {{wire_rb}}
 LCf cf c1f {{wire_lc}}
 Rwcf c1f cdf {{wire_rc}}
-LEf 0 e1f {{wire_le}}
+LEf ef e1f {{wire_le}}
 Rwef e1f edf {{wire_re}}
 xqf cdf bdf edf bnf tf npn13G2_5t Nx={{nx}} le={{le}} we={{we}}
 Cthf tf 0 1
@@ -77,6 +80,12 @@ let r_target = 0
 let r_steps = 0
 let r_ic = 0
 let r_icf = 0
+let r_ib = 0
+let r_is = 0
+let r_ie = 0
+let r_ibf = 0
+let r_isf = 0
+let r_ief = 0
 let r_vcb = 0
 let r_vcbf = 0
 let r_tj = 0
@@ -138,11 +147,17 @@ let r_target = s_it
 let r_steps = s_nst
 let r_ic = -i(vc)
 let r_icf = -i(vcf)
+let r_ib = -i(vb)
+let r_is = -i(vs)
+let r_ie = -i(ve)
+let r_ibf = -i(vbf)
+let r_isf = -i(vsf)
+let r_ief = -i(vef)
 let r_vcb = v(cd) - v(bd)
 let r_vcbf = v(cdf) - v(bdf)
 let r_tj = v(xq.t)
 let r_tjf = v(tf)
-print r_target r_steps r_ic r_icf r_vcb r_vcbf r_tj r_tjf > op_twin.txt
+print r_target r_steps r_ic r_icf r_ib r_is r_ie r_ibf r_isf r_ief r_vcb r_vcbf r_tj r_tjf > op_twin.txt
 * three excitations, both circuits driven alike, from start/100 to the top of the fit grid
 alter vb ac = 1
 alter vbf ac = 1

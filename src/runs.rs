@@ -46,7 +46,17 @@ pub const SHOW_INSTANCE: [&str; 9] = ["cbe", "cbc", "cbep", "cbcp", "gm", "gpi",
 /// Model values of the instance, read as `@xq:npn13g2_nx_vbic[...]` (as `showmod` prints them).
 pub const SHOW_MODEL: [&str; 13] =
     ["re", "rbx", "rbi", "rcx", "rci", "rbp", "cje", "cjc", "cjep", "cjcp", "cbeo", "cbco", "tf"];
-const RECORDS: [&str; 10] = ["r_target", "r_vr", "r_steps", "r_ic", "r_ib", "r_vbe", "r_vce", "r_vcb", "r_tj", "r_gm"];
+const RECORDS: [&str; 12] =
+    ["r_target", "r_vr", "r_steps", "r_ic", "r_ib", "r_is", "r_ie", "r_vbe", "r_vce", "r_vcb", "r_tj", "r_gm"];
+/// The terminal currents of an operating point (into b, c, bn and e, the last through the
+/// decks' 0 V source `ve`) sum to zero within KCL_ABS_A + KCL_REL times the largest of them.
+/// The bound lies far below ngspice's own tolerances (abstol 1e-12 A, reltol 1e-3), so that a
+/// current that leaves by another path, or a record of the wrong sign, shows at a cold point
+/// (pA currents) as at a hot one. On eight configurations (Nx 1, 3 and 10; series wiring
+/// 0.2 Ohm to 10 Ohm) the sums stayed within 8.7e-16 A, the solver's rounding (the worst,
+/// 8.614e-16 A, at 20 uA with 0.3 Ohm of base wiring).
+pub const KCL_ABS_A: f64 = 1e-13;
+pub const KCL_REL: f64 = 1e-9;
 
 /// Where runs go, and the sign-off files when under sign-off.
 #[derive(Debug, Clone, PartialEq)]
@@ -363,6 +373,12 @@ pub fn render_deck(kind: DeckKind, cfg: &Config, ctx: &RunCtx) -> Result<String>
 
 /// Parses a record file of `print` lines `[plot.]name = value`; each name once, each value finite.
 pub fn read_records(path: &Path) -> Result<BTreeMap<String, f64>> {
+    parse_records(path, true)
+}
+
+/// As `read_records`; with `finite_only` false a value of nan or inf is read as such (the
+/// caller names it).
+fn parse_records(path: &Path, finite_only: bool) -> Result<BTreeMap<String, f64>> {
     let file = path.display().to_string();
     let text = std::fs::read_to_string(path).with_context(|| format!("{file}: cannot read"))?;
     let mut out = BTreeMap::new();
@@ -375,7 +391,7 @@ pub fn read_records(path: &Path) -> Result<BTreeMap<String, f64>> {
         let k = k.trim();
         let k = k.rsplit_once('.').map(|(_, n)| n).unwrap_or(k).to_string();
         let x: f64 = v.trim().parse().map_err(|_| anyhow!("{file}: line {}: `{}` is not a number", i + 1, v.trim()))?;
-        if !x.is_finite() {
+        if finite_only && !x.is_finite() {
             bail!("{file}: line {}: `{k}` is not finite", i + 1);
         }
         if out.insert(k.clone(), x).is_some() {
@@ -389,7 +405,27 @@ fn rec(r: &BTreeMap<String, f64>, path: &Path, key: &str) -> Result<f64> {
     r.get(key).copied().ok_or_else(|| anyhow!("{}: no record `{key}`", path.display()))
 }
 
-/// One point's operating-point records, checked against what the deck was asked to do.
+/// Checks that terminal currents (A, each into its terminal) sum to zero within KCL_ABS_A +
+/// KCL_REL times the largest; each carries its name for the message.
+pub fn check_kcl(currents: &[(&str, f64)]) -> std::result::Result<(), String> {
+    let sum: f64 = currents.iter().map(|c| c.1).sum();
+    let largest = currents.iter().map(|c| c.1.abs()).fold(0.0, f64::max);
+    let bound = KCL_ABS_A + KCL_REL * largest;
+    if !(sum.abs() <= bound) {
+        let list: Vec<String> = currents.iter().map(|(n, x)| format!("{n} {x:e} A")).collect();
+        return Err(format!(
+            "terminal currents {} sum to {sum:e} A, beyond {bound:e} A ({KCL_ABS_A:e} A + {KCL_REL:e} of the largest)",
+            list.join(", ")
+        ));
+    }
+    Ok(())
+}
+
+/// One point's operating-point records, checked against what the deck was asked to do and on
+/// their own terms: every record present and finite (the junction temperature rise first), the
+/// terminal currents summing to zero (`check_kcl`), a cold point at its reverse volts, a hot
+/// point at its current within the bias search's tolerance and at its VCB. Each failure names
+/// the point.
 pub fn read_op(
     dir: &Path,
     kk: usize,
@@ -399,11 +435,20 @@ pub fn read_op(
     target: Option<f64>,
 ) -> Result<OpPoint> {
     let path = dir.join(format!("op_{kk}.txt"));
-    let r = read_records(&path)?;
+    let r = parse_records(&path, false)?;
     for k in RECORDS {
         rec(&r, &path, k)?;
     }
     let g = |k: &str| rec(&r, &path, k);
+    let tj = g("r_tj")?;
+    if !tj.is_finite() {
+        bail!("{}: point {kk} ({label}): the junction temperature rise r_tj = {tj} K is not finite", path.display());
+    }
+    if let Some((k, x)) = r.iter().find(|(_, x)| !x.is_finite()) {
+        bail!("{}: point {kk} ({label}): `{k}` = {x} is not finite", path.display());
+    }
+    let terminals = [("Ib", g("r_ib")?), ("Ic", g("r_ic")?), ("Is", g("r_is")?), ("Ie", g("r_ie")?)];
+    check_kcl(&terminals).map_err(|m| anyhow!("{}: point {kk} ({label}): {m}", path.display()))?;
     let mut show = BTreeMap::new();
     for k in SHOW_INSTANCE {
         show.insert(k.to_string(), g(&format!("i_{k}"))?);
@@ -448,7 +493,7 @@ pub fn read_op(
             }
             Some(s as u32)
         }
-        _ => unreachable!("a point is cold or hot"),
+        _ => bail!("{}: point {kk} ({label}) is asked to be both cold and hot, or neither", path.display()),
     };
     Ok(OpPoint {
         label: label.to_string(),
@@ -459,7 +504,7 @@ pub fn read_op(
         vbe: g("r_vbe")?,
         vce: g("r_vce")?,
         vcb,
-        tj_rise: g("r_tj")?,
+        tj_rise: tj,
         gm: g("r_gm")?,
         steps,
         show,
@@ -644,6 +689,11 @@ pub fn run_twin(cfg: &Config, ctx: &RunCtx) -> Result<(DeckRun, Vec<f64>, Vec<[f
     if !((icf / ic - 1.0).abs() <= 1e-6 && (tjf - tj).abs() <= 1e-6 * tj.abs().max(1.0)) {
         bail!("{}: the frozen twin is not at the free device's bias: Ic {icf} A against {ic} A, Tj rise {tjf} K against {tj} K", opf.display());
     }
+    for (which, suffix) in [("free", ""), ("frozen", "f")] {
+        let k = |n: &str| g(&format!("{n}{suffix}"));
+        let terminals = [("Ib", k("r_ib")?), ("Ic", k("r_ic")?), ("Is", k("r_is")?), ("Ie", k("r_ie")?)];
+        check_kcl(&terminals).map_err(|m| anyhow!("{}: the {which} twin: {m}", opf.display()))?;
+    }
     let (freqs, free) = read_excitations(&run.dir, files.clone(), PORT_VECTORS, &grid).with_context(ctxt)?;
     let (_, frozen) = read_excitations(&run.dir, files, TWIN_FROZEN_VECTORS, &grid).with_context(ctxt)?;
     let mut shares = Vec::with_capacity(freqs.len());
@@ -771,6 +821,141 @@ mod tests {
         }
         let e = read_records(&d.join("none.txt")).unwrap_err().to_string();
         assert!(e.contains("none.txt: cannot read"), "{e}");
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    /// An op record file of a hot point at `ic`, VCB 0.5 V, with the terminal currents given.
+    fn op_text(kv: &[(&str, String)]) -> String {
+        let mut m: BTreeMap<String, String> = BTreeMap::new();
+        for (k, v) in [
+            ("r_target", "3e-4"),
+            ("r_vr", "0"),
+            ("r_steps", "4"),
+            ("r_ic", "3.0000001e-4"),
+            ("r_ib", "1e-6"),
+            ("r_is", "-2e-12"),
+            ("r_ie", "-3.01000008e-4"),
+            ("r_vbe", "0.85"),
+            ("r_vce", "1.35"),
+            ("r_vcb", "0.50000001"),
+            ("r_tj", "4.5"),
+            ("r_gm", "0.011"),
+        ] {
+            m.insert(k.into(), v.into());
+        }
+        for k in SHOW_INSTANCE {
+            m.insert(format!("i_{k}"), "1e-3".into());
+        }
+        for k in SHOW_MODEL {
+            m.insert(format!("m_{k}"), "1".into());
+        }
+        for (k, v) in kv {
+            m.insert(k.to_string(), v.clone());
+        }
+        m.iter().map(|(k, v)| format!("{k} = {v}\n")).collect()
+    }
+
+    fn op_dir(name: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("radiohbt-op-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        d
+    }
+
+    fn hot(d: &Path, kv: &[(&str, String)]) -> Result<OpPoint> {
+        std::fs::write(d.join("op_3.txt"), op_text(kv)).unwrap();
+        read_op(d, 3, &cfg(), "fit Ic=3e-4 A", None, Some(3e-4))
+    }
+
+    #[test]
+    fn an_operating_point_is_judged_on_its_own_terms() {
+        let d = op_dir("own");
+        let op = hot(&d, &[]).unwrap();
+        assert_eq!((op.ic, op.tj_rise, op.steps), (3.0000001e-4, 4.5, Some(4)));
+        let err = |kv: &[(&str, String)]| format!("{:#}", hot(&d, kv).unwrap_err());
+        // off its target: just past the search's tolerance fails by name, just inside passes
+        let ie = |ic: f64| format!("{:e}", -(ic + 1e-6 - 2e-12));
+        for f in [1.0 + 1.01e-4, 1.0 - 1.01e-4] {
+            let ic = 3e-4 * f;
+            let e = err(&[("r_ic", format!("{ic:e}")), ("r_ie", ie(ic))]);
+            assert!(e.contains("point 3 (fit Ic=3e-4 A): Ic") && e.contains("is not within 0.0001 of 0.0003 A"), "{e}");
+        }
+        for f in [1.0 + 0.99e-4, 1.0 - 0.99e-4] {
+            let ic = 3e-4 * f;
+            hot(&d, &[("r_ic", format!("{ic:e}")), ("r_ie", ie(ic))]).unwrap();
+        }
+        // VCB off its value by just more than its tolerance
+        let e = err(&[("r_vcb", "0.50010002".into())]);
+        assert!(e.contains("point 3 (fit Ic=3e-4 A): VCB 0.50010002 V"), "{e}");
+        hot(&d, &[("r_vcb", "0.50009998".into())]).unwrap();
+        // a junction temperature that is not finite
+        for bad in ["nan", "inf", "-inf"] {
+            let e = err(&[("r_tj", bad.into())]);
+            assert!(e.contains("point 3 (fit Ic=3e-4 A): the junction temperature rise r_tj") && e.contains("is not finite"), "{e}");
+        }
+        // another record that is not finite, one missing, one garbled
+        let e = err(&[("r_gm", "nan".into())]);
+        assert!(e.contains("point 3 (fit Ic=3e-4 A): `r_gm` = NaN is not finite"), "{e}");
+        std::fs::write(d.join("op_3.txt"), op_text(&[]).replace("r_ie = -3.01000008e-4\n", "")).unwrap();
+        let e = format!("{:#}", read_op(&d, 3, &cfg(), "fit Ic=3e-4 A", None, Some(3e-4)).unwrap_err());
+        assert!(e.contains("no record `r_ie`"), "{e}");
+        std::fs::write(d.join("op_3.txt"), op_text(&[]).replace("r_ie = ", "r_ie ")).unwrap();
+        assert!(read_op(&d, 3, &cfg(), "fit Ic=3e-4 A", None, Some(3e-4)).is_err());
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    #[test]
+    fn terminal_currents_that_do_not_sum_to_zero_fail() {
+        let d = op_dir("kcl");
+        // the emitter current short by just more than the bound (1e-13 A + 1e-9 of 3.01e-4 A), then
+        // by just less
+        let bound = KCL_ABS_A + KCL_REL * 3.01000008e-4;
+        let e = format!("{:#}", hot(&d, &[("r_ie", format!("{:e}", -3.01000008e-4 + 1.05 * bound))]).unwrap_err());
+        assert!(e.contains("point 3 (fit Ic=3e-4 A): terminal currents Ib 1e-6 A, Ic 3.0000001e-4 A"), "{e}");
+        assert!(e.contains("beyond"), "{e}");
+        hot(&d, &[("r_ie", format!("{:e}", -3.01000008e-4 + 0.95 * bound))]).unwrap();
+        // a record of the wrong sign
+        assert!(hot(&d, &[("r_is", "2e-12".into())]).is_err());
+        std::fs::remove_dir_all(&d).unwrap();
+        // the bound follows the largest current wherever it stands, in either order
+        for (a, b) in [(1e-3, -1e-3 - 1.5e-12), (-1e-3 - 1.5e-12, 1e-3)] {
+            let e = check_kcl(&[("Ia", a), ("Ib", b)]).unwrap_err();
+            assert!(e.contains("sum to"), "{e}");
+        }
+        for (a, b) in [(1e-3, -1e-3 - 0.5e-12), (-1e-3 - 0.5e-12, 1e-3)] {
+            check_kcl(&[("Ia", a), ("Ib", b)]).unwrap();
+        }
+        // at pA currents the absolute part rules: 1.1e-13 A off fails, 0.9e-13 A passes
+        assert!(check_kcl(&[("Ia", 2e-12), ("Ib", -2e-12 + 1.1e-13)]).is_err());
+        check_kcl(&[("Ia", 2e-12), ("Ib", -2e-12 + 0.9e-13)]).unwrap();
+        assert!(check_kcl(&[("Ia", f64::NAN), ("Ib", 0.0)]).is_err());
+    }
+
+    #[test]
+    fn a_cold_point_off_its_volts_fails_by_name() {
+        let d = op_dir("cold");
+        let cold = |vbe: &str| {
+            let t = op_text(&[
+                ("r_target", "0".into()),
+                ("r_vr", "0.5".into()),
+                ("r_steps", "0".into()),
+                ("r_ic", "1e-12".into()),
+                ("r_ib", "-2e-12".into()),
+                ("r_is", "0".into()),
+                ("r_ie", "1e-12".into()),
+                ("r_vbe", vbe.into()),
+                ("r_vcb", "0.5".into()),
+                ("r_tj", "1e-11".into()),
+            ]);
+            std::fs::write(d.join("op_2.txt"), t).unwrap();
+            read_op(&d, 2, &cfg(), "cold VR=0.5 V", Some(0.5), None)
+        };
+        cold("-0.5009").unwrap();
+        let e = format!("{:#}", cold("-0.5011").unwrap_err());
+        assert!(e.contains("cold point 2 (cold VR=0.5 V): VBE -0.5011 V"), "{e}");
+        // asked to be neither cold nor hot: refused, not a crash
+        let e = format!("{:#}", read_op(&d, 2, &cfg(), "x", None, None).unwrap_err());
+        assert!(e.contains("both cold and hot, or neither"), "{e}");
         std::fs::remove_dir_all(&d).unwrap();
     }
 
