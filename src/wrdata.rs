@@ -1,7 +1,7 @@
 //! Strict parser for ngspice `wrdata` output (plan section 5.3), written with `set wr_vecnames`,
 //! `set wr_singlescale` and `numdgt=15`.
 //!
-//! Layout written by ngspice-45 (samples in `tests/fixtures/wrdata/`, made by `rc.sp` there):
+//! Layout written by ngspice-45 (samples in `tests/cases/wrdata/`, made by `rc.sp` there):
 //!
 //! ```text
 //!  frequency              i(v1)                  i(v1)                  v(2)                   v(2)
@@ -217,7 +217,7 @@ mod tests {
     use std::path::PathBuf;
 
     fn fixture(name: &str) -> PathBuf {
-        PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/wrdata").join(name)
+        PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/wrdata").join(name)
     }
 
     const AC: &str = " frequency v(2) v(2) i(v1) i(v1) \n 1e9 0.5 -0.25 1e-3 2e-3 \n 2e9 0.4 -0.3 1.5e-3 2.5e-3 \n";
