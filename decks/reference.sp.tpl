@@ -8,23 +8,23 @@
 {{signoff_on}}.include "{{header}}"
 {{signoff_on}}.include "{{netlist}}"
 
-* Ports against the emitter terminal e: 1 base, 2 collector, 3 the substrate pin bn. Each ideal
-* source sets the DC bias and carries the AC excitation. ve (0 V) holds e at ground and measures
-* the emitter current, so that the operating point's terminal currents can be summed.
+* Ports against the emitter terminal (node 0): 1 base, 2 collector, 3 the substrate pin bn.
+* Each ideal source sets the DC bias and carries the AC excitation. The emitter current is LE's
+* branch current (le#branch, from the emitter terminal into the wiring), so that the operating
+* point's terminal currents can be summed.
 vb b 0 dc 0 ac 0
 vc c 0 dc 0 ac 0
 vs bn 0 dc 0 ac 0
-ve e 0 dc 0 ac 0
 
 * begin device and wiring
-Cpbe b e {{cpbe}}
+Cpbe b 0 {{cpbe}}
 Cpbc b c {{cpbc}}
-Cpce c e {{cpce}}
+Cpce c 0 {{cpce}}
 LB b b1 {{wire_lb}}
 Rwb b1 bd {{wire_rb}}
 LC c c1 {{wire_lc}}
 Rwc c1 cd {{wire_rc}}
-LE e e1 {{wire_le}}
+LE 0 e1 {{wire_le}}
 Rwe e1 ed {{wire_re}}
 xq cd bd ed bn npn13G2 Nx={{nx}} le={{le}} we={{we}}
 * end device and wiring
@@ -164,7 +164,7 @@ while s_kp < s_npts
   let r_ic = -i(vc)
   let r_ib = -i(vb)
   let r_is = -i(vs)
-  let r_ie = -i(ve)
+  let r_ie = le#branch
   let r_vbe = v(bd) - v(ed)
   let r_vce = v(cd) - v(ed)
   let r_vcb = v(cd) - v(bd)

@@ -9,22 +9,22 @@
 {{signoff_on}}.include "{{header}}"
 {{signoff_on}}.include "{{netlist}}"
 
-* Free: ports against the emitter terminal e: 1 base, 2 collector, 3 the substrate pin bn; ve
-* (0 V) holds e at ground and measures the emitter current.
+* Free: ports against the emitter terminal (node 0): 1 base, 2 collector, 3 the substrate pin bn.
+* The emitter currents are LE's and LEf's branch currents (from the emitter terminal into the
+* wiring).
 vb b 0 dc 0 ac 0
 vc c 0 dc 0 ac 0
 vs bn 0 dc 0 ac 0
-ve e 0 dc 0 ac 0
 
 * begin device and wiring
-Cpbe b e {{cpbe}}
+Cpbe b 0 {{cpbe}}
 Cpbc b c {{cpbc}}
-Cpce c e {{cpce}}
+Cpce c 0 {{cpce}}
 LB b b1 {{wire_lb}}
 Rwb b1 bd {{wire_rb}}
 LC c c1 {{wire_lc}}
 Rwc c1 cd {{wire_rc}}
-LE e e1 {{wire_le}}
+LE 0 e1 {{wire_le}}
 Rwe e1 ed {{wire_re}}
 xq cd bd ed bn npn13G2 Nx={{nx}} le={{le}} we={{we}}
 * end device and wiring
@@ -33,15 +33,14 @@ xq cd bd ed bn npn13G2 Nx={{nx}} le={{le}} we={{we}}
 vbf bf 0 dc 0 ac 0
 vcf cf 0 dc 0 ac 0
 vsf bnf 0 dc 0 ac 0
-vef ef 0 dc 0 ac 0
-Cpbef bf ef {{cpbe}}
+Cpbef bf 0 {{cpbe}}
 Cpbcf bf cf {{cpbc}}
-Cpcef cf ef {{cpce}}
+Cpcef cf 0 {{cpce}}
 LBf bf b1f {{wire_lb}}
 Rwbf b1f bdf {{wire_rb}}
 LCf cf c1f {{wire_lc}}
 Rwcf c1f cdf {{wire_rc}}
-LEf ef e1f {{wire_le}}
+LEf 0 e1f {{wire_le}}
 Rwef e1f edf {{wire_re}}
 xqf cdf bdf edf bnf tf npn13G2_5t Nx={{nx}} le={{le}} we={{we}}
 Cthf tf 0 1
@@ -149,10 +148,10 @@ let r_ic = -i(vc)
 let r_icf = -i(vcf)
 let r_ib = -i(vb)
 let r_is = -i(vs)
-let r_ie = -i(ve)
+let r_ie = le#branch
 let r_ibf = -i(vbf)
 let r_isf = -i(vsf)
-let r_ief = -i(vef)
+let r_ief = lef#branch
 let r_vcb = v(cd) - v(bd)
 let r_vcbf = v(cdf) - v(bdf)
 let r_tj = v(xq.t)

@@ -48,13 +48,13 @@ pub const SHOW_MODEL: [&str; 13] =
     ["re", "rbx", "rbi", "rcx", "rci", "rbp", "cje", "cjc", "cjep", "cjcp", "cbeo", "cbco", "tf"];
 const RECORDS: [&str; 12] =
     ["r_target", "r_vr", "r_steps", "r_ic", "r_ib", "r_is", "r_ie", "r_vbe", "r_vce", "r_vcb", "r_tj", "r_gm"];
-/// The terminal currents of an operating point (into b, c, bn and e, the last through the
-/// decks' 0 V source `ve`) sum to zero within KCL_ABS_A + KCL_REL times the largest of them.
-/// The bound lies far below ngspice's own tolerances (abstol 1e-12 A, reltol 1e-3), so that a
-/// current that leaves by another path, or a record of the wrong sign, shows at a cold point
-/// (pA currents) as at a hot one. On eight configurations (Nx 1, 3 and 10; series wiring
-/// 0.2 Ohm to 10 Ohm) the sums stayed within 8.7e-16 A, the solver's rounding (the worst,
-/// 8.614e-16 A, at 20 uA with 0.3 Ohm of base wiring).
+/// The terminal currents of an operating point (into b, c and bn from their sources, and into
+/// the emitter wiring as LE's branch current) sum to zero within KCL_ABS_A + KCL_REL times the
+/// largest of them. The bound lies far below ngspice's own tolerances (abstol 1e-12 A, reltol
+/// 1e-3), so that a current that leaves by another path, or a record of the wrong sign, shows at
+/// a cold point (pA currents) as at a hot one. On nineteen configurations (Nx 1 to 10, series
+/// wiring 0.2 Ohm to 10 Ohm, VCB 0.15 V to 1 V) the sums stayed within 1.8e-15 A, the solver's
+/// rounding (the worst, 1.784e-15 A, at 0.24 mA, Nx = 3).
 pub const KCL_ABS_A: f64 = 1e-13;
 pub const KCL_REL: f64 = 1e-9;
 
