@@ -8,7 +8,9 @@
 {{signoff_on}}.include "{{netlist}}"
 
 * Ports against the emitter terminal (node 0): 1 base, 2 collector, 3 the substrate pin bn.
-* Each ideal source sets the DC bias and carries the AC excitation.
+* Each ideal source sets the DC bias and carries the AC excitation. The emitter current is LE's
+* branch current (le#branch, from the emitter terminal into the wiring), so that the operating
+* point's terminal currents can be summed.
 vb b 0 dc 0 ac 0
 vc c 0 dc 0 ac 0
 vs bn 0 dc 0 ac 0
@@ -33,11 +35,22 @@ set wr_singlescale
 option numdgt=15
 
 * Cold points: reverse volts on both junctions, VBE = VBC = -VR, bn at 0 (the first, 0, is the
-* zero-bias point). Then the fit currents, rising.
-compose s_coldvr values {{cold_vr}}
-compose s_ictgt values {{ic_targets}}
-let s_ncold = length(s_coldvr)
-let s_npts = s_ncold + length(s_ictgt)
+* zero-bias point). Then the fit currents, rising. Each list opens with a 0 that is not a point,
+* so that a list of no points is still a vector; the counts say how many points follow it. A
+* deck of one point (one cold point alone, or one fit current alone) comes from the same text.
+compose s_coldvr values 0 {{cold_vr}}
+compose s_ictgt values 0 {{ic_targets}}
+let s_ncold = {{ncold}}
+let s_nic = {{nic}}
+let s_nlist = length(s_coldvr) - 1
+if s_nlist <> s_ncold
+  echo "Error: the cold list holds $&s_nlist points, its count says $&s_ncold"
+end
+let s_nlist = length(s_ictgt) - 1
+if s_nlist <> s_nic
+  echo "Error: the current list holds $&s_nlist points, its count says $&s_nic"
+end
+let s_npts = s_ncold + s_nic
 * VCB held at the device pins; wiring resistances; first slope n*Vt + Ic*(wiring RE + 30 Ohm)
 let s_vcb = {{vcb}}
 let s_rwb = {{wire_rb}}
@@ -72,6 +85,8 @@ let r_vr = 0
 let r_steps = 0
 let r_ic = 0
 let r_ib = 0
+let r_is = 0
+let r_ie = 0
 let r_vbe = 0
 let r_vce = 0
 let r_vcb = 0
@@ -103,10 +118,15 @@ let m_tf = 0
 while s_kp < s_npts
   set kk = "$&s_kp"
   if s_kp < s_ncold
-    * cold point: never a starting point of the bias search
-    let s_vr = s_coldvr[s_kp]
+    * cold point: never a starting point of the bias search. The instance is flagged off, so
+    * that ngspice starts its op (and the op inside each ac) from zero junction voltages rather
+    * than from the junctions' critical voltage: from there the direct Newton iteration fails
+    * at these near-zero currents and every analysis went through gmin stepping. The flag
+    * changes the start only, not the equations or the solution.
+    let s_vr = s_coldvr[s_kp + 1]
     alter vb dc = -s_vr
     alter vc dc = 0
+    alter @q.xq.qnpn13g2[off] = 1
     op
     let r_target = 0
     let r_vr = s_vr
@@ -115,7 +135,8 @@ while s_kp < s_npts
     * hot point: secant steps on (VB, ln Ic) from the last two hot operating points,
     * clamped to 30 mV a step, at most 40 steps, to 1e-4 relative in Ic; VC follows so
     * that VCB at the device pins stays at its value.
-    let s_it = s_ictgt[s_kp - s_ncold]
+    alter @q.xq.qnpn13g2[off] = 0
+    let s_it = s_ictgt[s_kp - s_ncold + 1]
     let s_lt = ln(s_it)
     let s_nst = 0
     let s_conv = 0
@@ -173,6 +194,8 @@ while s_kp < s_npts
   * operating point records
   let r_ic = -i(vc)
   let r_ib = -i(vb)
+  let r_is = -i(vs)
+  let r_ie = le#branch
   let r_vbe = v(bd) - v(ed)
   let r_vce = v(cd) - v(ed)
   let r_vcb = v(cd) - v(bd)
@@ -200,7 +223,7 @@ while s_kp < s_npts
   let m_cbeo = @xq:npn13g2_nx_vbic[cbeo]
   let m_cbco = @xq:npn13g2_nx_vbic[cbco]
   let m_tf = @xq:npn13g2_nx_vbic[tf]
-  print r_target r_vr r_steps r_ic r_ib r_vbe r_vce r_vcb r_tj r_gm > op_{$kk}.txt
+  print r_target r_vr r_steps r_ic r_ib r_is r_ie r_vbe r_vce r_vcb r_tj r_gm > op_{$kk}.txt
   print i_cbe i_cbc i_cbep i_cbcp i_gm i_gpi i_gmu i_gx i_go >> op_{$kk}.txt
   print m_re m_rbx m_rbi m_rcx m_rci m_rbp m_cje m_cjc m_cjep m_cjcp m_cbeo m_cbco m_tf >> op_{$kk}.txt
   show q.xq.qnpn13g2 > show_{$kk}.txt

@@ -10,6 +10,8 @@
 {{signoff_on}}.include "{{netlist}}"
 
 * Free: ports against the emitter terminal (node 0): 1 base, 2 collector, 3 the substrate pin bn.
+* The emitter currents are LE's and LEf's branch currents (from the emitter terminal into the
+* wiring).
 vb b 0 dc 0 ac 0
 vc c 0 dc 0 ac 0
 vs bn 0 dc 0 ac 0
@@ -77,6 +79,12 @@ let r_target = 0
 let r_steps = 0
 let r_ic = 0
 let r_icf = 0
+let r_ib = 0
+let r_is = 0
+let r_ie = 0
+let r_ibf = 0
+let r_isf = 0
+let r_ief = 0
 let r_vcb = 0
 let r_vcbf = 0
 let r_tj = 0
@@ -138,11 +146,17 @@ let r_target = s_it
 let r_steps = s_nst
 let r_ic = -i(vc)
 let r_icf = -i(vcf)
+let r_ib = -i(vb)
+let r_is = -i(vs)
+let r_ie = le#branch
+let r_ibf = -i(vbf)
+let r_isf = -i(vsf)
+let r_ief = lef#branch
 let r_vcb = v(cd) - v(bd)
 let r_vcbf = v(cdf) - v(bdf)
 let r_tj = v(xq.t)
 let r_tjf = v(tf)
-print r_target r_steps r_ic r_icf r_vcb r_vcbf r_tj r_tjf > op_twin.txt
+print r_target r_steps r_ic r_icf r_ib r_is r_ie r_ibf r_isf r_ief r_vcb r_vcbf r_tj r_tjf > op_twin.txt
 * three excitations, both circuits driven alike, from start/100 to the top of the fit grid
 alter vb ac = 1
 alter vbf ac = 1

@@ -151,6 +151,9 @@ fn bench_run() {
         assert_eq!(s.y3.len(), s.freqs.len());
         steps.push((s.op.label.clone(), s.op.steps.unwrap(), s.op.ic, s.op.tj_rise));
     }
+    // every op, and the op inside every ac, converged by the direct Newton iteration: the log
+    // holds no stepping sequence and no warning
+    assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
     // Y21 at the lowest frequency is about gm at a hot point (the collector takes the current)
     let top = sweeps.last().unwrap();
     assert!(top.y3[0][(1, 0)].re > 0.0);
@@ -165,6 +168,7 @@ fn bench_run() {
     assert_eq!(s2.len(), sweeps.len());
     assert_eq!(s2.last().unwrap().op, sweeps.last().unwrap().op);
     assert_eq!(s2.last().unwrap().y3, sweeps.last().unwrap().y3);
+    assert_eq!(again.log, run.log);
     std::fs::remove_dir_all(&root).unwrap();
 }
 
@@ -214,6 +218,7 @@ fn reference_run() {
         }
     }
     println!("reference: ngspice {:.3} s", run.ngspice_seconds);
+    assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
     for s in &sweeps {
         println!("reference: {}: {} steps", s.op.label, s.op.steps.unwrap());
     }
@@ -239,6 +244,7 @@ fn twin_run_thermal_share_falls_with_frequency() {
         assert!(lo[e] > hi[e], "entry {e}: {} at 100 MHz, {} at start", lo[e], hi[e]);
     }
     println!("twin: ngspice {:.3} s", run.ngspice_seconds);
+    assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
     for f0 in [1e8, 1e9, 6.30957344480193e9, 1e10, 1e11] {
         let s = at(f0);
         println!(
@@ -267,6 +273,42 @@ fn a_deck_with_an_error_line_fails() {
     std::fs::remove_dir_all(&root).unwrap();
 }
 
+/// The kit's npn13G2 at zero bias, its instance not flagged off: the direct Newton iteration
+/// fails, dynamic gmin stepping completes, and VBIC prints its temperature-limiting note.
+const GMIN_DECK: &str = "* npn13G2 at zero bias\n.lib cornerHBT.lib hbt_typ\nvb b 0 dc 0\nvc c 0 dc 0\n\
+                         xq c b 0 0 npn13G2 Nx=1\n.control\nset num_threads=1\noption numdgt=15\nop\n\
+                         print -i(vc) > ic.txt\n.endc\n.end\n";
+
+#[test]
+fn kept_warnings_travel_with_a_cache_hit() {
+    let root = fresh_root("kept");
+    let expected = [Expected::record("ic.txt")];
+    let a = ngspice::run_deck(&root, None, "probe", GMIN_DECK, &expected).unwrap();
+    assert!(!a.cached);
+    assert_eq!(a.log.steppings.len(), 1, "{:?}", a.log);
+    assert!(a.log.steppings[0].method == ngspice::Stepping::DynamicGmin && a.log.steppings[0].completed);
+    assert_eq!(a.log.warnings.len(), 1, "{:?}", a.log);
+    assert!(a.log.warnings[0].text.contains("temperature limiting function received NaN"));
+    assert!(a.log.warnings[0].file.ends_with("ngspice.log"));
+    let b = ngspice::run_deck(&root, None, "probe", GMIN_DECK, &expected).unwrap();
+    assert!(b.cached);
+    assert_eq!(b.log.steppings.len(), 1);
+    assert_eq!(b.log.warnings.len(), 1);
+    assert_eq!((b.log.warnings[0].line, &b.log.warnings[0].text), (a.log.warnings[0].line, &a.log.warnings[0].text));
+    assert!(b.log.warnings[0].file.starts_with(root.join("cache").to_str().unwrap()), "{}", b.log.warnings[0].file);
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn a_failed_homotopy_fails_the_run() {
+    // The committed deck whose operating point has no solution: the log's finding is the error.
+    let deck = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ngspice/failed_homotopy.sp")).unwrap();
+    let root = fresh_root("homotopy");
+    let e = ngspice::run_fresh(&root, "h0", "probe", &deck, &[]).unwrap_err().to_string();
+    assert!(e.contains("ngspice.log: line 11: failed homotopy (every stepping method failed): Warning: Dynamic gmin stepping failed"), "{e}");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
 #[test]
 fn short_missing_and_extra_files_fail() {
     let root = fresh_root("files");
@@ -287,7 +329,9 @@ fn short_missing_and_extra_files_fail() {
 fn a_bias_point_that_does_not_converge_fails_by_name() {
     // 1e-30 A lies below the device's leakage: 40 clamped steps cannot reach it.
     let mut v = bench_vars();
+    v.insert("ncold".into(), "1".into());
     v.insert("cold_vr".into(), deck::num(0.0));
+    v.insert("nic".into(), "2".into());
     v.insert("ic_targets".into(), format!("{} {}", deck::num(2e-5), deck::num(1e-30)));
     let text = deck::render("bench.sp.tpl", &v).unwrap();
     let rows = cfg().fit_freqs().len();
@@ -311,6 +355,50 @@ fn a_bias_point_that_does_not_converge_fails_by_name() {
     let e = ngspice::run_deck(&root, None, "bench", &text, &expected).unwrap_err();
     assert!(matches!(e, NgspiceError::NotConverged { .. }), "{e}");
     assert!(!root.join("cache").exists() || std::fs::read_dir(root.join("cache")).unwrap().next().is_none());
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+/// The bench template with its lists overridden: `cold` reverse volts, then `ics` fit currents.
+fn bench_deck_of(cold: &[f64], ics: &[f64]) -> String {
+    let mut v = bench_vars();
+    let list = |xs: &[f64]| xs.iter().map(|&x| deck::num(x)).collect::<Vec<_>>().join(" ");
+    v.insert("ncold".into(), cold.len().to_string());
+    v.insert("cold_vr".into(), list(cold));
+    v.insert("nic".into(), ics.len().to_string());
+    v.insert("ic_targets".into(), list(ics));
+    deck::render("bench.sp.tpl", &v).unwrap()
+}
+
+#[test]
+fn bench_deck_of_one_point() {
+    // One cold point alone, then one fit current alone, from the bench template with its lists
+    // and counts overridden; each runs and reads back like a point of the full bench.
+    let c = cfg();
+    let grid = c.fit_freqs();
+    let root = fresh_root("one");
+    let cold = bench_deck_of(&[0.5], &[]);
+    assert!(cold.contains("\ncompose s_coldvr values 0 5.0000000000000000e-1\n"), "{cold}");
+    assert!(cold.contains("\ncompose s_ictgt values 0 \n"), "{cold}");
+    let o = ngspice::run_fresh(&root, "c1", "bench", &cold, &runs::expected_point_files(0, grid.len())).unwrap();
+    let s = runs::read_point(&o.dir, 0, &c, "cold VR=0.5 V", Some(0.5), None, &grid).unwrap();
+    assert_eq!(s.op.cold_reverse, Some(0.5));
+    assert!((s.op.vbe + 0.5).abs() <= 1e-3 && (s.op.vcb - 0.5).abs() <= 1e-3, "{:?}", s.op);
+    assert_eq!(s.y3.len(), grid.len());
+    let hot = bench_deck_of(&[], &[3e-4]);
+    let o = ngspice::run_fresh(&root, "h1", "bench", &hot, &runs::expected_point_files(0, grid.len())).unwrap();
+    let s = runs::read_point(&o.dir, 0, &c, "fit Ic=3e-4 A", None, Some(3e-4), &grid).unwrap();
+    assert!((s.op.ic / 3e-4 - 1.0).abs() <= 1e-4, "{:?}", s.op);
+    assert!(s.op.steps.unwrap() >= 1);
+    println!("one point: cold VR 0.5 V and fit Ic 3e-4 A ({} steps), each in its own ngspice run", s.op.steps.unwrap());
+    // a count that disagrees with its list fails the run on the deck's own error line
+    let mut v = bench_vars();
+    v.insert("ncold".into(), "2".into());
+    v.insert("cold_vr".into(), deck::num(0.5));
+    v.insert("nic".into(), "0".into());
+    v.insert("ic_targets".into(), String::new());
+    let bad = deck::render("bench.sp.tpl", &v).unwrap();
+    let e = ngspice::run_fresh(&root, "b1", "bench", &bad, &runs::expected_point_files(0, grid.len())).unwrap_err().to_string();
+    assert!(e.contains("the cold list holds 1 points, its count says 2"), "{e}");
     std::fs::remove_dir_all(&root).unwrap();
 }
 
