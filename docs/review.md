@@ -7,7 +7,7 @@ what it showed. "Run" means `radiohbt-extract run configs/npn13g2_nx1_typ.toml` 
 
 | id | finding | test or run | what it showed |
 |---|---|---|---|
-| D1 | wrdata repeats its header | `wrdata::tests` (the committed `tests/fixtures/wrdata/rc_ac_twice.dat`, written with appendwrite, refused at its second header); the decks write `bias_{kk}_p{1,2,3}.dat`; `tests/decks.rs` checks the exact file set (a missing, short or extra file fails the run) | refused by line; the bench run's 105 files parse |
+| D1 | wrdata repeats its header | `wrdata::tests` (the committed `tests/cases/wrdata/rc_ac_twice.dat`, written with appendwrite, refused at its second header); the decks write `bias_{kk}_p{1,2,3}.dat`; `tests/decks.rs` checks the exact file set (a missing, short or extra file fails the run) | refused by line; the bench run's 105 files parse |
 | D2 | shared or reused run folders | `ngspice::new_run_dir` (key, process id and a process-wide counter, created with create_dir); `tests/decks.rs` runs two identical decks side by side; `cache::tests` (four puts of one key from four threads; a changed, missing or extra file in an entry deletes it) | distinct folders; entries written by rename with a manifest |
 | D3 | the 1/Ic line through the knee and the heat | abscissa k Tj/(q Ic) with Tj from v(xq.t); window rule `hot::tests::window_stops_at_the_first_bend_past_two_percent`; RE taken against 1/gm (second review, case 1) | the k Tj/(q Ic) line's intercept is 38.6 Ohm, the 1/gm line's 29.30 Ohm, the instance's re plus wiring 29.52 Ohm; re_line 0.89%, re_below_cold margin 54 Ohm |
 | D4 | Ic x 1000 could not fail a row | fault `ic_scaled_1000` (re_vs_gm reads n k Tj/(q Ic) at the measured Ic) | re_vs_gm 98,919% under the fault against 0.98% clean (fault run in a copy) |
