@@ -19,3 +19,4 @@ pub mod wrdata;
 pub mod deck;
 pub mod ngspice;
 pub mod runs;
+pub mod synth;
