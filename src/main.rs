@@ -48,6 +48,15 @@ enum Cmd {
     },
     /// Reads a configuration and refuses it as a run would, without running anything.
     Check { configs: Vec<PathBuf> },
+    /// A score, never a gate: draws section-3 networks at random inside stated ranges
+    /// (docs/method.md, section 10), extracts each from its exact data and prints each element's
+    /// error against the error the paper's approximations predict, the rebuilt Z and a verdict.
+    Synth {
+        #[arg(long)]
+        seed: u64,
+        #[arg(long, default_value_t = 1)]
+        draws: usize,
+    },
 }
 
 fn load(p: &Path, corner: &Option<String>) -> Result<Config> {
@@ -96,6 +105,41 @@ fn real_main(cli: Cli) -> Result<()> {
                 Config::load(&p)?;
                 println!("{}: ok", p.display());
             }
+            Ok(())
+        }
+        Cmd::Synth { seed, draws } => {
+            use radiohbt_extract::synth;
+            if draws == 0 {
+                bail!("--draws 0: nothing to draw");
+            }
+            let sets = synth::draw(seed, draws);
+            // Draws side by side, one a thread; printed in draw order.
+            let n = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1).clamp(1, draws);
+            let next = Mutex::new(0usize);
+            let done = Mutex::new(vec![None; draws]);
+            std::thread::scope(|s| {
+                for _ in 0..n {
+                    s.spawn(|| {
+                        loop {
+                            let i = {
+                                let mut k = next.lock().unwrap();
+                                *k += 1;
+                                *k - 1
+                            };
+                            if i >= draws {
+                                break;
+                            }
+                            let sc = synth::score(&sets[i], seed, i);
+                            done.lock().unwrap()[i] = Some(sc);
+                        }
+                    });
+                }
+            });
+            let scores: Vec<synth::DrawScore> = done.into_inner().unwrap().into_iter().map(|s| s.expect("every draw scored")).collect();
+            for sc in &scores {
+                println!("{}", synth::render(sc));
+            }
+            println!("{}", synth::summary(seed, &scores));
             Ok(())
         }
         Cmd::Netlist { config, name, out } => {

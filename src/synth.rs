@@ -308,3 +308,850 @@ pub fn y3_closed(el: &Elements, f: f64) -> Result<M3, SynthError> {
     y.fixed_view_mut::<2, 2>(0, 0).add_assign(&yp);
     Ok(y)
 }
+
+// ---------------------------------------------------------------------------------------------
+// Draws.
+
+/// splitmix64 (Steele, Lea and Flood, 2014): a fixed, seeded generator of 64-bit words with no
+/// dependency; its arithmetic is exact on every machine, so a seed gives the same words everywhere.
+#[derive(Debug, Clone)]
+pub struct SplitMix64(pub u64);
+
+impl SplitMix64 {
+    pub fn next_u64(&mut self) -> u64 {
+        self.0 = self.0.wrapping_add(0x9E37_79B9_7F4A_7C15);
+        let mut z = self.0;
+        z = (z ^ (z >> 30)).wrapping_mul(0xBF58_476D_1CE4_E5B9);
+        z = (z ^ (z >> 27)).wrapping_mul(0x94D0_49BB_1331_11EB);
+        z ^ (z >> 31)
+    }
+
+    /// Uniform on [0, 1): the top 53 bits, times 2^-53 (exact).
+    pub fn next_f64(&mut self) -> f64 {
+        (self.next_u64() >> 11) as f64 * (1.0 / (1u64 << 53) as f64)
+    }
+}
+
+/// One drawn quantity: its name, range [lo, hi) and unit, and where it sits in a `Set`.
+pub struct Range {
+    pub name: &'static str,
+    pub lo: f64,
+    pub hi: f64,
+    pub unit: &'static str,
+    pub get: fn(&Set) -> f64,
+    pub put: fn(&mut Set, f64),
+}
+
+macro_rules! range {
+    ($name:expr, $field:ident, $lo:expr, $hi:expr, $unit:expr) => {
+        Range {
+            name: $name,
+            lo: $lo,
+            hi: $hi,
+            unit: $unit,
+            get: {
+                fn get(s: &Set) -> f64 {
+                    s.$field
+                }
+                get
+            },
+            put: {
+                fn put(s: &mut Set, v: f64) {
+                    s.$field = v;
+                }
+                put
+            },
+        }
+    };
+}
+
+/// The ranges of the drawn sets (docs/method.md, section 10), SG13G2-like: each brackets the
+/// kit's npn13G2 at Nx = 1 with the project's wiring (docs/method.md, sections 3 to 5) and the
+/// known-answer set. Every quantity is drawn on its own, uniformly in its range, in this order.
+pub const RANGES: &[Range] = &[
+    range!("Cpbe", cpbe, 3e-15, 12e-15, "F"),
+    range!("Cpbc", cpbc, 1e-15, 5e-15, "F"),
+    range!("Cpce", cpce, 2e-15, 10e-15, "F"),
+    range!("LB", lb, 15e-12, 40e-12, "H"),
+    range!("LE", le, 8e-12, 25e-12, "H"),
+    range!("LC", lc, 12e-12, 35e-12, "H"),
+    range!("Cbeo", cbeo, 0.15e-15, 0.35e-15, "F"),
+    range!("Cbco", cbco, 0.35e-15, 0.75e-15, "F"),
+    range!("RBX", rbx, 20.0, 45.0, "Ohm"),
+    range!("RE", re, 18.0, 36.0, "Ohm"),
+    range!("RCX", rcx, 40.0, 80.0, "Ohm"),
+    range!("RCI", rci, 30.0, 90.0, "Ohm"),
+    range!("RBP", rbp, 12.0, 30.0, "Ohm"),
+    range!("Rsub", rsub, 300.0, 700.0, "Ohm"),
+    range!("Csub", csub, 12e-15, 25e-15, "F"),
+    range!("Ccs cold", ccs_cold, 0.7e-15, 1.4e-15, "F"),
+    range!("Ccs fall a current step", ccs_step, 0.0, 0.006, "1"),
+    range!("Cje0", cje0, 1.5e-15, 2.6e-15, "F"),
+    range!("phi B-E", phi_e, 0.75, 1.0, "V"),
+    range!("m B-E", m_e, 0.10, 0.20, "1"),
+    range!("Cjc0", cjc0, 0.9e-15, 1.6e-15, "F"),
+    range!("phi B-C", phi_c, 0.5, 0.75, "V"),
+    range!("m B-C", m_c, 0.10, 0.20, "1"),
+    range!("area ratio Cbci/Cbcx", ratio, 0.30, 0.45, "1"),
+    range!("RBI cold", rbi_cold, 55.0, 110.0, "Ohm"),
+    range!("RBI knee current", irb, 1e-3, 3e-3, "A"),
+    range!("ideality n", ideality, 1.0, 1.05, "1"),
+    range!("IKF", ikf, 1.5e-3, 4e-3, "A"),
+    range!("Cbe depletion part (hot)", cje_hot, 2.0e-15, 3.5e-15, "F"),
+    range!("tauF", tau_f, 0.15e-12, 0.35e-12, "s"),
+    range!("alpha0", alpha0, 0.997, 0.999, "1"),
+];
+
+/// The part of a drawn set that is not drawn: the junction resistance at the cold points and the
+/// bias plan of the known-answer set and configs/npn13g2_nx1_typ.toml (cold reverse volts 0 to
+/// 1.2 in steps of 0.05; 10 currents 2e-5 A to 2.5e-3 A at VCB 0.5 V; 27 C; 10 GHz to 300 GHz
+/// at 20 points a decade). The drawn quantities start at the middle of their ranges.
+pub fn undrawn() -> Set {
+    let mut s = Set {
+        cpbe: 0.0,
+        cpbc: 0.0,
+        cpce: 0.0,
+        lb: 0.0,
+        le: 0.0,
+        lc: 0.0,
+        cbeo: 0.0,
+        cbco: 0.0,
+        rbx: 0.0,
+        re: 0.0,
+        rcx: 0.0,
+        rci: 0.0,
+        rbp: 0.0,
+        rsub: 0.0,
+        csub: 0.0,
+        ccs_cold: 0.0,
+        ccs_step: 0.0,
+        cje0: 0.0,
+        phi_e: 0.0,
+        m_e: 0.0,
+        cjc0: 0.0,
+        phi_c: 0.0,
+        m_c: 0.0,
+        ratio: 0.0,
+        rbi_cold: 0.0,
+        irb: 0.0,
+        rej_cold: 1e15,
+        ideality: 0.0,
+        ikf: 0.0,
+        cje_hot: 0.0,
+        tau_f: 0.0,
+        alpha0: 0.0,
+        cold_step: 0.05,
+        cold_n: 25,
+        ic_lo: 2e-5,
+        ic_hi: 2.5e-3,
+        n_hot: 10,
+        vcb: 0.5,
+        temp_c: 27.0,
+        f_start: 10e9,
+        f_stop: 300e9,
+        per_decade: 20,
+    };
+    for r in RANGES {
+        (r.put)(&mut s, 0.5 * (r.lo + r.hi));
+    }
+    s
+}
+
+/// `n` sets drawn from one splitmix64 stream seeded with `seed`: set after set, quantity after
+/// quantity in the order of RANGES, each lo + (hi - lo) u with u uniform on [0, 1).
+pub fn draw(seed: u64, n: usize) -> Vec<Set> {
+    let mut rng = SplitMix64(seed);
+    (0..n)
+        .map(|_| {
+            let mut s = undrawn();
+            for r in RANGES {
+                (r.put)(&mut s, r.lo + (r.hi - r.lo) * rng.next_f64());
+            }
+            s
+        })
+        .collect()
+}
+
+// ---------------------------------------------------------------------------------------------
+// Score (docs/method.md, section 10): each element's error against the error the paper's
+// approximations predict for the draw, and the rebuilt Z. A score, never a gate.
+
+/// The approximation sources of docs/method.md, section 8 ("Where the errors come from"), each
+/// evaluated on a draw's own data with every other input exact:
+/// 1. the cold total capacitances, intercepts of C against w^2 over the low-frequency window;
+/// 2. the second pad method's finite differences on the exact totals;
+/// 3. the cold saturated real parts Re Z11, Re Z12, Re Z22, Re Z23 against their low-frequency
+///    relations;
+/// 4. the cold port-3 line Re(Z33 - Z23) against its relation.
+pub const SOURCES: [&str; 4] = ["cold totals", "second pad method", "cold saturations", "port-3 line"];
+/// A draw misses when an element's error is past this factor times its predicted error ...
+pub const MISS_FACTOR: f64 = 2.0;
+/// ... plus this floor in percent, the rounding of relations that are exact (pads, alpha0):
+/// the step relations return exact inputs within 2.5e-13 relative (docs/method.md, section 8).
+pub const FLOOR_PCT: f64 = 1e-8;
+/// Or when the rebuilt Z is past this at a mid-point (percent; the z_unseen gate).
+pub const Z_GATE_PCT: f64 = 5.0;
+
+use crate::extract::cold::{self, Cold};
+use crate::extract::{HotResult, Outer, hot, substrate};
+use crate::extract::hot::ReLines;
+
+/// Names of the bias-independent elements scored, in print order.
+pub const SCALARS: [&str; 22] = [
+    "Cpbe", "Cpbc", "Cpce", "Cbeo", "Cbco", "m B-E", "phi B-E", "m B-C", "phi B-C", "Cbe cold 0 V", "Cbcx at VCB", "LB", "LE", "LC",
+    "RBX", "RBI cold", "RCI", "RCX", "RBP", "RE", "n", "RE + n Vt/IKF",
+];
+/// Names of the per-bias elements scored at every hot point.
+pub const PER_BIAS: [&str; 9] = ["RBI", "re", "Cbe", "Cbci", "alpha0", "tauA", "Ccs", "Rsub", "Csub"];
+
+/// Values in the order of SCALARS, and per hot point (rising current) in the order of PER_BIAS.
+#[derive(Debug, Clone)]
+struct Found {
+    scalars: Vec<f64>,
+    per_bias: Vec<Vec<f64>>,
+}
+
+fn found(pads: [f64; 3], c: &Cold, o: &Outer, rl: &ReLines, hot: &[HotResult]) -> Found {
+    let scalars = vec![
+        pads[0],
+        pads[1],
+        pads[2],
+        c.cbeo,
+        c.cbco,
+        c.m_be,
+        c.phi_be,
+        c.m_bc,
+        c.phi_bc,
+        c.cbe0,
+        o.cbcx,
+        o.lb,
+        o.le,
+        o.lc,
+        o.rbx,
+        c.rbi0,
+        o.rci,
+        o.rcx,
+        o.rbp,
+        o.re,
+        rl.ideality,
+        rl.ic_line.intercept,
+    ];
+    let mut hs: Vec<&HotResult> = hot.iter().collect();
+    hs.sort_by(|a, b| a.ic.partial_cmp(&b.ic).unwrap_or(std::cmp::Ordering::Equal));
+    let per_bias = hs
+        .iter()
+        .map(|h| {
+            let e = &h.elements;
+            vec![e.rbi, e.rej, e.cbe, e.cbci, e.alpha0, e.tau_a, e.ccs, e.rsub, e.csub]
+        })
+        .collect();
+    Found { scalars, per_bias }
+}
+
+fn truth(s: &Set, d: &Data) -> Found {
+    let scalars = vec![
+        s.cpbe,
+        s.cpbc,
+        s.cpce,
+        s.cbeo,
+        s.cbco,
+        s.m_e,
+        s.phi_e,
+        s.m_c,
+        s.phi_c,
+        s.cbe_dep(0.0),
+        s.cbc_split(s.vcb).0,
+        s.lb,
+        s.le,
+        s.lc,
+        s.rbx,
+        s.rbi_cold,
+        s.rci,
+        s.rcx,
+        s.rbp,
+        s.re,
+        s.ideality,
+        s.re + s.ideality * s.vt() / s.ikf,
+    ];
+    let per_bias = d.hot_el.iter().map(|e| vec![e.rbi, e.rej, e.cbe, e.cbci, e.alpha0, e.tau_a, e.ccs, e.rsub, e.csub]).collect();
+    Found { scalars, per_bias }
+}
+
+fn pct(got: f64, want: f64) -> f64 {
+    100.0 * (got - want) / want
+}
+
+/// Errors in percent of `f` against `t`, scalars first, then per hot point in PER_BIAS order.
+fn errors(f: &Found, t: &Found) -> Result<Vec<f64>, String> {
+    if f.per_bias.len() != t.per_bias.len() {
+        return Err(format!("{} hot results for {} hot points", f.per_bias.len(), t.per_bias.len()));
+    }
+    let mut e: Vec<f64> = f.scalars.iter().zip(&t.scalars).map(|(a, b)| pct(*a, *b)).collect();
+    for (a, b) in f.per_bias.iter().zip(&t.per_bias) {
+        e.extend(a.iter().zip(b).map(|(a, b)| pct(*a, *b)));
+    }
+    Ok(e)
+}
+
+/// The cold step's quantities as the exact network gives them: totals from the depletion laws,
+/// Cbeo, Cbco, m and phi of the set, the saturated real parts from the low-frequency relations
+/// with the exact shares (docs/method.md, section 3.1); shares, RCX, RBP and the split at VCB by
+/// `cold::shares_and_port3`. `template` lends the reverse volts and the fits.
+fn exact_cold(s: &Set, template: &Cold) -> Result<Cold, ExtractError> {
+    let mut c = template.clone();
+    c.cbe_tot = c.v.iter().map(|&v| s.cbeo + s.cbe_dep(v)).collect();
+    c.cbc_tot = c.v.iter().map(|&v| s.cbco + s.cbc_dep(v)).collect();
+    (c.cbeo, c.cbco, c.m_be, c.phi_be, c.m_bc, c.phi_bc) = (s.cbeo, s.cbco, s.m_e, s.phi_e, s.m_c, s.phi_c);
+    (c.ratio, c.vcb) = (s.ratio, s.vcb);
+    let (cbcx0, cbci0) = s.cbc_split(0.0);
+    let cbct = s.cbco + s.cbc_dep(0.0);
+    let (ke, kx, ki, ko) = (s.cbe_dep(0.0) / (s.cbe_dep(0.0) + s.cbeo), cbcx0 / cbct, cbci0 / cbct, s.cbco / cbct);
+    let (rbx, rbi, re, rcx, rci, rbp) = (s.rbx, s.rbi_cold, s.re, s.rcx, s.rci, s.rbp);
+    c.r11 = (rbx + rbi + re) * ke * ke;
+    c.r12 = re * ke * ke + rbi * ke * (ke - ki) + rbx * ke * (ke - ki - kx);
+    c.r22 = rcx * (kx + ki).powi(2) + rci * ki * ki + rbp * kx * kx + rbi * (ke - ki).powi(2) + rbx * (ke - ki - kx).powi(2) + re * ke * ke;
+    c.r23 = c.r22 - (rcx * (kx + ki) + rbp * kx);
+    c.r33m23 = rcx * ko + rbp * (ki + ko);
+    cold::shares_and_port3(&mut c)?;
+    Ok(c)
+}
+
+/// The cold step's quantities with source `k` of SOURCES alone taken from the draw's extraction
+/// `m` (or, for the second pad method, from that method on the exact totals), the rest exact.
+fn one_source(s: &Set, m: &Cold, k: usize) -> Result<Cold, ExtractError> {
+    let mut c = exact_cold(s, m)?;
+    let (ebe, ebc) = (c.cbe_tot.clone(), c.cbc_tot.clone());
+    match k {
+        0 => {
+            // The totals' own error carried through the second pad method: the method on the
+            // measured totals less the method on the exact totals.
+            let (o1, m1, p1, _) = cold::second_pad_method("C_BE", &c.v, &m.cbe_tot)?;
+            let (o0, m0, p0, _) = cold::second_pad_method("C_BE", &c.v, &ebe)?;
+            (c.cbeo, c.m_be, c.phi_be) = (s.cbeo + o1 - o0, s.m_e + m1 - m0, s.phi_e + p1 - p0);
+            let (o1, m1, p1, _) = cold::second_pad_method("C_BC", &c.v, &m.cbc_tot)?;
+            let (o0, m0, p0, _) = cold::second_pad_method("C_BC", &c.v, &ebc)?;
+            (c.cbco, c.m_bc, c.phi_bc) = (s.cbco + o1 - o0, s.m_c + m1 - m0, s.phi_c + p1 - p0);
+            (c.cbe_tot, c.cbc_tot) = (m.cbe_tot.clone(), m.cbc_tot.clone());
+        }
+        1 => {
+            let (o, mm, p, _) = cold::second_pad_method("C_BE", &c.v, &ebe)?;
+            (c.cbeo, c.m_be, c.phi_be) = (o, mm, p);
+            let (o, mm, p, _) = cold::second_pad_method("C_BC", &c.v, &ebc)?;
+            (c.cbco, c.m_bc, c.phi_bc) = (o, mm, p);
+        }
+        2 => (c.r11, c.r12, c.r22, c.r23) = (m.r11, m.r12, m.r22, m.r23),
+        _ => c.r33m23 = m.r33m23,
+    }
+    cold::shares_and_port3(&mut c)?;
+    Ok(c)
+}
+
+/// The points of `d` with the exact pads removed: the zero-bias cold point and the hot points.
+fn deembedded(s: &Set, d: &Data) -> (Point, Vec<Point>) {
+    let de = |p: &Point| {
+        let mut q = p.clone();
+        for (f, y) in q.freqs.iter().zip(q.y3.iter_mut()) {
+            *y = crate::twoport::deembed_y3(y, &pad_y2(s.cpbe, s.cpbc, s.cpce, omega(*f)));
+        }
+        q
+    };
+    (de(&d.cold[0]), d.hot.iter().map(de).collect())
+}
+
+/// The steps of `extract::extract_all` after the cold step, in its order, from a given cold
+/// state: first RE, the RE iteration, the 1/Ic lines, the peel and the substrate branch at every
+/// hot point (test `tail_repeats_extract_all` holds the two equal on the draw's own cold state).
+fn tail(mut c: Cold, p0: &Point, hot: &[Point], pads: [f64; 3], temp_c: f64) -> Result<Found, ExtractError> {
+    let refs: Vec<&Point> = hot.iter().collect();
+    let re0 = hot::first_re(refs[refs.len() - 1])?;
+    let (outer, _, _) = hot::re_iteration(&mut c, p0, &refs, re0)?;
+    let rl = hot::re_lines(&refs, &outer, temp_c)?;
+    let mut results = Vec::new();
+    for p in &refs {
+        let mut h = hot::hot_point(p, &outer, pads)?;
+        let sb = substrate::extract(p, &h.elements)?;
+        (h.elements.ccs, h.elements.rsub, h.elements.csub) = (sb.ccs, sb.rsub, sb.csub);
+        results.push(h);
+    }
+    Ok(found(pads, &c, &outer, &rl, &results))
+}
+
+/// One element's score. A per-bias element is scored on its worst error over the hot points
+/// (`at` names that point, where `synthetic` and `extracted` are taken) against its worst
+/// predicted error over the same points.
+#[derive(Debug, Clone)]
+pub struct ElementScore {
+    pub name: String,
+    pub at: Option<String>,
+    pub synthetic: f64,
+    pub extracted: f64,
+    pub err_pct: f64,
+    /// The sum of the four sources' errors (for a per-bias element at the hot point where that
+    /// sum is largest); NaN when the prediction could not be made.
+    pub pred_pct: f64,
+    pub sources_pct: [f64; 4],
+}
+
+impl ElementScore {
+    /// Past MISS_FACTOR times the predicted error plus FLOOR_PCT, or not decided (NaN).
+    pub fn misses(&self) -> bool {
+        !(self.err_pct.abs() <= MISS_FACTOR * self.pred_pct.abs() + FLOOR_PCT)
+    }
+
+    /// The source with the largest error of its own.
+    pub fn main_source(&self) -> &'static str {
+        let mut k = 0;
+        for i in 1..4 {
+            if self.sources_pct[i].abs() > self.sources_pct[k].abs() {
+                k = i;
+            }
+        }
+        match self.sources_pct[k] {
+            e if e == 0.0 => "none (exact)",
+            e if e.is_finite() => SOURCES[k],
+            _ => "not found",
+        }
+    }
+}
+
+#[derive(Debug, Clone)]
+pub enum Outcome {
+    /// A step refused the draw (or its data could not be made): the message.
+    Stopped(String),
+    Scored {
+        elements: Vec<ElementScore>,
+        /// Worst |Z rebuilt - Z| / |Z| in percent per entry (Z11, Z12, Z21, Z22), bn on the
+        /// emitter, at the log mid-points of the fit grid, over every hot point.
+        z_worst: [f64; 4],
+        /// Why the prediction is missing, if it is.
+        prediction_failed: Option<String>,
+    },
+}
+
+#[derive(Debug, Clone)]
+pub struct DrawScore {
+    pub seed: u64,
+    pub index: usize,
+    pub set: Set,
+    pub outcome: Outcome,
+}
+
+pub const Z_NAMES: [&str; 4] = ["Z11", "Z12", "Z21", "Z22"];
+
+impl DrawScore {
+    /// "ok", "miss" or "stop".
+    pub fn verdict(&self) -> &'static str {
+        match &self.outcome {
+            Outcome::Stopped(_) => "stop",
+            Outcome::Scored { elements, z_worst, prediction_failed } => {
+                if prediction_failed.is_some() || elements.iter().any(|e| e.misses()) || z_worst.iter().any(|z| !(*z <= Z_GATE_PCT)) {
+                    "miss"
+                } else {
+                    "ok"
+                }
+            }
+        }
+    }
+
+    /// The element with the largest |error|.
+    pub fn worst_element(&self) -> Option<&ElementScore> {
+        match &self.outcome {
+            Outcome::Scored { elements, .. } => elements.iter().fold(None, |w: Option<&ElementScore>, e| match w {
+                Some(w) if !(e.err_pct.abs() > w.err_pct.abs()) => Some(w),
+                _ => Some(e),
+            }),
+            Outcome::Stopped(_) => None,
+        }
+    }
+
+    /// The worst rebuilt-Z entry and its error (%).
+    pub fn worst_z(&self) -> Option<(&'static str, f64)> {
+        match &self.outcome {
+            Outcome::Scored { z_worst, .. } => {
+                let mut k = 0;
+                for i in 1..4 {
+                    if !(z_worst[i] <= z_worst[k]) {
+                        k = i;
+                    }
+                }
+                Some((Z_NAMES[k], z_worst[k]))
+            }
+            Outcome::Stopped(_) => None,
+        }
+    }
+}
+
+/// Worst |Z rebuilt - Z| / |Z| per entry, bn on the emitter, at the log mid-points of the grid.
+fn rebuilt_z(d: &Data, x: &Extraction) -> Result<[f64; 4], String> {
+    let mids: Vec<f64> = d.freqs.windows(2).map(|p| (p[0] * p[1]).sqrt()).collect();
+    let mut worst = [0.0f64; 4];
+    for (p, syn) in d.hot.iter().zip(&d.hot_el) {
+        let h = x.hot.iter().find(|h| h.ic == p.ic).ok_or_else(|| format!("no hot result for {}", p.label))?;
+        for &f in &mids {
+            let ys = y3_closed(syn, f).map_err(|e| e.to_string())?;
+            let zs = crate::twoport::y_to_z(&crate::twoport::y2_bn_grounded(&ys)).map_err(|e| e.to_string())?;
+            let yr = crate::network::y3(&h.elements, f).map_err(|e| format!("{}: extracted elements refused: {e}", h.label))?;
+            let zr = crate::twoport::y_to_z(&crate::twoport::y2_bn_grounded(&yr)).map_err(|e| e.to_string())?;
+            for (i, (j, k)) in [(0, 0), (0, 1), (1, 0), (1, 1)].into_iter().enumerate() {
+                let e = 100.0 * (zr[(j, k)] - zs[(j, k)]).norm() / zs[(j, k)].norm();
+                // NaN stays NaN (and misses), never a silent 0.
+                worst[i] = if e.is_nan() || worst[i].is_nan() { f64::NAN } else { worst[i].max(e) };
+            }
+        }
+    }
+    Ok(worst)
+}
+
+/// Runs the extraction on a set's exact data and scores it.
+pub fn score(set: &Set, seed: u64, index: usize) -> DrawScore {
+    let outcome = score_outcome(set);
+    DrawScore { seed, index, set: set.clone(), outcome }
+}
+
+fn score_outcome(set: &Set) -> Outcome {
+    let d = match set.data() {
+        Ok(d) => d,
+        Err(e) => return Outcome::Stopped(e.to_string()),
+    };
+    let x = match set.extract(&d) {
+        Ok(x) => x,
+        Err(e) => return Outcome::Stopped(e.to_string()),
+    };
+    let t = truth(set, &d);
+    let f = found([x.pads.cpbe, x.pads.cpbc, x.pads.cpce], &x.cold, &x.outer, &x.re_lines, &x.hot);
+    let (z_worst, z_fail) = match rebuilt_z(&d, &x) {
+        Ok(z) => (z, None),
+        Err(e) => ([f64::NAN; 4], Some(format!("rebuilt Z: {e}"))),
+    };
+    let err = match errors(&f, &t) {
+        Ok(e) => e,
+        Err(e) => return Outcome::Stopped(e),
+    };
+    // The prediction: each source alone through the steps after the cold step.
+    let (p0, hot) = deembedded(set, &d);
+    let pads = [set.cpbe, set.cpbc, set.cpce];
+    let mut src = vec![[f64::NAN; 4]; err.len()];
+    let mut failed = z_fail;
+    for k in 0..4 {
+        let r = one_source(set, &x.cold, k)
+            .and_then(|c| tail(c, &p0, &hot, pads, set.temp_c))
+            .map_err(|e| e.to_string())
+            .and_then(|fk| errors(&fk, &t));
+        match r {
+            Ok(ek) => {
+                for (i, e) in ek.into_iter().enumerate() {
+                    src[i][k] = e;
+                }
+            }
+            Err(e) => {
+                failed.get_or_insert(format!("prediction, source {}: {e}", SOURCES[k]));
+            }
+        }
+    }
+    let nsc = SCALARS.len();
+    let mut elements: Vec<ElementScore> = (0..nsc)
+        .map(|i| ElementScore {
+            name: SCALARS[i].to_string(),
+            at: None,
+            synthetic: t.scalars[i],
+            extracted: f.scalars[i],
+            err_pct: err[i],
+            pred_pct: src[i].iter().sum(),
+            sources_pct: src[i],
+        })
+        .collect();
+    // A per-bias element: its worst error over the hot points against its worst predicted error
+    // over the same points (where an element's error changes sign with current, the first-order
+    // sum near the crossing says nothing; the worst over the currents does).
+    let nb = PER_BIAS.len();
+    for (j, name) in PER_BIAS.iter().enumerate() {
+        let ks: Vec<usize> = (0..d.hot.len()).collect();
+        let at = |k: usize| nsc + k * nb + j;
+        let by = |v: &dyn Fn(usize) -> f64| ks.iter().copied().fold(0, |w, k| if !(v(k).abs() <= v(w).abs()) { k } else { w });
+        let ke = by(&|k| err[at(k)]);
+        let kp = by(&|k| src[at(k)].iter().sum::<f64>());
+        elements.push(ElementScore {
+            name: name.to_string(),
+            at: Some(d.hot[ke].label.clone()),
+            synthetic: t.per_bias[ke][j],
+            extracted: f.per_bias[ke][j],
+            err_pct: err[at(ke)],
+            pred_pct: src[at(kp)].iter().sum(),
+            sources_pct: src[at(kp)],
+        });
+    }
+    Outcome::Scored { elements, z_worst, prediction_failed: failed }
+}
+
+/// The printed score of one draw: the drawn values, a table of every element (a per-bias element
+/// at its worst hot point), the rebuilt Z, the worst element and the verdict.
+pub fn render(ds: &DrawScore) -> String {
+    use std::fmt::Write;
+    let mut o = String::new();
+    let _ = writeln!(o, "draw {} of seed {}", ds.index + 1, ds.seed);
+    let vals: Vec<String> = RANGES.iter().map(|r| format!("{} = {:.4e} {}", r.name, (r.get)(&ds.set), r.unit)).collect();
+    for chunk in vals.chunks(6) {
+        let _ = writeln!(o, "  drawn: {}", chunk.join("; "));
+    }
+    match &ds.outcome {
+        Outcome::Stopped(msg) => {
+            let _ = writeln!(o, "  verdict: stop: {msg}");
+        }
+        Outcome::Scored { elements, z_worst, prediction_failed } => {
+            let _ = writeln!(o, "  | element | synthetic | extracted | error % | predicted % | error/predicted | largest source |");
+            let _ = writeln!(o, "  |---|---|---|---|---|---|---|");
+            let line = |o: &mut String, e: &ElementScore| {
+                let _ = writeln!(
+                    o,
+                    "  | {}{} | {:.6e} | {:.6e} | {:+.4e} | {:+.4e} | {:.3} | {} |{}",
+                    e.name,
+                    e.at.as_ref().map_or(String::new(), |a| format!(" (worst at {a})")),
+                    e.synthetic,
+                    e.extracted,
+                    e.err_pct,
+                    e.pred_pct,
+                    e.err_pct.abs() / e.pred_pct.abs(),
+                    e.main_source(),
+                    if e.misses() { " miss" } else { "" }
+                );
+            };
+            for e in elements {
+                line(&mut o, e);
+            }
+            let z: Vec<String> = Z_NAMES.iter().zip(z_worst).map(|(n, z)| format!("{n} {z:.4e}")).collect();
+            let _ = writeln!(o, "  rebuilt Z, worst |dZ|/|Z| % at the mid-points: {}", z.join(", "));
+            if let Some(w) = ds.worst_element() {
+                let _ = writeln!(o, "  worst element error: {} {:+.4e} % (predicted {:+.4e} %)", w.name, w.err_pct, w.pred_pct);
+            }
+            let mut why: Vec<String> = elements
+                .iter()
+                .filter(|e| e.misses())
+                .map(|e| format!("{} {:+.3e} % against predicted {:+.3e} %", e.name, e.err_pct, e.pred_pct))
+                .collect();
+            for (n, z) in Z_NAMES.iter().zip(z_worst) {
+                if !(*z <= Z_GATE_PCT) {
+                    why.push(format!("{n} {z:.3e} % past {Z_GATE_PCT} %"));
+                }
+            }
+            if let Some(f) = prediction_failed {
+                why.insert(0, f.clone());
+            }
+            match ds.verdict() {
+                "ok" => {
+                    let _ = writeln!(o, "  verdict: ok");
+                }
+                v => {
+                    let _ = writeln!(o, "  verdict: {v}: {}", why.join("; "));
+                }
+            }
+        }
+    }
+    o
+}
+
+/// The summary line over a seed's draws.
+pub fn summary(seed: u64, scores: &[DrawScore]) -> String {
+    let count = |v: &str| scores.iter().filter(|s| s.verdict() == v).count();
+    let mut worst_e: Option<(f64, String, usize)> = None;
+    let mut worst_z: Option<(f64, &str, usize)> = None;
+    for s in scores {
+        if let Some(e) = s.worst_element() {
+            if worst_e.as_ref().is_none_or(|w| !(e.err_pct.abs() <= w.0.abs())) {
+                worst_e = Some((e.err_pct, e.name.clone(), s.index + 1));
+            }
+        }
+        if let Some((n, z)) = s.worst_z() {
+            if worst_z.as_ref().is_none_or(|w| !(z <= w.0)) {
+                worst_z = Some((z, n, s.index + 1));
+            }
+        }
+    }
+    let we = worst_e.map_or("none".to_string(), |(e, n, i)| format!("{e:+.4e} % ({n}, draw {i})"));
+    let wz = worst_z.map_or("none".to_string(), |(z, n, i)| format!("{z:.4e} % ({n}, draw {i})"));
+    format!(
+        "summary: seed {seed}, {} draws: {} ok, {} miss, {} stop; worst element error {we}; worst rebuilt Z {wz}",
+        scores.len(),
+        count("ok"),
+        count("miss"),
+        count("stop")
+    )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn splitmix64_gives_the_published_words_for_seed_1234567() {
+        // The first five words for seed 1234567 as the Rosetta Code task
+        // "Pseudo-random numbers/Splitmix64" gives them.
+        let mut r = SplitMix64(1234567);
+        let got: Vec<u64> = (0..5).map(|_| r.next_u64()).collect();
+        assert_eq!(got, [6457827717110365317, 3203168211198807973, 9817491932198370423, 4593380528125082431, 16408922859458223821]);
+    }
+
+    #[test]
+    fn a_seed_gives_the_same_draws_and_another_seed_others() {
+        let bits = |s: &Set| RANGES.iter().map(|r| (r.get)(s).to_bits()).collect::<Vec<u64>>();
+        let (a, b) = (draw(5, 3), draw(5, 3));
+        for (x, y) in a.iter().zip(&b) {
+            assert_eq!(bits(x), bits(y));
+            assert_eq!(x, y);
+        }
+        // Every quantity differs from one draw to the next and from another seed's first draw.
+        let c = draw(6, 1);
+        for r in RANGES {
+            assert_ne!((r.get)(&a[0]), (r.get)(&a[1]), "{}", r.name);
+            assert_ne!((r.get)(&a[0]), (r.get)(&c[0]), "{}", r.name);
+        }
+        // The first draw of a seed is the first of a longer run with that seed.
+        assert_eq!(draw(5, 1)[0], a[0]);
+    }
+
+    #[test]
+    fn draws_stay_inside_their_ranges_and_reach_both_ends() {
+        let mut names: Vec<&str> = RANGES.iter().map(|r| r.name).collect();
+        names.sort();
+        names.dedup();
+        assert_eq!(names.len(), RANGES.len(), "a quantity is drawn twice");
+        let sets = draw(11, 2000);
+        for r in RANGES {
+            assert!(r.lo < r.hi && r.lo > 0.0 || r.name.starts_with("Ccs fall"), "{}: [{}, {})", r.name, r.lo, r.hi);
+            let v: Vec<f64> = sets.iter().map(|s| (r.get)(s)).collect();
+            assert!(v.iter().all(|&x| x >= r.lo && x < r.hi), "{} leaves [{}, {})", r.name, r.lo, r.hi);
+            let span = r.hi - r.lo;
+            assert!(v.iter().any(|&x| x < r.lo + 0.02 * span) && v.iter().any(|&x| x > r.hi - 0.02 * span), "{} does not fill its range", r.name);
+        }
+        // What is not drawn is the bias plan of the known-answer set.
+        let p = &sets[0];
+        assert_eq!((p.cold_step, p.cold_n, p.n_hot, p.vcb, p.temp_c, p.rej_cold), (0.05, 25, 10, 0.5, 27.0, 1e15));
+    }
+
+    fn element(err: f64, pred: f64) -> ElementScore {
+        ElementScore { name: "X".into(), at: None, synthetic: 1.0, extracted: 1.0, err_pct: err, pred_pct: pred, sources_pct: [pred, 0.0, 0.0, 0.0] }
+    }
+
+    fn scored(elements: Vec<ElementScore>, z: [f64; 4], index: usize) -> DrawScore {
+        DrawScore { seed: 1, index, set: undrawn(), outcome: Outcome::Scored { elements, z_worst: z, prediction_failed: None } }
+    }
+
+    #[test]
+    fn an_element_misses_just_past_twice_its_prediction() {
+        for sign in [1.0, -1.0] {
+            assert!(!element(sign * 1.9999, 1.0).misses());
+            assert!(!element(sign * 1.9999, -1.0).misses());
+            assert!(element(sign * 2.0001, 1.0).misses());
+            assert!(element(sign * 2.0001, -1.0).misses());
+        }
+        // The rounding floor of exact relations, and undecided values.
+        assert!(!element(0.9e-8, 0.0).misses());
+        assert!(element(1.1e-8, 0.0).misses());
+        assert!(element(f64::NAN, 1.0).misses());
+        assert!(element(0.1, f64::NAN).misses());
+    }
+
+    #[test]
+    fn the_verdict_follows_the_z_gate_and_the_prediction() {
+        let ok = || vec![element(1.0, 1.0)];
+        assert_eq!(scored(ok(), [5.0, 0.1, 0.1, 0.1], 0).verdict(), "ok");
+        assert_eq!(scored(ok(), [0.1, 0.1, 5.0001, 0.1], 0).verdict(), "miss");
+        assert_eq!(scored(ok(), [0.1, f64::NAN, 0.1, 0.1], 0).verdict(), "miss");
+        assert_eq!(scored(vec![element(1.0, 1.0), element(3.0, 1.0)], [0.1; 4], 0).verdict(), "miss");
+        let mut d = scored(ok(), [0.1; 4], 0);
+        if let Outcome::Scored { prediction_failed, .. } = &mut d.outcome {
+            *prediction_failed = Some("prediction, source cold totals: refused".into());
+        }
+        assert_eq!(d.verdict(), "miss");
+        assert!(render(&d).contains("verdict: miss: prediction, source cold totals: refused"));
+        let s = DrawScore { seed: 1, index: 0, set: undrawn(), outcome: Outcome::Stopped("step cold: refused".into()) };
+        assert_eq!(s.verdict(), "stop");
+        assert!(render(&s).contains("verdict: stop: step cold: refused"));
+    }
+
+    #[test]
+    fn the_worst_element_and_entry_are_found_in_either_order() {
+        let (a, b) = (element(-3.0, -3.0), element(2.0, 2.0));
+        for els in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            assert_eq!(scored(els, [0.1; 4], 0).worst_element().unwrap().err_pct, -3.0);
+        }
+        assert_eq!(scored(vec![a.clone()], [0.1, 0.3, 0.2, 0.0], 0).worst_z(), Some(("Z12", 0.3)));
+        assert_eq!(scored(vec![a.clone()], [0.3, 0.1, 0.2, 0.4], 0).worst_z(), Some(("Z22", 0.4)));
+        let one = scored(vec![element(1.0, 1.0)], [0.2, 0.1, 0.1, 0.1], 0);
+        let two = scored(vec![element(-4.0, -4.0)], [0.1, 0.1, 0.7, 0.1], 1);
+        for v in [vec![one.clone(), two.clone()], vec![two.clone(), one.clone()]] {
+            let s = summary(1, &v);
+            assert!(s.contains("worst element error -4.0000e0 % (X, draw 2)"), "{s}");
+            assert!(s.contains("worst rebuilt Z 7.0000e-1 % (Z21, draw 2)"), "{s}");
+        }
+    }
+
+    #[test]
+    fn garbled_sets_stop_by_name() {
+        let s = Set { cold_n: 1, ..draw(1, 1)[0].clone() };
+        match score(&s, 1, 0).outcome {
+            Outcome::Stopped(m) => assert!(m.contains("1 cold and 10 hot points"), "{m}"),
+            o => panic!("scored: {o:?}"),
+        }
+        let s = Set { rbp: 0.0, ..draw(1, 1)[0].clone() };
+        match score(&s, 1, 0).outcome {
+            Outcome::Stopped(m) => assert!(m.contains("closed form needs RBP above 0"), "{m}"),
+            o => panic!("scored: {o:?}"),
+        }
+    }
+
+    /// The steps after the cold step, run from the draw's own cold state, give what extract_all
+    /// gave (they differ only by the pads: exact in `tail`, extracted in extract_all).
+    #[test]
+    fn tail_repeats_extract_all() {
+        let s = draw(1, 1).remove(0);
+        let d = s.data().unwrap();
+        let x = s.extract(&d).unwrap();
+        let (p0, hot) = deembedded(&s, &d);
+        let f = tail(x.cold.clone(), &p0, &hot, [s.cpbe, s.cpbc, s.cpce], s.temp_c).unwrap();
+        let g = found([x.pads.cpbe, x.pads.cpbc, x.pads.cpce], &x.cold, &x.outer, &x.re_lines, &x.hot);
+        let all = |f: &Found| f.scalars.iter().chain(f.per_bias.iter().flatten()).copied().collect::<Vec<f64>>();
+        for (a, b) in all(&f).iter().zip(all(&g)) {
+            assert!(((a - b) / b).abs() < 1e-9, "{a} against {b}");
+        }
+    }
+
+    /// The printed errors of one draw against extract_all run here on the same draw's data.
+    #[test]
+    fn printed_errors_match_a_direct_computation() {
+        let s = draw(3, 1).remove(0);
+        let text = render(&score(&s, 3, 0));
+        let printed = |name: &str| -> f64 {
+            let row = text
+                .lines()
+                .find(|l| l.starts_with(&format!("  | {name} |")) || l.starts_with(&format!("  | {name} (worst at")))
+                .unwrap_or_else(|| panic!("no row {name} in\n{text}"));
+            row.split('|').nth(4).unwrap().trim().parse().unwrap()
+        };
+        let d = s.data().unwrap();
+        let x = s.extract(&d).unwrap();
+        let pc = |a: f64, b: f64| 100.0 * (a - b) / b;
+        let direct = [
+            ("Cbeo", pc(x.cold.cbeo, s.cbeo)),
+            ("Cbco", pc(x.cold.cbco, s.cbco)),
+            ("LE", pc(x.outer.le, s.le)),
+            ("RBX", pc(x.outer.rbx, s.rbx)),
+            ("RCI", pc(x.outer.rci, s.rci)),
+            ("RCX", pc(x.outer.rcx, s.rcx)),
+            ("RBP", pc(x.outer.rbp, s.rbp)),
+            ("RE", pc(x.outer.re, s.re)),
+        ];
+        for (n, e) in direct {
+            let p = printed(n);
+            assert!((p - e).abs() <= 1e-4 * e.abs(), "{n}: printed {p}, direct {e}");
+        }
+        // Per-bias: the worst over the hot points, here Cbe.
+        let worst = d
+            .hot
+            .iter()
+            .zip(&d.hot_el)
+            .map(|(p, syn)| pc(x.hot.iter().find(|h| h.ic == p.ic).unwrap().elements.cbe, syn.cbe))
+            .fold(0.0f64, |w, e| if e.abs() > w.abs() { e } else { w });
+        let p = printed("Cbe");
+        assert!((p - worst).abs() <= 1e-4 * worst.abs(), "Cbe: printed {p}, direct {worst}");
+    }
+}

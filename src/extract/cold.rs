@@ -41,6 +41,8 @@ pub struct Cold {
     pub phi_bc: f64,
     /// Area ratio Cbci/Cbcx from the geometry of the device as simulated.
     pub ratio: f64,
+    /// Reverse volts of the cold point whose base-collector capacitance the hot points take (VCB).
+    pub vcb: f64,
     /// Zero-bias junction capacitances and the current shares.
     pub cbe0: f64,
     pub cbcx0: f64,
@@ -188,18 +190,6 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
     fits.extend(f2);
 
     let p0 = cold[0];
-    let cbe0 = cbe_tot[0] - cbeo;
-    let cbc0 = cbc_tot[0] - cbco;
-    if !(cbe0 > 0.0 && cbc0 > 0.0) {
-        return Err(ExtractError::Step { step: STEP, msg: format!("zero-bias junction capacitances Cbe {cbe0} F, Cbc {cbc0} F are not above 0") });
-    }
-    let cbcx0 = cbc0 / (1.0 + ratio);
-    let cbci0 = cbc0 - cbcx0;
-    let ke = cbe0 / cbe_tot[0];
-    let kx = cbcx0 / cbc_tot[0];
-    let ki = cbci0 / cbc_tot[0];
-    let ko = cbco / cbc_tot[0];
-
     // The paper's three cold real parts against 1/w^2 over the low-frequency window.
     let fw: Vec<f64> = idx.iter().map(|&k| p0.freqs[k]).collect();
     let x: Vec<f64> = fw.iter().map(|f| 1.0 / omega(*f).powi(2)).collect();
@@ -256,24 +246,8 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
         "intercept",
     ));
     let r33m23 = l33.intercept;
-    // RCX (kx+ki) + RBP kx = r22 - r23;  RCX ko + RBP (ki+ko) = r33m23; determinant = ki.
-    let det = (kx + ki) * (ki + ko) - kx * ko;
-    let rcx = ((r22 - r23) * (ki + ko) - kx * r33m23) / det;
-    let rbp = ((kx + ki) * r33m23 - ko * (r22 - r23)) / det;
-    if !(rcx > 0.0 && rbp > 0.0) {
-        return Err(ExtractError::Step { step: STEP, msg: format!("RCX = {rcx} Ohm, RBP = {rbp} Ohm: not both above 0") });
-    }
 
-    // Base-collector capacitances at the hot points' VCB: the cold point at that reverse bias.
-    let k = v
-        .iter()
-        .position(|x| (x - vcb).abs() < 1e-9)
-        .ok_or_else(|| ExtractError::Step { step: STEP, msg: format!("no cold point at the hot VCB {vcb} V") })?;
-    let cbc_hot = cbc_tot[k] - cbco;
-    let cbcx_hot = cbc_hot / (1.0 + ratio);
-    let cbci_hot = cbc_hot - cbcx_hot;
-
-    Ok(Cold {
+    let mut c = Cold {
         v,
         cbe_tot,
         cbc_tot,
@@ -284,23 +258,24 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
         m_bc,
         phi_bc,
         ratio,
-        cbe0,
-        cbcx0,
-        cbci0,
-        ke,
-        kx,
-        ki,
-        ko,
+        vcb,
+        cbe0: f64::NAN,
+        cbcx0: f64::NAN,
+        cbci0: f64::NAN,
+        ke: f64::NAN,
+        kx: f64::NAN,
+        ki: f64::NAN,
+        ko: f64::NAN,
         r11,
         r12,
         r22,
         r23,
         r33m23,
         sat_worst_residual_pct: sat_worst,
-        cbcx_hot,
-        cbci_hot,
-        rcx,
-        rbp,
+        cbcx_hot: f64::NAN,
+        cbci_hot: f64::NAN,
+        rcx: f64::NAN,
+        rbp: f64::NAN,
         rbx: f64::NAN,
         rbi0: f64::NAN,
         rci: f64::NAN,
@@ -309,7 +284,49 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
         lc: f64::NAN,
         w_im_z_worst_residual_pct: f64::NAN,
         fits,
-    })
+    };
+    shares_and_port3(&mut c)?;
+    Ok(c)
+}
+
+/// From the totals, Cbeo, Cbco, the area ratio and the saturated real parts of a `Cold`: the
+/// zero-bias junction capacitances, the current shares, the base-collector split at the hot VCB
+/// (the cold point at that reverse bias), and RCX, RBP from the two port-3 relations.
+pub fn shares_and_port3(c: &mut Cold) -> Result<(), ExtractError> {
+    let (cbeo, cbco, ratio) = (c.cbeo, c.cbco, c.ratio);
+    let cbe0 = c.cbe_tot[0] - cbeo;
+    let cbc0 = c.cbc_tot[0] - cbco;
+    if !(cbe0 > 0.0 && cbc0 > 0.0) {
+        return Err(ExtractError::Step { step: STEP, msg: format!("zero-bias junction capacitances Cbe {cbe0} F, Cbc {cbc0} F are not above 0") });
+    }
+    let cbcx0 = cbc0 / (1.0 + ratio);
+    let cbci0 = cbc0 - cbcx0;
+    let ke = cbe0 / c.cbe_tot[0];
+    let kx = cbcx0 / c.cbc_tot[0];
+    let ki = cbci0 / c.cbc_tot[0];
+    let ko = cbco / c.cbc_tot[0];
+    // RCX (kx+ki) + RBP kx = r22 - r23;  RCX ko + RBP (ki+ko) = r33m23; determinant = ki.
+    let (r22m23, r33m23) = (c.r22 - c.r23, c.r33m23);
+    let det = (kx + ki) * (ki + ko) - kx * ko;
+    let rcx = (r22m23 * (ki + ko) - kx * r33m23) / det;
+    let rbp = ((kx + ki) * r33m23 - ko * r22m23) / det;
+    if !(rcx > 0.0 && rbp > 0.0) {
+        return Err(ExtractError::Step { step: STEP, msg: format!("RCX = {rcx} Ohm, RBP = {rbp} Ohm: not both above 0") });
+    }
+    // Base-collector capacitances at the hot points' VCB: the cold point at that reverse bias.
+    let vcb = c.vcb;
+    let k = c
+        .v
+        .iter()
+        .position(|x| (x - vcb).abs() < 1e-9)
+        .ok_or_else(|| ExtractError::Step { step: STEP, msg: format!("no cold point at the hot VCB {vcb} V") })?;
+    let cbc_hot = c.cbc_tot[k] - cbco;
+    let cbcx_hot = cbc_hot / (1.0 + ratio);
+    (c.cbe0, c.cbcx0, c.cbci0) = (cbe0, cbcx0, cbci0);
+    (c.ke, c.kx, c.ki, c.ko) = (ke, kx, ki, ko);
+    (c.rcx, c.rbp) = (rcx, rbp);
+    (c.cbcx_hot, c.cbci_hot) = (cbcx_hot, cbc_hot - cbcx_hot);
+    Ok(())
 }
 
 /// RBX, RBI (cold) and RCI from the cold real parts for a given RE.
@@ -462,6 +479,7 @@ mod tests {
             m_bc: 0.0,
             phi_bc: 0.0,
             ratio: 0.4,
+            vcb: 0.5,
             cbe0: 0.0,
             cbcx0: 0.0,
             cbci0: 0.0,
