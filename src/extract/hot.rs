@@ -135,15 +135,35 @@ fn gm_line(hot: &[&Point], y: &[f64]) -> Result<(crate::fit::LineFit, usize), Ex
     Ok((fit(STEP, "RE + re against 1/gm", &x[..n], &y[..n])?, n))
 }
 
-/// The paper's RE iteration: cold resistances and inductances for the RE in force, then the hot
-/// line's intercept, until RE moves by less than RE_TOL, at most MAX_STEPS steps.
-pub fn re_iteration(c: &mut Cold, p0: &Point, hot: &[&Point], re0: f64) -> Result<(Outer, ReIteration, Vec<NamedFit>), ExtractError> {
+/// The RE iteration's loop (finding D8): from `re0`, `next(step, re)` gives the RE of the next
+/// step, until RE moves by less than RE_TOL, at most MAX_STEPS steps by count. A loop that
+/// reaches the cap has no step count (`steps` None) and keeps its last |dRE| and its history.
+pub fn iterate_re(re0: f64, mut next: impl FnMut(u32, f64) -> Result<f64, ExtractError>) -> Result<ReIteration, ExtractError> {
     let mut re = re0;
     let mut history = vec![re];
     let mut steps = None;
     let mut last_delta = f64::NAN;
-    let mut lfits = Vec::new();
     for step in 1..=MAX_STEPS {
+        let re_new = next(step, re)?;
+        if !(re_new > 0.0 && re_new.is_finite()) {
+            return Err(ExtractError::Step { step: STEP, msg: format!("RE iteration step {step}: RE = {re_new} Ohm") });
+        }
+        last_delta = (re_new - re).abs();
+        re = re_new;
+        history.push(re);
+        if last_delta < RE_TOL {
+            steps = Some(step);
+            break;
+        }
+    }
+    Ok(ReIteration { steps, last_delta, history })
+}
+
+/// The paper's RE iteration: cold resistances and inductances for the RE in force, then the hot
+/// line's intercept, until RE moves by less than RE_TOL, at most MAX_STEPS steps (`iterate_re`).
+pub fn re_iteration(c: &mut Cold, p0: &Point, hot: &[&Point], re0: f64) -> Result<(Outer, ReIteration, Vec<NamedFit>), ExtractError> {
+    let mut lfits = Vec::new();
+    let it = iterate_re(re0, |step, re| {
         // Row re_below_cold's invariant, on every RE the iteration takes (the first guess too):
         // the cold Re(Z12) saturation holds RE plus shares of RBI and RBX, so RE lies below it.
         if !(re < c.r12) {
@@ -159,25 +179,15 @@ pub fn re_iteration(c: &mut Cold, p0: &Point, hot: &[&Point], re0: f64) -> Resul
         cold::resistances(c, re)?;
         lfits = cold::inductances(c, p0, re)?;
         let o = outer_of(c, re);
-        let (l, _) = gm_line(hot, &ordinates(hot, &o)?)?;
-        let re_new = l.intercept;
-        if !(re_new > 0.0 && re_new.is_finite()) {
-            return Err(ExtractError::Step { step: STEP, msg: format!("RE iteration step {step}: RE = {re_new} Ohm") });
-        }
-        last_delta = (re_new - re).abs();
-        re = re_new;
-        history.push(re);
-        if last_delta < RE_TOL {
-            steps = Some(step);
-            break;
-        }
-    }
+        Ok(gm_line(hot, &ordinates(hot, &o)?)?.0.intercept)
+    })?;
+    let re = *it.history.last().expect("the history holds the first RE");
     cold::resistances(c, re)?;
     let more = cold::inductances(c, p0, re)?;
-    if steps.is_some() {
+    if it.steps.is_some() {
         lfits = more;
     }
-    Ok((outer_of(c, re), ReIteration { steps, last_delta, history }, lfits))
+    Ok((outer_of(c, re), it, lfits))
 }
 
 /// The figures of the 1/Ic plots for the outer network in force.
@@ -264,14 +274,21 @@ pub fn hot_point(p: &Point, o: &Outer, pads: [f64; 3]) -> Result<HotResult, Extr
     fits.push(NamedFit::new("Im(1/ze) against w (Cbe)", "w (rad/s)", "Im(1/ze) (S)", win.clone(), &le, "range"));
     let lbc = fit(STEP, &format!("{}: Im(1/zbc) against w", p.label), &w, &b_bc)?;
     fits.push(NamedFit::new("Im(1/zbc) against w (Cbci)", "w (rad/s)", "Im(1/zbc) (S)", win.clone(), &lbc, "range"));
-    // Rbci: resolved when the mean junction conductance stands clear of its own uncertainty
-    // (three standard errors of the mean over the grid) and of the arithmetic's noise against
-    // the junction's susceptance; otherwise unresolved, the paper's large value (open).
-    let gbc = mean(&g_bc);
-    let n = g_bc.len() as f64;
-    let sd = (g_bc.iter().map(|g| (g - gbc).powi(2)).sum::<f64>() / (n - 1.0)).sqrt();
+    // Rbci: the junction conductance is the w -> 0 intercept of Re(1/zbc) against w^2. An error
+    // dR in the RCI taken off adds dR w^2 Cbci^2 to Re(1/zbc) (1/(zbc + dR) with zbc = 1/(jw Cbci)),
+    // a term the line's slope takes and a mean over the grid would keep. Resolved when the
+    // intercept stands clear of three standard errors of itself, of the worst residual of the
+    // susceptance line Im(1/zbc) against w (what the peel's outer errors leave in the same
+    // admittance: an error of Cbeo alone leaves a flat conductance of that size, docs/method.md,
+    // section 4.1) and of the arithmetic's noise against the junction's susceptance; otherwise
+    // unresolved, the paper's large value (open).
+    let w2: Vec<f64> = w.iter().map(|w| w * w).collect();
+    let lg = fit(STEP, &format!("{}: Re(1/zbc) against w^2", p.label), &w2, &g_bc)?;
+    fits.push(NamedFit::new("Re(1/zbc) against w^2 (Rbci)", "w^2 (rad^2/s^2)", "Re(1/zbc) (S)", win.clone(), &lg, "range"));
+    let gbc = lg.intercept;
+    let gbc_se = lg.slope_std_err * (w2.iter().map(|x| x * x).sum::<f64>() / w2.len() as f64).sqrt();
     let bmax = b_bc.iter().map(|b| b.abs()).fold(0.0, f64::max);
-    let rbci_resolved = gbc > 3.0 * sd / n.sqrt() && gbc > 1e-9 * bmax;
+    let rbci_resolved = gbc > 3.0 * gbc_se && gbc > lbc.worst_abs_residual && gbc > 1e-9 * bmax;
     // alpha0 is the common-base DC current gain (the paper's definition under eq. (A9)), from
     // the same run's operating point: the 1/|alpha|^2 line of Fig. 7 extrapolates it from 10 GHz
     // up, where 1 - alpha0 (about 0.002) is far below what the band resolves (second review,
@@ -279,7 +296,6 @@ pub fn hot_point(p: &Point, o: &Outer, pads: [f64; 3]) -> Result<HotResult, Extr
     let alpha0 = p.ic / (p.ic + p.ib);
     let la = fit(STEP, &format!("{}: Im(1/alpha) against w", p.label), &w, &ia_im)?;
     fits.push(NamedFit::new("Im(1/alpha) against w (tauA/alpha0)", "w (rad/s)", "Im(1/alpha)", win.clone(), &la, "range"));
-    let w2: Vec<f64> = w.iter().map(|w| w * w).collect();
     let l7 = fit(STEP, &format!("{}: 1/|alpha|^2 against w^2", p.label), &w2, &inv_a2)?;
     fits.push(NamedFit::new("1/|alpha|^2 against w^2 (Fig. 7)", "w^2 (rad^2/s^2)", "1/|alpha|^2", win, &l7, "values"));
     let cbe = le.slope;
@@ -347,6 +363,32 @@ mod tests {
             y.push(y[k - 1] + s * (x[k] - x[k - 1]));
         }
         assert_eq!(current_window(&x, &y, "t").unwrap(), 8);
+    }
+
+    /// Finding D8: an RE iteration that does not converge. The step function swings between
+    /// two values 0.4 Ohm apart; the loop reaches the cap of MAX_STEPS steps by count, gives no
+    /// step count, and keeps its last |dRE|.
+    #[test]
+    fn an_oscillating_re_iteration_stops_at_the_cap_without_a_step_count() {
+        let mut calls = 0;
+        let it = iterate_re(29.0, |_, re| {
+            calls += 1;
+            Ok(if re < 29.2 { 29.4 } else { 29.0 })
+        })
+        .unwrap();
+        println!("oscillating RE iteration: steps {:?}, last |dRE| {:.6} Ohm after {calls} steps", it.steps, it.last_delta);
+        assert_eq!(it.steps, None);
+        assert_eq!(calls, MAX_STEPS);
+        assert_eq!(it.history.len(), MAX_STEPS as usize + 1);
+        assert!((it.last_delta - 0.4).abs() < 1e-12, "last |dRE| {}", it.last_delta);
+        // Just below RE_TOL the same loop converges with its count; just above, it runs on.
+        let it = iterate_re(29.0, |_, re| Ok(if re < 29.0 + RE_TOL { 29.0 + 0.999 * RE_TOL } else { 29.0 })).unwrap();
+        assert_eq!(it.steps, Some(1));
+        let it = iterate_re(29.0, |_, re| Ok(if re < 29.0 + RE_TOL { 29.0 + 1.001 * RE_TOL } else { 29.0 })).unwrap();
+        assert_eq!(it.steps, None);
+        // A step that fails stops the loop with its error; an RE that is not above 0 is refused.
+        assert!(iterate_re(29.0, |_, _| Ok(-1.0)).is_err());
+        assert!(iterate_re(29.0, |_, _| Ok(f64::NAN)).is_err());
     }
 
     #[test]
