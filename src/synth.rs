@@ -669,7 +669,7 @@ fn tail(mut c: Cold, p0: &Point, hot: &[Point], pads: [f64; 3], temp_c: f64) -> 
     let mut results = Vec::new();
     for p in &refs {
         let mut h = hot::hot_point(p, &outer, pads)?;
-        let sb = substrate::extract(p, &h.elements)?;
+        let sb = substrate::extract(p, &h.elements, c.port3_f_lo)?;
         (h.elements.ccs, h.elements.rsub, h.elements.csub) = (sb.ccs, sb.rsub, sb.csub);
         results.push(h);
     }
@@ -725,6 +725,9 @@ pub enum Outcome {
         z_worst: [f64; 4],
         /// Why the prediction is missing, if it is.
         prediction_failed: Option<String>,
+        /// The cold step's Rsub Csub estimate (s) and the start of its port-3 window (Hz).
+        rsub_csub_est: f64,
+        port3_f_lo: f64,
     },
 }
 
@@ -743,7 +746,7 @@ impl DrawScore {
     pub fn verdict(&self) -> &'static str {
         match &self.outcome {
             Outcome::Stopped(_) => "stop",
-            Outcome::Scored { elements, z_worst, prediction_failed } => {
+            Outcome::Scored { elements, z_worst, prediction_failed, .. } => {
                 if prediction_failed.is_some() || elements.iter().any(|e| e.misses()) || z_worst.iter().any(|z| !(*z <= Z_GATE_PCT)) {
                     "miss"
                 } else {
@@ -880,7 +883,7 @@ fn score_outcome(set: &Set) -> Outcome {
             sources_pct: src[at(kp)],
         });
     }
-    Outcome::Scored { elements, z_worst, prediction_failed: failed }
+    Outcome::Scored { elements, z_worst, prediction_failed: failed, rsub_csub_est: x.cold.rsub_csub_est, port3_f_lo: x.cold.port3_f_lo }
 }
 
 /// The printed score of one draw: the drawn values, a table of every element (a per-bias element
@@ -897,7 +900,13 @@ pub fn render(ds: &DrawScore) -> String {
         Outcome::Stopped(msg) => {
             let _ = writeln!(o, "  verdict: stop: {msg}");
         }
-        Outcome::Scored { elements, z_worst, prediction_failed } => {
+        Outcome::Scored { elements, z_worst, prediction_failed, rsub_csub_est, port3_f_lo } => {
+            let _ = writeln!(
+                o,
+                "  cold port 3: Rsub Csub estimated {rsub_csub_est:.4e} s (synthetic {:.4e} s, {:+.3e} %); window from {port3_f_lo:.4e} Hz",
+                ds.set.rsub * ds.set.csub,
+                pct(*rsub_csub_est, ds.set.rsub * ds.set.csub)
+            );
             let _ = writeln!(o, "  | element | synthetic | extracted | error % | predicted % | error/predicted | largest source |");
             let _ = writeln!(o, "  |---|---|---|---|---|---|---|");
             let line = |o: &mut String, e: &ElementScore| {
@@ -1032,7 +1041,12 @@ mod tests {
     }
 
     fn scored(elements: Vec<ElementScore>, z: [f64; 4], index: usize) -> DrawScore {
-        DrawScore { seed: 1, index, set: undrawn(), outcome: Outcome::Scored { elements, z_worst: z, prediction_failed: None } }
+        DrawScore {
+            seed: 1,
+            index,
+            set: undrawn(),
+            outcome: Outcome::Scored { elements, z_worst: z, prediction_failed: None, rsub_csub_est: 1e-11, port3_f_lo: 1e11 },
+        }
     }
 
     #[test]

@@ -338,7 +338,7 @@ fn step_relations_are_exact_on_exact_inputs() {
         let re_sum = hot::re_plus_rej(&q, &o).unwrap();
         worst = worst.max(rel(re_sum, s.re + syn.rej));
         if k == 0 || k == s.n_hot - 1 {
-            let s = substrate::extract(&q, syn).unwrap();
+            let s = substrate::extract(&q, syn, cold::upper_third(&q.freqs)).unwrap();
             for (a, b) in [(s.ccs, syn.ccs), (s.rsub, syn.rsub), (s.csub, syn.csub)] {
                 worst = worst.max(rel(a, b));
             }
@@ -482,5 +482,51 @@ fn error_sources() {
     for (n, v) in &fig {
         println!("| {n} | {v:+.3e} |");
         assert!(v.is_finite(), "{n}: {v}");
+    }
+}
+
+/// The cold bias grid moved (steps 0.5/8 V to 0.5/12 V, each holding the hot VCB, each to
+/// 1.2 V or just below), on this set and on it with the B-E grading at 0.105 (issue 6, item 7):
+/// every cold point takes the same low-frequency window, so the part of Cbeo and Cbco that the
+/// cold totals carry (the second pad method on the data less the method on the exact totals of
+/// the same grid) stays the same from grid to grid. A window whose point count stepped from one
+/// cold bias to the next moved that part by 10% to several times itself (docs/method.md, 3.2).
+#[test]
+fn moving_the_cold_grid_makes_no_element_jump() {
+    for m_e in [set().m_e, 0.105] {
+        let mut parts: Vec<(f64, f64, f64)> = Vec::new();
+        println!("\nB-E grading {m_e}: error % against the cold step h");
+        println!("| h (V) | points | Cbeo | Cbeo, totals' part | Cbco | Cbco, totals' part | RBX | RCI | RCX | RBP | LE |");
+        println!("|---|---|---|---|---|---|---|---|---|---|---|");
+        for k in [8, 9, 10, 11, 12] {
+            let h = 0.5 / k as f64;
+            let n = (1.2 / h + 1e-9).floor() as usize + 1;
+            let s = Set { m_e, cold_step: h, cold_n: n, ..set() };
+            let d = s.data().unwrap();
+            let x = s.extract(&d).unwrap_or_else(|e| panic!("h = {h}: {e}"));
+            let v = s.cold_volts();
+            let ebe: Vec<f64> = v.iter().map(|&v| s.cbeo + s.cbe_dep(v)).collect();
+            let ebc: Vec<f64> = v.iter().map(|&v| s.cbco + s.cbc_dep(v)).collect();
+            let (obe, ..) = cold::second_pad_method("C_BE", &v, &ebe).unwrap();
+            let (obc, ..) = cold::second_pad_method("C_BC", &v, &ebc).unwrap();
+            let pc = |a: f64, b: f64| 100.0 * (a - b) / b;
+            let (pe, pb) = (pc(x.cold.cbeo, s.cbeo) - pc(obe, s.cbeo), pc(x.cold.cbco, s.cbco) - pc(obc, s.cbco));
+            println!(
+                "| {h:.4} | {n} | {:+.4e} | {pe:+.4e} | {:+.4e} | {pb:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} |",
+                pc(x.cold.cbeo, s.cbeo),
+                pc(x.cold.cbco, s.cbco),
+                pc(x.outer.rbx, s.rbx),
+                pc(x.outer.rci, s.rci),
+                pc(x.outer.rcx, s.rcx),
+                pc(x.outer.rbp, s.rbp),
+                pc(x.outer.le, s.le)
+            );
+            parts.push((h, pe, pb));
+        }
+        let (_, e0, b0) = *parts.iter().find(|p| (p.0 - 0.05).abs() < 1e-12).unwrap();
+        for &(h, pe, pb) in &parts {
+            assert!((pe - e0).abs() <= 0.1 * e0.abs(), "m {m_e}, h {h}: Cbeo's totals part {pe}% against {e0}% at h = 0.05");
+            assert!((pb - b0).abs() <= 0.1 * b0.abs(), "m {m_e}, h {h}: Cbco's totals part {pb}% against {b0}% at h = 0.05");
+        }
     }
 }

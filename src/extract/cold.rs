@@ -26,6 +26,9 @@ use serde::Serialize;
 const STEP: &str = "cold";
 /// Validity ratio of the low-frequency cold relations: w * R * C at most this (docs/method.md).
 pub const LOW_FREQ_RATIO: f64 = 0.1;
+/// The fewest cold points the second pad method takes: five-point differences at the inner
+/// points leave n - 4 ratios, and its line needs MIN_POINTS of them.
+pub const MIN_COLD_POINTS: usize = crate::fit::MIN_POINTS + 4;
 
 #[derive(Debug, Clone, Serialize)]
 pub struct Cold {
@@ -57,6 +60,10 @@ pub struct Cold {
     pub r22: f64,
     pub r23: f64,
     pub r33m23: f64,
+    /// Rsub Csub (s) estimated from the zero-bias point's port 3, and the lowest frequency of
+    /// the port-3 window it chose (w Rsub Csub >= MIN_W_TAU (1 + TAU_MARGIN) there and above).
+    pub rsub_csub_est: f64,
+    pub port3_f_lo: f64,
     /// Worst residual of the paper's three cold lines, in percent of their intercepts.
     pub sat_worst_residual_pct: f64,
     /// Base-collector capacitances at the hot points' VCB (the cold point at that reverse bias).
@@ -81,13 +88,84 @@ pub fn upper_third(f: &[f64]) -> f64 {
     f[0].powf(1.0 / 3.0) * f[f.len() - 1].powf(2.0 / 3.0) * (1.0 - 1e-12)
 }
 
+/// Rsub Csub from the zero-bias point's Re(Z33 - Z23) = r + Rsub/(1 + (w Rsub Csub)^2), r the
+/// rest of the network's share (docs/method.md, section 3.1): with r the intercept of the line
+/// over `win`, 1/(Re(Z33-Z23) - r) = (1 + w^2 (Rsub Csub)^2)/Rsub is a line against w^2 over
+/// the frequencies where the branch's part is at least r (there an error in r weighs little);
+/// Rsub Csub = sqrt(slope/intercept).
+fn port3_tau(freqs: &[f64], y: &[f64], win: &[usize]) -> Result<f64, ExtractError> {
+    let x: Vec<f64> = win.iter().map(|&k| 1.0 / omega(freqs[k]).powi(2)).collect();
+    let yw: Vec<f64> = win.iter().map(|&k| y[k]).collect();
+    let r = fit(STEP, "cold Re(Z33-Z23) against 1/w^2", &x, &yw)?.intercept;
+    let low: Vec<usize> = (0..freqs.len()).filter(|&k| y[k] - r >= r.abs()).collect();
+    if low.len() < crate::fit::MIN_POINTS {
+        return Err(ExtractError::Step {
+            step: STEP,
+            msg: format!(
+                "port 3: the substrate branch's real part is at least the rest's ({r:.4} Ohm) at {} frequencies; at least {} needed to estimate Rsub Csub",
+                low.len(),
+                crate::fit::MIN_POINTS
+            ),
+        });
+    }
+    let xl: Vec<f64> = low.iter().map(|&k| omega(freqs[k]).powi(2)).collect();
+    let yl: Vec<f64> = low.iter().map(|&k| 1.0 / (y[k] - r)).collect();
+    let l = fit(STEP, "cold 1/(Re(Z33-Z23) - r) against w^2", &xl, &yl)?;
+    let tau = (l.slope / l.intercept).sqrt();
+    if !(l.intercept > 0.0 && l.slope > 0.0 && tau.is_finite()) {
+        return Err(ExtractError::Step {
+            step: STEP,
+            msg: format!("port 3: 1/(Re(Z33-Z23) - r) line has intercept {} and slope {}; both must be above 0", l.intercept, l.slope),
+        });
+    }
+    Ok(tau)
+}
+
+/// The cold port-3 line Re(Z33 - Z23) against 1/w^2 and its window: the upper third of the
+/// grid in log frequency, and of it the frequencies where the line holds,
+/// w Rsub Csub >= substrate::MIN_W_TAU (1 + substrate::TAU_MARGIN), with Rsub Csub estimated
+/// by `port3_tau` first on the upper third, then once more on the window so found (two passes
+/// by count). The upper third's lower edge stays: below it the rest of the network's share
+/// departs from its low-frequency value as w^2 and pulls the intercept down (docs/method.md,
+/// section 3.1). Refused when the window holds fewer than MIN_POINTS frequencies. Returns
+/// (Rsub Csub, window, line).
+pub fn port3_line(freqs: &[f64], y: &[f64]) -> Result<(f64, Vec<usize>, crate::fit::LineFit), ExtractError> {
+    use super::substrate::{MIN_W_TAU, TAU_MARGIN};
+    let n = freqs.len();
+    let f_hi = upper_third(freqs);
+    let third: Vec<usize> = (0..n).filter(|&k| freqs[k] >= f_hi).collect();
+    let mut win = third.clone();
+    let mut tau = f64::NAN;
+    for _ in 0..2 {
+        if win.len() < crate::fit::MIN_POINTS {
+            break;
+        }
+        tau = port3_tau(freqs, y, &win)?;
+        win = third.iter().copied().filter(|&k| omega(freqs[k]) * tau >= MIN_W_TAU * (1.0 + TAU_MARGIN)).collect();
+    }
+    if win.len() < crate::fit::MIN_POINTS {
+        return Err(ExtractError::Step {
+            step: STEP,
+            msg: format!(
+                "port 3: {} frequencies of the upper third of the grid ({f_hi:.4e} Hz up) have w Rsub Csub >= {} (Rsub Csub estimated {tau:.4e} s); at least {} needed: the cold port-3 line does not hold on this grid",
+                win.len(),
+                MIN_W_TAU * (1.0 + TAU_MARGIN),
+                crate::fit::MIN_POINTS
+            ),
+        });
+    }
+    let x: Vec<f64> = win.iter().map(|&k| 1.0 / omega(freqs[k]).powi(2)).collect();
+    let yw: Vec<f64> = win.iter().map(|&k| y[k]).collect();
+    let l = fit(STEP, "cold Re(Z33-Z23) against 1/w^2", &x, &yw)?;
+    Ok((tau, win, l))
+}
+
 fn window_str(f: &[f64]) -> String {
     format!("{:.4e} Hz to {:.4e} Hz", f.first().copied().unwrap_or(0.0), f.last().copied().unwrap_or(0.0))
 }
 
-/// Low-frequency total capacitances of one cold point from the bn-open Y, and the frequencies
-/// where the low-frequency cold relations hold (w * Re(Z11) * (CBE + CBC) <= LOW_FREQ_RATIO).
-fn caps_and_window(p: &Point) -> Result<(f64, f64, Vec<usize>, Vec<M2>), ExtractError> {
+/// The bn-open Z and Y of one cold point at every frequency of its grid.
+fn bn_open(p: &Point) -> Result<(Vec<M2>, Vec<M2>), ExtractError> {
     let mut zo = Vec::new();
     let mut yo = Vec::new();
     for y3 in &p.y3 {
@@ -95,44 +173,83 @@ fn caps_and_window(p: &Point) -> Result<(f64, f64, Vec<usize>, Vec<M2>), Extract
         yo.push(alg(STEP, z_to_y(&z))?);
         zo.push(z);
     }
-    let w0 = omega(p.freqs[0]);
-    let c0 = (yo[0][(0, 0)].im) / w0;
-    let idx: Vec<usize> = (0..p.freqs.len())
-        .filter(|&k| omega(p.freqs[k]) * zo[k][(0, 0)].re.abs() * c0 <= LOW_FREQ_RATIO)
-        .collect();
+    Ok((zo, yo))
+}
+
+/// The frequencies of one cold point where its low-frequency relations hold:
+/// w * Re(Z11) * (C_BE + C_BC) <= LOW_FREQ_RATIO, the capacitance Im(Y11)/w at the lowest frequency.
+fn own_window(p: &Point, zo: &[M2], yo: &[M2]) -> Vec<usize> {
+    let c0 = (yo[0][(0, 0)].im) / omega(p.freqs[0]);
+    (0..p.freqs.len()).filter(|&k| omega(p.freqs[k]) * zo[k][(0, 0)].re.abs() * c0 <= LOW_FREQ_RATIO).collect()
+}
+
+/// The cold window: the frequencies where the low-frequency relations hold at every cold point
+/// (the intersection of their own windows; the zero-bias point, with the largest capacitances,
+/// is the most restrictive). Every cold point takes the same frequencies, so the totals' small
+/// intercept error moves smoothly with bias and no window step enters the second differences of
+/// the second pad method (docs/method.md, section 3.1). At least MIN_POINTS frequencies.
+pub fn cold_window(cold: &[&Point]) -> Result<Vec<usize>, ExtractError> {
+    let p0 = cold.first().ok_or_else(|| ExtractError::Step { step: STEP, msg: "no cold points".into() })?;
+    let mut idx: Option<Vec<usize>> = None;
+    for p in cold {
+        if p.freqs != p0.freqs {
+            return Err(ExtractError::Step { step: STEP, msg: format!("{}: its frequencies are not those of {}", p.label, p0.label) });
+        }
+        let (zo, yo) = bn_open(p)?;
+        let own = own_window(p, &zo, &yo);
+        idx = Some(match idx {
+            None => own,
+            Some(w) => w.into_iter().filter(|k| own.contains(k)).collect(),
+        });
+    }
+    let idx = idx.unwrap_or_default();
     if idx.len() < crate::fit::MIN_POINTS {
         return Err(ExtractError::Step {
             step: STEP,
-            msg: format!("{}: {} frequencies meet w*R*C <= {LOW_FREQ_RATIO}; at least {} needed", p.label, idx.len(), crate::fit::MIN_POINTS),
+            msg: format!(
+                "{} frequencies meet w*R*C <= {LOW_FREQ_RATIO} at every cold point; at least {} needed",
+                idx.len(),
+                crate::fit::MIN_POINTS
+            ),
         });
     }
+    Ok(idx)
+}
+
+/// Low-frequency total capacitances of one cold point from the bn-open Y over the cold window:
+/// the w -> 0 intercepts of Im(Y11+Y12)/w and -Im(Y12)/w against w^2.
+pub fn totals(p: &Point, idx: &[usize]) -> Result<(f64, f64), ExtractError> {
+    let (_, yo) = bn_open(p)?;
     let x: Vec<f64> = idx.iter().map(|&k| omega(p.freqs[k]).powi(2)).collect();
     let be: Vec<f64> = idx.iter().map(|&k| (yo[k][(0, 0)] + yo[k][(0, 1)]).im / omega(p.freqs[k])).collect();
     let bc: Vec<f64> = idx.iter().map(|&k| -yo[k][(0, 1)].im / omega(p.freqs[k])).collect();
     let fbe = fit(STEP, &format!("{} C_BE against w^2", p.label), &x, &be)?;
     let fbc = fit(STEP, &format!("{} C_BC against w^2", p.label), &x, &bc)?;
-    Ok((fbe.intercept, fbc.intercept, idx, zo))
+    Ok((fbe.intercept, fbc.intercept))
 }
 
 /// The bias-independent part of a total capacitance against reverse bias (second pad method):
 /// returns (Co, m, phi, fits). `v` must be evenly spaced from 0.
 pub fn second_pad_method(name: &str, v: &[f64], c: &[f64]) -> Result<(f64, f64, f64, Vec<NamedFit>), ExtractError> {
     let n = v.len();
-    if n < crate::fit::MIN_POINTS + 2 {
+    if n < MIN_COLD_POINTS {
         return Err(ExtractError::Step {
             step: STEP,
-            msg: format!("{name}: {n} cold points; the derivative rule needs at least {}", crate::fit::MIN_POINTS + 2),
+            msg: format!("{name}: {n} cold points; the derivative rule needs at least {MIN_COLD_POINTS}"),
         });
     }
     let h = v[1] - v[0];
     if v[0] != 0.0 || !(h > 0.0) || v.windows(2).any(|p| ((p[1] - p[0]) - h).abs() > 1e-9 * h.max(1.0)) {
         return Err(ExtractError::Step { step: STEP, msg: format!("{name}: reverse volts {v:?} are not evenly spaced from 0") });
     }
+    // Five-point central differences, O(h^4): the three-point ones bias -C'/C'' by
+    // h^2 (m+2)(m-1) / (12 (phi+V)^2) relative, which the depletion line carries into Co
+    // amplified by Cj0/(Co m) (docs/method.md, section 3.2).
     let mut x = Vec::new();
     let mut r = Vec::new();
-    for k in 1..n - 1 {
-        let d1 = -(c[k + 1] - c[k - 1]) / (2.0 * h);
-        let d2 = (c[k + 1] - 2.0 * c[k] + c[k - 1]) / (h * h);
+    for k in 2..n - 2 {
+        let d1 = -(c[k - 2] - 8.0 * c[k - 1] + 8.0 * c[k + 1] - c[k + 2]) / (12.0 * h);
+        let d2 = (-c[k - 2] + 16.0 * c[k - 1] - 30.0 * c[k] + 16.0 * c[k + 1] - c[k + 2]) / (12.0 * h * h);
         x.push(v[k]);
         r.push(d1 / d2);
     }
@@ -169,20 +286,17 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
     if !(ratio.is_finite() && ratio > 0.0) {
         return Err(ExtractError::Step { step: STEP, msg: format!("area ratio Cbci/Cbcx {ratio} is not above 0") });
     }
+    let idx = cold_window(cold)?;
     let mut v = Vec::new();
     let mut cbe_tot = Vec::new();
     let mut cbc_tot = Vec::new();
-    let mut zero = None;
     for p in cold {
-        let (cbe, cbc, idx, zo) = caps_and_window(p)?;
+        let (cbe, cbc) = totals(p, &idx)?;
         v.push(p.cold_reverse.unwrap_or(f64::NAN));
         cbe_tot.push(cbe);
         cbc_tot.push(cbc);
-        if zero.is_none() {
-            zero = Some((idx, zo));
-        }
     }
-    let (idx, zo) = zero.unwrap();
+    let (zo, _) = bn_open(cold[0])?;
     let mut fits = Vec::new();
     let (cbeo, m_be, phi_be, f1) = second_pad_method("C_BE", &v, &cbe_tot)?;
     let (cbco, m_bc, phi_bc, f2) = second_pad_method("C_BC", &v, &cbc_tot)?;
@@ -229,14 +343,11 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
     let l23 = fit(STEP, "cold Re(Z23) against 1/w^2", &x, &z23)?;
     fits.push(NamedFit::new("cold Re(Z23)", "1/w^2 (s^2)", "Re(Z23) (Ohm)", win.clone(), &l23, "intercept"));
     let r23 = l23.intercept;
-    // Upper third of the grid in log frequency, where the substrate branch's real part has fallen
-    // as 1/w^2 (its corner 1/(2 pi Rsub Csub) lies well below; checked by the substrate step).
-    let n = p0.freqs.len();
-    let f_hi = upper_third(&p0.freqs);
-    let hi: Vec<usize> = (0..n).filter(|&k| p0.freqs[k] >= f_hi).collect();
-    let xh: Vec<f64> = hi.iter().map(|&k| 1.0 / omega(p0.freqs[k]).powi(2)).collect();
-    let d33: Vec<f64> = hi.iter().map(|&k| (z3[k][(2, 2)] - z3[k][(1, 2)]).re).collect();
-    let l33 = fit(STEP, "cold Re(Z33-Z23) against 1/w^2", &xh, &d33)?;
+    // Port 3: Re(Z33-Z23) against 1/w^2 over the window where the substrate branch's real part
+    // has fallen as 1/w^2, chosen by that line's validity rule with Rsub Csub estimated first.
+    let d33: Vec<f64> = z3.iter().map(|z| (z[(2, 2)] - z[(1, 2)]).re).collect();
+    let (rsub_csub_est, hi, l33) = port3_line(&p0.freqs, &d33)?;
+    let port3_f_lo = p0.freqs[hi[0]];
     fits.push(NamedFit::new(
         "cold Re(Z33-Z23)",
         "1/w^2 (s^2)",
@@ -271,6 +382,8 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
         r22,
         r23,
         r33m23,
+        rsub_csub_est,
+        port3_f_lo,
         sat_worst_residual_pct: sat_worst,
         cbcx_hot: f64::NAN,
         cbci_hot: f64::NAN,
@@ -492,6 +605,8 @@ mod tests {
             r22,
             r23: 0.0,
             r33m23: 0.0,
+            rsub_csub_est: 0.0,
+            port3_f_lo: 0.0,
             sat_worst_residual_pct: 0.0,
             cbcx_hot: 0.0,
             cbci_hot: 0.0,

@@ -247,7 +247,7 @@ pub fn extract_all(
     let mut results = Vec::new();
     for p in &hot_refs {
         let mut h = hot::hot_point(p, &outer, pad_vals)?;
-        let s = substrate::extract(p, &h.elements)?;
+        let s = substrate::extract(p, &h.elements, c.port3_f_lo)?;
         h.elements.ccs = s.ccs;
         h.elements.rsub = s.rsub;
         h.elements.csub = s.csub;
@@ -354,7 +354,7 @@ mod tests {
         // RE + re of the emitter block: the low-frequency limit is exact for a constant re.
         assert!(rel(hot::re_plus_rej(&p, &o).unwrap(), el.re + el.rej) < 1e-9);
         // The substrate branch from port 3 with everything else known.
-        let s = substrate::extract(&p, &h.elements).unwrap();
+        let s = substrate::extract(&p, &h.elements, cold::upper_third(&p.freqs)).unwrap();
         assert!(rel(s.rsub, el.rsub) < 1e-9 && rel(s.csub, el.csub) < 1e-9 && rel(s.ccs, el.ccs) < 1e-9, "{s:?}");
     }
 

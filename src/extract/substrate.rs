@@ -19,6 +19,11 @@ const STEP: &str = "substrate";
 /// term that moves the line's intercept by 0.27 Ohm for Rsub = 400 Ohm over a window from
 /// w Rsub Csub = 4 to 12.4 (0.11 Ohm from 5), about 1% of the intercept (docs/method.md).
 pub const MIN_W_TAU: f64 = 4.0;
+/// The cold step chooses its port-3 window by w Rsub Csub >= MIN_W_TAU (1 + TAU_MARGIN) with
+/// Rsub Csub estimated from the cold port 3; this step checks MIN_W_TAU at that window's start
+/// with its own Rsub Csub at every hot point. The margin covers the estimate against the hot
+/// values (docs/method.md, section 3.1).
+pub const TAU_MARGIN: f64 = 0.1;
 /// The substrate window's rule: Re(zsub) at least this share of |Re(zcp)| (the branch's real part
 /// falls as 1/w^2 above its corner; past this share an error in zcp weighs on it too much).
 pub const DOMINANCE: f64 = 0.5;
@@ -31,7 +36,9 @@ pub struct Substrate {
     pub fits: Vec<NamedFit>,
 }
 
-pub fn extract(p: &Point, el: &Elements) -> Result<Substrate, ExtractError> {
+/// The branch at one hot point; `port3_f_lo` is the lowest frequency of the cold port-3 window
+/// (`Cold::port3_f_lo`), where w Rsub Csub must be at least MIN_W_TAU.
+pub fn extract(p: &Point, el: &Elements, port3_f_lo: f64) -> Result<Substrate, ExtractError> {
     // Window: the frequencies where the branch's real part is at least DOMINANCE times that of
     // the rest of the network seen from CP, so that an error in zcp stays small against it.
     let mut x = Vec::new();
@@ -69,7 +76,7 @@ pub fn extract(p: &Point, el: &Elements) -> Result<Substrate, ExtractError> {
     if !(ccs > 0.0 && ccs.is_finite()) {
         return Err(ExtractError::Step { step: STEP, msg: format!("{}: Ccs = {ccs} F is not above 0", p.label) });
     }
-    let wt_min = omega(super::cold::upper_third(&p.freqs)) * rsub * csub;
+    let wt_min = omega(port3_f_lo) * rsub * csub;
     if wt_min < MIN_W_TAU {
         return Err(ExtractError::Step {
             step: STEP,
