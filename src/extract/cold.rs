@@ -626,4 +626,81 @@ mod tests {
         // An RE past the cold Re(Z11) share leaves no room for RBX + RBI: refused, never clamped.
         assert!(resistances(&mut c, r11 / (ke * ke) + 1.0).is_err());
     }
+
+    /// Re(Z33 - Z23) of a port whose rest is a constant r and whose branch is Rsub || Csub.
+    fn port3(freqs: &[f64], r: f64, rsub: f64, tau: f64) -> Vec<f64> {
+        freqs.iter().map(|f| r + rsub / (1.0 + (omega(*f) * tau).powi(2))).collect()
+    }
+
+    #[test]
+    fn port3_window_moves_up_for_a_small_rsub_csub_and_holds_five_points_at_least() {
+        use super::super::substrate::{MIN_W_TAU, TAU_MARGIN};
+        let f = crate::config::log_grid(10e9, 300e9, 20);
+        let bound = MIN_W_TAU * (1.0 + TAU_MARGIN);
+        // Rsub Csub 8.1 ps: the whole upper third (100 GHz up, 10 points) holds the rule.
+        let (tau, win, l) = port3_line(&f, &port3(&f, 29.0, 450.0, 8.1e-12)).unwrap();
+        assert_eq!(win.len(), 10);
+        assert!((tau - 8.1e-12).abs() < 0.01 * 8.1e-12, "{tau}");
+        assert!((l.intercept - 29.0).abs() < 0.5, "{}", l.intercept);
+        // The fifth frequency from the top at w tau just above and just below the bound (3%, the
+        // estimate is within 1.1% here): five points pass, four are refused by name.
+        let f5 = f[f.len() - 5];
+        let tau5 = bound / omega(f5);
+        let (_, win, _) = port3_line(&f, &port3(&f, 29.0, 450.0, tau5 * 1.03)).unwrap();
+        assert_eq!(win.len(), 5);
+        assert!(win.iter().all(|&k| omega(f[k]) * tau5 * 1.03 >= bound));
+        let e = port3_line(&f, &port3(&f, 29.0, 450.0, tau5 * 0.97)).unwrap_err().to_string();
+        assert!(e.contains("4 frequencies of the upper third") && e.contains("at least 5 needed"), "{e}");
+        // A garbled port (the branch's part never above the rest's) is refused by name.
+        let e = port3_line(&f, &vec![29.0; f.len()]).unwrap_err().to_string();
+        assert!(e.contains("to estimate Rsub Csub"), "{e}");
+    }
+
+    #[test]
+    fn the_cold_window_is_the_same_for_every_cold_point() {
+        let s = crate::synth::draw(2, 1).remove(0);
+        let d = s.data().unwrap();
+        let refs: Vec<&Point> = d.cold.iter().collect();
+        let idx = cold_window(&refs).unwrap();
+        let mut smallest = usize::MAX;
+        for p in &refs {
+            let (zo, yo) = bn_open(p).unwrap();
+            let own = own_window(p, &zo, &yo);
+            assert!(idx.iter().all(|k| own.contains(k)), "{}: the window is not inside its own", p.label);
+            smallest = smallest.min(own.len());
+        }
+        assert_eq!(idx.len(), smallest);
+        // In either order of the points.
+        let rev: Vec<&Point> = refs.iter().rev().copied().collect();
+        let mut r = cold_window(&rev).unwrap();
+        r.sort();
+        assert_eq!(r, idx);
+        // A grid of four frequencies (10 GHz to 14.1 GHz) is refused by name.
+        let hi = crate::synth::Set { f_stop: 15e9, ..s };
+        let d = hi.data().unwrap();
+        let refs: Vec<&Point> = d.cold.iter().collect();
+        let e = cold_window(&refs).unwrap_err().to_string();
+        assert!(e.contains("meet w*R*C <= 0.1 at every cold point"), "{e}");
+    }
+
+    #[test]
+    fn second_pad_method_is_fourth_order_in_the_step() {
+        // On exact totals the bias-independent part's error falls as h^4: halving h divides it
+        // by about 16.
+        let (co, cj0, phi, m): (f64, f64, f64, f64) = (0.25e-15, 2.0e-15, 0.85, 0.15);
+        let err = |h: f64, n: usize| {
+            let v: Vec<f64> = (0..n).map(|k| h * k as f64).collect();
+            let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
+            (second_pad_method("t", &v, &c).unwrap().0 - co) / co
+        };
+        let (e1, e2) = (err(0.1, 13), err(0.05, 25));
+        assert!(e1.abs() > 10.0 * e2.abs() && e1.abs() < 22.0 * e2.abs(), "{e1} at 0.1 V, {e2} at 0.05 V");
+        // Fewer than MIN_COLD_POINTS points are refused.
+        let v: Vec<f64> = (0..MIN_COLD_POINTS - 1).map(|k| 0.05 * k as f64).collect();
+        let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
+        assert!(second_pad_method("t", &v, &c).is_err());
+        let v: Vec<f64> = (0..MIN_COLD_POINTS).map(|k| 0.05 * k as f64).collect();
+        let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
+        assert!(second_pad_method("t", &v, &c).is_ok());
+    }
 }

@@ -91,3 +91,24 @@ pub fn extract(p: &Point, el: &Elements, port3_f_lo: f64) -> Result<Substrate, E
         fits: vec![NamedFit::new("1/Re(zsub) against w^2", "w^2 (rad^2/s^2)", "1/Re(zsub) (S)", win, &l, "values")],
     })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::extract::{hot, testdata};
+
+    #[test]
+    fn w_rsub_csub_is_checked_at_the_start_of_the_cold_port3_window() {
+        let el = testdata::elements();
+        let mut p = testdata::point(&el, 6.3e-4);
+        for (f, y) in p.freqs.iter().zip(p.y3.iter_mut()) {
+            *y = crate::twoport::deembed_y3(y, &crate::twoport::pad_y2(el.cpbe, el.cpbc, el.cpce, omega(*f)));
+        }
+        let h = hot::hot_point(&p, &testdata::outer(&el), [el.cpbe, el.cpbc, el.cpce]).unwrap();
+        // The window's start where w Rsub Csub is just above and just below MIN_W_TAU.
+        let f_at = |wt: f64| wt / (2.0 * std::f64::consts::PI * el.rsub * el.csub);
+        assert!(extract(&p, &h.elements, f_at(MIN_W_TAU * 1.001)).is_ok());
+        let e = extract(&p, &h.elements, f_at(MIN_W_TAU * 0.999)).unwrap_err().to_string();
+        assert!(e.contains("at the start of the cold port-3 window, below 4"), "{e}");
+    }
+}
