@@ -14,7 +14,7 @@
 //! of the fit grid. A second case doubles RE in the data only: the extracted RE must move by
 //! the same amount. The step relations are shown exact on their own (hot step and inductance
 //! lines on the exact outer network, substrate step on the exact elements), so that the errors
-//! of the full run are traced to the second pad method and the cold saturations.
+//! of the full run are traced to the second pad method, the cold saturations and the port-3 line.
 //!
 //! `cargo test --test known_answer -- --nocapture` prints the tables of docs/method.md, section 8.
 
@@ -164,10 +164,10 @@ fn table_check_fails_just_past_a_bound() {
 
 // Why each bound is what it is (measured errors in docs/method.md, section 8).
 const EXACT_PADS: &str = "exact: Im(Y) of the open structure; rounding only";
-const PAD2_CBEO: &str = "second pad method: central differences at h = 0.05 V bias -C'/C'' by O(h^2) \
-    (-0.83% on exact totals), and the second difference lifts the totals' 3e-6 w^2-intercept error to a further -1.1%";
-const PAD2_CBCO: &str = "second pad method, as Cbeo (-0.44% on exact totals)";
-const PAD2_LAW: &str = "second pad method: O(h^2) bias of the derivative ratio";
+const PAD2_CBEO: &str = "second pad method: five-point differences at h = 0.05 V, O(h^4) (+0.014% on exact totals), \
+    and the totals' 3e-6 w^2-intercept error, smooth in V under one window for every cold point (+0.011%)";
+const PAD2_CBCO: &str = "second pad method, as Cbeo (+0.012% on exact totals)";
+const PAD2_LAW: &str = "second pad method: O(h^4) bias of the derivative ratio";
 const CJ_COLD_BE: &str = "total less Cbeo: carries Cbeo's absolute error";
 const CJ_COLD_BC: &str = "total less Cbco, split by the ratio: carries Cbco's absolute error";
 const IND: &str = "w Im(Z) line, exact on the exact cold RC model; carries the cold RBI and Cbeo errors through that model";
@@ -181,7 +181,7 @@ const N_LINE: &str = "slope of RE + re against kTj/(q Ic); the knee moves only t
 const KNEE: &str = "intercept of the paper's kTj/(q Ic) line: RE + n Vt/IKF, the knee term the 1/gm line keeps out";
 const HOT: &str = "hot relations exact on the exact outer network; carries the outer errors (Cbco, Cbcx, Cbeo, LB, LE)";
 const HOT_CBE: &str = "as RBI; grows with current as Cbe's reactance falls toward LB, LE and Cbco's share \
-    (LB -0.8%, LE -0.7%, Cbco -0.9% each alone at 2.5 mA)";
+    (Cbco +0.08%, Cbcx -0.03% each alone at 2.5 mA)";
 const WHY_ALPHA0: &str = "ic/(ic+ib) of the operating point: exact";
 const SUBST: &str = "substrate relations exact on the exact elements; zcp carries the extracted elements' errors";
 
