@@ -72,14 +72,44 @@ capacitive division) for the section-3 network. Check against the instance's own
 prototype at zero bias: showmod's resistances plus the wiring, show's capacitances): Re Z11
 118.0 Ohm predicted against 118.8 measured, Re Z12 84.0 against 83.3, Re(Z22-Z23) 48.1 against 49.0.
 
-Window: the fit-grid frequencies where `w·Re(Z11)·(C_BE + C_BC) <= 0.1` (the capacitance from Im(Y11)/w at the lowest frequency) (10 GHz to 28 GHz here, 10 points).
+Window: the fit-grid frequencies where `w·Re(Z11)·(C_BE + C_BC) <= 0.1` holds at every cold point
+(each point's capacitance from Im(Y11)/w at its lowest frequency): the intersection of the points'
+own windows, which is the zero-bias point's, the one with the largest capacitances. Every cold
+point takes the same frequencies (10 GHz to 28 GHz here, 10 points). Each point used to take its
+own window; its point count then stepped from one cold bias to the next, and the totals' small
+intercept error (about 3e-6 relative) stepped with it, which the second differences of 3.2 divide
+by h² (issue 6, item 7; figures in 3.2).
 The real parts are fitted against 1/w^2 and the intercept taken, as the paper does where a real part
 does not quite settle; row cold_saturation reads the worst residual in percent of the intercept
-(0.0042%). The port-3 line Re(Z33-Z23) uses the upper third of the grid in log frequency (96 GHz to
-300 GHz), where the substrate branch's real part Rsub/(1+(w Rsub Csub)^2) has fallen as 1/w^2; its
-1/w^4 remainder moves that line's intercept by 0.27 Ohm for w Rsub Csub from 4 to 12.4 (0.11 Ohm
-from 5), about 1% of the 28.9 Ohm intercept. The substrate step checks w Rsub Csub >= 4 at the
-window's start (it found 5.0).
+(0.0042%).
+
+Port 3. The line Re(Z33-Z23) against 1/w^2 needs the substrate branch's real part
+Rsub/(1+(w Rsub Csub)^2) to have fallen as 1/w^2; its 1/w^4 remainder moves the line's intercept by
+0.27 Ohm for w Rsub Csub from 4 to 12.4 (0.11 Ohm from 5), about 1% of the 28.9 Ohm intercept. The
+window is chosen by that rule, with Rsub·Csub estimated first from the same data
+(`cold::port3_line`): with r the intercept of the line over the current window,
+`1/(Re(Z33-Z23) - r) = (1 + w^2 (Rsub Csub)^2)/Rsub` is a line against w^2 over the frequencies where
+the branch's part is at least r (there an error in r weighs little), and Rsub·Csub =
+sqrt(slope/intercept). The window is the upper third of the grid in log frequency and, of it, the
+frequencies where w·Rsub·Csub >= 4.4: the substrate step's bound 4 (section 5) with a 10% margin
+for the estimate against the hot points' own values. The estimate starts on the upper third and is
+made once more on the window it gives (two passes by count); fewer than 5 frequencies are refused by
+name. Here the estimate is 8.588 ps; the hot points give 8.589 ps at 20 µA down to 8.240 ps at
+2.5 mA (Rsub falls from 400 Ohm to 386 Ohm), the 4% spread the margin covers. The window is the whole
+upper third, 100 GHz to 282 GHz, 10 points, and the substrate step finds w Rsub Csub = 5.18 at its
+start. Before, the window was always the upper third and the substrate step refused a network
+whose w·Rsub·Csub fell below 4 there (Rsub·Csub below 6.4 ps on this grid; 18 of 100 synthetic
+draws, section 10).
+
+The window does not go below the upper third. There the rest of the network's share departs from its
+low-frequency value as w² (the cold network's (w R C)² terms) and pulls the line's intercept down,
+while the branch's 1/w⁴ remainder pushes it up. On the known-answer set of section 8 (Rsub·Csub
+8.1 ps), from 100 GHz (the upper third): the rest's share alone -0.61%, the remainder +0.51%, the
+line -0.098%; from 79 GHz (w Rsub Csub = 4.0): -0.51% and +0.97%, the line +0.46%; from 10 GHz: the
+rest's share alone -0.17%. A window taken down to w Rsub Csub = 4.4 on that set moved Csub past its
+known-answer bound (+0.0145% against 0.014%); the remainder taken out with the estimates leaves the
+rest's -0.55% alone (RBP -2.8%). The two terms go together; the line stays the largest source of
+error left (section 10).
 
 ### 3.2 Cbeo and Cbco: the second pad method
 
@@ -90,16 +120,46 @@ same low-frequency window. With the depletion law C(V) = Co + Cj0 (1 + V/phi)^-m
 
     -C'(V) / C''(V) = (phi + V) / (m + 1),
 
-a straight line in V (slope 1/(m+1), intercept phi/(m+1)). First and second central differences
-give that ratio at every inner cold point; the line gives m and phi; then C against (1+V/phi)^-m is
-a straight line whose intercept is Co. The kit's junctions grade with m near 0.12, so their
+a straight line in V (slope 1/(m+1), intercept phi/(m+1)). Five-point central differences give that
+ratio at every cold point with two neighbours on each side; the line gives m and phi; then C against
+(1+V/phi)^-m is a straight line whose intercept is Co. The kit's junctions grade with m near 0.12, so their
 capacitance moves only 8.5% from 0 V to 1 V reverse: a plain extrapolation of C(V), or a law fitted
 at five points a quarter-volt apart, leaves Co undetermined (a planning prototype found Cbeo
 negative that way). The released configuration therefore takes 25 cold points, 0 V to 1.2 V in
 steps of 0.05 V (the configuration refuses uneven steps, fewer than 7 points, and no point at the
-hot VCB). Result: Cbeo 0.2057 fF (m 0.1199, phi 0.920 V), Cbco 0.5872 fF (m 0.1196, phi 0.557 V); the
-instance's own cbeo and cbco are 0.2071 fF and 0.5900 fF (-0.7%, -0.5%). The finite differences'
-O(h^2) bias is what remains.
+hot VCB; the cold step refuses fewer than 9, which five-point differences and a 5-point line need).
+Result: Cbeo 0.2072 fF (m 0.1200, phi 0.920 V), Cbco 0.5903 fF (m 0.1200, phi 0.558 V); the
+instance's own cbeo and cbco are 0.2071 fF and 0.5900 fF (+0.04%, +0.04%). With three-point
+differences and a window per cold point the same run gave 0.2057 fF and 0.5872 fF (-0.7%, -0.5%).
+
+Why a small grading coefficient sends Co off (issue 6, item 7: B-E grading 0.105 on the
+known-answer set gave Cbeo +29%, RBP +27%). Over the sweep u = (1+V/phi)^-m is close to 1 - m L,
+L = ln(1+V/phi). A grading off by dm makes the line run against u' = u (1+V/phi)^-dm, close to
+1 - (m+dm) L, so its slope is Cj0 m/(m+dm) and its intercept Co + Cj0 dm/(m+dm):
+
+    dCo/Co = (Cj0/Co) dm/m.
+
+The ratio line's slope s = 1/(m+1) gives dm = -(m+1)^2 ds, and an error dC(V) of the totals enters
+the ratio mostly through the second difference, ds/s about -dC''/C'' with
+C'' = m (m+1) Cj0 (1+V/phi)^-m / (phi+V)^2. So dCo/Co grows as (phi+V)^2 dC''/(Co m^2): as 1/m^2 in
+the grading, and as the second difference of the totals' error. A window whose point count steps
+between two neighbouring cold points puts a step D into the totals' error, and D/h^2 into its second
+difference (h = 0.05 V: 400 D). That was the cause: on the known-answer set with the B-E grading at
+0.105, the old rule gave Cbeo +28.8% at h = 0.05 V, and +10%, +22%, -1.7%, -1.1%, -0.9%, -0.7% and
++57% at h = 0.1, 0.0625, 0.0556, 0.0455, 0.0417, 0.0357 and 0.025 V, as the step fell beside a cold
+point or not (the cold step of commit 5d40bb2 on the same data, every grid holding 0.5 V and running
+to 1.2 V or just below). With one window for every cold point the totals' error is smooth in V, and
+the same grids give Cbeo +0.014% to +0.063% for h from 0.025 V to 0.0625 V (+0.33% at 0.1 V, the
+five-point truncation); test `moving_the_cold_grid_makes_no_element_jump` (section 8) holds the part
+the totals carry within 10% of itself over five of these grids.
+
+The method's own truncation grows as the grading falls too. Three-point differences bias the ratio
+by h^2 (m+2)(m-1)/(12 (phi+V)^2) relative (-5.3e-4 at 0 V for m 0.15, phi 0.85 V, h 0.05 V), which the
+line carries into Co by the (Cj0/Co)/m above: on exact totals Cbeo -0.83% at m 0.15 and -1.32% at
+m 0.105, Cbco -0.44%. Five-point differences are fourth order (test
+`second_pad_method_is_fourth_order_in_the_step`): on exact totals Cbeo +0.014% at m 0.15 and
++0.021% at m 0.105, Cbco +0.012%. The paper's method is unchanged: the same ratio line and the same
+depletion line, with derivatives of higher order.
 
 ### 3.3 Resistances, the area ratio and port 3
 
@@ -119,7 +179,7 @@ step corrects, and the area ratio for Cbci/Cbcx. Here:
 - For a given RE: RBX + RBI = Re Z11/ke^2 - RE; then `RBX = [ke(ke-ki)(RBX+RBI) - (Re Z12 - RE ke^2)]/(ke kx)`;
   RCI from Re Z22. A resistance that comes out at zero or below is refused by name.
 
-Result: RBX 35.7 Ohm, RBI(cold) 77.3 Ohm, RCX 54.8 Ohm, RCI 90.2 Ohm, RBP 23.2 Ohm. Against the
+Result: RBX 35.9 Ohm, RBI(cold) 77.3 Ohm, RCX 55.4 Ohm, RCI 91.3 Ohm, RBP 22.5 Ohm. Against the
 instance plus wiring: rbx + 4 = 29.9, rbi 82.1, rcx + 3 = 55.0, rci 51.6, rbp 22.0 Ohm. RCI carries
 VBIC's quasi-saturation, whose small-signal resistance is not the card's rci: in a planning
 prototype with every other element at the instance's values, the rebuilt Z was closest to the
@@ -134,7 +194,7 @@ gives w·Im = -k w^2/(sigma^2 + w^2), a negative inductance k/sigma^2 of a few p
 30 pH (LB read 27.6 pH for 30 pH placed, in a planning prototype). So the lines are taken on the
 difference between the data and the exact nodal model of the cold RC network (inductances zero)
 at the current element values: `w·Im(Z - Z_RC)` against w^2 over the whole fit grid. Row
-w_im_z_linear reads their worst residual in percent of the fitted range (0.0094%). Result: LB 30.50
+w_im_z_linear reads their worst residual in percent of the fitted range (0.0103%). Result: LB 30.53
 pH, LE 14.71 pH, LC 25.16 pH against 30, 15, 25 pH placed. The model term moves with RE and is
 recomputed at every step of the RE iteration.
 
@@ -156,9 +216,16 @@ has, exactly,
 so `RBI = Re(Z11 - Z12)`, `ze = Z12`, `zbc = Z22 - Z21 - RCI`, `alpha = (Z12 - Z21)/zbc`: the paper's
 eqs. (9) and (10) with the impedance blocks known. Over the fit grid: RBI the mean of Re(Z11-Z12);
 re from the mean of Re(1/ze); Cbe the slope of Im(1/ze) against w; Cbci the slope of Im(1/zbc)
-against w; Rbci from the mean of Re(1/zbc), open where that is not above zero (the paper: a large
-value); the transport time from the slope of Im(1/alpha) against w (single pole, `1/alpha =
-(1 + jw tauA)/alpha0`). The paper's Fig. 7 line, 1/|alpha|^2 against w^2, is kept in the report.
+against w; Rbci from the intercept of Re(1/zbc) against w^2 (an error dR of the RCI taken off adds
+dR w^2 Cbci^2 there, which the slope takes), open (the paper: a large value) unless that intercept
+stands clear of three of its standard errors and of the worst residual of the Im(1/zbc) line, what
+the outer errors leave in the same admittance (on the known-answer set an error of +0.025% in Cbeo
+alone leaves a flat 1.3e-10 S); the transport time from the slope of Im(1/alpha) against w (single
+pole, `1/alpha = (1 + jw tauA)/alpha0`). The paper's Fig. 7 line, 1/|alpha|^2 against w^2, is kept
+in the report. On the shipped configuration the mean of Re(1/zbc) (0.7 µS to 3.7 µS, mostly the w^2
+term of RCI's quasi-saturation) gave Rbci 0.28 MOhm to 1.4 MOhm; the intercept is 0.04 µS to 0.33
+µS, below the Im(1/zbc) line's residual (0.04 µS to 0.75 µS) at nine fit currents and within three
+standard errors of itself at the tenth (20 µA): Rbci open at every fit current.
 
 ### 4.2 alpha0
 
@@ -202,6 +269,11 @@ w^2 Rsub Csub^2` is a line against w^2 (window: Re(zsub) at least half of |Re(zc
 in zcp weighs little) and `1/Ccs = -w Im(zsub) - w^2 Rsub^2 Csub/(1 + (w Rsub Csub)^2)`. Result at
 every fit current: Rsub 386 Ohm to 400 Ohm, Csub 21.3 fF to 21.5 fF, Ccs 1.105 fF to 1.119 fF; the
 subcircuit's Rsub is 400 Ohm, Csub 21.5 fF, and show's cbcp about 1.1 fF.
+
+The cold port-3 line (3.1) took its window where w Rsub Csub >= 4.4 by the cold estimate of
+Rsub·Csub. This step checks the line's condition with its own values at every hot point: w Rsub Csub
+at least 4 (`substrate::MIN_W_TAU`) at the window's start, or the chain stops there by name. Here
+the least is 5.18 (2.5 mA, at 100 GHz).
 
 ## 6. Proof at unseen points (plan 8.1)
 
@@ -248,88 +320,117 @@ A synthetic element set, every value different, SG13G2-like but not the kit's va
   V = 0.5): re = n Vt/Ic (1 + Ic/IKF) with n = 1.02, Vt = k·300.15 K/q, IKF = 3 mA; gm = alpha0/re;
   Cbe = 2.6 fF + tauF/re with tauF = 0.25 ps; RBI = 80 Ω/(1 + Ic/1.5 mA); alpha0 = 0.998 with
   ib = ic (1 - alpha0)/alpha0; tauA = re·Cbe, tauD = 0; tj_rise = 0.
-- Fit grid `log_grid(10e9, 300e9, 20)` (31 frequencies); three-port Y with the pads in; the open
+- Fit grid `log_grid(10e9, 300e9, 20)` (30 frequencies, 10 GHz to 281.8 GHz); three-port Y with the pads in; the open
   structure from `twoport::pad_y2`. `extract_all` gets the cold and hot points in falling order
   (it sorts them itself), area ratio 0.375, vcb 0.5, 27 °C.
 
-The data are computed by a closed form of the section-3 network in the test (intrinsic T as a Z,
-the extrinsic and substrate branches stamped and CP eliminated, series elements in Z, shunt
-capacitances in Y). It equals the exact nodal model `network::y3` within 9.2e-14 (worst
+The data are computed by the library's generator `radiohbt_extract::synth` (`Set::data`), the one
+`radiohbt-extract synth` draws with (section 10): a closed form of the section-3 network
+(`synth::y3_closed`: intrinsic T as a Z, the extrinsic and substrate branches stamped and CP
+eliminated, series elements in Z, shunt capacitances in Y). The test holds the fixed set and the
+checks. It equals the exact nodal model `network::y3` within 9.2e-14 (worst
 |ΔY|/|Y| over 4 element sets, cold and hot, at 10 GHz, 95 GHz, 300 GHz and 1 THz; bound 2e-13).
 The closed form is used because `network::y3` costs about 11 ms a call in a debug build, and
 the data take about 1100 calls.
 
 ### Bias-independent elements
 
-Bounds are about twice the error measured on this data; the last column names what sets the
-error (figures under "Where the errors come from").
+Bounds are about twice the error measured on this data before the fixes of issue 6, item 7 (three-point
+differences, a window per cold point; the same figures from commit 1689b81 to 5d40bb2); they are not
+moved. The last column names what sets the
+error now (figures under "Where the errors come from"). Tables from `cargo test --release --locked
+--test known_answer -- --nocapture --test-threads=1` on commit c2ac1f8 (the fixes of issue 6,
+item 7); the figures of commit 5d40bb2 are in brackets.
 
 | element | synthetic | extracted | error | bound | approximation |
 |---|---|---|---|---|---|
 | Cpbe | 7.5 fF | 7.5 fF | -4e-14 % | 1e-12 % | exact relation on the open structure; rounding |
 | Cpbc | 2.5 fF | 2.5 fF | +3e-14 % | 1e-12 % | as Cpbe |
 | Cpce | 5.5 fF | 5.5 fF | +3e-14 % | 1e-12 % | as Cpbe |
-| Cbeo | 0.25 fF | 0.24523 fF | -1.91 % | 4 % | second pad method: O(h²) difference bias at h = 0.05 V (-0.83 % on exact totals), plus the totals' 3e-6 intercept error through the second difference (-1.1 %) |
-| Cbco | 0.5 fF | 0.49912 fF | -0.175 % | 0.35 % | second pad method (-0.44 % on exact totals) |
-| m (B-E) | 0.15 | 0.14952 | -0.319 % | 0.7 % | second pad method, O(h²) |
-| phi (B-E) | 0.85 V | 0.84914 V | -0.101 % | 0.2 % | second pad method, O(h²) |
-| m (B-C) | 0.14 | 0.13982 | -0.125 % | 0.25 % | second pad method, O(h²) |
-| phi (B-C) | 0.6 V | 0.59945 V | -0.092 % | 0.2 % | second pad method, O(h²) |
-| Cbe, cold 0 V | 2.0 fF | 2.00478 fF | +0.239 % | 0.5 % | total less Cbeo: Cbeo's absolute error |
-| Cbcx, cold 0 V | 0.94545 fF | 0.94609 fF | +0.067 % | 0.15 % | total less Cbco, split by the ratio |
-| Cbci, cold 0 V | 0.35455 fF | 0.35478 fF | +0.067 % | 0.15 % | as Cbcx |
-| Cbcx at VCB (hot) | 0.86853 fF | 0.86917 fF | +0.073 % | 0.15 % | as Cbcx |
-| Cbci, cold at VCB | 0.32570 fF | 0.32594 fF | +0.073 % | 0.15 % | as Cbcx |
-| LB | 28 pH | 27.966 pH | -0.120 % | 0.25 % | w·Im(Z) line, exact on the exact cold RC model; carries the cold RBI and Cbeo errors |
-| LE | 13 pH | 12.944 pH | -0.432 % | 0.9 % | as LB |
-| LC | 22 pH | 22.018 pH | +0.082 % | 0.17 % | as LB |
-| RBX | 33 Ω | 33.010 Ω | +0.029 % | 0.06 % | cold saturations (0.01 %) through the shares ke, kx, ki, which carry the Cbeo, Cbco errors |
-| RBI, cold | 80 Ω | 79.315 Ω | -0.857 % | 1.7 % | as RBX (ke +0.24 % from Cbeo dominates) |
-| RCI | 45 Ω | 44.314 Ω | -1.53 % | 3 % | as RBX, divided by ki² = 0.039 (-0.55 % with exact shares) |
-| RCX | 60 Ω | 59.883 Ω | -0.194 % | 0.4 % | port-3 line Re(Z33-Z23) over the upper third: the substrate branch's 1/w⁴ remainder (w·Rsub·Csub ≥ 4.9 there) |
-| RBP | 19 Ω | 19.091 Ω | +0.479 % | 1 % | as RCX |
-| RE | 27 Ω | 26.9955 Ω | -0.017 % | 0.035 % | intercept of RE + re against 1/gm; the peel carries the outer errors |
-| n | 1.02 | 1.020056 | +0.005 % | 0.012 % | slope of RE + re against kTj/(q·Ic) |
-| RE + n·Vt/IKF | 35.7941 Ω | 35.7901 Ω | -0.011 % | 0.025 % | intercept of the paper's kTj/(q·Ic) line: the knee adds n·Vt/IKF = 8.79 Ω to RE there; the 1/gm line keeps it out |
+| Cbeo | 0.25 fF | 0.250062 fF | +0.025 % (-1.91 %) | 4 % | second pad method: five-point differences at h = 0.05 V (+0.014 % on exact totals), plus the totals' 3e-6 intercept error, smooth in V under one window (+0.011 %) |
+| Cbco | 0.5 fF | 0.500084 fF | +0.017 % (-0.175 %) | 0.35 % | second pad method (+0.012 % on exact totals) |
+| m (B-E) | 0.15 | 0.150007 | +0.0047 % (-0.319 %) | 0.7 % | second pad method, O(h⁴) |
+| phi (B-E) | 0.85 V | 0.850000 V | +2e-5 % (-0.101 %) | 0.2 % | second pad method, O(h⁴) |
+| m (B-C) | 0.14 | 0.140013 | +0.0091 % (-0.125 %) | 0.25 % | second pad method, O(h⁴) |
+| phi (B-C) | 0.6 V | 0.600012 V | +0.0020 % (-0.092 %) | 0.2 % | second pad method, O(h⁴) |
+| Cbe, cold 0 V | 2.0 fF | 1.99994 fF | -0.0028 % (+0.239 %) | 0.5 % | total less Cbeo: Cbeo's absolute error |
+| Cbcx, cold 0 V | 0.94545 fF | 0.94539 fF | -0.0066 % (+0.067 %) | 0.15 % | total less Cbco, split by the ratio |
+| Cbci, cold 0 V | 0.35455 fF | 0.35452 fF | -0.0066 % (+0.067 %) | 0.15 % | as Cbcx |
+| Cbcx at VCB (hot) | 0.86853 fF | 0.86847 fF | -0.0072 % (+0.073 %) | 0.15 % | as Cbcx |
+| Cbci, cold at VCB | 0.32570 fF | 0.32568 fF | -0.0072 % (+0.073 %) | 0.15 % | as Cbcx |
+| LB | 28 pH | 28.0002 pH | +0.0005 % (-0.120 %) | 0.25 % | w·Im(Z) line, exact on the exact cold RC model; carries the cold RBI and Cbeo errors |
+| LE | 13 pH | 12.9998 pH | -0.0016 % (-0.432 %) | 0.9 % | as LB |
+| LC | 22 pH | 22.0001 pH | +0.0003 % (+0.082 %) | 0.17 % | as LB |
+| RBX | 33 Ω | 32.9957 Ω | -0.013 % (+0.029 %) | 0.06 % | cold saturations (0.01 %) through the shares ke, kx, ki |
+| RBI, cold | 80 Ω | 79.9984 Ω | -0.0020 % (-0.857 %) | 1.7 % | as RBX |
+| RCI | 45 Ω | 44.7816 Ω | -0.485 % (-1.53 %) | 3 % | as RBX, divided by ki² = 0.039 (-0.55 % with exact shares: the port-3 line through RCX and RBP) |
+| RCX | 60 Ω | 60.0834 Ω | +0.139 % (-0.194 %) | 0.4 % | port-3 line Re(Z33-Z23) over the upper third (-0.098 %, 3.1) through the 2×2 solve |
+| RBP | 19 Ω | 18.8910 Ω | -0.574 % (+0.479 %) | 1 % | as RCX |
+| RE | 27 Ω | 26.99996 Ω | -0.0002 % (-0.017 %) | 0.035 % | intercept of RE + re against 1/gm; the peel carries the outer errors |
+| n | 1.02 | 1.0200000 | -8e-6 % (+0.005 %) | 0.012 % | slope of RE + re against kTj/(q·Ic) |
+| RE + n·Vt/IKF | 35.7941 Ω | 35.7940 Ω | -0.0001 % (-0.011 %) | 0.025 % | intercept of the paper's kTj/(q·Ic) line: the knee adds n·Vt/IKF = 8.79 Ω to RE there; the 1/gm line keeps it out |
 
-The RE iteration converged in 2 steps (27.0363, 26.9955, 26.9955 Ω). Both 1/Ic lines are
+The RE iteration converged in 2 steps (27.0363, 26.9999, 27.0000 Ω). Both 1/Ic lines are
 straight on this data (re = n·Vt/Ic + n·Vt/IKF is linear in 1/Ic), so both current windows hold
-all 10 currents.
+all 10 currents. RBP moved from +0.48 % to -0.57 %: with the shares now right to 0.02 %, what is
+left is the port-3 line's own -0.098 %, which the 2×2 solve (determinant ki) carries to RBP and
+RCX; before, the shares' errors (ko -0.18 %) partly cancelled it.
 
 ### Per bias
 
 At the lowest and the top current, and the worst over the 10 currents:
 
-| element | synthetic at 2e-5 A | extracted | error | synthetic at 2.5e-3 A | extracted | error | worst of 10 | bound | approximation |
+| element | synthetic at 2e-5 A | extracted | error | synthetic at 2.5e-3 A | extracted | error | worst of 10 (before) | bound | approximation |
 |---|---|---|---|---|---|---|---|---|---|
-| RBI | 78.947 Ω | 78.560 Ω | -0.49 % | 30.000 Ω | 29.843 Ω | -0.52 % | -0.52 % | 1 % | hot relations exact on the exact outer network; carries the outer errors (Cbco, Cbcx) |
-| re | 1327.9 Ω | 1327.3 Ω | -0.043 % | 19.347 Ω | 19.342 Ω | -0.023 % | -0.043 % | 0.09 % | as RBI |
-| Cbe | 2.7883 fF | 2.7931 fF | +0.17 % | 15.522 fF | 15.273 fF | -1.61 % | -1.61 % | 3.2 % | as RBI; grows with current as Cbe's reactance falls toward that of LB, LE and Cbco's share |
-| Cbci | 0.32570 fF | 0.32604 fF | +0.11 % | 0.32570 fF | 0.32613 fF | +0.13 % | +0.16 % | 0.32 % | as RBI (Cbco, Cbcx) |
+| RBI | 78.947 Ω | 78.979 Ω | +0.040 % | 30.000 Ω | 30.026 Ω | +0.087 % | +0.087 % (-0.52 %) | 1 % | hot relations exact on the exact outer network; carries the outer errors (Cbco, Cbcx) |
+| re | 1327.9 Ω | 1328.1 Ω | +0.012 % | 19.347 Ω | 19.348 Ω | +0.0055 % | +0.012 % (-0.043 %) | 0.09 % | as RBI |
+| Cbe | 2.7883 fF | 2.7882 fF | -0.0038 % | 15.522 fF | 15.533 fF | +0.070 % | +0.070 % (-1.61 %) | 3.2 % | as RBI; grows with current as Cbe's reactance falls toward that of LB, LE and Cbco's share |
+| Cbci | 0.32570 fF | 0.32568 fF | -0.0061 % | 0.32570 fF | 0.32568 fF | -0.0065 % | -0.0068 % (+0.16 %) | 0.32 % | as RBI (Cbco, Cbcx) |
 | alpha0 | 0.998 | 0.998 | 0 | 0.998 | 0.998 | +1e-14 % | 1e-14 % | 1e-12 % | ic/(ic+ib) of the operating point: exact |
-| tauA | 3.7026 ps | 3.7098 ps | +0.20 % | 0.30030 ps | 0.30086 ps | +0.19 % | +0.20 % | 0.4 % | as RBI (Cbeo) |
-| Ccs | 1.0 fF | 0.99998 fF | -0.0017 % | 0.964 fF | 0.96398 fF | -0.0022 % | -0.0022 % | 0.005 % | substrate relations exact on the exact elements; zcp carries the extracted elements' errors |
-| Rsub | 450 Ω | 449.78 Ω | -0.050 % | 450 Ω | 449.78 Ω | -0.049 % | -0.050 % | 0.1 % | as Ccs |
-| Csub | 18 fF | 17.9988 fF | -0.0067 % | 18 fF | 17.9988 fF | -0.0068 % | -0.0068 % | 0.014 % | as Ccs |
+| tauA | 3.7026 ps | 3.7025 ps | -0.0028 % | 0.30030 ps | 0.30028 ps | -0.0086 % | -0.0086 % (+0.20 %) | 0.4 % | as RBI |
+| Ccs | 1.0 fF | 0.999995 fF | -0.0005 % | 0.964 fF | 0.963999 fF | -0.0002 % | -0.0005 % (-0.0022 %) | 0.005 % | substrate relations exact on the exact elements; zcp carries the extracted elements' errors |
+| Rsub | 450 Ω | 449.767 Ω | -0.052 % | 450 Ω | 449.764 Ω | -0.053 % | -0.053 % (-0.050 %) | 0.1 % | as Ccs (RBP, RCX) |
+| Csub | 18 fF | 17.9988 fF | -0.0065 % | 18 fF | 17.9988 fF | -0.0064 % | -0.0065 % (-0.0068 %) | 0.014 % | as Ccs |
 
-Rbcx comes out open and Rbci open (None) at every current, as in the data.
+Rbcx comes out open and Rbci open (None) at every current, as in the data (4.1: the intercept of
+Re(1/zbc) stays below the Im(1/zbc) line's residual).
 
 ### Z rebuilt from the extracted elements
 
 `network::y3` of each bias point's extracted elements, bn on the emitter (Z of the upper 2×2
-block of Y3), against the synthetic Z, at the 30 log mid-points of the fit grid, 10 currents:
+block of Y3), against the synthetic Z, at the 29 log mid-points of the fit grid, 10 currents:
 
-| entry | worst \|ΔZ\|/\|Z\| | bound |
+| entry | worst \|ΔZ\|/\|Z\| (before) | bound |
 |---|---|---|
-| Z11 | 0.084 % | 0.17 % |
-| Z12 | 0.072 % | 0.15 % |
-| Z21 | 0.175 % | 0.35 % |
-| Z22 | 0.052 % | 0.1 % |
+| Z11 | 0.0052 % (0.084 %) | 0.17 % |
+| Z12 | 0.0051 % (0.072 %) | 0.15 % |
+| Z21 | 0.0153 % (0.175 %) | 0.35 % |
+| Z22 | 0.0052 % (0.052 %) | 0.1 % |
 
 ### RE doubled in the data
 
 The same set with RE = 54 Ω in the data (not in the extraction): the extracted RE goes from
-26.995532 Ω to 53.995062 Ω, a move of 26.999531 Ω against 27 Ω (-0.0017 %; bound 2 %).
+26.999956 Ω to 53.999980 Ω, a move of 27.000024 Ω against 27 Ω (+0.0001 %; bound 2 %).
+
+### The cold grid moved
+
+Test `moving_the_cold_grid_makes_no_element_jump` runs this set, and this set with the B-E grading
+at 0.105, with the cold step h = 0.5/k V for k = 8 to 12 (20 to 29 points to 1.2 V or just below).
+Error in % (B-E grading 0.105):
+
+| h (V) | points | Cbeo | Cbeo, totals' part | Cbco | RBX | RCI | RCX | RBP | LE |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.0625 | 20 | +0.063 | +0.0126 | +0.032 | -0.0038 | -0.430 | +0.165 | -0.656 | +0.0042 |
+| 0.0556 | 22 | +0.045 | +0.0124 | +0.022 | -0.0107 | -0.465 | +0.148 | -0.602 | +0.0022 |
+| 0.0500 | 25 | +0.033 | +0.0125 | +0.015 | -0.0154 | -0.489 | +0.136 | -0.565 | +0.0010 |
+| 0.0455 | 27 | +0.027 | +0.0124 | +0.012 | -0.0178 | -0.501 | +0.130 | -0.546 | +0.0003 |
+| 0.0417 | 29 | +0.023 | +0.0123 | +0.009 | -0.0193 | -0.509 | +0.126 | -0.533 | -0.0002 |
+
+Every element moves smoothly with h (the five-point truncation, as h⁴), and the totals' part of
+Cbeo and Cbco (the method on the data less the method on the exact totals of the same grid) stays
+within 2 % of itself; the test holds it within 10 %. With a window per cold point that part was
+-1.08 %, -1.21 %, -1.34 %, -1.20 %, -1.31 % for the known-answer grading (h = 0.05, 0.0625, 0.0556,
+0.0455, 0.0417 V) and +30 %, +25 %, +0.012 %, +0.012 %, +0.012 % with the grading at 0.105 (3.2).
 
 ### Where the errors come from
 
@@ -340,28 +441,27 @@ LB, LE, LC; fed the exact elements, the substrate step returns Ccs, Rsub, Csub; 
 tables above enters through the cold step. Test `error_sources` prints each approximation with
 every other input exact:
 
-| source | figure |
+| source | figure (before) |
 |---|---|
-| cold total capacitances, intercept of C against w² over w·R·C ≤ 0.1 | 2.8e-6 (C_BE), 2.3e-6 (C_BC) worst relative |
-| second pad method on exact totals (h = 0.05 V) | Cbeo -0.83 %, m -0.15 %, phi -0.067 %; Cbco -0.44 %, m -0.25 %, phi -0.12 % |
+| cold total capacitances, intercept of C against w² over w·R·C ≤ 0.1 | 2.8e-6 (C_BE), 1.6e-6 (C_BC) worst relative (2.8e-6, 2.3e-6) |
+| second pad method on exact totals (h = 0.05 V) | Cbeo +0.014 %, m +0.0023 %, phi +0.0007 %; Cbco +0.012 %, m +0.0061 %, phi +0.0020 % (Cbeo -0.83 %, Cbco -0.44 %) |
 | cold saturations against their low-frequency relations (exact shares) | Re Z11 -0.010 %, Re Z12 -0.0067 %, Re Z22 -0.0037 %, Re(Z22-Z23) -0.0010 % |
 | port-3 line Re(Z33-Z23), upper third | -0.098 % |
-| shares from the extracted Cbeo, Cbco | ke +0.24 %, kx +0.067 %, ki +0.067 %, ko -0.18 % |
+| shares from the extracted Cbeo, Cbco | ke -0.0031 %, kx -0.0065 %, ki -0.0065 %, ko +0.017 % (ke +0.24 %, ko -0.18 %) |
 | cold resistances from the data's saturations with exact shares and RE | RBX -0.025 %, RBI -0.0078 %, RCI -0.55 %, RCX +0.11 %, RBP -0.48 % |
-| LE with one extracted value in the exact cold model | RBI: -0.32 %, Cbeo: -0.17 % |
-| top current, one extracted outer value in the exact outer network | Cbe: LB -0.78 %, LE -0.73 %, Cbco -0.87 %, Cbeo +0.52 %, Cbcx +0.32 %; RBI: Cbco -0.56 %, Cbcx +0.20 % |
+| LE with one extracted value in the exact cold model | RBI: -0.0008 %, Cbeo: +0.0021 % |
+| top current, one extracted outer value in the exact outer network | Cbe: LB +0.0035 %, LE -0.0026 %, Cbco +0.084 %, Cbeo -0.0068 %, Cbcx -0.032 %; RBI: Cbco +0.054 %, Cbcx -0.019 % |
 
-The chain: the second pad method sets Cbeo off by -1.9 %: -0.83 % its own O(h²) difference bias,
-the other -1.1 % the cold totals' 3e-6 intercept error, which the second difference over
-h = 0.05 V lifts that far. Cbeo moves ke by +0.24 %, and through ke the cold RBI (-0.86 %) and RCI (-1.5 %);
-the cold model that carries them moves the inductances (LE -0.43 %); the outer network so found
-moves the hot elements, most of all Cbe at the top current (-1.6 %), where its reactance is
-smallest. The low-frequency cold relations themselves, with their (w·R·C)² terms over the window
-w·R·C ≤ 0.1, contribute 0.01 % or less. Even so, Z rebuilt from these elements is within 0.18 % of
-the data at every mid-point, far inside the 5 % gate of row z_unseen.
+The chain: the second pad method now sets Cbeo and Cbco within 0.025 %, so the shares are right
+to 0.02 % and the cold resistances carry mostly their own sources: the cold saturations (RBX, RBI)
+and the port-3 line (RCX, RBP and, through Re Z22 divided by ki², RCI). The outer network so found
+moves the hot elements by less than 0.09 %, and Z rebuilt from these elements is within 0.016 % of
+the data at every mid-point. Before, the second pad method set Cbeo off by -1.9 % (-0.83 % its
+three-point truncation, -1.1 % the totals' error stepping with the window), and through ke the cold
+RBI (-0.86 %), RCI (-1.5 %), the inductances (LE -0.43 %) and Cbe at the top current (-1.6 %).
 
-Run time, debug build: 6.0 s (default test threads), 5.7 s with `--test-threads=2`, 10.8 s with
-one thread.
+Run time, release build: 0.68 s (default test threads), 0.55 s with `--test-threads=2`, 1.13 s
+with one thread.
 
 ## 9. The topology floor (finding D16)
 
@@ -456,3 +556,110 @@ at Tj (row d') both stay below 0.75% at every fit current and both `bn` connecti
 is the tnom values of `showmod` on a self-heated device, not the topology. At 2.5 mA with `bn` open,
 (c) comes out 0.0005 points below (d) (3.3026% against 3.3031%), both set by Z12 at 10 GHz, where
 RBP does not act; on the other three entries at that point (d) is lower or equal.
+
+## 10. Synthetic draws as a score
+
+`radiohbt-extract synth --seed S --draws N` (source `src/synth.rs`) draws N section-3 networks,
+builds their exact data with the generator of section 8, runs `extract::extract_all` on each and
+prints, per draw: the drawn values; a table of every element with its error, the error the paper's
+approximations predict for that draw, their ratio and the largest source; the rebuilt Z's worst
+error per entry at the 29 log mid-points (bn on the emitter, every hot point); the worst element;
+and a verdict. A summary line closes the run. It is a score, never a gate: no test asserts it.
+Draws run side by side, one a thread, and print in draw order.
+
+### The draws
+
+A splitmix64 stream (Steele, Lea and Flood; `synth::SplitMix64`, checked against the published
+words for seed 1234567) seeded with S gives, set after set and in the order of the table, each
+quantity as lo + (hi - lo)·u with u the top 53 bits of a word times 2^-53: integer arithmetic and
+one rounded multiply-add, so a seed gives the same draws on every machine. `--seed 1 --draws 6` and
+`--seed S --draws 1` for S = 1 to 6 are different draws (the first draw of seed 1 is shared). Every
+quantity is drawn on its own, uniformly in its range (`synth::RANGES`); each range brackets the
+kit's npn13G2 at Nx = 1 with the project's wiring (sections 3 to 5) and the set of section 8:
+
+| quantity | range | quantity | range |
+|---|---|---|---|
+| Cpbe | 3 fF to 12 fF | Cje0 (Cbe at 0 V) | 1.5 fF to 2.6 fF |
+| Cpbc | 1 fF to 5 fF | phi B-E | 0.75 V to 1.0 V |
+| Cpce | 2 fF to 10 fF | m B-E | 0.10 to 0.20 |
+| LB | 15 pH to 40 pH | Cjc0 (Cbcx + Cbci at 0 V) | 0.9 fF to 1.6 fF |
+| LE | 8 pH to 25 pH | phi B-C | 0.5 V to 0.75 V |
+| LC | 12 pH to 35 pH | m B-C | 0.10 to 0.20 |
+| Cbeo | 0.15 fF to 0.35 fF | area ratio Cbci/Cbcx | 0.30 to 0.45 |
+| Cbco | 0.35 fF to 0.75 fF | RBI at the cold points | 55 Ω to 110 Ω |
+| RBX | 20 Ω to 45 Ω | RBI knee current (RBI/(1 + Ic/Irb) hot) | 1 mA to 3 mA |
+| RE | 18 Ω to 36 Ω | ideality n | 1.00 to 1.05 |
+| RCX | 40 Ω to 80 Ω | IKF | 1.5 mA to 4 mA |
+| RCI | 30 Ω to 90 Ω | Cbe depletion part, hot | 2.0 fF to 3.5 fF |
+| RBP | 12 Ω to 30 Ω | tauF | 0.15 ps to 0.35 ps |
+| Rsub | 300 Ω to 700 Ω | alpha0 | 0.997 to 0.999 |
+| Csub | 12 fF to 25 fF | Ccs at the cold points | 0.7 fF to 1.4 fF |
+| | | Ccs fall a current step | 0 to 0.6 % |
+
+Not drawn: the bias plan of section 8 (cold points 0 V to 1.2 V in steps of 0.05 V; 10 currents
+2e-5 A to 2.5e-3 A at VCB 0.5 V; 27 °C; 10 GHz to 281.8 GHz at 20 points a decade), the cold junction
+resistance 1e15 Ω, tauD = 0, Rbcx and Rbci open. The hot laws are those of section 8: re = n Vt/Ic
+(1 + Ic/IKF), Cbe = (hot depletion part) + tauF/re, tauA = re·Cbe, alpha0 from ic and ib.
+
+### The prediction
+
+Each approximation source of section 8 ("Where the errors come from") is evaluated on the draw's
+own data with every other input exact, and carried to the elements by the steps after the cold step
+(`synth::tail`: first RE, the RE iteration, the 1/Ic lines, the peel and the substrate branch at
+every hot point, in the order of `extract_all`; test `tail_repeats_extract_all` holds it to
+extract_all within 1e-9 on a draw's own cold state). The cold state each source starts from is
+exact (totals from the depletion laws, Cbeo, Cbco, m and phi of the draw, the saturated real parts
+from the relations of 3.1 with the exact shares), with one part replaced:
+
+1. cold totals: the draw's extracted totals, and Cbeo, m, phi (both junctions) moved by the second
+   pad method on those totals less the method on the exact totals;
+2. second pad method: the method on the exact totals;
+3. cold saturations: the draw's extracted Re Z11, Re Z12, Re Z22, Re Z23;
+4. port-3 line: the draw's extracted Re(Z33-Z23) intercept.
+
+Shares, RCX, RBP and the split at VCB follow from each state by `cold::shares_and_port3`, as in the
+extraction. An element's predicted error is the sum of its four errors (first order). A per-bias
+element is scored on its worst error over the hot points against its worst predicted error over the
+same points: where its error changes sign with current, the first-order sum near the crossing says
+nothing (seen: tauA +8.3e-4 % against -4.5e-5 % predicted, where the worst over the currents was
++0.123 % against +0.123 %).
+
+Verdicts: "miss" when an element's |error| is past 2 |predicted| + 1e-8 % (the rounding of exact
+relations: pads, alpha0), or the rebuilt Z is past 5 % (the z_unseen gate) at a mid-point, or the
+prediction could not be made; "stop" when a step refuses the draw (the message is printed); "ok"
+otherwise. A NaN is never a pass. Tests (`src/synth.rs`): the generator's words and determinism,
+the ranges (2000 draws inside their ranges and reaching both ends), the miss rule just past twice
+the prediction in both signs, the Z gate just past 5 %, the worst element and entry in either
+order, garbled sets stopping by name, and one draw's printed errors against extract_all run
+directly on the same draw.
+
+### Scores
+
+`--seed S --draws 1` for S = 1 to 6, before the fixes of 3.1, 3.2 and 4.1 (commit 5d40bb2) and after
+(commit 7efc2a7; the same code at c2ac1f8):
+
+| seed | verdict before | worst element before | worst Z before | verdict after | worst element after | worst Z after |
+|---|---|---|---|---|---|---|
+| 1 | ok | RCI -2.34 % | Z21 0.089 % | ok | RBP -1.32 % | Z21 0.024 % |
+| 2 | ok | RCI -4.58 % | Z21 0.101 % | ok | RCI -3.30 % | Z21 0.055 % |
+| 3 | ok | RCI -5.36 % | Z21 0.069 % | ok | RBP -5.42 % | Z21 0.114 % |
+| 4 | ok | RBP -5.09 % | Z21 0.180 % | ok | RBP -3.63 % | Z21 0.090 % |
+| 5 | ok | RCI -3.47 % | Z21 0.061 % | ok | RCI -2.94 % | Z21 0.069 % |
+| 6 | ok | RBP +1.93 % | Z21 0.106 % | ok | RCI +0.165 % | Z21 0.0065 % |
+
+`--seed 1 --draws 6`: before, 3 ok and 3 stop (draw 4 at the pads step, the de-embedded cold device
+keeping 0.0125 % of Cpce against the bound 0.01 %; draws 5 and 6 at the substrate step, w Rsub Csub
+2.43 and 3.41 at the start of the upper third); worst element RCI -8.94 % (draw 2), worst Z 0.24 %
+(Z21, draw 3). After, 5 ok and 1 stop (draw 4, the same pads stop); worst element RCI -7.68 %
+(draw 2), worst Z 0.108 % (Z21, draw 2). `--seed 7 --draws 100`: before, 73 ok, 27 stop (18 at the
+substrate step, 9 at the pads step), worst element Cbeo +28.2 % (m B-E 0.122, the window step of
+3.1), worst Z 2.64 %; after, 91 ok, 9 stop (the 9 at the pads step), worst element RCI -14.5 %
+(draw 97, Rsub·Csub 4.6 ps: the port-3 window from 158 GHz), worst Z 0.21 %.
+
+Every draw's errors are what the four sources predict: the worst element's error over its prediction
+lies within 0.991 to 1.007 before and 0.99993 to 1.00007 after, over the 100 draws of seed 7.
+After the fixes the largest source of the worst element is the port-3 line in 89 of the 91 draws that
+ran (before: port-3 line 35, second pad method 20, cold totals 18 of 73); it reaches RBP and RCI
+through the 2×2 solve with determinant ki and Re Z22 divided by ki² (3.1, 3.3). The stops at the
+pads step are the de-embedding figure of section 2, which reads the device's own C-E admittance on
+draws with a small Cpce (issue 6, item 2); that step is not this section's to change.
