@@ -52,10 +52,15 @@ enum Cmd {
     /// (docs/method.md, section 10), extracts each from its exact data and prints each element's
     /// error against the error the paper's approximations predict, the rebuilt Z and a verdict.
     Synth {
+        /// Seed of the splitmix64 stream the draws come from.
         #[arg(long)]
         seed: u64,
+        /// Networks drawn from that stream, one after the other.
         #[arg(long, default_value_t = 1)]
         draws: usize,
+        /// Draws side by side (one a thread); all cores when not given.
+        #[arg(short = 'j', long = "jobs")]
+        jobs: Option<usize>,
     },
 }
 
@@ -107,14 +112,14 @@ fn real_main(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Cmd::Synth { seed, draws } => {
+        Cmd::Synth { seed, draws, jobs } => {
             use radiohbt_extract::synth;
             if draws == 0 {
                 bail!("--draws 0: nothing to draw");
             }
             let sets = synth::draw(seed, draws);
             // Draws side by side, one a thread; printed in draw order.
-            let n = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1).clamp(1, draws);
+            let n = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)).clamp(1, draws);
             let next = Mutex::new(0usize);
             let done = Mutex::new(vec![None; draws]);
             std::thread::scope(|s| {

@@ -565,7 +565,8 @@ prints, per draw: the drawn values; a table of every element with its error, the
 approximations predict for that draw, their ratio and the largest source; the rebuilt Z's worst
 error per entry at the 29 log mid-points (bn on the emitter, every hot point); the worst element;
 and a verdict. A summary line closes the run. It is a score, never a gate: no test asserts it.
-Draws run side by side, one a thread, and print in draw order.
+Draws run side by side, one a thread (`-j N`, all cores when not given), and print in draw order;
+the output does not depend on N.
 
 ### The draws
 
