@@ -26,6 +26,9 @@ use serde::Serialize;
 const STEP: &str = "cold";
 /// Validity ratio of the low-frequency cold relations: w * R * C at most this (docs/method.md).
 pub const LOW_FREQ_RATIO: f64 = 0.1;
+/// The fewest cold points the second pad method takes: five-point differences at the inner
+/// points leave n - 4 ratios, and its line needs MIN_POINTS of them.
+pub const MIN_COLD_POINTS: usize = crate::fit::MIN_POINTS + 4;
 
 #[derive(Debug, Clone, Serialize)]
 pub struct Cold {
@@ -41,6 +44,8 @@ pub struct Cold {
     pub phi_bc: f64,
     /// Area ratio Cbci/Cbcx from the geometry of the device as simulated.
     pub ratio: f64,
+    /// Reverse volts of the cold point whose base-collector capacitance the hot points take (VCB).
+    pub vcb: f64,
     /// Zero-bias junction capacitances and the current shares.
     pub cbe0: f64,
     pub cbcx0: f64,
@@ -55,6 +60,10 @@ pub struct Cold {
     pub r22: f64,
     pub r23: f64,
     pub r33m23: f64,
+    /// Rsub Csub (s) estimated from the zero-bias point's port 3, and the lowest frequency of
+    /// the port-3 window it chose (w Rsub Csub >= MIN_W_TAU (1 + TAU_MARGIN) there and above).
+    pub rsub_csub_est: f64,
+    pub port3_f_lo: f64,
     /// Worst residual of the paper's three cold lines, in percent of their intercepts.
     pub sat_worst_residual_pct: f64,
     /// Base-collector capacitances at the hot points' VCB (the cold point at that reverse bias).
@@ -79,13 +88,84 @@ pub fn upper_third(f: &[f64]) -> f64 {
     f[0].powf(1.0 / 3.0) * f[f.len() - 1].powf(2.0 / 3.0) * (1.0 - 1e-12)
 }
 
+/// Rsub Csub from the zero-bias point's Re(Z33 - Z23) = r + Rsub/(1 + (w Rsub Csub)^2), r the
+/// rest of the network's share (docs/method.md, section 3.1): with r the intercept of the line
+/// over `win`, 1/(Re(Z33-Z23) - r) = (1 + w^2 (Rsub Csub)^2)/Rsub is a line against w^2 over
+/// the frequencies where the branch's part is at least r (there an error in r weighs little);
+/// Rsub Csub = sqrt(slope/intercept).
+fn port3_tau(freqs: &[f64], y: &[f64], win: &[usize]) -> Result<f64, ExtractError> {
+    let x: Vec<f64> = win.iter().map(|&k| 1.0 / omega(freqs[k]).powi(2)).collect();
+    let yw: Vec<f64> = win.iter().map(|&k| y[k]).collect();
+    let r = fit(STEP, "cold Re(Z33-Z23) against 1/w^2", &x, &yw)?.intercept;
+    let low: Vec<usize> = (0..freqs.len()).filter(|&k| y[k] - r >= r.abs()).collect();
+    if low.len() < crate::fit::MIN_POINTS {
+        return Err(ExtractError::Step {
+            step: STEP,
+            msg: format!(
+                "port 3: the substrate branch's real part is at least the rest's ({r:.4} Ohm) at {} frequencies; at least {} needed to estimate Rsub Csub",
+                low.len(),
+                crate::fit::MIN_POINTS
+            ),
+        });
+    }
+    let xl: Vec<f64> = low.iter().map(|&k| omega(freqs[k]).powi(2)).collect();
+    let yl: Vec<f64> = low.iter().map(|&k| 1.0 / (y[k] - r)).collect();
+    let l = fit(STEP, "cold 1/(Re(Z33-Z23) - r) against w^2", &xl, &yl)?;
+    let tau = (l.slope / l.intercept).sqrt();
+    if !(l.intercept > 0.0 && l.slope > 0.0 && tau.is_finite()) {
+        return Err(ExtractError::Step {
+            step: STEP,
+            msg: format!("port 3: 1/(Re(Z33-Z23) - r) line has intercept {} and slope {}; both must be above 0", l.intercept, l.slope),
+        });
+    }
+    Ok(tau)
+}
+
+/// The cold port-3 line Re(Z33 - Z23) against 1/w^2 and its window: the upper third of the
+/// grid in log frequency, and of it the frequencies where the line holds,
+/// w Rsub Csub >= substrate::MIN_W_TAU (1 + substrate::TAU_MARGIN), with Rsub Csub estimated
+/// by `port3_tau` first on the upper third, then once more on the window so found (two passes
+/// by count). The upper third's lower edge stays: below it the rest of the network's share
+/// departs from its low-frequency value as w^2 and pulls the intercept down (docs/method.md,
+/// section 3.1). Refused when the window holds fewer than MIN_POINTS frequencies. Returns
+/// (Rsub Csub, window, line).
+pub fn port3_line(freqs: &[f64], y: &[f64]) -> Result<(f64, Vec<usize>, crate::fit::LineFit), ExtractError> {
+    use super::substrate::{MIN_W_TAU, TAU_MARGIN};
+    let n = freqs.len();
+    let f_hi = upper_third(freqs);
+    let third: Vec<usize> = (0..n).filter(|&k| freqs[k] >= f_hi).collect();
+    let mut win = third.clone();
+    let mut tau = f64::NAN;
+    for _ in 0..2 {
+        if win.len() < crate::fit::MIN_POINTS {
+            break;
+        }
+        tau = port3_tau(freqs, y, &win)?;
+        win = third.iter().copied().filter(|&k| omega(freqs[k]) * tau >= MIN_W_TAU * (1.0 + TAU_MARGIN)).collect();
+    }
+    if win.len() < crate::fit::MIN_POINTS {
+        return Err(ExtractError::Step {
+            step: STEP,
+            msg: format!(
+                "port 3: {} frequencies of the upper third of the grid ({f_hi:.4e} Hz up) have w Rsub Csub >= {} (Rsub Csub estimated {tau:.4e} s); at least {} needed: the cold port-3 line does not hold on this grid",
+                win.len(),
+                MIN_W_TAU * (1.0 + TAU_MARGIN),
+                crate::fit::MIN_POINTS
+            ),
+        });
+    }
+    let x: Vec<f64> = win.iter().map(|&k| 1.0 / omega(freqs[k]).powi(2)).collect();
+    let yw: Vec<f64> = win.iter().map(|&k| y[k]).collect();
+    let l = fit(STEP, "cold Re(Z33-Z23) against 1/w^2", &x, &yw)?;
+    Ok((tau, win, l))
+}
+
 fn window_str(f: &[f64]) -> String {
     format!("{:.4e} Hz to {:.4e} Hz", f.first().copied().unwrap_or(0.0), f.last().copied().unwrap_or(0.0))
 }
 
-/// Low-frequency total capacitances of one cold point from the bn-open Y, and the frequencies
-/// where the low-frequency cold relations hold (w * Re(Z11) * (CBE + CBC) <= LOW_FREQ_RATIO).
-fn caps_and_window(p: &Point) -> Result<(f64, f64, Vec<usize>, Vec<M2>), ExtractError> {
+/// The bn-open Z and Y of one cold point at every frequency of its grid.
+fn bn_open(p: &Point) -> Result<(Vec<M2>, Vec<M2>), ExtractError> {
     let mut zo = Vec::new();
     let mut yo = Vec::new();
     for y3 in &p.y3 {
@@ -93,44 +173,83 @@ fn caps_and_window(p: &Point) -> Result<(f64, f64, Vec<usize>, Vec<M2>), Extract
         yo.push(alg(STEP, z_to_y(&z))?);
         zo.push(z);
     }
-    let w0 = omega(p.freqs[0]);
-    let c0 = (yo[0][(0, 0)].im) / w0;
-    let idx: Vec<usize> = (0..p.freqs.len())
-        .filter(|&k| omega(p.freqs[k]) * zo[k][(0, 0)].re.abs() * c0 <= LOW_FREQ_RATIO)
-        .collect();
+    Ok((zo, yo))
+}
+
+/// The frequencies of one cold point where its low-frequency relations hold:
+/// w * Re(Z11) * (C_BE + C_BC) <= LOW_FREQ_RATIO, the capacitance Im(Y11)/w at the lowest frequency.
+fn own_window(p: &Point, zo: &[M2], yo: &[M2]) -> Vec<usize> {
+    let c0 = (yo[0][(0, 0)].im) / omega(p.freqs[0]);
+    (0..p.freqs.len()).filter(|&k| omega(p.freqs[k]) * zo[k][(0, 0)].re.abs() * c0 <= LOW_FREQ_RATIO).collect()
+}
+
+/// The cold window: the frequencies where the low-frequency relations hold at every cold point
+/// (the intersection of their own windows; the zero-bias point, with the largest capacitances,
+/// is the most restrictive). Every cold point takes the same frequencies, so the totals' small
+/// intercept error moves smoothly with bias and no window step enters the second differences of
+/// the second pad method (docs/method.md, section 3.1). At least MIN_POINTS frequencies.
+pub fn cold_window(cold: &[&Point]) -> Result<Vec<usize>, ExtractError> {
+    let p0 = cold.first().ok_or_else(|| ExtractError::Step { step: STEP, msg: "no cold points".into() })?;
+    let mut idx: Option<Vec<usize>> = None;
+    for p in cold {
+        if p.freqs != p0.freqs {
+            return Err(ExtractError::Step { step: STEP, msg: format!("{}: its frequencies are not those of {}", p.label, p0.label) });
+        }
+        let (zo, yo) = bn_open(p)?;
+        let own = own_window(p, &zo, &yo);
+        idx = Some(match idx {
+            None => own,
+            Some(w) => w.into_iter().filter(|k| own.contains(k)).collect(),
+        });
+    }
+    let idx = idx.unwrap_or_default();
     if idx.len() < crate::fit::MIN_POINTS {
         return Err(ExtractError::Step {
             step: STEP,
-            msg: format!("{}: {} frequencies meet w*R*C <= {LOW_FREQ_RATIO}; at least {} needed", p.label, idx.len(), crate::fit::MIN_POINTS),
+            msg: format!(
+                "{} frequencies meet w*R*C <= {LOW_FREQ_RATIO} at every cold point; at least {} needed",
+                idx.len(),
+                crate::fit::MIN_POINTS
+            ),
         });
     }
+    Ok(idx)
+}
+
+/// Low-frequency total capacitances of one cold point from the bn-open Y over the cold window:
+/// the w -> 0 intercepts of Im(Y11+Y12)/w and -Im(Y12)/w against w^2.
+pub fn totals(p: &Point, idx: &[usize]) -> Result<(f64, f64), ExtractError> {
+    let (_, yo) = bn_open(p)?;
     let x: Vec<f64> = idx.iter().map(|&k| omega(p.freqs[k]).powi(2)).collect();
     let be: Vec<f64> = idx.iter().map(|&k| (yo[k][(0, 0)] + yo[k][(0, 1)]).im / omega(p.freqs[k])).collect();
     let bc: Vec<f64> = idx.iter().map(|&k| -yo[k][(0, 1)].im / omega(p.freqs[k])).collect();
     let fbe = fit(STEP, &format!("{} C_BE against w^2", p.label), &x, &be)?;
     let fbc = fit(STEP, &format!("{} C_BC against w^2", p.label), &x, &bc)?;
-    Ok((fbe.intercept, fbc.intercept, idx, zo))
+    Ok((fbe.intercept, fbc.intercept))
 }
 
 /// The bias-independent part of a total capacitance against reverse bias (second pad method):
 /// returns (Co, m, phi, fits). `v` must be evenly spaced from 0.
 pub fn second_pad_method(name: &str, v: &[f64], c: &[f64]) -> Result<(f64, f64, f64, Vec<NamedFit>), ExtractError> {
     let n = v.len();
-    if n < crate::fit::MIN_POINTS + 2 {
+    if n < MIN_COLD_POINTS {
         return Err(ExtractError::Step {
             step: STEP,
-            msg: format!("{name}: {n} cold points; the derivative rule needs at least {}", crate::fit::MIN_POINTS + 2),
+            msg: format!("{name}: {n} cold points; the derivative rule needs at least {MIN_COLD_POINTS}"),
         });
     }
     let h = v[1] - v[0];
     if v[0] != 0.0 || !(h > 0.0) || v.windows(2).any(|p| ((p[1] - p[0]) - h).abs() > 1e-9 * h.max(1.0)) {
         return Err(ExtractError::Step { step: STEP, msg: format!("{name}: reverse volts {v:?} are not evenly spaced from 0") });
     }
+    // Five-point central differences, O(h^4): the three-point ones bias -C'/C'' by
+    // h^2 (m+2)(m-1) / (12 (phi+V)^2) relative, which the depletion line carries into Co
+    // amplified by Cj0/(Co m) (docs/method.md, section 3.2).
     let mut x = Vec::new();
     let mut r = Vec::new();
-    for k in 1..n - 1 {
-        let d1 = -(c[k + 1] - c[k - 1]) / (2.0 * h);
-        let d2 = (c[k + 1] - 2.0 * c[k] + c[k - 1]) / (h * h);
+    for k in 2..n - 2 {
+        let d1 = -(c[k - 2] - 8.0 * c[k - 1] + 8.0 * c[k + 1] - c[k + 2]) / (12.0 * h);
+        let d2 = (-c[k - 2] + 16.0 * c[k - 1] - 30.0 * c[k] + 16.0 * c[k + 1] - c[k + 2]) / (12.0 * h * h);
         x.push(v[k]);
         r.push(d1 / d2);
     }
@@ -167,20 +286,17 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
     if !(ratio.is_finite() && ratio > 0.0) {
         return Err(ExtractError::Step { step: STEP, msg: format!("area ratio Cbci/Cbcx {ratio} is not above 0") });
     }
+    let idx = cold_window(cold)?;
     let mut v = Vec::new();
     let mut cbe_tot = Vec::new();
     let mut cbc_tot = Vec::new();
-    let mut zero = None;
     for p in cold {
-        let (cbe, cbc, idx, zo) = caps_and_window(p)?;
+        let (cbe, cbc) = totals(p, &idx)?;
         v.push(p.cold_reverse.unwrap_or(f64::NAN));
         cbe_tot.push(cbe);
         cbc_tot.push(cbc);
-        if zero.is_none() {
-            zero = Some((idx, zo));
-        }
     }
-    let (idx, zo) = zero.unwrap();
+    let (zo, _) = bn_open(cold[0])?;
     let mut fits = Vec::new();
     let (cbeo, m_be, phi_be, f1) = second_pad_method("C_BE", &v, &cbe_tot)?;
     let (cbco, m_bc, phi_bc, f2) = second_pad_method("C_BC", &v, &cbc_tot)?;
@@ -188,18 +304,6 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
     fits.extend(f2);
 
     let p0 = cold[0];
-    let cbe0 = cbe_tot[0] - cbeo;
-    let cbc0 = cbc_tot[0] - cbco;
-    if !(cbe0 > 0.0 && cbc0 > 0.0) {
-        return Err(ExtractError::Step { step: STEP, msg: format!("zero-bias junction capacitances Cbe {cbe0} F, Cbc {cbc0} F are not above 0") });
-    }
-    let cbcx0 = cbc0 / (1.0 + ratio);
-    let cbci0 = cbc0 - cbcx0;
-    let ke = cbe0 / cbe_tot[0];
-    let kx = cbcx0 / cbc_tot[0];
-    let ki = cbci0 / cbc_tot[0];
-    let ko = cbco / cbc_tot[0];
-
     // The paper's three cold real parts against 1/w^2 over the low-frequency window.
     let fw: Vec<f64> = idx.iter().map(|&k| p0.freqs[k]).collect();
     let x: Vec<f64> = fw.iter().map(|f| 1.0 / omega(*f).powi(2)).collect();
@@ -239,14 +343,11 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
     let l23 = fit(STEP, "cold Re(Z23) against 1/w^2", &x, &z23)?;
     fits.push(NamedFit::new("cold Re(Z23)", "1/w^2 (s^2)", "Re(Z23) (Ohm)", win.clone(), &l23, "intercept"));
     let r23 = l23.intercept;
-    // Upper third of the grid in log frequency, where the substrate branch's real part has fallen
-    // as 1/w^2 (its corner 1/(2 pi Rsub Csub) lies well below; checked by the substrate step).
-    let n = p0.freqs.len();
-    let f_hi = upper_third(&p0.freqs);
-    let hi: Vec<usize> = (0..n).filter(|&k| p0.freqs[k] >= f_hi).collect();
-    let xh: Vec<f64> = hi.iter().map(|&k| 1.0 / omega(p0.freqs[k]).powi(2)).collect();
-    let d33: Vec<f64> = hi.iter().map(|&k| (z3[k][(2, 2)] - z3[k][(1, 2)]).re).collect();
-    let l33 = fit(STEP, "cold Re(Z33-Z23) against 1/w^2", &xh, &d33)?;
+    // Port 3: Re(Z33-Z23) against 1/w^2 over the window where the substrate branch's real part
+    // has fallen as 1/w^2, chosen by that line's validity rule with Rsub Csub estimated first.
+    let d33: Vec<f64> = z3.iter().map(|z| (z[(2, 2)] - z[(1, 2)]).re).collect();
+    let (rsub_csub_est, hi, l33) = port3_line(&p0.freqs, &d33)?;
+    let port3_f_lo = p0.freqs[hi[0]];
     fits.push(NamedFit::new(
         "cold Re(Z33-Z23)",
         "1/w^2 (s^2)",
@@ -256,24 +357,8 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
         "intercept",
     ));
     let r33m23 = l33.intercept;
-    // RCX (kx+ki) + RBP kx = r22 - r23;  RCX ko + RBP (ki+ko) = r33m23; determinant = ki.
-    let det = (kx + ki) * (ki + ko) - kx * ko;
-    let rcx = ((r22 - r23) * (ki + ko) - kx * r33m23) / det;
-    let rbp = ((kx + ki) * r33m23 - ko * (r22 - r23)) / det;
-    if !(rcx > 0.0 && rbp > 0.0) {
-        return Err(ExtractError::Step { step: STEP, msg: format!("RCX = {rcx} Ohm, RBP = {rbp} Ohm: not both above 0") });
-    }
 
-    // Base-collector capacitances at the hot points' VCB: the cold point at that reverse bias.
-    let k = v
-        .iter()
-        .position(|x| (x - vcb).abs() < 1e-9)
-        .ok_or_else(|| ExtractError::Step { step: STEP, msg: format!("no cold point at the hot VCB {vcb} V") })?;
-    let cbc_hot = cbc_tot[k] - cbco;
-    let cbcx_hot = cbc_hot / (1.0 + ratio);
-    let cbci_hot = cbc_hot - cbcx_hot;
-
-    Ok(Cold {
+    let mut c = Cold {
         v,
         cbe_tot,
         cbc_tot,
@@ -284,23 +369,26 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
         m_bc,
         phi_bc,
         ratio,
-        cbe0,
-        cbcx0,
-        cbci0,
-        ke,
-        kx,
-        ki,
-        ko,
+        vcb,
+        cbe0: f64::NAN,
+        cbcx0: f64::NAN,
+        cbci0: f64::NAN,
+        ke: f64::NAN,
+        kx: f64::NAN,
+        ki: f64::NAN,
+        ko: f64::NAN,
         r11,
         r12,
         r22,
         r23,
         r33m23,
+        rsub_csub_est,
+        port3_f_lo,
         sat_worst_residual_pct: sat_worst,
-        cbcx_hot,
-        cbci_hot,
-        rcx,
-        rbp,
+        cbcx_hot: f64::NAN,
+        cbci_hot: f64::NAN,
+        rcx: f64::NAN,
+        rbp: f64::NAN,
         rbx: f64::NAN,
         rbi0: f64::NAN,
         rci: f64::NAN,
@@ -309,7 +397,49 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
         lc: f64::NAN,
         w_im_z_worst_residual_pct: f64::NAN,
         fits,
-    })
+    };
+    shares_and_port3(&mut c)?;
+    Ok(c)
+}
+
+/// From the totals, Cbeo, Cbco, the area ratio and the saturated real parts of a `Cold`: the
+/// zero-bias junction capacitances, the current shares, the base-collector split at the hot VCB
+/// (the cold point at that reverse bias), and RCX, RBP from the two port-3 relations.
+pub fn shares_and_port3(c: &mut Cold) -> Result<(), ExtractError> {
+    let (cbeo, cbco, ratio) = (c.cbeo, c.cbco, c.ratio);
+    let cbe0 = c.cbe_tot[0] - cbeo;
+    let cbc0 = c.cbc_tot[0] - cbco;
+    if !(cbe0 > 0.0 && cbc0 > 0.0) {
+        return Err(ExtractError::Step { step: STEP, msg: format!("zero-bias junction capacitances Cbe {cbe0} F, Cbc {cbc0} F are not above 0") });
+    }
+    let cbcx0 = cbc0 / (1.0 + ratio);
+    let cbci0 = cbc0 - cbcx0;
+    let ke = cbe0 / c.cbe_tot[0];
+    let kx = cbcx0 / c.cbc_tot[0];
+    let ki = cbci0 / c.cbc_tot[0];
+    let ko = cbco / c.cbc_tot[0];
+    // RCX (kx+ki) + RBP kx = r22 - r23;  RCX ko + RBP (ki+ko) = r33m23; determinant = ki.
+    let (r22m23, r33m23) = (c.r22 - c.r23, c.r33m23);
+    let det = (kx + ki) * (ki + ko) - kx * ko;
+    let rcx = (r22m23 * (ki + ko) - kx * r33m23) / det;
+    let rbp = ((kx + ki) * r33m23 - ko * r22m23) / det;
+    if !(rcx > 0.0 && rbp > 0.0) {
+        return Err(ExtractError::Step { step: STEP, msg: format!("RCX = {rcx} Ohm, RBP = {rbp} Ohm: not both above 0") });
+    }
+    // Base-collector capacitances at the hot points' VCB: the cold point at that reverse bias.
+    let vcb = c.vcb;
+    let k = c
+        .v
+        .iter()
+        .position(|x| (x - vcb).abs() < 1e-9)
+        .ok_or_else(|| ExtractError::Step { step: STEP, msg: format!("no cold point at the hot VCB {vcb} V") })?;
+    let cbc_hot = c.cbc_tot[k] - cbco;
+    let cbcx_hot = cbc_hot / (1.0 + ratio);
+    (c.cbe0, c.cbcx0, c.cbci0) = (cbe0, cbcx0, cbci0);
+    (c.ke, c.kx, c.ki, c.ko) = (ke, kx, ki, ko);
+    (c.rcx, c.rbp) = (rcx, rbp);
+    (c.cbcx_hot, c.cbci_hot) = (cbcx_hot, cbc_hot - cbcx_hot);
+    Ok(())
 }
 
 /// RBX, RBI (cold) and RCI from the cold real parts for a given RE.
@@ -462,6 +592,7 @@ mod tests {
             m_bc: 0.0,
             phi_bc: 0.0,
             ratio: 0.4,
+            vcb: 0.5,
             cbe0: 0.0,
             cbcx0: 0.0,
             cbci0: 0.0,
@@ -474,6 +605,8 @@ mod tests {
             r22,
             r23: 0.0,
             r33m23: 0.0,
+            rsub_csub_est: 0.0,
+            port3_f_lo: 0.0,
             sat_worst_residual_pct: 0.0,
             cbcx_hot: 0.0,
             cbci_hot: 0.0,
@@ -492,5 +625,82 @@ mod tests {
         assert!((c.rbx - rbx).abs() < 1e-9 && (c.rbi0 - rbi).abs() < 1e-9 && (c.rci - rci).abs() < 1e-9);
         // An RE past the cold Re(Z11) share leaves no room for RBX + RBI: refused, never clamped.
         assert!(resistances(&mut c, r11 / (ke * ke) + 1.0).is_err());
+    }
+
+    /// Re(Z33 - Z23) of a port whose rest is a constant r and whose branch is Rsub || Csub.
+    fn port3(freqs: &[f64], r: f64, rsub: f64, tau: f64) -> Vec<f64> {
+        freqs.iter().map(|f| r + rsub / (1.0 + (omega(*f) * tau).powi(2))).collect()
+    }
+
+    #[test]
+    fn port3_window_moves_up_for_a_small_rsub_csub_and_holds_five_points_at_least() {
+        use super::super::substrate::{MIN_W_TAU, TAU_MARGIN};
+        let f = crate::config::log_grid(10e9, 300e9, 20);
+        let bound = MIN_W_TAU * (1.0 + TAU_MARGIN);
+        // Rsub Csub 8.1 ps: the whole upper third (100 GHz up, 10 points) holds the rule.
+        let (tau, win, l) = port3_line(&f, &port3(&f, 29.0, 450.0, 8.1e-12)).unwrap();
+        assert_eq!(win.len(), 10);
+        assert!((tau - 8.1e-12).abs() < 0.01 * 8.1e-12, "{tau}");
+        assert!((l.intercept - 29.0).abs() < 0.5, "{}", l.intercept);
+        // The fifth frequency from the top at w tau just above and just below the bound (3%, the
+        // estimate is within 1.1% here): five points pass, four are refused by name.
+        let f5 = f[f.len() - 5];
+        let tau5 = bound / omega(f5);
+        let (_, win, _) = port3_line(&f, &port3(&f, 29.0, 450.0, tau5 * 1.03)).unwrap();
+        assert_eq!(win.len(), 5);
+        assert!(win.iter().all(|&k| omega(f[k]) * tau5 * 1.03 >= bound));
+        let e = port3_line(&f, &port3(&f, 29.0, 450.0, tau5 * 0.97)).unwrap_err().to_string();
+        assert!(e.contains("4 frequencies of the upper third") && e.contains("at least 5 needed"), "{e}");
+        // A garbled port (the branch's part never above the rest's) is refused by name.
+        let e = port3_line(&f, &vec![29.0; f.len()]).unwrap_err().to_string();
+        assert!(e.contains("to estimate Rsub Csub"), "{e}");
+    }
+
+    #[test]
+    fn the_cold_window_is_the_same_for_every_cold_point() {
+        let s = crate::synth::draw(2, 1).remove(0);
+        let d = s.data().unwrap();
+        let refs: Vec<&Point> = d.cold.iter().collect();
+        let idx = cold_window(&refs).unwrap();
+        let mut smallest = usize::MAX;
+        for p in &refs {
+            let (zo, yo) = bn_open(p).unwrap();
+            let own = own_window(p, &zo, &yo);
+            assert!(idx.iter().all(|k| own.contains(k)), "{}: the window is not inside its own", p.label);
+            smallest = smallest.min(own.len());
+        }
+        assert_eq!(idx.len(), smallest);
+        // In either order of the points.
+        let rev: Vec<&Point> = refs.iter().rev().copied().collect();
+        let mut r = cold_window(&rev).unwrap();
+        r.sort();
+        assert_eq!(r, idx);
+        // A grid of four frequencies (10 GHz to 14.1 GHz) is refused by name.
+        let hi = crate::synth::Set { f_stop: 15e9, ..s };
+        let d = hi.data().unwrap();
+        let refs: Vec<&Point> = d.cold.iter().collect();
+        let e = cold_window(&refs).unwrap_err().to_string();
+        assert!(e.contains("meet w*R*C <= 0.1 at every cold point"), "{e}");
+    }
+
+    #[test]
+    fn second_pad_method_is_fourth_order_in_the_step() {
+        // On exact totals the bias-independent part's error falls as h^4: halving h divides it
+        // by about 16.
+        let (co, cj0, phi, m): (f64, f64, f64, f64) = (0.25e-15, 2.0e-15, 0.85, 0.15);
+        let err = |h: f64, n: usize| {
+            let v: Vec<f64> = (0..n).map(|k| h * k as f64).collect();
+            let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
+            (second_pad_method("t", &v, &c).unwrap().0 - co) / co
+        };
+        let (e1, e2) = (err(0.1, 13), err(0.05, 25));
+        assert!(e1.abs() > 10.0 * e2.abs() && e1.abs() < 22.0 * e2.abs(), "{e1} at 0.1 V, {e2} at 0.05 V");
+        // Fewer than MIN_COLD_POINTS points are refused.
+        let v: Vec<f64> = (0..MIN_COLD_POINTS - 1).map(|k| 0.05 * k as f64).collect();
+        let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
+        assert!(second_pad_method("t", &v, &c).is_err());
+        let v: Vec<f64> = (0..MIN_COLD_POINTS).map(|k| 0.05 * k as f64).collect();
+        let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
+        assert!(second_pad_method("t", &v, &c).is_ok());
     }
 }

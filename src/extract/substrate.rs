@@ -19,6 +19,11 @@ const STEP: &str = "substrate";
 /// term that moves the line's intercept by 0.27 Ohm for Rsub = 400 Ohm over a window from
 /// w Rsub Csub = 4 to 12.4 (0.11 Ohm from 5), about 1% of the intercept (docs/method.md).
 pub const MIN_W_TAU: f64 = 4.0;
+/// The cold step chooses its port-3 window by w Rsub Csub >= MIN_W_TAU (1 + TAU_MARGIN) with
+/// Rsub Csub estimated from the cold port 3; this step checks MIN_W_TAU at that window's start
+/// with its own Rsub Csub at every hot point. The margin covers the estimate against the hot
+/// values (docs/method.md, section 3.1).
+pub const TAU_MARGIN: f64 = 0.1;
 /// The substrate window's rule: Re(zsub) at least this share of |Re(zcp)| (the branch's real part
 /// falls as 1/w^2 above its corner; past this share an error in zcp weighs on it too much).
 pub const DOMINANCE: f64 = 0.5;
@@ -31,7 +36,9 @@ pub struct Substrate {
     pub fits: Vec<NamedFit>,
 }
 
-pub fn extract(p: &Point, el: &Elements) -> Result<Substrate, ExtractError> {
+/// The branch at one hot point; `port3_f_lo` is the lowest frequency of the cold port-3 window
+/// (`Cold::port3_f_lo`), where w Rsub Csub must be at least MIN_W_TAU.
+pub fn extract(p: &Point, el: &Elements, port3_f_lo: f64) -> Result<Substrate, ExtractError> {
     // Window: the frequencies where the branch's real part is at least DOMINANCE times that of
     // the rest of the network seen from CP, so that an error in zcp stays small against it.
     let mut x = Vec::new();
@@ -69,7 +76,7 @@ pub fn extract(p: &Point, el: &Elements) -> Result<Substrate, ExtractError> {
     if !(ccs > 0.0 && ccs.is_finite()) {
         return Err(ExtractError::Step { step: STEP, msg: format!("{}: Ccs = {ccs} F is not above 0", p.label) });
     }
-    let wt_min = omega(super::cold::upper_third(&p.freqs)) * rsub * csub;
+    let wt_min = omega(port3_f_lo) * rsub * csub;
     if wt_min < MIN_W_TAU {
         return Err(ExtractError::Step {
             step: STEP,
@@ -83,4 +90,25 @@ pub fn extract(p: &Point, el: &Elements) -> Result<Substrate, ExtractError> {
         csub,
         fits: vec![NamedFit::new("1/Re(zsub) against w^2", "w^2 (rad^2/s^2)", "1/Re(zsub) (S)", win, &l, "values")],
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::extract::{hot, testdata};
+
+    #[test]
+    fn w_rsub_csub_is_checked_at_the_start_of_the_cold_port3_window() {
+        let el = testdata::elements();
+        let mut p = testdata::point(&el, 6.3e-4);
+        for (f, y) in p.freqs.iter().zip(p.y3.iter_mut()) {
+            *y = crate::twoport::deembed_y3(y, &crate::twoport::pad_y2(el.cpbe, el.cpbc, el.cpce, omega(*f)));
+        }
+        let h = hot::hot_point(&p, &testdata::outer(&el), [el.cpbe, el.cpbc, el.cpce]).unwrap();
+        // The window's start where w Rsub Csub is just above and just below MIN_W_TAU.
+        let f_at = |wt: f64| wt / (2.0 * std::f64::consts::PI * el.rsub * el.csub);
+        assert!(extract(&p, &h.elements, f_at(MIN_W_TAU * 1.001)).is_ok());
+        let e = extract(&p, &h.elements, f_at(MIN_W_TAU * 0.999)).unwrap_err().to_string();
+        assert!(e.contains("at the start of the cold port-3 window, below 4"), "{e}");
+    }
 }
