@@ -213,11 +213,15 @@ impl Config {
             }
         }
         // The second pad method (docs/method.md) takes first and second differences against
-        // reverse bias: the cold points must be evenly spaced from 0 V, at least 7 with the
+        // reverse bias: the cold points must be evenly spaced from 0 V, at least MIN_COLD_POINTS with the
         // zero-bias point, and one must lie at the hot points' VCB (for Cbcx and Cbci there).
         let nrev = b.cold_reverse.len();
-        if nrev + 1 < 7 {
-            return Err(err("bias.cold_reverse", format!("{nrev} reverse points; the second pad method needs at least 6 besides 0 V")));
+        let need = crate::extract::cold::MIN_COLD_POINTS;
+        if nrev + 1 < need {
+            return Err(err(
+                "bias.cold_reverse",
+                format!("{nrev} reverse points; the second pad method needs at least {} besides 0 V", need - 1),
+            ));
         }
         let h = b.cold_reverse[0];
         for (k, &v) in b.cold_reverse.iter().enumerate() {
@@ -331,13 +335,15 @@ mod tests {
         // VCB = 0 V is the zero-bias cold point: accepted; just off it, refused.
         Config::parse(&s.replace("vcb = 0.5 ", "vcb = 0.0 "), "t.toml").unwrap();
         refused(&s.replace("vcb = 0.5 ", "vcb = 0.025 "), "bias.cold_reverse");
+        // The second pad method's five-point differences take 9 cold points with 0 V: 7 reverse
+        // points are refused, 8 accepted.
         let short = s.replace(
             "cold_reverse = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6,\n                0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.2]",
-            "cold_reverse = [0.1, 0.2, 0.3, 0.4, 0.5]",
+            "cold_reverse = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]",
         );
         refused(&short, "bias.cold_reverse");
-        let six = short.replace("[0.1, 0.2, 0.3, 0.4, 0.5]", "[0.1, 0.2, 0.3, 0.4, 0.5, 0.6]");
-        assert!(Config::parse(&six, "t").is_ok());
+        let eight = short.replace("[0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]", "[0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]");
+        assert!(Config::parse(&eight, "t").is_ok());
     }
 
     #[test]
