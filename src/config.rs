@@ -213,8 +213,9 @@ impl Config {
             }
         }
         // The second pad method (docs/method.md) takes first and second differences against
-        // reverse bias: the cold points must be evenly spaced from 0 V, at least MIN_COLD_POINTS with the
-        // zero-bias point, and one must lie at the hot points' VCB (for Cbcx and Cbci there).
+        // reverse bias: the cold points must be evenly spaced from 0 V, at least MIN_COLD_POINTS
+        // with the zero-bias point, and one must lie at the hot points' VCB (for Cbcx and Cbci
+        // there), or VCB is 0 V.
         let nrev = b.cold_reverse.len();
         let need = crate::extract::cold::MIN_COLD_POINTS;
         if nrev + 1 < need {
