@@ -13,8 +13,10 @@
 //! admittances; the series elements (LB, LE, LC, RBX, RE, RCX, RCI, RBI, RBP) and the emitter
 //! junction are branches with their current as an unknown, `V(a) - V(b) - z*i = 0`, so a zero
 //! inductance or a zero series resistance is an exact short, and ie is an unknown of the system.
-//! The system is solved after row and column equilibration; a system whose reciprocal condition
-//! number (1-norm, equilibrated) is below `RCOND_MIN` is refused as singular.
+//! The system is solved after row and column equilibration by one LU factorisation with partial
+//! pivoting; a system whose reciprocal condition number (1-norm, equilibrated, with `||A^-1||_1`
+//! estimated from the factors and taken exactly near the bound) is below `RCOND_MIN` is refused
+//! as singular.
 
 use crate::elements::Elements;
 use nalgebra::{DMatrix, Matrix3};
@@ -279,18 +281,26 @@ impl Mna {
         self.nodes.len() + self.n_branch
     }
 
-    fn matrix(&self) -> DMatrix<Complex64> {
+    /// The system matrix, row-major (`a[r * n + c]`).
+    fn matrix(&self) -> Vec<Complex64> {
         let n = self.size();
-        let mut a = DMatrix::from_element(n, n, Complex64::new(0.0, 0.0));
+        let mut a = vec![Complex64::new(0.0, 0.0); n * n];
         for &(r, c, v) in &self.entries {
             let (r, c) = (self.index(r), self.index(c));
-            a[(r, c)] += v;
+            a[r * n + c] += v;
         }
         a
     }
 
     /// Solves A x = b for each right-hand side (a list of (unknown, value) per column), after
     /// row and column equilibration; refuses a singular or ill-conditioned system.
+    ///
+    /// One LU factorisation with partial pivoting serves every right-hand side. The reciprocal
+    /// condition number (1-norm, equilibrated) is `1 / (||A||_1 ||A^-1||_1)` with `||A^-1||_1`
+    /// estimated from the factors (`inv_norm1_estimate`, no inverse formed). The estimate never
+    /// exceeds the true norm, so an estimated figure below `RCOND_MIN` is below it in truth; an
+    /// estimated figure within `RCOND_EXACT_MARGIN` of the bound is decided on the exact norm
+    /// (every column of the inverse from the factors).
     fn solve(
         &self,
         f: f64,
@@ -302,58 +312,217 @@ impl Mna {
         // Row scaling, then column scaling, by the largest modulus.
         let mut rs = vec![1.0; n];
         for (i, r) in rs.iter_mut().enumerate() {
-            let m = (0..n).map(|j| a[(i, j)].norm()).fold(0.0, f64::max);
+            let m = a[i * n..(i + 1) * n].iter().map(|v| v.norm_sqr()).fold(0.0, f64::max).sqrt();
             if m == 0.0 {
                 return Err(singular(0.0));
             }
             *r = 1.0 / m;
-        }
-        for i in 0..n {
-            for j in 0..n {
-                a[(i, j)] *= rs[i];
+            for v in &mut a[i * n..(i + 1) * n] {
+                *v *= *r;
             }
         }
         let mut cs = vec![1.0; n];
         for (j, c) in cs.iter_mut().enumerate() {
-            let m = (0..n).map(|i| a[(i, j)].norm()).fold(0.0, f64::max);
+            let m = (0..n).map(|i| a[i * n + j].norm_sqr()).fold(0.0, f64::max).sqrt();
             if m == 0.0 {
                 return Err(singular(0.0));
             }
             *c = 1.0 / m;
-        }
-        for j in 0..n {
             for i in 0..n {
-                a[(i, j)] *= cs[j];
+                a[i * n + j] *= *c;
             }
         }
-        let norm1 = |m: &DMatrix<Complex64>| {
-            (0..m.ncols())
-                .map(|j| (0..m.nrows()).map(|i| m[(i, j)].norm()).sum::<f64>())
-                .fold(0.0, f64::max)
-        };
-        let lu = a.clone().full_piv_lu();
-        let inv = lu.try_inverse().ok_or_else(|| singular(0.0))?;
-        let rcond = 1.0 / (norm1(&a) * norm1(&inv));
-        if rcond.is_nan() || rcond < RCOND_MIN {
-            return Err(singular(if rcond.is_finite() { rcond } else { 0.0 }));
-        }
-        let mut b = DMatrix::from_element(n, rhs.len(), Complex64::new(0.0, 0.0));
+        let (lu, rcond) = factor_checked(a, n).map_err(singular)?;
+        let mut x = DMatrix::from_element(n, rhs.len(), Complex64::new(0.0, 0.0));
+        let mut b = vec![Complex64::new(0.0, 0.0); n];
         for (col, entries) in rhs.iter().enumerate() {
+            b.iter_mut().for_each(|v| *v = Complex64::new(0.0, 0.0));
             for &(i, v) in entries {
                 let i = self.index(i);
-                b[(i, col)] += v * rs[i];
+                b[i] += v * rs[i];
             }
-        }
-        let mut x = lu.solve(&b).ok_or_else(|| singular(rcond))?;
-        for i in 0..n {
-            for col in 0..rhs.len() {
-                x[(i, col)] *= cs[i];
+            lu.solve(&mut b);
+            for i in 0..n {
+                x[(i, col)] = b[i] * cs[i];
             }
         }
         if x.iter().any(|v| !v.re.is_finite() || !v.im.is_finite()) {
             return Err(singular(rcond));
         }
         Ok(x)
+    }
+}
+
+/// An estimated reciprocal condition number within this factor above `RCOND_MIN` is decided on
+/// the exact `||A^-1||_1` (see `Mna::solve`).
+pub const RCOND_EXACT_MARGIN: f64 = 1e3;
+
+/// Factors an equilibrated matrix (row-major, n x n) and returns the factors with the
+/// reciprocal condition number (1-norm), or Err(the figure) when it is below `RCOND_MIN`, not a
+/// number, or a pivot column is zero (figure 0).
+fn factor_checked(a: Vec<Complex64>, n: usize) -> Result<(Lu, f64), f64> {
+    let norm1 = (0..n).map(|j| (0..n).map(|i| a[i * n + j].norm()).sum::<f64>()).fold(0.0, f64::max);
+    let lu = Lu::new(a, n).ok_or(0.0)?;
+    let mut rcond = 1.0 / (norm1 * lu.inv_norm1_estimate());
+    if rcond.is_finite() && (RCOND_MIN..RCOND_MIN * RCOND_EXACT_MARGIN).contains(&rcond) {
+        rcond = 1.0 / (norm1 * lu.inv_norm1_exact());
+    }
+    if rcond.is_nan() || rcond < RCOND_MIN {
+        return Err(if rcond.is_finite() { rcond } else { 0.0 });
+    }
+    Ok((lu, rcond))
+}
+
+/// LU factors of a dense complex n x n matrix with partial pivoting (row interchanges),
+/// `P A = L U`: L unit lower triangular and U upper triangular, stored together row-major;
+/// `piv[k]` is the row swapped with row k at step k.
+struct Lu {
+    n: usize,
+    a: Vec<Complex64>,
+    piv: Vec<usize>,
+}
+
+impl Lu {
+    /// Factors `a` (row-major, n x n); None when a pivot column holds only zeros (or a pivot is
+    /// not finite).
+    fn new(mut a: Vec<Complex64>, n: usize) -> Option<Lu> {
+        let mut piv = vec![0; n];
+        for k in 0..n {
+            let mut p = k;
+            let mut best = a[k * n + k].norm_sqr();
+            for i in k + 1..n {
+                let v = a[i * n + k].norm_sqr();
+                if v > best {
+                    best = v;
+                    p = i;
+                }
+            }
+            if !(best > 0.0 && best.is_finite()) {
+                return None;
+            }
+            piv[k] = p;
+            if p != k {
+                for j in 0..n {
+                    a.swap(k * n + j, p * n + j);
+                }
+            }
+            let d = a[k * n + k];
+            let (top, rest) = a.split_at_mut((k + 1) * n);
+            let urow = &top[k * n + k + 1..(k + 1) * n];
+            for row in rest.chunks_exact_mut(n) {
+                let l = row[k] / d;
+                row[k] = l;
+                if l.re != 0.0 || l.im != 0.0 {
+                    for (x, u) in row[k + 1..].iter_mut().zip(urow) {
+                        *x -= l * u;
+                    }
+                }
+            }
+        }
+        Some(Lu { n, a, piv })
+    }
+
+    /// Overwrites b with the solution of A x = b.
+    fn solve(&self, b: &mut [Complex64]) {
+        let (n, a) = (self.n, &self.a);
+        for k in 0..n {
+            b.swap(k, self.piv[k]);
+        }
+        for i in 1..n {
+            let s: Complex64 = (0..i).map(|j| a[i * n + j] * b[j]).sum();
+            b[i] -= s;
+        }
+        for i in (0..n).rev() {
+            let s: Complex64 = (i + 1..n).map(|j| a[i * n + j] * b[j]).sum();
+            b[i] = (b[i] - s) / a[i * n + i];
+        }
+    }
+
+    /// Overwrites b with the solution of A^H x = b (A^H = U^H L^H P).
+    fn solve_adjoint(&self, b: &mut [Complex64]) {
+        let (n, a) = (self.n, &self.a);
+        for i in 0..n {
+            let s: Complex64 = (0..i).map(|j| a[j * n + i].conj() * b[j]).sum();
+            b[i] = (b[i] - s) / a[i * n + i].conj();
+        }
+        for i in (0..n).rev() {
+            let s: Complex64 = (i + 1..n).map(|j| a[j * n + i].conj() * b[j]).sum();
+            b[i] -= s;
+        }
+        for k in (0..n).rev() {
+            b.swap(k, self.piv[k]);
+        }
+    }
+
+    /// A lower bound of `||A^-1||_1`, Hager's method as refined by Higham (the scheme of
+    /// LAPACK's ZLACN2): at most 5 solves with A and 4 with A^H, then the alternating-sign test
+    /// vector. Every figure it takes is `||A^-1 x||_1 / ||x||_1` for some x, so it never exceeds
+    /// the norm.
+    fn inv_norm1_estimate(&self) -> f64 {
+        let n = self.n;
+        let l1 = |v: &[Complex64]| v.iter().map(|z| z.norm()).sum::<f64>();
+        let sign = |v: &mut [Complex64]| {
+            for z in v.iter_mut() {
+                let m = z.norm();
+                *z = if m > 0.0 { *z / m } else { Complex64::new(1.0, 0.0) };
+            }
+        };
+        let argmax = |v: &[Complex64]| {
+            let mut j = 0;
+            for (i, z) in v.iter().enumerate() {
+                if z.norm() > v[j].norm() {
+                    j = i;
+                }
+            }
+            j
+        };
+        let mut x = vec![Complex64::new(1.0 / n as f64, 0.0); n];
+        self.solve(&mut x);
+        let mut est = l1(&x);
+        if n > 1 {
+            sign(&mut x);
+            self.solve_adjoint(&mut x);
+            let mut j = argmax(&x);
+            for _ in 1..5 {
+                let mut e = vec![Complex64::new(0.0, 0.0); n];
+                e[j] = Complex64::new(1.0, 0.0);
+                self.solve(&mut e);
+                let now = l1(&e);
+                if !(now > est) {
+                    break;
+                }
+                est = now;
+                sign(&mut e);
+                self.solve_adjoint(&mut e);
+                let jlast = j;
+                j = argmax(&e);
+                if e[jlast].norm() == e[j].norm() {
+                    break;
+                }
+            }
+            let mut alt: Vec<Complex64> = (0..n)
+                .map(|i| {
+                    let s = if i % 2 == 0 { 1.0 } else { -1.0 };
+                    Complex64::new(s * (1.0 + i as f64 / (n - 1) as f64), 0.0)
+                })
+                .collect();
+            self.solve(&mut alt);
+            est = est.max(2.0 * l1(&alt) / (3.0 * n as f64));
+        }
+        est
+    }
+
+    /// `||A^-1||_1` from every column of the inverse.
+    fn inv_norm1_exact(&self) -> f64 {
+        let n = self.n;
+        let mut worst = 0.0f64;
+        for j in 0..n {
+            let mut e = vec![Complex64::new(0.0, 0.0); n];
+            e[j] = Complex64::new(1.0, 0.0);
+            self.solve(&mut e);
+            worst = worst.max(e.iter().map(|z| z.norm()).sum::<f64>());
+        }
+        worst
     }
 }
 
@@ -1023,6 +1192,108 @@ mod tests {
         assert!(y.iter().all(|v| v.re.is_finite() && v.im.is_finite()));
         el.alpha0 = 1.0 + 71.0 / 90.0;
         assert!(y3(&el, 0.0).is_ok());
+    }
+
+    /// A 6 x 6 complex matrix with a zero in the first pivot place (so the LU must swap rows).
+    fn dense6() -> Vec<Complex64> {
+        let n = 6;
+        let mut a = vec![c(0.0, 0.0); n * n];
+        for i in 0..n {
+            for j in 0..n {
+                let re = ((i * 7 + j * 3) % 5) as f64 - 2.0 + if i == j { 0.3 } else { 0.0 };
+                let im = ((i + 2 * j) % 4) as f64 * 0.25;
+                a[i * n + j] = c(re, im);
+            }
+        }
+        a[0] = c(0.0, 0.0);
+        a
+    }
+
+    fn matvec(a: &[Complex64], n: usize, x: &[Complex64], adjoint: bool) -> Vec<Complex64> {
+        (0..n)
+            .map(|i| {
+                (0..n)
+                    .map(|j| if adjoint { a[j * n + i].conj() * x[j] } else { a[i * n + j] * x[j] })
+                    .sum()
+            })
+            .collect()
+    }
+
+    #[test]
+    fn lu_solves_with_the_matrix_and_its_adjoint() {
+        let (a, n) = (dense6(), 6);
+        let lu = Lu::new(a.clone(), n).unwrap();
+        assert!(lu.piv[0] != 0, "the zero first pivot was not swapped");
+        let want: Vec<Complex64> = (0..n).map(|j| c(j as f64 + 1.0, -(j as f64) * 0.5)).collect();
+        for adjoint in [false, true] {
+            let mut b = matvec(&a, n, &want, adjoint);
+            if adjoint {
+                lu.solve_adjoint(&mut b);
+            } else {
+                lu.solve(&mut b);
+            }
+            for (x, w) in b.iter().zip(&want) {
+                assert!((x - w).norm() < 1e-12, "adjoint {adjoint}: {x} against {w}");
+            }
+        }
+        // A zero column has no pivot.
+        let mut z = a.clone();
+        for i in 0..n {
+            z[i * n + 2] = c(0.0, 0.0);
+        }
+        assert!(Lu::new(z, n).is_none());
+    }
+
+    #[test]
+    fn inverse_norm_estimate_never_exceeds_the_norm() {
+        // The test matrix, and the equilibrated nodal systems of the synthetic network at three
+        // frequencies (with and without the substrate branch).
+        let mut cases = vec![(dense6(), 6)];
+        for (f, sub) in [(1e9, true), (1e11, true), (3e11, false)] {
+            let m = stamp(&synthetic(), f, sub);
+            let n = m.size();
+            let mut a = m.matrix();
+            for i in 0..n {
+                let r = a[i * n..(i + 1) * n].iter().map(|v| v.norm()).fold(0.0, f64::max);
+                a[i * n..(i + 1) * n].iter_mut().for_each(|v| *v /= r);
+            }
+            cases.push((a, n));
+        }
+        for (k, (a, n)) in cases.into_iter().enumerate() {
+            let lu = Lu::new(a, n).unwrap();
+            let (est, exact) = (lu.inv_norm1_estimate(), lu.inv_norm1_exact());
+            assert!(est <= exact * (1.0 + 1e-12), "case {k}: estimate {est:e} above the norm {exact:e}");
+            assert!(est >= exact / 3.0, "case {k}: estimate {est:e} far below the norm {exact:e}");
+        }
+    }
+
+    #[test]
+    fn condition_bound_just_either_side() {
+        // [[1, 1], [1, 1 + d]]: ||A||_1 = 2 + d, ||A^-1||_1 = (2 + d)/d, rcond = d/(2 + d)^2.
+        let m = |d: f64| vec![c(1.0, 0.0), c(1.0, 0.0), c(1.0, 0.0), c(1.0 + d, 0.0)];
+        let rcond = |d: f64| {
+            let d = (1.0 + d) - 1.0; // as stored
+            d / ((2.0 + d) * (2.0 + d))
+        };
+        let d_for = |r: f64| 4.0 * r;
+        // Just above the bound: solved (decided on the exact norm, inside the margin).
+        let d = d_for(RCOND_MIN * 1.02);
+        let (_, r) = factor_checked(m(d), 2).unwrap();
+        assert!((r / rcond(d) - 1.0).abs() < 1e-6, "{r:e} against {:e}", rcond(d));
+        // Just below: refused, with its figure.
+        let d = d_for(RCOND_MIN * 0.98);
+        let r = factor_checked(m(d), 2).err().unwrap();
+        assert!(r < RCOND_MIN && (r / rcond(d) - 1.0).abs() < 1e-6, "{r:e}");
+        // Far above the margin: decided on the estimate, which is exact for a 2 x 2.
+        let d = d_for(1e-6);
+        let (_, r) = factor_checked(m(d), 2).unwrap();
+        assert!((r / rcond(d) - 1.0).abs() < 1e-9, "{r:e}");
+        // d lost in 1 + d: an exact zero pivot, figure 0.
+        assert_eq!(factor_checked(m(1e-20), 2).err(), Some(0.0));
+        // A not-a-number entry is refused.
+        let mut bad = m(0.5);
+        bad[3] = c(f64::NAN, 0.0);
+        assert!(factor_checked(bad, 2).is_err());
     }
 
     #[test]
