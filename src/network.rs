@@ -14,9 +14,9 @@
 //! junction are branches with their current as an unknown, `V(a) - V(b) - z*i = 0`, so a zero
 //! inductance or a zero series resistance is an exact short, and ie is an unknown of the system.
 //! The system is solved after row and column equilibration by one LU factorisation with partial
-//! pivoting; a system whose reciprocal condition number (1-norm, equilibrated, with `||A^-1||_1`
-//! estimated from the factors and taken exactly near the bound) is below `RCOND_MIN` is refused
-//! as singular.
+//! pivoting; a system whose reciprocal condition number (1-norm, equilibrated) is below
+//! `RCOND_MIN` is refused as singular (the figure is bounded from below from the LU factors and
+//! taken exactly only when that bound does not clear `RCOND_MIN`).
 
 use crate::elements::Elements;
 use nalgebra::{DMatrix, Matrix3};
@@ -296,11 +296,9 @@ impl Mna {
     /// row and column equilibration; refuses a singular or ill-conditioned system.
     ///
     /// One LU factorisation with partial pivoting serves every right-hand side. The reciprocal
-    /// condition number (1-norm, equilibrated) is `1 / (||A||_1 ||A^-1||_1)` with `||A^-1||_1`
-    /// estimated from the factors (`inv_norm1_estimate`, no inverse formed). The estimate never
-    /// exceeds the true norm, so an estimated figure below `RCOND_MIN` is below it in truth; an
-    /// estimated figure within `RCOND_EXACT_MARGIN` of the bound is decided on the exact norm
-    /// (every column of the inverse from the factors).
+    /// condition number (1-norm, equilibrated) `1 / (||A||_1 ||A^-1||_1)` is bounded from below
+    /// from the factors, and taken exactly only when that bound does not clear `RCOND_MIN`
+    /// (`factor_checked`).
     fn solve(
         &self,
         f: f64,
@@ -353,20 +351,33 @@ impl Mna {
     }
 }
 
-/// An estimated reciprocal condition number within this factor above `RCOND_MIN` is decided on
-/// the exact `||A^-1||_1` (see `Mna::solve`).
-pub const RCOND_EXACT_MARGIN: f64 = 1e3;
+/// The modulus of a complex number, without hypot's guard against overflow (the equilibrated
+/// systems hold moduli near 1).
+fn modulus(z: &Complex64) -> f64 {
+    z.norm_sqr().sqrt()
+}
 
-/// Factors an equilibrated matrix (row-major, n x n) and returns the factors with the
-/// reciprocal condition number (1-norm), or Err(the figure) when it is below `RCOND_MIN`, not a
-/// number, or a pivot column is zero (figure 0).
+/// Sum of x_k y_k.
+fn dot(x: &[Complex64], y: &[Complex64]) -> Complex64 {
+    x.iter().zip(y).fold(Complex64::new(0.0, 0.0), |s, (p, q)| s + p * q)
+}
+
+/// Factors an equilibrated matrix (row-major, n x n) and returns the factors with a
+/// reciprocal condition number (1-norm) that is at least `RCOND_MIN`, or Err(the figure) when the
+/// true one is below `RCOND_MIN`, not a number, or a pivot column is zero (figure 0).
+///
+/// The figure is first bounded from below by `1 / (||A||_1 * inv_norm1_bound)`; when that bound
+/// clears `RCOND_MIN` the system passes on it. Otherwise `||A^-1||_1` is taken exactly (every
+/// column of the inverse from the factors) and the figure is the exact one. Either way the
+/// decision is the exact figure's, and no inverse is formed for a system that is well inside.
 fn factor_checked(a: Vec<Complex64>, n: usize) -> Result<(Lu, f64), f64> {
-    let norm1 = (0..n).map(|j| (0..n).map(|i| a[i * n + j].norm()).sum::<f64>()).fold(0.0, f64::max);
+    let norm1 = (0..n).map(|j| (0..n).map(|i| modulus(&a[i * n + j])).sum::<f64>()).fold(0.0, f64::max);
     let lu = Lu::new(a, n).ok_or(0.0)?;
-    let mut rcond = 1.0 / (norm1 * lu.inv_norm1_estimate());
-    if rcond.is_finite() && (RCOND_MIN..RCOND_MIN * RCOND_EXACT_MARGIN).contains(&rcond) {
-        rcond = 1.0 / (norm1 * lu.inv_norm1_exact());
+    let lower = 1.0 / (norm1 * lu.inv_norm1_bound());
+    if lower >= RCOND_MIN {
+        return Ok((lu, lower));
     }
+    let rcond = 1.0 / (norm1 * lu.inv_norm1_exact());
     if rcond.is_nan() || rcond < RCOND_MIN {
         return Err(if rcond.is_finite() { rcond } else { 0.0 });
     }
@@ -429,87 +440,37 @@ impl Lu {
             b.swap(k, self.piv[k]);
         }
         for i in 1..n {
-            let s: Complex64 = (0..i).map(|j| a[i * n + j] * b[j]).sum();
-            b[i] -= s;
+            let (done, rest) = b.split_at_mut(i);
+            rest[0] -= dot(&a[i * n..i * n + i], done);
         }
         for i in (0..n).rev() {
-            let s: Complex64 = (i + 1..n).map(|j| a[i * n + j] * b[j]).sum();
-            b[i] = (b[i] - s) / a[i * n + i];
+            let (head, done) = b.split_at_mut(i + 1);
+            head[i] = (head[i] - dot(&a[i * n + i + 1..(i + 1) * n], done)) / a[i * n + i];
         }
     }
 
-    /// Overwrites b with the solution of A^H x = b (A^H = U^H L^H P).
-    fn solve_adjoint(&self, b: &mut [Complex64]) {
+    /// An upper bound of `||A^-1||_1 <= ||U^-1||_1 ||L^-1||_1` (A^-1 = U^-1 L^-1 P). For a
+    /// triangular T, |T^-1| <= M(T)^-1 entrywise, M(T) the comparison matrix (|t_ii| on the
+    /// diagonal, -|t_ij| off it; Higham, *Accuracy and Stability of Numerical Algorithms*,
+    /// section 8.2), and M(T)^-1 >= 0, so `||T^-1||_1 <= max_i (M(T)^-T e)_i`: one real
+    /// triangular solve for U and one for L.
+    fn inv_norm1_bound(&self) -> f64 {
         let (n, a) = (self.n, &self.a);
+        // M(U)^T y = e, forward.
+        let mut y = vec![0.0f64; n];
         for i in 0..n {
-            let s: Complex64 = (0..i).map(|j| a[j * n + i].conj() * b[j]).sum();
-            b[i] = (b[i] - s) / a[i * n + i].conj();
+            let s: f64 = (0..i).map(|j| modulus(&a[j * n + i]) * y[j]).sum();
+            y[i] = (1.0 + s) / modulus(&a[i * n + i]);
         }
+        // M(L)^T z = e, backward (unit diagonal).
+        let mut z = vec![0.0f64; n];
         for i in (0..n).rev() {
-            let s: Complex64 = (i + 1..n).map(|j| a[j * n + i].conj() * b[j]).sum();
-            b[i] -= s;
+            let s: f64 = (i + 1..n).map(|j| modulus(&a[j * n + i]) * z[j]).sum();
+            z[i] = 1.0 + s;
         }
-        for k in (0..n).rev() {
-            b.swap(k, self.piv[k]);
-        }
-    }
-
-    /// A lower bound of `||A^-1||_1`, Hager's method as refined by Higham (the scheme of
-    /// LAPACK's ZLACN2): at most 5 solves with A and 4 with A^H, then the alternating-sign test
-    /// vector. Every figure it takes is `||A^-1 x||_1 / ||x||_1` for some x, so it never exceeds
-    /// the norm.
-    fn inv_norm1_estimate(&self) -> f64 {
-        let n = self.n;
-        let l1 = |v: &[Complex64]| v.iter().map(|z| z.norm()).sum::<f64>();
-        let sign = |v: &mut [Complex64]| {
-            for z in v.iter_mut() {
-                let m = z.norm();
-                *z = if m > 0.0 { *z / m } else { Complex64::new(1.0, 0.0) };
-            }
-        };
-        let argmax = |v: &[Complex64]| {
-            let mut j = 0;
-            for (i, z) in v.iter().enumerate() {
-                if z.norm() > v[j].norm() {
-                    j = i;
-                }
-            }
-            j
-        };
-        let mut x = vec![Complex64::new(1.0 / n as f64, 0.0); n];
-        self.solve(&mut x);
-        let mut est = l1(&x);
-        if n > 1 {
-            sign(&mut x);
-            self.solve_adjoint(&mut x);
-            let mut j = argmax(&x);
-            for _ in 1..5 {
-                let mut e = vec![Complex64::new(0.0, 0.0); n];
-                e[j] = Complex64::new(1.0, 0.0);
-                self.solve(&mut e);
-                let now = l1(&e);
-                if !(now > est) {
-                    break;
-                }
-                est = now;
-                sign(&mut e);
-                self.solve_adjoint(&mut e);
-                let jlast = j;
-                j = argmax(&e);
-                if e[jlast].norm() == e[j].norm() {
-                    break;
-                }
-            }
-            let mut alt: Vec<Complex64> = (0..n)
-                .map(|i| {
-                    let s = if i % 2 == 0 { 1.0 } else { -1.0 };
-                    Complex64::new(s * (1.0 + i as f64 / (n - 1) as f64), 0.0)
-                })
-                .collect();
-            self.solve(&mut alt);
-            est = est.max(2.0 * l1(&alt) / (3.0 * n as f64));
-        }
-        est
+        let u = y.iter().cloned().fold(0.0, f64::max);
+        let l = z.iter().cloned().fold(0.0, f64::max);
+        u * l
     }
 
     /// `||A^-1||_1` from every column of the inverse.
@@ -520,7 +481,7 @@ impl Lu {
             let mut e = vec![Complex64::new(0.0, 0.0); n];
             e[j] = Complex64::new(1.0, 0.0);
             self.solve(&mut e);
-            worst = worst.max(e.iter().map(|z| z.norm()).sum::<f64>());
+            worst = worst.max(e.iter().map(modulus).sum::<f64>());
         }
         worst
     }
@@ -1209,32 +1170,20 @@ mod tests {
         a
     }
 
-    fn matvec(a: &[Complex64], n: usize, x: &[Complex64], adjoint: bool) -> Vec<Complex64> {
-        (0..n)
-            .map(|i| {
-                (0..n)
-                    .map(|j| if adjoint { a[j * n + i].conj() * x[j] } else { a[i * n + j] * x[j] })
-                    .sum()
-            })
-            .collect()
+    fn matvec(a: &[Complex64], n: usize, x: &[Complex64]) -> Vec<Complex64> {
+        (0..n).map(|i| (0..n).map(|j| a[i * n + j] * x[j]).sum()).collect()
     }
 
     #[test]
-    fn lu_solves_with_the_matrix_and_its_adjoint() {
+    fn lu_solves() {
         let (a, n) = (dense6(), 6);
         let lu = Lu::new(a.clone(), n).unwrap();
         assert!(lu.piv[0] != 0, "the zero first pivot was not swapped");
         let want: Vec<Complex64> = (0..n).map(|j| c(j as f64 + 1.0, -(j as f64) * 0.5)).collect();
-        for adjoint in [false, true] {
-            let mut b = matvec(&a, n, &want, adjoint);
-            if adjoint {
-                lu.solve_adjoint(&mut b);
-            } else {
-                lu.solve(&mut b);
-            }
-            for (x, w) in b.iter().zip(&want) {
-                assert!((x - w).norm() < 1e-12, "adjoint {adjoint}: {x} against {w}");
-            }
+        let mut b = matvec(&a, n, &want);
+        lu.solve(&mut b);
+        for (x, w) in b.iter().zip(&want) {
+            assert!((x - w).norm() < 1e-12, "{x} against {w}");
         }
         // A zero column has no pivot.
         let mut z = a.clone();
@@ -1245,9 +1194,9 @@ mod tests {
     }
 
     #[test]
-    fn inverse_norm_estimate_never_exceeds_the_norm() {
-        // The test matrix, and the equilibrated nodal systems of the synthetic network at three
-        // frequencies (with and without the substrate branch).
+    fn inverse_norm_bound_is_not_below_the_norm() {
+        // The test matrix, and the row-equilibrated nodal systems of the synthetic network at
+        // three frequencies (with and without the substrate branch).
         let mut cases = vec![(dense6(), 6)];
         for (f, sub) in [(1e9, true), (1e11, true), (3e11, false)] {
             let m = stamp(&synthetic(), f, sub);
@@ -1261,33 +1210,33 @@ mod tests {
         }
         for (k, (a, n)) in cases.into_iter().enumerate() {
             let lu = Lu::new(a, n).unwrap();
-            let (est, exact) = (lu.inv_norm1_estimate(), lu.inv_norm1_exact());
-            assert!(est <= exact * (1.0 + 1e-12), "case {k}: estimate {est:e} above the norm {exact:e}");
-            assert!(est >= exact / 3.0, "case {k}: estimate {est:e} far below the norm {exact:e}");
+            let (bound, exact) = (lu.inv_norm1_bound(), lu.inv_norm1_exact());
+            assert!(bound >= exact * (1.0 - 1e-12), "case {k}: bound {bound:e} below the norm {exact:e}");
         }
     }
 
     #[test]
     fn condition_bound_just_either_side() {
         // [[1, 1], [1, 1 + d]]: ||A||_1 = 2 + d, ||A^-1||_1 = (2 + d)/d, rcond = d/(2 + d)^2.
+        // The factors' bound is ||U^-1||_1 ||L^-1||_1 <= (2/d) 2, half the figure or less.
         let m = |d: f64| vec![c(1.0, 0.0), c(1.0, 0.0), c(1.0, 0.0), c(1.0 + d, 0.0)];
         let rcond = |d: f64| {
             let d = (1.0 + d) - 1.0; // as stored
             d / ((2.0 + d) * (2.0 + d))
         };
         let d_for = |r: f64| 4.0 * r;
-        // Just above the bound: solved (decided on the exact norm, inside the margin).
+        // Just above the bound: solved, on the exact figure (the factors' bound is below it).
         let d = d_for(RCOND_MIN * 1.02);
         let (_, r) = factor_checked(m(d), 2).unwrap();
         assert!((r / rcond(d) - 1.0).abs() < 1e-6, "{r:e} against {:e}", rcond(d));
-        // Just below: refused, with its figure.
+        // Just below: refused, with its exact figure.
         let d = d_for(RCOND_MIN * 0.98);
         let r = factor_checked(m(d), 2).err().unwrap();
         assert!(r < RCOND_MIN && (r / rcond(d) - 1.0).abs() < 1e-6, "{r:e}");
-        // Far above the margin: decided on the estimate, which is exact for a 2 x 2.
+        // Well inside: passed on the factors' bound, a figure at or below the true one.
         let d = d_for(1e-6);
         let (_, r) = factor_checked(m(d), 2).unwrap();
-        assert!((r / rcond(d) - 1.0).abs() < 1e-9, "{r:e}");
+        assert!(r <= rcond(d) && r >= 0.5 * rcond(d), "{r:e} against {:e}", rcond(d));
         // d lost in 1 + d: an exact zero pivot, figure 0.
         assert_eq!(factor_checked(m(1e-20), 2).err(), Some(0.0));
         // A not-a-number entry is refused.
