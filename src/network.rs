@@ -397,7 +397,9 @@ impl Lu {
     /// Factors `a` (row-major, n x n); None when a pivot column holds only zeros (or a pivot is
     /// not finite).
     fn new(mut a: Vec<Complex64>, n: usize) -> Option<Lu> {
+        let zero = Complex64::new(0.0, 0.0);
         let mut piv = vec![0; n];
+        let mut nz: Vec<(usize, Complex64)> = Vec::with_capacity(n);
         for k in 0..n {
             let mut p = k;
             let mut best = a[k * n + k].norm_sqr();
@@ -419,14 +421,17 @@ impl Lu {
             }
             let d = a[k * n + k];
             let (top, rest) = a.split_at_mut((k + 1) * n);
-            let urow = &top[k * n + k + 1..(k + 1) * n];
+            // The nodal systems are sparse: only the pivot row's non-zero entries update a row.
+            nz.clear();
+            nz.extend((k + 1..n).filter(|&j| top[k * n + j] != zero).map(|j| (j, top[k * n + j])));
             for row in rest.chunks_exact_mut(n) {
+                if row[k] == zero {
+                    continue;
+                }
                 let l = row[k] / d;
                 row[k] = l;
-                if l.re != 0.0 || l.im != 0.0 {
-                    for (x, u) in row[k + 1..].iter_mut().zip(urow) {
-                        *x -= l * u;
-                    }
+                for &(j, u) in &nz {
+                    row[j] -= l * u;
                 }
             }
         }
