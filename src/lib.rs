@@ -3,6 +3,7 @@
 //! June 2000) applied to Z-parameters from the project's own ngspice runs of IHP SG13G2's
 //! npn13G2 and the wiring placed around it.
 
+pub mod budget;
 pub mod cache;
 pub mod config;
 pub mod elements;

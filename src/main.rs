@@ -29,6 +29,20 @@ enum Cmd {
         /// The pending list whose misses z_unseen leaves out.
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+        /// The build folder: run folders, cache and outputs (under sign-off, $SIGNOFF_DIR).
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// The benchmark of the plan's budgets (section 14) on one configuration: ngspice time, the
+    /// rest, a cache hit end to end, peak memory, and the alter loop against one ngspice process
+    /// per bias point; prints `name = value unit (budget: met or not)`. Runs in a private folder.
+    Budget {
+        config: PathBuf,
+        /// The private folder, made empty first (one that this command made, or a new or empty one).
+        #[arg(long, default_value = "build/budget")]
+        build: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
     },
     /// The sign-off bench: reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR, runs the
     /// configuration at the corner and prints every figure as `name = value`.
@@ -134,14 +148,27 @@ fn real_main(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Cmd::Run { configs, jobs, corner, pending } => {
+        Cmd::Budget { config, build, pending } => {
+            let exe = std::env::current_exe().context("the tool's own executable")?;
+            let figs = radiohbt_extract::budget::measure(&radiohbt_extract::budget::Args {
+                config: &config,
+                build: &build,
+                pending: &pending,
+                exe: &exe,
+            })?;
+            for f in figs {
+                println!("{}", f.line());
+            }
+            Ok(())
+        }
+        Cmd::Run { configs, jobs, corner, pending, build } => {
             if configs.is_empty() {
                 bail!("no configuration given");
             }
             // Every configuration is read and refused before any run.
             let cfgs: Vec<Config> = configs.iter().map(|p| load(p, &corner)).collect::<Result<_>>()?;
             let keys = radiohbt_extract::validate::pending_keys(&pending)?;
-            let ctx = RunCtx::from_env(Path::new("build"))?;
+            let ctx = RunCtx::from_env(&build)?;
             let n = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)).max(1);
             let queue = Mutex::new(cfgs.iter().collect::<Vec<_>>());
             let failures = Mutex::new(Vec::new());
