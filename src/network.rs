@@ -307,30 +307,40 @@ impl Mna {
         let n = self.size();
         let mut a = self.matrix();
         let singular = |rcond: f64| NetworkError::Singular { f, rcond };
-        // Row scaling, then column scaling, by the largest modulus.
+        // Row scaling, then column scaling, by the largest modulus, over the non-zero entries
+        // (the stamps fill some 70 of the n^2 places).
+        let zero = Complex64::new(0.0, 0.0);
+        let nz: Vec<usize> = (0..n * n).filter(|&k| a[k] != zero).collect();
+        let mut big = vec![0.0f64; n];
+        for &k in &nz {
+            big[k / n] = big[k / n].max(a[k].norm_sqr());
+        }
         let mut rs = vec![1.0; n];
-        for (i, r) in rs.iter_mut().enumerate() {
-            let m = a[i * n..(i + 1) * n].iter().map(|v| v.norm_sqr()).fold(0.0, f64::max).sqrt();
-            if m == 0.0 {
+        for (r, m) in rs.iter_mut().zip(&big) {
+            if *m == 0.0 {
                 return Err(singular(0.0));
             }
-            *r = 1.0 / m;
-            for v in &mut a[i * n..(i + 1) * n] {
-                *v *= *r;
-            }
+            *r = 1.0 / m.sqrt();
+        }
+        big.iter_mut().for_each(|m| *m = 0.0);
+        for &k in &nz {
+            a[k] *= rs[k / n];
+            big[k % n] = big[k % n].max(a[k].norm_sqr());
         }
         let mut cs = vec![1.0; n];
-        for (j, c) in cs.iter_mut().enumerate() {
-            let m = (0..n).map(|i| a[i * n + j].norm_sqr()).fold(0.0, f64::max).sqrt();
-            if m == 0.0 {
+        for (c, m) in cs.iter_mut().zip(&big) {
+            if *m == 0.0 {
                 return Err(singular(0.0));
             }
-            *c = 1.0 / m;
-            for i in 0..n {
-                a[i * n + j] *= *c;
-            }
+            *c = 1.0 / m.sqrt();
         }
-        let (lu, rcond) = factor_checked(a, n).map_err(singular)?;
+        let mut cols = vec![0.0f64; n];
+        for &k in &nz {
+            a[k] *= cs[k % n];
+            cols[k % n] += modulus(&a[k]);
+        }
+        let norm1 = cols.iter().cloned().fold(0.0, f64::max);
+        let (lu, rcond) = factor_checked(a, n, norm1).map_err(singular)?;
         let mut x = DMatrix::from_element(n, rhs.len(), Complex64::new(0.0, 0.0));
         let mut b = vec![Complex64::new(0.0, 0.0); n];
         for (col, entries) in rhs.iter().enumerate() {
@@ -362,7 +372,7 @@ fn dot(x: &[Complex64], y: &[Complex64]) -> Complex64 {
     x.iter().zip(y).fold(Complex64::new(0.0, 0.0), |s, (p, q)| s + p * q)
 }
 
-/// Factors an equilibrated matrix (row-major, n x n) and returns the factors with a
+/// Factors an equilibrated matrix (row-major, n x n; `norm1` its 1-norm) and returns the factors with a
 /// reciprocal condition number (1-norm) that is at least `RCOND_MIN`, or Err(the figure) when the
 /// true one is below `RCOND_MIN`, not a number, or a pivot column is zero (figure 0).
 ///
@@ -370,8 +380,7 @@ fn dot(x: &[Complex64], y: &[Complex64]) -> Complex64 {
 /// clears `RCOND_MIN` the system passes on it. Otherwise `||A^-1||_1` is taken exactly (every
 /// column of the inverse from the factors) and the figure is the exact one. Either way the
 /// decision is the exact figure's, and no inverse is formed for a system that is well inside.
-fn factor_checked(a: Vec<Complex64>, n: usize) -> Result<(Lu, f64), f64> {
-    let norm1 = (0..n).map(|j| (0..n).map(|i| modulus(&a[i * n + j])).sum::<f64>()).fold(0.0, f64::max);
+fn factor_checked(a: Vec<Complex64>, n: usize, norm1: f64) -> Result<(Lu, f64), f64> {
     let lu = Lu::new(a, n).ok_or(0.0)?;
     let lower = 1.0 / (norm1 * lu.inv_norm1_bound());
     if lower >= RCOND_MIN {
@@ -415,9 +424,8 @@ impl Lu {
             }
             piv[k] = p;
             if p != k {
-                for j in 0..n {
-                    a.swap(k * n + j, p * n + j);
-                }
+                let (upper, lower) = a.split_at_mut(p * n);
+                upper[k * n..(k + 1) * n].swap_with_slice(&mut lower[..n]);
             }
             let d = a[k * n + k];
             let (top, rest) = a.split_at_mut((k + 1) * n);
@@ -462,16 +470,29 @@ impl Lu {
     fn inv_norm1_bound(&self) -> f64 {
         let (n, a) = (self.n, &self.a);
         // M(U)^T y = e, forward.
+        let zero = Complex64::new(0.0, 0.0);
+        // M(U)^T y = e, forward: y_j = (1 + sum_{i<j} |u_ij| y_i) / |u_jj|, the sums gathered
+        // row by row of U.
         let mut y = vec![0.0f64; n];
-        for i in 0..n {
-            let s: f64 = (0..i).map(|j| modulus(&a[j * n + i]) * y[j]).sum();
-            y[i] = (1.0 + s) / modulus(&a[i * n + i]);
+        let mut acc = vec![0.0f64; n];
+        for j in 0..n {
+            y[j] = (1.0 + acc[j]) / modulus(&a[j * n + j]);
+            for (i, v) in a[j * n + j + 1..(j + 1) * n].iter().enumerate() {
+                if *v != zero {
+                    acc[j + 1 + i] += modulus(v) * y[j];
+                }
+            }
         }
-        // M(L)^T z = e, backward (unit diagonal).
+        // M(L)^T z = e, backward (unit diagonal): z_j = 1 + sum_{i>j} |l_ij| z_i, row by row of L.
         let mut z = vec![0.0f64; n];
-        for i in (0..n).rev() {
-            let s: f64 = (i + 1..n).map(|j| modulus(&a[j * n + i]) * z[j]).sum();
-            z[i] = 1.0 + s;
+        acc.iter_mut().for_each(|x| *x = 0.0);
+        for j in (0..n).rev() {
+            z[j] = 1.0 + acc[j];
+            for (i, v) in a[j * n..j * n + j].iter().enumerate() {
+                if *v != zero {
+                    acc[i] += modulus(v) * z[j];
+                }
+            }
         }
         let u = y.iter().cloned().fold(0.0, f64::max);
         let l = z.iter().cloned().fold(0.0, f64::max);
@@ -1160,6 +1181,11 @@ mod tests {
         assert!(y3(&el, 0.0).is_ok());
     }
 
+    /// The 1-norm of a dense matrix (row-major, n x n): the largest column sum of moduli.
+    fn norm1_dense(a: &[Complex64], n: usize) -> f64 {
+        (0..n).map(|j| (0..n).map(|i| modulus(&a[i * n + j])).sum::<f64>()).fold(0.0, f64::max)
+    }
+
     /// A 6 x 6 complex matrix with a zero in the first pivot place (so the LU must swap rows).
     fn dense6() -> Vec<Complex64> {
         let n = 6;
@@ -1232,22 +1258,23 @@ mod tests {
         let d_for = |r: f64| 4.0 * r;
         // Just above the bound: solved, on the exact figure (the factors' bound is below it).
         let d = d_for(RCOND_MIN * 1.02);
-        let (_, r) = factor_checked(m(d), 2).unwrap();
+        let (_, r) = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).unwrap();
         assert!((r / rcond(d) - 1.0).abs() < 1e-6, "{r:e} against {:e}", rcond(d));
         // Just below: refused, with its exact figure.
         let d = d_for(RCOND_MIN * 0.98);
-        let r = factor_checked(m(d), 2).err().unwrap();
+        let r = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).err().unwrap();
         assert!(r < RCOND_MIN && (r / rcond(d) - 1.0).abs() < 1e-6, "{r:e}");
         // Well inside: passed on the factors' bound, a figure at or below the true one.
         let d = d_for(1e-6);
-        let (_, r) = factor_checked(m(d), 2).unwrap();
+        let (_, r) = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).unwrap();
         assert!(r <= rcond(d) && r >= 0.5 * rcond(d), "{r:e} against {:e}", rcond(d));
         // d lost in 1 + d: an exact zero pivot, figure 0.
-        assert_eq!(factor_checked(m(1e-20), 2).err(), Some(0.0));
+        assert_eq!(factor_checked(m(1e-20), 2, norm1_dense(&m(1e-20), 2)).err(), Some(0.0));
         // A not-a-number entry is refused.
         let mut bad = m(0.5);
         bad[3] = c(f64::NAN, 0.0);
-        assert!(factor_checked(bad, 2).is_err());
+        let nb = norm1_dense(&bad, 2);
+        assert!(factor_checked(bad, 2, nb).is_err());
     }
 
     #[test]
