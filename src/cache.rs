@@ -237,15 +237,17 @@ impl Resolver<'_> {
         }
     }
 
-    /// The cards of one file with every `.include` spliced in (recursively), `.control` blocks
-    /// left out. `depth` counts the loads above this file, for the bound [`MAX_DEPTH`].
+    /// The dot cards of one file with every `.include` spliced in (recursively), `.control`
+    /// blocks left out. `depth` counts the loads above this file, for the bound [`MAX_DEPTH`].
     fn flatten(&mut self, text: &str, file: &str, dir: &Path, depth: usize) -> Result<Vec<Card>, CacheError> {
         let mut cards = Vec::new();
         let mut in_control = false;
         for (k, raw) in text.lines().enumerate() {
             let line = k + 1;
             let s = raw.trim_start();
-            if s.is_empty() || s.starts_with('*') || s.starts_with('+') || s.starts_with('$') {
+            // Only dot lines load files or open and close sections and .control blocks; element,
+            // model-parameter and comment lines are passed over unread.
+            if !s.starts_with('.') {
                 continue;
             }
             let s = strip_comment(s);
