@@ -289,28 +289,33 @@ pub fn bench_points(cfg: &Config) -> Vec<BenchPoint> {
         .collect()
 }
 
-/// The bench deck's variables with the two point lists narrowed to `p`.
+/// The bench deck's variables with the two point lists (and their counts) narrowed to `p`.
 pub fn point_vars(cfg: &Config, ctx: &RunCtx, p: BenchPoint) -> Result<BTreeMap<String, String>> {
     let mut v = runs::deck_vars(DeckKind::Bench, cfg, ctx)?;
-    let (cold, hot) = match p {
-        BenchPoint::Cold(vr) => (deck::num(vr), String::new()),
-        BenchPoint::Hot(ic) => (String::new(), deck::num(ic)),
+    let (cold, ncold, hot, nic) = match p {
+        BenchPoint::Cold(vr) => (deck::num(vr), "1", String::new(), "0"),
+        BenchPoint::Hot(ic) => (String::new(), "0", deck::num(ic), "1"),
     };
-    for (k, s) in [("cold_vr", cold), ("ic_targets", hot)] {
+    for (k, s) in [("cold_vr", cold), ("ncold", ncold.into()), ("ic_targets", hot), ("nic", nic.into())] {
         let slot = v.get_mut(k).ok_or_else(|| anyhow!("the bench deck's variables have no `{k}`"))?;
         *slot = s;
     }
     Ok(v)
 }
 
-fn point_files(kk: usize, rows: usize) -> Vec<Expected> {
-    vec![
-        Expected::record(format!("op_{kk}.txt")),
-        Expected::record(format!("show_{kk}.txt")),
-        Expected::data(format!("bias_{kk}_p1.dat"), rows),
-        Expected::data(format!("bias_{kk}_p2.dat"), rows),
-        Expected::data(format!("bias_{kk}_p3.dat"), rows),
-    ]
+impl BenchPoint {
+    fn label(self) -> String {
+        match self {
+            BenchPoint::Cold(vr) => format!("cold VR={vr} V"),
+            BenchPoint::Hot(ic) => format!("fit Ic={ic:e} A"),
+        }
+    }
+    fn cold(self) -> Option<f64> {
+        if let BenchPoint::Cold(vr) = self { Some(vr) } else { None }
+    }
+    fn target(self) -> Option<f64> {
+        if let BenchPoint::Hot(ic) = self { Some(ic) } else { None }
+    }
 }
 
 /// Runs a deck fresh (no cache) under `<root>/runs/` and returns its folder and ngspice time.
@@ -324,26 +329,16 @@ fn run_fresh(ctx: &RunCtx, kind: &str, text: &str, expected: &[Expected]) -> Res
     Ok((o.dir, o.ngspice_seconds))
 }
 
-fn record(dir: &Path, kk: usize, key: &str) -> Result<f64> {
-    let p = dir.join(format!("op_{kk}.txt"));
-    let r = runs::read_records(&p)?;
-    r.get(key).copied().ok_or_else(|| anyhow!("{}: no `{key}`", p.display()))
-}
-
-/// Checks that a per-point run (its point 0) stands at the alter loop's point `kk`: the same
-/// target current and reverse volts, and a hot point's Ic within the bias search's tolerance.
-fn same_point(alter: &Path, kk: usize, single: &Path, p: BenchPoint) -> Result<()> {
-    for key in ["r_target", "r_vr"] {
-        let (a, s) = (record(alter, kk, key)?, record(single, 0, key)?);
-        if !((a - s).abs() <= 1e-12 * a.abs().max(s.abs())) {
-            bail!("point {kk} ({p:?}): `{key}` is {a} in the alter loop and {s} in its own process");
-        }
-    }
-    if let BenchPoint::Hot(it) = p {
-        let ic = record(single, 0, "r_ic")?;
-        if !((ic / it - 1.0).abs() <= runs::IC_REL_TOL) {
-            bail!("point {kk} ({p:?}): Ic {ic} A in its own process, not within {} of {it} A", runs::IC_REL_TOL);
-        }
+/// Checks that a per-point run (its point 0) stands at the alter loop's point `kk`: both read
+/// as that point (`runs::read_point`: its reverse volts, or its target current reached within
+/// the bias search's tolerance, and the three excitations over the grid), on the same
+/// frequencies.
+fn same_point(cfg: &Config, grid: &[f64], alter: &Path, kk: usize, single: &Path, p: BenchPoint) -> Result<()> {
+    let label = p.label();
+    let a = runs::read_point(alter, kk, cfg, &label, p.cold(), p.target(), grid).with_context(|| format!("alter loop, point {kk}"))?;
+    let s = runs::read_point(single, 0, cfg, &label, p.cold(), p.target(), grid).with_context(|| format!("point {kk} in its own process"))?;
+    if a.freqs != s.freqs {
+        bail!("point {kk} ({label}): the frequencies of its own process differ from the alter loop's");
     }
     Ok(())
 }
@@ -355,9 +350,10 @@ pub struct SideBySide {
 }
 
 pub fn side_by_side(cfg: &Config, ctx: &RunCtx) -> Result<SideBySide> {
-    let rows = cfg.fit_freqs().len();
+    let grid = cfg.fit_freqs();
+    let rows = grid.len();
     let points = bench_points(cfg);
-    let all: Vec<Expected> = (0..points.len()).flat_map(|kk| point_files(kk, rows)).collect();
+    let all: Vec<Expected> = (0..points.len()).flat_map(|kk| runs::expected_point_files(kk, rows)).collect();
     let text = runs::render_deck(DeckKind::Bench, cfg, ctx)?;
     eprintln!("{}: budget: alter loop ({} points in one process)", cfg.name, points.len());
     let (alter_dir, a0) = run_fresh(ctx, "bench (alter loop)", &text, &all)?;
@@ -365,9 +361,9 @@ pub fn side_by_side(cfg: &Config, ctx: &RunCtx) -> Result<SideBySide> {
     eprintln!("{}: budget: one process per point ({} processes)", cfg.name, points.len());
     for (kk, p) in points.iter().enumerate() {
         let t = deck::render(DeckKind::Bench.template(), &point_vars(cfg, ctx, *p)?)?;
-        let (dir, s) = run_fresh(ctx, &format!("bench point {kk}"), &t, &point_files(0, rows))
-            .with_context(|| format!("bench point {kk} ({p:?}) in its own process"))?;
-        same_point(&alter_dir, kk, &dir, *p)?;
+        let (dir, s) = run_fresh(ctx, &format!("bench point {kk}"), &t, &runs::expected_point_files(0, rows))
+            .with_context(|| format!("bench point {kk} ({}) in its own process", p.label()))?;
+        same_point(cfg, &grid, &alter_dir, kk, &dir, *p)?;
         per.push(s);
     }
     eprintln!("{}: budget: alter loop again", cfg.name);
@@ -583,14 +579,20 @@ mod tests {
             let one = deck::render(DeckKind::Bench.template(), &point_vars(&c, &ctx, p).unwrap()).unwrap();
             let differ: Vec<(&str, &str)> = full.lines().zip(one.lines()).filter(|(a, b)| a != b).collect();
             assert_eq!(full.lines().count(), one.lines().count());
-            assert_eq!(differ.len(), 2, "{p:?}: {differ:?}");
-            assert!(differ.iter().all(|(a, _)| a.starts_with("compose s_coldvr values") || a.starts_with("compose s_ictgt values")));
-            let (want_cold, want_hot) = match p {
-                BenchPoint::Cold(v) => (deck::num(v), String::new()),
-                BenchPoint::Hot(i) => (String::new(), deck::num(i)),
+            assert_eq!(differ.len(), 4, "{p:?}: {differ:?}");
+            for (a, _) in &differ {
+                assert!(
+                    ["compose s_coldvr values", "compose s_ictgt values", "let s_ncold =", "let s_nic ="].iter().any(|k| a.starts_with(k)),
+                    "{p:?}: {a}"
+                );
+            }
+            let (want_cold, nc, want_hot, ni) = match p {
+                BenchPoint::Cold(v) => (deck::num(v), 1, String::new(), 0),
+                BenchPoint::Hot(i) => (String::new(), 0, deck::num(i), 1),
             };
-            assert!(one.contains(&format!("compose s_coldvr values {want_cold}\n")), "{p:?}");
-            assert!(one.contains(&format!("compose s_ictgt values {want_hot}\n")), "{p:?}");
+            assert!(one.contains(&format!("compose s_coldvr values 0 {want_cold}\n")), "{p:?}");
+            assert!(one.contains(&format!("compose s_ictgt values 0 {want_hot}\n")), "{p:?}");
+            assert!(one.contains(&format!("let s_ncold = {nc}\nlet s_nic = {ni}\n")), "{p:?}");
         }
     }
 }
