@@ -6,7 +6,8 @@
 //!
 //! 1. **Cold run** in this process against DIR's empty cache, so every deck runs: `ngspice_s`
 //!    is the sum of the ngspice processes' wall times, `rest_s` the wall time of the whole
-//!    configuration (`pipeline::run_config` and `report::write_all`) less `ngspice_s`, and
+//!    configuration (`pipeline::run_config` and `report::write_all`, and the process's one
+//!    `ngspice --version`, timed at the start as the tool check) less `ngspice_s`, and
 //!    `rest_share_pct` = 100 rest_s / ngspice_s.
 //! 2. **Alter loop against one process per bias point**, on the points and grid of the bench
 //!    deck: the bench deck as the configuration renders it (every cold point and fit current
@@ -22,7 +23,8 @@
 //! 4. **Peak memory** (max RSS from getrusage): this process through the cold run (the tool's
 //!    own peak, `RUSAGE_SELF`), the largest child process before the cache hits (`RUSAGE_CHILDREN`:
 //!    the ngspice runs of steps 1 and 2, `ngspice --version`, and the PCell script when its
-//!    record was not cached), and each cache-hit child (from `wait4`). The budget is judged on
+//!    record was not cached), and each cache-hit child (from `wait4`, which counts that child's
+//!    own waited-for child, its `ngspice --version`). The budget is judged on
 //!    the tool's cold peak plus the largest child (both resident while ngspice runs), and on
 //!    the cache-hit child.
 //!
@@ -392,7 +394,10 @@ pub fn measure(a: &Args) -> Result<Vec<Figure>> {
             bail!("budget: ${v} is set; the budgets are measured on the kit outside sign-off");
         }
     }
+    // The tool check; `ngspice --version` runs once per process, so its time joins the rest.
+    let tv = Instant::now();
     ngspice::version()?;
+    let version_s = tv.elapsed().as_secs_f64();
     ngspice::spiceinit()?;
     if !a.exe.is_file() {
         bail!("budget: the tool's executable {} is not a file", a.exe.display());
@@ -419,7 +424,7 @@ pub fn measure(a: &Args) -> Result<Vec<Figure>> {
     if !(ngs.is_finite() && ngs > 0.0) {
         bail!("budget: ngspice time {ngs} s is not a figure");
     }
-    let rest = wall - ngs;
+    let rest = wall + version_s - ngs;
     if !(rest >= 0.0) {
         bail!("budget: the whole configuration took {wall} s, less than its ngspice time {ngs} s");
     }
@@ -455,13 +460,13 @@ pub fn measure(a: &Args) -> Result<Vec<Figure>> {
     let n_pts = sbs.per_point_s.len();
     Ok(vec![
         Figure::new("ngspice_s", ngs, "s", Some(NGSPICE_MAX_S), format!("{} decks run from an empty cache, one process each", o.timing.runs))?,
-        Figure::new("rest_s", rest, "s", None, format!("wall time of the whole configuration {} s less ngspice", sig(wall)))?,
+        Figure::new("rest_s", rest, "s", None, format!("wall time of the whole configuration {} s with `ngspice --version` {} s, less ngspice", sig(wall), sig(version_s)))?,
         Figure::new("rest_share_pct", 100.0 * rest / ngs, "%", Some(REST_MAX_PCT), "of the ngspice time")?,
         Figure::new("cache_hit_s", hit_median, "s", Some(CACHE_HIT_MAX_S), format!("median of {CACHE_HIT_REPEATS} runs of `run` from spawn to exit: {each} s"))?,
         Figure::new("rss_tool_cold_mb", mb(self_kib), "MB", None, "this process through the cold run")?,
-        Figure::new("rss_largest_child_mb", mb(child_kib), "MB", None, "largest ngspice process of the cold and side-by-side runs")?,
+        Figure::new("rss_largest_child_mb", mb(child_kib), "MB", None, "largest child process of the cold and side-by-side runs: ngspice (and the PCell script where its record was not cached)")?,
         Figure::new("peak_memory_mb", mb(self_kib + child_kib), "MB", Some(MEMORY_MAX_MB), "the tool's cold peak plus the largest child, both resident while ngspice runs")?,
-        Figure::new("rss_cache_hit_mb", mb(hit_kib), "MB", Some(MEMORY_MAX_MB), "largest cache-hit `run` process")?,
+        Figure::new("rss_cache_hit_mb", mb(hit_kib), "MB", Some(MEMORY_MAX_MB), "largest cache-hit `run` process, with its own child `ngspice --version` (wait4)")?,
         Figure::new("alter_loop_s", alter_mean, "s", None, format!("bench deck, {n_pts} points in one ngspice process: {} s and {} s, mean", sig(sbs.alter_s[0]), sig(sbs.alter_s[1])))?,
         Figure::new("per_point_s", per_sum, "s", None, format!("the same {n_pts} points and grid, one ngspice process each, summed"))?,
         Figure::new("alter_ratio", alter_ratio, "", None, "per_point_s / alter_loop_s")?,

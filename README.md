@@ -42,6 +42,7 @@ fresh run folder; results are cached by content under `build/cache/`.
     radiohbt-extract check configs/*.toml                      # refuse a bad configuration, run nothing
     radiohbt-extract netlist CONFIG --name CELL -o FILE        # the cell netlist (device and wiring)
     radiohbt-extract bench --config CONFIG                     # sign-off's bench: prints name = value
+    radiohbt-extract budget CONFIG [--build DIR]               # plan 14's budgets measured on one configuration
 
 ## Documents
 
