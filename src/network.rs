@@ -380,11 +380,6 @@ fn modulus(z: &Complex64) -> f64 {
     z.norm_sqr().sqrt()
 }
 
-/// Sum of x_k y_k.
-fn dot(x: &[Complex64], y: &[Complex64]) -> Complex64 {
-    x.iter().zip(y).fold(Complex64::new(0.0, 0.0), |s, (p, q)| s + p * q)
-}
-
 /// Factors an equilibrated matrix (row-major, n x n; `norm1` its 1-norm) and returns the factors with a
 /// reciprocal condition number (1-norm) that is at least `RCOND_MIN`, or Err(the figure) when the
 /// true one is below `RCOND_MIN`, not a number, or a pivot column is zero (figure 0).
@@ -413,6 +408,24 @@ struct Lu {
     n: usize,
     a: Vec<Complex64>,
     piv: Vec<usize>,
+    /// The non-zero entries of U above the diagonal, row by row (the pivot rows' entries as
+    /// the elimination took them), for the back substitution.
+    u: Sparse,
+}
+
+/// Rows of a sparse matrix (compressed rows).
+struct Sparse {
+    ptr: Vec<usize>,
+    idx: Vec<usize>,
+    val: Vec<Complex64>,
+}
+
+impl Sparse {
+    /// Sum of row i's entries times x.
+    fn dot(&self, i: usize, x: &[Complex64]) -> Complex64 {
+        let r = self.ptr[i]..self.ptr[i + 1];
+        self.idx[r.clone()].iter().zip(&self.val[r]).fold(Complex64::new(0.0, 0.0), |s, (&j, v)| s + v * x[j])
+    }
 }
 
 impl Lu {
@@ -422,6 +435,8 @@ impl Lu {
         let zero = Complex64::new(0.0, 0.0);
         let mut piv = vec![0; n];
         let mut nz: Vec<(usize, Complex64)> = Vec::with_capacity(n);
+        let mut u = Sparse { ptr: Vec::with_capacity(n + 1), idx: Vec::new(), val: Vec::new() };
+        u.ptr.push(0);
         for k in 0..n {
             let mut p = k;
             let mut best = a[k * n + k].norm_sqr();
@@ -445,6 +460,9 @@ impl Lu {
             // The nodal systems are sparse: only the pivot row's non-zero entries update a row.
             nz.clear();
             nz.extend((k + 1..n).filter(|&j| top[k * n + j] != zero).map(|j| (j, top[k * n + j])));
+            u.idx.extend(nz.iter().map(|e| e.0));
+            u.val.extend(nz.iter().map(|e| e.1));
+            u.ptr.push(u.idx.len());
             for row in rest.chunks_exact_mut(n) {
                 if row[k] == zero {
                     continue;
@@ -456,7 +474,7 @@ impl Lu {
                 }
             }
         }
-        Some(Lu { n, a, piv })
+        Some(Lu { n, a, piv, u })
     }
 
     /// Overwrites b with the solution of A x = b.
@@ -467,11 +485,10 @@ impl Lu {
         }
         for i in 1..n {
             let (done, rest) = b.split_at_mut(i);
-            rest[0] -= dot(&a[i * n..i * n + i], done);
+            rest[0] -= a[i * n..i * n + i].iter().zip(done.iter()).fold(Complex64::new(0.0, 0.0), |s, (p, q)| s + p * q);
         }
         for i in (0..n).rev() {
-            let (head, done) = b.split_at_mut(i + 1);
-            head[i] = (head[i] - dot(&a[i * n + i + 1..(i + 1) * n], done)) / a[i * n + i];
+            b[i] = (b[i] - self.u.dot(i, b)) / a[i * n + i];
         }
     }
 
