@@ -543,8 +543,10 @@ mod tests {
     #[test]
     fn own_and_child_peaks_are_read() {
         assert!(max_rss_kib(false).unwrap() > 0);
-        time_child(Command::new("sh").args(["-c", "true"]), &std::env::temp_dir().join(format!("radiohbt-budget-{}-rss.log", std::process::id()))).unwrap();
+        let log = std::env::temp_dir().join(format!("radiohbt-budget-{}-rss.log", std::process::id()));
+        time_child(Command::new("sh").args(["-c", "true"]), &log).unwrap();
         assert!(max_rss_kib(true).unwrap() > 0);
+        std::fs::remove_file(&log).unwrap();
     }
 
     #[test]
