@@ -13,8 +13,10 @@
 //! admittances; the series elements (LB, LE, LC, RBX, RE, RCX, RCI, RBI, RBP) and the emitter
 //! junction are branches with their current as an unknown, `V(a) - V(b) - z*i = 0`, so a zero
 //! inductance or a zero series resistance is an exact short, and ie is an unknown of the system.
-//! The system is solved after row and column equilibration; a system whose reciprocal condition
-//! number (1-norm, equilibrated) is below `RCOND_MIN` is refused as singular.
+//! The system is solved after row and column equilibration by one LU factorisation with partial
+//! pivoting and one step of iterative refinement; a system whose reciprocal condition number (1-norm, equilibrated) is below
+//! `RCOND_MIN` is refused as singular (the figure is bounded from below from the LU factors and
+//! taken exactly only when that bound does not clear `RCOND_MIN`).
 
 use crate::elements::Elements;
 use nalgebra::{DMatrix, Matrix3};
@@ -279,18 +281,25 @@ impl Mna {
         self.nodes.len() + self.n_branch
     }
 
-    fn matrix(&self) -> DMatrix<Complex64> {
+    /// The system matrix, row-major (`a[r * n + c]`).
+    fn matrix(&self) -> Vec<Complex64> {
         let n = self.size();
-        let mut a = DMatrix::from_element(n, n, Complex64::new(0.0, 0.0));
+        let mut a = vec![Complex64::new(0.0, 0.0); n * n];
         for &(r, c, v) in &self.entries {
             let (r, c) = (self.index(r), self.index(c));
-            a[(r, c)] += v;
+            a[r * n + c] += v;
         }
         a
     }
 
     /// Solves A x = b for each right-hand side (a list of (unknown, value) per column), after
     /// row and column equilibration; refuses a singular or ill-conditioned system.
+    ///
+    /// One LU factorisation with partial pivoting serves every right-hand side, each solution
+    /// refined by one step (residual from the equilibrated system's entries). The reciprocal
+    /// condition number (1-norm, equilibrated) `1 / (||A||_1 ||A^-1||_1)` is bounded from below
+    /// from the factors, and taken exactly only when that bound does not clear `RCOND_MIN`
+    /// (`factor_checked`).
     fn solve(
         &self,
         f: f64,
@@ -299,61 +308,238 @@ impl Mna {
         let n = self.size();
         let mut a = self.matrix();
         let singular = |rcond: f64| NetworkError::Singular { f, rcond };
-        // Row scaling, then column scaling, by the largest modulus.
+        // Row scaling, then column scaling, by the largest modulus, over the non-zero entries
+        // (the stamps fill some 70 of the n^2 places).
+        let zero = Complex64::new(0.0, 0.0);
+        let nz: Vec<usize> = (0..n * n).filter(|&k| a[k] != zero).collect();
+        let mut big = vec![0.0f64; n];
+        for &k in &nz {
+            big[k / n] = big[k / n].max(a[k].norm_sqr());
+        }
         let mut rs = vec![1.0; n];
-        for (i, r) in rs.iter_mut().enumerate() {
-            let m = (0..n).map(|j| a[(i, j)].norm()).fold(0.0, f64::max);
-            if m == 0.0 {
+        for (r, m) in rs.iter_mut().zip(&big) {
+            if *m == 0.0 {
                 return Err(singular(0.0));
             }
-            *r = 1.0 / m;
+            *r = 1.0 / m.sqrt();
         }
-        for i in 0..n {
-            for j in 0..n {
-                a[(i, j)] *= rs[i];
-            }
+        big.iter_mut().for_each(|m| *m = 0.0);
+        for &k in &nz {
+            a[k] *= rs[k / n];
+            big[k % n] = big[k % n].max(a[k].norm_sqr());
         }
         let mut cs = vec![1.0; n];
-        for (j, c) in cs.iter_mut().enumerate() {
-            let m = (0..n).map(|i| a[(i, j)].norm()).fold(0.0, f64::max);
-            if m == 0.0 {
+        for (c, m) in cs.iter_mut().zip(&big) {
+            if *m == 0.0 {
                 return Err(singular(0.0));
             }
-            *c = 1.0 / m;
+            *c = 1.0 / m.sqrt();
         }
-        for j in 0..n {
-            for i in 0..n {
-                a[(i, j)] *= cs[j];
-            }
+        let mut cols = vec![0.0f64; n];
+        for &k in &nz {
+            a[k] *= cs[k % n];
+            cols[k % n] += modulus(&a[k]);
         }
-        let norm1 = |m: &DMatrix<Complex64>| {
-            (0..m.ncols())
-                .map(|j| (0..m.nrows()).map(|i| m[(i, j)].norm()).sum::<f64>())
-                .fold(0.0, f64::max)
-        };
-        let lu = a.clone().full_piv_lu();
-        let inv = lu.try_inverse().ok_or_else(|| singular(0.0))?;
-        let rcond = 1.0 / (norm1(&a) * norm1(&inv));
-        if rcond.is_nan() || rcond < RCOND_MIN {
-            return Err(singular(if rcond.is_finite() { rcond } else { 0.0 }));
-        }
-        let mut b = DMatrix::from_element(n, rhs.len(), Complex64::new(0.0, 0.0));
+        let norm1 = cols.iter().cloned().fold(0.0, f64::max);
+        // The equilibrated system's non-zero entries, for the residual of the refinement step.
+        let sparse: Vec<(usize, usize, Complex64)> = nz.iter().map(|&k| (k / n, k % n, a[k])).collect();
+        let (lu, rcond) = factor_checked(a, n, norm1).map_err(singular)?;
+        let mut x = DMatrix::from_element(n, rhs.len(), Complex64::new(0.0, 0.0));
+        let mut b = vec![Complex64::new(0.0, 0.0); n];
         for (col, entries) in rhs.iter().enumerate() {
+            b.iter_mut().for_each(|v| *v = Complex64::new(0.0, 0.0));
             for &(i, v) in entries {
                 let i = self.index(i);
-                b[(i, col)] += v * rs[i];
+                b[i] += v * rs[i];
             }
-        }
-        let mut x = lu.solve(&b).ok_or_else(|| singular(rcond))?;
-        for i in 0..n {
-            for col in 0..rhs.len() {
-                x[(i, col)] *= cs[i];
+            let mut y = b.clone();
+            lu.solve(&mut y);
+            // One step of iterative refinement in working precision: r = b - A y, y += A^-1 r.
+            // Partial pivoting alone left entries of Y up to 1.7e-12 off in relative terms
+            // against the closed form (tests/known_answer.rs), where the former full-pivoting
+            // solve came within 9.2e-14; with this step they come within 9.2e-14 again.
+            let mut r = b.clone();
+            for &(i, j, v) in &sparse {
+                r[i] -= v * y[j];
+            }
+            lu.solve(&mut r);
+            for i in 0..n {
+                x[(i, col)] = (y[i] + r[i]) * cs[i];
             }
         }
         if x.iter().any(|v| !v.re.is_finite() || !v.im.is_finite()) {
             return Err(singular(rcond));
         }
         Ok(x)
+    }
+}
+
+/// The modulus of a complex number, without hypot's guard against overflow (the equilibrated
+/// systems hold moduli near 1).
+fn modulus(z: &Complex64) -> f64 {
+    z.norm_sqr().sqrt()
+}
+
+/// Factors an equilibrated matrix (row-major, n x n; `norm1` its 1-norm) and returns the factors with a
+/// reciprocal condition number (1-norm) that is at least `RCOND_MIN`, or Err(the figure) when the
+/// true one is below `RCOND_MIN`, not a number, or a pivot column is zero (figure 0).
+///
+/// The figure is first bounded from below by `1 / (||A||_1 * inv_norm1_bound)`; when that bound
+/// clears `RCOND_MIN` the system passes on it. Otherwise `||A^-1||_1` is taken exactly (every
+/// column of the inverse from the factors) and the figure is the exact one. Either way the
+/// decision is the exact figure's, and no inverse is formed for a system that is well inside.
+fn factor_checked(a: Vec<Complex64>, n: usize, norm1: f64) -> Result<(Lu, f64), f64> {
+    let lu = Lu::new(a, n).ok_or(0.0)?;
+    let lower = 1.0 / (norm1 * lu.inv_norm1_bound());
+    if lower >= RCOND_MIN {
+        return Ok((lu, lower));
+    }
+    let rcond = 1.0 / (norm1 * lu.inv_norm1_exact());
+    if rcond.is_nan() || rcond < RCOND_MIN {
+        return Err(if rcond.is_finite() { rcond } else { 0.0 });
+    }
+    Ok((lu, rcond))
+}
+
+/// LU factors of a dense complex n x n matrix with partial pivoting (row interchanges),
+/// `P A = L U`: L unit lower triangular and U upper triangular, stored together row-major;
+/// `piv[k]` is the row swapped with row k at step k.
+struct Lu {
+    n: usize,
+    a: Vec<Complex64>,
+    piv: Vec<usize>,
+    /// The non-zero entries of U above the diagonal, row by row (the pivot rows' entries as
+    /// the elimination took them), for the back substitution.
+    u: Sparse,
+}
+
+/// Rows of a sparse matrix (compressed rows).
+struct Sparse {
+    ptr: Vec<usize>,
+    idx: Vec<usize>,
+    val: Vec<Complex64>,
+}
+
+impl Sparse {
+    /// Sum of row i's entries times x.
+    fn dot(&self, i: usize, x: &[Complex64]) -> Complex64 {
+        let r = self.ptr[i]..self.ptr[i + 1];
+        self.idx[r.clone()].iter().zip(&self.val[r]).fold(Complex64::new(0.0, 0.0), |s, (&j, v)| s + v * x[j])
+    }
+}
+
+impl Lu {
+    /// Factors `a` (row-major, n x n); None when a pivot column holds only zeros (or a pivot is
+    /// not finite).
+    fn new(mut a: Vec<Complex64>, n: usize) -> Option<Lu> {
+        let zero = Complex64::new(0.0, 0.0);
+        let mut piv = vec![0; n];
+        let mut nz: Vec<(usize, Complex64)> = Vec::with_capacity(n);
+        let mut u = Sparse { ptr: Vec::with_capacity(n + 1), idx: Vec::new(), val: Vec::new() };
+        u.ptr.push(0);
+        for k in 0..n {
+            let mut p = k;
+            let mut best = a[k * n + k].norm_sqr();
+            for i in k + 1..n {
+                let v = a[i * n + k].norm_sqr();
+                if v > best {
+                    best = v;
+                    p = i;
+                }
+            }
+            if !(best > 0.0 && best.is_finite()) {
+                return None;
+            }
+            piv[k] = p;
+            if p != k {
+                let (upper, lower) = a.split_at_mut(p * n);
+                upper[k * n..(k + 1) * n].swap_with_slice(&mut lower[..n]);
+            }
+            let d = a[k * n + k];
+            let (top, rest) = a.split_at_mut((k + 1) * n);
+            // The nodal systems are sparse: only the pivot row's non-zero entries update a row.
+            nz.clear();
+            nz.extend((k + 1..n).filter(|&j| top[k * n + j] != zero).map(|j| (j, top[k * n + j])));
+            u.idx.extend(nz.iter().map(|e| e.0));
+            u.val.extend(nz.iter().map(|e| e.1));
+            u.ptr.push(u.idx.len());
+            for row in rest.chunks_exact_mut(n) {
+                if row[k] == zero {
+                    continue;
+                }
+                let l = row[k] / d;
+                row[k] = l;
+                for &(j, u) in &nz {
+                    row[j] -= l * u;
+                }
+            }
+        }
+        Some(Lu { n, a, piv, u })
+    }
+
+    /// Overwrites b with the solution of A x = b.
+    fn solve(&self, b: &mut [Complex64]) {
+        let (n, a) = (self.n, &self.a);
+        for k in 0..n {
+            b.swap(k, self.piv[k]);
+        }
+        for i in 1..n {
+            let (done, rest) = b.split_at_mut(i);
+            rest[0] -= a[i * n..i * n + i].iter().zip(done.iter()).fold(Complex64::new(0.0, 0.0), |s, (p, q)| s + p * q);
+        }
+        for i in (0..n).rev() {
+            b[i] = (b[i] - self.u.dot(i, b)) / a[i * n + i];
+        }
+    }
+
+    /// An upper bound of `||A^-1||_1 <= ||U^-1||_1 ||L^-1||_1` (A^-1 = U^-1 L^-1 P). For a
+    /// triangular T, |T^-1| <= M(T)^-1 entrywise, M(T) the comparison matrix (|t_ii| on the
+    /// diagonal, -|t_ij| off it; Higham, *Accuracy and Stability of Numerical Algorithms*,
+    /// section 8.2), and M(T)^-1 >= 0, so `||T^-1||_1 <= max_i (M(T)^-T e)_i`: one real
+    /// triangular solve for U and one for L.
+    fn inv_norm1_bound(&self) -> f64 {
+        let (n, a) = (self.n, &self.a);
+        // M(U)^T y = e, forward.
+        let zero = Complex64::new(0.0, 0.0);
+        // M(U)^T y = e, forward: y_j = (1 + sum_{i<j} |u_ij| y_i) / |u_jj|, the sums gathered
+        // row by row of U.
+        let mut y = vec![0.0f64; n];
+        let mut acc = vec![0.0f64; n];
+        for j in 0..n {
+            y[j] = (1.0 + acc[j]) / modulus(&a[j * n + j]);
+            for (i, v) in a[j * n + j + 1..(j + 1) * n].iter().enumerate() {
+                if *v != zero {
+                    acc[j + 1 + i] += modulus(v) * y[j];
+                }
+            }
+        }
+        // M(L)^T z = e, backward (unit diagonal): z_j = 1 + sum_{i>j} |l_ij| z_i, row by row of L.
+        let mut z = vec![0.0f64; n];
+        acc.iter_mut().for_each(|x| *x = 0.0);
+        for j in (0..n).rev() {
+            z[j] = 1.0 + acc[j];
+            for (i, v) in a[j * n..j * n + j].iter().enumerate() {
+                if *v != zero {
+                    acc[i] += modulus(v) * z[j];
+                }
+            }
+        }
+        let u = y.iter().cloned().fold(0.0, f64::max);
+        let l = z.iter().cloned().fold(0.0, f64::max);
+        u * l
+    }
+
+    /// `||A^-1||_1` from every column of the inverse.
+    fn inv_norm1_exact(&self) -> f64 {
+        let n = self.n;
+        let mut worst = 0.0f64;
+        for j in 0..n {
+            let mut e = vec![Complex64::new(0.0, 0.0); n];
+            e[j] = Complex64::new(1.0, 0.0);
+            self.solve(&mut e);
+            worst = worst.max(e.iter().map(modulus).sum::<f64>());
+        }
+        worst
     }
 }
 
@@ -1023,6 +1209,102 @@ mod tests {
         assert!(y.iter().all(|v| v.re.is_finite() && v.im.is_finite()));
         el.alpha0 = 1.0 + 71.0 / 90.0;
         assert!(y3(&el, 0.0).is_ok());
+    }
+
+    /// The 1-norm of a dense matrix (row-major, n x n): the largest column sum of moduli.
+    fn norm1_dense(a: &[Complex64], n: usize) -> f64 {
+        (0..n).map(|j| (0..n).map(|i| modulus(&a[i * n + j])).sum::<f64>()).fold(0.0, f64::max)
+    }
+
+    /// A 6 x 6 complex matrix with a zero in the first pivot place (so the LU must swap rows).
+    fn dense6() -> Vec<Complex64> {
+        let n = 6;
+        let mut a = vec![c(0.0, 0.0); n * n];
+        for i in 0..n {
+            for j in 0..n {
+                let re = ((i * 7 + j * 3) % 5) as f64 - 2.0 + if i == j { 0.3 } else { 0.0 };
+                let im = ((i + 2 * j) % 4) as f64 * 0.25;
+                a[i * n + j] = c(re, im);
+            }
+        }
+        a[0] = c(0.0, 0.0);
+        a
+    }
+
+    fn matvec(a: &[Complex64], n: usize, x: &[Complex64]) -> Vec<Complex64> {
+        (0..n).map(|i| (0..n).map(|j| a[i * n + j] * x[j]).sum()).collect()
+    }
+
+    #[test]
+    fn lu_solves() {
+        let (a, n) = (dense6(), 6);
+        let lu = Lu::new(a.clone(), n).unwrap();
+        assert!(lu.piv[0] != 0, "the zero first pivot was not swapped");
+        let want: Vec<Complex64> = (0..n).map(|j| c(j as f64 + 1.0, -(j as f64) * 0.5)).collect();
+        let mut b = matvec(&a, n, &want);
+        lu.solve(&mut b);
+        for (x, w) in b.iter().zip(&want) {
+            assert!((x - w).norm() < 1e-12, "{x} against {w}");
+        }
+        // A zero column has no pivot.
+        let mut z = a.clone();
+        for i in 0..n {
+            z[i * n + 2] = c(0.0, 0.0);
+        }
+        assert!(Lu::new(z, n).is_none());
+    }
+
+    #[test]
+    fn inverse_norm_bound_is_not_below_the_norm() {
+        // The test matrix, and the row-equilibrated nodal systems of the synthetic network at
+        // three frequencies (with and without the substrate branch).
+        let mut cases = vec![(dense6(), 6)];
+        for (f, sub) in [(1e9, true), (1e11, true), (3e11, false)] {
+            let m = stamp(&synthetic(), f, sub);
+            let n = m.size();
+            let mut a = m.matrix();
+            for i in 0..n {
+                let r = a[i * n..(i + 1) * n].iter().map(|v| v.norm()).fold(0.0, f64::max);
+                a[i * n..(i + 1) * n].iter_mut().for_each(|v| *v /= r);
+            }
+            cases.push((a, n));
+        }
+        for (k, (a, n)) in cases.into_iter().enumerate() {
+            let lu = Lu::new(a, n).unwrap();
+            let (bound, exact) = (lu.inv_norm1_bound(), lu.inv_norm1_exact());
+            assert!(bound >= exact * (1.0 - 1e-12), "case {k}: bound {bound:e} below the norm {exact:e}");
+        }
+    }
+
+    #[test]
+    fn condition_bound_just_either_side() {
+        // [[1, 1], [1, 1 + d]]: ||A||_1 = 2 + d, ||A^-1||_1 = (2 + d)/d, rcond = d/(2 + d)^2.
+        // The factors' bound is ||U^-1||_1 ||L^-1||_1 <= (2/d) 2, half the figure or less.
+        let m = |d: f64| vec![c(1.0, 0.0), c(1.0, 0.0), c(1.0, 0.0), c(1.0 + d, 0.0)];
+        let rcond = |d: f64| {
+            let d = (1.0 + d) - 1.0; // as stored
+            d / ((2.0 + d) * (2.0 + d))
+        };
+        let d_for = |r: f64| 4.0 * r;
+        // Just above the bound: solved, on the exact figure (the factors' bound is below it).
+        let d = d_for(RCOND_MIN * 1.02);
+        let (_, r) = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).unwrap();
+        assert!((r / rcond(d) - 1.0).abs() < 1e-6, "{r:e} against {:e}", rcond(d));
+        // Just below: refused, with its exact figure.
+        let d = d_for(RCOND_MIN * 0.98);
+        let r = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).err().unwrap();
+        assert!(r < RCOND_MIN && (r / rcond(d) - 1.0).abs() < 1e-6, "{r:e}");
+        // Well inside: passed on the factors' bound, a figure at or below the true one.
+        let d = d_for(1e-6);
+        let (_, r) = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).unwrap();
+        assert!(r <= rcond(d) && r >= 0.5 * rcond(d), "{r:e} against {:e}", rcond(d));
+        // d lost in 1 + d: an exact zero pivot, figure 0.
+        assert_eq!(factor_checked(m(1e-20), 2, norm1_dense(&m(1e-20), 2)).err(), Some(0.0));
+        // A not-a-number entry is refused.
+        let mut bad = m(0.5);
+        bad[3] = c(f64::NAN, 0.0);
+        let nb = norm1_dense(&bad, 2);
+        assert!(factor_checked(bad, 2, nb).is_err());
     }
 
     #[test]
