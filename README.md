@@ -43,6 +43,20 @@ fresh run folder; results are cached by content under `build/cache/`.
     radiohbt-extract netlist CONFIG --name CELL -o FILE        # the cell netlist (device and wiring)
     radiohbt-extract bench --config CONFIG                     # sign-off's bench: prints name = value
     radiohbt-extract budget CONFIG [--build DIR]               # plan 14's budgets measured on one configuration
+    radiohbt-extract synth --seed S --draws N [-j N]           # synthetic networks drawn and extracted: a score, never a gate
+
+A run that stops at a step (a refused configuration, a failed ngspice run, an extraction step or an
+invariant that the later steps rest on) says the step and why, and exits non-zero; a bias point whose
+model misses the 5 % unseen-point bound is left out of the written elements and stands in
+`misses.txt` by name with its error.
+
+## Test inputs
+
+`tests/cases/` holds what the project writes itself: the twelve robustness configurations
+(`tests/cases/robust/`, drawn by `python3 scripts/robust_cases.py`, seed in the script; each must
+reach a verdict that agrees with its `case:` row of `signoff/pending`), small ngspice decks with
+their logs (`tests/cases/ngspice/`) and the wrdata samples (`tests/cases/wrdata/`).
+`tests/fixtures/` holds records made from the kit's npn13G2 PCell.
 
 ## Documents
 

@@ -180,7 +180,8 @@ step corrects, and the area ratio for Cbci/Cbcx. Here:
 - Cbci/Cbcx is the area ratio from the geometry of the device as simulated (`docs/geometry.md`):
   0.375 from the PCell's BiWind outline at Nx = 1, le 0.9 um, we 0.07 um. The card's CJC/CJEP is
   0.430. Effect on the gate: the run with the bench deck's le doubled (fault emitter_length_doubled)
-  took ratio 0.429 and gave z_unseen 2.30% against 1.82% at 0.375.
+  took ratio 0.429 and gave z_unseen 2.30% against 1.82% at 0.375 (runs at commit 1689b81, before
+  the cold window and second pad method of section 3 changed).
 - RCX and RBP come from port 3: `Re(Z22-Z23)` and `Re(Z33-Z23)` (less its substrate share, see 3.1)
   are two equations in RCX and RBP with determinant ki. The other closure at hand, the paper's
   area rule for the resistances behind the junctions (RBP·Cbcx = RCI·Cbci, as the paper's eq.
@@ -245,19 +246,20 @@ where 1 - alpha0 (about 0.0012 to 0.0021 here) is far below what the band resolv
 alpha0/(1 - alpha0) came out 49 to 331 against the instance's gm/gpi of 265 to 812 (second review,
 finding 4), while the DC value gives 470 to 854, within a factor of 1.43 (project goal
 beta_ratio_worst <= 2, and alpha0_max below 1). With the DC alpha0 the worst unseen error went
-from 1.76% (at 20 uA) to 1.82% (at 2.5 mA), and every current below 1.2 mA fell under 1%.
+from 1.76% (at 20 uA) to 1.82% (at 2.5 mA), and every current below 1.2 mA fell under 1% (runs at
+commit 1689b81).
 
 ### 4.3 RE (Figs. 4 and 5) and the RE iteration
 
 The paper takes RE as the intercept of RE + re against 1/Ic. On VBIC, re = n Vt/Ic (1 + Ic/IKF)
 near the knee, so that line's intercept also holds n Vt/IKF, about 11 Ohm at IKF = 2.25 mA (second
 review, finding 1): here its intercept is 38.6 Ohm. RE is therefore the intercept of RE + re
-against 1/gm (the instance's gm at each bias, which the bench records), 29.30 Ohm; the instance's
+against 1/gm (the instance's gm at each bias, which the bench records), 29.31 Ohm; the instance's
 re plus the wiring is 29.52 Ohm. RE + re at each point is RE plus the low-frequency limit of
 1/Re(1/ze) (a line against w^2) from the peel. The paper's line against k·Tj/(q·Ic), Tj from the
 subcircuit's thermal node, stays: its slope is the ideality n (1.021) and it is row re_line (worst
-residual 0.89% of the values); re at the lowest fit current from it, n k Tj/(q Ic), against 1/gm
-there is row re_vs_gm (0.98%). Re(Z11-Z12) against the same abscissa is in the report beside it:
+residual 0.90% of the values); re at the lowest fit current from it, n k Tj/(q Ic), against 1/gm
+there is row re_vs_gm (0.99%). Re(Z11-Z12) against the same abscissa is in the report beside it:
 it is the base branch and gives no RE.
 
 Window rule (both lines): from the lowest fit current up, while each local slope stays within 2%
@@ -294,7 +296,7 @@ included) and at every frequency for the unseen currents (59 each). Elements at 
 come from its two neighbouring fit currents by linear interpolation in 1/Ic of re and re·Cbe (both
 linear in 1/Ic by the paper's Fig. 5), and of RBI, Cbci, 1/Rbci, alpha0, tauA, Ccs, Rsub, Csub.
 Row z_unseen is the worst over every checked point not named on the committed pending list (second
-review, finding 2), so a new miss fails the row until it is listed by name. Result: worst 1.82%
+review, finding 2), so a new miss fails the row until it is listed by name. Result: worst 1.77%
 (Z22 at 2.5 mA); all 10 fit currents written.
 
 ## 7. The thermal rule (finding D7)

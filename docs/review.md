@@ -14,7 +14,7 @@ what it showed. "Run" means `radiohbt-extract run configs/npn13g2_nx1_typ.toml` 
 | D5 | substrate branch topology, bias and node | three-port in every run; bn-open two-port for the paper's steps (`twoport::z2_bn_open`); the branch per bias from port 3 (`extract::substrate`) | Rsub 386-400 Ohm, Csub 21.3-21.5 fF, Ccs 1.105-1.119 fF over the fit currents (subcircuit: 400 Ohm, 21.5 fF) |
 | D6 | the paper's transport form non-causal | m is a configuration input (0 for this card, td = 0 at sw_nqs = 0); the network takes a single-pole alpha with tauD = 0 | tauA 0.26 ps to 3.7 ps, all >= 0; the delay split and row tauc_causal are not built (pending) |
 | D7 | grid inside the thermal tail | twin deck `decks/twin.sp.tpl`; `pipeline::tests::thermal_rule_names_the_lowest_passing_frequency` | 0.084% at 10 GHz; lowest passing 3.98 GHz; a start just past the bound is refused naming it |
-| D8 | RE-iteration cap equal to the bound | cap 50 by count, no step count when not converged (`hot::re_iteration`) | converged in 3 steps; the case of a loop that does not converge has no test of its own yet (listed below) |
+| D8 | RE-iteration cap equal to the bound | cap 50 by count, no step count when not converged (`hot::iterate_re`); test `hot::tests::an_oscillating_re_iteration_stops_at_the_cap_without_a_step_count` | converged in 3 steps on the shipped configuration; the oscillating case stops at 50 with steps absent and last abs(dRE) 0.4 Ohm |
 | D9 | bias search stalls | clamped secant on (VBE, ln Ic), cap 40, steps per point (`decks/bench.sp.tpl`); `tests/decks.rs` target 1e-30 A fails by name | 2 or 3 steps at every point, Ic within 6.1e-5 of target |
 | D10 | alpha0 magnifies printing error | every value written with 17 significant digits (`deck::num`, the network template) | playback of the network template against the nodal model 5.5e-14 (tests/network_playback.rs); the subcircuit writer itself is not built (pending) |
 | D11 | le doubled could move nothing | area ratio from the geometry read back from the bench deck's instance line (`deck::instance_geometry`, `geometry::area_ratio`); row deck_agreement | fault `emitter_length_doubled`: deck_mismatches 1 (ratio 0.429 against 0.375) |
@@ -42,7 +42,7 @@ what it showed. "Run" means `radiohbt-extract run configs/npn13g2_nx1_typ.toml` 
 |---|---|---|---|
 | z12_z21_exchanged | `twoport::z2_bn_open` | re_below_cold: the first RE, 204.2 Ohm, lies above the cold Re(Z12) saturation, 83.3 Ohm; the chain stops and prints the margin | re_margin_ohm -120.9 |
 | ic_scaled_1000 | `hot::re_lines`, the k Tj/(q Ic) abscissa | re_vs_gm | 98,919% |
-| pad_admittance_added | `twoport::deembed_y3` | deembed_residual (project row) | 200% of Cpce |
+| pad_admittance_added | `twoport::deembed_y3` | deembed_open (project row): the open structure through deembed_y3 | 200% of its admittance |
 | emitter_length_doubled | `decks/bench.sp.tpl` (value filled in `runs.rs`) | deck_agreement | 1 |
 
 Values from `signoff run signoff/radiohbt.toml` (build/signoff/radiohbt/faults/*/run/.../command.log).
@@ -50,19 +50,33 @@ Sign-off names the first failing row of a fault run: for the two faults that sto
 a row that the stop left unmeasured (w_im_z_linear, cold_saturation); the rows above fail on the
 values shown, which the command logs hold.
 
+## Repair: every wiring and emitter count runs to a verdict (issue 6)
+
+Runs named here are `radiohbt-extract run` on the configuration named, on this machine, at the commit
+that closes the issue; "scaled by Nx" means the shipped configuration with `nx` and every current
+multiplied by Nx.
+
+| id | finding | test or run | what it showed |
+|---|---|---|---|
+| R1 | A changed wiring resistance stopped the run: a singular-matrix warning inside gmin stepping voided the bench. Cause: at the cold points ngspice's direct Newton iteration, started from the junctions' critical voltages, fails at near-zero current, so every analysis of the 25 cold points (100 of the bench's 159) went through gmin stepping, where some wirings meet a singular matrix before a later method completes. | cold points flag the instance `off` (start from zero junction voltages; equations unchanged), `decks/bench.sp.tpl`; the log scan reads each operating point's stepping sequences in order (`ngspice::tests::a_recovered_gmin_sequence_is_kept_and_counted`, `a_failed_homotopy_fails`, `a_warning_with_no_completion_after_it_fails`, `stepping_rules_just_past_each`, on the real logs of `tests/cases/ngspice/`); each operating point judged on its own terms (`runs::tests::an_operating_point_is_judged_on_its_own_terms`, `terminal_currents_that_do_not_sum_to_zero_fail`, `a_cold_point_off_its_volts_fails_by_name`); kept warnings in report.md (`tests/decks.rs` `kept_warnings_travel_with_a_cache_hit`) | shipped bench log: 100 gmin sequences before, 0 after; figures unchanged to 9.6e-7 relative. Wirings rb/re/rc 5.0/1.5/2.5, 8.0/0.5/1.0, rc 2.2 alone, and rb 10, re 0.2, rc 6 with lb 60 pH: written, worst z_unseen 1.75 %, 1.76 %, 1.76 %, 4.69 %; terminal currents sum to at most 1.8e-15 A over 19 configurations; no warning kept in the shipped configuration's four runs |
+| R2 | Nx >= 3 stopped at the pads step: the de-embedding figure read the device's own C-E admittance with bn open, which grows with the junction capacitances. | row `deembed_open` replaces `deembed_residual`: the open structure through `deembed_y3` with the pads found (`pads::tests::the_open_structure_deembeds_to_nothing_and_a_wrong_sign_reads_200_percent`, `..._takes_the_worst_frequency_in_both_orders_...`, `..._refuses_missing_or_garbled_input`); the old figure printed as `device_cce_pct` | shipped: 4.8e-14 % (bound 0.01 %), device_cce 0.0041 %; fault pad_admittance_added reads 200 %. Scaled by Nx with the shipped wiring: Nx 2 written (0 misses); Nx 3 written with 3 misses (5.03 % to 5.40 %); Nx 4 written with 11 of 13 points missing (5.70 % to 7.48 %); Nx 6 all 13 miss (6.66 % to 11.66 %); Nx 8 stops at the hot step (RE + re against kTj/(q Ic): 4 currents in the window); Nx 10 stops at the hot step (RE + re against 1/gm: 4 currents) |
+| R3 | Budgets unmet and not on the list; the alter loop never measured against one process per point. | `radiohbt-extract budget CONFIG`; `src/network.rs`: one LU per nodal solve, no inverse, condition from a bound off the LU factors (exact below RCOND_MIN), one step of iterative refinement; the cache resolver reads dot lines only | shipped, 8 cores, load about 3: ngspice 0.562 s (budget 3 s, met), rest 0.116 s = 20.7 % of ngspice (budget 5 %, not met: `budget:rest_share_pct` on the pending list), cache hit 0.153 s median of 5 (budget 0.3 s, met; 0.30 s to 0.34 s before), peak memory 19.9 MB (met), alter loop 0.309 s against 1.309 s for 35 processes of one point: ratio 4.24. A cache hit's instructions (callgrind) fell from 1,463 M to 532 M; what is left: nodal solves 41 %, wrdata parsing 26 %, cache hashing 15 % |
+| R4 | The pad_admittance_added patch said a specification row must fail. | the patch's first lines name `deembed_open` | sign-off's fault run fails that row on its value |
+| R5 | Project-written inputs sat in tests/fixtures. | `tests/cases/wrdata/`, `tests/cases/ngspice/`, `tests/cases/robust/` | `tests/fixtures/` holds only the PCell records |
+| R6 | D8 had no case. | see D8 | |
+| R7 | Synthetic draws: the substrate step refused networks it could extract, and elements jumped with the cold bias grid; a small B-E grading sent Cbeo 29 % off. | `radiohbt-extract synth` (`src/synth.rs`, docs/method.md section 10); one cold window for every cold point (`cold::tests::the_cold_window_is_the_same_for_every_cold_point`, `known_answer` `moving_the_cold_grid_makes_no_element_jump`); five-point differences in the second pad method (`second_pad_method_is_fourth_order_in_the_step`); the port-3 window by w Rsub Csub from a first estimate (`port3_window_moves_up_for_a_small_rsub_csub_and_holds_five_points_at_least`); Rbci from the intercept of Re(1/zbc) against w^2 | `synth --seed S --draws 6` for S = 1 to 6: 36 of 36 draws ok (element error within twice its prediction, rebuilt Z within 0.18 %); worst element RBP -10.6 % (seed 4), predicted by the port-3 line. `--seed 7 --draws 100`: 100 ok, worst RCI -14.5 %. Shipped: Cbeo 0.2072 fF and Cbco 0.5903 fF against the instance's 0.2071 fF and 0.5900 fF; z_unseen 1.77 % |
+| R8 | Robustness cases: twelve wirings, VCB 0 V to 1 V and Nx 1 to 10 scaled by Nx. | `tests/robustness.rs` against the `case:` rows of `signoff/pending` | 5 written (worst 1.68 % to 4.69 %), 2 miss (robust_06 7 of 13, robust_12 4 of 13), 5 stop (robust_01 and robust_04 at the hot 1/gm window, robust_08 and robust_09 at the cold step, see the rows); 12 cases in 4 s to 6 s on 8 cores |
+| P8 | The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder, so two geometry draws at once failed. | each draw in a temporary folder of its own (`geometry::tests::draws_side_by_side_do_not_disturb_each_other`, which fails without it) | six draws side by side pass |
+| P9 | VCB = 0 V could not be configured (a reverse cold point at VCB was required). | VCB = 0 V is the zero-bias cold point (`config::tests::cold_points_must_be_even_and_hold_the_hot_vcb`) | the shipped configuration at VCB 0 V: written, worst z_unseen 1.64 % |
+
 ## Listed misses and open points
 
-- D8 has no synthetic case of a loop that oscillates: the cap's behaviour (no step count, last
-  |dRE| printed) is in the code and unexercised by a test.
 - Topology floor: at 2.5 mA with bn open, network (c) reads 3.3026% against the full network's
   3.3031% (the same Z12 entry at 10 GHz, where RBP has no effect); the test bounds only the full
   network at 5%, so this is recorded, not asserted.
 - The band from 300 GHz to 1 THz: a configuration with stop = 1e12 fails the hot step (RE + re
   against 1/gm: the local slope holds over 2 currents), because the emitter block's line against
   w^2 spans a band where Re(1/ze) no longer follows w^2; on the pending list.
-- Budgets (plan 14), measured once with the release build while another build ran: one
-  configuration from an empty cache 4.5 s, of which ngspice 3.4 s (budget 3 s) and the rest 1.1 s
-  (budget 5% of ngspice); a cache hit 0.30 s to 0.45 s (budget 0.3 s); memory 14 MB (budget
-  200 MB). Not met: ngspice time and the rest's share; not yet profiled.
+- Budgets (plan 14): see R3 above; the one unmet stands on `signoff/pending`.
 - `showmod`'s resistances are at tnom while the instance runs up to 40.7 K hot at 2.5 mA: the VBIC
   comparison (plan 8.2, not built) will need them at the junction temperature.
