@@ -90,9 +90,19 @@ fn load(p: &Path, corner: &Option<String>) -> Result<Config> {
 }
 
 fn run_one(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<()> {
-    let o = match pipeline::run_config(cfg, ctx, pending)? {
-        pipeline::Run::Done(o) => o,
-        pipeline::Run::Stopped { reason, .. } => bail!("{reason}"),
+    let dir = pipeline::out_dir(ctx, cfg);
+    // A run that stops, at an invariant or on an error, leaves `stopped.txt` with the reason and
+    // the figures measured up to there in place of the outputs of an earlier run.
+    let o = match pipeline::run_config(cfg, ctx, pending) {
+        Ok(pipeline::Run::Done(o)) => o,
+        Ok(pipeline::Run::Stopped { reason, figures }) => {
+            radiohbt_extract::report::write_stopped(&dir, &cfg.name, &cfg.corner.hbt, &reason, &figures)?;
+            bail!("{reason} (see {})", dir.join(radiohbt_extract::report::STOPPED).display());
+        }
+        Err(e) => {
+            radiohbt_extract::report::write_stopped(&dir, &cfg.name, &cfg.corner.hbt, &format!("{e:#}"), &[])?;
+            return Err(e.context(format!("see {}", dir.join(radiohbt_extract::report::STOPPED).display())));
+        }
     };
     radiohbt_extract::report::write_all(&o, pending)?;
     let missed: Vec<String> = o.checks.iter().filter(|c| !c.passes()).map(|c| format!("{} {:.3}%", c.name, c.worst)).collect();

@@ -10,7 +10,7 @@ what it showed. "Run" means `radiohbt-extract run configs/npn13g2_nx1_typ.toml` 
 | D1 | wrdata repeats its header | `wrdata::tests` (the committed `tests/cases/wrdata/rc_ac_twice.dat`, written with appendwrite, refused at its second header); the decks write `bias_{kk}_p{1,2,3}.dat`; `tests/decks.rs` checks the exact file set (a missing, short or extra file fails the run) | refused by line; the bench run's 105 files parse |
 | D2 | shared or reused run folders | `ngspice::new_run_dir` (key, process id and a process-wide counter, created with create_dir); `tests/decks.rs` runs two identical decks side by side; `cache::tests` (four puts of one key from four threads; a changed, missing or extra file in an entry deletes it) | distinct folders; entries written by rename with a manifest |
 | D3 | the 1/Ic line through the knee and the heat | abscissa k Tj/(q Ic) with Tj from v(xq.t); window rule `hot::tests::window_stops_at_the_first_bend_past_two_percent`; RE taken against 1/gm (second review, case 1) | the k Tj/(q Ic) line's intercept is 38.6 Ohm, the 1/gm line's 29.30 Ohm, the instance's re plus wiring 29.52 Ohm; re_line 0.89%, re_below_cold margin 54 Ohm |
-| D4 | Ic x 1000 could not fail a row | fault `ic_scaled_1000` (re_vs_gm reads n k Tj/(q Ic) at the measured Ic) | re_vs_gm 98,919% under the fault against 0.98% clean (fault run in a copy) |
+| D4 | Ic x 1000 could not fail a row | fault `ic_scaled_1000` (re_vs_gm reads n k Tj/(q Ic) at the measured Ic) | re_vs_gm 98,911% under the fault against 0.99% clean (fault run in a copy) |
 | D5 | substrate branch topology, bias and node | three-port in every run; bn-open two-port for the paper's steps (`twoport::z2_bn_open`); the branch per bias from port 3 (`extract::substrate`) | Rsub 386-400 Ohm, Csub 21.3-21.5 fF, Ccs 1.105-1.119 fF over the fit currents (subcircuit: 400 Ohm, 21.5 fF) |
 | D6 | the paper's transport form non-causal | m is a configuration input (0 for this card, td = 0 at sw_nqs = 0); the network takes a single-pole alpha with tauD = 0 | tauA 0.26 ps to 3.7 ps, all >= 0; the delay split and row tauc_causal are not built (pending) |
 | D7 | grid inside the thermal tail | twin deck `decks/twin.sp.tpl`; `pipeline::tests::thermal_rule_names_the_lowest_passing_frequency` | 0.084% at 10 GHz; lowest passing 3.98 GHz; a start just past the bound is refused naming it |
@@ -41,7 +41,7 @@ what it showed. "Run" means `radiohbt-extract run configs/npn13g2_nx1_typ.toml` 
 | fault | where | caught by | value under the fault |
 |---|---|---|---|
 | z12_z21_exchanged | `twoport::z2_bn_open` | re_below_cold: the first RE, 204.2 Ohm, lies above the cold Re(Z12) saturation, 83.3 Ohm; the chain stops and prints the margin | re_margin_ohm -120.9 |
-| ic_scaled_1000 | `hot::re_lines`, the k Tj/(q Ic) abscissa | re_vs_gm | 98,919% |
+| ic_scaled_1000 | `hot::re_lines`, the k Tj/(q Ic) abscissa | re_vs_gm | 98,911% |
 | pad_admittance_added | `twoport::deembed_y3` | deembed_open (project row): the open structure through deembed_y3 | 200% of its admittance |
 | emitter_length_doubled | `decks/bench.sp.tpl` (value filled in `runs.rs`) | deck_agreement | 1 |
 
