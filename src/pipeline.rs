@@ -51,6 +51,10 @@ pub struct Outcome {
     /// The reference points (target current, data), for the Touchstone files.
     #[serde(skip)]
     pub reference: Vec<(f64, Point)>,
+    /// Each fit current's rebuilt network over its reference grid, as the proof solved it, for
+    /// the Touchstone files.
+    #[serde(skip)]
+    pub rebuilt: Vec<validate::Rebuilt>,
 }
 
 pub fn to_point(s: &Sweep) -> Point {
@@ -204,7 +208,8 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run>
         .iter()
         .map(|s| Ok((s.op.ic_target.ok_or_else(|| anyhow!("{}: reference point without a target", s.op.label))?, to_point(s))))
         .collect::<Result<_>>()?;
-    let checks = validate::check_all(&extraction.hot, &cfg.bias.ic, &cfg.bias.ic_unseen, &refs, &cfg.fit_freqs())?;
+    let (checks, rebuilt) =
+        validate::check_all_rebuilt(&extraction.hot, &cfg.bias.ic, &cfg.bias.ic_unseen, &refs, &cfg.fit_freqs())?;
     let z_unseen = validate::z_unseen_figure(&checks, &cfg.name, pending)?;
     let deck_mismatches = validate::deck_mismatches(
         &crate::deck::device_lines(&bench.deck_text)?,
@@ -226,6 +231,7 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run>
         solver_warnings: [&twin, &open, &bench, &reference].iter().map(|r| (r.kind.clone(), r.log.clone())).collect(),
         out_dir: out_dir(ctx, cfg),
         reference: refs,
+        rebuilt,
     })))
 }
 

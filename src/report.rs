@@ -73,17 +73,15 @@ pub fn write_all(o: &Outcome, pending: &[String]) -> Result<()> {
     }
     std::fs::write(dir.join("misses.txt"), m)?;
     // Touchstone: the reference deck's two-port (bn on the emitter) and the rebuilt network's,
-    // over the reference grid, one pair of files per written bias point.
-    for (h, c) in &written {
-        let Some((_, r)) = o.reference.iter().find(|(t, _)| c.name == format!("ic={t:e}")) else {
-            anyhow::bail!("{}: no reference data for the Touchstone files", c.name);
-        };
-        let mut sb = Vec::new();
-        let mut sr = Vec::new();
-        for (f, y3) in r.freqs.iter().zip(&r.y3) {
+    // over the reference grid, one pair of files per written bias point. The rebuilt network is
+    // the one the proof solved for the bias point's check, at the same frequencies.
+    for (_, c) in &written {
+        let (r, rb) = touchstone_data(&c.name, &o.reference, &o.rebuilt)?;
+        let mut sb = Vec::with_capacity(r.freqs.len());
+        let mut sr = Vec::with_capacity(r.freqs.len());
+        for (y3, yn) in r.y3.iter().zip(&rb.y3) {
             sb.push(crate::twoport::y_to_s(&crate::twoport::y2_bn_grounded(y3), crate::touchstone::Z0)?);
-            let yn = crate::network::y3(&h.elements, *f)?;
-            sr.push(crate::twoport::y_to_s(&crate::twoport::y2_bn_grounded(&yn), crate::touchstone::Z0)?);
+            sr.push(crate::twoport::y_to_s(&crate::twoport::y2_bn_grounded(yn), crate::touchstone::Z0)?);
         }
         let tag = c.name.replace('=', "");
         let head = format!("{} {} hbt_{}, bn on the emitter", c.name, o.config, o.corner);
@@ -92,6 +90,26 @@ pub fn write_all(o: &Outcome, pending: &[String]) -> Result<()> {
     }
     std::fs::write(dir.join("report.md"), report_md(o, &written.iter().map(|(h, c)| (h.label.clone(), c.name.clone())).collect::<Vec<_>>()))?;
     Ok(())
+}
+
+/// The reference data and the rebuilt network of the bias point `name` (`ic=<target>`), on the
+/// same frequencies; a point missing from either, or a rebuilt sweep on other frequencies, is an
+/// error.
+fn touchstone_data<'a>(
+    name: &str,
+    reference: &'a [(f64, crate::extract::Point)],
+    rebuilt: &'a [crate::validate::Rebuilt],
+) -> Result<(&'a crate::extract::Point, &'a crate::validate::Rebuilt)> {
+    let Some((_, r)) = reference.iter().find(|(t, _)| name == format!("ic={t:e}")) else {
+        anyhow::bail!("{name}: no reference data for the Touchstone files");
+    };
+    let Some(rb) = rebuilt.iter().find(|b| b.name == name) else {
+        anyhow::bail!("{name}: no rebuilt network for the Touchstone files");
+    };
+    if rb.freqs != r.freqs || rb.y3.len() != r.freqs.len() {
+        anyhow::bail!("{name}: the rebuilt network's frequencies are not the reference data's");
+    }
+    Ok((r, rb))
 }
 
 fn report_md(o: &Outcome, written: &[(String, String)]) -> String {
@@ -245,6 +263,26 @@ pub fn write_if_changed(path: &Path, text: &str) -> Result<()> {
 mod tests {
     use super::*;
     use crate::ngspice::{KeptWarning, LogScan, Stepping, SteppingRun};
+
+    #[test]
+    fn touchstone_data_pairs_reference_and_rebuilt_by_name_and_frequency() {
+        use crate::validate::Rebuilt;
+        let el = crate::extract::testdata::elements();
+        let p = |ic: f64| crate::extract::testdata::point(&el, ic);
+        let reference = vec![(2e-4, p(2e-4)), (4e-4, p(4e-4))];
+        let rb = |name: &str, freqs: Vec<f64>| Rebuilt { name: name.into(), y3: reference[1].1.y3[..freqs.len()].to_vec(), freqs };
+        let f = reference[1].1.freqs.clone();
+        let rebuilt = vec![rb("ic=2e-4", f[1..].to_vec()), rb("ic=4e-4", f.clone())];
+        let (r, b) = touchstone_data("ic=4e-4", &reference, &rebuilt).unwrap();
+        assert_eq!((r.ic, b.name.as_str()), (4e-4, "ic=4e-4"));
+        // Other frequencies (one fewer), no rebuilt sweep, no reference point: each refused.
+        let e = touchstone_data("ic=2e-4", &reference, &rebuilt).unwrap_err().to_string();
+        assert!(e.contains("frequencies are not the reference data's"), "{e}");
+        let e = touchstone_data("ic=4e-4", &reference, &rebuilt[..1]).unwrap_err().to_string();
+        assert!(e.contains("ic=4e-4: no rebuilt network"), "{e}");
+        let e = touchstone_data("ic=3e-4", &reference, &rebuilt).unwrap_err().to_string();
+        assert!(e.contains("ic=3e-4: no reference data"), "{e}");
+    }
 
     #[test]
     fn solver_warnings_section_counts_per_run_and_lists_each_line() {

@@ -7,7 +7,7 @@
 use crate::elements::Elements;
 use crate::extract::{HotResult, Point};
 use crate::fit::{interp_inv_ic_vec, worst};
-use crate::twoport::{C64, M2, y_to_z, y2_bn_grounded};
+use crate::twoport::{C64, M2, M3, y_to_z, y2_bn_grounded};
 use serde::Serialize;
 use std::collections::BTreeMap;
 
@@ -98,12 +98,30 @@ pub fn compare(el: &Elements, r: &Point, idx: &[usize]) -> Result<[f64; 4], Vali
     if idx.is_empty() {
         return err(format!("{}: no frequencies to compare", r.label));
     }
+    let yn = idx.iter().map(|&k| rebuilt_y3(el, r, k)).collect::<Result<Vec<M3>, _>>()?;
+    compare_rebuilt(r, idx, &yn)
+}
+
+/// The exact network's three-port Y at the reference point's frequency index k.
+fn rebuilt_y3(el: &Elements, r: &Point, k: usize) -> Result<M3, ValidateError> {
+    let f = r.freqs[k];
+    crate::network::y3(el, f).map_err(|e| ValidateError::Msg(format!("{}: network at {f} Hz: {e}", r.label)))
+}
+
+/// Worst error per entry of the rebuilt Z against the reference; `yn[m]` is the rebuilt
+/// three-port Y at the reference frequency `idx[m]`.
+fn compare_rebuilt(r: &Point, idx: &[usize], yn: &[M3]) -> Result<[f64; 4], ValidateError> {
+    if idx.is_empty() {
+        return err(format!("{}: no frequencies to compare", r.label));
+    }
+    if idx.len() != yn.len() {
+        return err(format!("{}: {} rebuilt frequencies against {} to compare", r.label, yn.len(), idx.len()));
+    }
     let mut w = [0.0f64; 4];
-    for &k in idx {
+    for (&k, yn) in idx.iter().zip(yn) {
         let f = r.freqs[k];
         let zr = zgnd_of_y3(&r.y3[k], &r.label)?;
-        let yn = crate::network::y3(el, f).map_err(|e| ValidateError::Msg(format!("{}: network at {f} Hz: {e}", r.label)))?;
-        let zn = zgnd_of_y3(&yn, "rebuilt")?;
+        let zn = zgnd_of_y3(yn, "rebuilt")?;
         for (i, (a, b)) in [(0, 0), (0, 1), (1, 0), (1, 1)].iter().enumerate() {
             let d: C64 = zn[(*a, *b)] - zr[(*a, *b)];
             let e = 100.0 * d.norm() / zr[(*a, *b)].norm();
@@ -120,6 +138,18 @@ fn on_grid(f: f64, grid: &[f64]) -> bool {
     grid.iter().any(|g| (f - g).abs() <= 1e-9 * g)
 }
 
+/// The rebuilt network of one fit current over its reference point's whole grid (the
+/// frequencies its check compares and those of the fit grid), solved once for the check and
+/// the Touchstone files alike.
+#[derive(Debug, Clone)]
+pub struct Rebuilt {
+    /// The check's name (`ic=<target>`).
+    pub name: String,
+    pub freqs: Vec<f64>,
+    /// Three-port Y (B, C, S against E) of the exact network at each frequency.
+    pub y3: Vec<M3>,
+}
+
 /// Checks every reference point: fit currents (matched by target) at the frequencies off the
 /// fit grid, unseen currents at every frequency.
 pub fn check_all(
@@ -129,17 +159,30 @@ pub fn check_all(
     reference: &[(f64, Point)],
     fit_grid: &[f64],
 ) -> Result<Vec<BiasCheck>, ValidateError> {
+    check_all_rebuilt(hot, fit_targets, unseen_targets, reference, fit_grid).map(|(c, _)| c)
+}
+
+/// [`check_all`], with each fit current's rebuilt network over its reference point's whole
+/// grid (one nodal solve per point and frequency), in the order of the checks.
+pub fn check_all_rebuilt(
+    hot: &[HotResult],
+    fit_targets: &[f64],
+    unseen_targets: &[f64],
+    reference: &[(f64, Point)],
+    fit_grid: &[f64],
+) -> Result<(Vec<BiasCheck>, Vec<Rebuilt>), ValidateError> {
     if hot.len() != fit_targets.len() {
         return err(format!("{} extracted fit currents against {} configured", hot.len(), fit_targets.len()));
     }
     let mut out = Vec::new();
+    let mut rebuilt = Vec::new();
     for (target, r) in reference {
         let is_fit = fit_targets.iter().any(|t| (t - target).abs() <= 1e-12 * t);
         let is_unseen = unseen_targets.iter().any(|t| (t - target).abs() <= 1e-12 * t);
         if is_fit == is_unseen {
             return err(format!("{}: target {target} A is neither one fit current nor one unseen current", r.label));
         }
-        let (el, idx, name, hot_label) = if is_fit {
+        let (w, points, name, hot_label) = if is_fit {
             let h = hot
                 .iter()
                 .zip(fit_targets)
@@ -147,15 +190,23 @@ pub fn check_all(
                 .map(|(h, _)| h)
                 .ok_or_else(|| ValidateError::Msg(format!("fit current {target} A has no extracted elements")))?;
             let idx: Vec<usize> = (0..r.freqs.len()).filter(|&k| !on_grid(r.freqs[k], fit_grid)).collect();
-            (h.elements.clone(), idx, format!("ic={target:e}"), Some(h.label.clone()))
+            if idx.is_empty() {
+                return err(format!("{}: no frequencies to compare", r.label));
+            }
+            let all = (0..r.freqs.len()).map(|k| rebuilt_y3(&h.elements, r, k)).collect::<Result<Vec<M3>, _>>()?;
+            let picked: Vec<M3> = idx.iter().map(|&k| all[k]).collect();
+            let w = compare_rebuilt(r, &idx, &picked)?;
+            let name = format!("ic={target:e}");
+            rebuilt.push(Rebuilt { name: name.clone(), freqs: r.freqs.clone(), y3: all });
+            (w, idx.len(), name, Some(h.label.clone()))
         } else {
-            (elements_at(hot, r.ic)?, (0..r.freqs.len()).collect(), format!("unseen ic={target:e}"), None)
+            let idx: Vec<usize> = (0..r.freqs.len()).collect();
+            (compare(&elements_at(hot, r.ic)?, r, &idx)?, idx.len(), format!("unseen ic={target:e}"), None)
         };
-        let w = compare(&el, r, &idx)?;
         let worst_v = w.iter().cloned().fold(0.0, f64::max);
-        out.push(BiasCheck { name, ic: r.ic, unseen_current: !is_fit, hot_label, worst_pct: w, worst: worst_v, points: idx.len() });
+        out.push(BiasCheck { name, ic: r.ic, unseen_current: !is_fit, hot_label, worst_pct: w, worst: worst_v, points });
     }
-    Ok(out)
+    Ok((out, rebuilt))
 }
 
 /// Row z_unseen: the worst error over every checked point that is not named on the committed
@@ -245,6 +296,50 @@ mod tests {
             assert!((e - 100.0 * 0.03 / 1.03).abs() < 1e-9, "{e}");
         }
         assert!(compare(&el, &p, &[]).is_err());
+    }
+
+    #[test]
+    fn the_rebuilt_network_is_solved_once_for_the_check_and_the_touchstone_files() {
+        // Two fit currents whose elements differ, and one unseen current between them; the
+        // reference is each point's own network at 1.01 times its admittance, so every check
+        // reads a known error.
+        let base = crate::extract::testdata::elements();
+        let mk = |ic: f64, rej: f64| HotResult { label: format!("h{ic}"), ic, elements: Elements { rej, ..base.clone() }, fits: vec![] };
+        let hot = vec![mk(2e-4, 131.0), mk(4e-4, 66.0)];
+        let point = |el: &Elements, ic: f64| {
+            let mut p = crate::extract::testdata::point(el, ic);
+            p.freqs.push(1e12); // one frequency off the fit grid past its top
+            p.y3.push(crate::network::y3(el, 1e12).unwrap());
+            p.y3.iter_mut().for_each(|y| *y *= C64::from(1.01));
+            p
+        };
+        let fit_grid: Vec<f64> = crate::config::log_grid(10e9, 300e9, 20);
+        let unseen = elements_at(&hot, 3e-4).unwrap();
+        let reference = vec![(2e-4, point(&hot[0].elements, 2e-4)), (3e-4, point(&unseen, 3e-4)), (4e-4, point(&hot[1].elements, 4e-4))];
+        let (checks, rebuilt) = check_all_rebuilt(&hot, &[2e-4, 4e-4], &[3e-4], &reference, &fit_grid).unwrap();
+        let plain = check_all(&hot, &[2e-4, 4e-4], &[3e-4], &reference, &fit_grid).unwrap();
+        assert_eq!(checks.len(), 3);
+        for (a, b) in checks.iter().zip(&plain) {
+            assert_eq!((&a.name, a.worst_pct, a.points), (&b.name, b.worst_pct, b.points));
+        }
+        assert_eq!(checks.iter().map(|c| c.points).collect::<Vec<_>>(), vec![1, reference[1].1.freqs.len(), 1]);
+        for c in &checks {
+            // Y 1.01 times the network's: Z 1/1.01 times, |dZ|/|Zref| = 0.01 on every entry.
+            assert!((c.worst - 1.0).abs() < 1e-9, "{}: {}", c.name, c.worst);
+        }
+        // One rebuilt sweep per fit current, over the whole reference grid, equal to the network.
+        assert_eq!(rebuilt.iter().map(|b| b.name.as_str()).collect::<Vec<_>>(), vec!["ic=2e-4", "ic=4e-4"]);
+        for (b, (h, (_, r))) in rebuilt.iter().zip(hot.iter().zip([&reference[0], &reference[2]])) {
+            assert_eq!(b.freqs, r.freqs);
+            for (f, y) in b.freqs.iter().zip(&b.y3) {
+                assert_eq!(*y, crate::network::y3(&h.elements, *f).unwrap(), "{} at {f}", b.name);
+            }
+        }
+        // A rebuilt sweep that does not match the frequencies to compare is refused.
+        let r = &reference[0].1;
+        let e = compare_rebuilt(r, &[0, 1], &rebuilt[0].y3[..1]).unwrap_err().to_string();
+        assert!(e.contains("1 rebuilt frequencies against 2 to compare"), "{e}");
+        assert!(compare_rebuilt(r, &[], &[]).is_err());
     }
 
     #[test]
