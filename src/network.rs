@@ -282,14 +282,28 @@ impl Mna {
     }
 
     /// The system matrix, row-major (`a[r * n + c]`).
+    #[cfg(test)]
     fn matrix(&self) -> Vec<Complex64> {
+        self.matrix_nz().0
+    }
+
+    /// The system matrix, row-major (`a[r * n + c]`), and its non-zero places as (row, column)
+    /// in rising `r * n + c`.
+    fn matrix_nz(&self) -> (Vec<Complex64>, Vec<(usize, usize)>) {
         let n = self.size();
         let mut a = vec![Complex64::new(0.0, 0.0); n * n];
+        let mut places = Vec::with_capacity(self.entries.len());
         for &(r, c, v) in &self.entries {
-            let (r, c) = (self.index(r), self.index(c));
-            a[r * n + c] += v;
+            let k = self.index(r) * n + self.index(c);
+            a[k] += v;
+            places.push(k);
         }
-        a
+        places.sort_unstable();
+        places.dedup();
+        // A place whose stamps cancel to zero is not a non-zero entry.
+        let zero = Complex64::new(0.0, 0.0);
+        let nz = places.into_iter().filter(|&k| a[k] != zero).map(|k| (k / n, k % n)).collect();
+        (a, nz)
     }
 
     /// Solves A x = b for each right-hand side (a list of (unknown, value) per column), after
@@ -300,21 +314,22 @@ impl Mna {
     /// condition number (1-norm, equilibrated) `1 / (||A||_1 ||A^-1||_1)` is bounded from below
     /// from the factors, and taken exactly only when that bound does not clear `RCOND_MIN`
     /// (`factor_checked`).
+    ///
+    /// Every loop runs over the non-zero places only (the stamps fill some 70 of the n^2), in
+    /// rising row-major order, so that each sum is formed in the same order as over the dense
+    /// matrix.
     fn solve(
         &self,
         f: f64,
         rhs: &[Vec<(Idx, Complex64)>],
     ) -> Result<DMatrix<Complex64>, NetworkError> {
         let n = self.size();
-        let mut a = self.matrix();
+        let (mut a, nz) = self.matrix_nz();
         let singular = |rcond: f64| NetworkError::Singular { f, rcond };
-        // Row scaling, then column scaling, by the largest modulus, over the non-zero entries
-        // (the stamps fill some 70 of the n^2 places).
-        let zero = Complex64::new(0.0, 0.0);
-        let nz: Vec<usize> = (0..n * n).filter(|&k| a[k] != zero).collect();
+        // Row scaling, then column scaling, by the largest modulus, over the non-zero entries.
         let mut big = vec![0.0f64; n];
-        for &k in &nz {
-            big[k / n] = big[k / n].max(a[k].norm_sqr());
+        for &(r, c) in &nz {
+            big[r] = big[r].max(a[r * n + c].norm_sqr());
         }
         let mut rs = vec![1.0; n];
         for (r, m) in rs.iter_mut().zip(&big) {
@@ -324,9 +339,10 @@ impl Mna {
             *r = 1.0 / m.sqrt();
         }
         big.iter_mut().for_each(|m| *m = 0.0);
-        for &k in &nz {
-            a[k] *= rs[k / n];
-            big[k % n] = big[k % n].max(a[k].norm_sqr());
+        for &(r, c) in &nz {
+            let v = &mut a[r * n + c];
+            *v *= rs[r];
+            big[c] = big[c].max(v.norm_sqr());
         }
         let mut cs = vec![1.0; n];
         for (c, m) in cs.iter_mut().zip(&big) {
@@ -336,29 +352,32 @@ impl Mna {
             *c = 1.0 / m.sqrt();
         }
         let mut cols = vec![0.0f64; n];
-        for &k in &nz {
-            a[k] *= cs[k % n];
-            cols[k % n] += modulus(&a[k]);
+        for &(r, c) in &nz {
+            let v = &mut a[r * n + c];
+            *v *= cs[c];
+            cols[c] += modulus(v);
         }
         let norm1 = cols.iter().cloned().fold(0.0, f64::max);
         // The equilibrated system's non-zero entries, for the residual of the refinement step.
-        let sparse: Vec<(usize, usize, Complex64)> = nz.iter().map(|&k| (k / n, k % n, a[k])).collect();
+        let sparse: Vec<(usize, usize, Complex64)> = nz.iter().map(|&(r, c)| (r, c, a[r * n + c])).collect();
         let (lu, rcond) = factor_checked(a, n, norm1).map_err(singular)?;
         let mut x = DMatrix::from_element(n, rhs.len(), Complex64::new(0.0, 0.0));
         let mut b = vec![Complex64::new(0.0, 0.0); n];
+        let mut y = vec![Complex64::new(0.0, 0.0); n];
+        let mut r = vec![Complex64::new(0.0, 0.0); n];
         for (col, entries) in rhs.iter().enumerate() {
             b.iter_mut().for_each(|v| *v = Complex64::new(0.0, 0.0));
             for &(i, v) in entries {
                 let i = self.index(i);
                 b[i] += v * rs[i];
             }
-            let mut y = b.clone();
+            y.copy_from_slice(&b);
             lu.solve(&mut y);
             // One step of iterative refinement in working precision: r = b - A y, y += A^-1 r.
             // Partial pivoting alone left entries of Y up to 1.7e-12 off in relative terms
             // against the closed form (tests/known_answer.rs), where the former full-pivoting
             // solve came within 9.2e-14; with this step they come within 9.2e-14 again.
-            let mut r = b.clone();
+            r.copy_from_slice(&b);
             for &(i, j, v) in &sparse {
                 r[i] -= v * y[j];
             }
@@ -411,40 +430,67 @@ struct Lu {
     /// The non-zero entries of U above the diagonal, row by row (the pivot rows' entries as
     /// the elimination took them), for the back substitution.
     u: Sparse,
+    /// The non-zero entries of L below the diagonal, row by row in rising column, for the
+    /// forward substitution.
+    l: Sparse,
 }
 
-/// Rows of a sparse matrix (compressed rows).
+/// Rows of a sparse matrix (compressed rows): row i's entries (column, value) are
+/// `ent[ptr[i]..ptr[i + 1]]`, in rising column.
 struct Sparse {
     ptr: Vec<usize>,
-    idx: Vec<usize>,
-    val: Vec<Complex64>,
+    ent: Vec<(usize, Complex64)>,
 }
 
 impl Sparse {
-    /// Sum of row i's entries times x.
+    fn with_rows(n: usize) -> Sparse {
+        let mut ptr = Vec::with_capacity(n + 1);
+        ptr.push(0);
+        Sparse { ptr, ent: Vec::with_capacity(6 * n) }
+    }
+
+    /// Closes the row being filled.
+    fn end_row(&mut self) {
+        self.ptr.push(self.ent.len());
+    }
+
+    fn row(&self, i: usize) -> &[(usize, Complex64)] {
+        &self.ent[self.ptr[i]..self.ptr[i + 1]]
+    }
+
+    /// Sum of row i's entries times x, from +0 in rising column.
+    #[inline]
     fn dot(&self, i: usize, x: &[Complex64]) -> Complex64 {
-        let r = self.ptr[i]..self.ptr[i + 1];
-        self.idx[r.clone()].iter().zip(&self.val[r]).fold(Complex64::new(0.0, 0.0), |s, (&j, v)| s + v * x[j])
+        self.row(i).iter().fold(Complex64::new(0.0, 0.0), |s, &(j, v)| s + v * x[j])
     }
 }
 
 impl Lu {
     /// Factors `a` (row-major, n x n); None when a pivot column holds only zeros (or a pivot is
     /// not finite).
+    ///
+    /// At step k the pivot is the first row, from the diagonal down, of the greatest
+    /// |a_ik|^2; the rows below it that hold a non-zero in column k are found in the same pass,
+    /// and only they are updated, each by the pivot row's non-zero entries.
     fn new(mut a: Vec<Complex64>, n: usize) -> Option<Lu> {
         let zero = Complex64::new(0.0, 0.0);
         let mut piv = vec![0; n];
-        let mut nz: Vec<(usize, Complex64)> = Vec::with_capacity(n);
-        let mut u = Sparse { ptr: Vec::with_capacity(n + 1), idx: Vec::new(), val: Vec::new() };
-        u.ptr.push(0);
+        let mut pivot_row: Vec<(usize, Complex64)> = Vec::with_capacity(n);
+        let mut below: Vec<usize> = Vec::with_capacity(n);
+        let mut u = Sparse::with_rows(n);
         for k in 0..n {
             let mut p = k;
             let mut best = a[k * n + k].norm_sqr();
+            below.clear();
             for i in k + 1..n {
-                let v = a[i * n + k].norm_sqr();
-                if v > best {
-                    best = v;
-                    p = i;
+                let v = a[i * n + k];
+                if v != zero {
+                    below.push(i);
+                    let m = v.norm_sqr();
+                    if m > best {
+                        best = m;
+                        p = i;
+                    }
                 }
             }
             if !(best > 0.0 && best.is_finite()) {
@@ -452,29 +498,37 @@ impl Lu {
             }
             piv[k] = p;
             if p != k {
+                // Row p takes the former row k: it stays among the rows to update only when
+                // that row's entry in column k is not zero.
+                if a[k * n + k] == zero {
+                    below.retain(|&i| i != p);
+                }
                 let (upper, lower) = a.split_at_mut(p * n);
                 upper[k * n..(k + 1) * n].swap_with_slice(&mut lower[..n]);
             }
             let d = a[k * n + k];
             let (top, rest) = a.split_at_mut((k + 1) * n);
-            // The nodal systems are sparse: only the pivot row's non-zero entries update a row.
-            nz.clear();
-            nz.extend((k + 1..n).filter(|&j| top[k * n + j] != zero).map(|j| (j, top[k * n + j])));
-            u.idx.extend(nz.iter().map(|e| e.0));
-            u.val.extend(nz.iter().map(|e| e.1));
-            u.ptr.push(u.idx.len());
-            for row in rest.chunks_exact_mut(n) {
-                if row[k] == zero {
-                    continue;
-                }
+            let urow = &top[k * n + k + 1..(k + 1) * n];
+            pivot_row.clear();
+            pivot_row.extend(urow.iter().enumerate().filter(|(_, v)| **v != zero).map(|(j, v)| (k + 1 + j, *v)));
+            u.ent.extend_from_slice(&pivot_row);
+            u.end_row();
+            for &i in &below {
+                let row = &mut rest[(i - k - 1) * n..(i - k) * n];
                 let l = row[k] / d;
                 row[k] = l;
-                for &(j, u) in &nz {
+                for &(j, u) in &pivot_row {
                     row[j] -= l * u;
                 }
             }
         }
-        Some(Lu { n, a, piv, u })
+        // L's rows as they stand after every interchange.
+        let mut l = Sparse::with_rows(n);
+        for i in 0..n {
+            l.ent.extend(a[i * n..i * n + i].iter().enumerate().filter(|(_, v)| **v != zero).map(|(j, v)| (j, *v)));
+            l.end_row();
+        }
+        Some(Lu { n, a, piv, u, l })
     }
 
     /// Overwrites b with the solution of A x = b.
@@ -483,9 +537,10 @@ impl Lu {
         for k in 0..n {
             b.swap(k, self.piv[k]);
         }
+        // A zero entry of L adds an exact zero to a sum that starts at +0, so leaving it out
+        // leaves every sum as it was.
         for i in 1..n {
-            let (done, rest) = b.split_at_mut(i);
-            rest[0] -= a[i * n..i * n + i].iter().zip(done.iter()).fold(Complex64::new(0.0, 0.0), |s, (p, q)| s + p * q);
+            b[i] -= self.l.dot(i, b);
         }
         for i in (0..n).rev() {
             b[i] = (b[i] - self.u.dot(i, b)) / a[i * n + i];
@@ -499,18 +554,14 @@ impl Lu {
     /// triangular solve for U and one for L.
     fn inv_norm1_bound(&self) -> f64 {
         let (n, a) = (self.n, &self.a);
-        // M(U)^T y = e, forward.
-        let zero = Complex64::new(0.0, 0.0);
         // M(U)^T y = e, forward: y_j = (1 + sum_{i<j} |u_ij| y_i) / |u_jj|, the sums gathered
-        // row by row of U.
+        // row by row of U (its non-zero entries).
         let mut y = vec![0.0f64; n];
         let mut acc = vec![0.0f64; n];
         for j in 0..n {
             y[j] = (1.0 + acc[j]) / modulus(&a[j * n + j]);
-            for (i, v) in a[j * n + j + 1..(j + 1) * n].iter().enumerate() {
-                if *v != zero {
-                    acc[j + 1 + i] += modulus(v) * y[j];
-                }
+            for (i, v) in self.u.row(j) {
+                acc[*i] += modulus(v) * y[j];
             }
         }
         // M(L)^T z = e, backward (unit diagonal): z_j = 1 + sum_{i>j} |l_ij| z_i, row by row of L.
@@ -518,10 +569,8 @@ impl Lu {
         acc.iter_mut().for_each(|x| *x = 0.0);
         for j in (0..n).rev() {
             z[j] = 1.0 + acc[j];
-            for (i, v) in a[j * n..j * n + j].iter().enumerate() {
-                if *v != zero {
-                    acc[i] += modulus(v) * z[j];
-                }
+            for (i, v) in self.l.row(j) {
+                acc[*i] += modulus(v) * z[j];
             }
         }
         let u = y.iter().cloned().fold(0.0, f64::max);
@@ -1233,6 +1282,103 @@ mod tests {
 
     fn matvec(a: &[Complex64], n: usize, x: &[Complex64]) -> Vec<Complex64> {
         (0..n).map(|i| (0..n).map(|j| a[i * n + j] * x[j]).sum()).collect()
+    }
+
+    /// The dense elimination and substitutions this module used before the sparse loops:
+    /// every row below the pivot and every place of the pivot row visited, zeros included.
+    fn dense_factor_and_solve(mut a: Vec<Complex64>, n: usize, b: &mut [Complex64]) -> Option<(Vec<Complex64>, Vec<usize>)> {
+        let zero = c(0.0, 0.0);
+        let mut piv = vec![0; n];
+        for k in 0..n {
+            let mut p = k;
+            let mut best = a[k * n + k].norm_sqr();
+            for i in k + 1..n {
+                let v = a[i * n + k].norm_sqr();
+                if v > best {
+                    best = v;
+                    p = i;
+                }
+            }
+            if !(best > 0.0 && best.is_finite()) {
+                return None;
+            }
+            piv[k] = p;
+            for j in 0..n {
+                a.swap(k * n + j, p * n + j);
+            }
+            let d = a[k * n + k];
+            for i in k + 1..n {
+                if a[i * n + k] == zero {
+                    continue;
+                }
+                let l = a[i * n + k] / d;
+                a[i * n + k] = l;
+                for j in k + 1..n {
+                    if a[k * n + j] != zero {
+                        let u = a[k * n + j];
+                        a[i * n + j] -= l * u;
+                    }
+                }
+            }
+        }
+        for k in 0..n {
+            b.swap(k, piv[k]);
+        }
+        for i in 1..n {
+            let s = (0..i).fold(c(0.0, 0.0), |s, j| s + a[i * n + j] * b[j]);
+            b[i] -= s;
+        }
+        for i in (0..n).rev() {
+            let s = (i + 1..n).filter(|&j| a[i * n + j] != zero).fold(c(0.0, 0.0), |s, j| s + a[i * n + j] * b[j]);
+            b[i] = (b[i] - s) / a[i * n + i];
+        }
+        Some((a, piv))
+    }
+
+    #[test]
+    fn sparse_loops_give_the_dense_elimination_bit_for_bit() {
+        // The test matrix (a zero first pivot), and the nodal systems of the synthetic network
+        // with and without the substrate branch, with and without its junction resistors, from
+        // 1 GHz to 1 THz.
+        let mut cases = vec![(dense6(), 6)];
+        let mut open = synthetic();
+        (open.rbcx, open.rbci) = (None, None);
+        for el in [synthetic(), open] {
+            for f in [1e9, 3e10, 1e11, 1e12] {
+                for sub in [true, false] {
+                    let mut m = stamp(&el, f, sub);
+                    m.source(Node::B);
+                    m.source(Node::C);
+                    if sub {
+                        m.source(Node::S);
+                    }
+                    let n = m.size();
+                    let (a, nz) = m.matrix_nz();
+                    assert!(nz.iter().all(|&(r, k)| a[r * n + k] != c(0.0, 0.0)));
+                    assert_eq!(nz.len(), a.iter().filter(|v| **v != c(0.0, 0.0)).count());
+                    cases.push((a, n));
+                }
+            }
+        }
+        for (k, (a, n)) in cases.into_iter().enumerate() {
+            let b: Vec<Complex64> = (0..n).map(|j| c(1.0 + j as f64, 0.5 - j as f64 * 0.25)).collect();
+            let mut want = b.clone();
+            let (dense, piv) = dense_factor_and_solve(a.clone(), n, &mut want).unwrap();
+            let lu = Lu::new(a, n).unwrap();
+            assert_eq!(lu.piv, piv, "case {k}: pivots");
+            assert!(lu.a.iter().zip(&dense).all(|(x, y)| x.re.to_bits() == y.re.to_bits() && x.im.to_bits() == y.im.to_bits()), "case {k}: factors");
+            let mut got = b.clone();
+            lu.solve(&mut got);
+            assert!(got.iter().zip(&want).all(|(x, y)| x.re.to_bits() == y.re.to_bits() && x.im.to_bits() == y.im.to_bits()), "case {k}: solution");
+            // The sparse rows hold every non-zero place of U above and L below the diagonal.
+            let zero = c(0.0, 0.0);
+            for i in 0..n {
+                let upper: Vec<(usize, Complex64)> = (i + 1..n).filter(|&j| dense[i * n + j] != zero).map(|j| (j, dense[i * n + j])).collect();
+                let lower: Vec<(usize, Complex64)> = (0..i).filter(|&j| dense[i * n + j] != zero).map(|j| (j, dense[i * n + j])).collect();
+                assert_eq!(lu.u.row(i), &upper[..], "case {k}: row {i} of U");
+                assert_eq!(lu.l.row(i), &lower[..], "case {k}: row {i} of L");
+            }
+        }
     }
 
     #[test]
