@@ -21,13 +21,11 @@
 
 use nom::{
     IResult,
-    branch::alt,
-    bytes::complete::{is_not, tag_no_case},
-    character::complete::{one_of, space0, space1},
-    combinator::{all_consuming, opt, recognize},
+    bytes::complete::take_till1,
+    character::complete::{space0, space1},
+    combinator::all_consuming,
     multi::separated_list1,
-    number::complete::double,
-    sequence::{delimited, pair},
+    sequence::delimited,
 };
 use num_complex::Complex64;
 use std::path::Path;
@@ -76,17 +74,15 @@ impl WrTable {
     }
 }
 
-/// Whitespace-separated fields of one line (leading and trailing blanks allowed).
-fn fields(line: &str) -> IResult<&str, Vec<&str>> {
-    all_consuming(delimited(space0, separated_list1(space1, is_not(" \t")), space0))(line)
+/// A blank or tab: the only separators of a wrdata line.
+fn blank(c: char) -> bool {
+    c == ' ' || c == '\t'
 }
 
-/// `nan`, `-nan`, `inf`, `infinity` in any case, as C's printf writes them.
-fn non_finite_word(t: &str) -> IResult<&str, &str> {
-    all_consuming(recognize(pair(
-        opt(one_of("+-")),
-        alt((tag_no_case("nan"), tag_no_case("infinity"), tag_no_case("inf"))),
-    )))(t)
+/// Whitespace-separated fields of one line (leading and trailing blanks allowed): each field a
+/// run of characters that are neither blank nor tab.
+fn fields(line: &str) -> IResult<&str, Vec<&str>> {
+    all_consuming(delimited(space0, separated_list1(space1, take_till1(blank)), space0))(line)
 }
 
 enum Num {
@@ -95,13 +91,16 @@ enum Num {
     Bad,
 }
 
+/// One field as a number: std's `f64` parse on the field that `fields` isolated. Its grammar
+/// (optional sign; digits with an optional point and fraction, or a point and digits; an
+/// optional exponent `e`, optional sign, digits; any case) is the one nom's `double`
+/// recognises before it calls the same parse, and its words `nan`, `inf`, `infinity` (any case,
+/// optional sign) are the ones C's printf writes: each is refused as not finite, as is an
+/// overflow such as 1e999.
 fn number(t: &str) -> Num {
-    if non_finite_word(t).is_ok() {
-        return Num::NonFinite;
-    }
-    match all_consuming(double::<&str, nom::error::Error<&str>>)(t) {
-        Ok((_, x)) if x.is_finite() => Num::Finite(x),
-        Ok(_) => Num::NonFinite, // overflow such as 1e999
+    match t.parse::<f64>() {
+        Ok(x) if x.is_finite() => Num::Finite(x),
+        Ok(_) => Num::NonFinite,
         Err(_) => Num::Bad,
     }
 }
@@ -328,6 +327,57 @@ mod tests {
             let t = AC.replace("-0.25", bad);
             let e = err(&t, &[], true);
             assert_eq!(e, format!("t.dat: line 2: column 3: not a finite number `{bad}`"));
+        }
+    }
+
+    /// The classifier of fields that this parser used before std's parse: nom's `double`, after
+    /// a nom test for the printf words `nan`, `inf`, `infinity` with an optional sign.
+    fn nom_number(t: &str) -> Num {
+        use nom::{
+            branch::alt,
+            bytes::complete::tag_no_case,
+            character::complete::one_of,
+            combinator::{opt, recognize},
+            number::complete::double,
+            sequence::pair,
+        };
+        let word = all_consuming(recognize(pair(
+            opt(one_of::<_, _, nom::error::Error<&str>>("+-")),
+            alt((tag_no_case("nan"), tag_no_case("infinity"), tag_no_case("inf"))),
+        )))(t);
+        if word.is_ok() {
+            return Num::NonFinite;
+        }
+        match all_consuming(double::<&str, nom::error::Error<&str>>)(t) {
+            Ok((_, x)) if x.is_finite() => Num::Finite(x),
+            Ok(_) => Num::NonFinite,
+            Err(_) => Num::Bad,
+        }
+    }
+
+    #[test]
+    fn number_fields_as_nom_double_took_them() {
+        let fields = [
+            // finite
+            "0", "-0", "+0", "1", "-1", "+1", "1.", "-1.", ".5", "-.5", "+.5", "1.5", "1e5", "1E5", "1e+5", "1E-05",
+            "1.e5", ".5e-3", "007", "0.000", "-3.145495721973444e-03", "6.854504278026555e-01", "1e-400",
+            "1.7976931348623157e308", "4.9e-324", "123456789012345678901234567890",
+            // not finite
+            "nan", "NaN", "-nan", "+NAN", "inf", "-inf", "+Inf", "INF", "infinity", "-Infinity", "+INFINITY", "1e999",
+            "-1e999", "1.8e308",
+            // refused
+            "", ".", "-", "+", "e5", "-e5", "1e", "1e+", "1e-", "1.5e", "1.5e+x", "--1", "+-1", "1..2", "1.2.3", "0x10",
+            "1_0", "1,5", "1 ", " 1", "1\r", "five", "nanx", "na", "infinit", "infinityx", "-nan1", "1e5.0", "\u{661}",
+            "1d5", "1.5f", "e", "E", "ee", "inf1", "+ 1",
+        ];
+        for t in fields {
+            let (a, b) = (number(t), nom_number(t));
+            let same = match (&a, &b) {
+                (Num::Finite(x), Num::Finite(y)) => x.to_bits() == y.to_bits(),
+                (Num::NonFinite, Num::NonFinite) | (Num::Bad, Num::Bad) => true,
+                _ => false,
+            };
+            assert!(same, "field `{}`: std and nom differ", t.escape_debug());
         }
     }
 
