@@ -292,17 +292,26 @@ impl Mna {
     fn matrix_nz(&self) -> (Vec<Complex64>, Vec<(usize, usize)>) {
         let n = self.size();
         let mut a = vec![Complex64::new(0.0, 0.0); n * n];
-        let mut places = Vec::with_capacity(self.entries.len());
+        // The places stamped, as bits of r * n + c: read back in rising order.
+        let mut stamped = vec![0u64; (n * n).div_ceil(64)];
         for &(r, c, v) in &self.entries {
             let k = self.index(r) * n + self.index(c);
             a[k] += v;
-            places.push(k);
+            stamped[k / 64] |= 1 << (k % 64);
         }
-        places.sort_unstable();
-        places.dedup();
         // A place whose stamps cancel to zero is not a non-zero entry.
         let zero = Complex64::new(0.0, 0.0);
-        let nz = places.into_iter().filter(|&k| a[k] != zero).map(|k| (k / n, k % n)).collect();
+        let mut nz = Vec::with_capacity(self.entries.len());
+        for (w, bits) in stamped.iter().enumerate() {
+            let mut b = *bits;
+            while b != 0 {
+                let k = 64 * w + b.trailing_zeros() as usize;
+                b &= b - 1;
+                if a[k] != zero {
+                    nz.push((k / n, k % n));
+                }
+            }
+        }
         (a, nz)
     }
 
@@ -360,7 +369,8 @@ impl Mna {
         let norm1 = cols.iter().cloned().fold(0.0, f64::max);
         // The equilibrated system's non-zero entries, for the residual of the refinement step.
         let sparse: Vec<(usize, usize, Complex64)> = nz.iter().map(|&(r, c)| (r, c, a[r * n + c])).collect();
-        let (lu, rcond) = factor_checked(a, n, norm1).map_err(singular)?;
+        let lu = Lu::with_places(a, n, &nz).ok_or(singular(0.0))?;
+        let (lu, rcond) = condition_checked(lu, norm1).map_err(singular)?;
         let mut x = DMatrix::from_element(n, rhs.len(), Complex64::new(0.0, 0.0));
         let mut b = vec![Complex64::new(0.0, 0.0); n];
         let mut y = vec![Complex64::new(0.0, 0.0); n];
@@ -407,8 +417,13 @@ fn modulus(z: &Complex64) -> f64 {
 /// clears `RCOND_MIN` the system passes on it. Otherwise `||A^-1||_1` is taken exactly (every
 /// column of the inverse from the factors) and the figure is the exact one. Either way the
 /// decision is the exact figure's, and no inverse is formed for a system that is well inside.
+#[cfg(test)]
 fn factor_checked(a: Vec<Complex64>, n: usize, norm1: f64) -> Result<(Lu, f64), f64> {
-    let lu = Lu::new(a, n).ok_or(0.0)?;
+    condition_checked(Lu::new(a, n).ok_or(0.0)?, norm1)
+}
+
+/// `factor_checked` on factors made.
+fn condition_checked(lu: Lu, norm1: f64) -> Result<(Lu, f64), f64> {
     let lower = 1.0 / (norm1 * lu.inv_norm1_bound());
     if lower >= RCOND_MIN {
         return Ok((lu, lower));
@@ -420,13 +435,14 @@ fn factor_checked(a: Vec<Complex64>, n: usize, norm1: f64) -> Result<(Lu, f64), 
     Ok((lu, rcond))
 }
 
-/// LU factors of a dense complex n x n matrix with partial pivoting (row interchanges),
-/// `P A = L U`: L unit lower triangular and U upper triangular, stored together row-major;
-/// `piv[k]` is the row swapped with row k at step k.
+/// LU factors of a complex n x n matrix with partial pivoting (row interchanges),
+/// `P A = L U`: L unit lower triangular and U upper triangular; `piv[k]` is the row (by
+/// position) interchanged with row k at step k.
 struct Lu {
     n: usize,
-    a: Vec<Complex64>,
     piv: Vec<usize>,
+    /// U's diagonal.
+    diag: Vec<Complex64>,
     /// The non-zero entries of U above the diagonal, row by row (the pivot rows' entries as
     /// the elimination took them), for the back substitution.
     u: Sparse,
@@ -468,72 +484,131 @@ impl Sparse {
 impl Lu {
     /// Factors `a` (row-major, n x n); None when a pivot column holds only zeros (or a pivot is
     /// not finite).
-    ///
-    /// At step k the pivot is the first row, from the diagonal down, of the greatest
-    /// |a_ik|^2; the rows below it that hold a non-zero in column k are found in the same pass,
-    /// and only they are updated, each by the pivot row's non-zero entries.
-    fn new(mut a: Vec<Complex64>, n: usize) -> Option<Lu> {
+    #[cfg(test)]
+    fn new(a: Vec<Complex64>, n: usize) -> Option<Lu> {
         let zero = Complex64::new(0.0, 0.0);
+        let places: Vec<(usize, usize)> = (0..n * n).filter(|&k| a[k] != zero).map(|k| (k / n, k % n)).collect();
+        Lu::with_places(a, n, &places)
+    }
+
+    /// Factors `a` (row-major, n x n) whose non-zero entries all stand at `places` (row,
+    /// column); None when a pivot column holds only zeros (or a pivot is not finite).
+    ///
+    /// The elimination is that of the dense matrix with its rows interchanged in place: at
+    /// step k the pivot is the first row, by position from row k down, of the greatest
+    /// |a_ik|^2, and each row below that holds a non-zero in column k is updated by the pivot
+    /// row's non-zero entries. The rows stay where they are stored and their positions are
+    /// kept in a permutation; each column keeps the rows that hold (or held) a non-zero entry
+    /// in it, fill-in included, so that a step visits those rows only. Every entry takes the
+    /// same operations in the same order as in the dense elimination.
+    fn with_places(mut a: Vec<Complex64>, n: usize, places: &[(usize, usize)]) -> Option<Lu> {
+        let zero = Complex64::new(0.0, 0.0);
+        // perm[position] = stored row; pos[stored row] = position.
+        let mut perm: Vec<usize> = (0..n).collect();
+        let mut pos: Vec<usize> = (0..n).collect();
         let mut piv = vec![0; n];
+        let mut diag = Vec::with_capacity(n);
+        // Column lists: the stored rows of column j are rows[j * n..j * n + count[j]];
+        // listed[r * n + j] says whether row r is among them.
+        let mut rows = vec![0u32; n * n];
+        let mut count = vec![0usize; n];
+        let mut listed = vec![false; n * n];
+        for &(r, c) in places {
+            if !listed[r * n + c] {
+                listed[r * n + c] = true;
+                rows[c * n + count[c]] = r as u32;
+                count[c] += 1;
+            }
+        }
         let mut pivot_row: Vec<(usize, Complex64)> = Vec::with_capacity(n);
         let mut below: Vec<usize> = Vec::with_capacity(n);
+        // (stored row, column, multiplier) in the order made: L by column.
+        let mut mult: Vec<(usize, usize, Complex64)> = Vec::with_capacity(6 * n);
         let mut u = Sparse::with_rows(n);
         for k in 0..n {
+            // The pivot: the row at position k first, then the rows below that hold a
+            // non-zero in column k; a greater |a_ik|^2 wins, and of equal ones the first by
+            // position (the row at position k keeps its place on a tie).
+            let r0 = perm[k];
             let mut p = k;
-            let mut best = a[k * n + k].norm_sqr();
+            let mut best = a[r0 * n + k].norm_sqr();
             below.clear();
-            for i in k + 1..n {
-                let v = a[i * n + k];
-                if v != zero {
-                    below.push(i);
-                    let m = v.norm_sqr();
-                    if m > best {
-                        best = m;
-                        p = i;
-                    }
+            for &r in &rows[k * n..k * n + count[k]] {
+                let r = r as usize;
+                let at = pos[r];
+                if at <= k {
+                    continue;
+                }
+                let v = a[r * n + k];
+                if v == zero {
+                    continue;
+                }
+                below.push(r);
+                let m = v.norm_sqr();
+                if m > best || (m == best && p != k && at < p) {
+                    best = m;
+                    p = at;
                 }
             }
             if !(best > 0.0 && best.is_finite()) {
                 return None;
             }
             piv[k] = p;
+            let rk = perm[p];
             if p != k {
-                // Row p takes the former row k: it stays among the rows to update only when
-                // that row's entry in column k is not zero.
-                if a[k * n + k] == zero {
-                    below.retain(|&i| i != p);
+                // The interchange: the former row at position k takes position p and is
+                // updated when its entry in column k is not zero.
+                perm.swap(k, p);
+                pos[rk] = k;
+                pos[r0] = p;
+                below.retain(|&r| r != rk);
+                if a[r0 * n + k] != zero {
+                    below.push(r0);
                 }
-                let (upper, lower) = a.split_at_mut(p * n);
-                upper[k * n..(k + 1) * n].swap_with_slice(&mut lower[..n]);
             }
-            let d = a[k * n + k];
-            let (top, rest) = a.split_at_mut((k + 1) * n);
-            let urow = &top[k * n + k + 1..(k + 1) * n];
+            let d = a[rk * n + k];
+            diag.push(d);
             pivot_row.clear();
-            pivot_row.extend(urow.iter().enumerate().filter(|(_, v)| **v != zero).map(|(j, v)| (k + 1 + j, *v)));
+            pivot_row.extend(
+                a[rk * n + k + 1..(rk + 1) * n].iter().enumerate().filter(|(_, v)| **v != zero).map(|(j, v)| (k + 1 + j, *v)),
+            );
             u.ent.extend_from_slice(&pivot_row);
             u.end_row();
-            for &i in &below {
-                let row = &mut rest[(i - k - 1) * n..(i - k) * n];
-                let l = row[k] / d;
-                row[k] = l;
+            for &r in &below {
+                let l = a[r * n + k] / d;
+                a[r * n + k] = l;
+                mult.push((r, k, l));
                 for &(j, u) in &pivot_row {
-                    row[j] -= l * u;
+                    if !listed[r * n + j] {
+                        listed[r * n + j] = true;
+                        rows[j * n + count[j]] = r as u32;
+                        count[j] += 1;
+                    }
+                    a[r * n + j] -= l * u;
                 }
             }
         }
-        // L's rows as they stand after every interchange.
-        let mut l = Sparse::with_rows(n);
-        for i in 0..n {
-            l.ent.extend(a[i * n..i * n + i].iter().enumerate().filter(|(_, v)| **v != zero).map(|(j, v)| (j, *v)));
-            l.end_row();
+        // L's rows by final position, each in rising column (the multipliers were made
+        // column by column).
+        let mut len = vec![0usize; n + 1];
+        for &(r, _, _) in &mult {
+            len[pos[r] + 1] += 1;
         }
-        Some(Lu { n, a, piv, u, l })
+        for i in 0..n {
+            len[i + 1] += len[i];
+        }
+        let mut l = Sparse { ptr: len.clone(), ent: vec![(0, zero); mult.len()] };
+        for &(r, c, v) in &mult {
+            let i = pos[r];
+            l.ent[len[i]] = (c, v);
+            len[i] += 1;
+        }
+        Some(Lu { n, piv, diag, u, l })
     }
 
     /// Overwrites b with the solution of A x = b.
     fn solve(&self, b: &mut [Complex64]) {
-        let (n, a) = (self.n, &self.a);
+        let n = self.n;
         for k in 0..n {
             b.swap(k, self.piv[k]);
         }
@@ -543,7 +618,7 @@ impl Lu {
             b[i] -= self.l.dot(i, b);
         }
         for i in (0..n).rev() {
-            b[i] = (b[i] - self.u.dot(i, b)) / a[i * n + i];
+            b[i] = (b[i] - self.u.dot(i, b)) / self.diag[i];
         }
     }
 
@@ -553,13 +628,13 @@ impl Lu {
     /// section 8.2), and M(T)^-1 >= 0, so `||T^-1||_1 <= max_i (M(T)^-T e)_i`: one real
     /// triangular solve for U and one for L.
     fn inv_norm1_bound(&self) -> f64 {
-        let (n, a) = (self.n, &self.a);
+        let n = self.n;
         // M(U)^T y = e, forward: y_j = (1 + sum_{i<j} |u_ij| y_i) / |u_jj|, the sums gathered
         // row by row of U (its non-zero entries).
         let mut y = vec![0.0f64; n];
         let mut acc = vec![0.0f64; n];
         for j in 0..n {
-            y[j] = (1.0 + acc[j]) / modulus(&a[j * n + j]);
+            y[j] = (1.0 + acc[j]) / modulus(&self.diag[j]);
             for (i, v) in self.u.row(j) {
                 acc[*i] += modulus(v) * y[j];
             }
@@ -600,7 +675,7 @@ fn stamp(el: &Elements, f: f64, substrate: bool) -> Mna {
     let jw = |x: f64| Complex64::new(0.0, w * x);
     let r = |x: f64| Complex64::new(x, 0.0);
     let g = |x: Option<f64>| x.map_or(0.0, |x| 1.0 / x);
-    let mut m = Mna::default();
+    let mut m = Mna { nodes: Vec::with_capacity(16), n_branch: 0, entries: Vec::with_capacity(96) };
     // Pads at the terminals.
     m.adm(B, E, jw(el.cpbe));
     m.adm(B, C, jw(el.cpbc));
@@ -1366,17 +1441,19 @@ mod tests {
             let (dense, piv) = dense_factor_and_solve(a.clone(), n, &mut want).unwrap();
             let lu = Lu::new(a, n).unwrap();
             assert_eq!(lu.piv, piv, "case {k}: pivots");
-            assert!(lu.a.iter().zip(&dense).all(|(x, y)| x.re.to_bits() == y.re.to_bits() && x.im.to_bits() == y.im.to_bits()), "case {k}: factors");
+            let same = |x: &Complex64, y: &Complex64| x.re.to_bits() == y.re.to_bits() && x.im.to_bits() == y.im.to_bits();
+            assert!((0..n).all(|i| same(&lu.diag[i], &dense[i * n + i])), "case {k}: diagonal of U");
             let mut got = b.clone();
             lu.solve(&mut got);
-            assert!(got.iter().zip(&want).all(|(x, y)| x.re.to_bits() == y.re.to_bits() && x.im.to_bits() == y.im.to_bits()), "case {k}: solution");
+            assert!(got.iter().zip(&want).all(|(x, y)| same(x, y)), "case {k}: solution");
             // The sparse rows hold every non-zero place of U above and L below the diagonal.
             let zero = c(0.0, 0.0);
             for i in 0..n {
                 let upper: Vec<(usize, Complex64)> = (i + 1..n).filter(|&j| dense[i * n + j] != zero).map(|j| (j, dense[i * n + j])).collect();
                 let lower: Vec<(usize, Complex64)> = (0..i).filter(|&j| dense[i * n + j] != zero).map(|j| (j, dense[i * n + j])).collect();
-                assert_eq!(lu.u.row(i), &upper[..], "case {k}: row {i} of U");
-                assert_eq!(lu.l.row(i), &lower[..], "case {k}: row {i} of L");
+                let eq = |a: &[(usize, Complex64)], b: &[(usize, Complex64)]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| x.0 == y.0 && same(&x.1, &y.1));
+                assert!(eq(lu.u.row(i), &upper), "case {k}: row {i} of U");
+                assert!(eq(lu.l.row(i), &lower), "case {k}: row {i} of L");
             }
         }
     }
