@@ -19,14 +19,7 @@
 //! a wrong column count, an unparsable number, NaN or infinity, a scale that does not rise from
 //! row to row, no data rows.
 
-use nom::{
-    IResult,
-    bytes::complete::take_till1,
-    character::complete::{space0, space1},
-    combinator::all_consuming,
-    multi::separated_list1,
-    sequence::delimited,
-};
+use nom::bytes::complete::{take_till1, take_while};
 use num_complex::Complex64;
 use std::path::Path;
 
@@ -75,14 +68,29 @@ impl WrTable {
 }
 
 /// A blank or tab: the only separators of a wrdata line.
-fn blank(c: char) -> bool {
-    c == ' ' || c == '\t'
+fn blank(c: u8) -> bool {
+    c == b' ' || c == b'\t'
 }
 
-/// Whitespace-separated fields of one line (leading and trailing blanks allowed): each field a
-/// run of characters that are neither blank nor tab.
-fn fields(line: &str) -> IResult<&str, Vec<&str>> {
-    all_consuming(delimited(space0, separated_list1(space1, take_till1(blank)), space0))(line)
+/// The blank-separated fields of one line (leading and trailing blanks allowed), each a run of
+/// bytes that are neither blank nor tab, into `out` (emptied first); false when the line holds
+/// no field. nom takes the blanks and each field from the line's bytes; a field ends at an
+/// ASCII byte, so it is a slice of the line's text.
+fn fields<'a>(line: &'a str, out: &mut Vec<&'a str>) -> bool {
+    out.clear();
+    let mut rest = line.as_bytes();
+    loop {
+        let Ok((r, _)) = take_while::<_, _, ()>(blank)(rest) else { break };
+        let Ok((r, field)) = take_till1::<_, _, ()>(blank)(r) else {
+            rest = r;
+            break;
+        };
+        let start = line.len() - r.len() - field.len();
+        out.push(&line[start..start + field.len()]);
+        rest = r;
+    }
+    debug_assert!(rest.is_empty());
+    !out.is_empty()
 }
 
 enum Num {
@@ -114,10 +122,10 @@ pub fn parse(text: &str, file: &str, expected: &[&str], complex: bool) -> Result
 
     // Header.
     let head = lines.next().unwrap_or("");
-    let names = match fields(head) {
-        Ok((_, v)) => v,
-        Err(_) => return Err(WrError::NoHeader { file: f(), msg: "empty first line".into() }),
-    };
+    let mut names = Vec::new();
+    if !fields(head, &mut names) {
+        return Err(WrError::NoHeader { file: f(), msg: "empty first line".into() });
+    }
     if let Some(t) = names.iter().find(|t| !matches!(number(t), Num::Bad)) {
         return Err(WrError::NoHeader { file: f(), msg: format!("first line holds the number `{t}`") });
     }
@@ -164,12 +172,12 @@ pub fn parse(text: &str, file: &str, expected: &[&str], complex: bool) -> Result
     let mut scale: Vec<f64> = Vec::new();
     let mut data: Vec<Vec<Complex64>> = vec![Vec::new(); vec_names.len()];
     let mut row = vec![0.0f64; ncol];
+    let mut toks: Vec<&str> = Vec::with_capacity(ncol);
     for (k, l) in lines.enumerate() {
         let line = k + 2;
-        let toks = match fields(l) {
-            Ok((_, v)) => v,
-            Err(_) => return Err(WrError::BlankLine { file: f(), line }),
-        };
+        if !fields(l, &mut toks) {
+            return Err(WrError::BlankLine { file: f(), line });
+        }
         if toks.len() == names.len() && toks.iter().zip(&names).all(|(a, b)| a.eq_ignore_ascii_case(b)) {
             return Err(WrError::SecondHeader { file: f(), line });
         }
@@ -337,7 +345,7 @@ mod tests {
             branch::alt,
             bytes::complete::tag_no_case,
             character::complete::one_of,
-            combinator::{opt, recognize},
+            combinator::{all_consuming, opt, recognize},
             number::complete::double,
             sequence::pair,
         };
@@ -352,6 +360,37 @@ mod tests {
             Ok((_, x)) if x.is_finite() => Num::Finite(x),
             Ok(_) => Num::NonFinite,
             Err(_) => Num::Bad,
+        }
+    }
+
+    /// The splitter of lines that this parser used before: nom's grammar of blanks and fields
+    /// over the line's characters.
+    fn nom_fields(line: &str) -> Option<Vec<&str>> {
+        use nom::{
+            bytes::complete::is_not,
+            character::complete::{space0, space1},
+            combinator::all_consuming,
+            multi::separated_list1,
+            sequence::delimited,
+        };
+        let r: nom::IResult<&str, Vec<&str>> =
+            all_consuming(delimited(space0, separated_list1(space1, is_not(" \t")), space0))(line);
+        r.ok().map(|(_, v)| v)
+    }
+
+    #[test]
+    fn fields_as_the_nom_grammar_split_them() {
+        let lines = [
+            "", " ", "\t", " \t ", "a", " a", "a ", "\ta\t", " a b", "a  b", "a\t\tb", " \t1e9 \t-2.5e-3\t 7 ",
+            " frequency v(2) v(2) ", "a\u{a0}b", "\u{e9}t\u{e9} x", "a\rb", "a\r", "\u{3000}", " x\u{2003}y ", "1,2 3;4",
+        ];
+        for l in lines {
+            let mut got = Vec::new();
+            let ok = fields(l, &mut got);
+            match nom_fields(l) {
+                Some(want) => assert!(ok && got == want, "`{}`: {got:?} against {want:?}", l.escape_debug()),
+                None => assert!(!ok && got.is_empty(), "`{}`: {got:?}", l.escape_debug()),
+            }
         }
     }
 
