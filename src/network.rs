@@ -371,35 +371,59 @@ impl Mna {
         let sparse: Vec<(usize, usize, Complex64)> = nz.iter().map(|&(r, c)| (r, c, a[r * n + c])).collect();
         let lu = Lu::with_places(a, n, &nz).ok_or(singular(0.0))?;
         let (lu, rcond) = condition_checked(lu, norm1).map_err(singular)?;
-        let mut x = DMatrix::from_element(n, rhs.len(), Complex64::new(0.0, 0.0));
-        let mut b = vec![Complex64::new(0.0, 0.0); n];
-        let mut y = vec![Complex64::new(0.0, 0.0); n];
-        let mut r = vec![Complex64::new(0.0, 0.0); n];
-        for (col, entries) in rhs.iter().enumerate() {
-            b.iter_mut().for_each(|v| *v = Complex64::new(0.0, 0.0));
-            for &(i, v) in entries {
-                let i = self.index(i);
-                b[i] += v * rs[i];
+        // The three ports' columns side by side; any other count column by column.
+        let x = if rhs.len() == 3 {
+            self.refined::<3>(&lu, rhs, &rs, &cs, &sparse)
+        } else {
+            let mut x = DMatrix::from_element(n, rhs.len(), Complex64::new(0.0, 0.0));
+            for c in 0..rhs.len() {
+                x.set_column(c, &self.refined::<1>(&lu, &rhs[c..=c], &rs, &cs, &sparse).column(0));
             }
-            y.copy_from_slice(&b);
-            lu.solve(&mut y);
-            // One step of iterative refinement in working precision: r = b - A y, y += A^-1 r.
-            // Partial pivoting alone left entries of Y up to 1.7e-12 off in relative terms
-            // against the closed form (tests/known_answer.rs), where the former full-pivoting
-            // solve came within 9.2e-14; with this step they come within 9.2e-14 again.
-            r.copy_from_slice(&b);
-            for &(i, j, v) in &sparse {
-                r[i] -= v * y[j];
-            }
-            lu.solve(&mut r);
-            for i in 0..n {
-                x[(i, col)] = (y[i] + r[i]) * cs[i];
-            }
-        }
+            x
+        };
         if x.iter().any(|v| !v.re.is_finite() || !v.im.is_finite()) {
             return Err(singular(rcond));
         }
         Ok(x)
+    }
+}
+
+impl Mna {
+    /// The M right-hand sides solved side by side by the factors of the equilibrated system
+    /// (row scales `rs`, column scales `cs`, non-zero entries `sparse`), each refined by one
+    /// step, each by the same operations as alone.
+    fn refined<const M: usize>(
+        &self,
+        lu: &Lu,
+        rhs: &[Vec<(Idx, Complex64)>],
+        rs: &[f64],
+        cs: &[f64],
+        sparse: &[(usize, usize, Complex64)],
+    ) -> DMatrix<Complex64> {
+        let n = self.size();
+        let zero = Complex64::new(0.0, 0.0);
+        let mut b = vec![[zero; M]; n];
+        for (col, entries) in rhs.iter().enumerate() {
+            for &(i, v) in entries {
+                let i = self.index(i);
+                b[i][col] += v * rs[i];
+            }
+        }
+        let mut y = b.clone();
+        lu.solve_cols(&mut y);
+        // One step of iterative refinement in working precision: r = b - A y, y += A^-1 r.
+        // Partial pivoting alone left entries of Y up to 1.7e-12 off in relative terms
+        // against the closed form (tests/known_answer.rs), where the former full-pivoting
+        // solve came within 9.2e-14; with this step they come within 9.2e-14 again.
+        let mut r = b;
+        for &(i, j, v) in sparse {
+            let yj = y[j];
+            for c in 0..M {
+                r[i][c] -= v * yj[c];
+            }
+        }
+        lu.solve_cols(&mut r);
+        DMatrix::from_fn(n, M, |i, c| (y[i][c] + r[i][c]) * cs[i])
     }
 }
 
@@ -619,6 +643,40 @@ impl Lu {
         }
         for i in (0..n).rev() {
             b[i] = (b[i] - self.u.dot(i, b)) / self.diag[i];
+        }
+    }
+
+    /// `solve` on M right-hand sides side by side (row i of them all at `b[i]`). Each takes
+    /// the same operations, in the same order, as alone.
+    fn solve_cols<const M: usize>(&self, b: &mut [[Complex64; M]]) {
+        let n = self.n;
+        let zero = Complex64::new(0.0, 0.0);
+        for k in 0..n {
+            b.swap(k, self.piv[k]);
+        }
+        for i in 1..n {
+            let mut s = [zero; M];
+            for &(j, v) in self.l.row(i) {
+                let x = b[j];
+                for c in 0..M {
+                    s[c] = s[c] + v * x[c];
+                }
+            }
+            for c in 0..M {
+                b[i][c] -= s[c];
+            }
+        }
+        for i in (0..n).rev() {
+            let mut s = [zero; M];
+            for &(j, v) in self.u.row(i) {
+                let x = b[j];
+                for c in 0..M {
+                    s[c] = s[c] + v * x[c];
+                }
+            }
+            for c in 0..M {
+                b[i][c] = (b[i][c] - s[c]) / self.diag[i];
+            }
         }
     }
 
@@ -1408,6 +1466,25 @@ mod tests {
             b[i] = (b[i] - s) / a[i * n + i];
         }
         Some((a, piv))
+    }
+
+    #[test]
+    fn right_hand_sides_side_by_side_solve_as_alone() {
+        for (f, sub) in [(1e9, true), (2e11, true), (5e10, false)] {
+            let mut m = stamp(&synthetic(), f, sub);
+            let src = [m.source(Node::B), m.source(Node::C), m.source(Node::S)];
+            let one = Complex64::new(1.0, 0.0);
+            let rhs: Vec<Vec<(Idx, Complex64)>> = src.iter().map(|&k| vec![(Idx::Branch(k), one)]).collect();
+            let three = m.solve(f, &rhs).unwrap();
+            let two = m.solve(f, &rhs[1..]).unwrap();
+            for c in 0..3 {
+                let alone = m.solve(f, &rhs[c..=c]).unwrap();
+                assert_eq!(three.column(c), alone.column(0), "{f} Hz: column {c} of three");
+                if c > 0 {
+                    assert_eq!(two.column(c - 1), alone.column(0), "{f} Hz: column {c} of two");
+                }
+            }
+        }
     }
 
     #[test]
