@@ -322,7 +322,7 @@ impl Mna {
     /// refined by one step (residual from the equilibrated system's entries). The reciprocal
     /// condition number (1-norm, equilibrated) `1 / (||A||_1 ||A^-1||_1)` is bounded from below
     /// from the factors, and taken exactly only when that bound does not clear `RCOND_MIN`
-    /// (`factor_checked`).
+    /// (`condition_checked`).
     ///
     /// Every loop runs over the non-zero places only (the stamps fill some 70 of the n^2), in
     /// rising row-major order, so that each sum is formed in the same order as over the dense
