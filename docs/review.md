@@ -60,7 +60,7 @@ multiplied by Nx.
 |---|---|---|---|
 | R1 | A changed wiring resistance stopped the run: a singular-matrix warning inside gmin stepping voided the bench. Cause: at the cold points ngspice's direct Newton iteration, started from the junctions' critical voltages, fails at near-zero current, so every analysis of the 25 cold points (100 of the bench's 159) went through gmin stepping, where some wirings meet a singular matrix before a later method completes. | cold points flag the instance `off` (start from zero junction voltages; equations unchanged), `decks/bench.sp.tpl`; the log scan reads each operating point's stepping sequences in order (`ngspice::tests::a_recovered_gmin_sequence_is_kept_and_counted`, `a_failed_homotopy_fails`, `a_warning_with_no_completion_after_it_fails`, `stepping_rules_just_past_each`, on the real logs of `tests/cases/ngspice/`); each operating point judged on its own terms (`runs::tests::an_operating_point_is_judged_on_its_own_terms`, `terminal_currents_that_do_not_sum_to_zero_fail`, `a_cold_point_off_its_volts_fails_by_name`); kept warnings in report.md (`tests/decks.rs` `kept_warnings_travel_with_a_cache_hit`) | shipped bench log: 100 gmin sequences before, 0 after; figures unchanged to 9.6e-7 relative. Wirings rb/re/rc 5.0/1.5/2.5, 8.0/0.5/1.0, rc 2.2 alone, and rb 10, re 0.2, rc 6 with lb 60 pH: written, worst z_unseen 1.75 %, 1.76 %, 1.76 %, 4.69 %; terminal currents sum to at most 1.8e-15 A over 19 configurations; no warning kept in the shipped configuration's four runs |
 | R2 | Nx >= 3 stopped at the pads step: the de-embedding figure read the device's own C-E admittance with bn open, which grows with the junction capacitances. | row `deembed_open` replaces `deembed_residual`: the open structure through `deembed_y3` with the pads found (`pads::tests::the_open_structure_deembeds_to_nothing_and_a_wrong_sign_reads_200_percent`, `..._takes_the_worst_frequency_in_both_orders_...`, `..._refuses_missing_or_garbled_input`); the old figure printed as `device_cce_pct` | shipped: 4.8e-14 % (bound 0.01 %), device_cce 0.0041 %; fault pad_admittance_added reads 200 %. Scaled by Nx with the shipped wiring: Nx 2 written (0 misses); Nx 3 written with 3 misses (5.03 % to 5.40 %); Nx 4 written with 11 of 13 points missing (5.70 % to 7.48 %); Nx 6 all 13 miss (6.66 % to 11.66 %); Nx 8 stops at the hot step (RE + re against kTj/(q Ic): 4 currents in the window); Nx 10 stops at the hot step (RE + re against 1/gm: 4 currents) |
-| R3 | Budgets unmet and not on the list; the alter loop never measured against one process per point. | `radiohbt-extract budget CONFIG`; `src/network.rs`: one LU per nodal solve over the non-zero places, no inverse, the condition from a bound off the LU factors (exact below RCOND_MIN), the three ports solved side by side, one step of iterative refinement (bit-for-bit tests against the dense loops); the proof's rebuilt Z reused by the Touchstone files; wrdata numbers by std's f64 parse on the field nom isolates; the cache resolver reads dot lines only | shipped, 8 cores, load about 3, two runs: ngspice 0.688 s and 0.551 s (budget 3 s, met); rest 0.103 s and 0.101 s = 15.0 % and 18.3 % of ngspice (budget 5 %, not met: `budget:rest_share_pct` on the pending list; 20.7 % to 39 % before); cache hit 0.091 s and 0.082 s, median of 5 (budget 0.3 s, met; 0.30 s to 0.34 s before); peak memory 20 MB (met); alter loop against 35 processes of one point: ratio 3.9 and 5.3 (3.1 to 4.2 in earlier runs of the same day). A cache hit's instructions (callgrind) fell from 1,463 M to 329 M; what is left: nodal solves 35 %, cache hashing 24 % (valgrind's software SHA; about 1 % to 3 % in perf), wrdata reading 10 %, deck keys 10 %. Outputs of the shipped configuration byte for byte the same before and after (elements, Touchstone, misses, sign-off figures) |
+| R3 | Budgets unmet and not on the list; the alter loop never measured against one process per point. | `radiohbt-extract budget CONFIG`; `src/network.rs`: one LU per nodal solve over the non-zero places, no inverse, the condition from a bound off the LU factors (exact below RCOND_MIN), the three ports solved side by side, one step of iterative refinement (bit-for-bit tests against the dense loops); the proof's rebuilt Z reused by the Touchstone files; wrdata numbers by std's f64 parse on the field nom isolates; the cache resolver reads dot lines only | shipped, 8 cores, load about 3, two runs: ngspice 0.688 s and 0.551 s (budget 3 s, met); rest 0.103 s and 0.101 s = 15.0 % and 18.3 % of ngspice (budget 5 %, not met: `budget:rest_share_pct` on the pending list; 20.7 % to 39 % before); cache hit 0.091 s and 0.082 s, median of 5 (budget 0.3 s, met; 0.30 s to 0.34 s before); peak memory 20 MB (met); alter loop against 35 processes of one point: ratio 3.9 and 5.3 (3.1 to 4.2 in earlier runs of the same day). A cache hit's instructions (callgrind) fell from 1,463 M to 329 M; what is left: nodal solves 35 %, cache hashing 24 % (valgrind's software SHA; about 1 % to 3 % in perf), wrdata reading 10 %, deck keys 10 %. Outputs of the shipped configuration byte for byte the same before and after (elements, Touchstone, misses, sign-off figures). CI (`bash .ci/run` on a clean clone, empty HOME, cargo's registry fetched anew): 5 min 20 s held to 2 cores with `taskset -c 0,1` on this machine (budget 30 min on 2 cores; a 2-core machine itself was not run), 3 min 1 s on 8 cores |
 | R4 | The pad_admittance_added patch said a specification row must fail. | the patch's first lines name `deembed_open` | sign-off's fault run fails that row on its value |
 | R5 | Project-written inputs sat in tests/fixtures. | `tests/cases/wrdata/`, `tests/cases/ngspice/`, `tests/cases/robust/` | `tests/fixtures/` holds only the PCell records |
 | R6 | D8 had no case. | see D8 | |
