@@ -58,28 +58,18 @@ fn set() -> Set {
         phi_c: 0.6,
         m_c: 0.14,
         ratio: 0.375,
-        // Cold points: RBI, and a junction resistance that is effectively open.
+        // Cold points: RBI.
         rbi_cold: 80.0,
         irb: 1.5e-3,
-        rej_cold: 1e15,
         ideality: 1.02,
         ikf: 3e-3,
         cje_hot: 2.6e-15,
         tau_f: 0.25e-12,
         alpha0: 0.998,
-        // Cold reverse volts 0, 0.05, ..., 1.2 (as configs/npn13g2_nx1_typ.toml with its zero
-        // point); 10 hot currents 2e-5 A to 2.5e-3 A at VCB 0.5 V, 27 C; fit grid 10 GHz to
-        // 300 GHz at 20 points a decade.
-        cold_step: 0.05,
-        cold_n: 25,
-        ic_lo: 2e-5,
-        ic_hi: 2.5e-3,
-        n_hot: 10,
-        vcb: 0.5,
-        temp_c: 27.0,
-        f_start: 10e9,
-        f_stop: 300e9,
-        per_decade: 20,
+        // The cold junction resistance (1e15 Ohm, open) and the bias plan are the generator's
+        // (synth::undrawn): cold reverse volts 0, 0.05, ..., 1.2; 10 hot currents 2e-5 A to
+        // 2.5e-3 A at VCB 0.5 V, 27 C; fit grid 10 GHz to 300 GHz at 20 points a decade.
+        ..radiohbt_extract::synth::undrawn()
     }
 }
 
