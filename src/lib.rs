@@ -21,3 +21,4 @@ pub mod deck;
 pub mod ngspice;
 pub mod runs;
 pub mod synth;
+pub mod listed;
