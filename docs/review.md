@@ -21,7 +21,7 @@ what it showed. "Run" means `radiohbt-extract run configs/npn13g2_nx1_typ.toml` 
 | D12 | tiny windows pass vacuously | `fit::MIN_POINTS = 5`; `fit::tests` (4 refused, 5 accepted); `hot::tests::window_of_four_fails` | refused by name |
 | D13 | a worst over nothing printed 0 | `validate::tests::z_unseen_takes_the_worst_in_both_orders_and_skips_only_listed_points` (everything listed gives an absent figure) | absent, so the row fails as not measured |
 | D14 | fit currents not checked at their own bias | `validate::check_all`: fit currents at the 29 mid-point frequencies, unseen currents at 59 | all 13 points in the report, end currents included |
-| D15 | the run folder's .spiceinit is the one read | decks set num_threads=1; under sign-off no `.temp`, the header's stands; outside it `.temp` from the configuration (second review, case 3) | `tests/decks_signoff.rs`: temp 85 against SIGNOFF_TEMP 27 refused before any run |
+| D15 | the run folder's .spiceinit is the one read | decks set num_threads=1; under sign-off no `.temp`, the header's stands; outside it `.temp` from the configuration (second review, case 3) | `tests/decks_signoff.rs`: configuration temp 27 against SIGNOFF_TEMP 85 refused before any run |
 | D16 | the paper's network can't reach 5% | `tests/topology_floor.rs`, table in `docs/method.md` section 9 | over the ten fit currents, 10 GHz to 282 GHz, bn on the emitter: paper's network 16.4%, with Cbeo and Cbco 9.1%, with RCX/RCI split 3.30%, full network 3.30% (0.74% with the device resistances taken at the junction temperature); the extraction's own worst, 1.82%, lies below that floor because it fits what the instance does at temperature |
 
 ## Findings of this project
