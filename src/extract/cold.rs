@@ -176,44 +176,94 @@ fn bn_open(p: &Point) -> Result<(Vec<M2>, Vec<M2>), ExtractError> {
     Ok((zo, yo))
 }
 
-/// The frequencies of one cold point where its low-frequency relations hold:
-/// w * Re(Z11) * (C_BE + C_BC) <= LOW_FREQ_RATIO, the capacitance Im(Y11)/w at the lowest frequency.
-fn own_window(p: &Point, zo: &[M2], yo: &[M2]) -> Vec<usize> {
+/// w * |Re(Z11)| * (C_BE + C_BC) of one cold point at every frequency of its grid, the
+/// capacitance Im(Y11)/w at the lowest frequency. Refused when that capacitance is not above 0
+/// or a figure is not finite.
+fn wrc(p: &Point, zo: &[M2], yo: &[M2]) -> Result<Vec<f64>, ExtractError> {
+    if p.freqs.is_empty() || zo.len() != p.freqs.len() || yo.len() != p.freqs.len() {
+        return Err(ExtractError::Step { step: STEP, msg: format!("{}: {} frequencies and {} matrices", p.label, p.freqs.len(), zo.len()) });
+    }
     let c0 = (yo[0][(0, 0)].im) / omega(p.freqs[0]);
-    (0..p.freqs.len()).filter(|&k| omega(p.freqs[k]) * zo[k][(0, 0)].re.abs() * c0 <= LOW_FREQ_RATIO).collect()
+    if !(c0 > 0.0 && c0.is_finite()) {
+        return Err(ExtractError::Step { step: STEP, msg: format!("{}: C_BE + C_BC = Im(Y11)/w = {c0} F at the lowest frequency: not above 0", p.label) });
+    }
+    let r: Vec<f64> = (0..p.freqs.len()).map(|k| omega(p.freqs[k]) * zo[k][(0, 0)].re.abs() * c0).collect();
+    if let Some(k) = r.iter().position(|x| !x.is_finite()) {
+        return Err(ExtractError::Step { step: STEP, msg: format!("{}: w*R*C = {} at {:.4e} Hz: not finite", p.label, r[k], p.freqs[k]) });
+    }
+    Ok(r)
 }
 
-/// The cold window: the frequencies where the low-frequency relations hold at every cold point
-/// (the intersection of their own windows; the zero-bias point, with the largest capacitances,
-/// is the most restrictive). Every cold point takes the same frequencies, so the totals' small
-/// intercept error moves smoothly with bias and no window step enters the second differences of
-/// the second pad method (docs/method.md, section 3.1). At least MIN_POINTS frequencies.
-pub fn cold_window(cold: &[&Point]) -> Result<Vec<usize>, ExtractError> {
-    let p0 = cold.first().ok_or_else(|| ExtractError::Step { step: STEP, msg: "no cold points".into() })?;
-    let mut idx: Option<Vec<usize>> = None;
-    for p in cold {
-        if p.freqs != p0.freqs {
-            return Err(ExtractError::Step { step: STEP, msg: format!("{}: its frequencies are not those of {}", p.label, p0.label) });
-        }
-        let (zo, yo) = bn_open(p)?;
-        let own = own_window(p, &zo, &yo);
-        idx = Some(match idx {
-            None => own,
-            Some(w) => w.into_iter().filter(|k| own.contains(k)).collect(),
-        });
+/// The frequencies of one cold point where its low-frequency relations hold:
+/// w * Re(Z11) * (C_BE + C_BC) <= LOW_FREQ_RATIO, the capacitance Im(Y11)/w at the lowest frequency.
+#[cfg(test)]
+fn own_window(p: &Point, zo: &[M2], yo: &[M2]) -> Vec<usize> {
+    let r = wrc(p, zo, yo).unwrap();
+    (0..p.freqs.len()).filter(|&k| r[k] <= LOW_FREQ_RATIO).collect()
+}
+
+/// The cold window from each cold point's w*R*C (`(label, figure per frequency)`, one grid):
+/// the frequencies where the greatest w*R*C over the cold points is at most LOW_FREQ_RATIO,
+/// that is the intersection of the points' own windows. Refused with fewer than MIN_POINTS
+/// frequencies, naming their count, the rule, and the frequency outside the window nearest to
+/// entering it (the least of its greatest w*R*C) with that figure and the point it belongs to.
+pub fn low_freq_window(freqs: &[f64], wrc: &[(&str, Vec<f64>)]) -> Result<Vec<usize>, ExtractError> {
+    if wrc.is_empty() {
+        return Err(ExtractError::Step { step: STEP, msg: "no cold points".into() });
     }
-    let idx = idx.unwrap_or_default();
+    // The greatest w*R*C over the points at each frequency, and the point that has it.
+    let mut worst: Vec<(f64, &str)> = Vec::with_capacity(freqs.len());
+    for k in 0..freqs.len() {
+        let mut w: Option<(f64, &str)> = None;
+        for (label, r) in wrc {
+            if r.len() != freqs.len() {
+                return Err(ExtractError::Step { step: STEP, msg: format!("{label}: {} figures w*R*C on a grid of {} frequencies", r.len(), freqs.len()) });
+            }
+            if !r[k].is_finite() {
+                return Err(ExtractError::Step { step: STEP, msg: format!("{label}: w*R*C = {} at {:.4e} Hz: not finite", r[k], freqs[k]) });
+            }
+            if w.is_none_or(|(x, _)| r[k] > x) {
+                w = Some((r[k], label));
+            }
+        }
+        worst.push(w.expect("at least one cold point"));
+    }
+    let idx: Vec<usize> = (0..freqs.len()).filter(|&k| worst[k].0 <= LOW_FREQ_RATIO).collect();
     if idx.len() < crate::fit::MIN_POINTS {
+        let next = (0..freqs.len()).filter(|k| !idx.contains(k)).min_by(|&a, &b| worst[a].0.total_cmp(&worst[b].0));
+        let next = match next {
+            Some(k) => format!("; the nearest frequency outside, {:.4e} Hz, has w*R*C = {:.4} at {}", freqs[k], worst[k].0, worst[k].1),
+            None => String::new(),
+        };
         return Err(ExtractError::Step {
             step: STEP,
             msg: format!(
-                "{} frequencies meet w*R*C <= {LOW_FREQ_RATIO} at every cold point; at least {} needed",
+                "{} frequencies meet w*R*C <= {LOW_FREQ_RATIO} at every cold point; at least {} needed{next}",
                 idx.len(),
                 crate::fit::MIN_POINTS
             ),
         });
     }
     Ok(idx)
+}
+
+/// The cold window: the frequencies where the low-frequency relations hold at every cold point
+/// (the intersection of their own windows; the zero-bias point, with the largest capacitances,
+/// is the most restrictive). Every cold point takes the same frequencies, so the totals' small
+/// intercept error moves smoothly with bias and no window step enters the second differences of
+/// the second pad method (docs/method.md, section 3.1). At least MIN_POINTS frequencies
+/// (`low_freq_window`).
+pub fn cold_window(cold: &[&Point]) -> Result<Vec<usize>, ExtractError> {
+    let p0 = cold.first().ok_or_else(|| ExtractError::Step { step: STEP, msg: "no cold points".into() })?;
+    let mut figs = Vec::new();
+    for p in cold {
+        if p.freqs != p0.freqs {
+            return Err(ExtractError::Step { step: STEP, msg: format!("{}: its frequencies are not those of {}", p.label, p0.label) });
+        }
+        let (zo, yo) = bn_open(p)?;
+        figs.push((p.label.as_str(), wrc(p, &zo, &yo)?));
+    }
+    low_freq_window(&p0.freqs, &figs)
 }
 
 /// Low-frequency total capacitances of one cold point from the bn-open Y over the cold window:
@@ -702,5 +752,56 @@ mod tests {
         let v: Vec<f64> = (0..MIN_COLD_POINTS).map(|k| 0.05 * k as f64).collect();
         let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
         assert!(second_pad_method("t", &v, &c).is_ok());
+    }
+
+    /// w*R*C of two cold points on six frequencies: `a` is the greatest at the first four
+    /// frequencies and at the last, `b` at the fifth, where it reads `fifth`.
+    fn two_points(fifth: f64) -> (Vec<f64>, Vec<(&'static str, Vec<f64>)>) {
+        let f: Vec<f64> = (1..=6).map(|k| 1e10 * k as f64).collect();
+        let a = vec![0.02, 0.04, 0.06, 0.08, 0.05, 0.15];
+        let b = vec![0.01, 0.02, 0.03, 0.04, fifth, 0.12];
+        (f, vec![("a", a), ("b", b)])
+    }
+
+    #[test]
+    fn the_cold_window_takes_w_r_c_just_at_the_ratio_and_refuses_it_just_past() {
+        // The fifth frequency's greatest w*R*C at 0.0999, 0.1 and 0.1001 (LOW_FREQ_RATIO +- 0.1%).
+        for r in [LOW_FREQ_RATIO * 0.999, LOW_FREQ_RATIO] {
+            let (f, w) = two_points(r);
+            assert_eq!(low_freq_window(&f, &w).unwrap(), vec![0, 1, 2, 3, 4], "{r}");
+        }
+        let (f, w) = two_points(LOW_FREQ_RATIO * 1.001);
+        let e = low_freq_window(&f, &w).unwrap_err().to_string();
+        assert!(e.contains("4 frequencies meet w*R*C <= 0.1 at every cold point; at least 5 needed"), "{e}");
+        // The figure named is the fifth frequency's greatest, point b's 0.1001, not point a's
+        // 0.05 there nor the 0.15 of the sixth frequency; the same in either order of the points.
+        assert!(e.contains("the nearest frequency outside, 5.0000e10 Hz, has w*R*C = 0.1001 at b"), "{e}");
+        let rev: Vec<(&str, Vec<f64>)> = w.iter().rev().cloned().collect();
+        assert_eq!(low_freq_window(&f, &rev).unwrap_err().to_string(), e);
+    }
+
+    #[test]
+    fn the_cold_window_refuses_garbled_figures() {
+        let (f, mut w) = two_points(0.09);
+        assert!(low_freq_window(&f, &[]).unwrap_err().to_string().contains("no cold points"));
+        w[1].1.pop();
+        let e = low_freq_window(&f, &w).unwrap_err().to_string();
+        assert!(e.contains("b: 5 figures w*R*C on a grid of 6 frequencies"), "{e}");
+        let (f, mut w) = two_points(0.09);
+        w[0].1[2] = f64::NAN;
+        let e = low_freq_window(&f, &w).unwrap_err().to_string();
+        assert!(e.contains("a: w*R*C = NaN at 3.0000e10 Hz: not finite"), "{e}");
+        // A cold point with no frequencies, or a capacitance that is not above 0, is refused.
+        let el = super::super::testdata::elements();
+        let mut p = super::super::testdata::point(&el, 6.3e-4);
+        p.freqs.clear();
+        p.y3.clear();
+        assert!(cold_window(&[&p]).is_err());
+        let mut p = super::super::testdata::point(&el, 6.3e-4);
+        for y in p.y3.iter_mut() {
+            *y = -*y;
+        }
+        let e = cold_window(&[&p]).unwrap_err().to_string();
+        assert!(e.contains("at the lowest frequency: not above 0"), "{e}");
     }
 }
