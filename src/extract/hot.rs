@@ -159,23 +159,30 @@ pub fn iterate_re(re0: f64, mut next: impl FnMut(u32, f64) -> Result<f64, Extrac
     Ok(ReIteration { steps, last_delta, history })
 }
 
+/// Row re_below_cold's invariant, on every RE the iteration takes (the first guess too): the
+/// cold Re(Z12) saturation `r12` holds RE plus shares of RBI and RBX, so RE lies below it. Past
+/// it (a margin r12 - RE not above 0, or a figure that is not a number) the chain stops, with
+/// the margin as figure re_margin_ohm.
+pub fn re_below_cold(step: u32, re: f64, r12: f64) -> Result<(), ExtractError> {
+    if re < r12 {
+        return Ok(());
+    }
+    Err(ExtractError::Stopped {
+        step: STEP,
+        msg: format!(
+            "RE iteration step {step}: RE = {re:.4} Ohm is not below the cold Re(Z12) saturation {r12:.4} Ohm (re_margin_ohm {:.4}, must be above 0); the cold step cannot hold it",
+            r12 - re
+        ),
+        figures: vec![("re_margin_ohm".into(), Some(r12 - re))],
+    })
+}
+
 /// The paper's RE iteration: cold resistances and inductances for the RE in force, then the hot
 /// line's intercept, until RE moves by less than RE_TOL, at most MAX_STEPS steps (`iterate_re`).
 pub fn re_iteration(c: &mut Cold, p0: &Point, hot: &[&Point], re0: f64) -> Result<(Outer, ReIteration, Vec<NamedFit>), ExtractError> {
     let mut lfits = Vec::new();
     let it = iterate_re(re0, |step, re| {
-        // Row re_below_cold's invariant, on every RE the iteration takes (the first guess too):
-        // the cold Re(Z12) saturation holds RE plus shares of RBI and RBX, so RE lies below it.
-        if !(re < c.r12) {
-            return Err(ExtractError::Stopped {
-                step: STEP,
-                msg: format!(
-                    "RE iteration step {step}: RE = {re:.4} Ohm is not below the cold Re(Z12) saturation {:.4} Ohm; the cold step cannot hold it",
-                    c.r12
-                ),
-                figures: vec![("re_margin_ohm".into(), Some(c.r12 - re))],
-            });
-        }
+        re_below_cold(step, re, c.r12)?;
         cold::resistances(c, re)?;
         lfits = cold::inductances(c, p0, re)?;
         let o = outer_of(c, re);
@@ -396,5 +403,100 @@ mod tests {
         let x = vec![5.0, 4.0, 3.0, 2.0, 1.0, 0.5];
         let y = vec![10.0, 8.0, 6.0, 4.0, 1.0, 0.0];
         assert!(current_window(&x, &y, "t").is_err());
+    }
+
+    /// The cap of MAX_STEPS steps: a loop whose |dRE| falls below RE_TOL at step `k` (1 Ohm a
+    /// step before it) converges with its count at k = MAX_STEPS - 1 and k = MAX_STEPS, and
+    /// reaches the cap without a count at k = MAX_STEPS + 1, after MAX_STEPS steps.
+    #[test]
+    fn the_re_iteration_converges_at_its_last_step_and_not_one_past() {
+        let run = |k: u32| {
+            let mut calls = 0;
+            let it = iterate_re(29.0, |step, re| {
+                calls += 1;
+                Ok(if step < k { re + 1.0 } else { re + 0.5 * RE_TOL })
+            })
+            .unwrap();
+            (it, calls)
+        };
+        for k in [MAX_STEPS - 1, MAX_STEPS] {
+            let (it, calls) = run(k);
+            assert_eq!(it.steps, Some(k));
+            assert_eq!(calls, k);
+            assert!((it.last_delta - 0.5 * RE_TOL).abs() < 1e-9, "last |dRE| {}", it.last_delta);
+        }
+        let (it, calls) = run(MAX_STEPS + 1);
+        assert_eq!(it.steps, None);
+        assert_eq!(calls, MAX_STEPS);
+        assert_eq!(it.history.len(), MAX_STEPS as usize + 1);
+        // The figure it keeps is the last step's |dRE|, 1 Ohm, and the RE it reached.
+        assert!((it.last_delta - 1.0).abs() < 1e-9, "last |dRE| {}", it.last_delta);
+        assert!((it.history[MAX_STEPS as usize] - (29.0 + MAX_STEPS as f64)).abs() < 1e-9);
+    }
+
+    /// Row re_below_cold's invariant: RE 1 mOhm (RE_TOL, the iteration's own resolution) below
+    /// the cold Re(Z12) saturation passes; equal to it and 1 mOhm above it stop the chain,
+    /// naming RE, the saturation and the margin, which is also the figure re_margin_ohm.
+    #[test]
+    fn re_just_below_the_cold_re_z12_passes_and_at_or_just_above_it_stops() {
+        let r12 = 83.3;
+        assert!(re_below_cold(3, r12 - RE_TOL, r12).is_ok());
+        for (re, margin) in [(r12, "0.0000"), (r12 + RE_TOL, "-0.0010")] {
+            match re_below_cold(3, re, r12) {
+                Err(ExtractError::Stopped { step, msg, figures }) => {
+                    assert_eq!(step, STEP);
+                    assert!(msg.contains(&format!("RE iteration step 3: RE = {re:.4} Ohm is not below the cold Re(Z12) saturation 83.3000 Ohm")), "{msg}");
+                    assert!(msg.contains(&format!("(re_margin_ohm {margin}, must be above 0)")), "{msg}");
+                    assert_eq!(figures.len(), 1);
+                    assert_eq!(figures[0].0, "re_margin_ohm");
+                    assert!((figures[0].1.unwrap() - (r12 - re)).abs() < 1e-12, "{figures:?}");
+                }
+                other => panic!("RE {re}: {other:?}"),
+            }
+        }
+        // A figure that is not a number stops too.
+        assert!(matches!(re_below_cold(1, f64::NAN, r12), Err(ExtractError::Stopped { .. })));
+        assert!(matches!(re_below_cold(1, 29.0, f64::NAN), Err(ExtractError::Stopped { .. })));
+    }
+
+    /// The same invariant where the iteration applies it, on its first guess, on the synthetic
+    /// set's data (docs/method.md, section 8): a first RE 1 mOhm past the cold Re(Z12)
+    /// saturation stops at step 1 with the margin; 1 mOhm inside it goes on to the cold step.
+    #[test]
+    fn the_re_iteration_stops_on_a_first_re_just_past_the_cold_re_z12() {
+        let s = crate::synth::undrawn();
+        let d = s.data().unwrap();
+        let deembed = |p: &Point| {
+            let mut q = p.clone();
+            for (f, y) in q.freqs.iter().zip(q.y3.iter_mut()) {
+                *y = crate::twoport::deembed_y3(y, &crate::twoport::pad_y2(s.cpbe, s.cpbc, s.cpce, omega(*f)));
+            }
+            q
+        };
+        let mut cold: Vec<Point> = d.cold.iter().map(deembed).collect();
+        cold.sort_by(|a, b| a.cold_reverse.partial_cmp(&b.cold_reverse).unwrap());
+        let mut hot: Vec<Point> = d.hot.iter().map(deembed).collect();
+        hot.sort_by(|a, b| a.ic.partial_cmp(&b.ic).unwrap());
+        let cold_refs: Vec<&Point> = cold.iter().collect();
+        let hot_refs: Vec<&Point> = hot.iter().collect();
+        let c0 = cold::prepare(&cold_refs, s.ratio, s.vcb).unwrap();
+        let mut c = c0.clone();
+        match re_iteration(&mut c, cold_refs[0], &hot_refs, c0.r12 + RE_TOL) {
+            Err(ExtractError::Stopped { msg, figures, .. }) => {
+                assert!(msg.starts_with("RE iteration step 1: ") && msg.contains("(re_margin_ohm -0.0010, must be above 0)"), "{msg}");
+                assert!((figures[0].1.unwrap() + RE_TOL).abs() < 1e-9, "{figures:?}");
+            }
+            other => panic!("{other:?}"),
+        }
+        // 1 mOhm inside, the first RE passes the invariant and reaches the cold resistances, which
+        // refuse it on their own terms: an RE this near the saturation leaves RCI below 0
+        // (-130.8 Ohm here), so the invariant is a necessary condition, not a sufficient one.
+        let mut c = c0.clone();
+        match re_iteration(&mut c, cold_refs[0], &hot_refs, c0.r12 - RE_TOL) {
+            Err(ExtractError::Step { step: "cold", msg }) => {
+                assert!(msg.contains(&format!("at RE = {} Ohm: not above 0", c0.r12 - RE_TOL)), "{msg}")
+            }
+            other => panic!("{other:?}"),
+        }
     }
 }
