@@ -220,4 +220,45 @@ mod tests {
         let y: Vec<M2> = f.iter().map(|f| pad_y2(8e-15, 3e-15, 6e-15, 2.0 * std::f64::consts::PI * f)).collect();
         assert!(extract(&f, &y, [8e-15, 3e-15, 6e-15]).is_err());
     }
+
+    /// The de-embedding stop of `extract_all` (bound DEEMBED_OPEN_MAX_PCT, 0.01 %), driven by an
+    /// open structure whose Cpce reads c(1 + d) at one frequency and c(1 - d) at another: the mean
+    /// the pads step takes is c, and the open de-embeds to w c d in Y22 at both. Against
+    /// |Y_open| = w sqrt((Cpbe + Cpbc)^2 + 2 Cpbc^2 + (c (1 -+ d) + Cpbc)^2) the residual is
+    /// worst at c(1 - d): r(d) = 100 c d / sqrt(...), w out. d is set for 0.0099 % and 0.0101 %
+    /// (the bound -+ 1 %) with the d = 0 norm, and r(d) itself is checked on its side of the bound.
+    #[test]
+    fn the_chain_goes_past_a_deembedding_residual_just_under_its_bound_and_stops_just_over_it() {
+        use super::super::{DEEMBED_OPEN_MAX_PCT, ExtractError, extract_all, testdata};
+        let el = testdata::elements();
+        let (a, b, c) = (el.cpbe, el.cpbc, el.cpce);
+        let mut zero = testdata::point(&el, 6.3e-4);
+        zero.cold_reverse = Some(0.0);
+        let f = zero.freqs.clone();
+        let norm = |cc: f64| ((a + b).powi(2) + 2.0 * b * b + (cc + b).powi(2)).sqrt();
+        let run = |target_pct: f64| {
+            let d = target_pct / 100.0 * norm(c) / c;
+            let r = 100.0 * c * d / norm(c * (1.0 - d));
+            let mut y = open(&f, a, b, c);
+            y[3] = pad_y2(a, b, c * (1.0 + d), 2.0 * std::f64::consts::PI * f[3]);
+            y[11] = pad_y2(a, b, c * (1.0 - d), 2.0 * std::f64::consts::PI * f[11]);
+            (r, extract_all((&f, &y), [a, b, c], std::slice::from_ref(&zero), &[], 0.4, 0.5, 27.0))
+        };
+        let (r, res) = run(0.0099);
+        assert!(r > 0.0098 && r < DEEMBED_OPEN_MAX_PCT, "{r}");
+        match res {
+            Err(ExtractError::Step { step: "hot", msg }) => assert_eq!(msg, "no hot points"),
+            other => panic!("residual {r} %: {other:?}"),
+        }
+        let (r, res) = run(0.0101);
+        assert!(r > DEEMBED_OPEN_MAX_PCT && r < 0.0102, "{r}");
+        match res {
+            Err(ExtractError::Stopped { step: "pads", msg, figures }) => {
+                assert!(msg.contains("keeps 0.0101% of its admittance (bound 0.01%)"), "{msg}");
+                let got = figures.iter().find(|(n, _)| n == "deembed_open_residual_pct").and_then(|(_, v)| *v).unwrap();
+                assert!((got - r).abs() < 1e-9 * r, "{got} against {r}");
+            }
+            other => panic!("residual {r} %: {other:?}"),
+        }
+    }
 }
