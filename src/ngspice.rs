@@ -12,14 +12,43 @@
 //! (`solution failed`, `operating point failed`, `no convergence`, `timestep too small`,
 //! `simulation(s) aborted`); a failed homotopy (every stepping method of an operating point
 //! failed); a warning that no completion of its stepping sequence (or of a later method of the
-//! same operating point) follows; a failed measure; an unavailable vector; the bias search's
-//! not-converged line; a non-zero exit; a missing, short or extra output file. A warning inside
-//! a dynamic gmin, true gmin, spice3 gmin, source stepping or transient-op sequence that ends in
-//! completion is kept: counted per run with its file and line (`LogScan`), never fatal. So is
-//! the VBIC line "The temperature limiting function received NaN." wherever it stands. A
-//! cache hit (`cache.rs`, keyed by the deck text, every file it loads, the `.spiceinit`,
-//! `ngspice --version` and the sign-off header's text) skips ngspice and scans the stored log
-//! again, so that its kept warnings travel with it.
+//! same operating point) follows; VBIC's temperature-limiting note; a failed measure; an
+//! unavailable vector; the bias search's not-converged line; a non-zero exit; a missing, short or
+//! extra output file. A warning inside a dynamic gmin, true gmin, spice3 gmin, source stepping or
+//! transient-op sequence that ends in completion is kept: counted per run with its file and line
+//! (`LogScan`), never fatal. A cache hit (`cache.rs`, keyed by the deck text, every file it
+//! loads, the `.spiceinit`, `ngspice --version` and the sign-off header's text) skips ngspice and
+//! scans the stored log again, so that its kept warnings travel with it and a stored log that
+//! this reader now refuses fails the hit.
+//!
+//! The temperature-limiting note ("The temperature limiting function received NaN.", then "Please
+//! check your power dissipation and improve your heat sink Rth!") voids the run wherever it stands,
+//! inside a stepping sequence that completes as well as alone; either of its two lines is a
+//! finding. ngspice's DEVlimitlog (devsup.c), which VBIC's load (vbicload.c) calls on the thermal
+//! node voltage that each Newton iterate leaves (not at the junction start), prints it when that
+//! voltage, or the one stored at the iterate before, is NaN, sets the voltage to 0 and goes on; and
+//! it prints it once a process ("This message will be shown only once"), so a NaN later in the same
+//! run is not seen, and no point of the run can be told clean from its log.
+//!
+//! The decks avoid it. It came from the bench deck's cold points while the instance was not flagged
+//! off: their operating point (and the one inside each ac) started from ngspice's junction start
+//! (Vbe = Vcrit, Vbc = -Vcrit, at pins held at VBE = VBC = -VR), the direct Newton iteration
+//! reached a NaN and failed, and dynamic gmin stepping, which starts again from zero, completed.
+//! Each cold point run alone in its own process: 423 of 575 (25 points of each of the shipped
+//! configuration, the twelve robustness configurations and the shipped wiring at Nx 1 to 10, with
+//! its currents scaled by Nx) printed it; none printed it once the instance starts `off`. With gmin
+//! and source stepping turned off the note still stands before ngspice's transient op, and with the
+//! direct iteration skipped (`optran 0 1 1 ...`) it is gone: it comes from the direct iteration.
+//! ngspice 45 raises any `itl1` below 100 to 100 (niiter.c), so the iterate within it could not be
+//! isolated. In `npn13G2_5t`, whose thermal node is a pin, the thermal node held at 0 V by a source
+//! prints no note and the direct iteration still fails; 1 Ohm from it to ground (no thermal
+//! runaway possible) leaves the note: the NaN is not a thermal runaway's, and reaches the thermal
+//! node through the solve. On the shipped configuration `off` moved the extracted elements by at most
+//! 3.3e-7 relative (Cbeo) and z_unseen's worst by at most 1.9e-6 relative; over all 575 cold points
+//! `off` moves the cold points' Y by at most 1.8e-6 of a row's largest entry and their junction
+//! capacitances by at most 1.9e-6 relative (ngspice's reltol is 1e-3). None of the decks of every
+//! kind the tool runs (open, bench, reference, twin, and the bench subcommand's sign-off decks),
+//! rendered for those 23 configurations, prints it or any stepping line.
 
 use crate::cache;
 use std::path::{Path, PathBuf};
@@ -158,6 +187,8 @@ pub fn log_line_problem(line: &str) -> Option<&'static str> {
         Some("failed measure")
     } else if l.contains("checkvalid") || l.contains("is not available") || l.contains("no such vector") {
         Some("vector not available")
+    } else if l.contains(TEMP_NAN_NOTE) || l.contains(TEMP_NAN_ADVICE) {
+        Some(TEMP_NAN_WHY)
     } else {
         None
     }
@@ -202,8 +233,7 @@ impl Stepping {
     }
 }
 
-/// A warning line kept: it stands inside an operating point whose stepping completed (or is
-/// the VBIC temperature-limiting note).
+/// A warning line kept: it stands inside an operating point whose stepping completed.
 #[derive(Debug, Clone, PartialEq, serde::Serialize)]
 pub struct KeptWarning {
     pub file: String,
@@ -249,9 +279,15 @@ impl LogScan {
     }
 }
 
-/// The VBIC note on a NaN at its temperature limiter: kept as a warning wherever it stands (its
-/// treatment is its own issue's); the two lines ngspice prints after it are part of it.
+/// The first line of VBIC's temperature-limiting note (lower case), printed by ngspice's
+/// DEVlimitlog when a Newton iterate's thermal node voltage is NaN; it voids the run.
 pub const TEMP_NAN_NOTE: &str = "the temperature limiting function received nan";
+/// The note's second line (lower case): a finding too, so that the note voids the run if its
+/// first line is lost.
+pub const TEMP_NAN_ADVICE: &str = "improve your heat sink rth";
+/// Why the note voids a run.
+pub const TEMP_NAN_WHY: &str =
+    "VBIC temperature-limiting note: a Newton iterate's thermal node voltage was NaN (ngspice prints this once a process)";
 
 fn is_warning(lower: &str) -> bool {
     lower.trim_start().starts_with("warning") || lower.contains("singular")
@@ -308,10 +344,6 @@ pub fn scan_log(file: &str, text: &str) -> LogScan {
             out.problems.push(problem(line, t, why));
         }
         let kept = KeptWarning { file: file.to_string(), line, text: t.to_string() };
-        if l.contains(TEMP_NAN_NOTE) {
-            out.warnings.push(kept);
-            continue;
-        }
         let mut stepping_line = false;
         for m in Stepping::ALL {
             let (start, done, failed) = m.phrases();
@@ -558,6 +590,7 @@ mod tests {
             whys(&s),
             vec![
                 (3, "stepping with no end"),
+                (4, TEMP_NAN_WHY),
                 (5, "error line"),
                 (7, "failed operating point"),
                 (8, "bias point did not converge"),
@@ -586,20 +619,23 @@ mod tests {
     #[test]
     fn a_recovered_gmin_sequence_is_kept_and_counted() {
         // A real bench log (trimmed): a singular matrix inside dynamic gmin stepping, which fails,
-        // then true gmin stepping completes; four analyses of one cold point.
+        // then true gmin stepping completes; four analyses of one cold point. Its head holds the
+        // temperature-limiting note, which voids it; the recovered sequences are kept all the same.
         let s = scan_log("recovered_gmin.log.txt", &case("recovered_gmin.log.txt"));
-        assert!(s.problems.is_empty(), "{:?}", s.problems);
+        assert_eq!(whys(&s), vec![(12, TEMP_NAN_WHY), (13, TEMP_NAN_WHY)]);
+        assert_eq!(s.problems[0].text, "The temperature limiting function received NaN.");
+        assert_eq!(s.problems[1].text, "Please check your power dissipation and improve your heat sink Rth!");
         let lines: Vec<usize> = s.warnings.iter().map(|w| w.line).collect();
-        assert_eq!(lines, vec![12, 38, 40, 49, 51, 60, 62, 71, 73]);
-        assert!(s.warnings[0].text.starts_with("The temperature limiting function received NaN."));
-        assert_eq!(s.warnings[1].text, "Warning: singular matrix:  check nodes q.xq.qnpn13g2#emitter and xq.s1");
-        assert_eq!(s.warnings[2].text, "Warning: Dynamic gmin stepping failed");
+        assert_eq!(lines, vec![38, 40, 49, 51, 60, 62, 71, 73]);
+        assert_eq!(s.warnings[0].text, "Warning: singular matrix:  check nodes q.xq.qnpn13g2#emitter and xq.s1");
+        assert_eq!(s.warnings[1].text, "Warning: Dynamic gmin stepping failed");
         let count = |m: Stepping, done: bool| s.steppings.iter().filter(|x| x.method == m && x.completed == done).count();
         assert_eq!(count(Stepping::DynamicGmin, true), 3);
         assert_eq!(count(Stepping::DynamicGmin, false), 4);
         assert_eq!(count(Stepping::TrueGmin, true), 4);
         assert_eq!(s.steppings.len(), 11);
-        assert!(log_error("bench", &s).is_none());
+        let e = log_error("bench", &s).unwrap().to_string();
+        assert!(e.contains("recovered_gmin.log.txt: line 12: VBIC temperature-limiting note"), "{e}");
     }
 
     #[test]
@@ -631,8 +667,9 @@ mod tests {
             .map(|(_, l)| format!("{l}\n"))
             .collect();
         assert!(rec.lines().nth(74).unwrap().contains("True gmin stepping completed"));
+        let note = [(12, TEMP_NAN_WHY), (13, TEMP_NAN_WHY)];
         let s = scan_log("cut", &cut);
-        assert_eq!(whys(&s), vec![(74, "stepping with no end")]);
+        assert_eq!(whys(&s), [&note[..], &[(74, "stepping with no end")]].concat());
         // ... and with its start taken out as well: a failure, then nothing
         let cut2: String = rec
             .lines()
@@ -641,7 +678,7 @@ mod tests {
             .map(|(_, l)| format!("{l}\n"))
             .collect();
         let s = scan_log("cut2", &cut2);
-        assert_eq!(whys(&s), vec![(73, "failed homotopy (every stepping method failed)")]);
+        assert_eq!(whys(&s), [&note[..], &[(73, "failed homotopy (every stepping method failed)")]].concat());
         // a warning with no stepping at all
         let d = "Doing analysis at TEMP = 27\nWarning: singular matrix:  check node b\n\nNo. of Data Rows : 1\n";
         assert_eq!(whys(&scan_log("d", d)), vec![(2, "warning with no completion after it")]);
@@ -695,11 +732,98 @@ mod tests {
         let d = "Doing analysis at TEMP = 27\nNote: Starting dynamic gmin stepping\nNote: Starting true gmin stepping\n\
                  Note: True gmin stepping completed\n";
         assert_eq!(whys(&scan_log("d", d)), vec![(3, "stepping started while another had not ended")]);
-        // the VBIC temperature note is kept wherever it stands, with no stepping
-        let d = "Doing analysis at TEMP = 27\nThe temperature limiting function received NaN.\n\
-                 Please check your power dissipation and improve your heat sink Rth!\n    This message will be shown only once.\n";
-        let s = scan_log("d", d);
-        assert!(s.problems.is_empty() && s.warnings.len() == 1 && s.steppings.is_empty(), "{s:?}");
+    }
+
+    #[test]
+    fn the_temperature_nan_note_voids_the_run() {
+        let note = "The temperature limiting function received NaN.\n\
+                    Please check your power dissipation and improve your heat sink Rth!\n    This message will be shown only once.\n";
+        // the note alone, in an operating point with no stepping
+        let d = format!("Doing analysis at TEMP = 27\n{note}No. of Data Rows : 1\n");
+        let s = scan_log("d", &d);
+        assert_eq!(whys(&s), vec![(2, TEMP_NAN_WHY), (3, TEMP_NAN_WHY)]);
+        assert!(s.warnings.is_empty() && s.steppings.is_empty(), "{s:?}");
+        let e = log_error("bench", &s).unwrap().to_string();
+        assert_eq!(
+            e,
+            format!("bench run: d: line 2: {TEMP_NAN_WHY}: The temperature limiting function received NaN.")
+        );
+        // before a dynamic gmin sequence that completes, as ngspice prints it
+        let d = format!(
+            "Doing analysis at TEMP = 27\n{note}Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+        );
+        let s = scan_log("d", &d);
+        assert_eq!(whys(&s), vec![(2, TEMP_NAN_WHY), (3, TEMP_NAN_WHY)]);
+        assert_eq!(s.steppings.len(), 1);
+        assert!(s.steppings[0].completed && s.warnings.is_empty(), "{s:?}");
+        // inside a dynamic gmin sequence that completes
+        let d = format!(
+            "Doing analysis at TEMP = 27\nNote: Starting dynamic gmin stepping\n{note}Note: Dynamic gmin stepping completed\n"
+        );
+        let s = scan_log("d", &d);
+        assert_eq!(whys(&s), vec![(3, TEMP_NAN_WHY), (4, TEMP_NAN_WHY)]);
+        assert!(s.steppings[0].completed && s.warnings.is_empty(), "{s:?}");
+        // inside a dynamic gmin sequence that fails, then true gmin stepping completes
+        let d = format!(
+            "Doing analysis at TEMP = 27\nNote: Starting dynamic gmin stepping\n{note}Warning: Dynamic gmin stepping failed\n\
+             Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+        );
+        let s = scan_log("d", &d);
+        assert_eq!(whys(&s), vec![(3, TEMP_NAN_WHY), (4, TEMP_NAN_WHY)]);
+        assert_eq!(s.warnings.len(), 1);
+        assert_eq!(s.warnings[0].text, "Warning: Dynamic gmin stepping failed");
+        // in a later analysis of the run, after clean ones
+        let d = format!("Doing analysis at TEMP = 27\nNo. of Data Rows : 1\nDoing analysis at TEMP = 27\n{note}");
+        assert_eq!(whys(&scan_log("d", &d)), vec![(4, TEMP_NAN_WHY), (5, TEMP_NAN_WHY)]);
+        // before any analysis, and either line alone (the other lost), in any case
+        assert_eq!(whys(&scan_log("d", note)), vec![(1, TEMP_NAN_WHY), (2, TEMP_NAN_WHY)]);
+        let first = "Doing analysis at TEMP = 27\nTHE TEMPERATURE LIMITING FUNCTION RECEIVED NAN.\n";
+        assert_eq!(whys(&scan_log("d", first)), vec![(2, TEMP_NAN_WHY)]);
+        let second = "Doing analysis at TEMP = 27\nPlease check your power dissipation and improve your heat sink Rth!\n";
+        assert_eq!(whys(&scan_log("d", second)), vec![(2, TEMP_NAN_WHY)]);
+        // the line that only follows the note is not a finding by itself
+        assert!(scan_log("d", "Doing analysis at TEMP = 27\n    This message will be shown only once.\n").problems.is_empty());
+    }
+
+    #[test]
+    fn a_real_log_with_the_temperature_nan_note_fails() {
+        // The shipped configuration's bench log before its cold points were flagged off: the note
+        // at the first cold point's op, then 100 dynamic gmin sequences, each completed.
+        let text = case("temperature_nan_bench.log.txt");
+        let s = scan_log("temperature_nan_bench.log.txt", &text);
+        assert_eq!(whys(&s), vec![(13, TEMP_NAN_WHY), (14, TEMP_NAN_WHY)]);
+        assert_eq!(text.lines().nth(12), Some("The temperature limiting function received NaN."));
+        assert!(s.warnings.is_empty());
+        assert_eq!(s.steppings.len(), 100);
+        assert!(s.steppings.iter().all(|x| x.method == Stepping::DynamicGmin && x.completed));
+        let e = log_error("bench", &s).unwrap().to_string();
+        assert!(e.contains("temperature_nan_bench.log.txt: line 13: VBIC temperature-limiting note"), "{e}");
+        // the same log with the note's three lines taken out passes
+        let cut: String = text
+            .lines()
+            .enumerate()
+            .filter(|(i, _)| !(12..=14).contains(i))
+            .map(|(_, l)| format!("{l}\n"))
+            .collect();
+        let s = scan_log("cut", &cut);
+        assert!(s.problems.is_empty(), "{:?}", s.problems);
+        assert_eq!(s.steppings.len(), 100);
+    }
+
+    #[test]
+    fn a_real_log_with_a_kept_warning_and_no_note_passes() {
+        // One cold point of robust_09 with the instance not off: a singular matrix in the direct
+        // iteration, then dynamic gmin stepping completes; no temperature-limiting note.
+        let s = scan_log("kept_warning.log.txt", &case("kept_warning.log.txt"));
+        assert!(s.problems.is_empty(), "{:?}", s.problems);
+        assert_eq!(s.warnings.len(), 1);
+        assert_eq!(
+            (s.warnings[0].line, s.warnings[0].text.as_str()),
+            (11, "Warning: singular matrix:  check nodes q.xq.qnpn13g2#baseBP and q.xq.qnpn13g2#collCI")
+        );
+        assert_eq!(s.steppings.len(), 1);
+        assert!(s.steppings[0].method == Stepping::DynamicGmin && s.steppings[0].completed);
+        assert!(log_error("probe", &s).is_none());
     }
 
     fn tmp(name: &str) -> PathBuf {
@@ -707,6 +831,42 @@ mod tests {
         let _ = std::fs::remove_dir_all(&d);
         std::fs::create_dir_all(&d).unwrap();
         d
+    }
+
+    /// npn13G2 at zero bias, the instance not flagged off: the direct Newton iteration reaches a
+    /// NaN (VBIC's temperature-limiting note), then dynamic gmin stepping completes.
+    const NAN_DECK: &str = "* npn13G2 at zero bias, instance not off\n.lib cornerHBT.lib hbt_typ\nvb b 0 dc 0\nvc c 0 dc 0\n\
+                            xq c b 0 0 npn13G2 Nx=1\n.control\nset num_threads=1\noption numdgt=15\nop\n\
+                            print -i(vc) > ic.txt\n.endc\n.end\n";
+
+    #[test]
+    fn a_run_whose_log_holds_the_note_fails_and_is_not_cached() {
+        let root = tmp("nan-run");
+        let expected = [Expected::record("ic.txt")];
+        let why_of = |e: &NgspiceError| match e {
+            NgspiceError::Log { file, line, why, text, .. } => (file.clone(), *line, why.clone(), text.clone()),
+            other => panic!("not a log finding: {other}"),
+        };
+        let e = run_deck(&root, None, "probe", NAN_DECK, &expected).unwrap_err();
+        let (file, line, why, text) = why_of(&e);
+        assert!(file.ends_with("ngspice.log") && file.starts_with(root.join("runs").to_str().unwrap()), "{file}");
+        assert_eq!((why.as_str(), text.as_str()), (TEMP_NAN_WHY, "The temperature limiting function received NaN."));
+        // the run completed otherwise: ngspice wrote its output and a completed gmin sequence
+        let runs: Vec<PathBuf> = std::fs::read_dir(root.join("runs")).unwrap().map(|d| d.unwrap().path()).collect();
+        assert_eq!(runs.len(), 1);
+        assert!(runs[0].join("ic.txt").is_file());
+        let scan = scan_run_logs(&runs[0], "probe").unwrap();
+        assert!(scan.steppings.len() == 1 && scan.steppings[0].completed, "{scan:?}");
+        assert!(!root.join("cache").exists(), "a run the note voids is not cached");
+        // an entry with that log stored in the cache (as a run before this rule was) fails the hit
+        let key = deck_key(&root.join("runs"), NAN_DECK, None).unwrap();
+        let files: Vec<String> = ["ic.txt", DECK_FILE, LOG_FILE, OUT_FILE].map(String::from).to_vec();
+        cache::Cache { root: root.join("cache") }.put(&key, &runs[0], &files).unwrap();
+        let e = run_deck(&root, None, "probe", NAN_DECK, &expected).unwrap_err();
+        let (file, hit_line, why, _) = why_of(&e);
+        assert!(file.starts_with(root.join("cache").to_str().unwrap()), "{file}");
+        assert_eq!((hit_line, why.as_str()), (line, TEMP_NAN_WHY));
+        std::fs::remove_dir_all(&root).unwrap();
     }
 
     #[test]
