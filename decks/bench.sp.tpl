@@ -121,8 +121,11 @@ while s_kp < s_npts
     * cold point: never a starting point of the bias search. The instance is flagged off, so
     * that ngspice starts its op (and the op inside each ac) from zero junction voltages rather
     * than from the junctions' critical voltage: from there the direct Newton iteration fails
-    * at these near-zero currents and every analysis went through gmin stepping. The flag
-    * changes the start only, not the equations or the solution.
+    * at these near-zero currents and every analysis went through gmin stepping. In 423 of 575
+    * cold points run one a process (the shipped configuration, the robustness cases, Nx 1 to
+    * 10) that iteration also reached a NaN, which VBIC's temperature limiter reports in the
+    * log; that note voids a run (src/ngspice.rs). The flag changes the start only, not the
+    * equations or the solution: the cold points' Y moved by at most 1.8e-6 of a row's largest.
     let s_vr = s_coldvr[s_kp + 1]
     alter vb dc = -s_vr
     alter vc dc = 0
