@@ -273,24 +273,27 @@ fn a_deck_with_an_error_line_fails() {
     std::fs::remove_dir_all(&root).unwrap();
 }
 
-/// The kit's npn13G2 at zero bias, its instance not flagged off: the direct Newton iteration
-/// fails, dynamic gmin stepping completes, and VBIC prints its temperature-limiting note.
-const GMIN_DECK: &str = "* npn13G2 at zero bias\n.lib cornerHBT.lib hbt_typ\nvb b 0 dc 0\nvc c 0 dc 0\n\
-                         xq c b 0 0 npn13G2 Nx=1\n.control\nset num_threads=1\noption numdgt=15\nop\n\
-                         print -i(vc) > ic.txt\n.endc\n.end\n";
+/// The committed case deck tests/cases/ngspice/kept_warning.sp (robust_09's wiring, one cold point,
+/// the instance not flagged off): the direct Newton iteration stops on a singular matrix, dynamic
+/// gmin stepping completes, and the log holds no temperature-limiting note (which voids a run).
+fn kept_warning_deck() -> String {
+    let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ngspice/kept_warning.sp");
+    std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+}
 
 #[test]
 fn kept_warnings_travel_with_a_cache_hit() {
     let root = fresh_root("kept");
     let expected = [Expected::record("ic.txt")];
-    let a = ngspice::run_deck(&root, None, "probe", GMIN_DECK, &expected).unwrap();
+    let deck = kept_warning_deck();
+    let a = ngspice::run_deck(&root, None, "probe", &deck, &expected).unwrap();
     assert!(!a.cached);
     assert_eq!(a.log.steppings.len(), 1, "{:?}", a.log);
     assert!(a.log.steppings[0].method == ngspice::Stepping::DynamicGmin && a.log.steppings[0].completed);
     assert_eq!(a.log.warnings.len(), 1, "{:?}", a.log);
-    assert!(a.log.warnings[0].text.contains("temperature limiting function received NaN"));
+    assert!(a.log.warnings[0].text.starts_with("Warning: singular matrix:"), "{:?}", a.log.warnings[0]);
     assert!(a.log.warnings[0].file.ends_with("ngspice.log"));
-    let b = ngspice::run_deck(&root, None, "probe", GMIN_DECK, &expected).unwrap();
+    let b = ngspice::run_deck(&root, None, "probe", &deck, &expected).unwrap();
     assert!(b.cached);
     assert_eq!(b.log.steppings.len(), 1);
     assert_eq!(b.log.warnings.len(), 1);
