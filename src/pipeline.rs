@@ -42,6 +42,8 @@ pub struct Outcome {
     pub z_unseen: Option<f64>,
     /// Per fit current: (name, alpha0, alpha0/(1-alpha0), gm/gpi of the instance).
     pub beta: Vec<(String, f64, f64, f64)>,
+    /// Rows alpha0_below_one and beta_vs_instance, from `beta` by [`gain_figures`].
+    pub gains: GainFigures,
     pub bias_steps: Vec<(String, Option<u32>)>,
     pub timing: Timing,
     /// Per ngspice run (its kind, in the order run): the solver warnings kept by the log scan,
@@ -201,6 +203,7 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run>
         let gpi = *s.op.show.get("gpi").ok_or_else(|| anyhow!("{}: no gpi recorded", s.op.label))?;
         beta.push((h.label.clone(), a, a / (1.0 - a), s.op.gm / gpi));
     }
+    let gains = gain_figures(&beta).with_context(|| format!("configuration {}", cfg.name))?;
     eprintln!("{}: reference", cfg.name);
     let (reference, rsweeps) = runs::run_reference(cfg, ctx)?;
     note(&reference, &mut timing);
@@ -226,6 +229,7 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run>
         deck_mismatches,
         z_unseen,
         beta,
+        gains,
         bias_steps,
         timing,
         solver_warnings: [&twin, &open, &bench, &reference].iter().map(|r| (r.kind.clone(), r.log.clone())).collect(),
@@ -273,15 +277,59 @@ pub fn figures(o: &Outcome) -> Vec<(String, Option<f64>)> {
     v.push(("ideality".into(), Some(e.re_lines.ideality)));
     v.push(("area_ratio".into(), Some(o.geometry.ratio)));
     v.push(("thermal_share_at_start_pct".into(), Some(o.thermal.share_at_start_pct)));
-    let alpha_max = o.beta.iter().map(|b| b.1).fold(f64::NEG_INFINITY, f64::max);
-    v.push(("alpha0_max".into(), if o.beta.is_empty() { None } else { Some(alpha_max) }));
-    let ratio = o
-        .beta
-        .iter()
-        .map(|b| if b.2 > 0.0 && b.3 > 0.0 { (b.2 / b.3).max(b.3 / b.2) } else { f64::INFINITY })
-        .fold(f64::NEG_INFINITY, f64::max);
-    v.push(("beta_ratio_worst".into(), if o.beta.is_empty() { None } else { Some(ratio) }));
+    v.push(("alpha0_max".into(), o.gains.alpha0_max));
+    v.push(("beta_ratio_worst".into(), o.gains.beta_ratio_worst));
     v
+}
+
+/// The figures of rows alpha0_below_one (`alpha0_max`) and beta_vs_instance
+/// (`beta_ratio_worst`); an absent one fails its row as not measured.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
+pub struct GainFigures {
+    /// The greatest alpha0 over the fit currents; absent over no fit current.
+    pub alpha0_max: Option<f64>,
+    /// The worst over the fit currents of max(B/b, b/B), B = alpha0/(1 - alpha0) and b = gm/gpi
+    /// of the instance; absent over no fit current, and absent where some alpha0 is 1 or above
+    /// (B is then infinite or below 0 and no ratio exists; alpha0_max fails its row on value).
+    pub beta_ratio_worst: Option<f64>,
+}
+
+/// Rows alpha0_below_one and beta_vs_instance from `(name, alpha0, _, gm/gpi)` per fit current
+/// (the third entry, alpha0/(1 - alpha0) as printed, is formed again here from alpha0).
+///
+/// Refused, naming the bias: a value or ratio that is not finite, and a current gain at or
+/// below 0 (alpha0 = Ic/(Ic + Ib) <= 0, or gm/gpi <= 0). Such a point is no forward transistor:
+/// alpha0_max would meet its row at alpha0 <= 0, and no ratio of two gains of opposite sign
+/// exists, so no figure is given and the run fails.
+pub fn gain_figures(beta: &[(String, f64, f64, f64)]) -> Result<GainFigures> {
+    for (name, a, _, g) in beta {
+        if !a.is_finite() || !g.is_finite() {
+            bail!("{name}: alpha0 = {a}, gm/gpi = {g}: a current gain that is not finite");
+        }
+        if *a <= 0.0 || *g <= 0.0 {
+            bail!(
+                "{name}: alpha0 = {a}, gm/gpi = {g}: a current gain at or below 0; rows alpha0_below_one and beta_vs_instance can't judge it"
+            );
+        }
+    }
+    let alpha0_max = crate::fit::worst(beta.iter().map(|b| (b.0.as_str(), b.1)))?.map(|(_, v)| v);
+    let ratios: Option<Vec<(&str, f64)>> = beta
+        .iter()
+        .map(|(name, a, _, g)| {
+            let big_b = a / (1.0 - a);
+            (*a < 1.0 && big_b.is_finite()).then(|| (name.as_str(), (big_b / g).max(g / big_b)))
+        })
+        .collect();
+    let beta_ratio_worst = match ratios {
+        Some(r) => {
+            if let Some((name, v)) = r.iter().find(|(_, v)| !v.is_finite()) {
+                bail!("{name}: the ratio of alpha0/(1 - alpha0) to gm/gpi is {v}: not finite");
+            }
+            crate::fit::worst(r)?.map(|(_, v)| v)
+        }
+        None => None,
+    };
+    Ok(GainFigures { alpha0_max, beta_ratio_worst })
 }
 
 #[cfg(test)]
@@ -308,6 +356,93 @@ mod tests {
         std::fs::write(&cell, "* nothing\n").unwrap();
         assert!(check_signoff_netlist(&cfg, &cells).is_err());
         std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    /// A fit current's gain entry as run_config forms it, from alpha0 and gm/gpi.
+    fn gain(name: &str, a: f64, g: f64) -> (String, f64, f64, f64) {
+        (name.to_string(), a, a / (1.0 - a), g)
+    }
+
+    /// alpha0 whose alpha0/(1 - alpha0) is `b`: b/(1 + b).
+    fn alpha_of(b: f64) -> f64 {
+        b / (1.0 + b)
+    }
+
+    // Rounding bound for B = alpha0/(1 - alpha0) formed again from alpha0 = b/(1 + b): alpha0
+    // carries one rounding (at most eps = 2^-52 relative); 1 - alpha0 is exact (Sterbenz,
+    // alpha0 in [1/2, 1]) but carries alpha0's absolute error, eps * alpha0, which relative to
+    // 1 - alpha0 is eps times alpha0/(1 - alpha0) = b. With B's division and the ratio's own,
+    // the ratio is within (b + 3) * eps relative: at b = 840, 843 * 2.2e-16 = 1.9e-13.
+    // Bound 1e-12.
+    const GAIN_RTOL: f64 = 1e-12;
+
+    #[test]
+    fn gain_rows_take_the_worst_ratio_either_way_in_both_orders() {
+        // Ratio 1.5 (B = 600 against gm/gpi 400) and 1/2.1 (B = 400 against 840): 2.1 either way.
+        let p = gain("ic=2e-4", alpha_of(600.0), 400.0);
+        let q = gain("ic=8e-4", alpha_of(400.0), 840.0);
+        for set in [vec![p.clone(), q.clone()], vec![q.clone(), p.clone()]] {
+            let f = gain_figures(&set).unwrap();
+            let r = f.beta_ratio_worst.unwrap();
+            assert!((r - 2.1).abs() <= GAIN_RTOL * 2.1, "{r}");
+            assert_eq!(f.alpha0_max, Some(alpha_of(600.0)));
+        }
+        // The inverse ratios (2/3 and 2.1): still 2.1, and 1.5 alone where it is the worst.
+        let p2 = gain("ic=2e-4", alpha_of(400.0), 600.0);
+        let q2 = gain("ic=8e-4", alpha_of(840.0), 400.0);
+        for set in [vec![p2.clone(), q2.clone()], vec![q2, p2.clone()]] {
+            let r = gain_figures(&set).unwrap().beta_ratio_worst.unwrap();
+            assert!((r - 2.1).abs() <= GAIN_RTOL * 2.1, "{r}");
+        }
+        let r = gain_figures(&[p2]).unwrap().beta_ratio_worst.unwrap();
+        assert!((r - 1.5).abs() <= GAIN_RTOL * 1.5, "{r}");
+        // alpha0_max: the greater of two unequal values, in both orders.
+        let (a, b) = (gain("x", 0.9983, 500.0), gain("y", 0.9991, 500.0));
+        assert_eq!(gain_figures(&[a.clone(), b.clone()]).unwrap().alpha0_max, Some(0.9991));
+        assert_eq!(gain_figures(&[b, a]).unwrap().alpha0_max, Some(0.9991));
+    }
+
+    #[test]
+    fn gain_rows_over_no_fit_current_are_absent() {
+        assert_eq!(gain_figures(&[]).unwrap(), GainFigures { alpha0_max: None, beta_ratio_worst: None });
+    }
+
+    #[test]
+    fn a_gain_at_or_below_zero_or_not_finite_is_refused_by_bias() {
+        let good = gain("ic=1e-3", 0.998, 450.0);
+        for (a, g) in [(0.0, 450.0), (-0.01, 450.0), (0.998, 0.0), (0.998, -450.0), (f64::NAN, 450.0), (0.998, f64::NAN), (0.998, f64::INFINITY)] {
+            for set in [vec![good.clone(), gain("ic=2e-3", a, g)], vec![gain("ic=2e-3", a, g), good.clone()]] {
+                let e = gain_figures(&set).unwrap_err().to_string();
+                assert!(e.starts_with("ic=2e-3: "), "alpha0 {a}, gm/gpi {g}: {e}");
+            }
+        }
+        // A small gain above 0 is a figure (a ratio far past any bound), not a refusal.
+        let small = gain("ic=2e-3", 1e-6, 450.0);
+        assert!(gain_figures(&[good.clone(), small]).unwrap().beta_ratio_worst.unwrap() > 4e8);
+        // One so small that the ratio overflows: refused by bias, never printed as inf.
+        let tiny = gain("ic=2e-3", f64::MIN_POSITIVE, 450.0);
+        let e = gain_figures(&[good, tiny]).unwrap_err().to_string();
+        assert!(e.starts_with("ic=2e-3: ") && e.contains("not finite"), "{e}");
+    }
+
+    #[test]
+    fn alpha0_at_or_above_one_gives_its_figure_and_no_ratio() {
+        // alpha0 >= 1: B = alpha0/(1 - alpha0) is infinite or below 0, so beta_vs_instance has no
+        // figure (its row fails as not measured) and alpha0_max carries the value that fails
+        // alpha0_below_one.
+        let good = gain("ic=1e-3", 0.998, 450.0);
+        for a in [1.0, 1.0002] {
+            for set in [vec![good.clone(), gain("ic=2e-3", a, 450.0)], vec![gain("ic=2e-3", a, 450.0), good.clone()]] {
+                let f = gain_figures(&set).unwrap();
+                assert_eq!(f.alpha0_max, Some(a));
+                assert_eq!(f.beta_ratio_worst, None);
+            }
+        }
+        // Just below 1 (one ulp): B is finite (about 9e15) and the ratio is a figure.
+        let a = 1.0 - f64::EPSILON / 2.0;
+        let f = gain_figures(&[good, gain("ic=2e-3", a, 450.0)]).unwrap();
+        assert_eq!(f.alpha0_max, Some(a));
+        assert!(f.beta_ratio_worst.unwrap() > 1e13);
     }
 
     #[test]
