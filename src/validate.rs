@@ -81,8 +81,40 @@ fn from_row(base: &Elements, r: &[f64]) -> Elements {
     e
 }
 
-/// Elements at any current within the fit currents, by interpolation in 1/Ic.
+/// The elements that are not columns of the 1/Ic table, with the table's set to 0 (open).
+fn outside_table(e: &Elements) -> Elements {
+    Elements {
+        rej: 0.0,
+        cbe: 0.0,
+        rbi: 0.0,
+        cbci: 0.0,
+        rbci: None,
+        alpha0: 0.0,
+        tau_a: 0.0,
+        ccs: 0.0,
+        rsub: 0.0,
+        csub: 0.0,
+        ..e.clone()
+    }
+}
+
+/// Elements at any current within the fit currents, by interpolation in 1/Ic. The elements
+/// that are not columns of the table are taken from the first fit current, so they must be
+/// equal at every fit current; one that differs is refused by name.
 pub fn elements_at(hot: &[HotResult], ic: f64) -> Result<Elements, ValidateError> {
+    if let Some(h0) = hot.first() {
+        let base = outside_table(&h0.elements).named();
+        for h in &hot[1..] {
+            for ((name, v0, _), (_, v, _)) in base.iter().zip(outside_table(&h.elements).named()) {
+                if *v0 != v {
+                    return err(format!(
+                        "interpolation at {ic} A: {name} is {v:?} at {} and {v0:?} at {}, and it is not a column of the 1/Ic table",
+                        h.label, h0.label
+                    ));
+                }
+            }
+        }
+    }
     let ics: Vec<f64> = hot.iter().map(|h| h.ic).collect();
     let rows: Vec<Vec<f64>> = hot.iter().map(|h| to_row(&h.elements)).collect();
     let r = interp_inv_ic_vec(&ics, &rows, ic).map_err(|e| ValidateError::Msg(format!("interpolation at {ic} A: {e}")))?;
@@ -138,6 +170,11 @@ fn on_grid(f: f64, grid: &[f64]) -> bool {
     grid.iter().any(|g| (f - g).abs() <= 1e-9 * g)
 }
 
+/// Whether a reference point's target current is the configured current `t`.
+fn same_current(t: f64, target: f64) -> bool {
+    (t - target).abs() <= 1e-12 * t
+}
+
 /// The rebuilt network of one fit current over its reference point's whole grid (the
 /// frequencies its check compares and those of the fit grid), solved once for the check and
 /// the Touchstone files alike.
@@ -151,7 +188,9 @@ pub struct Rebuilt {
 }
 
 /// Checks every reference point: fit currents (matched by target) at the frequencies off the
-/// fit grid, unseen currents at every frequency.
+/// fit grid, unseen currents at every frequency. Refused: a configured current with no reference
+/// point or with more than one, a reference point that is not one configured current, and a
+/// fit current's reference with no frequency off the fit grid.
 pub fn check_all(
     hot: &[HotResult],
     fit_targets: &[f64],
@@ -174,11 +213,22 @@ pub fn check_all_rebuilt(
     if hot.len() != fit_targets.len() {
         return err(format!("{} extracted fit currents against {} configured", hot.len(), fit_targets.len()));
     }
+    // Every configured current has exactly one reference point: one with none would be left
+    // out of z_unseen, and two would give two checks of one name.
+    for (kind, targets) in [("fit", fit_targets), ("unseen", unseen_targets)] {
+        for &t in targets {
+            match reference.iter().filter(|(target, _)| same_current(t, *target)).count() {
+                1 => {}
+                0 => return err(format!("{kind} current {t:e} A has no reference point; z_unseen can't judge it")),
+                n => return err(format!("{kind} current {t:e} A has {n} reference points; one is needed")),
+            }
+        }
+    }
     let mut out = Vec::new();
     let mut rebuilt = Vec::new();
     for (target, r) in reference {
-        let is_fit = fit_targets.iter().any(|t| (t - target).abs() <= 1e-12 * t);
-        let is_unseen = unseen_targets.iter().any(|t| (t - target).abs() <= 1e-12 * t);
+        let is_fit = fit_targets.iter().any(|&t| same_current(t, *target));
+        let is_unseen = unseen_targets.iter().any(|&t| same_current(t, *target));
         if is_fit == is_unseen {
             return err(format!("{}: target {target} A is neither one fit current nor one unseen current", r.label));
         }
@@ -186,7 +236,7 @@ pub fn check_all_rebuilt(
             let h = hot
                 .iter()
                 .zip(fit_targets)
-                .find(|(_, t)| (*t - target).abs() <= 1e-12 * *t)
+                .find(|(_, t)| same_current(**t, *target))
                 .map(|(h, _)| h)
                 .ok_or_else(|| ValidateError::Msg(format!("fit current {target} A has no extracted elements")))?;
             let idx: Vec<usize> = (0..r.freqs.len()).filter(|&k| !on_grid(r.freqs[k], fit_grid)).collect();
@@ -365,6 +415,273 @@ mod tests {
         }
         assert!(elements_at(&hot, 5e-4).is_err());
         assert!(elements_at(&hot, 0.9e-4).is_err());
+    }
+
+    /// Unit roundoff of f64 (2^-53).
+    const U: f64 = f64::EPSILON / 2.0;
+
+    fn ne(a: f64, b: f64, rtol: f64) -> bool {
+        (a - b).abs() > rtol * b.abs()
+    }
+
+    #[test]
+    fn every_table_column_interpolates_in_inverse_ic_with_rbci_open_at_one_current() {
+        // Four fit currents; every column of the table differs at every current, no two columns
+        // move alike, and Rbci is open at the third. The elements outside the table are equal at
+        // all four (the extraction's outer elements).
+        let base = crate::extract::testdata::elements();
+        let mk = |ic: f64, rej: f64, cbe: f64, rbi: f64, cbci: f64, rbci: Option<f64>, alpha0: f64, tau_a: f64, ccs: f64, rsub: f64, csub: f64| HotResult {
+            label: format!("h{ic:e}"),
+            ic,
+            elements: Elements { rej, cbe, rbi, cbci, rbci, alpha0, tau_a, ccs, rsub, csub, ..base.clone() },
+            fits: vec![],
+        };
+        let hot = vec![
+            mk(1e-4, 262.0, 4.1e-15, 71.0, 0.31e-15, Some(2.0e6), 0.9978, 0.52e-12, 1.12e-15, 430.0, 17.0e-15),
+            mk(2e-4, 133.0, 5.3e-15, 66.0, 0.37e-15, Some(5.0e6), 0.9985, 0.61e-12, 1.07e-15, 470.0, 19.5e-15),
+            mk(4e-4, 67.0, 7.6e-15, 58.0, 0.44e-15, None, 0.9981, 0.49e-12, 0.98e-15, 520.0, 16.2e-15),
+            mk(8e-4, 35.0, 11.9e-15, 49.0, 0.52e-15, Some(9.0e6), 0.9972, 0.57e-12, 0.91e-15, 610.0, 21.4e-15),
+        ];
+        // Rounding bound. Library and test each form t = (1/Ic - 1/Ic_lo)/(1/Ic_hi - 1/Ic_lo)
+        // and a + t*(b - a): the reciprocals round once each (U), the differences 1/Ic - 1/Ic_lo
+        // amplify that by 1/Ic_lo/|1/Ic - 1/Ic_lo| <= 5 at the points below (at least a fifth of
+        // an interval in 1/Ic from either end), so t is within 4*5*U + 2U = 22U; a + t*(b - a)
+        // adds 3U and the amplification (|a| + |b - a|)/|a + t*(b - a)| <= 3 for columns that
+        // stay within a factor 2 of each other over an interval (Rbci's conductance goes to 0 at
+        // the open end, but there a = 0 and the result is t*b: 2U). Cbe = (re*Cbe)/re and
+        // Rbci = 1/G add 2U each and the two errors of a quotient add: (3*(22 + 3) + 2)*U*2 =
+        // 154U = 1.7e-14 relative. Bound 1e-12.
+        let rtol = 1e-12;
+        assert!(154.0 * U < rtol);
+        for (ic, lo, hi) in [(1.3e-4, 0, 1), (2.9e-4, 1, 2), (6.1e-4, 2, 3)] {
+            let (a, b) = (&hot[lo].elements, &hot[hi].elements);
+            let t = (1.0 / ic - 1.0 / hot[lo].ic) / (1.0 / hot[hi].ic - 1.0 / hot[lo].ic);
+            assert!(t > 0.2 && t < 0.8, "{ic}: t = {t}");
+            let e = elements_at(&hot, ic).unwrap();
+            let rej = a.rej + t * (b.rej - a.rej);
+            let cbe = (a.rej * a.cbe + t * (b.rej * b.cbe - a.rej * a.cbe)) / rej;
+            let rbi = a.rbi + t * (b.rbi - a.rbi);
+            let cbci = a.cbci + t * (b.cbci - a.cbci);
+            let ga = match a.rbci {
+                Some(r) => 1.0 / r,
+                None => 0.0,
+            };
+            let gb = match b.rbci {
+                Some(r) => 1.0 / r,
+                None => 0.0,
+            };
+            let rbci = 1.0 / (ga + t * (gb - ga));
+            let alpha0 = a.alpha0 + t * (b.alpha0 - a.alpha0);
+            let tau_a = a.tau_a + t * (b.tau_a - a.tau_a);
+            let ccs = a.ccs + t * (b.ccs - a.ccs);
+            let rsub = a.rsub + t * (b.rsub - a.rsub);
+            let csub = a.csub + t * (b.csub - a.csub);
+            for (name, got, want) in [
+                ("re", e.rej, rej),
+                ("Cbe", e.cbe, cbe),
+                ("RBI", e.rbi, rbi),
+                ("Cbci", e.cbci, cbci),
+                ("Rbci", e.rbci.expect("Rbci resolved at one end"), rbci),
+                ("alpha0", e.alpha0, alpha0),
+                ("tauA", e.tau_a, tau_a),
+                ("Ccs", e.ccs, ccs),
+                ("Rsub", e.rsub, rsub),
+                ("Csub", e.csub, csub),
+            ] {
+                assert!(!ne(got, want, rtol), "{name} at {ic} A: {got:e} against {want:e}");
+            }
+            // The elements outside the table: the fit currents' own, unchanged.
+            assert_eq!(outside_table(&e), outside_table(&base), "at {ic} A");
+        }
+        // On a fit current the table's row comes back as it is: Rbci open at 4e-4 A.
+        for h in &hot {
+            assert_eq!(elements_at(&hot, h.ic).unwrap(), h.elements, "at {} A", h.ic);
+        }
+        // Past either end: refused, never extrapolated.
+        assert!(elements_at(&hot, 8e-4 * (1.0 + 1e-9)).is_err());
+        assert!(elements_at(&hot, 1e-4 * (1.0 - 1e-9)).is_err());
+    }
+
+    #[test]
+    fn an_element_outside_the_table_that_moves_with_bias_is_refused_by_name() {
+        let base = crate::extract::testdata::elements();
+        let mk = |ic: f64, rej: f64, tau_d: f64| HotResult { label: format!("h{ic:e}"), ic, elements: Elements { rej, tau_d, ..base.clone() }, fits: vec![] };
+        let hot = vec![mk(1e-4, 262.0, 0.0), mk(2e-4, 133.0, 0.0), mk(4e-4, 67.0, 0.0)];
+        assert!(elements_at(&hot, 3e-4).is_ok());
+        // tauD is not a column of the table: one that moves at the last current is refused,
+        // naming it, at any current asked (not only in the interval that reaches it).
+        let hot = vec![mk(1e-4, 262.0, 0.0), mk(2e-4, 133.0, 0.0), mk(4e-4, 67.0, 0.05e-12)];
+        for ic in [1.5e-4, 3e-4] {
+            let e = elements_at(&hot, ic).unwrap_err().to_string();
+            assert!(e.contains("tauD") && e.contains("h4e-4"), "{e}");
+        }
+        let mut hot = vec![mk(1e-4, 262.0, 0.0), mk(2e-4, 133.0, 0.0)];
+        hot[1].elements.rbcx = Some(1e7);
+        let e = elements_at(&hot, 1.5e-4).unwrap_err().to_string();
+        assert!(e.contains("Rbcx"), "{e}");
+    }
+
+    /// The exact network's three-port Y at `f`, its bn-grounded Z entries Z11, Z12, Z21, Z22
+    /// each times (1 + d[i]): the reference then reads 100*|d|/|1 + d| % on entry i.
+    fn perturbed(el: &Elements, f: f64, d: [f64; 4]) -> M3 {
+        let mut y = crate::network::y3(el, f).unwrap();
+        let mut z = y_to_z(&y2_bn_grounded(&y)).unwrap();
+        for (i, (a, b)) in [(0, 0), (0, 1), (1, 0), (1, 1)].into_iter().enumerate() {
+            z[(a, b)] *= C64::from(1.0 + d[i]);
+        }
+        let yz = crate::twoport::z_to_y(&z).unwrap();
+        y.fixed_view_mut::<2, 2>(0, 0).copy_from(&yz);
+        y
+    }
+
+    /// The rounding bound, in percent, of the Z -> Y -> Z round trip that `perturbed` and
+    /// `compare` make at `f`: each 2x2 inversion moves an entry by at most about
+    /// 2*kappa(Z)*U*|Z|max (kappa the condition number, |Z|max the largest entry); two
+    /// inversions, the product by 1 + d and the difference give at most 8*kappa*U*|Z|max/|Zij|
+    /// relative on entry ij. The bound takes 16 (twice that) over the smallest entry.
+    fn roundtrip_pct(el: &Elements, f: f64) -> f64 {
+        let z = y_to_z(&y2_bn_grounded(&crate::network::y3(el, f).unwrap())).unwrap();
+        let sv = z.svd(false, false).singular_values;
+        let kappa = sv[0] / sv[1];
+        let zmax = z.iter().map(|v| v.norm()).fold(0.0, f64::max);
+        let zmin = z.iter().map(|v| v.norm()).fold(f64::INFINITY, f64::min);
+        100.0 * 16.0 * kappa * U * zmax / zmin
+    }
+
+    #[test]
+    fn compare_takes_the_worst_of_unequal_errors_per_entry_in_both_orders() {
+        let el = crate::extract::testdata::elements();
+        let p0 = crate::extract::testdata::point(&el, 5e-4);
+        // Two frequencies with unequal errors, each entry's worst at a different one of them.
+        let (da, db) = ([0.01, 0.04, -0.02, 0.03], [0.03, -0.01, 0.05, 0.02]);
+        let want = [0.03 / 1.03, 0.04 / 1.04, 0.05 / 1.05, 0.03 / 1.03].map(|v| 100.0 * v);
+        for (fa, fb) in [(3, 17), (17, 3)] {
+            let mut p = p0.clone();
+            p.y3[fa] = perturbed(&el, p.freqs[fa], da);
+            p.y3[fb] = perturbed(&el, p.freqs[fb], db);
+            let tol = roundtrip_pct(&el, p.freqs[fa]).max(roundtrip_pct(&el, p.freqs[fb]));
+            assert!(tol < 1e-6, "{tol}");
+            for idx in [vec![fa, fb], vec![fb, fa], vec![fa, 9, fb]] {
+                let w = compare(&el, &p, &idx).unwrap();
+                for i in 0..4 {
+                    assert!((w[i] - want[i]).abs() <= tol, "entry {i}, frequencies {idx:?}: {} against {}", w[i], want[i]);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn check_all_compares_fit_currents_off_the_grid_and_unseen_currents_everywhere() {
+        // Two fit currents and one unseen current between them. The fit grid is 10, 20 and 40
+        // GHz; each reference runs on it and on its mid-points 14.1 and 28.3 GHz. The reference
+        // errs by 50% (33.3% read) on every entry at the fit grid's frequencies of the fit
+        // currents, so a fit check that did not skip them would read 33.3%.
+        let base = crate::extract::testdata::elements();
+        let mk = |ic: f64, rej: f64, cbe: f64| HotResult { label: format!("h{ic:e}"), ic, elements: Elements { rej, cbe, ..base.clone() }, fits: vec![] };
+        let hot = vec![mk(2e-4, 131.0, 5e-15), mk(4e-4, 66.0, 7e-15)];
+        let fit_grid = [10e9, 20e9, 40e9];
+        let freqs = vec![10e9, 14.1e9, 20e9, 28.3e9, 40e9];
+        let point = |el: &Elements, ic_measured: f64, d: &[[f64; 4]]| {
+            let mut p = crate::extract::testdata::point(el, ic_measured);
+            p.label = format!("ref{ic_measured:e}");
+            p.freqs = freqs.clone();
+            p.y3 = freqs.iter().zip(d).map(|(f, d)| perturbed(el, *f, *d)).collect();
+            p
+        };
+        let big = [0.5; 4];
+        // Fit currents: unequal errors at the two mid-points, in one order at 2e-4 A and in the
+        // other at 4e-4 A.
+        let (da, db) = ([0.01, 0.04, -0.02, 0.03], [0.03, -0.01, 0.05, 0.02]);
+        let want_fit = [0.03 / 1.03, 0.04 / 1.04, 0.05 / 1.05, 0.03 / 1.03].map(|v| 100.0 * v);
+        let r_lo = point(&hot[0].elements, 2.0002e-4, &[big, da, big, db, big]);
+        let r_hi = point(&hot[1].elements, 3.9996e-4, &[big, db, big, da, big]);
+        // The unseen current: its worst entries at fit-grid frequencies (10 and 40 GHz), which it
+        // compares too.
+        let unseen = elements_at(&hot, 3e-4).unwrap();
+        let du = [[0.02, 0.0, 0.0, 0.06], [0.01; 4], [0.0, 0.03, 0.0, 0.0], [0.01; 4], [0.0, 0.0, 0.07, 0.0]];
+        let want_unseen = [0.02 / 1.02, 0.03 / 1.03, 0.07 / 1.07, 0.06 / 1.06].map(|v| 100.0 * v);
+        let r_un = point(&unseen, 3e-4, &du);
+        let tol = freqs.iter().map(|f| roundtrip_pct(&hot[0].elements, *f).max(roundtrip_pct(&hot[1].elements, *f)).max(roundtrip_pct(&unseen, *f))).fold(0.0, f64::max);
+        assert!(tol < 1e-6, "{tol}");
+        let fit_t = [2e-4, 4e-4];
+        let un_t = [3e-4];
+        // In the reference's order, whatever that order is.
+        let orders: [Vec<(f64, Point)>; 2] = [
+            vec![(2e-4, r_lo.clone()), (3e-4, r_un.clone()), (4e-4, r_hi.clone())],
+            vec![(4e-4, r_hi.clone()), (3e-4, r_un.clone()), (2e-4, r_lo.clone())],
+        ];
+        for reference in &orders {
+            let checks = check_all(&hot, &fit_t, &un_t, reference, &fit_grid).unwrap();
+            assert_eq!(checks.len(), 3);
+            for (c, (target, r)) in checks.iter().zip(reference) {
+                // ic is the reference's measured current, not the target.
+                assert_eq!(c.ic, r.ic);
+                let (name, unseen_current, label, points, want) = if *target == 3e-4 {
+                    ("unseen ic=3e-4".to_string(), true, None, 5, want_unseen)
+                } else {
+                    (format!("ic={target:e}"), false, Some(format!("h{target:e}")), 2, want_fit)
+                };
+                assert_eq!((&c.name, c.unseen_current, &c.hot_label, c.points), (&name, unseen_current, &label, points));
+                for i in 0..4 {
+                    assert!((c.worst_pct[i] - want[i]).abs() <= tol, "{name} entry {i}: {} against {}", c.worst_pct[i], want[i]);
+                }
+                let w = want.iter().cloned().fold(0.0, f64::max);
+                assert!((c.worst - w).abs() <= tol, "{name}: {} against {w}", c.worst);
+            }
+        }
+        // A frequency 0.5e-9 relative off a grid frequency is on the grid; 2e-9 off is not.
+        assert!(on_grid(20e9 * (1.0 + 0.5e-9), &fit_grid));
+        assert!(!on_grid(20e9 * (1.0 + 2e-9), &fit_grid));
+        assert!(!on_grid(20e9 * (1.0 - 2e-9), &fit_grid));
+        let mut r_near = r_lo.clone();
+        r_near.freqs[2] = 20e9 * (1.0 + 2e-9); // now off the grid: compared, and it reads 33.3%
+        r_near.y3[2] = perturbed(&hot[0].elements, r_near.freqs[2], big);
+        let c = check_all(&hot, &fit_t, &un_t, &[(2e-4, r_near), (3e-4, r_un.clone()), (4e-4, r_hi.clone())], &fit_grid).unwrap();
+        assert_eq!(c[0].points, 3);
+        assert!((c[0].worst - 100.0 * 0.5 / 1.5).abs() <= tol, "{}", c[0].worst);
+        // A fit current's reference with no frequency off the grid: refused.
+        let mut r_on = r_lo.clone();
+        r_on.freqs = vec![10e9, 10e9 * (1.0 + 0.5e-9), 20e9, 40e9 * (1.0 - 0.5e-9), 40e9];
+        assert!(check_all(&hot, &fit_t, &un_t, &[(2e-4, r_on), (3e-4, r_un.clone()), (4e-4, r_hi.clone())], &fit_grid).is_err());
+    }
+
+    #[test]
+    fn check_all_refuses_a_configured_current_without_one_reference_point() {
+        let base = crate::extract::testdata::elements();
+        let mk = |ic: f64, rej: f64| HotResult { label: format!("h{ic:e}"), ic, elements: Elements { rej, ..base.clone() }, fits: vec![] };
+        let hot = vec![mk(2e-4, 131.0), mk(4e-4, 66.0)];
+        let fit_grid = crate::config::log_grid(10e9, 300e9, 20);
+        let mid = |el: &Elements, ic: f64| {
+            let mut p = crate::extract::testdata::point(el, ic);
+            p.freqs.push(1e12);
+            p.y3.push(crate::network::y3(el, 1e12).unwrap());
+            p
+        };
+        let un = elements_at(&hot, 3e-4).unwrap();
+        let (a, u, b) = ((2e-4, mid(&hot[0].elements, 2e-4)), (3e-4, mid(&un, 3e-4)), (4e-4, mid(&hot[1].elements, 4e-4)));
+        let run = |r: Vec<(f64, Point)>| check_all(&hot, &[2e-4, 4e-4], &[3e-4], &r, &fit_grid).map(|c| c.len()).map_err(|e| e.to_string());
+        assert_eq!(run(vec![a.clone(), u.clone(), b.clone()]), Ok(3));
+        // A configured current with no reference point: refused, naming it (fit or unseen).
+        let e = run(vec![a.clone(), u.clone()]).unwrap_err();
+        assert!(e.contains("fit current 4e-4 A has no reference point"), "{e}");
+        let e = run(vec![a.clone(), b.clone()]).unwrap_err();
+        assert!(e.contains("unseen current 3e-4 A has no reference point"), "{e}");
+        let e = run(vec![u.clone(), b.clone()]).unwrap_err();
+        assert!(e.contains("fit current 2e-4 A has no reference point"), "{e}");
+        // Two reference points of one current: refused.
+        let e = run(vec![a.clone(), u.clone(), b.clone(), u.clone()]).unwrap_err();
+        assert!(e.contains("unseen current 3e-4 A has 2 reference points"), "{e}");
+        // A target 0.5e-12 relative off a configured current is that current; 2e-12 off is
+        // neither current (the configured one then has no reference point).
+        let near = |t: f64, p: &(f64, Point)| (t, p.1.clone());
+        assert_eq!(run(vec![near(2e-4 * (1.0 + 0.5e-12), &a), u.clone(), b.clone()]), Ok(3));
+        assert!(run(vec![near(2e-4 * (1.0 + 2e-12), &a), u.clone(), b.clone()]).is_err());
+        assert!(run(vec![near(3e-4 * (1.0 - 2e-12), &u), a.clone(), b.clone()]).is_err());
+        // A reference point that is no configured current, besides all that are: refused.
+        let e = run(vec![a.clone(), u.clone(), b.clone(), near(5e-4, &b)]).unwrap_err();
+        assert!(e.contains("neither one fit current nor one unseen current"), "{e}");
+        // Extracted fit currents that are not the configured count: refused.
+        assert!(check_all(&hot[..1], &[2e-4, 4e-4], &[3e-4], &[a, u, b], &fit_grid).is_err());
     }
 
     #[test]
