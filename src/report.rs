@@ -134,14 +134,7 @@ fn report_md(o: &Outcome, written: &[(String, String)]) -> String {
     fits_table(&mut s, &c.fits);
     let it = &e.re_iteration;
     let _ = writeln!(s, "\n## RE iteration\n");
-    match it.steps {
-        Some(n) => {
-            let _ = writeln!(s, "Converged in {n} steps; RE history (Ohm): {:?}.", it.history);
-        }
-        None => {
-            let _ = writeln!(s, "Did not converge within {} steps; last |dRE| {:.3e} Ohm.", crate::extract::hot::MAX_STEPS, it.last_delta);
-        }
-    }
+    let _ = writeln!(s, "{}", re_iteration_line(it));
     let l = &e.re_lines;
     let _ = writeln!(s, "\n## The 1/Ic plots\n");
     let _ = writeln!(s, "RE = {:.4} Ohm is the intercept of RE + re against 1/gm (the instance's gm at each bias). The paper's line of RE + re (the emitter branch, Z12) against kTj/(q Ic) gives the ideality n = {:.4} and is the row re_line; its intercept also holds VBIC's high-injection term Vt/IKF, which is why it does not give RE here. The specification's Re(Z11-Z12) against kTj/(q Ic) is shown beside it: it is the base branch and does not give RE.\n", e.outer.re, l.ideality);
@@ -175,7 +168,7 @@ fn report_md(o: &Outcome, written: &[(String, String)]) -> String {
     let _ = writeln!(s, "| bias | alpha0 | alpha0/(1-alpha0) | gm/gpi of the instance |");
     let _ = writeln!(s, "|---|---|---|---|");
     for (n, a, b, r) in &o.beta {
-        let _ = writeln!(s, "| {n} | {a:.6} | {b:.1} | {r:.1} |");
+        let _ = writeln!(s, "{}", gain_row(n, *a, *b, *r));
     }
     let _ = writeln!(s, "\n## Unseen points (row z_unseen, bound {Z_UNSEEN_MAX_PCT}%)\n");
     let _ = writeln!(s, "| bias | points | Z11 | Z12 | Z21 | Z22 | worst |");
@@ -259,6 +252,24 @@ pub fn write_if_changed(path: &Path, text: &str) -> Result<()> {
     std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
 }
 
+/// The RE iteration's outcome: its step count and history, or the cap (hot::MAX_STEPS, by count)
+/// and the last step's size against hot::RE_TOL when it did not converge.
+fn re_iteration_line(it: &crate::extract::hot::ReIteration) -> String {
+    use crate::extract::hot::{MAX_STEPS, RE_TOL};
+    match it.steps {
+        Some(n) => format!("Converged in {n} steps; RE history (Ohm): {:?}.", it.history),
+        None => format!("Did not converge within {MAX_STEPS} steps; last |dRE| {:.3e} Ohm against {RE_TOL:e} Ohm.", it.last_delta),
+    }
+}
+
+/// One row of the current-gain table. alpha0/(1-alpha0) is a current gain only below
+/// alpha0 = 1 (row alpha0_below_one); at or above it the cell says so instead of a negative or
+/// infinite number.
+fn gain_row(name: &str, alpha0: f64, b: f64, instance: f64) -> String {
+    let beta = if alpha0 < 1.0 && b.is_finite() { format!("{b:.1}") } else { "none: alpha0 >= 1".to_string() };
+    format!("| {name} | {alpha0:.6} | {beta} | {instance:.1} |")
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -301,5 +312,21 @@ mod tests {
         assert!(s.contains("- bench: /r/bench/ngspice.log: line 38: `Warning: singular matrix:  check nodes a and b`\n"), "{s}");
         assert!(s.contains("- bench: /r/bench/ngspice.log: line 40: `Warning: Dynamic gmin stepping failed`\n"), "{s}");
         assert_eq!(s.matches("\n- ").count(), 2);
+    }
+
+    #[test]
+    fn a_gain_row_at_or_above_alpha0_one_prints_no_gain() {
+        assert_eq!(gain_row("ic=5e-4", 0.998, 499.0, 480.04), "| ic=5e-4 | 0.998000 | 499.0 | 480.0 |");
+        assert_eq!(gain_row("ic=5e-4", 1.0, f64::INFINITY, 480.0), "| ic=5e-4 | 1.000000 | none: alpha0 >= 1 | 480.0 |");
+        assert_eq!(gain_row("ic=5e-4", 1.0002, -5001.0, 480.0), "| ic=5e-4 | 1.000200 | none: alpha0 >= 1 | 480.0 |");
+    }
+
+    #[test]
+    fn the_re_iteration_line_names_the_cap_or_the_steps() {
+        use crate::extract::hot::ReIteration;
+        let done = ReIteration { steps: Some(50), last_delta: 9e-4, history: vec![29.0, 29.3] };
+        assert_eq!(re_iteration_line(&done), "Converged in 50 steps; RE history (Ohm): [29.0, 29.3].");
+        let capped = ReIteration { steps: None, last_delta: 0.4, history: vec![29.0; 51] };
+        assert_eq!(re_iteration_line(&capped), "Did not converge within 50 steps; last |dRE| 4.000e-1 Ohm against 1e-3 Ohm.");
     }
 }
