@@ -88,7 +88,10 @@ own windows, which is the zero-bias point's, the one with the largest capacitanc
 point takes the same frequencies (10 GHz to 28 GHz here, 10 points). Each point used to take its
 own window; its point count then stepped from one cold bias to the next, and the totals' small
 intercept error (about 3e-6 relative) stepped with it, which the second differences of 3.2 divide
-by h² (issue 6, item 7; figures in 3.2).
+by h² (issue 6, item 7; figures in 3.2). The rule is `cold::low_freq_window` (bound
+`cold::LOW_FREQ_RATIO` = 0.1, tests at 0.0999, at 0.1 and at 0.1001 with the largest w·R·C at either
+point); fewer than 5 frequencies stop the chain with the count, the nearest frequency outside, its
+w·R·C and the cold point that sets it.
 The real parts are fitted against 1/w^2 and the intercept taken, as the paper does where a real part
 does not quite settle; row cold_saturation reads the worst residual in percent of the intercept
 (0.0042%).
@@ -285,7 +288,10 @@ subcircuit's Rsub is 400 Ohm, Csub 21.5 fF, and show's cbcp about 1.1 fF.
 The cold port-3 line (3.1) took its window where w Rsub Csub >= 4.4 by the cold estimate of
 Rsub·Csub. This step checks the line's condition with its own values at every hot point: w Rsub Csub
 at least 4 (`substrate::MIN_W_TAU`) at the window's start, or the chain stops there by name. Here
-the least is 5.18 (2.5 mA, at 100 GHz).
+the least is 5.18 (2.5 mA, at 100 GHz). The window rule, Re(zsub) at least `DOMINANCE` = 0.5 of
+|Re(zcp)|, is `substrate::window`; fewer than 5 frequencies stop the chain with the count, the rule
+and the largest share left outside (tests just at and just under 0.5, and at 0.999 and 1.001 of
+MIN_W_TAU).
 
 ## 6. Proof at unseen points (plan 8.1)
 
@@ -298,6 +304,15 @@ linear in 1/Ic by the paper's Fig. 5), and of RBI, Cbci, 1/Rbci, alpha0, tauA, C
 Row z_unseen is the worst over every checked point not named on the committed pending list (second
 review, finding 2), so a new miss fails the row until it is listed by name. Result: worst 1.77%
 (Z22 at 2.5 mA); all 10 fit currents written.
+
+The check refuses, naming the current, a configured fit or unseen current with no reference point
+or with two (it is never left out of z_unseen), and a fit reference with no off-grid frequency.
+An element that is not a column of the 1/Ic table (the outer elements, tauD) is taken from the
+fit currents only when it is the same at all of them; one that differs is refused by name
+(`validate::tests`). The two gain figures come from `pipeline::gain_figures`: a gain that is not
+finite or is at or below 0 (alpha0, or the instance's gm/gpi) stops the run naming the bias; an
+alpha0 at or above 1 is printed as `alpha0_max` (row alpha0_below_one fails) and leaves
+`beta_ratio_worst` absent, so beta_vs_instance fails as not measured.
 
 ## 7. The thermal rule (finding D7)
 
