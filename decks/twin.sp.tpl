@@ -1,6 +1,8 @@
 * radiohbt-extract twin: at the top fit current, the plain npn13G2 (thermal node free) beside the kit's
-* npn13G2_5t with 1 F from its thermal node to ground (same DC temperature, thermal node frozen in AC),
-* each with the same wiring and pads, three-port (b, c, bn against e)
+* npn13G2_5t with {{c_freeze}} F from its thermal node to ground (same DC temperature, thermal node
+* frozen in AC), each with the same wiring and pads, three-port (b, c, bn against e). A third copy,
+* npn13G2_5t with its thermal node on a DC source (held), takes part in the DC operating points at
+* the end only: the free device's low-frequency Z by central differences against the held one's.
 *
 * Models: the kit's corner library and the configured temperature, or under sign-off the header
 * and the cell netlist that sign-off names (its header holds the .lib lines and .temp).
@@ -43,15 +45,35 @@ Rwcf c1f cdf {{wire_rc}}
 LEf 0 e1f {{wire_le}}
 Rwef e1f edf {{wire_re}}
 xqf cdf bdf edf bnf tf npn13G2_5t Nx={{nx}} le={{le}} we={{we}}
-Cthf tf 0 1
+Cthf tf 0 {{c_freeze}}
+
+* Held: the same series wiring around npn13G2_5t, its thermal node on a DC source that is set to
+* the free device's temperature rise after the bias search (DC only: no pads, no AC source).
+vbh bh 0 dc 0
+vch ch 0 dc 0
+vsh bnh 0 dc 0
+LBh bh b1h {{wire_lb}}
+Rwbh b1h bdh {{wire_rb}}
+LCh ch c1h {{wire_lc}}
+Rwch c1h cdh {{wire_rc}}
+LEh 0 e1h {{wire_le}}
+Rweh e1h edh {{wire_re}}
+xqh cdh bdh edh bnh th npn13G2_5t Nx={{nx}} le={{le}} we={{we}}
+vth th 0 dc 0
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option numdgt=15
+* Newton tolerances far below ngspice's defaults (reltol 1e-3, vntol 1e-6 V, abstol 1e-12 A), so
+* that the operating point under the AC sweeps and the central differences at the end are the
+* same solution to well below the differences' own error (the default reltol left the junction
+* 0.014 K, and Ic 9e-5 relative, from the tight solution at 2.5 mA).
+option reltol={{reltol}} vntol={{vntol}} abstol={{abstol}}
 
-* The top fit current; both circuits get the same source values.
+* The top fit current; the three circuits get the same source values (the held one's thermal
+* node stays at zero rise until the search ends).
 let s_it = {{ic_top}}
 let s_lt = ln(s_it)
 let s_vcb = {{vcb}}
@@ -89,6 +111,29 @@ let r_vcb = 0
 let r_vcbf = 0
 let r_tj = 0
 let r_tjf = 0
+let m_rth = 0
+let m_cth = 0
+compose s_fdvb values 0 {{fd_vb}}
+compose s_fdvc values 0 {{fd_vc}}
+compose s_fdt values 0 {{fd_dt}}
+let s_fk = 0
+let fd_vb = 0
+let fd_vc = 0
+let fd_dt = 0
+let f_ib = 0
+let f_ic = 0
+let f_is = 0
+let f_ie = 0
+let f_tj = 0
+let h_ib = 0
+let h_ic = 0
+let h_is = 0
+let h_ie = 0
+let h_vbd = 0
+let h_vcd = 0
+let h_ved = 0
+let h_vbn = 0
+let h_tj = 0
 
 * secant steps on (VB, ln Ic) of the free circuit from 0.75 V, clamped to 30 mV a step, at
 * most 40 steps, to 1e-4 relative in Ic; VC follows so that VCB at the device pins stays at
@@ -122,6 +167,8 @@ while s_conv = 0 and s_nst < 40
   alter vc dc = s_vcn
   alter vbf dc = s_vbn
   alter vcf dc = s_vcn
+  alter vbh dc = s_vbn
+  alter vch dc = s_vcn
   op
   let s_nst = s_nst + 1
   let s_icn = -i(vc)
@@ -156,8 +203,11 @@ let r_vcb = v(cd) - v(bd)
 let r_vcbf = v(cdf) - v(bdf)
 let r_tj = v(xq.t)
 let r_tjf = v(tf)
-print r_target r_steps r_ic r_icf r_ib r_is r_ie r_ibf r_isf r_ief r_vcb r_vcbf r_tj r_tjf > op_twin.txt
-* three excitations, both circuits driven alike, from start/100 to the top of the fit grid
+let m_rth = @xq:npn13g2_nx_vbic[rth]
+let m_cth = @xq:npn13g2_nx_vbic[cth]
+print r_target r_steps r_ic r_icf r_ib r_is r_ie r_ibf r_isf r_ief r_vcb r_vcbf r_tj r_tjf m_rth m_cth > op_twin.txt
+* three excitations, both circuits driven alike, from the twin's low frequency to the top of the
+* fit grid
 alter vb ac = 1
 alter vbf ac = 1
 ac dec {{per_decade}} {{fstart_twin}} {{fstop}}
@@ -174,5 +224,39 @@ alter vs ac = 1
 alter vsf ac = 1
 ac dec {{per_decade}} {{fstart_twin}} {{fstop}}
 wrdata twin_p3.dat i(vb) i(vc) i(vs) i(vbf) i(vcf) i(vsf)
+alter vs ac = 0
+alter vsf ac = 0
+* DC operating points about the bias above, one record file each: point 0 the bias itself, then
+* the steps of the lists (VB and VC of the free and the held circuit alike, the held circuit's
+* temperature rise). The frozen circuit stays at the bias.
+while s_fk < {{fd_points}}
+  set fk = "$&s_fk"
+  let fd_vb = s_fdvb[s_fk + 1]
+  let fd_vc = s_fdvc[s_fk + 1]
+  let fd_dt = s_fdt[s_fk + 1]
+  alter vb dc = s_vbn + fd_vb
+  alter vc dc = s_vcn + fd_vc
+  alter vbh dc = s_vbn + fd_vb
+  alter vch dc = s_vcn + fd_vc
+  alter vth dc = r_tj + fd_dt
+  op
+  let f_ib = -i(vb)
+  let f_ic = -i(vc)
+  let f_is = -i(vs)
+  let f_ie = le#branch
+  let f_tj = v(xq.t)
+  let h_ib = -i(vbh)
+  let h_ic = -i(vch)
+  let h_is = -i(vsh)
+  let h_ie = leh#branch
+  let h_vbd = v(bdh)
+  let h_vcd = v(cdh)
+  let h_ved = v(edh)
+  let h_vbn = v(bnh)
+  let h_tj = v(th)
+  print fd_vb fd_vc fd_dt f_ib f_ic f_is f_ie f_tj h_ib h_ic h_is h_ie h_vbd h_vcd h_ved h_vbn h_tj > fd_{$fk}.txt
+  destroy all
+  let s_fk = s_fk + 1
+end
 .endc
 .end

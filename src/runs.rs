@@ -270,6 +270,12 @@ fn list(xs: &[f64]) -> String {
     xs.iter().map(|&x| num(x)).collect::<Vec<_>>().join(" ")
 }
 
+/// A list for ngspice's `compose NAME values`, each value in parentheses: the command reads its
+/// values as expressions, so that `1e-3 -1e-3` would be one value, 0.
+fn signed_list(xs: &[f64]) -> String {
+    xs.iter().map(|&x| format!("({})", num(x))).collect::<Vec<_>>().join(" ")
+}
+
 /// ngspice 45's `ac dec N f1 f2` takes floor(N*log10(f2/f1)) steps and stretches them so that
 /// the last point is exactly f2. Given the grid's own last point as f2, the floor lands one short
 /// when the logarithm rounds down (28 of 937 grids tried); given it raised by this share, every
@@ -318,9 +324,42 @@ pub fn reference_freqs(cfg: &Config) -> Vec<f64> {
     g
 }
 
-/// The grid of the twin: from start/100 to the top of the fit grid, per_decade a decade.
+/// The twin's grid starts this many times below the fit grid's start: 100 Hz under a 10 GHz
+/// start, where the thermal node follows the bias fully (the second figure, `thermal_second`,
+/// compares there).
+pub const TWIN_START_BELOW_FIT: f64 = 1e8;
+
+/// The capacitance on the frozen twin's thermal node (F; K/W against the card's rth of some
+/// 11 kK/W makes its own thermal pole 14 uHz).
+pub const TWIN_FREEZE_F: f64 = 1.0;
+
+/// ngspice's Newton tolerances in the twin deck (option reltol, vntol in V, abstol in A).
+pub const TWIN_RELTOL: f64 = 1e-9;
+pub const TWIN_VNTOL: f64 = 1e-12;
+pub const TWIN_ABSTOL: f64 = 1e-15;
+
+/// Central-difference step of the twin's DC operating points in VB and VC (V), taken as h and
+/// 2h, and of the held device's temperature (K).
+pub const FD_STEP_V: f64 = 1e-3;
+pub const FD_STEP_K: f64 = 0.1;
+
+/// The DC points of the twin deck, in order: (step in VB, step in VC, step in the held
+/// temperature). Point 0 is the bias itself; then VB +-h, VC +-h, VB +-2h, VC +-2h; then the
+/// held temperature +-dT.
+pub fn fd_steps() -> Vec<(f64, f64, f64)> {
+    let (h, t) = (FD_STEP_V, FD_STEP_K);
+    let mut p = vec![(0.0, 0.0, 0.0)];
+    for m in [1.0, 2.0] {
+        p.extend([(m * h, 0.0, 0.0), (-m * h, 0.0, 0.0), (0.0, m * h, 0.0), (0.0, -m * h, 0.0)]);
+    }
+    p.extend([(0.0, 0.0, t), (0.0, 0.0, -t)]);
+    p
+}
+
+/// The grid of the twin: from start/TWIN_START_BELOW_FIT to the top of the fit grid,
+/// per_decade a decade (so that start/100 and start lie on it).
 pub fn twin_freqs(cfg: &Config) -> Result<Vec<f64>> {
-    Ok(log_grid(cfg.frequency.start / 100.0, fit_top(cfg)?, cfg.frequency.per_decade))
+    Ok(log_grid(cfg.frequency.start / TWIN_START_BELOW_FIT, fit_top(cfg)?, cfg.frequency.per_decade))
 }
 
 /// The variables of one deck.
@@ -357,9 +396,18 @@ pub fn deck_vars(kind: DeckKind, cfg: &Config, ctx: &RunCtx) -> Result<Vars> {
         DeckKind::Twin => {
             device_vars(&mut v, cfg);
             search_vars(&mut v, cfg);
-            set(&mut v, "fstart_twin", num(cfg.frequency.start / 100.0));
+            set(&mut v, "fstart_twin", num(cfg.frequency.start / TWIN_START_BELOW_FIT));
             let top_ic = *cfg.bias.ic.last().ok_or_else(|| anyhow!("configuration {}: no fit current", cfg.name))?;
             set(&mut v, "ic_top", num(top_ic));
+            set(&mut v, "c_freeze", num(TWIN_FREEZE_F));
+            set(&mut v, "reltol", num(TWIN_RELTOL));
+            set(&mut v, "vntol", num(TWIN_VNTOL));
+            set(&mut v, "abstol", num(TWIN_ABSTOL));
+            let steps = fd_steps();
+            set(&mut v, "fd_points", steps.len().to_string());
+            set(&mut v, "fd_vb", signed_list(&steps.iter().map(|s| s.0).collect::<Vec<_>>()));
+            set(&mut v, "fd_vc", signed_list(&steps.iter().map(|s| s.1).collect::<Vec<_>>()));
+            set(&mut v, "fd_dt", signed_list(&steps.iter().map(|s| s.2).collect::<Vec<_>>()));
         }
     }
     Ok(v)
@@ -666,16 +714,41 @@ pub fn run_reference(cfg: &Config, ctx: &RunCtx) -> Result<(DeckRun, Vec<Sweep>)
     run_sweeps(DeckKind::Reference, cfg, ctx, reference_points(cfg), reference_freqs(cfg))
 }
 
+/// The files of the twin deck: three excitations over the twin grid, the operating-point
+/// record, and one record per DC point of `fd_steps`.
+fn twin_expected(rows: usize) -> Vec<Expected> {
+    let mut e: Vec<Expected> = (1..=3).map(|p| Expected::data(format!("twin_p{p}.dat"), rows)).collect();
+    e.push(Expected::record("op_twin.txt"));
+    e.extend((0..fd_steps().len()).map(|k| Expected::record(format!("fd_{k}.txt"))));
+    e
+}
+
+/// The twin's three-port Y (b, c, bn against e) per frequency of `grid`: (frequencies as
+/// ngspice ran them, the free device's, the frozen twin's).
+pub fn read_twin_ac(dir: &Path, grid: &[f64]) -> Result<(Vec<f64>, Vec<M3>, Vec<M3>)> {
+    let files = [1, 2, 3].map(|p| format!("twin_p{p}.dat"));
+    let (freqs, free) = read_excitations(dir, files.clone(), PORT_VECTORS, grid)?;
+    let (_, frozen) = read_excitations(dir, files, TWIN_FROZEN_VECTORS, grid)?;
+    let y3 = |cols: Vec<[[C64; 3]; 3]>| -> Vec<M3> { cols.into_iter().map(twoport::y3_from_excitations).collect() };
+    Ok((freqs, y3(free), y3(frozen)))
+}
+
+/// The dynamic thermal share |Zij(free) - Zij(frozen)| / |Zij(frozen)| of Z11, Z12, Z21, Z22.
+pub fn thermal_shares(y_free: &M2, y_frozen: &M2) -> Result<[f64; 4]> {
+    let zf = twoport::y_to_z(y_free)?;
+    let zz = twoport::y_to_z(y_frozen)?;
+    let s = |r: usize, c: usize| (zf[(r, c)] - zz[(r, c)]).norm() / zz[(r, c)].norm();
+    Ok([s(0, 0), s(0, 1), s(1, 0), s(1, 1)])
+}
+
 /// The thermal twin at the top fit current: per frequency, the dynamic thermal share of
 /// |Z11|, |Z12|, |Z21|, |Z22| of the two-port with bn on the emitter,
-/// |Zij(free) - Zij(frozen)| / |Zij(frozen)|.
+/// |Zij(free) - Zij(frozen)| / |Zij(frozen)|. The DC points that the deck writes at its end
+/// are read and checked here too (`read_twin_dc`); `thermal_second` compares with them.
 pub fn run_twin(cfg: &Config, ctx: &RunCtx) -> Result<(DeckRun, Vec<f64>, Vec<[f64; 4]>)> {
     check_signoff_corner(cfg, ctx, env_var)?;
     let grid = twin_freqs(cfg)?;
-    let files = [1, 2, 3].map(|p| format!("twin_p{p}.dat"));
-    let mut expected: Vec<Expected> = files.iter().map(|f| Expected::data(f.clone(), grid.len())).collect();
-    expected.push(Expected::record("op_twin.txt"));
-    let run = run_kind(DeckKind::Twin, cfg, ctx, &expected)?;
+    let run = run_kind(DeckKind::Twin, cfg, ctx, &twin_expected(grid.len()))?;
     let ctxt = || format!("configuration {}: twin deck", cfg.name);
     // Both circuits at the same bias and the same DC temperature.
     let opf = run.dir.join("op_twin.txt");
@@ -694,19 +767,413 @@ pub fn run_twin(cfg: &Config, ctx: &RunCtx) -> Result<(DeckRun, Vec<f64>, Vec<[f
         let terminals = [("Ib", k("r_ib")?), ("Ic", k("r_ic")?), ("Is", k("r_is")?), ("Ie", k("r_ie")?)];
         check_kcl(&terminals).map_err(|m| anyhow!("{}: the {which} twin: {m}", opf.display()))?;
     }
-    let (freqs, free) = read_excitations(&run.dir, files.clone(), PORT_VECTORS, &grid).with_context(ctxt)?;
-    let (_, frozen) = read_excitations(&run.dir, files, TWIN_FROZEN_VECTORS, &grid).with_context(ctxt)?;
+    read_twin_dc(&run.dir).with_context(ctxt)?;
+    let (freqs, free, frozen) = read_twin_ac(&run.dir, &grid).with_context(ctxt)?;
     let mut shares = Vec::with_capacity(freqs.len());
     for (m, f) in freqs.iter().enumerate() {
-        let z = |cols: [[C64; 3]; 3]| -> Result<M2> {
-            Ok(twoport::y_to_z(&twoport::y2_bn_grounded(&twoport::y3_from_excitations(cols)))
-                .map_err(|e| anyhow!("twin at {f:e} Hz: {e}"))?)
-        };
-        let (zf, zz) = (z(free[m])?, z(frozen[m])?);
-        let s = |r: usize, c: usize| (zf[(r, c)] - zz[(r, c)]).norm() / zz[(r, c)].norm();
-        shares.push([s(0, 0), s(0, 1), s(1, 0), s(1, 1)]);
+        let (yf, yz) = (twoport::y2_bn_grounded(&free[m]), twoport::y2_bn_grounded(&frozen[m]));
+        shares.push(thermal_shares(&yf, &yz).with_context(|| format!("twin at {f:e} Hz"))?);
     }
     Ok((run, freqs, shares))
+}
+
+/// One DC operating point at the end of the twin deck (record `fd_K.txt`).
+#[derive(Debug, Clone, PartialEq)]
+pub struct FdPoint {
+    /// The steps applied: VB and VC of the free and the held circuit (V), the held device's
+    /// temperature rise (K), as the deck recorded them.
+    pub step: (f64, f64, f64),
+    /// Currents into the free device's terminals b, c, bn and into its emitter wiring (A).
+    pub free: [f64; 4],
+    /// The same for the held device.
+    pub held: [f64; 4],
+    /// The held device's pin voltages bd, cd, ed, bn against the emitter terminal (V).
+    pub held_pins: [f64; 4],
+    /// Temperature rise of the free and of the held device (K).
+    pub free_tj: f64,
+    pub held_tj: f64,
+}
+
+impl FdPoint {
+    /// Power that the held device dissipates (W): the sum over its pins of voltage times the
+    /// current into the pin (at DC the capacitances carry none).
+    pub fn held_power(&self) -> f64 {
+        let [ib, ic, is, ie] = self.held;
+        let [vb, vc, ve, vs] = self.held_pins;
+        vb * ib + vc * ic + ve * ie + vs * is
+    }
+}
+
+/// The DC points of the twin deck with the instance's thermal resistance and capacitance (as
+/// ngspice took them, `showmod`).
+#[derive(Debug, Clone, PartialEq)]
+pub struct TwinDc {
+    pub rth: f64,
+    pub cth: f64,
+    /// The free device's temperature rise at the bias (K).
+    pub tj: f64,
+    pub points: Vec<FdPoint>,
+}
+
+const FD_RECORDS: [&str; 17] = [
+    "fd_vb", "fd_vc", "fd_dt", "f_ib", "f_ic", "f_is", "f_ie", "f_tj", "h_ib", "h_ic", "h_is", "h_ie", "h_vbd", "h_vcd",
+    "h_ved", "h_vbn", "h_tj",
+];
+
+/// Reads and checks the twin deck's DC points: every record present, finite and no other, the
+/// steps those of `fd_steps`, the terminal currents of both devices summing to zero, the held
+/// device at the free device's temperature rise plus its step, and at the bias itself the
+/// held device's currents equal to the free device's.
+pub fn read_twin_dc(dir: &Path) -> Result<TwinDc> {
+    let opf = dir.join("op_twin.txt");
+    let r = read_records(&opf)?;
+    let (rth, cth, tj) = (rec(&r, &opf, "m_rth")?, rec(&r, &opf, "m_cth")?, rec(&r, &opf, "r_tj")?);
+    if !(rth > 0.0 && cth > 0.0) {
+        bail!("{}: rth = {rth} K/W, cth = {cth} J/K: the instance has no self-heating to compare", opf.display());
+    }
+    let mut points = Vec::new();
+    for (k, want) in fd_steps().into_iter().enumerate() {
+        let path = dir.join(format!("fd_{k}.txt"));
+        let r = read_records(&path)?;
+        let mut x = [0.0; 17];
+        for (i, n) in FD_RECORDS.iter().enumerate() {
+            x[i] = rec(&r, &path, n)?;
+        }
+        if r.len() != FD_RECORDS.len() {
+            bail!("{}: {} records, {} expected", path.display(), r.len(), FD_RECORDS.len());
+        }
+        let step = (x[0], x[1], x[2]);
+        let same = |a: f64, b: f64| (a - b).abs() <= 1e-12 * b.abs().max(1e-3);
+        if !(same(step.0, want.0) && same(step.1, want.1) && same(step.2, want.2)) {
+            bail!("{}: point {k} records steps {step:?}, not {want:?} (VB V, VC V, T K)", path.display());
+        }
+        let p = FdPoint {
+            step,
+            free: [x[3], x[4], x[5], x[6]],
+            free_tj: x[7],
+            held: [x[8], x[9], x[10], x[11]],
+            held_pins: [x[12], x[13], x[14], x[15]],
+            held_tj: x[16],
+        };
+        for (which, c) in [("free", p.free), ("held", p.held)] {
+            let t = [("Ib", c[0]), ("Ic", c[1]), ("Is", c[2]), ("Ie", c[3])];
+            check_kcl(&t).map_err(|m| anyhow!("{}: point {k}, the {which} device: {m}", path.display()))?;
+        }
+        if !((p.held_tj - (tj + want.2)).abs() <= 1e-9 * tj.abs().max(1.0)) {
+            bail!("{}: point {k}: the held device is at {} K rise, not {} K", path.display(), p.held_tj, tj + want.2);
+        }
+        points.push(p);
+    }
+    let p0 = &points[0];
+    for i in 0..2 {
+        if !((p0.held[i] - p0.free[i]).abs() <= 1e-6 * p0.free[i].abs()) {
+            bail!(
+                "{}: at the bias the held device's {} {} A differs from the free device's {} A",
+                dir.join("fd_0.txt").display(),
+                ["Ib", "Ic"][i],
+                p0.held[i],
+                p0.free[i]
+            );
+        }
+    }
+    Ok(TwinDc { rth, cth, tj, points })
+}
+
+/// A real 2x2 matrix.
+pub type R2 = nalgebra::Matrix2<f64>;
+
+/// Central-difference Y (b, c against e; bn on the emitter) of the free (`held` false) or the
+/// held device, with step `m` times FD_STEP_V (m 1 or 2): column j from the points that step
+/// port j up and down.
+pub fn fd_y(dc: &TwinDc, held: bool, m: usize) -> Result<R2> {
+    let base = match m {
+        1 => 1,
+        2 => 5,
+        _ => bail!("step multiple {m}: the deck takes 1 and 2"),
+    };
+    let pts = &dc.points;
+    if pts.len() != fd_steps().len() {
+        bail!("{} DC points, {} expected", pts.len(), fd_steps().len());
+    }
+    let cur = |p: &FdPoint| if held { p.held } else { p.free };
+    let mut y = R2::zeros();
+    for j in 0..2 {
+        let (up, down) = (&pts[base + 2 * j], &pts[base + 2 * j + 1]);
+        let h = if j == 0 { up.step.0 - down.step.0 } else { up.step.1 - down.step.1 };
+        for i in 0..2 {
+            y[(i, j)] = (cur(up)[i] - cur(down)[i]) / h;
+        }
+    }
+    Ok(y)
+}
+
+/// Element-wise bound on |(Y + dY)^-1 - Y^-1| for every dY with |dY| <= e element-wise:
+/// the Neumann series -Z dY Z + Z dY Z dY Z - ... is bounded term by term by M^k |Z|,
+/// M = |Z| e, whose sum is (I - M)^-1 M |Z| while M's spectral radius is below 1 (required
+/// below 1/2 here, so that the bound stays a small correction).
+pub fn inverse_perturbation_bound(y: &R2, e: &R2) -> Result<R2> {
+    let z = y.try_inverse().ok_or_else(|| anyhow!("central-difference Y {y:?} is singular"))?;
+    let za = z.abs();
+    let m = za * e;
+    // the larger eigenvalue of a non-negative 2x2, (tr + sqrt(tr^2 - 4 det)) / 2, is real
+    let (tr, det) = (m.trace(), m.determinant());
+    let rho = 0.5 * (tr + (tr * tr - 4.0 * det).max(0.0).sqrt());
+    if !(rho < 0.5) {
+        bail!("the central differences' error bound is not small against Y: spectral radius of |Z| e is {rho}");
+    }
+    let inv = (R2::identity() - m).try_inverse().ok_or_else(|| anyhow!("I - |Z| e is singular"))?;
+    Ok(inv * m * za)
+}
+
+/// The second figure of the thermal share (issue 7, item 2): at the twin grid's first
+/// frequency `f_low`, the twin's share (free against frozen, both AC) beside the share that the
+/// free device's DC operating points give (its Z by central differences, against the same
+/// frozen Z), each entry with the bound that the approximations of the comparison set.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ThermalSecond {
+    pub f_low: f64,
+    /// Z11, Z12, Z21, Z22: the twin's share at f_low, and the DC one.
+    pub share_ac: [f64; 4],
+    pub share_dc: [f64; 4],
+    /// Bound on |share_ac - share_dc| (absolute, in share), from the steps and the frequency.
+    pub bound: [f64; 4],
+    /// The held device's central-difference Z against the frozen twin's AC Z at f_low,
+    /// |Zheld - Zfrozen| / |Zfrozen|, and its bound: the same comparison without the thermal
+    /// loop.
+    pub held_err: [f64; 4],
+    pub held_bound: [f64; 4],
+    /// The instance's thermal resistance and capacitance as ngspice took them (K/W, J/K).
+    pub rth: f64,
+    pub cth: f64,
+    /// Loop gain of the electrothermal feedback at fixed port voltages, rth dP/dT.
+    pub loop_gain: f64,
+    /// The instance's thermal pole 1/(2 pi rth cth), the Y pole f_th (1 - L) and the Z pole
+    /// f_th (1 - L) |det Ydc / det Yheld| (Hz).
+    pub f_th: f64,
+    pub f_y: f64,
+    pub f_z: f64,
+    /// det Ydc / det Yheld: below 0 when the loop is unstable with current-driven ports.
+    pub det_ratio: f64,
+    /// Per Y entry, the AC twin's thermal change of Y against the DC one,
+    /// Re(Yac - Yfrozen) / (Ydc - Yheld); and the DC change against the rank-one form
+    /// u v^T / (g (1 - L)) that one thermal node gives (worst relative difference).
+    pub dy_ratio: [f64; 4],
+    pub dc_rank_one_err: f64,
+    /// The O(h^2) term of the central differences measured from steps h and 2h,
+    /// |Y(2h) - Y(h)| / 3, against |Y| (worst entry, free and held); the same for the steepest
+    /// junction current, which it must stay within; and the closed form e_h of the bound.
+    pub richardson: f64,
+    pub richardson_max: f64,
+    pub e_h: f64,
+}
+
+impl ThermalSecond {
+    /// The entry whose difference lies furthest out against its own bound: (entry 0..3, the
+    /// difference |share_ac - share_dc| / share_dc, the bound / share_dc). A difference or
+    /// bound that is not a number is the worst.
+    pub fn worst(&self) -> (usize, f64, f64) {
+        let mut w = (0, f64::NAN, f64::NAN);
+        let mut worst_ratio = f64::NEG_INFINITY;
+        for k in 0..4 {
+            let d = (self.share_ac[k] - self.share_dc[k]).abs() / self.share_dc[k];
+            let b = self.bound[k] / self.share_dc[k];
+            let ratio = if d.is_nan() || b.is_nan() { f64::INFINITY } else { d / b };
+            if ratio > worst_ratio {
+                worst_ratio = ratio;
+                w = (k, d, b);
+            }
+        }
+        w
+    }
+}
+
+/// Boltzmann constant over the elementary charge (V/K).
+const K_OVER_Q: f64 = 1.380649e-23 / 1.602176634e-19;
+
+/// For I = exp(V/Vt), the central difference over 2h is I' sinh(u)/u, u = h/Vt: the value of
+/// |D(2h) - D(h)| / 3 / I' that the steepest junction current gives,
+/// (sinh(2u)/(2u) - sinh(u)/u) / 3 = u^2/6 + u^4/24 + ... (its O(h^2) term u^2/6 is e_h's).
+pub fn fd_exponential_term(h: f64, vt: f64) -> f64 {
+    let u = h / vt;
+    ((2.0 * u).sinh() / (2.0 * u) - u.sinh() / u) / 3.0
+}
+
+/// The O(h^2) term of each entry of central-difference Y, measured from steps h (`a`) and 2h
+/// (`b`) as |b - a| / 3, against |a|: within `limit` (the steepest junction's, from
+/// `fd_exponential_term`), else Err. Returns the worst.
+pub fn check_step_term(name: &str, a: &R2, b: &R2, limit: f64) -> Result<f64> {
+    let mut worst: f64 = 0.0;
+    for i in 0..2 {
+        for j in 0..2 {
+            let r = (b[(i, j)] - a[(i, j)]).abs() / 3.0 / a[(i, j)].abs();
+            if !(r <= limit) {
+                bail!(
+                    "the {name} device's Y{}{}: the O(h^2) term measured from steps h and 2h is {r:e} of it, beyond the steepest junction's {limit:e}",
+                    i + 1,
+                    j + 1
+                );
+            }
+            worst = worst.max(r);
+        }
+    }
+    Ok(worst)
+}
+
+/// Each entry's bound must lie below half its share, so that a factor of 2 between the shares
+/// (a relative difference of at least 1/2) passes it.
+pub fn check_catches_factor_two(share: &[f64; 4], bound: &[f64; 4]) -> Result<()> {
+    for k in 0..4 {
+        let rel = bound[k] / share[k];
+        if !(rel < 0.5) {
+            bail!(
+                "Z{}{}: the bound of the comparison is {rel:.3e} of the share, not below 1/2: it would not catch a factor of 2",
+                k / 2 + 1,
+                k % 2 + 1
+            );
+        }
+    }
+    Ok(())
+}
+
+/// The electrothermal loop at fixed port voltages must be stable, rth dP/dT below 1: else the
+/// DC point is not the one the AC linearises.
+pub fn check_loop_gain(l: f64) -> Result<()> {
+    if !(l < 1.0 && l.is_finite()) {
+        bail!("electrothermal loop gain rth dP/dT = {l} at fixed port voltages: no stable DC point to compare");
+    }
+    Ok(())
+}
+
+/// The second figure from the twin's AC Y at its first frequency and its DC points, at the
+/// ambient temperature `temp_c` (degC).
+///
+/// The bound on |share_ac - share_dc| per entry, times |Zfrozen|, is E_fd + E_f (both shares
+/// are taken against the same Zfrozen(f_low), so their difference is at most
+/// |Zac(f_low) - Zdc|, which is at most the central differences' error plus the free
+/// network's change from DC to f_low, if ngspice's AC and DC solve the same network):
+///
+/// - E_fd, the central differences. A central difference of I(V) over 2h is
+///   I' (1 + h^2 I'''/(6 I') + O(h^4)); for the steepest current a junction carries,
+///   exp(V/(n Vt)) with n >= 1, it is exactly I' sinh(u)/u with u = h/(n Vt): relative error
+///   e_h = sinh(u)/u - 1, taken with n = 1 and Vt at the ambient (the junction only runs
+///   hotter), 2.49e-4 at 1 mV and 27 degC. That every Y entry stays within it is checked on
+///   the data: the O(h^2) term measured from steps h and 2h, |Y(2h) - Y(h)| / 3, must lie
+///   within what the same exponential gives for it, `fd_exponential_term` (else Err). ngspice's Newton stop leaves each current within
+///   reltol |I| + abstol, that is (reltol |I| + abstol) / h on a difference quotient. With e
+///   the sum of both per entry, |Zdc - Zfree(0)| <= (I - M)^-1 M |Zdc|, M = |Zdc| e
+///   (`inverse_perturbation_bound`).
+/// - E_f, the frequency. The free network is a real rational function of jw, so at f_low its
+///   change from DC is, to first order, imaginary. With one thermal node the thermal part of
+///   Z is exactly rank one with one pole, dZ(f) = dZ(0) / (1 + j f/f_z), f_z = f_th (1 - L)
+///   |det Ydc / det Yheld| (the zero of det Y(s)), so |dZ(f) - dZ(0)| <= |dZ(0)| f_low/f_z.
+///   The electrical part moves like the frozen network: |Zfrozen(f) - Zfrozen(0)| <=
+///   |Im Zfrozen(f)| (1 + eps), eps = max |Im Zfrozen| / |Zfrozen| (a real pole's real part
+///   moves by its imaginary part times f/f_pole); it enters dZ through Zfrozen twice and
+///   through the loop's denominator with weight kappa = |1 - det Yheld / det Ydc|, so dZ moves
+///   by at most (2 + kappa) eps of itself. The frozen twin's own thermal node, on
+///   TWIN_FREEZE_F, still follows by (f_z/f_low) (cth/TWIN_FREEZE_F) of dZ(0).
+///   E_f = |Im Zfrozen| (1 + eps) + |dZ(0)| (f_low/f_z + (2 + kappa) eps + (f_z/f_low) cth/C),
+///   with dZ(0) = Zdc - Zheld.
+///
+/// A factor of 2 between the shares is a relative difference of at least 1/2; each entry's
+/// bound must lie below that (else Err), so that the comparison catches it.
+pub fn thermal_second(f_low: f64, y_free_ac: &M2, y_frozen_ac: &M2, dc: &TwinDc, temp_c: f64) -> Result<ThermalSecond> {
+    let h = FD_STEP_V;
+    let vt = K_OVER_Q * (temp_c + 273.15);
+    let u = h / vt;
+    let e_h = u.sinh() / u - 1.0;
+    let (ydc, ydc2) = (fd_y(dc, false, 1)?, fd_y(dc, false, 2)?);
+    let (yh, yh2) = (fd_y(dc, true, 1)?, fd_y(dc, true, 2)?);
+    let u_max = fd_exponential_term(h, vt);
+    let richardson = check_step_term("free", &ydc, &ydc2, u_max)?.max(check_step_term("held", &yh, &yh2, u_max)?);
+    // E_fd: truncation and the Newton stop, per Y entry.
+    let p0 = &dc.points[0];
+    let err = |y: &R2, cur: [f64; 4]| -> R2 {
+        R2::from_fn(|i, j| y[(i, j)].abs() * e_h + (TWIN_RELTOL * cur[i].abs() + TWIN_ABSTOL) / h)
+    };
+    let e_fd = inverse_perturbation_bound(&ydc, &err(&ydc, p0.free))?;
+    let e_fd_held = inverse_perturbation_bound(&yh, &err(&yh, p0.held))?;
+    // The loop: dP/dT of the held device at fixed port voltages, L = rth dP/dT.
+    let last = dc.points.len() - 1;
+    let (tp, tm) = (&dc.points[last - 1], &dc.points[last]);
+    let dt = tp.step.2 - tm.step.2;
+    let dpdt = (tp.held_power() - tm.held_power()) / dt;
+    let loop_gain = dc.rth * dpdt;
+    check_loop_gain(loop_gain)?;
+    let f_th = 1.0 / (2.0 * std::f64::consts::PI * dc.rth * dc.cth);
+    let det_ratio = ydc.determinant() / yh.determinant();
+    let f_y = f_th * (1.0 - loop_gain);
+    let f_z = f_y * det_ratio.abs();
+    let zdc = ydc.try_inverse().ok_or_else(|| anyhow!("central-difference Y of the free device is singular"))?;
+    let zh = yh.try_inverse().ok_or_else(|| anyhow!("central-difference Y of the held device is singular"))?;
+    let zfr = twoport::y_to_z(y_frozen_ac)?;
+    let zac = twoport::y_to_z(y_free_ac)?;
+    let eps = (0..4).map(|k| zfr[(k / 2, k % 2)].im.abs() / zfr[(k / 2, k % 2)].norm()).fold(0.0, f64::max);
+    let kappa = (1.0 - 1.0 / det_ratio).abs();
+    let x_z = f_low / f_z;
+    let x_f = (f_z / f_low) * (dc.cth / TWIN_FREEZE_F);
+    let mut out = ThermalSecond {
+        f_low,
+        share_ac: [0.0; 4],
+        share_dc: [0.0; 4],
+        bound: [0.0; 4],
+        held_err: [0.0; 4],
+        held_bound: [0.0; 4],
+        rth: dc.rth,
+        cth: dc.cth,
+        loop_gain,
+        f_th,
+        f_y,
+        f_z,
+        det_ratio,
+        dy_ratio: [0.0; 4],
+        dc_rank_one_err: 0.0,
+        richardson,
+        richardson_max: u_max,
+        e_h,
+    };
+    for k in 0..4 {
+        let (i, j) = (k / 2, k % 2);
+        let zf = zfr[(i, j)];
+        let dz0 = (zdc[(i, j)] - zh[(i, j)]).abs();
+        let e_f = zf.im.abs() * (1.0 + eps) + dz0 * (x_z + (2.0 + kappa) * eps + x_f);
+        out.share_ac[k] = (zac[(i, j)] - zf).norm() / zf.norm();
+        out.share_dc[k] = (C64::new(zdc[(i, j)], 0.0) - zf).norm() / zf.norm();
+        out.bound[k] = (e_fd[(i, j)] + e_f) / zf.norm();
+        out.held_err[k] = (C64::new(zh[(i, j)], 0.0) - zf).norm() / zf.norm();
+        out.held_bound[k] = (e_fd_held[(i, j)] + zf.im.abs() * (1.0 + eps) + dz0 * x_f) / zf.norm();
+        out.dy_ratio[k] = (y_free_ac[(i, j)] - y_frozen_ac[(i, j)]).re / (ydc[(i, j)] - yh[(i, j)]);
+    }
+    check_catches_factor_two(&out.share_dc, &out.bound)?;
+    // The DC change against one thermal node's rank-one form u v^T / (g (1 - L)):
+    // u = dI/dT at fixed port voltages, v = dP/dV at fixed temperature, g = 1/rth.
+    let pts = &dc.points;
+    let uvec = [(tp.held[0] - tm.held[0]) / dt, (tp.held[1] - tm.held[1]) / dt];
+    let v = [
+        (pts[1].held_power() - pts[2].held_power()) / (pts[1].step.0 - pts[2].step.0),
+        (pts[3].held_power() - pts[4].held_power()) / (pts[3].step.1 - pts[4].step.1),
+    ];
+    let g = 1.0 / dc.rth;
+    let mut worst: f64 = 0.0;
+    for i in 0..2 {
+        for j in 0..2 {
+            let d = ydc[(i, j)] - yh[(i, j)];
+            let r1 = uvec[i] * v[j] / (g * (1.0 - loop_gain));
+            worst = worst.max((d - r1).abs() / d.abs());
+        }
+    }
+    out.dc_rank_one_err = worst;
+    Ok(out)
+}
+
+/// The second figure of a twin run: reads its AC files and DC points and compares at the
+/// twin grid's first frequency.
+pub fn twin_second_figure(run: &DeckRun, cfg: &Config) -> Result<ThermalSecond> {
+    let grid = twin_freqs(cfg)?;
+    let (freqs, free, frozen) = read_twin_ac(&run.dir, &grid)?;
+    let dc = read_twin_dc(&run.dir)?;
+    let (yf, yz) = (twoport::y2_bn_grounded(&free[0]), twoport::y2_bn_grounded(&frozen[0]));
+    thermal_second(freqs[0], &yf, &yz, &dc, cfg.corner.temp)
 }
 
 fn is_spice_name(s: &str) -> bool {
@@ -791,7 +1258,11 @@ mod tests {
         assert_eq!(r[0], fit[0]);
         assert_eq!(*r.last().unwrap(), *fit.last().unwrap());
         let t = twin_freqs(&c).unwrap();
-        assert!((t[0] / (c.frequency.start / 100.0) - 1.0).abs() < 1e-12);
+        assert!((t[0] / (c.frequency.start / TWIN_START_BELOW_FIT) - 1.0).abs() < 1e-12);
+        // start/100 and start lie on the twin grid
+        for f0 in [c.frequency.start / 100.0, c.frequency.start] {
+            assert!(t.iter().any(|f| (f / f0 - 1.0).abs() < 1e-12), "{f0}");
+        }
         assert!((t.last().unwrap() / fit.last().unwrap() - 1.0).abs() < 1e-9);
         check_grid("x", &fit, &fit).unwrap();
         let mut off = fit.clone();
@@ -967,5 +1438,289 @@ mod tests {
         for bad in ["", "1cell", "a b", "a\nb", "a.b"] {
             assert!(write_dut(&c, bad).is_err(), "{bad:?}");
         }
+    }
+
+    // The second figure of the thermal share, on a synthetic self-heated device whose AC and DC
+    // are known in closed form: port currents Ic = e + go (V2 - V20), Ib = e exp(kb T) / beta
+    // with e = I0 exp((V1 - V10)/vt + kt T) (1 + (V2 - V20)/va), T the temperature rise, the power
+    // V1 Ib + V2 Ic, and at DC T = rth P. vt = 50 mV: with the loop, the free device's current
+    // still rises less steeply than exp(V/Vt) at 27 degC, as a degenerated junction's does.
+    struct Synth {
+        i0: f64,
+        v10: f64,
+        v20: f64,
+        vt: f64,
+        kt: f64,
+        kb: f64,
+        va: f64,
+        go: f64,
+        beta: f64,
+        rth: f64,
+        cth: f64,
+    }
+
+    const SYNTH: Synth =
+        Synth { i0: 2.5e-3, v10: 0.9, v20: 1.4, vt: 0.05, kt: 0.003, kb: 0.002, va: 50.0, go: 1e-4, beta: 120.0, rth: 1e4, cth: 1e-12 };
+
+    impl Synth {
+        fn e(&self, v1: f64, v2: f64, t: f64) -> f64 {
+            self.i0 * ((v1 - self.v10) / self.vt + self.kt * t).exp() * (1.0 + (v2 - self.v20) / self.va)
+        }
+        fn cur(&self, v1: f64, v2: f64, t: f64) -> [f64; 4] {
+            let e = self.e(v1, v2, t);
+            let (ib, ic) = (e * (self.kb * t).exp() / self.beta, e + self.go * (v2 - self.v20));
+            [ib, ic, 0.0, -(ib + ic)]
+        }
+        fn power(&self, v1: f64, v2: f64, t: f64) -> f64 {
+            let c = self.cur(v1, v2, t);
+            v1 * c[0] + v2 * c[1]
+        }
+        /// The DC temperature rise: T = rth P(V, T), by Newton.
+        fn rise(&self, v1: f64, v2: f64) -> f64 {
+            let mut t = 0.0;
+            for _ in 0..100 {
+                let f = t - self.rth * self.power(v1, v2, t);
+                let c = self.cur(v1, v2, t);
+                let dpdt = (self.kt + self.kb) * v1 * c[0] + self.kt * v2 * (c[1] - self.go * (v2 - self.v20));
+                t -= f / (1.0 - self.rth * dpdt);
+            }
+            t
+        }
+        fn dc(&self) -> TwinDc {
+            let tj = self.rise(self.v10, self.v20);
+            let points = fd_steps()
+                .into_iter()
+                .map(|(db, dcv, dt)| {
+                    let (v1, v2) = (self.v10 + db, self.v20 + dcv);
+                    let tf = self.rise(v1, v2);
+                    FdPoint {
+                        step: (db, dcv, dt),
+                        free: self.cur(v1, v2, tf),
+                        held: self.cur(v1, v2, tj + dt),
+                        held_pins: [v1, v2, 0.0, 0.0],
+                        free_tj: tf,
+                        held_tj: tj + dt,
+                    }
+                })
+                .collect();
+            TwinDc { rth: self.rth, cth: self.cth, tj, points }
+        }
+        /// At the bias: G = dI/dV at fixed T, u = dI/dT, v = dP/dV, c = dP/dT.
+        fn small_signal(&self) -> (R2, [f64; 2], [f64; 2], f64) {
+            let (v1, v2) = (self.v10, self.v20);
+            let t = self.rise(v1, v2);
+            let e = self.e(v1, v2, t);
+            let x = e / (1.0 + (v2 - self.v20) / self.va);
+            let kb = (self.kb * t).exp() / self.beta;
+            let g = R2::new(e * kb / self.vt, x * kb / self.va, e / self.vt, x / self.va + self.go);
+            let c = self.cur(v1, v2, t);
+            let u = [(self.kt + self.kb) * c[0], self.kt * e];
+            let v = [c[0] + v1 * g[(0, 0)] + v2 * g[(1, 0)], c[1] + v1 * g[(0, 1)] + v2 * g[(1, 1)]];
+            (g, u, v, v1 * u[0] + v2 * u[1])
+        }
+        /// AC Y at f of the free device (the loop with `sign` +1 as at DC, -1 reversed) and of
+        /// the frozen one, with 1 fF and 2 fF of electrical capacitance at the ports.
+        fn ac(&self, f: f64, sign: f64) -> (M2, M2) {
+            let (g, u, v, c) = self.small_signal();
+            let w = 2.0 * std::f64::consts::PI * f;
+            let jw = C64::new(0.0, w);
+            let cap = [[3e-15, -1e-15], [-1e-15, 3e-15]];
+            let gth = 1.0 / self.rth;
+            let y = |den: C64, s: f64| {
+                M2::from_fn(|i, j| C64::new(g[(i, j)], 0.0) + jw * cap[i][j] + s * u[i] * v[j] / den)
+            };
+            let free = y(C64::new(gth - sign * c, 0.0) + jw * self.cth, sign);
+            let frozen = y(C64::new(gth - c, 0.0) + jw * (self.cth + TWIN_FREEZE_F), 1.0);
+            (free, frozen)
+        }
+        fn loop_gain(&self) -> f64 {
+            self.rth * self.small_signal().3
+        }
+    }
+
+    #[test]
+    fn second_figure_agrees_where_ac_and_dc_solve_one_network() {
+        let s = &SYNTH;
+        let (free, frozen) = s.ac(100.0, 1.0);
+        let r = thermal_second(100.0, &free, &frozen, &s.dc(), 27.0).unwrap();
+        let (k, d, b) = r.worst();
+        assert!(d <= b, "Z{k}: {d:e} against {b:e}");
+        for k in 0..4 {
+            assert!(r.share_dc[k] > 0.05, "{:?}", r.share_dc);
+            assert!(r.held_err[k] <= r.held_bound[k], "{r:?}");
+            assert!((r.dy_ratio[k] - 1.0).abs() < 1e-3, "{r:?}");
+        }
+        assert!((r.loop_gain / s.loop_gain() - 1.0).abs() < 1e-5, "{} {}", r.loop_gain, s.loop_gain());
+        assert!(r.loop_gain > 0.1 && r.loop_gain < 0.3, "{}", r.loop_gain);
+        assert!(r.dc_rank_one_err < 1e-3, "{}", r.dc_rank_one_err);
+        assert!(r.richardson <= r.richardson_max && r.richardson > 0.0);
+        assert!((r.f_th - 1.0 / (2.0 * std::f64::consts::PI * 1e4 * 1e-12)).abs() < 1.0);
+    }
+
+    #[test]
+    fn second_figure_catches_the_loop_with_the_opposite_sign() {
+        let s = &SYNTH;
+        let (free, frozen) = s.ac(100.0, -1.0);
+        let r = thermal_second(100.0, &free, &frozen, &s.dc(), 27.0).unwrap();
+        let (_, d, b) = r.worst();
+        assert!(d > 10.0 * b, "{d:e} against {b:e}");
+        let l = s.loop_gain();
+        for k in 0..4 {
+            assert!((r.dy_ratio[k] + (1.0 - l) / (1.0 + l)).abs() < 1e-3, "{r:?}");
+        }
+        // a miss that is not listed fails
+        let e = crate::listed::judge("", "twin_share_vs_dc", 100.0 * d, 100.0 * b).unwrap_err().to_string();
+        assert!(e.contains("not listed"), "{e}");
+        // the thermal change of the AC Y doubled: the bound catches it
+        let (free, frozen) = s.ac(100.0, 1.0);
+        let doubled = frozen + (free - frozen) * C64::new(2.0, 0.0);
+        let r = thermal_second(100.0, &doubled, &frozen, &s.dc(), 27.0).unwrap();
+        let (_, d, b) = r.worst();
+        assert!(d > b, "{d:e} against {b:e}");
+    }
+
+    fn second(share_ac: [f64; 4], bound: [f64; 4]) -> ThermalSecond {
+        ThermalSecond {
+            f_low: 100.0,
+            share_ac,
+            share_dc: [1.0; 4],
+            bound,
+            held_err: [0.0; 4],
+            held_bound: [1.0; 4],
+            rth: 1.0,
+            cth: 1.0,
+            loop_gain: 0.0,
+            f_th: 1.0,
+            f_y: 1.0,
+            f_z: 1.0,
+            det_ratio: 1.0,
+            dy_ratio: [1.0; 4],
+            dc_rank_one_err: 0.0,
+            richardson: 0.0,
+            richardson_max: 1.0,
+            e_h: 1.0,
+        }
+    }
+
+    #[test]
+    fn worst_entry_is_the_one_furthest_past_its_bound_in_both_orders() {
+        // differences 0.3 (bound 0.2, 1.5 times) and 0.2 (bound 0.1, 2 times): the second is worst
+        let a = second([1.3, 1.2, 1.0, 1.0], [0.2, 0.1, 0.1, 0.1]);
+        assert_eq!(a.worst(), (1, 0.19999999999999996, 0.1));
+        let b = second([1.2, 1.3, 1.0, 1.0], [0.1, 0.2, 0.1, 0.1]);
+        assert_eq!(b.worst().0, 0);
+        // a difference that is not a number is the worst
+        let c = second([1.3, 1.0, f64::NAN, 1.0], [0.2, 0.1, 0.1, 0.1]);
+        assert_eq!(c.worst().0, 2);
+    }
+
+    #[test]
+    fn second_figure_limits_just_inside_and_past() {
+        // the steepest junction's O(h^2) term: at 1 mV and 25.865 mV about 2.49e-4
+        let lim = fd_exponential_term(1e-3, 0.025865);
+        assert!((lim / 2.4915e-4 - 1.0).abs() < 1e-3, "{lim}");
+        let a = R2::new(1.0, 2.0, 3.0, 4.0);
+        let inside = a + R2::new(3.0 * lim * (1.0 - 1e-9), 0.0, 0.0, 0.0);
+        let past = a + R2::new(0.0, 0.0, 0.0, 4.0 * 3.0 * lim * (1.0 + 1e-9));
+        check_step_term("x", &a, &inside, lim).unwrap();
+        let e = check_step_term("x", &a, &past, lim).unwrap_err().to_string();
+        assert!(e.contains("Y22"), "{e}");
+        assert!(check_step_term("x", &a, &R2::new(f64::NAN, 2.0, 3.0, 4.0), lim).is_err());
+        // the bound must stay below half the share
+        check_catches_factor_two(&[2.0; 4], &[0.999_999_999, 0.1, 0.1, 0.1]).unwrap();
+        let e = check_catches_factor_two(&[2.0; 4], &[0.1, 0.1, 1.0, 0.1]).unwrap_err().to_string();
+        assert!(e.contains("Z21") && e.contains("factor of 2"), "{e}");
+        assert!(check_catches_factor_two(&[2.0; 4], &[0.1, f64::NAN, 0.1, 0.1]).is_err());
+        // the loop gain below 1
+        check_loop_gain(0.999_999).unwrap();
+        assert!(check_loop_gain(1.0).is_err() && check_loop_gain(f64::NAN).is_err());
+        // the inverse's perturbation bound while |Z| e has spectral radius below 1/2
+        inverse_perturbation_bound(&R2::identity(), &R2::from_diagonal_element(0.499_999)).unwrap();
+        assert!(inverse_perturbation_bound(&R2::identity(), &R2::from_diagonal_element(0.5)).is_err());
+        assert!(inverse_perturbation_bound(&R2::zeros(), &R2::from_diagonal_element(0.1)).is_err());
+        // and it holds at every corner of the box |dY| <= e
+        let y = R2::new(2.0, 0.7, 1.1, 3.0);
+        let e = R2::new(0.02, 0.01, 0.03, 0.015);
+        let b = inverse_perturbation_bound(&y, &e).unwrap();
+        let z = y.try_inverse().unwrap();
+        for s in 0..16 {
+            let sg = |k: usize| if s >> k & 1 == 1 { 1.0 } else { -1.0 };
+            let dy = R2::new(sg(0) * e[(0, 0)], sg(1) * e[(0, 1)], sg(2) * e[(1, 0)], sg(3) * e[(1, 1)]);
+            let d = ((y + dy).try_inverse().unwrap() - z).abs();
+            // the majorant is reached at the corner whose signs match Z's; 1e-12 for rounding
+            assert!(d.iter().zip(b.iter()).all(|(a, b)| *a <= b * (1.0 + 1e-12)), "{d:?} against {b:?}");
+        }
+        assert!(fd_y(&SYNTH.dc(), false, 3).is_err());
+    }
+
+    /// Writes a TwinDc as the deck's record files into `d`; `edit` changes the text of one file.
+    fn write_dc(d: &Path, dc: &TwinDc, edit: impl Fn(usize, String) -> String) {
+        let op = format!("r_tj = {:e}\nm_rth = {:e}\nm_cth = {:e}\nr_ic = 1\n", dc.tj, dc.rth, dc.cth);
+        std::fs::write(d.join("op_twin.txt"), op).unwrap();
+        for (k, p) in dc.points.iter().enumerate() {
+            let v = [
+                p.step.0, p.step.1, p.step.2, p.free[0], p.free[1], p.free[2], p.free[3], p.free_tj, p.held[0], p.held[1],
+                p.held[2], p.held[3], p.held_pins[0], p.held_pins[1], p.held_pins[2], p.held_pins[3], p.held_tj,
+            ];
+            let text: String = FD_RECORDS.iter().zip(v).map(|(n, x)| format!("{n} = {x:e}\n")).collect();
+            std::fs::write(d.join(format!("fd_{k}.txt")), edit(k, text)).unwrap();
+        }
+    }
+
+    #[test]
+    fn twin_dc_points_are_read_strictly() {
+        let d = op_dir("twin-dc");
+        let dc = SYNTH.dc();
+        write_dc(&d, &dc, |_, t| t);
+        assert_eq!(read_twin_dc(&d).unwrap(), dc);
+        let fails = |edit: &dyn Fn(usize, String) -> String, what: &str| {
+            write_dc(&d, &dc, edit);
+            let e = format!("{:#}", read_twin_dc(&d).unwrap_err());
+            assert!(e.contains(what), "{what}: {e}");
+        };
+        let line = |t: &str, name: &str| t.lines().find(|l| l.starts_with(&format!("{name} ="))).unwrap().to_string();
+        fails(&|k, t| if k == 3 { t.replace(&line(&t, "f_ic"), "f_ic = nan") } else { t }, "not finite");
+        fails(&|k, t| if k == 4 { t.replace(&line(&t, "h_vcd"), "") } else { t }, "no record `h_vcd`");
+        fails(&|k, t| if k == 2 { t + "extra = 1\n" } else { t }, "18 records, 17 expected");
+        fails(&|k, t| if k == 2 { t.replace(&line(&t, "f_ib"), "f_ib = x1") } else { t }, "is not a number");
+        fails(&|k, t| if k == 6 { t.replace(&line(&t, "fd_vb"), "fd_vb = 1e-3") } else { t }, "point 6 records steps");
+        fails(&|k, t| if k == 1 { t.replace(&line(&t, "h_ie"), "h_ie = 0") } else { t }, "point 1, the held device");
+        fails(&|k, t| if k == 9 { t.replace(&line(&t, "h_tj"), &format!("h_tj = {:e}", dc.tj)) } else { t }, "the held device is at");
+        fails(
+            &|k, t| {
+                if k == 0 {
+                    let p = &dc.points[0];
+                    let ib = p.held[0] * 1.00001;
+                    t.replace(&line(&t, "h_ib"), &format!("h_ib = {ib:e}"))
+                        .replace(&line(&t, "h_ie"), &format!("h_ie = {:e}", -(ib + p.held[1])))
+                } else {
+                    t
+                }
+            },
+            "at the bias the held device's Ib",
+        );
+        write_dc(&d, &dc, |_, t| t);
+        std::fs::remove_file(d.join("fd_10.txt")).unwrap();
+        assert!(format!("{:#}", read_twin_dc(&d).unwrap_err()).contains("fd_10.txt"));
+        write_dc(&d, &dc, |_, t| t);
+        std::fs::write(d.join("op_twin.txt"), format!("r_tj = {:e}\nm_rth = 1e4\n", dc.tj)).unwrap();
+        assert!(format!("{:#}", read_twin_dc(&d).unwrap_err()).contains("no record `m_cth`"));
+        std::fs::write(d.join("op_twin.txt"), format!("r_tj = {:e}\nm_rth = 0\nm_cth = 1e-12\n", dc.tj)).unwrap();
+        assert!(format!("{:#}", read_twin_dc(&d).unwrap_err()).contains("no self-heating"));
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    #[test]
+    fn twin_deck_steps_and_lists() {
+        let steps = fd_steps();
+        assert_eq!(steps.len(), 11);
+        assert_eq!(steps[0], (0.0, 0.0, 0.0));
+        assert_eq!((steps[5].0, steps[6].0, steps[7].1, steps[8].1), (2e-3, -2e-3, 2e-3, -2e-3));
+        let t = render_deck(DeckKind::Twin, &cfg(), &plain()).unwrap();
+        // negative steps stay separate values of compose
+        assert!(t.contains("\ncompose s_fdvb values 0 (0.0000000000000000e0) (1.0000000000000000e-3) (-1.0000000000000000e-3) "), "{t}");
+        assert!(t.contains("\nCthf tf 0 1.0000000000000000e0\n") && t.contains("\nvth th 0 dc 0\n"));
+        assert!(t.contains("\noption reltol=1.0000000000000001e-9 vntol=9.9999999999999998e-13 abstol=1.0000000000000001e-15\n"), "{t}");
+        assert!(t.contains("ac dec 20 1.0000000000000000e2 "), "{t}");
     }
 }
