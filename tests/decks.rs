@@ -6,6 +6,7 @@ use radiohbt_extract::config::Config;
 use radiohbt_extract::deck;
 use radiohbt_extract::ngspice::{self, Expected, NgspiceError};
 use radiohbt_extract::runs::{self, DeckKind, RunCtx};
+use radiohbt_extract::twoport;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicU32, Ordering};
@@ -234,7 +235,7 @@ fn twin_run_thermal_share_falls_with_frequency() {
     let root = fresh_root("twin");
     let (run, freqs, shares) = runs::run_twin(&c, &plain(&root)).unwrap();
     assert_eq!(freqs.len(), shares.len());
-    assert!((freqs[0] / (c.frequency.start / 100.0) - 1.0).abs() < 1e-9);
+    assert!((freqs[0] / (c.frequency.start / runs::TWIN_START_BELOW_FIT) - 1.0).abs() < 1e-9);
     let at = |f0: f64| {
         let k = freqs.iter().position(|f| (f / f0 - 1.0).abs() < 1e-6).unwrap();
         shares[k]
@@ -245,6 +246,8 @@ fn twin_run_thermal_share_falls_with_frequency() {
     }
     println!("twin: ngspice {:.3} s", run.ngspice_seconds);
     assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
+    let rule = radiohbt_extract::pipeline::thermal_rule(&freqs, &shares, c.frequency.start).unwrap();
+    println!("twin: {:.4}% at the start, lowest passing {:.4e} Hz", rule.share_at_start_pct, rule.lowest_passing_hz);
     for f0 in [1e8, 1e9, 6.30957344480193e9, 1e10, 1e11] {
         let s = at(f0);
         println!(
@@ -254,6 +257,110 @@ fn twin_run_thermal_share_falls_with_frequency() {
             100.0 * s[2],
             100.0 * s[3]
         );
+    }
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn twin_share_against_dc_operating_points() {
+    // The second figure of the thermal share (issue 7, item 2): at the twin grid's first
+    // frequency (start / runs::TWIN_START_BELOW_FIT, 100 Hz here, where the thermal node
+    // follows the bias fully), the twin's share against the share that the free device's DC
+    // operating points give by central differences. The bound of each entry is derived in
+    // runs::thermal_second (steps h and 2h, O(h^2) in closed form, and the frequency's distance
+    // from the thermal pole); thermal_second refuses a bound that would not catch a factor of 2.
+    let c = cfg();
+    let root = fresh_root("twin2");
+    let (run, freqs, _) = runs::run_twin(&c, &plain(&root)).unwrap();
+    let s = runs::twin_second_figure(&run, &c).unwrap();
+    assert_eq!(s.f_low, freqs[0]);
+    println!(
+        "twin second figure at {:.3e} Hz: rth {:.1} K/W, cth {:.3e} J/K, f_th {:.4e} Hz, loop gain L {:.4}, Y pole {:.4e} Hz, Z pole {:.4e} Hz",
+        s.f_low, s.rth, s.cth, s.f_th, s.loop_gain, s.f_y, s.f_z
+    );
+    println!(
+        "twin second figure: O(h^2) term from h and 2h {:.3e} of |Y| (the steepest junction gives {:.3e}); e_h {:.3e}",
+        s.richardson, s.richardson_max, s.e_h
+    );
+    let dc = runs::read_twin_dc(&run.dir).unwrap();
+    let zdc = runs::fd_y(&dc, false, 1).unwrap().try_inverse().unwrap();
+    let zheld = runs::fd_y(&dc, true, 1).unwrap().try_inverse().unwrap();
+    let z = |m: &nalgebra::Matrix2<f64>| format!("Z11 {:.1}, Z12 {:.1}, Z21 {:.1}, Z22 {:.1} Ohm", m[(0, 0)], m[(0, 1)], m[(1, 0)], m[(1, 1)]);
+    println!("twin second figure: det Ydc / det Yheld {:.4}; DC points, free: {}; held: {}", s.det_ratio, z(&zdc), z(&zheld));
+    let names = ["Z11", "Z12", "Z21", "Z22"];
+    for k in 0..4 {
+        println!(
+            "twin second figure: {}: share AC {:.4}%, DC {:.4}%, |AC - DC| / DC {:.4}% against its bound {:.4}%; held DC Z against frozen AC Z {:.3e} against {:.3e}; Re dY(AC) / dY(DC) {:.5}",
+            names[k],
+            100.0 * s.share_ac[k],
+            100.0 * s.share_dc[k],
+            100.0 * (s.share_ac[k] - s.share_dc[k]).abs() / s.share_dc[k],
+            100.0 * s.bound[k] / s.share_dc[k],
+            s.held_err[k],
+            s.held_bound[k],
+            s.dy_ratio[k]
+        );
+    }
+    println!(
+        "twin second figure: DC dY against u v^T / (g (1 - L)) {:.3e}; -(1 - L)/(1 + L) = {:.5}",
+        s.dc_rank_one_err,
+        -(1.0 - s.loop_gain) / (1.0 + s.loop_gain)
+    );
+    // Without the thermal loop (the held device's DC Z against the frozen twin's AC Z) the two
+    // simulations agree within the same kind of bound.
+    for k in 0..4 {
+        assert!(s.held_err[k] <= s.held_bound[k], "{}: {} against {}", names[k], s.held_err[k], s.held_bound[k]);
+    }
+    let (k, d, b) = s.worst();
+    println!("twin second figure: worst {}: {:.4}% against {:.4}%", names[k], 100.0 * d, 100.0 * b);
+    radiohbt_extract::listed::hold("twin_share_vs_dc", 100.0 * d, 100.0 * b);
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn twin_share_of_the_device_without_its_wiring() {
+    // The plan's figures for the twin at 2.5 mA (26 % at 1 GHz, 0.65 % at 6.3 GHz, 0.26 % at
+    // 10 GHz, Z11) against this configuration's (docs/method.md section 7): the same twin with
+    // the placed pads and series wiring taken out (1e-21 F, 1e-3 Ohm, 1e-18 H; a smaller
+    // resistance leaves its current to rounding, past the terminal currents' KCL check) gives the
+    // plan's figures to the digits they are given in, so that each must lie within half a unit
+    // of their last digit. Printed beside them: bn open as well as on the emitter, and |Z21/Z11|
+    // of the frozen twin, which the Z11 share follows (Z11 is taken with the collector port
+    // open, so the collector swing Z21 i1 drives the power Ic Z21 i1 into 1/(j w cth)).
+    let mut bare = cfg();
+    let w = &mut bare.wiring;
+    (w.cpbe, w.cpbc, w.cpce) = (1e-21, 1e-21, 1e-21);
+    (w.rb, w.re, w.rc) = (1e-3, 1e-3, 1e-3);
+    (w.lb, w.le, w.lc) = (1e-18, 1e-18, 1e-18);
+    let root = fresh_root("twin-bare");
+    let fs = [1e9, 6.30957344480193e9, 1e10];
+    let mut z11 = Vec::new();
+    for (name, c) in [("configured", cfg()), ("without wiring", bare)] {
+        let (run, _, _) = runs::run_twin(&c, &plain(&root)).unwrap();
+        let grid = runs::twin_freqs(&c).unwrap();
+        let (freqs, free, frozen) = runs::read_twin_ac(&run.dir, &grid).unwrap();
+        let mut row = Vec::new();
+        for f0 in fs {
+            let k = freqs.iter().position(|f| (f / f0 - 1.0).abs() < 1e-6).unwrap();
+            let gnd = runs::thermal_shares(&twoport::y2_bn_grounded(&free[k]), &twoport::y2_bn_grounded(&frozen[k])).unwrap();
+            let (zf, zz) = (twoport::z2_bn_open(&free[k]).unwrap(), twoport::z2_bn_open(&frozen[k]).unwrap());
+            let open = (zf[(0, 0)] - zz[(0, 0)]).norm() / zz[(0, 0)].norm();
+            let zg = twoport::y_to_z(&twoport::y2_bn_grounded(&frozen[k])).unwrap();
+            println!(
+                "twin {name}: {f0:.4e} Hz: Z11 share {:.4}% (bn on the emitter), {:.4}% (bn open); frozen |Z11| {:.2} Ohm, |Z21| {:.1} Ohm, |Z21/Z11| {:.2}",
+                100.0 * gnd[0],
+                100.0 * open,
+                zg[(0, 0)].norm(),
+                zg[(1, 0)].norm(),
+                zg[(1, 0)].norm() / zg[(0, 0)].norm()
+            );
+            row.push(gnd[0]);
+        }
+        z11.push(row);
+    }
+    println!("twin: Z11 share without wiring over configured: {:.3} {:.3} {:.3}", z11[1][0] / z11[0][0], z11[1][1] / z11[0][1], z11[1][2] / z11[0][2]);
+    for (got, (plan, half)) in z11[1].iter().zip([(0.26, 0.005), (0.0065, 0.00005), (0.0026, 0.00005)]) {
+        assert!((got - plan).abs() <= half, "{got} against the plan's {plan}");
     }
     std::fs::remove_dir_all(&root).unwrap();
 }
