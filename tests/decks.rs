@@ -155,9 +155,24 @@ fn bench_run() {
     // every op, and the op inside every ac, converged by the direct Newton iteration: the log
     // holds no stepping sequence and no warning
     assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
-    // Y21 at the lowest frequency is about gm at a hot point (the collector takes the current)
-    let top = sweeps.last().unwrap();
-    assert!(top.y3[0][(1, 0)].re > 0.0);
+    // Re Y21 at the lowest fit current and the lowest frequency against gm / (1 + gm RE): see
+    // y21_against_gm for the formula, what it leaves out and the bound.
+    let low = &sweeps[ncold];
+    let (dev, bound) = y21_against_gm(&c, &low.op, low.y3[0][(1, 0)].re, low.freqs[0]);
+    println!(
+        "bench: {} at {:.3e} Hz: Re Y21 {:.6e} S against gm/(1 + gm RE) {:.6e} S: {:+.4}% (bound {:.4}%)",
+        low.op.label,
+        low.freqs[0],
+        low.y3[0][(1, 0)].re,
+        low.op.gm / (1.0 + low.op.gm * (low.op.show["re"] + c.wiring.re)),
+        100.0 * dev,
+        100.0 * bound
+    );
+    assert!(dev.abs() <= bound, "{dev} against {bound}");
+    // The bound is tight enough to see RE or gm wrong by a factor of 2: RE doubled moves the
+    // reference by gm RE / (1 + 2 gm RE) of itself (2.1 % here), gm doubled by nearly half.
+    let gre = low.op.gm * (low.op.show["re"] + c.wiring.re);
+    assert!(gre / (1.0 + 2.0 * gre) > 2.0 * bound, "gm RE {gre}, bound {bound}");
     println!("bench: ngspice {:.3} s, run folder {}", run.ngspice_seconds, run.dir.display());
     for (l, n, ic, tj) in &steps {
         println!("bench: {l}: {n} steps, Ic {ic:.9e} A, Tj rise {tj:.3} K");
@@ -171,6 +186,46 @@ fn bench_run() {
     assert_eq!(s2.last().unwrap().y3, sweeps.last().unwrap().y3);
     assert_eq!(again.log, run.log);
     std::fs::remove_dir_all(&root).unwrap();
+}
+
+/// Re Y21 of a hot bench point at frequency `f` against gm / (1 + gm RE): returns
+/// (Re Y21 / (gm / (1 + gm RE)) - 1, its bound).
+///
+/// gm is the instance's (`show`, op record r_gm); RE = re + wiring.re, re the instance's
+/// emitter resistance (`showmod`, op record m_re: the card's value at tnom) and wiring.re the
+/// placed emitter strap from the configuration. With the collector port on AC ground and the
+/// base driven, the hybrid-pi with series base and emitter impedances gives
+/// Y21 = (gm - j w Cfb) / (A + j B), with
+///   A = 1 + gm RE + (rb + RE)/rpi - w^2 (LB Cin + LE Cpi),
+///   B = w (rb Cin + RE Cpi + LE gm + LB/rpi),
+/// rb = wiring.rb + rbx + rbi (showmod; VBIC divides rbi by qb >= 1, so the card's rbi is the
+/// larger), rpi = 1/gpi = beta/gm, Cpi = cbe, Cin = cbe + cbc + cbep (the capacitances behind
+/// rb), Cfb = cbc + cbep (base to collector, cbep through rbp), all from `show`. So
+/// Re Y21 = (gm/A0) (A0/A) (1 - w Cfb B/(gm A)) / (1 + (B/A)^2), A0 = 1 + gm RE, and what
+/// gm/A0 leaves out is, to first order in each small term,
+///   the base resistance with beta (rb + RE)/(rpi A0),
+///   the series inductances w^2 (LB Cin + LE Cpi)/A0,
+///   the input time constant (B/A0)^2,
+///   the feed-through w Cfb B/(gm A0).
+/// The pads leave Re Y21 alone to every order: Cpbe and Cpce shunt the driven ports and Cpbc
+/// adds -j w Cpbc. The bound is the sum S of the four magnitudes plus S^2 for their products.
+/// Left out as smaller still: the collector series resistance under the Early effect
+/// (go rc), and re's temperature scaling (the card's xre = -0.42 at the 0.28 K rise of the
+/// lowest current moves re by 4e-4 of itself, the ratio by 1e-5).
+fn y21_against_gm(c: &radiohbt_extract::config::Config, op: &runs::OpPoint, re_y21: f64, f: f64) -> (f64, f64) {
+    let s = |k: &str| op.show[k];
+    let w = 2.0 * std::f64::consts::PI * f;
+    let gm = op.gm;
+    let re = s("re") + c.wiring.re;
+    let rb = c.wiring.rb + s("rbx") + s("rbi");
+    let rpi = 1.0 / s("gpi");
+    let (cpi, cin, cfb) = (s("cbe"), s("cbe") + s("cbc") + s("cbep"), s("cbc") + s("cbep"));
+    let (lb, le) = (c.wiring.lb, c.wiring.le);
+    let a0 = 1.0 + gm * re;
+    let b = w * (rb * cin + re * cpi + le * gm + lb / rpi);
+    let terms = [(rb + re) / (rpi * a0), w * w * (lb * cin + le * cpi) / a0, (b / a0).powi(2), w * cfb * b / (gm * a0)];
+    let sum: f64 = terms.iter().sum();
+    (re_y21 / (gm / a0) - 1.0, sum + sum * sum)
 }
 
 #[test]
