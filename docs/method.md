@@ -302,11 +302,92 @@ review, finding 2), so a new miss fails the row until it is listed by name. Resu
 ## 7. The thermal rule (finding D7)
 
 A twin deck runs the kit's `npn13G2_5t` with 1 F on its thermal node beside the plain npn13G2 at the
-top fit current; the dynamic thermal share of each |Zij| is |Zij(free) - Zij(frozen)|/|Zij(frozen)|.
-A configuration whose grid starts where the worst share exceeds 0.5% is refused, naming the lowest
-frequency from which every share passes. Here: 0.084% at 10 GHz; the lowest passing frequency is
-3.98 GHz. (The decks' helper measured 7.7% at 1 GHz and 0.20% at 6.3 GHz for Z11 at 2.5 mA, about a
-third of the planning figures 26% and 0.65%; the difference is not explained yet.)
+top fit current; the dynamic thermal share of each |Zij| is |Zij(free) - Zij(frozen)|/|Zij(frozen)|,
+bn on the emitter. A configuration whose grid starts where the worst share exceeds 0.5% is refused,
+naming the lowest frequency from which every share passes. Here: 0.084% at 10 GHz (Z11); the lowest
+passing frequency is 3.98 GHz. The twin's grid runs from start/1e8 (100 Hz here) to the top of the
+fit grid; the deck solves its operating points with reltol 1e-9, vntol 1e-12 V, abstol 1e-15 A.
+
+Figures in this section are printed by `cargo test --release --locked --test decks twin --
+--nocapture` (tests `twin_run_thermal_share_falls_with_frequency`,
+`twin_share_against_dc_operating_points`, `twin_share_of_the_device_without_its_wiring`), at 2.5 mA,
+Nx = 1, typ, 27 °C.
+
+### 7.1 The thermal pole as ngspice takes it
+
+`showmod` gives rth = 11352 K/W and cth = 1.000 pJ/K. The card's expression gives cth = 0.429 pJ/K
+at Nx = 1, but ngspice's VBIC setup raises any cth below 1 pF to 1 pF when rth is given, so the pole
+is f_th = 1/(2 pi rth cth) = 14.0 MHz (time constant 11.4 ns), not the plan's 33 MHz and 4.9 ns. The
+electrothermal loop gain at fixed port voltages, L = rth dP/dT from the held device's DC points at
+±0.1 K, is 0.257. It moves the pole of Y to f_th (1 - L) = 10.4 MHz and that of Z to f_th (1 - L)
+|det Ydc / det Yheld| = 120 MHz; det Ydc / det Yheld = -11.5, so with current-driven ports the loop
+is unstable at DC (a right-half-plane pole): Z11 from the DC points is -20.3 kOhm against 658 Ohm
+with the temperature held.
+
+### 7.2 Second figure: the DC operating points
+
+The same deck ends with DC operating points about the bias: the free device's VB and VC stepped by
+±h and ±2h (h = 1 mV), and a third copy, `npn13G2_5t` with its thermal node on a DC source at the
+free device's temperature rise (held), stepped alike. Central differences give the free device's Y
+at DC, Ydc, and the held device's, Yheld. At 100 Hz, 8.4e-7 of the Z pole's frequency and 9.6e-6 of
+the Y pole's, the thermal node follows the bias fully, so the twin's share there and the share of
+Zdc against the same frozen Z must agree within the bound derived in `runs::thermal_second`: the
+central differences' error, O(h²) in closed form for the steepest junction current (2.49e-4 of each
+Y entry, checked on the data against the term that steps h and 2h measure) plus ngspice's Newton
+stop, carried through the inverse, and the free network's change from DC to 100 Hz (the thermal
+pole's distance f_low/f_z, the electrical part by the frozen Z's imaginary part). Each entry's bound
+lies below half its share, so it catches a factor of 2.
+
+| 100 Hz | Z11 | Z12 | Z21 | Z22 |
+|---|---|---|---|---|
+| twin share (AC) | 2576.1% | 149.16% | 90.51% | 92.15% |
+| share from the DC points | 3179.8% | 184.12% | 111.71% | 113.74% |
+| \|AC - DC\| / DC | 18.99% | 18.99% | 18.98% | 18.98% |
+| its bound | 0.336% | 0.452% | 0.040% | 0.051% |
+| held DC Z against frozen AC Z | 2.8e-5 | 4.5e-6 | 3.8e-5 | 3.3e-5 |
+| its bound | 2.2e-3 | 3.6e-4 | 4.4e-4 | 8.9e-4 |
+
+Without the loop the two simulations agree: the held device's DC Z meets the frozen twin's AC Z
+within its bound on every entry. The free device's DC change of Y, Ydc - Yheld, is the rank-one form
+u v^T / (g (1 - L)) of one thermal node (u = dI/dT, v = dP/dV of the held device, g = 1/rth) within
+6.0e-5. The twin's shares miss the DC ones by 19% on every entry, far past the bound; the case stays
+in as `miss:twin_share_vs_dc` on `signoff/pending`.
+
+The cause is ngspice's AC analysis, not the comparison: on every Y entry the twin's thermal change
+Re(Yac - Yfrozen) is -0.5912 of the DC one, which is -(1 - L)/(1 + L) for L = 0.2569 to four digits.
+ngspice 45's AC takes the electrothermal loop with the opposite sign of its DC solution, -u v^T / (g
+(1 + L) + j w cth) where the DC points give +u v^T / (g (1 - L)). (The same ratio, with each
+configuration's own L from 0.058 to 0.370, held within 1e-4 on eleven of the twelve robustness
+configurations of tests/cases/robust/, in a run of `runs::run_twin` and `runs::twin_second_figure`
+on each; on robust_03 the comparison stops at its premise, the free device's Y12 bending more within
+the 1 mV step than the steepest junction's, 3.98e-4 against 2.49e-4. The plan's emitter-follower
+probe, section 2, saw the same as a thermal term of the right size and the wrong sign.) For the rule
+this changes the sign of the thermal part and not its size: at the start, f/f_th = 713, w cth dwarfs
+g (1 ± L), and the magnitudes of the two forms differ by 2 L (f_th/f)² = 1e-6 of the thermal term.
+The share, a magnitude, stands; a thermal branch valid to DC (D7's later goal) would have to be
+checked against the DC points, not the AC twin.
+
+### 7.3 The factor of 3 against the planning figures
+
+The plan's figures for the frozen twin at 2.5 mA are 26% at 1 GHz, 0.65% at 6.3 GHz and 0.26% at 10
+GHz. This configuration's twin gives, for Z11: 7.70%, 0.200%, 0.084%. Neither the entry (Z11's share
+is the largest at each of these frequencies), nor bn (open instead of on the emitter: 8.41%, 0.218%,
+0.090%), nor the current (both 2.5 mA) makes up the factor. The placed wiring does: the same twin
+with pads and series wiring taken out gives 25.73%, 0.649% and 0.260%, the planning figures to their
+last digit, so those were taken on the bare device.
+
+Why the wiring moves the share so much: Z11 is taken with the collector port open, so a base current
+i1 swings the collector by Z21 i1 and the device takes Ic Z21 i1 more power; above the pole the
+junction heats by that over j w cth and its VBE moves by dVBE/dT at fixed currents: share(Z11) ≈
+|dVBE/dT| Ic |Z21/Z11| / (w cth). The pads' 9 fF on the collector node (Cpce with Cpbc) take |Z21|
+at 1 GHz from 87.4 kOhm to 32.8 kOhm, and the series wiring and pads raise |Z11| from 99.8 Ohm to
+125.3 Ohm: |Z21/Z11| falls from 875.5 to 261.6, a factor of 3.35, against 3.34 for the shares at 1
+GHz. (At 6.3 GHz and 10 GHz the shares' ratio is 3.24 and 3.10 against 3.36 for |Z21/Z11|: the
+one-line form holds best at 1 GHz.) rth drops out here: above the pole the junction's thermal
+impedance is 1/(w cth), so the share on the fit grid scales with 1/cth (the 1 pF that ngspice takes,
+7.1) and not with rth; rth, through L, sets the low-frequency share of 7.2.
+
+
 
 ## 8. Known-answer test of the extraction
 
