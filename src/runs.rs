@@ -9,6 +9,9 @@
 //!   its log mid-points.
 //! - `run_twin` (finding D7): at the top fit current, the plain npn13G2 beside `npn13G2_5t`
 //!   with its thermal node on 1 F; the dynamic thermal share of each |Zij| (bn on the emitter).
+//!   The deck ends with DC operating points of the plain device and of a held copy (its
+//!   thermal node on a DC source), which `thermal_second` compares with the twin's share at
+//!   the twin grid's first frequency (issue 7, item 2).
 //! - `write_dut`: the device and wiring alone as a four-pin cell `c b e s`.
 //!
 //! Under sign-off (`$SIGNOFF_HEADER` set) the decks include the header and the cell netlist in
@@ -828,9 +831,6 @@ pub fn read_twin_dc(dir: &Path) -> Result<TwinDc> {
     let opf = dir.join("op_twin.txt");
     let r = read_records(&opf)?;
     let (rth, cth, tj) = (rec(&r, &opf, "m_rth")?, rec(&r, &opf, "m_cth")?, rec(&r, &opf, "r_tj")?);
-    if !(rth > 0.0 && cth > 0.0) {
-        bail!("{}: rth = {rth} K/W, cth = {cth} J/K: the instance has no self-heating to compare", opf.display());
-    }
     let mut points = Vec::new();
     for (k, want) in fd_steps().into_iter().enumerate() {
         let path = dir.join(format!("fd_{k}.txt"));
@@ -1078,6 +1078,9 @@ pub fn check_loop_gain(l: f64) -> Result<()> {
 /// A factor of 2 between the shares is a relative difference of at least 1/2; each entry's
 /// bound must lie below that (else Err), so that the comparison catches it.
 pub fn thermal_second(f_low: f64, y_free_ac: &M2, y_frozen_ac: &M2, dc: &TwinDc, temp_c: f64) -> Result<ThermalSecond> {
+    if !(dc.rth > 0.0 && dc.cth > 0.0) {
+        bail!("rth = {} K/W, cth = {} J/K: the instance has no self-heating to compare", dc.rth, dc.cth);
+    }
     let h = FD_STEP_V;
     let vt = K_OVER_Q * (temp_c + 273.15);
     let u = h / vt;
@@ -1705,8 +1708,12 @@ mod tests {
         write_dc(&d, &dc, |_, t| t);
         std::fs::write(d.join("op_twin.txt"), format!("r_tj = {:e}\nm_rth = 1e4\n", dc.tj)).unwrap();
         assert!(format!("{:#}", read_twin_dc(&d).unwrap_err()).contains("no record `m_cth`"));
+        // an instance without self-heating reads, and has nothing to compare
         std::fs::write(d.join("op_twin.txt"), format!("r_tj = {:e}\nm_rth = 0\nm_cth = 1e-12\n", dc.tj)).unwrap();
-        assert!(format!("{:#}", read_twin_dc(&d).unwrap_err()).contains("no self-heating"));
+        let cold = read_twin_dc(&d).unwrap();
+        let (free, frozen) = SYNTH.ac(100.0, 1.0);
+        let e = thermal_second(100.0, &free, &frozen, &cold, 27.0).unwrap_err().to_string();
+        assert!(e.contains("no self-heating"), "{e}");
         std::fs::remove_dir_all(&d).unwrap();
     }
 
