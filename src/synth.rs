@@ -8,9 +8,11 @@
 //! closed form, which equals the exact nodal model `network::y3` to rounding (test
 //! `closed_form_equals_the_nodal_model` in tests/known_answer.rs) at a small part of its cost.
 //!
-//! The known-answer test (tests/known_answer.rs) runs one fixed set; `radiohbt-extract synth`
-//! draws sets at random inside stated ranges ([`RANGES`], [`draw`]) and scores the extraction on
-//! each ([`score`]).
+//! The known-answer test (tests/known_answer.rs) runs fixed sets, one of them with the junctions
+//! heating with current ([`Set::rth`]); `radiohbt-extract synth` draws sets at random inside
+//! stated ranges ([`RANGES`], [`draw`]) and scores the extraction on each ([`score`]). Both trace
+//! an extraction to the approximations of its cold step ([`trace`], [`SOURCES`]); the second
+//! pad method's part has a closed form ([`pad2_truncated`], [`pad2_rounding`]).
 
 use crate::config::log_grid;
 use crate::elements::Elements;
@@ -65,13 +67,16 @@ pub struct Set {
     pub irb: f64,
     /// Junction resistance at the cold points (effectively open).
     pub rej_cold: f64,
-    /// Hot points: re = ideality Vt/Ic (1 + Ic/ikf); Cbe = cje_hot + tau_f/re; alpha0;
-    /// tauA = re Cbe, tauD = 0.
+    /// Hot points: re = ideality k Tj/(q Ic) (1 + Ic/ikf) at each point's junction temperature
+    /// Tj; Cbe = cje_hot + tau_f/re; alpha0; tauA = re Cbe, tauD = 0.
     pub ideality: f64,
     pub ikf: f64,
     pub cje_hot: f64,
     pub tau_f: f64,
     pub alpha0: f64,
+    /// Thermal resistance (K/W): hot point k runs at Tj = temp + rth Ic VCE (its `tj_rise`), and
+    /// its re follows that Tj. 0 keeps every junction at the ambient temperature.
+    pub rth: f64,
     /// Bias plan: cold reverse volts 0, cold_step, ..., (cold_n - 1) cold_step; hot currents
     /// ic_lo to ic_hi, n_hot of them, log spaced, at vcb; temperature; the fit grid
     /// log_grid(f_start, f_stop, per_decade).
@@ -176,9 +181,20 @@ impl Set {
         Elements { cbe: self.cbe_dep(v), cbcx, cbci, ..self.outer() }
     }
 
-    /// The paper's junction re at collector current ic, with the finite knee.
+    /// The operating point of the hot point at collector current ic: (VBE, VCE, Tj rise). VBE
+    /// rises by n Vt per e-fold of current from 0.78 V at ic_lo (ambient Vt), VCE = VBE + VCB,
+    /// and the junction runs rth Ic VCE above the ambient temperature.
+    pub fn hot_op(&self, ic: f64) -> (f64, f64, f64) {
+        let vbe = 0.78 + self.ideality * self.vt() * (ic / self.ic_lo).ln();
+        let vce = vbe + self.vcb;
+        (vbe, vce, self.rth * ic * vce)
+    }
+
+    /// The paper's junction re at collector current ic and its junction temperature, with the
+    /// finite knee: n k Tj/(q Ic) (1 + Ic/IKF).
     pub fn rej_at(&self, ic: f64) -> f64 {
-        self.ideality * self.vt() / ic * (1.0 + ic / self.ikf)
+        let tj = self.temp_c + 273.15 + self.hot_op(ic).2;
+        self.ideality * (K_OVER_Q * tj) / ic * (1.0 + ic / self.ikf)
     }
 
     /// The elements at hot point k (current ic).
@@ -231,15 +247,15 @@ impl Set {
         let mut hot_el = Vec::new();
         for (k, ic) in self.hot_currents().into_iter().enumerate() {
             let el = self.hot_elements(k, ic);
-            let vbe = 0.78 + self.ideality * self.vt() * (ic / self.ic_lo).ln();
+            let (vbe, vce, tj_rise) = self.hot_op(ic);
             hot.push(Point {
                 label: format!("ic={ic:.3e}"),
                 cold_reverse: None,
                 ic,
                 ib: ic * (1.0 - self.alpha0) / self.alpha0,
                 vbe,
-                vce: vbe + self.vcb,
-                tj_rise: 0.0,
+                vce,
+                tj_rise,
                 // The T's transconductance: alpha0 / re.
                 gm: self.alpha0 / el.rej,
                 freqs: freqs.clone(),
@@ -402,6 +418,56 @@ pub const RANGES: &[Range] = &[
     range!("alpha0", alpha0, 0.997, 0.999, "1"),
 ];
 
+/// What the second pad method (`extract::cold::second_pad_method`) returns on an exact power law
+/// C(V) = co + cj0 (1 + V/phi)^-m at reverse volts 0, h, ..., (n - 1) h, with the truncation of
+/// its five-point differences in closed form to the order h^`order` (4 or 6; docs/method.md, 3.2).
+///
+/// With u = phi + V and the stencils' Taylor remainders D1 = C' - h^4 C^(5)/30 - h^6 C^(7)/252,
+/// D2 = C'' - h^4 C^(6)/90 - h^6 C^(8)/1008, a power law has C^(k+1)/C' = (m+1)...(m+k) u^-k
+/// and C^(k+2)/C'' = (m+2)...(m+k+1) u^-k, so the ratio -D1/D2 is (u/(m+1)) (1 + e(u)) with
+/// e(u) = (1 - m)(m+2)(m+3)(m+4)/45 (h/u)^4 + (1 - m)(m+2)(m+3)(m+4)(m+5)(m+6)/336 (h/u)^6 + O(h^8).
+/// The method's line through those ratios at the inner points gives m and phi; its second line,
+/// C against (1 + V/phi)^-m at every point, gives Co. Both lines are taken here exactly.
+pub fn pad2_truncated(co: f64, cj0: f64, phi: f64, m: f64, h: f64, n: usize, order: u32) -> Result<(f64, f64, f64), String> {
+    if n < crate::extract::cold::MIN_COLD_POINTS || !(h > 0.0) || !(order == 4 || order == 6) {
+        return Err(format!("pad2_truncated: n {n}, h {h}, order {order}"));
+    }
+    let k4 = (1.0 - m) * (m + 2.0) * (m + 3.0) * (m + 4.0) / 45.0;
+    let k6 = (1.0 - m) * (m + 2.0) * (m + 3.0) * (m + 4.0) * (m + 5.0) * (m + 6.0) / 336.0;
+    let v: Vec<f64> = (0..n).map(|k| h * k as f64).collect();
+    let x: Vec<f64> = v[2..n - 2].to_vec();
+    let r: Vec<f64> = x
+        .iter()
+        .map(|&vk| {
+            let q = h / (phi + vk);
+            let e = k4 * q.powi(4) + if order == 6 { k6 * q.powi(6) } else { 0.0 };
+            (phi + vk) / (m + 1.0) * (1.0 + e)
+        })
+        .collect();
+    let l1 = crate::fit::fit_line(&x, &r).map_err(|e| e.to_string())?;
+    let (m1, phi1) = (1.0 / l1.slope - 1.0, l1.intercept / l1.slope);
+    let u: Vec<f64> = v.iter().map(|&vk| (1.0 + vk / phi1).powf(-m1)).collect();
+    let c: Vec<f64> = v.iter().map(|&vk| co + cj0 * (1.0 + vk / phi).powf(-m)).collect();
+    let l2 = crate::fit::fit_line(&u, &c).map_err(|e| e.to_string())?;
+    Ok((l2.intercept, m1, phi1))
+}
+
+/// Rounding bound (relative) of the second pad method on an exact power law, as in
+/// `pad2_truncated`: the five-point second difference's weights sum to 64/12 in magnitude, so it
+/// loses (16/3) C/(h^2 C'') of the unit roundoff, largest at the last inner point; the
+/// derivative line carries that to m by (m + 1)/m and the depletion line to Co by Cj0/(Co m).
+pub fn pad2_rounding(co: f64, cj0: f64, phi: f64, m: f64, h: f64, n: usize) -> f64 {
+    let lose = (2..n.saturating_sub(2))
+        .map(|k| {
+            let v = h * k as f64;
+            let c = co + cj0 * (1.0 + v / phi).powf(-m);
+            let c2 = cj0 * m * (m + 1.0) / (phi * phi) * (1.0 + v / phi).powf(-m - 2.0);
+            c / (h * h * c2)
+        })
+        .fold(0.0f64, f64::max);
+    16.0 / 3.0 * lose * ((m + 1.0) / m + cj0 / (co * m)) * f64::EPSILON / 2.0
+}
+
 /// The part of a drawn set that is not drawn: the junction resistance at the cold points and the
 /// bias plan of the known-answer set and configs/npn13g2_nx1_typ.toml (cold reverse volts 0 to
 /// 1.2 in steps of 0.05; 10 currents 2e-5 A to 2.5e-3 A at VCB 0.5 V; 27 C; 10 GHz to 300 GHz
@@ -440,6 +506,7 @@ pub fn undrawn() -> Set {
         cje_hot: 0.0,
         tau_f: 0.0,
         alpha0: 0.0,
+        rth: 0.0,
         cold_step: 0.05,
         cold_n: 25,
         ic_lo: 2e-5,
@@ -494,12 +561,12 @@ pub const Z_GATE_PCT: f64 = 5.0;
 
 use crate::extract::cold::{self, Cold};
 use crate::extract::{HotResult, Outer, hot, substrate};
-use crate::extract::hot::ReLines;
+use crate::extract::hot::{ReIteration, ReLines};
 
 /// Names of the bias-independent elements scored, in print order.
-pub const SCALARS: [&str; 22] = [
-    "Cpbe", "Cpbc", "Cpce", "Cbeo", "Cbco", "m B-E", "phi B-E", "m B-C", "phi B-C", "Cbe cold 0 V", "Cbcx at VCB", "LB", "LE", "LC",
-    "RBX", "RBI cold", "RCI", "RCX", "RBP", "RE", "n", "RE + n Vt/IKF",
+pub const SCALARS: [&str; 25] = [
+    "Cpbe", "Cpbc", "Cpce", "Cbeo", "Cbco", "m B-E", "phi B-E", "m B-C", "phi B-C", "Cbe cold 0 V", "Cbcx cold 0 V", "Cbci cold 0 V",
+    "Cbcx at VCB", "Cbci cold at VCB", "LB", "LE", "LC", "RBX", "RBI cold", "RCI", "RCX", "RBP", "RE", "n", "RE + n Vt/IKF",
 ];
 /// Names of the per-bias elements scored at every hot point.
 pub const PER_BIAS: [&str; 9] = ["RBI", "re", "Cbe", "Cbci", "alpha0", "tauA", "Ccs", "Rsub", "Csub"];
@@ -523,7 +590,10 @@ fn found(pads: [f64; 3], c: &Cold, o: &Outer, rl: &ReLines, hot: &[HotResult]) -
         c.m_bc,
         c.phi_bc,
         c.cbe0,
+        c.cbcx0,
+        c.cbci0,
         o.cbcx,
+        c.cbci_hot,
         o.lb,
         o.le,
         o.lc,
@@ -560,7 +630,10 @@ fn truth(s: &Set, d: &Data) -> Found {
         s.m_c,
         s.phi_c,
         s.cbe_dep(0.0),
+        s.cbc_split(0.0).0,
+        s.cbc_split(0.0).1,
         s.cbc_split(s.vcb).0,
+        s.cbc_split(s.vcb).1,
         s.lb,
         s.le,
         s.lc,
@@ -616,31 +689,36 @@ fn exact_cold(s: &Set, template: &Cold) -> Result<Cold, ExtractError> {
     Ok(c)
 }
 
-/// The cold step's quantities with source `k` of SOURCES alone taken from the draw's extraction
-/// `m` (or, for the second pad method, from that method on the exact totals), the rest exact.
-fn one_source(s: &Set, m: &Cold, k: usize) -> Result<Cold, ExtractError> {
+/// The cold step's quantities with the sources `ks` of SOURCES taken from the draw's extraction
+/// `m` (the second pad method: that method on the exact totals), the rest exact. Each source
+/// enters as its own change to the exact state, so that all four together give `m`'s state:
+/// 0, the totals: the measured totals, and Cbeo, m, phi moved by the method on the measured
+/// totals less the method on the exact totals; 1, the method's truncation: the method on the
+/// exact totals less the exact values; 2, the saturations Re Z11, Re Z12, Re Z22, Re Z23;
+/// 3, the port-3 intercept Re(Z33 - Z23).
+fn cold_with(s: &Set, m: &Cold, ks: &[usize]) -> Result<Cold, ExtractError> {
     let mut c = exact_cold(s, m)?;
     let (ebe, ebc) = (c.cbe_tot.clone(), c.cbc_tot.clone());
-    match k {
-        0 => {
-            // The totals' own error carried through the second pad method: the method on the
-            // measured totals less the method on the exact totals.
-            let (o1, m1, p1, _) = cold::second_pad_method("C_BE", &c.v, &m.cbe_tot)?;
-            let (o0, m0, p0, _) = cold::second_pad_method("C_BE", &c.v, &ebe)?;
-            (c.cbeo, c.m_be, c.phi_be) = (s.cbeo + o1 - o0, s.m_e + m1 - m0, s.phi_e + p1 - p0);
-            let (o1, m1, p1, _) = cold::second_pad_method("C_BC", &c.v, &m.cbc_tot)?;
-            let (o0, m0, p0, _) = cold::second_pad_method("C_BC", &c.v, &ebc)?;
-            (c.cbco, c.m_bc, c.phi_bc) = (s.cbco + o1 - o0, s.m_c + m1 - m0, s.phi_c + p1 - p0);
-            (c.cbe_tot, c.cbc_tot) = (m.cbe_tot.clone(), m.cbc_tot.clone());
+    for &k in ks {
+        match k {
+            0 => {
+                let (o1, m1, p1, _) = cold::second_pad_method("C_BE", &c.v, &m.cbe_tot)?;
+                let (o0, m0, p0, _) = cold::second_pad_method("C_BE", &c.v, &ebe)?;
+                (c.cbeo, c.m_be, c.phi_be) = (c.cbeo + (o1 - o0), c.m_be + (m1 - m0), c.phi_be + (p1 - p0));
+                let (o1, m1, p1, _) = cold::second_pad_method("C_BC", &c.v, &m.cbc_tot)?;
+                let (o0, m0, p0, _) = cold::second_pad_method("C_BC", &c.v, &ebc)?;
+                (c.cbco, c.m_bc, c.phi_bc) = (c.cbco + (o1 - o0), c.m_bc + (m1 - m0), c.phi_bc + (p1 - p0));
+                (c.cbe_tot, c.cbc_tot) = (m.cbe_tot.clone(), m.cbc_tot.clone());
+            }
+            1 => {
+                let (o, mm, p, _) = cold::second_pad_method("C_BE", &c.v, &ebe)?;
+                (c.cbeo, c.m_be, c.phi_be) = (c.cbeo + (o - s.cbeo), c.m_be + (mm - s.m_e), c.phi_be + (p - s.phi_e));
+                let (o, mm, p, _) = cold::second_pad_method("C_BC", &c.v, &ebc)?;
+                (c.cbco, c.m_bc, c.phi_bc) = (c.cbco + (o - s.cbco), c.m_bc + (mm - s.m_c), c.phi_bc + (p - s.phi_c));
+            }
+            2 => (c.r11, c.r12, c.r22, c.r23) = (m.r11, m.r12, m.r22, m.r23),
+            _ => c.r33m23 = m.r33m23,
         }
-        1 => {
-            let (o, mm, p, _) = cold::second_pad_method("C_BE", &c.v, &ebe)?;
-            (c.cbeo, c.m_be, c.phi_be) = (o, mm, p);
-            let (o, mm, p, _) = cold::second_pad_method("C_BC", &c.v, &ebc)?;
-            (c.cbco, c.m_bc, c.phi_bc) = (o, mm, p);
-        }
-        2 => (c.r11, c.r12, c.r22, c.r23) = (m.r11, m.r12, m.r22, m.r23),
-        _ => c.r33m23 = m.r33m23,
     }
     cold::shares_and_port3(&mut c)?;
     Ok(c)
@@ -661,10 +739,18 @@ fn deembedded(s: &Set, d: &Data) -> (Point, Vec<Point>) {
 /// The steps of `extract::extract_all` after the cold step, in its order, from a given cold
 /// state: first RE, the RE iteration, the 1/Ic lines, the peel and the substrate branch at every
 /// hot point (test `tail_repeats_extract_all` holds the two equal on the draw's own cold state).
-fn tail(mut c: Cold, p0: &Point, hot: &[Point], pads: [f64; 3], temp_c: f64) -> Result<Found, ExtractError> {
+/// One run of the steps after the cold step: what it found, its RE iteration and the cold
+/// state it ended with (resistances and inductances at the last RE).
+struct Run {
+    found: Found,
+    it: ReIteration,
+    cold: Cold,
+}
+
+fn tail(mut c: Cold, p0: &Point, hot: &[Point], pads: [f64; 3], temp_c: f64) -> Result<Run, ExtractError> {
     let refs: Vec<&Point> = hot.iter().collect();
     let re0 = hot::first_re(refs[refs.len() - 1])?;
-    let (outer, _, _) = hot::re_iteration(&mut c, p0, &refs, re0)?;
+    let (outer, it, _) = hot::re_iteration(&mut c, p0, &refs, re0)?;
     let rl = hot::re_lines(&refs, &outer, temp_c)?;
     let mut results = Vec::new();
     for p in &refs {
@@ -673,7 +759,54 @@ fn tail(mut c: Cold, p0: &Point, hot: &[Point], pads: [f64; 3], temp_c: f64) -> 
         (h.elements.ccs, h.elements.rsub, h.elements.csub) = (sb.ccs, sb.rsub, sb.csub);
         results.push(h);
     }
-    Ok(found(pads, &c, &outer, &rl, &results))
+    Ok(Run { found: found(pads, &c, &outer, &rl, &results), it, cold: c })
+}
+
+/// The steps that follow the RE iteration, at a given RE, from a cold state: the cold
+/// resistances and inductances at `re` (as `hot::re_iteration` ends), the 1/Ic lines, the peel
+/// and the substrate branch at every hot point. Returns what they find and the RE of the
+/// iteration's next step (the 1/gm line's intercept), so that the iteration's map and every
+/// element can be differentiated in RE.
+fn at_re(c: &Cold, p0: &Point, hot: &[&Point], pads: [f64; 3], temp_c: f64, re: f64) -> Result<(Found, f64), ExtractError> {
+    let mut c = c.clone();
+    cold::resistances(&mut c, re)?;
+    cold::inductances(&mut c, p0, re)?;
+    let outer = hot::outer_of(&c, re);
+    let rl = hot::re_lines(hot, &outer, temp_c)?;
+    let mut results = Vec::new();
+    for p in hot {
+        let mut h = hot::hot_point(p, &outer, pads)?;
+        let sb = substrate::extract(p, &h.elements, c.port3_f_lo)?;
+        (h.elements.ccs, h.elements.rsub, h.elements.csub) = (sb.ccs, sb.rsub, sb.csub);
+        results.push(h);
+    }
+    let next = rl.gm_line.intercept;
+    Ok((found(pads, &c, &outer, &rl, &results), next))
+}
+
+/// Step in RE (Ohm) of the central differences of `stop_term`: a tenth of RE_TOL, so that the
+/// differences straddle no more than the iteration's own last moves.
+const D_RE: f64 = 1e-4;
+
+/// How far a run's stop at RE_TOL can leave its elements from the iteration's fixed point. The
+/// map RE -> next RE has slope q at the last RE (central difference); for |q| < 1 the last RE
+/// lies within |q|/(1 - |q|) |last move| of the fixed point (contraction). Returns that distance
+/// (Ohm) and q; Err when the map does not contract there.
+fn stop_distance(c: &Cold, p0: &Point, hot: &[&Point], pads: [f64; 3], temp_c: f64, it: &ReIteration) -> Result<(f64, f64), String> {
+    let re = *it.history.last().ok_or("empty RE history")?;
+    let (_, up) = at_re(c, p0, hot, pads, temp_c, re + D_RE).map_err(|e| e.to_string())?;
+    let (_, dn) = at_re(c, p0, hot, pads, temp_c, re - D_RE).map_err(|e| e.to_string())?;
+    let q = (up - dn) / (2.0 * D_RE);
+    Ok((stop_from(q, it.last_delta).map_err(|e| format!("at RE = {re} Ohm: {e}"))?, q))
+}
+
+/// Distance of a contraction's last iterate from its fixed point: |q|/(1 - |q|) |last move|,
+/// q the map's slope. Err when |q| is not below 1 (or not a number).
+fn stop_from(q: f64, last_delta: f64) -> Result<f64, String> {
+    if !(q.abs() < 1.0) || !last_delta.is_finite() {
+        return Err(format!("the RE map's slope is {q} (last move {last_delta} Ohm): no contraction"));
+    }
+    Ok(q.abs() / (1.0 - q.abs()) * last_delta.abs())
 }
 
 /// One element's score. A per-bias element is scored on its worst error over the hot points
@@ -686,8 +819,8 @@ pub struct ElementScore {
     pub synthetic: f64,
     pub extracted: f64,
     pub err_pct: f64,
-    /// The sum of the four sources' errors (for a per-bias element at the hot point where that
-    /// sum is largest); NaN when the prediction could not be made.
+    /// The run with no source's error plus the four sources' effects (`Trace`; for a per-bias
+    /// element at the hot point where that sum is largest); NaN when it could not be made.
     pub pred_pct: f64,
     pub sources_pct: [f64; 4],
 }
@@ -811,6 +944,132 @@ pub fn score(set: &Set, seed: u64, index: usize) -> DrawScore {
     DrawScore { seed, index, set: set.clone(), outcome }
 }
 
+/// One extraction traced to its sources (docs/method.md, sections 8 and 10). The steps after the
+/// cold step are run from cold states with none, one and two of the four sources of SOURCES in
+/// (`cold_with`, `tail`): the run with none gives the steps' own error e0 (rounding and the RE
+/// iteration's stop), each source k alone its effect d_k (its run less the run with none), each
+/// pair i, j its interaction e_ij (the pair's run less both single runs plus the run with none).
+/// The full run's error is e0 + sum d_k + sum e_ij + terms of third and higher order.
+#[derive(Debug, Clone)]
+pub struct Trace {
+    /// Element name and, for a per-bias element, its hot point's label: SCALARS first, then per
+    /// hot point (rising current) in the order of PER_BIAS. The vectors below follow this order.
+    pub names: Vec<(&'static str, Option<String>)>,
+    pub synthetic: Vec<f64>,
+    pub extracted: Vec<f64>,
+    /// Error of the full run, percent.
+    pub err_pct: Vec<f64>,
+    /// e0: the error of the run with no source in, percent.
+    pub none_pct: Vec<f64>,
+    /// d_k: each source's effect, percent (NaN where a run failed).
+    pub sources_pct: Vec<[f64; 4]>,
+    /// e_ij for the pairs (0,1), (0,2), (0,3), (1,2), (1,3), (2,3), percent.
+    pub pairs_pct: Vec<[f64; 6]>,
+    /// Why a run or a stop could not be traced, if one could not.
+    pub prediction_failed: Option<String>,
+    /// The RE iteration of the full run, then of the runs with none, each one and each pair of
+    /// the sources (None where a run failed).
+    pub re_runs: Vec<Option<ReIteration>>,
+    /// Slope of the RE iteration's map at the last RE of each run, in the order of `re_runs`.
+    pub re_map_slope: Vec<f64>,
+    /// How far, in percent, the RE iteration's stop at RE_TOL can move each element in all the
+    /// runs together: |d err/d RE| of the full run times the sum over the runs of
+    /// |q|/(1 - |q|) |last move| (`stop_distance`). NaN when a run's map does not contract.
+    pub stop_pct: Vec<f64>,
+}
+
+/// The pairs of sources, in the order of `Trace::pairs_pct`.
+pub const PAIRS: [(usize, usize); 6] = [(0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3)];
+
+/// Traces the extraction `x` of a set's data `d` to its sources. Err when the extraction's
+/// results do not match the data's hot points.
+pub fn trace(set: &Set, d: &Data, x: &Extraction) -> Result<Trace, String> {
+    let t = truth(set, d);
+    let f = found([x.pads.cpbe, x.pads.cpbc, x.pads.cpce], &x.cold, &x.outer, &x.re_lines, &x.hot);
+    let err = errors(&f, &t)?;
+    let n = err.len();
+    let (p0, hot) = deembedded(set, d);
+    let refs: Vec<&Point> = hot.iter().collect();
+    let pads = [set.cpbe, set.cpbc, set.cpce];
+    let mut failed: Option<String> = None;
+    let mut re_runs = vec![Some(x.re_iteration.clone())];
+    let mut re_map_slope = Vec::new();
+    let mut dist = 0.0;
+    let mut stop = |r: Result<(f64, f64), String>, failed: &mut Option<String>| match r {
+        Ok((dd, q)) => {
+            dist += dd;
+            re_map_slope.push(q);
+        }
+        Err(e) => {
+            failed.get_or_insert(format!("RE iteration stop: {e}"));
+            dist = f64::NAN;
+            re_map_slope.push(f64::NAN);
+        }
+    };
+    stop(stop_distance(&x.cold, &p0, &refs, pads, set.temp_c, &x.re_iteration), &mut failed);
+    // Runs with none, each one and each pair of the sources in.
+    let mut subsets: Vec<Vec<usize>> = vec![vec![]];
+    subsets.extend((0..4).map(|k| vec![k]));
+    subsets.extend(PAIRS.iter().map(|&(i, j)| vec![i, j]));
+    let mut runs: Vec<Vec<f64>> = Vec::new();
+    for ks in &subsets {
+        let r = cold_with(set, &x.cold, ks)
+            .and_then(|c| tail(c, &p0, &hot, pads, set.temp_c))
+            .map_err(|e| e.to_string())
+            .and_then(|run| errors(&run.found, &t).map(|e| (e, run)));
+        match r {
+            Ok((ek, run)) => {
+                stop(stop_distance(&run.cold, &p0, &refs, pads, set.temp_c, &run.it), &mut failed);
+                re_runs.push(Some(run.it));
+                runs.push(ek);
+            }
+            Err(e) => {
+                let what: Vec<&str> = ks.iter().map(|&k| SOURCES[k]).collect();
+                failed.get_or_insert(format!("prediction, sources [{}]: {e}", what.join(", ")));
+                re_runs.push(None);
+                stop(Err("the run failed".into()), &mut None);
+                runs.push(vec![f64::NAN; n]);
+            }
+        }
+    }
+    let none_pct = runs[0].clone();
+    let sources_pct: Vec<[f64; 4]> = (0..n).map(|i| std::array::from_fn(|k| runs[1 + k][i] - runs[0][i])).collect();
+    let pairs_pct: Vec<[f64; 6]> = (0..n)
+        .map(|i| std::array::from_fn(|p| {
+            let (a, b) = PAIRS[p];
+            runs[5 + p][i] - runs[1 + a][i] - runs[1 + b][i] + runs[0][i]
+        }))
+        .collect();
+    // Each element's slope in RE (percent per Ohm), central differences on the full run.
+    let re_last = *x.re_iteration.history.last().ok_or("empty RE history")?;
+    let sens = |dr: f64| at_re(&x.cold, &p0, &refs, pads, set.temp_c, re_last + dr).map_err(|e| e.to_string()).and_then(|(f, _)| errors(&f, &t));
+    let stop_pct: Vec<f64> = match (sens(D_RE), sens(-D_RE)) {
+        (Ok(up), Ok(dn)) => up.iter().zip(&dn).map(|(a, b)| ((a - b) / (2.0 * D_RE)).abs() * dist).collect(),
+        (Err(e), _) | (_, Err(e)) => {
+            failed.get_or_insert(format!("RE iteration stop: {e}"));
+            vec![f64::NAN; n]
+        }
+    };
+    let mut names: Vec<(&'static str, Option<String>)> = SCALARS.iter().map(|nm| (*nm, None)).collect();
+    for p in &d.hot {
+        names.extend(PER_BIAS.iter().map(|nm| (*nm, Some(p.label.clone()))));
+    }
+    let flat = |v: &Found| v.scalars.iter().chain(v.per_bias.iter().flatten()).copied().collect::<Vec<f64>>();
+    Ok(Trace {
+        names,
+        synthetic: flat(&t),
+        extracted: flat(&f),
+        err_pct: err,
+        none_pct,
+        sources_pct,
+        pairs_pct,
+        prediction_failed: failed,
+        re_runs,
+        re_map_slope,
+        stop_pct,
+    })
+}
+
 fn score_outcome(set: &Set) -> Outcome {
     let d = match set.data() {
         Ok(d) => d,
@@ -820,46 +1079,25 @@ fn score_outcome(set: &Set) -> Outcome {
         Ok(x) => x,
         Err(e) => return Outcome::Stopped(e.to_string()),
     };
-    let t = truth(set, &d);
-    let f = found([x.pads.cpbe, x.pads.cpbc, x.pads.cpce], &x.cold, &x.outer, &x.re_lines, &x.hot);
     let (z_worst, z_fail) = match rebuilt_z(&d, &x) {
         Ok(z) => (z, None),
         Err(e) => ([f64::NAN; 4], Some(format!("rebuilt Z: {e}"))),
     };
-    let err = match errors(&f, &t) {
-        Ok(e) => e,
+    let tr = match trace(set, &d, &x) {
+        Ok(tr) => tr,
         Err(e) => return Outcome::Stopped(e),
     };
-    // The prediction: each source alone through the steps after the cold step.
-    let (p0, hot) = deembedded(set, &d);
-    let pads = [set.cpbe, set.cpbc, set.cpce];
-    let mut src = vec![[f64::NAN; 4]; err.len()];
-    let mut failed = z_fail;
-    for k in 0..4 {
-        let r = one_source(set, &x.cold, k)
-            .and_then(|c| tail(c, &p0, &hot, pads, set.temp_c))
-            .map_err(|e| e.to_string())
-            .and_then(|fk| errors(&fk, &t));
-        match r {
-            Ok(ek) => {
-                for (i, e) in ek.into_iter().enumerate() {
-                    src[i][k] = e;
-                }
-            }
-            Err(e) => {
-                failed.get_or_insert(format!("prediction, source {}: {e}", SOURCES[k]));
-            }
-        }
-    }
+    let (err, src) = (&tr.err_pct, &tr.sources_pct);
+    let failed = z_fail.or(tr.prediction_failed.clone());
     let nsc = SCALARS.len();
     let mut elements: Vec<ElementScore> = (0..nsc)
         .map(|i| ElementScore {
             name: SCALARS[i].to_string(),
             at: None,
-            synthetic: t.scalars[i],
-            extracted: f.scalars[i],
+            synthetic: tr.synthetic[i],
+            extracted: tr.extracted[i],
             err_pct: err[i],
-            pred_pct: src[i].iter().sum(),
+            pred_pct: tr.none_pct[i] + src[i].iter().sum::<f64>(),
             sources_pct: src[i],
         })
         .collect();
@@ -872,14 +1110,14 @@ fn score_outcome(set: &Set) -> Outcome {
         let at = |k: usize| nsc + k * nb + j;
         let by = |v: &dyn Fn(usize) -> f64| ks.iter().copied().fold(0, |w, k| if !(v(k).abs() <= v(w).abs()) { k } else { w });
         let ke = by(&|k| err[at(k)]);
-        let kp = by(&|k| src[at(k)].iter().sum::<f64>());
+        let kp = by(&|k| tr.none_pct[at(k)] + src[at(k)].iter().sum::<f64>());
         elements.push(ElementScore {
             name: name.to_string(),
             at: Some(d.hot[ke].label.clone()),
-            synthetic: t.per_bias[ke][j],
-            extracted: f.per_bias[ke][j],
+            synthetic: tr.synthetic[at(ke)],
+            extracted: tr.extracted[at(ke)],
             err_pct: err[at(ke)],
-            pred_pct: src[at(kp)].iter().sum(),
+            pred_pct: tr.none_pct[at(kp)] + src[at(kp)].iter().sum::<f64>(),
             sources_pct: src[at(kp)],
         });
     }
@@ -1121,12 +1359,69 @@ mod tests {
         let d = s.data().unwrap();
         let x = s.extract(&d).unwrap();
         let (p0, hot) = deembedded(&s, &d);
-        let f = tail(x.cold.clone(), &p0, &hot, [s.cpbe, s.cpbc, s.cpce], s.temp_c).unwrap();
+        let f = tail(x.cold.clone(), &p0, &hot, [s.cpbe, s.cpbc, s.cpce], s.temp_c).unwrap().found;
         let g = found([x.pads.cpbe, x.pads.cpbc, x.pads.cpce], &x.cold, &x.outer, &x.re_lines, &x.hot);
         let all = |f: &Found| f.scalars.iter().chain(f.per_bias.iter().flatten()).copied().collect::<Vec<f64>>();
         for (a, b) in all(&f).iter().zip(all(&g)) {
             assert!(((a - b) / b).abs() < 1e-9, "{a} against {b}");
         }
+    }
+
+    #[test]
+    fn a_stop_is_bounded_only_for_a_contraction() {
+        assert_eq!(stop_from(0.5, 1e-4).unwrap(), 1e-4);
+        assert_eq!(stop_from(-0.5, -1e-4).unwrap(), 1e-4);
+        assert!(stop_from(0.999_999, 1e-4).unwrap() > 99.0);
+        for q in [1.0, -1.0, 1.000_001, f64::NAN] {
+            assert!(stop_from(q, 1e-4).is_err(), "{q}");
+        }
+        assert!(stop_from(0.1, f64::NAN).is_err());
+    }
+
+    /// All four sources in give the extraction's own cold state: the first-order terms of the
+    /// trace add up to the full run.
+    #[test]
+    fn all_four_sources_give_the_extractions_cold_state() {
+        let s = draw(2, 1).remove(0);
+        let d = s.data().unwrap();
+        let x = s.extract(&d).unwrap();
+        let c = cold_with(&s, &x.cold, &[0, 1, 2, 3]).unwrap();
+        let m = &x.cold;
+        // Cbeo, m and phi enter as exact + (totals' part) + (truncation part): two sums of the
+        // result's size and two differences of small parts, at most 3 roundings of the result.
+        let parts = [(c.cbeo, m.cbeo), (c.cbco, m.cbco), (c.m_be, m.m_be), (c.phi_be, m.phi_be), (c.m_bc, m.m_bc), (c.phi_bc, m.phi_bc)];
+        for (k, (a, b)) in parts.iter().enumerate() {
+            assert!(((a - b) / b).abs() <= 3.0 * f64::EPSILON / 2.0, "{k}: {a} against {b}");
+        }
+        assert_eq!((c.r11, c.r12, c.r22, c.r23, c.r33m23), (m.r11, m.r12, m.r22, m.r23, m.r33m23));
+        assert_eq!(c.cbe_tot, m.cbe_tot);
+        // None in gives the exact state.
+        let e = cold_with(&s, &x.cold, &[]).unwrap();
+        assert_eq!((e.cbeo, e.m_be, e.phi_be), (s.cbeo, s.m_e, s.phi_e));
+    }
+
+    #[test]
+    fn a_trace_refuses_results_that_do_not_match_the_data() {
+        let s = draw(2, 1).remove(0);
+        let d = s.data().unwrap();
+        let mut x = s.extract(&d).unwrap();
+        let t = trace(&s, &d, &x).unwrap();
+        assert!(t.prediction_failed.is_none(), "{:?}", t.prediction_failed);
+        assert_eq!(t.names.len(), SCALARS.len() + PER_BIAS.len() * d.hot.len());
+        assert!(t.stop_pct.iter().all(|v| v.is_finite() && *v >= 0.0));
+        x.hot.pop();
+        let e = trace(&s, &d, &x).unwrap_err();
+        assert!(e.contains("9 hot results for 10 hot points"), "{e}");
+    }
+
+    #[test]
+    fn pad2_closed_form_refuses_what_it_cannot_take() {
+        let law = (0.25e-15, 2.0e-15, 0.85, 0.15);
+        let p = |h: f64, n: usize, o: u32| pad2_truncated(law.0, law.1, law.2, law.3, h, n, o);
+        assert!(p(0.05, crate::extract::cold::MIN_COLD_POINTS - 1, 4).is_err());
+        assert!(p(0.05, crate::extract::cold::MIN_COLD_POINTS, 4).is_ok());
+        assert!(p(0.0, 25, 4).is_err());
+        assert!(p(0.05, 25, 5).is_err());
     }
 
     /// The printed errors of one draw against extract_all run here on the same draw's data.
