@@ -551,15 +551,33 @@ mod tests {
 
     #[test]
     fn second_pad_method_recovers_a_power_law() {
-        // C = Co + Cj0 (1 + V/phi)^-m, every value different from the kit's.
+        // C = Co + Cj0 (1 + V/phi)^-m, every value different from the kit's; h = 0.05 V, 21 points.
+        // On exact values the method errs only by the truncation of its five-point differences:
+        // -C'/C'' comes out (phi + V)/(m + 1) (1 + k4 (h/u)^4 + k6 (h/u)^6 + ...), u = phi + V,
+        // k4 = (1 - m)(m+2)(m+3)(m+4)/45, k6 = (1 - m)(m+2)...(m+6)/336 (synth::pad2_truncated,
+        // which takes both lines of the method exactly). Bound on each figure's departure from
+        // the closed form to h^6: the h^6 term is k6/k4 (h/u)^2 = 1.7 % of the h^4 term at the
+        // first inner point (u = phi + 2h) and less further in, and the terms beyond fall at
+        // about that rate, so together they stay below the h^6 term's own effect |e6 - e4|;
+        // and the rounding (synth::pad2_rounding: the second difference loses (16/3) C/(h^2 C'')
+        // of the unit roundoff, carried to m by (m + 1)/m and to Co by Cj0/(Co m)).
         let (co, cj0, phi, m): (f64, f64, f64, f64) = (0.3e-15, 1.7e-15, 0.7, 0.3);
-        let v: Vec<f64> = (0..21).map(|k| 0.05 * k as f64).collect();
+        let (h, n) = (0.05, 21);
+        let v: Vec<f64> = (0..n).map(|k| h * k as f64).collect();
         let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
         let (got, gm, gphi, _) = second_pad_method("test", &v, &c).unwrap();
-        // The finite differences bias m and phi slightly; Co within 3%.
-        assert!((got - co).abs() / co < 0.03, "Co {got}");
-        assert!((gm - m).abs() / m < 0.03, "m {gm}");
-        assert!((gphi - phi).abs() / phi < 0.03, "phi {gphi}");
+        let p4 = crate::synth::pad2_truncated(co, cj0, phi, m, h, n, 4).unwrap();
+        let p6 = crate::synth::pad2_truncated(co, cj0, phi, m, h, n, 6).unwrap();
+        let rounding = crate::synth::pad2_rounding(co, cj0, phi, m, h, n);
+        let rel = |a: f64, b: f64| (a - b) / b;
+        for (what, want, g, a4, a6) in [("Co", co, got, p4.0, p6.0), ("m", m, gm, p4.1, p6.1), ("phi", phi, gphi, p4.2, p6.2)] {
+            let (e, e4, e6) = (rel(g, want), rel(a4, want), rel(a6, want));
+            let bound = (e6 - e4).abs() + rounding;
+            println!("{what}: error {e:+.5e}, closed form to h^4 {e4:+.5e}, to h^6 {e6:+.5e}; departure {:.3e}, bound {bound:.3e}", (e - e6).abs());
+            crate::listed::hold(&format!("cold:pad2_power_law_{what}"), (e - e6).abs(), bound);
+            // The h^4 term alone already places the figure: it is the truncation's own size.
+            assert!(e.signum() == e4.signum() && (e - e4).abs() < e4.abs(), "{what}: {e} against the h^4 term {e4}");
+        }
     }
 
     #[test]
