@@ -364,17 +364,48 @@ mod tests {
 
     #[test]
     fn a_wrong_re_moves_the_emitter_block_by_the_same_amount() {
-        // RE 10% high in the outer part: RE + re read from the data stays the data's to 1%,
-        // so the line's intercept carries the error back (the RE iteration's fixed point).
+        // RE 10% high in the outer part. The peel takes the outer part off exactly but for the
+        // RE in force: dRE = RE - RE_o stays in the common emitter lead, and the extrinsic branch
+        // (B1 to C1, between the two ports' own terminals) carries no current through that lead,
+        // so after the peel Z12 = ze + dRE exactly, ze = re/(1 + jw re Cbe). Then
+        // Re(1/Z12) = (1/A)(1 + d(1 - d) x/(1 + d^2 x)), A = re + dRE, d = dRE/A,
+        // x = (w re Cbe)^2: the line against w^2 has intercept 1/A but for the remainder
+        // -(1/A) d^3 (1 - d) x^2/(1 + d^2 x), whose own line over the grid has intercept g; so
+        // RE + re read = RE_o + 1/(1/A + g) in closed form, which the RE iteration's fixed point
+        // carries back. Bound on the departure from it: rounding, 90 kappa EPS (RE + re) for the
+        // 10 solves of size <= 3 from the elements to the line (3 n kappa EPS each; kappa the
+        // largest condition number of the point's three-port Y).
         let el = testdata::elements();
         let mut p = testdata::point(&el, 6.3e-4);
         for (f, y) in p.freqs.iter().zip(p.y3.iter_mut()) {
             *y = crate::twoport::deembed_y3(y, &crate::twoport::pad_y2(el.cpbe, el.cpbc, el.cpce, omega(*f)));
         }
+        let kappa = p.y3.iter().map(|y| {
+            let sv = y.svd(false, false).singular_values;
+            sv.max() / sv.min()
+        });
+        let kappa = kappa.fold(1.0f64, f64::max);
+        let want = el.re + el.rej;
+        let rounding = 90.0 * kappa * f64::EPSILON / 2.0 * want;
         let mut o = Outer { re: el.re * 1.1, ..testdata::outer(&el) };
         let got = hot::re_plus_rej(&p, &o).unwrap();
-        assert!((got - (el.re + el.rej)).abs() / (el.re + el.rej) < 0.01, "{got}");
+        let a = el.rej + (el.re - o.re);
+        let d = (el.re - o.re) / a;
+        let tau = el.rej * el.cbe;
+        let w2: Vec<f64> = p.freqs.iter().map(|f| omega(*f).powi(2)).collect();
+        let rem: Vec<f64> = w2
+            .iter()
+            .map(|w2| {
+                let x = w2 * tau * tau;
+                -(1.0 / a) * d.powi(3) * (1.0 - d) * x * x / (1.0 + d * d * x)
+            })
+            .collect();
+        let g = crate::fit::fit_line(&w2, &rem).unwrap().intercept;
+        let pred = o.re + 1.0 / (1.0 / a + g);
+        println!("RE + re with RE 10% high: {got} Ohm against {want} Ohm ({:+.4e} Ohm), closed form {pred} Ohm; rounding bound {rounding:.3e} Ohm", got - want);
+        crate::listed::hold("extract:wrong_re_closed_form", (got - pred).abs(), rounding);
         o.re = el.re;
-        assert!((hot::re_plus_rej(&p, &o).unwrap() - (el.re + el.rej)).abs() < 1e-6);
+        let exact = hot::re_plus_rej(&p, &o).unwrap();
+        crate::listed::hold("extract:right_re_exact", (exact - want).abs(), rounding);
     }
 }
