@@ -1,27 +1,36 @@
 //! Known-answer test of the extraction (plan sections 6 and 7; docs/method.md, section 8).
 //!
 //! A synthetic element set, every value different and SG13G2-like but not the kit's, gives
-//! three-port Y data (pads in) at the fit grid, 10 GHz to 300 GHz at 20 points a decade: 25 cold
+//! three-port Y data (pads in) at the fit grid, 10 GHz to 281.8 GHz at 20 points a decade: 25 cold
 //! points (reverse volts 0 to 1.2 in steps of 0.05), 10 hot points (2e-5 A to 2.5e-3 A, log
 //! spaced), and the open structure from `twoport::pad_y2`. The data come from the library's
 //! generator `radiohbt_extract::synth` (the same code `radiohbt-extract synth` draws with):
-//! `synth::y3_closed`, the section-3 network in closed form, which equals the exact nodal model `network::y3` to 1e-13
-//! (test `closed_form_equals_the_nodal_model`) at a small part of its cost in a debug build.
+//! `synth::y3_closed`, the section-3 network in closed form, which equals the exact nodal model
+//! `network::y3` to rounding (test `closed_form_equals_the_nodal_model`).
 //! `extract::extract_all` runs on the data, and every element it returns is compared with its
-//! synthetic value within a bound stated beside it with the approximation that sets it; each
-//! bound is about twice the error measured on this data. Z rebuilt from the extracted elements
-//! by `network::y3` (bn on the emitter) is compared with the synthetic Z at the log mid-points
-//! of the fit grid. A second case doubles RE in the data only: the extracted RE must move by
-//! the same amount. The step relations are shown exact on their own (hot step and inductance
-//! lines on the exact outer network, substrate step on the exact elements), so that the errors
-//! of the full run are traced to the second pad method, the cold saturations and the port-3 line.
+//! synthetic value within a bound derived from the approximations that set its error
+//! (`bounds`): every step after the cold step is exact on exact inputs (test
+//! `step_relations_are_exact_on_exact_inputs`), so each error is what the cold step's four
+//! approximations (synth::SOURCES) make, each evaluated on the exact network with every other
+//! input exact and carried through the later steps (`synth::trace`). Test `error_sources`
+//! holds each full-run error to the sum of its sources and the second pad method's part to its
+//! closed form. Z rebuilt from the extracted elements by `network::y3` (bn on the emitter) is
+//! compared with the synthetic Z at the log mid-points of the fit grid within the first-order
+//! sum of the elements' bounds. A second case doubles RE in the data only: the extracted RE must
+//! move by the same amount. A third runs the junctions hot, Tj rising with Ic, and holds the
+//! ideality read off the k Tj/(q Ic) line.
 //!
-//! `cargo test --test known_answer -- --nocapture` prints the tables of docs/method.md, section 8.
+//! A derived bound that the data exceed stays in as a listed miss (`listed::hold`, a row
+//! `miss:known_answer:NAME` on signoff/pending), never widened.
+//!
+//! `cargo test --release --locked --test known_answer -- --nocapture --test-threads=1` prints the
+//! tables of docs/method.md, section 8.
 
 use radiohbt_extract::elements::Elements;
 use radiohbt_extract::extract::{Extraction, Outer, Point, cold, extract_all, hot, substrate};
+use radiohbt_extract::listed::hold;
 use radiohbt_extract::network::y3;
-use radiohbt_extract::synth::{Data, Set, y3_closed};
+use radiohbt_extract::synth::{self, Data, PAIRS, SOURCES, Set, Trace, y3_closed};
 use radiohbt_extract::twoport::{y_to_z, y2_bn_grounded};
 use std::sync::OnceLock;
 
@@ -86,21 +95,135 @@ fn y3_data(el: &Elements, freqs: &[f64]) -> Vec<radiohbt_extract::twoport::M3> {
     Set::y3_data(el, freqs).unwrap_or_else(|e| panic!("synthetic data: {e}"))
 }
 
-/// The base case's data and extraction, built once and shared by the tests that read them.
-fn base() -> &'static (Data, Extraction) {
-    static BASE: OnceLock<(Data, Extraction)> = OnceLock::new();
-    BASE.get_or_init(|| {
-        let d = data(set().re);
-        let x = run(&d);
-        (d, x)
+/// The base case's data, extraction and trace, built once and shared by the tests that read them.
+fn base() -> &'static (Data, Extraction, Trace) {
+    static BASE: OnceLock<(Data, Extraction, Trace)> = OnceLock::new();
+    BASE.get_or_init(|| traced(&set()))
+}
+
+/// A set's data, its extraction and the extraction traced to its sources.
+fn traced(s: &Set) -> (Data, Extraction, Trace) {
+    let d = s.data().unwrap_or_else(|e| panic!("synthetic data: {e}"));
+    let x = s.extract(&d).unwrap_or_else(|e| panic!("extract_all on the synthetic data: {e}"));
+    let t = synth::trace(s, &d, &x).unwrap_or_else(|e| panic!("trace: {e}"));
+    if let Some(f) = &t.prediction_failed {
+        panic!("trace: {f}");
+    }
+    (d, x, t)
+}
+
+// ---------------------------------------------------------------------------------------------
+// Bounds.
+
+/// The unit roundoff of f64, 2^-53.
+const EPS: f64 = f64::EPSILON / 2.0;
+
+/// Rounding floor of a figure that passes the whole chain, relative: the data come through the
+/// closed form's 4 inversions and the extraction's de-embedding, bn-open reduction and peel
+/// through 6 more, 10 in all, each of a matrix of size n <= 3 whose condition number is at most
+/// `kappa`; a solve by elimination has a backward error of about gamma_3n = 3 n EPS (Higham,
+/// Accuracy and Stability of Numerical Algorithms, 2nd ed., ch. 9), which the condition number
+/// turns into at most 3 n kappa EPS forward, so 10 of them at most 90 kappa EPS. The straight lines after them take intercepts near their data (the
+/// lowest frequency or current is in every window) and add no more than their points' count in
+/// EPS, which the factor's slack over the 2 n of a 2x2 solve covers.
+fn floor_rel(kappa: f64) -> f64 {
+    90.0 * kappa * EPS
+}
+
+/// The largest 2-norm condition number of the three-port Y over every point of the data.
+fn kappa_max(d: &Data) -> f64 {
+    let mut k: f64 = 0.0;
+    for p in d.cold.iter().chain(&d.hot) {
+        for y in &p.y3 {
+            let sv = y.svd(false, false).singular_values;
+            k = k.max(sv.max() / sv.min());
+        }
+    }
+    assert!(k.is_finite() && k >= 1.0, "condition number {k}");
+    k
+}
+
+/// The bound of one element of a trace, in percent, with its parts.
+#[derive(Debug, Clone, Copy)]
+struct Bound {
+    /// e0 + sum d_k: the run with no source in, plus each source's effect (first order).
+    listed: f64,
+    /// sum |d_k|: the sources' effects in magnitude.
+    first: f64,
+    /// 2 sum |e_ij| + stop + floor: what the first-order sum leaves out.
+    rest: f64,
+    /// stop + floor: what the run with no source in may show, the steps being exact.
+    none: f64,
+}
+
+impl Bound {
+    /// The bound on |error|: every source at its full size, what the first-order sum leaves
+    /// out, and the run with no source in.
+    fn total(&self) -> f64 {
+        self.first + self.rest + self.none
+    }
+}
+
+/// Bounds of every element of a trace (docs/method.md, section 8, "Bounds"). The full run's
+/// error is e0 + sum d_k + sum e_ij + the third and higher orders in the sources (synth::Trace).
+/// e0, the error of the steps after the cold step on exact inputs, is not taken from the run
+/// but bounded: those steps are exact (test `step_relations_are_exact_on_exact_inputs`), so e0
+/// is the RE iteration's stop and rounding. The higher orders fall faster than the second (the
+/// largest relative error among the cold step's quantities, RBP's and RCI's 0.6 %, sets how
+/// fast), so they stay below the second order's own size: 2 sum |e_ij| holds both. Every run
+/// stops its RE iteration at RE_TOL, a distance from its fixed point that `synth::trace` bounds
+/// by contraction (stop_pct, the sum over all runs). Under all of them the rounding floor.
+fn bounds(t: &Trace, floor_pct: f64) -> Vec<Bound> {
+    (0..t.names.len())
+        .map(|i| {
+            let d = &t.sources_pct[i];
+            let e = &t.pairs_pct[i];
+            Bound {
+                listed: t.none_pct[i] + d.iter().sum::<f64>(),
+                first: d.iter().map(|v| v.abs()).sum::<f64>(),
+                rest: 2.0 * e.iter().map(|v| v.abs()).sum::<f64>() + t.stop_pct[i] + floor_pct,
+                none: t.stop_pct[i] + floor_pct,
+            }
+        })
+        .collect()
+}
+
+/// The base case's bounds, and the percent floor under them.
+fn base_bounds() -> &'static (Vec<Bound>, f64) {
+    static B: OnceLock<(Vec<Bound>, f64)> = OnceLock::new();
+    B.get_or_init(|| {
+        let (d, _, t) = base();
+        let floor_pct = 100.0 * floor_rel(kappa_max(d));
+        (bounds(t, floor_pct), floor_pct)
     })
 }
 
-/// extract_all on the data (synth::Set::extract hands the cold and hot points over in falling
-/// order; extract_all sorts them itself).
-fn run(d: &Data) -> Extraction {
-    set().extract(d).unwrap_or_else(|e| panic!("extract_all on the synthetic data: {e}"))
+/// Index of an element in a trace: its name and, for a per-bias element, its hot point's label.
+fn at(t: &Trace, name: &str, label: Option<&str>) -> usize {
+    t.names
+        .iter()
+        .position(|(n, l)| *n == name && l.as_deref() == label)
+        .unwrap_or_else(|| panic!("no element {name} {label:?} in the trace"))
 }
+
+/// A listed-miss name: spaces are not allowed in a pending row's key.
+fn key(name: &str) -> String {
+    format!("known_answer:{}", name.replace(' ', "_"))
+}
+
+/// The pads' own rounding bound, relative: each frequency's Cx = Im(Y11 + Y12)/w (or its like)
+/// takes 3 roundings in the data (w (Cpbe + Cpbc), w Cpbc, their sum) and 2 here (the sum and the
+/// division), the sum's weighted by (C + 2 Cpbc)/C where Cpbc cancels; the mean over n
+/// frequencies adds n - 1 roundings of positive terms and one division (Higham, Thm. 4.1 form):
+/// (n + 5 (C + 2 Cpbc)/C) EPS.
+fn pad_bound_rel(c: f64, cpbc: f64, n: usize) -> f64 {
+    (n as f64 + 5.0 * (c + 2.0 * cpbc) / c) * EPS
+}
+
+/// alpha0's rounding bound, relative: the data's ib = ic (1 - alpha0)/alpha0 takes 2 roundings
+/// (1 - alpha0 is exact, Sterbenz), the extraction's ic/(ic + ib) one for the sum, where ib's
+/// enter weighted by 1 - alpha0, and one for the division: 2 + 2 (1 - alpha0) < 3 EPS.
+const ALPHA0_BOUND_REL: f64 = 3.0 * EPS;
 
 // ---------------------------------------------------------------------------------------------
 // Comparison table.
@@ -120,25 +243,18 @@ impl Row {
     }
 }
 
-fn row(rows: &mut Vec<Row>, name: &str, want: f64, got: f64, bound_pct: f64, why: &'static str) {
-    rows.push(Row { name: name.to_string(), want, got, bound_pct, why });
-}
-
-/// Prints the rows as a Markdown table and fails on every row past its bound (or not finite).
+/// Prints the rows as a Markdown table and holds every row to its bound (`listed::hold`, key
+/// known_answer:NAME): past it and not listed, or not finite, fails.
 fn print_and_check(title: &str, rows: &[Row]) {
     println!("\n{title}\n");
     println!("| element | synthetic | extracted | error % | bound % | approximation |");
     println!("|---|---|---|---|---|---|");
     for r in rows {
-        let bound = if r.bound_pct < 1e-3 { format!("{:e}", r.bound_pct) } else { format!("{}", r.bound_pct) };
-        println!("| {} | {:.6e} | {:.6e} | {:+.3e} | {bound} | {} |", r.name, r.want, r.got, r.err_pct(), r.why);
+        println!("| {} | {:.6e} | {:.6e} | {:+.3e} | {:.3e} | {} |", r.name, r.want, r.got, r.err_pct(), r.bound_pct, r.why);
     }
-    let bad: Vec<String> = rows
-        .iter()
-        .filter(|r| r.err_pct().is_nan() || r.err_pct().abs() > r.bound_pct)
-        .map(|r| format!("{}: {:+.4}% (bound {}%)", r.name, r.err_pct(), r.bound_pct))
-        .collect();
-    assert!(bad.is_empty(), "{title}: off their synthetic values:\n{}", bad.join("\n"));
+    for r in rows {
+        hold(&key(&r.name), r.err_pct().abs(), r.bound_pct);
+    }
 }
 
 #[test]
@@ -152,62 +268,65 @@ fn table_check_fails_just_past_a_bound() {
     }
 }
 
-// Why each bound is what it is (measured errors in docs/method.md, section 8).
-const EXACT_PADS: &str = "exact: Im(Y) of the open structure; rounding only";
-const PAD2_CBEO: &str = "second pad method: five-point differences at h = 0.05 V, O(h^4) (+0.014% on exact totals), \
-    and the totals' 3e-6 w^2-intercept error, smooth in V under one window for every cold point (+0.011%)";
-const PAD2_CBCO: &str = "second pad method, as Cbeo (+0.012% on exact totals)";
-const PAD2_LAW: &str = "second pad method: O(h^4) bias of the derivative ratio";
+// What sets each element's error (figures in docs/method.md, section 8). The bound of every row
+// is `bounds`: the sources' effects in magnitude, twice their pairs' interactions, the RE
+// iteration's stop and the rounding floor; the text names the source that dominates.
+const EXACT_PADS: &str = "exact: Im(Y) of the open structure; rounding: (n + 5 (C + 2 Cpbc)/C) EPS";
+const PAD2_CBEO: &str = "second pad method: the five-point differences' h^4 term (closed form, error_sources), \
+    and the totals' w^2-intercept error carried through the method";
+const PAD2_LAW: &str = "second pad method: as Cbeo";
 const CJ_COLD_BE: &str = "total less Cbeo: carries Cbeo's absolute error";
 const CJ_COLD_BC: &str = "total less Cbco, split by the ratio: carries Cbco's absolute error";
-const IND: &str = "w Im(Z) line, exact on the exact cold RC model; carries the cold RBI and Cbeo errors through that model";
-const COLD_R: &str = "cold saturations (0.01% on Re Z11, Re Z12 at w R C <= 0.1) through the shares ke, kx, ki, \
-    which carry Cbeo's and Cbco's errors";
-const COLD_RCI: &str = "as RBX, divided by ki^2 = 0.039: -0.55% with exact shares, the rest from the shares";
-const COLD_PORT3: &str = "port-3 line Re(Z33-Z23) over the upper third: the substrate branch's 1/w^4 remainder \
-    (w Rsub Csub >= 4.9 there), -0.1% on its intercept, through the 2x2 solve";
-const RE_LINE: &str = "intercept of RE + re against 1/gm; exact on the exact outer network; carries the peel's outer errors";
-const N_LINE: &str = "slope of RE + re against kTj/(q Ic); the knee moves only the intercept";
-const KNEE: &str = "intercept of the paper's kTj/(q Ic) line: RE + n Vt/IKF, the knee term the 1/gm line keeps out";
-const HOT: &str = "hot relations exact on the exact outer network; carries the outer errors (Cbco, Cbcx, Cbeo, LB, LE)";
-const HOT_CBE: &str = "as RBI; grows with current as Cbe's reactance falls toward LB, LE and Cbco's share \
-    (Cbco +0.08%, Cbcx -0.03% each alone at 2.5 mA)";
-const WHY_ALPHA0: &str = "ic/(ic+ib) of the operating point: exact";
+const IND: &str = "w Im(Z) line, exact on the exact cold RC model; carries the cold saturations and Cbeo";
+const COLD_R: &str = "cold saturations through the shares ke, kx, ki";
+const COLD_RCI: &str = "port-3 line through RCX and RBP, divided by ki^2";
+const COLD_PORT3: &str = "port-3 line Re(Z33-Z23) over the upper third, through the 2x2 solve (determinant ki)";
+const RE_LINE: &str = "intercept of RE + re against 1/gm; exact on the exact outer network; carries the cold step's errors";
+const N_LINE: &str = "slope of RE + re against kTj/(q Ic); carries the re errors";
+const KNEE: &str = "intercept of the paper's kTj/(q Ic) line: RE + n Vt/IKF";
+const HOT: &str = "hot relations exact on the exact outer network; carries the outer errors";
+const HOT_CBE: &str = "as RBI; grows with current as Cbe's reactance falls toward LB, LE and Cbco's share";
+const WHY_ALPHA0: &str = "ic/(ic+ib) of the operating point: exact; rounding 3 EPS";
 const SUBST: &str = "substrate relations exact on the exact elements; zcp carries the extracted elements' errors";
 
 #[test]
 fn known_answer_every_element() {
     let s = set();
-    let (d, x) = base();
+    let (d, x, t) = base();
+    let (b, _) = base_bounds();
+    let bd = |name: &str, label: Option<&str>| b[at(t, name, label)].total();
+    let n = d.freqs.len();
     let mut rows = Vec::new();
-    // Bounds in percent, each about twice the error measured on this data.
-    row(&mut rows, "Cpbe", s.cpbe, x.pads.cpbe, 1e-12, EXACT_PADS);
-    row(&mut rows, "Cpbc", s.cpbc, x.pads.cpbc, 1e-12, EXACT_PADS);
-    row(&mut rows, "Cpce", s.cpce, x.pads.cpce, 1e-12, EXACT_PADS);
-    row(&mut rows, "Cbeo", s.cbeo, x.cold.cbeo, 4.0, PAD2_CBEO);
-    row(&mut rows, "Cbco", s.cbco, x.cold.cbco, 0.35, PAD2_CBCO);
-    row(&mut rows, "m (B-E)", s.m_e, x.cold.m_be, 0.7, PAD2_LAW);
-    row(&mut rows, "phi (B-E)", s.phi_e, x.cold.phi_be, 0.2, PAD2_LAW);
-    row(&mut rows, "m (B-C)", s.m_c, x.cold.m_bc, 0.25, PAD2_LAW);
-    row(&mut rows, "phi (B-C)", s.phi_c, x.cold.phi_bc, 0.2, PAD2_LAW);
+    let mut row = |name: &str, want: f64, got: f64, bound_pct: f64, why: &'static str| {
+        rows.push(Row { name: name.to_string(), want, got, bound_pct, why })
+    };
+    row("Cpbe", s.cpbe, x.pads.cpbe, 100.0 * pad_bound_rel(s.cpbe, s.cpbc, n), EXACT_PADS);
+    row("Cpbc", s.cpbc, x.pads.cpbc, 100.0 * pad_bound_rel(s.cpbc, 0.0, n), EXACT_PADS);
+    row("Cpce", s.cpce, x.pads.cpce, 100.0 * pad_bound_rel(s.cpce, s.cpbc, n), EXACT_PADS);
+    row("Cbeo", s.cbeo, x.cold.cbeo, bd("Cbeo", None), PAD2_CBEO);
+    row("Cbco", s.cbco, x.cold.cbco, bd("Cbco", None), PAD2_CBEO);
+    row("m B-E", s.m_e, x.cold.m_be, bd("m B-E", None), PAD2_LAW);
+    row("phi B-E", s.phi_e, x.cold.phi_be, bd("phi B-E", None), PAD2_LAW);
+    row("m B-C", s.m_c, x.cold.m_bc, bd("m B-C", None), PAD2_LAW);
+    row("phi B-C", s.phi_c, x.cold.phi_bc, bd("phi B-C", None), PAD2_LAW);
     let (cbcx0, cbci0) = s.cbc_split(0.0);
     let (cbcx_h, cbci_h) = s.cbc_split(s.vcb);
-    row(&mut rows, "Cbe cold 0 V", s.cbe_dep(0.0), x.cold.cbe0, 0.5, CJ_COLD_BE);
-    row(&mut rows, "Cbcx cold 0 V", cbcx0, x.cold.cbcx0, 0.15, CJ_COLD_BC);
-    row(&mut rows, "Cbci cold 0 V", cbci0, x.cold.cbci0, 0.15, CJ_COLD_BC);
-    row(&mut rows, "Cbcx at VCB", cbcx_h, x.outer.cbcx, 0.15, CJ_COLD_BC);
-    row(&mut rows, "Cbci cold at VCB", cbci_h, x.cold.cbci_hot, 0.15, CJ_COLD_BC);
-    row(&mut rows, "LB", s.lb, x.outer.lb, 0.25, IND);
-    row(&mut rows, "LE", s.le, x.outer.le, 0.9, IND);
-    row(&mut rows, "LC", s.lc, x.outer.lc, 0.17, IND);
-    row(&mut rows, "RBX", s.rbx, x.outer.rbx, 0.06, COLD_R);
-    row(&mut rows, "RBI cold", s.rbi_cold, x.cold.rbi0, 1.7, COLD_R);
-    row(&mut rows, "RCI", s.rci, x.outer.rci, 3.0, COLD_RCI);
-    row(&mut rows, "RCX", s.rcx, x.outer.rcx, 0.4, COLD_PORT3);
-    row(&mut rows, "RBP", s.rbp, x.outer.rbp, 1.0, COLD_PORT3);
-    row(&mut rows, "RE", s.re, x.outer.re, 0.035, RE_LINE);
-    row(&mut rows, "n", s.ideality, x.re_lines.ideality, 0.012, N_LINE);
-    row(&mut rows, "RE + n Vt/IKF", s.re + s.ideality * s.vt() / s.ikf, x.re_lines.ic_line.intercept, 0.025, KNEE);
+    row("Cbe cold 0 V", s.cbe_dep(0.0), x.cold.cbe0, bd("Cbe cold 0 V", None), CJ_COLD_BE);
+    row("Cbcx cold 0 V", cbcx0, x.cold.cbcx0, bd("Cbcx cold 0 V", None), CJ_COLD_BC);
+    row("Cbci cold 0 V", cbci0, x.cold.cbci0, bd("Cbci cold 0 V", None), CJ_COLD_BC);
+    row("Cbcx at VCB", cbcx_h, x.outer.cbcx, bd("Cbcx at VCB", None), CJ_COLD_BC);
+    row("Cbci cold at VCB", cbci_h, x.cold.cbci_hot, bd("Cbci cold at VCB", None), CJ_COLD_BC);
+    row("LB", s.lb, x.outer.lb, bd("LB", None), IND);
+    row("LE", s.le, x.outer.le, bd("LE", None), IND);
+    row("LC", s.lc, x.outer.lc, bd("LC", None), IND);
+    row("RBX", s.rbx, x.outer.rbx, bd("RBX", None), COLD_R);
+    row("RBI cold", s.rbi_cold, x.cold.rbi0, bd("RBI cold", None), COLD_R);
+    row("RCI", s.rci, x.outer.rci, bd("RCI", None), COLD_RCI);
+    row("RCX", s.rcx, x.outer.rcx, bd("RCX", None), COLD_PORT3);
+    row("RBP", s.rbp, x.outer.rbp, bd("RBP", None), COLD_PORT3);
+    row("RE", s.re, x.outer.re, bd("RE", None), RE_LINE);
+    row("n", s.ideality, x.re_lines.ideality, bd("n", None), N_LINE);
+    row("RE + n Vt/IKF", s.re + s.ideality * s.vt() / s.ikf, x.re_lines.ic_line.intercept, bd("RE + n Vt/IKF", None), KNEE);
     print_and_check("Bias-independent elements", &rows);
     assert!(x.re_iteration.steps.is_some(), "RE iteration did not converge: {:?}", x.re_iteration);
     println!("\nRE iteration: {:?} steps, history {:?}", x.re_iteration.steps, x.re_iteration.history);
@@ -221,15 +340,19 @@ fn known_answer_every_element() {
             .find(|h| h.ic == p.ic)
             .unwrap_or_else(|| panic!("no result for {}", p.label));
         let (e, l) = (&h.elements, &h.label);
-        row(&mut rows, &format!("RBI {l}"), syn.rbi, e.rbi, 1.0, HOT);
-        row(&mut rows, &format!("re {l}"), syn.rej, e.rej, 0.09, HOT);
-        row(&mut rows, &format!("Cbe {l}"), syn.cbe, e.cbe, 3.2, HOT_CBE);
-        row(&mut rows, &format!("Cbci {l}"), syn.cbci, e.cbci, 0.32, HOT);
-        row(&mut rows, &format!("alpha0 {l}"), syn.alpha0, e.alpha0, 1e-12, WHY_ALPHA0);
-        row(&mut rows, &format!("tauA {l}"), syn.tau_a, e.tau_a, 0.4, HOT);
-        row(&mut rows, &format!("Ccs {l}"), syn.ccs, e.ccs, 0.005, SUBST);
-        row(&mut rows, &format!("Rsub {l}"), syn.rsub, e.rsub, 0.1, SUBST);
-        row(&mut rows, &format!("Csub {l}"), syn.csub, e.csub, 0.014, SUBST);
+        let bl = |name: &str| bd(name, Some(l));
+        let mut row = |name: &str, want: f64, got: f64, bound_pct: f64, why: &'static str| {
+            rows.push(Row { name: format!("{name} {l}"), want, got, bound_pct, why })
+        };
+        row("RBI", syn.rbi, e.rbi, bl("RBI"), HOT);
+        row("re", syn.rej, e.rej, bl("re"), HOT);
+        row("Cbe", syn.cbe, e.cbe, bl("Cbe"), HOT_CBE);
+        row("Cbci", syn.cbci, e.cbci, bl("Cbci"), HOT);
+        row("alpha0", syn.alpha0, e.alpha0, 100.0 * ALPHA0_BOUND_REL, WHY_ALPHA0);
+        row("tauA", syn.tau_a, e.tau_a, bl("tauA"), HOT);
+        row("Ccs", syn.ccs, e.ccs, bl("Ccs"), SUBST);
+        row("Rsub", syn.rsub, e.rsub, bl("Rsub"), SUBST);
+        row("Csub", syn.csub, e.csub, bl("Csub"), SUBST);
         // Rbcx and Rbci are open in the data: open, or a conductance far below w Cbci
         // (2e-5 S at 10 GHz), in the extraction.
         assert_eq!(e.rbcx, None, "{l}: Rbcx");
@@ -238,44 +361,221 @@ fn known_answer_every_element() {
     print_and_check("Per bias", &rows);
 }
 
+/// The elements of one hot point with their bounds (fractions), in a fixed order; `perturbed`
+/// moves element k of that order by the fraction r.
+const FIELDS: [(&str, bool); 23] = [
+    ("Cpbe", false),
+    ("Cpbc", false),
+    ("Cpce", false),
+    ("LB", false),
+    ("LE", false),
+    ("LC", false),
+    ("Cbeo", false),
+    ("Cbco", false),
+    ("RBX", false),
+    ("RE", false),
+    ("RCX", false),
+    ("RCI", false),
+    ("RBP", false),
+    ("Cbcx at VCB", false),
+    ("RBI", true),
+    ("re", true),
+    ("Cbe", true),
+    ("Cbci", true),
+    ("alpha0", true),
+    ("tauA", true),
+    ("Ccs", true),
+    ("Rsub", true),
+    ("Csub", true),
+];
+
+fn perturbed(el: &Elements, k: usize, r: f64) -> Elements {
+    let mut e = el.clone();
+    let v = match k {
+        0 => &mut e.cpbe,
+        1 => &mut e.cpbc,
+        2 => &mut e.cpce,
+        3 => &mut e.lb,
+        4 => &mut e.le,
+        5 => &mut e.lc,
+        6 => &mut e.cbeo,
+        7 => &mut e.cbco,
+        8 => &mut e.rbx,
+        9 => &mut e.re,
+        10 => &mut e.rcx,
+        11 => &mut e.rci,
+        12 => &mut e.rbp,
+        13 => &mut e.cbcx,
+        14 => &mut e.rbi,
+        15 => &mut e.rej,
+        16 => &mut e.cbe,
+        17 => &mut e.cbci,
+        18 => &mut e.alpha0,
+        19 => &mut e.tau_a,
+        20 => &mut e.ccs,
+        21 => &mut e.rsub,
+        _ => &mut e.csub,
+    };
+    *v *= 1.0 + r;
+    e
+}
+
+fn z_bn_grounded(el: &Elements, f: f64) -> radiohbt_extract::twoport::M2 {
+    y_to_z(&y2_bn_grounded(&y3_closed(el, f).unwrap())).unwrap()
+}
+
 /// Worst |Zrebuilt - Zsyn| / |Zsyn| per entry (Z11, Z12, Z21, Z22), bn on the emitter, at the log
 /// mid-points of the fit grid, over every hot point: the rebuilt Z from network::y3 of the
-/// extracted elements.
+/// extracted elements. Bound at each point and frequency, per entry: the first-order change of Z
+/// with each element at its bound (the table's), summed in magnitude, T = sum_k |Z(el with
+/// element k moved by its bound) - Z(el)| / |Z|; the second-order terms are products of two of
+/// those changes, at most T^2; and the rounding floor.
 #[test]
 fn rebuilt_z_at_the_mid_points() {
-    let (d, x) = base();
+    let s = set();
+    let (d, x, t) = base();
+    let (b, floor_pct) = base_bounds();
+    let n = d.freqs.len();
     let mids: Vec<f64> = d.freqs.windows(2).map(|p| (p[0] * p[1]).sqrt()).collect();
-    let mut worst = [0.0f64; 4];
+    // (measured, bound) where measured/bound is worst, and the largest bound, per entry.
+    let mut worst = [(0.0f64, 1.0f64); 4];
+    let mut largest = [0.0f64; 4];
+    let mut measured_worst = [0.0f64; 4];
     for (p, syn) in d.hot.iter().zip(&d.hot_el) {
         let h = x.hot.iter().find(|h| h.ic == p.ic).expect("hot result");
+        let frac: Vec<f64> = FIELDS
+            .iter()
+            .map(|&(name, per_bias)| {
+                0.01 * match name {
+                    "Cpbe" => 100.0 * pad_bound_rel(s.cpbe, s.cpbc, n),
+                    "Cpbc" => 100.0 * pad_bound_rel(s.cpbc, 0.0, n),
+                    "Cpce" => 100.0 * pad_bound_rel(s.cpce, s.cpbc, n),
+                    "alpha0" => 100.0 * ALPHA0_BOUND_REL,
+                    _ => b[at(t, name, if per_bias { Some(&p.label) } else { None })].total(),
+                }
+            })
+            .collect();
         for &f in &mids {
-            let zs = y_to_z(&y2_bn_grounded(&y3_closed(syn, f).unwrap())).unwrap();
+            let zs = z_bn_grounded(syn, f);
             let yr = y3(&h.elements, f).unwrap_or_else(|e| panic!("{}: extracted elements refused: {e}", h.label));
             let zr = y_to_z(&y2_bn_grounded(&yr)).unwrap();
+            let moved: Vec<_> = (0..FIELDS.len()).map(|k| z_bn_grounded(&perturbed(syn, k, frac[k]), f)).collect();
             for (i, (j, k)) in [(0, 0), (0, 1), (1, 0), (1, 1)].into_iter().enumerate() {
-                worst[i] = worst[i].max(100.0 * (zr[(j, k)] - zs[(j, k)]).norm() / zs[(j, k)].norm());
+                let tt: f64 = moved.iter().map(|zm| (zm[(j, k)] - zs[(j, k)]).norm()).sum::<f64>() / zs[(j, k)].norm();
+                let bound = 100.0 * (tt + tt * tt) + floor_pct;
+                let m = 100.0 * (zr[(j, k)] - zs[(j, k)]).norm() / zs[(j, k)].norm();
+                if !(m / bound <= worst[i].0 / worst[i].1) {
+                    worst[i] = (m, bound);
+                }
+                largest[i] = largest[i].max(bound);
+                measured_worst[i] = measured_worst[i].max(m);
             }
         }
     }
-    // Bounds about twice the measured worst; all far inside the z_unseen gate (5%).
-    let bound = [0.17, 0.15, 0.35, 0.1];
-    println!("\n| entry | worst abs(dZ)/abs(Z) % | bound % |\n|---|---|---|");
+    println!("\n| entry | worst abs(dZ)/abs(Z) % | largest measured/bound, at its bound % | largest bound % |\n|---|---|---|---|");
     for (i, name) in ["Z11", "Z12", "Z21", "Z22"].into_iter().enumerate() {
-        println!("| {name} | {:.3e} | {} |", worst[i], bound[i]);
+        println!("| {name} | {:.3e} | {:.3e} of {:.3e} | {:.3e} |", measured_worst[i], worst[i].0 / worst[i].1, worst[i].1, largest[i]);
     }
-    for i in 0..4 {
-        assert!(worst[i] <= bound[i], "Z entry {i}: {}% past {}%", worst[i], bound[i]);
+    for (i, name) in ["Z11", "Z12", "Z21", "Z22"].into_iter().enumerate() {
+        hold(&key(&format!("rebuilt_{name}")), worst[i].0, worst[i].1);
     }
 }
 
+/// RE doubled in the data only: the extracted RE moves by RE. Bound: the move's error is the
+/// difference of the two runs' RE errors, each within its own bound (`bounds`, each set traced
+/// on its own data): |moved - RE| <= bound(RE, 2 RE) 2 RE + bound(RE, RE) RE.
 #[test]
 fn re_doubled_in_the_data_moves_the_extracted_re() {
     let s = set();
-    let doubled = run(&data(2.0 * s.re)).outer.re;
-    let base_re = base().1.outer.re;
+    let (_, x, t) = base();
+    let (b, _) = base_bounds();
+    let s2 = set_re(2.0 * s.re);
+    let (d2, x2, t2) = traced(&s2);
+    let b2 = bounds(&t2, 100.0 * floor_rel(kappa_max(&d2)));
+    let (doubled, base_re) = (x2.outer.re, x.outer.re);
     let moved = doubled - base_re;
-    println!("\nRE extracted {base_re:.6} Ohm; with RE doubled in the data {doubled:.6} Ohm: moved {moved:.6} Ohm against {} Ohm", s.re);
-    assert!((moved - s.re).abs() <= 0.02 * s.re, "RE moved by {moved} Ohm, want {} Ohm within 2%", s.re);
+    let bound = 0.01 * (b2[at(&t2, "RE", None)].total() * s2.re + b[at(t, "RE", None)].total() * s.re);
+    println!("\nRE extracted {base_re:.6} Ohm; with RE doubled in the data {doubled:.6} Ohm: moved {moved:.6} Ohm against {} Ohm (|error| {:.3e} Ohm, bound {bound:.3e} Ohm)", s.re, (moved - s.re).abs());
+    hold(&key("re_doubled_move"), (moved - s.re).abs(), bound);
+}
+
+/// Thermal resistance of the hot case (K/W): of the order of the kit's npn13G2 at Nx = 1 (plan,
+/// section 2: about 11.4 kK/W), not its value. At the top current (2.5 mA, VCE 1.41 V) the
+/// junction runs 42 K above the ambient.
+const RTH: f64 = 1.2e4;
+
+/// The set with the junctions hot: Tj = 300.15 K + RTH Ic VCE at each hot point, re = n k Tj/(q Ic)
+/// at that Tj, and no knee (IKF open), so that the paper's k Tj/(q Ic) line is straight and its
+/// slope is n exactly.
+fn set_tj() -> Set {
+    Set { rth: RTH, ikf: f64::INFINITY, ..set() }
+}
+
+/// Slope of the paper's line RE + re against the abscissa `x` (one per hot point, rising current)
+/// over its current window (hot::current_window): the ideality.
+fn n_line(x: &[f64], y: &[f64]) -> (f64, f64) {
+    let w = hot::current_window(x, y, "n").unwrap();
+    let l = radiohbt_extract::fit::fit_line(&x[..w], &y[..w]).unwrap();
+    (l.slope, l.intercept)
+}
+
+/// The junction temperature rises with current and the data follow it; the ideality read off
+/// RE + re against k Tj/(q Ic), and the line's intercept, stay within their bounds (`bounds`,
+/// this set traced on its own data). With the rise proportional to Ic, re = n k Tj/(q Ic) is
+/// n k T/(q Ic) plus the near-constant n k RTH VCE/q: the same ordinates against k T/(q Ic) with
+/// the rise dropped, or with its sign turned, move n by -0.0090 % and -0.018 % (24 and 48 times
+/// its bound) and the intercept by +5.4 % and +10.7 %.
+#[test]
+fn ideality_with_the_junction_heating_with_current() {
+    let s = set_tj();
+    let (d, x, t) = traced(&s);
+    // The data: Tj rises with Ic, and re is n k Tj/(q Ic) at each point's Tj.
+    let t0 = s.temp_c + 273.15;
+    for (k, (p, el)) in d.hot.iter().zip(&d.hot_el).enumerate() {
+        assert!(p.tj_rise > 0.0 && (k == 0 || p.tj_rise > d.hot[k - 1].tj_rise), "{}: Tj rise {}", p.label, p.tj_rise);
+        assert_eq!(p.tj_rise, RTH * p.ic * p.vce);
+        let want = s.ideality * synth::K_OVER_Q * (t0 + p.tj_rise) / p.ic;
+        assert!((el.rej - want).abs() <= 4.0 * EPS * want, "{}: re {} against {want}", p.label, el.rej);
+    }
+    let top = d.hot.last().unwrap();
+    println!("\nTj rise {:.3} K at {} to {:.3} K at {}", d.hot[0].tj_rise, d.hot[0].label, top.tj_rise, top.label);
+    let b = bounds(&t, 100.0 * floor_rel(kappa_max(&d)));
+    let i = at(&t, "n", None);
+    let err = 100.0 * (x.re_lines.ideality - s.ideality) / s.ideality;
+    println!("n {:.8} against {}: error {err:+.3e} %, bound {:.3e} %", x.re_lines.ideality, s.ideality, b[i].total());
+    hold(&key("n_junction_heating"), err.abs(), b[i].total());
+    // The line's intercept: RE here (no knee). A Tj dropped from the abscissa leaves the rise's
+    // n k RTH VCE/q (about 1.4 Ohm) in it.
+    let j = at(&t, "RE + n Vt/IKF", None);
+    let ierr = 100.0 * (x.re_lines.ic_line.intercept - s.re) / s.re;
+    println!("intercept {:.6} Ohm against RE {} Ohm: error {ierr:+.3e} %, bound {:.3e} %", x.re_lines.ic_line.intercept, s.re, b[j].total());
+    hold(&key("re_line_intercept_junction_heating"), ierr.abs(), b[j].total());
+    // The ordinates of the extraction (RE + re for its outer network) against the abscissa with
+    // the rise dropped or turned: n moves far past the bound.
+    let pads = [x.pads.cpbe, x.pads.cpbc, x.pads.cpce];
+    let y: Vec<f64> = d
+        .hot
+        .iter()
+        .map(|p| {
+            let mut q = p.clone();
+            for (f, y) in q.freqs.iter().zip(q.y3.iter_mut()) {
+                let yp = radiohbt_extract::twoport::pad_y2(pads[0], pads[1], pads[2], 2.0 * std::f64::consts::PI * f);
+                *y = radiohbt_extract::twoport::deembed_y3(y, &yp);
+            }
+            hot::re_plus_rej(&q, &x.outer).unwrap()
+        })
+        .collect();
+    let abscissa = |sign: f64| d.hot.iter().map(|p| synth::K_OVER_Q * (t0 + sign * p.tj_rise) / p.ic).collect::<Vec<f64>>();
+    // The same ordinates, abscissa, window and fit as hot::re_lines: the same line, bit for bit.
+    let (n_right, i_right) = n_line(&abscissa(1.0), &y);
+    assert_eq!((n_right, i_right), (x.re_lines.ideality, x.re_lines.ic_line.intercept));
+    for (what, sign) in [("dropped", 0.0), ("turned", -1.0)] {
+        let (nw, iw) = n_line(&abscissa(sign), &y);
+        let (e, ie) = (100.0 * (nw - s.ideality) / s.ideality, 100.0 * (iw - s.re) / s.re);
+        println!("Tj rise {what}: n {nw:.6}, error {e:+.3e} %; intercept {iw:.4} Ohm, error {ie:+.3e} %");
+        assert!(e.abs() > b[i].total(), "Tj rise {what}: n {nw} within the bound {}", b[i].total());
+        assert!(ie.abs() > b[j].total(), "Tj rise {what}: intercept {iw} within the bound {}", b[j].total());
+    }
 }
 
 #[test]
@@ -309,7 +609,7 @@ fn without_pads(p: &Point, el: &Elements) -> Point {
 
 /// The step relations on their own: the hot step's on the exact outer network, the inductance
 /// lines on the exact cold network, the substrate step's on the exact elements. Each returns
-/// the synthetic values to rounding (measured 3e-13 relative at worst; bound 1e-11).
+/// the synthetic values to rounding: within the rounding floor `floor_rel`.
 #[test]
 fn step_relations_are_exact_on_exact_inputs() {
     let s = set();
@@ -344,8 +644,9 @@ fn step_relations_are_exact_on_exact_inputs() {
     for (a, b) in [(c.lb, s.lb), (c.le, s.le), (c.lc, s.lc)] {
         worst = worst.max(rel(a, b));
     }
-    println!("\nstep relations on exact inputs: worst relative error {worst:.3e}");
-    assert!(worst < 1e-11, "a step relation is off by {worst:e} on exact inputs");
+    let floor = floor_rel(kappa_max(&d));
+    println!("\nstep relations on exact inputs: worst relative error {worst:.3e} (rounding floor {floor:.3e})");
+    hold(&key("step_relations"), worst, floor);
 }
 
 /// Missing or garbled inputs fail with an error that names what is wrong.
@@ -373,12 +674,18 @@ fn refused_inputs_name_the_cause() {
     assert!(e.contains("area ratio Cbci/Cbcx 0 is not above 0"), "{e}");
 }
 
-/// Where the errors of the full run come from (figures for docs/method.md, section 8, printed, not
-/// bounded): each approximation alone, every other input exact.
+/// Where the errors of the full run come from (figures for docs/method.md, section 8): each
+/// approximation alone, every other input exact. Held: the second pad method on the exact totals
+/// to its closed form (synth::pad2_truncated: the h^4 and h^6 terms of the five-point
+/// differences, and as much again as the h^6 term for the orders beyond, which fall at the rate
+/// k6/k4 (h/(phi + 2h))^2, about 1 % an order here; and synth::pad2_rounding); every element's
+/// full-run error to the sum of its sources (`bounds`: within twice its pairs' interactions, the
+/// RE iteration's stop and the floor), and the steps' own error e0 to the stop and the floor.
 #[test]
 fn error_sources() {
     let s = set();
-    let (d, x) = base();
+    let (d, x, t) = base();
+    let (b, floor_pct) = base_bounds();
     let pct = |a: f64, b: f64| 100.0 * (a - b) / b;
     let mut fig: Vec<(String, f64)> = Vec::new();
     let c = &x.cold;
@@ -473,6 +780,40 @@ fn error_sources() {
         println!("| {n} | {v:+.3e} |");
         assert!(v.is_finite(), "{n}: {v}");
     }
+
+    // 7. The second pad method on the exact totals against its closed form.
+    let h = s.cold_step;
+    println!("\n| second pad method, exact totals | error % | closed form to h^4 % | to h^6 % | bound on the departure % |\n|---|---|---|---|---|");
+    for (jn, law, tot) in [("B-E", (s.cbeo, s.cje0, s.phi_e, s.m_e), &exact_be), ("B-C", (s.cbco, s.cjc0, s.phi_c, s.m_c), &exact_bc)] {
+        let (co, cj0, phi, m) = law;
+        let (gco, gm, gphi, _) = cold::second_pad_method(jn, &v, tot).unwrap();
+        let p4 = synth::pad2_truncated(co, cj0, phi, m, h, v.len(), 4).unwrap();
+        let p6 = synth::pad2_truncated(co, cj0, phi, m, h, v.len(), 6).unwrap();
+        for (what, want, got, a4, a6) in [("Co", co, gco, p4.0, p6.0), ("m", m, gm, p4.1, p6.1), ("phi", phi, gphi, p4.2, p6.2)] {
+            let (e, e4, e6) = (pct(got, want), pct(a4, want), pct(a6, want));
+            let bound = (e6 - e4).abs() + 100.0 * synth::pad2_rounding(co, cj0, phi, m, h, v.len());
+            println!("| {what} {jn} | {e:+.5e} | {e4:+.5e} | {e6:+.5e} | {bound:.3e} |");
+            hold(&key(&format!("pad2_{what}_{jn}")), (e - e6).abs(), bound);
+        }
+    }
+
+    // 8. Every element's full-run error against the sum of its sources.
+    println!("\n| element | error % | e0 % | e0 + sum of sources % | {} % | {} % | {} % | {} % | pairs' sum % | stop % | departure % | bound % |", SOURCES[0], SOURCES[1], SOURCES[2], SOURCES[3]);
+    println!("|---|---|---|---|---|---|---|---|---|---|---|---|");
+    for (i, (name, label)) in t.names.iter().enumerate() {
+        let full = label.as_ref().map_or(name.to_string(), |l| format!("{name} {l}"));
+        let bi = b[i];
+        let dk = t.sources_pct[i];
+        let pairs: f64 = t.pairs_pct[i].iter().sum();
+        let dep = t.err_pct[i] - bi.listed;
+        println!(
+            "| {full} | {:+.4e} | {:+.2e} | {:+.4e} | {:+.3e} | {:+.3e} | {:+.3e} | {:+.3e} | {pairs:+.3e} | {:.2e} | {:+.3e} | {:.3e} |",
+            t.err_pct[i], t.none_pct[i], bi.listed, dk[0], dk[1], dk[2], dk[3], t.stop_pct[i], dep, bi.rest
+        );
+        hold(&key(&format!("sources_{full}")), dep.abs(), bi.rest);
+        hold(&key(&format!("exact_steps_{full}")), t.none_pct[i].abs(), bi.none);
+    }
+    let _ = (PAIRS, floor_pct);
 }
 
 /// The cold bias grid moved (steps 0.5/8 V to 0.5/12 V, each holding the hot VCB, each to
