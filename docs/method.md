@@ -310,9 +310,10 @@ third of the planning figures 26% and 0.65%; the difference is not explained yet
 
 ## 8. Known-answer test of the extraction
 
-Produced by `cargo test --test known_answer -- --nocapture` (source: `tests/known_answer.rs`; the
-tables below are its printed output, rounded). No ngspice run is involved: the data come from the
-section-3 network itself, so every element of the answer is known.
+Produced by `cargo test --release --locked --test known_answer -- --nocapture --test-threads=1`
+(source: `tests/known_answer.rs`; the tables below are its printed output, rounded). No ngspice
+run is involved: the data come from the section-3 network itself, so every element of the answer
+is known.
 
 ### Data
 
@@ -345,84 +346,139 @@ checks. It equals the exact nodal model `network::y3` within 9.2e-14 (worst
 The closed form is used because `network::y3` costs about 11 ms a call in a debug build, and
 the data take about 1100 calls.
 
+### Bounds
+
+Every bound of this section is derived from the approximation that sets the error, never from the
+error measured on this data (they were, up to commit 42652d7: about twice the errors measured
+before the fixes of issue 6, item 7). The steps after the cold step return exact inputs to
+rounding (test `step_relations_are_exact_on_exact_inputs`), so each error enters through the cold
+step's four approximations (`synth::SOURCES`): the cold totals (intercepts of C against w² over
+w·R·C ≤ 0.1), the second pad method's five-point differences, the cold saturations (Re Z11,
+Re Z12, Re Z22, Re Z23 against 1/w²) and the port-3 line Re(Z33-Z23). `synth::trace` runs the
+steps after the cold step from cold states with none, one and two of the sources in, the rest
+exact: the run with none gives the steps' own error e0, each source k its effect d_k (its run less
+the run with none), each pair its interaction e_ij. The full run's error is e0 + Σ d_k + Σ e_ij +
+terms of third and higher order. The bound of an element is
+
+    Σ |d_k|  +  2 Σ |e_ij| + stop + floor  +  stop + floor
+
+- Σ |d_k|: every source at its full size, whatever their signs.
+- 2 Σ |e_ij|: the interactions, and as much again for the third and higher orders, which fall
+  faster than the second (the largest relative error among the cold step's quantities, RBP's and
+  RCI's 0.6 %, sets how fast).
+- stop: each run stops its RE iteration when RE moves by less than RE_TOL; its last RE lies within
+  |q|/(1-|q|)·|last move| of its fixed point, q the slope of the iteration's map RE → next RE there
+  (a central difference, 1.57e-3 here), and the element moves by its slope in RE times that
+  (`synth::trace`, stop_pct, summed over all 12 runs).
+- floor: rounding, 90·κ·2^-53 relative, for the 10 solves of size n ≤ 3 from the elements to a
+  figure (each a backward error of about 3·n·2^-53, Higham ch. 9, times the condition number);
+  κ = 370 is the largest condition number of the data's three-port Y, so the floor is 3.7e-12
+  relative.
+- stop + floor again: e0 is not taken from its run but bounded, since the steps are exact.
+
+Exact relations have their own rounding bounds: the pads (n + 5·(C + 2·Cpbc)/C)·2^-53 for a mean
+over n = 30 frequencies of Im(Y)/w with Cpbc cancelling, alpha0 3·2^-53. For the cold-step
+elements (Cbeo to Cbci at VCB) the sum is exact by construction (the second pad method on the
+data is its truncation part plus its totals' part, and the junction capacitances follow
+linearly), so their rows check that nothing else enters; the truncation part is held to its closed
+form under "Where the errors come from", the totals' part is the exact network's w²-intercept error
+(2.8e-6 relative at worst) carried through the method. A bound that the data exceed stays in as a
+listed miss (`listed::hold`, a row `miss:known_answer:NAME` on `signoff/pending`); none does.
+
+Command for every figure of this section: `cargo test --release --locked --test known_answer --
+--nocapture --test-threads=1` (tables printed by the tests named below), on the commit that
+changed this section.
+
 ### Bias-independent elements
 
-Bounds are about twice the error measured on this data before the fixes of issue 6, item 7 (three-point
-differences, a window per cold point; the same figures from commit 1689b81 to 5d40bb2); they are not
-moved. The last column names what sets the
-error now (figures under "Where the errors come from"). Tables from `cargo test --release --locked
---test known_answer -- --nocapture --test-threads=1` on commit c2ac1f8 (the fixes of issue 6,
-item 7); the figures of commit 5d40bb2 are in brackets.
+Test `known_answer_every_element`. The last column names the source that dominates (figures under
+"Where the errors come from").
 
-| element | synthetic | extracted | error | bound | approximation |
+| element | synthetic | extracted | error | bound | what sets it |
 |---|---|---|---|---|---|
-| Cpbe | 7.5 fF | 7.5 fF | -4e-14 % | 1e-12 % | exact relation on the open structure; rounding |
-| Cpbc | 2.5 fF | 2.5 fF | +3e-14 % | 1e-12 % | as Cpbe |
-| Cpce | 5.5 fF | 5.5 fF | +3e-14 % | 1e-12 % | as Cpbe |
-| Cbeo | 0.25 fF | 0.250062 fF | +0.025 % (-1.91 %) | 4 % | second pad method: five-point differences at h = 0.05 V (+0.014 % on exact totals), plus the totals' 3e-6 intercept error, smooth in V under one window (+0.011 %) |
-| Cbco | 0.5 fF | 0.500084 fF | +0.017 % (-0.175 %) | 0.35 % | second pad method (+0.012 % on exact totals) |
-| m (B-E) | 0.15 | 0.150007 | +0.0047 % (-0.319 %) | 0.7 % | second pad method, O(h⁴) |
-| phi (B-E) | 0.85 V | 0.850000 V | +2e-5 % (-0.101 %) | 0.2 % | second pad method, O(h⁴) |
-| m (B-C) | 0.14 | 0.140013 | +0.0091 % (-0.125 %) | 0.25 % | second pad method, O(h⁴) |
-| phi (B-C) | 0.6 V | 0.600012 V | +0.0020 % (-0.092 %) | 0.2 % | second pad method, O(h⁴) |
-| Cbe, cold 0 V | 2.0 fF | 1.99994 fF | -0.0028 % (+0.239 %) | 0.5 % | total less Cbeo: Cbeo's absolute error |
-| Cbcx, cold 0 V | 0.94545 fF | 0.94539 fF | -0.0066 % (+0.067 %) | 0.15 % | total less Cbco, split by the ratio |
-| Cbci, cold 0 V | 0.35455 fF | 0.35452 fF | -0.0066 % (+0.067 %) | 0.15 % | as Cbcx |
-| Cbcx at VCB (hot) | 0.86853 fF | 0.86847 fF | -0.0072 % (+0.073 %) | 0.15 % | as Cbcx |
-| Cbci, cold at VCB | 0.32570 fF | 0.32568 fF | -0.0072 % (+0.073 %) | 0.15 % | as Cbcx |
-| LB | 28 pH | 28.0002 pH | +0.0005 % (-0.120 %) | 0.25 % | w·Im(Z) line, exact on the exact cold RC model; carries the cold RBI and Cbeo errors |
-| LE | 13 pH | 12.9998 pH | -0.0016 % (-0.432 %) | 0.9 % | as LB |
-| LC | 22 pH | 22.0001 pH | +0.0003 % (+0.082 %) | 0.17 % | as LB |
-| RBX | 33 Ω | 32.9957 Ω | -0.013 % (+0.029 %) | 0.06 % | cold saturations (0.01 %) through the shares ke, kx, ki |
-| RBI, cold | 80 Ω | 79.9984 Ω | -0.0020 % (-0.857 %) | 1.7 % | as RBX |
-| RCI | 45 Ω | 44.7816 Ω | -0.485 % (-1.53 %) | 3 % | as RBX, divided by ki² = 0.039 (-0.55 % with exact shares: the port-3 line through RCX and RBP) |
-| RCX | 60 Ω | 60.0834 Ω | +0.139 % (-0.194 %) | 0.4 % | port-3 line Re(Z33-Z23) over the upper third (-0.098 %, 3.1) through the 2×2 solve |
-| RBP | 19 Ω | 18.8910 Ω | -0.574 % (+0.479 %) | 1 % | as RCX |
-| RE | 27 Ω | 26.99996 Ω | -0.0002 % (-0.017 %) | 0.035 % | intercept of RE + re against 1/gm; the peel carries the outer errors |
-| n | 1.02 | 1.0200000 | -8e-6 % (+0.005 %) | 0.012 % | slope of RE + re against kTj/(q·Ic) |
-| RE + n·Vt/IKF | 35.7941 Ω | 35.7940 Ω | -0.0001 % (-0.011 %) | 0.025 % | intercept of the paper's kTj/(q·Ic) line: the knee adds n·Vt/IKF = 8.79 Ω to RE there; the 1/gm line keeps it out |
+| Cpbe | 7.5 fF | 7.5 fF | -4.2e-14 % | 4.3e-13 % | exact relation on the open structure; rounding |
+| Cpbc | 2.5 fF | 2.5 fF | +3.2e-14 % | 3.9e-13 % | as Cpbe |
+| Cpce | 5.5 fF | 5.5 fF | +2.9e-14 % | 4.4e-13 % | as Cpbe |
+| Cbeo | 0.25 fF | 0.250062 fF | +0.02487 % | 0.02487 % | second pad method: truncation +0.0139 %, totals' part +0.0109 % |
+| Cbco | 0.5 fF | 0.500084 fF | +0.01686 % | 0.01686 % | truncation +0.0118 %, totals' part +0.0051 % |
+| m (B-E) | 0.15 | 0.150007 | +0.00470 % | 0.00470 % | second pad method |
+| phi (B-E) | 0.85 V | 0.850000 V | +2.3e-5 % | 0.00135 % | second pad method (its two parts cancel) |
+| m (B-C) | 0.14 | 0.140013 | +0.00907 % | 0.00907 % | second pad method |
+| phi (B-C) | 0.6 V | 0.600012 V | +0.00201 % | 0.00201 % | second pad method |
+| Cbe, cold 0 V | 2.0 fF | 1.99994 fF | -0.00279 % | 0.00279 % | total less Cbeo: Cbeo's absolute error |
+| Cbcx, cold 0 V | 0.94545 fF | 0.94539 fF | -0.00659 % | 0.00659 % | total less Cbco, split by the ratio |
+| Cbci, cold 0 V | 0.35455 fF | 0.35452 fF | -0.00659 % | 0.00659 % | as Cbcx |
+| Cbcx at VCB (hot) | 0.86853 fF | 0.86847 fF | -0.00724 % | 0.00724 % | as Cbcx |
+| Cbci, cold at VCB | 0.32570 fF | 0.32568 fF | -0.00724 % | 0.00724 % | as Cbcx |
+| LB | 28 pH | 28.0002 pH | +0.00054 % | 0.0057 % | w·Im(Z) line, exact on the exact cold RC model; saturations and second pad method, opposite signs |
+| LE | 13 pH | 12.9998 pH | -0.00157 % | 0.0057 % | as LB |
+| LC | 22 pH | 22.0001 pH | +0.00026 % | 0.0015 % | as LB |
+| RBX | 33 Ω | 32.9957 Ω | -0.0129 % | 0.0376 % | cold saturations (-0.025 %) through the shares |
+| RBI, cold | 80 Ω | 79.9984 Ω | -0.0020 % | 0.0130 % | as RBX |
+| RCI | 45 Ω | 44.7816 Ω | -0.485 % | 0.607 % | port-3 line (-0.546 %) through RCX and RBP, divided by ki² |
+| RCX | 60 Ω | 60.0834 Ω | +0.139 % | 0.143 % | port-3 line (+0.112 %) through the 2×2 solve (determinant ki) |
+| RBP | 19 Ω | 18.8910 Ω | -0.574 % | 0.582 % | port-3 line (-0.485 %) |
+| RE | 27 Ω | 26.99996 Ω | -0.00016 % | 0.0014 % | intercept of RE + re against 1/gm; exact on the exact outer network |
+| n | 1.02 | 1.0200000 | -7.9e-6 % | 3.8e-4 % | slope of RE + re against kTj/(q·Ic) |
+| RE + n·Vt/IKF | 35.7941 Ω | 35.7940 Ω | -0.00012 % | 0.00096 % | intercept of the paper's kTj/(q·Ic) line: the knee adds n·Vt/IKF = 8.79 Ω to RE there; the 1/gm line keeps it out |
 
-The RE iteration converged in 2 steps (27.0363, 26.9999, 27.0000 Ω). Both 1/Ic lines are
+The RE iteration converged in 2 steps (27.0363, 26.9999, 26.99996 Ω). Both 1/Ic lines are
 straight on this data (re = n·Vt/Ic + n·Vt/IKF is linear in 1/Ic), so both current windows hold
-all 10 currents. RBP moved from +0.48 % to -0.57 %: with the shares now right to 0.02 %, what is
-left is the port-3 line's own -0.098 %, which the 2×2 solve (determinant ki) carries to RBP and
-RCX; before, the shares' errors (ko -0.18 %) partly cancelled it.
+all 10 currents.
 
 ### Per bias
 
-At the lowest and the top current, and the worst over the 10 currents:
+At the lowest and the top current; each bound is that element's at that current.
 
-| element | synthetic at 2e-5 A | extracted | error | synthetic at 2.5e-3 A | extracted | error | worst of 10 (before) | bound | approximation |
-|---|---|---|---|---|---|---|---|---|---|
-| RBI | 78.947 Ω | 78.979 Ω | +0.040 % | 30.000 Ω | 30.026 Ω | +0.087 % | +0.087 % (-0.52 %) | 1 % | hot relations exact on the exact outer network; carries the outer errors (Cbco, Cbcx) |
-| re | 1327.9 Ω | 1328.1 Ω | +0.012 % | 19.347 Ω | 19.348 Ω | +0.0055 % | +0.012 % (-0.043 %) | 0.09 % | as RBI |
-| Cbe | 2.7883 fF | 2.7882 fF | -0.0038 % | 15.522 fF | 15.533 fF | +0.070 % | +0.070 % (-1.61 %) | 3.2 % | as RBI; grows with current as Cbe's reactance falls toward that of LB, LE and Cbco's share |
-| Cbci | 0.32570 fF | 0.32568 fF | -0.0061 % | 0.32570 fF | 0.32568 fF | -0.0065 % | -0.0068 % (+0.16 %) | 0.32 % | as RBI (Cbco, Cbcx) |
-| alpha0 | 0.998 | 0.998 | 0 | 0.998 | 0.998 | +1e-14 % | 1e-14 % | 1e-12 % | ic/(ic+ib) of the operating point: exact |
-| tauA | 3.7026 ps | 3.7025 ps | -0.0028 % | 0.30030 ps | 0.30028 ps | -0.0086 % | -0.0086 % (+0.20 %) | 0.4 % | as RBI |
-| Ccs | 1.0 fF | 0.999995 fF | -0.0005 % | 0.964 fF | 0.963999 fF | -0.0002 % | -0.0005 % (-0.0022 %) | 0.005 % | substrate relations exact on the exact elements; zcp carries the extracted elements' errors |
-| Rsub | 450 Ω | 449.767 Ω | -0.052 % | 450 Ω | 449.764 Ω | -0.053 % | -0.053 % (-0.050 %) | 0.1 % | as Ccs (RBP, RCX) |
-| Csub | 18 fF | 17.9988 fF | -0.0065 % | 18 fF | 17.9988 fF | -0.0064 % | -0.0065 % (-0.0068 %) | 0.014 % | as Ccs |
+| element | error at 2e-5 A | bound | error at 2.5e-3 A | bound | largest error/bound of 10 | what sets it |
+|---|---|---|---|---|---|---|
+| RBI | +0.0402 % | 0.0404 % | +0.0874 % | 0.115 % | 0.996 (2e-5 A) | hot relations exact on the exact outer network; cold saturations |
+| re | +0.0122 % | 0.0135 % | +0.0055 % | 0.0114 % | 0.906 (2e-5 A) | as RBI |
+| Cbe | -0.0038 % | 0.0038 % | +0.0699 % | 0.130 % | 0.999 (2e-5 A) | as RBI; grows with current as Cbe's reactance falls toward LB, LE and Cbco's share |
+| Cbci | -0.0061 % | 0.0079 % | -0.0065 % | 0.0086 % | 0.772 (58 µA) | second pad method (Cbco) |
+| alpha0 | 0 | 3.3e-14 % | +1.1e-14 % | 3.3e-14 % | 0.334 | ic/(ic+ib) of the operating point: exact; rounding |
+| tauA | -0.0028 % | 0.0036 % | -0.0086 % | 0.0096 % | 0.898 (2.5 mA) | second pad method (Cbco, Cbeo) |
+| Ccs | -0.00051 % | 0.00055 % | -0.00016 % | 0.00037 % | 0.923 (2e-5 A) | substrate relations exact on the exact elements; zcp carries the port-3 line |
+| Rsub | -0.0519 % | 0.0519 % | -0.0526 % | 0.0530 % | 1.000 (2e-5 A) | as Ccs |
+| Csub | -0.0065 % | 0.0065 % | -0.0064 % | 0.0067 % | 0.998 (58 µA) | as Ccs |
 
 Rbcx comes out open and Rbci open (None) at every current, as in the data (4.1: the intercept of
 Re(1/zbc) stays below the Im(1/zbc) line's residual).
 
 ### Z rebuilt from the extracted elements
 
-`network::y3` of each bias point's extracted elements, bn on the emitter (Z of the upper 2×2
-block of Y3), against the synthetic Z, at the 29 log mid-points of the fit grid, 10 currents:
+Test `rebuilt_z_at_the_mid_points`: `network::y3` of each bias point's extracted elements, bn on
+the emitter (Z of the upper 2×2 block of Y3), against the synthetic Z, at the 29 log mid-points of
+the fit grid, 10 currents. Bound at each point, frequency and entry: T + T² + floor, T the sum over
+the 23 elements of |Z with that element moved by its bound (tables above) - Z| / |Z| (first order,
+in magnitude), T² the products of two such changes (second order).
 
-| entry | worst \|ΔZ\|/\|Z\| (before) | bound |
-|---|---|---|
-| Z11 | 0.0052 % (0.084 %) | 0.17 % |
-| Z12 | 0.0051 % (0.072 %) | 0.15 % |
-| Z21 | 0.0153 % (0.175 %) | 0.35 % |
-| Z22 | 0.0052 % (0.052 %) | 0.1 % |
+| entry | worst \|ΔZ\|/\|Z\| | largest error/bound | bound there | largest bound |
+|---|---|---|---|---|
+| Z11 | 0.0052 % | 0.572 | 0.0077 % | 0.044 % |
+| Z12 | 0.0051 % | 0.510 | 0.0088 % | 0.038 % |
+| Z21 | 0.0153 % | 0.550 | 0.0171 % | 0.101 % |
+| Z22 | 0.0052 % | 0.476 | 0.0064 % | 0.037 % |
 
 ### RE doubled in the data
 
-The same set with RE = 54 Ω in the data (not in the extraction): the extracted RE goes from
-26.999956 Ω to 53.999980 Ω, a move of 27.000024 Ω against 27 Ω (+0.0001 %; bound 2 %).
+Test `re_doubled_in_the_data_moves_the_extracted_re`: the same set with RE = 54 Ω in the data (not
+in the extraction): the extracted RE goes from 26.999956 Ω to 53.999980 Ω, a move of 27.000024 Ω
+against 27 Ω (error 2.4e-5 Ω). Bound: the two runs' RE errors, each within its own bound (the
+doubled set traced on its own data): 0.0014 % of 27 Ω plus its bound of 54 Ω, 7.0e-4 Ω.
+
+### Junction heating
+
+Test `ideality_with_the_junction_heating_with_current`: the set with the junctions hot, Tj =
+300.15 K + Rth·Ic·VCE at each hot point (Rth = 12 kK/W, of the order of npn13G2 at Nx = 1, not its
+value; 0.31 K at 20 µA to 42.2 K at 2.5 mA), re = n·k·Tj/(q·Ic) at that Tj and no knee (IKF open),
+so that the paper's k·Tj/(q·Ic) line is straight with slope n and intercept RE. Extracted: n
+1.01999992 (-7.8e-6 %, bound 3.8e-4 %), intercept 26.999956 Ω (-1.6e-4 %, bound 0.0013 %), the
+bounds from this set traced on its own data. With the rise proportional to Ic, re is n·k·T/(q·Ic)
+plus the near-constant n·k·Rth·VCE/q (about 1.4 Ω), so the same ordinates against k·T/(q·Ic) with
+the rise dropped, or with its sign turned, move n by -0.0090 % and -0.018 % (24 and 48 times its
+bound) and the intercept by +5.4 % and +10.7 %; the test asserts both. The same faults put into a
+copy of `hot::re_lines` fail the test on n.
 
 ### The cold grid moved
 
@@ -449,31 +505,66 @@ within 2 % of itself; the test holds it within 10 %. With a window per cold poin
 Test `step_relations_are_exact_on_exact_inputs`: fed the exact outer network, the hot step returns
 RBI, re, Cbe, Cbci, tauA and RE + re; fed the exact cold RC network, the inductance lines return
 LB, LE, LC; fed the exact elements, the substrate step returns Ccs, Rsub, Csub; all within
-2.5e-13 relative (bound 1e-11). So these steps add no error of their own, and every error in the
-tables above enters through the cold step. Test `error_sources` prints each approximation with
-every other input exact:
+2.5e-13 relative (bound: the rounding floor, 3.7e-12). So these steps add no error of their own,
+and every error in the tables above enters through the cold step. Test `error_sources` prints each
+approximation with every other input exact:
 
-| source | figure (before) |
+| source | figure |
 |---|---|
-| cold total capacitances, intercept of C against w² over w·R·C ≤ 0.1 | 2.8e-6 (C_BE), 1.6e-6 (C_BC) worst relative (2.8e-6, 2.3e-6) |
-| second pad method on exact totals (h = 0.05 V) | Cbeo +0.014 %, m +0.0023 %, phi +0.0007 %; Cbco +0.012 %, m +0.0061 %, phi +0.0020 % (Cbeo -0.83 %, Cbco -0.44 %) |
+| cold total capacitances, intercept of C against w² over w·R·C ≤ 0.1 | 2.8e-6 (C_BE), 1.6e-6 (C_BC) worst relative |
+| second pad method on exact totals (h = 0.05 V) | Cbeo +0.0139 %, m +0.0023 %, phi +0.0007 %; Cbco +0.0118 %, m +0.0061 %, phi +0.0020 % |
 | cold saturations against their low-frequency relations (exact shares) | Re Z11 -0.010 %, Re Z12 -0.0067 %, Re Z22 -0.0037 %, Re(Z22-Z23) -0.0010 % |
 | port-3 line Re(Z33-Z23), upper third | -0.098 % |
-| shares from the extracted Cbeo, Cbco | ke -0.0031 %, kx -0.0065 %, ki -0.0065 %, ko +0.017 % (ke +0.24 %, ko -0.18 %) |
+| shares from the extracted Cbeo, Cbco | ke -0.0031 %, kx -0.0065 %, ki -0.0065 %, ko +0.017 % |
 | cold resistances from the data's saturations with exact shares and RE | RBX -0.025 %, RBI -0.0078 %, RCI -0.55 %, RCX +0.11 %, RBP -0.48 % |
 | LE with one extracted value in the exact cold model | RBI: -0.0008 %, Cbeo: +0.0021 % |
 | top current, one extracted outer value in the exact outer network | Cbe: LB +0.0035 %, LE -0.0026 %, Cbco +0.084 %, Cbeo -0.0068 %, Cbcx -0.032 %; RBI: Cbco +0.054 %, Cbcx -0.019 % |
 
-The chain: the second pad method now sets Cbeo and Cbco within 0.025 %, so the shares are right
-to 0.02 % and the cold resistances carry mostly their own sources: the cold saturations (RBX, RBI)
+The second pad method's part has a closed form (`synth::pad2_truncated`). With u = phi + V, the
+five-point differences are D1 = C' - h⁴C⁽⁵⁾/30 - h⁶C⁽⁷⁾/252 and D2 = C'' - h⁴C⁽⁶⁾/90 - h⁶C⁽⁸⁾/1008;
+a power law has C⁽ᵏ⁺¹⁾/C' = (m+1)···(m+k)·u⁻ᵏ and C⁽ᵏ⁺²⁾/C'' = (m+2)···(m+k+1)·u⁻ᵏ, so the ratio
+-D1/D2 is u/(m+1)·(1 + k4·(h/u)⁴ + k6·(h/u)⁶ + ...), k4 = (1-m)(m+2)(m+3)(m+4)/45,
+k6 = (1-m)(m+2)(m+3)(m+4)(m+5)(m+6)/336; both lines of the method are then taken exactly. The h⁶
+term is k6/k4·(h/u)² of the h⁴ term, at most 1.7 % here, and the terms beyond fall at that rate,
+so the departure of the method from the closed form to h⁶ is bounded by the h⁶ term's own effect
+plus the rounding of the second difference ((16/3)·C/(h²C'') of 2^-53, carried to m by (m+1)/m and
+to Co by Cj0/(Co·m), `synth::pad2_rounding`):
+
+| second pad method, exact totals | error | closed form to h⁴ | to h⁶ | bound on the departure |
+|---|---|---|---|---|
+| Co (B-E) | +0.0139293 % | +0.0137675 % | +0.0139276 % | 1.6e-4 % |
+| m (B-E) | +0.0023088 % | +0.0022825 % | +0.0023085 % | 2.6e-5 % |
+| phi (B-E) | +6.8446e-4 % | +6.7732e-4 % | +6.8439e-4 % | 7.1e-6 % |
+| Co (B-C) | +0.0118106 % | +0.0115784 % | +0.0118065 % | 2.3e-4 % |
+| m (B-C) | +0.0060868 % | +0.0059693 % | +0.0060847 % | 1.2e-4 % |
+| phi (B-C) | +0.0019910 % | +0.0019555 % | +0.0019904 % | 3.5e-5 % |
+
+(The same closed form holds `second_pad_method_recovers_a_power_law` in `src/extract/cold.rs`:
+Co 0.3 fF, Cj0 1.7 fF, phi 0.7 V, m 0.3, 21 points; errors +0.0085640 %, +0.0026396 %,
++0.0013907 % against +0.0085616 %, +0.0026389 %, +0.0013904 % to h⁶, departures within 1.5e-4 %,
+4.5e-5 %, 2.2e-5 %, where it held 3 % before.) The port-3 line's -0.098 % has no such closed form
+here: the substrate branch's own remainder past its 1/w² asymptote, -Rsub/((wτ)²(1 + (wτ)²)),
+moves the intercept by +0.51 %, and the rest of the network seen from port 3, not constant in the
+upper third, by -0.61 %.
+
+Each element's full-run error against the sum of its sources (`synth::trace`, table printed by
+`error_sources`): the departure err - (e0 + Σ d_k) is the pairs' interaction Σ e_ij to within 6e-7
+% at every element (the third and higher orders), and stays within 2 Σ |e_ij| + stop + floor at
+every element, at most 0.50 of it (Csub at 0.29 mA, where the pairs' terms share one sign). e0,
+the steps' own error, stays within stop + floor everywhere (largest, RCI: 7.3e-7 %). The largest
+departures sit in the substrate step (Rsub -4.6e-4 %, Csub +9.6e-5 % from 0.17 mA up): there the
+full run's substrate window (Re(zsub) ≥ `DOMINANCE`·|Re(zcp)|) holds 17 frequencies, to 63.1 GHz,
+where the exact elements' holds 16, to 56.2 GHz; a window that moves is not smooth in the sources,
+and the pairs' terms carry it here.
+
+The chain: the second pad method sets Cbeo and Cbco within 0.025 %, so the shares are right to
+0.02 % and the cold resistances carry mostly their own sources: the cold saturations (RBX, RBI)
 and the port-3 line (RCX, RBP and, through Re Z22 divided by ki², RCI). The outer network so found
 moves the hot elements by less than 0.09 %, and Z rebuilt from these elements is within 0.016 % of
-the data at every mid-point. Before, the second pad method set Cbeo off by -1.9 % (-0.83 % its
-three-point truncation, -1.1 % the totals' error stepping with the window), and through ke the cold
-RBI (-0.86 %), RCI (-1.5 %), the inductances (LE -0.43 %) and Cbe at the top current (-1.6 %).
+the data at every mid-point.
 
-Run time, release build: 0.68 s (default test threads), 0.55 s with `--test-threads=2`, 1.13 s
-with one thread.
+Run time, release build: 1.5 s with one thread (the traces of three sets, 12 runs each of the steps
+after the cold step).
 
 ## 9. The topology floor (finding D16)
 
@@ -609,7 +700,8 @@ kit's npn13G2 at Nx = 1 with the project's wiring (sections 3 to 5) and the set 
 | Csub | 12 fF to 25 fF | Ccs at the cold points | 0.7 fF to 1.4 fF |
 | | | Ccs fall a current step | 0 to 0.6 % |
 
-Not drawn: the bias plan of section 8 (cold points 0 V to 1.2 V in steps of 0.05 V; 10 currents
+Not drawn: the thermal resistance (0: every junction at the ambient temperature), the bias plan of
+section 8 (cold points 0 V to 1.2 V in steps of 0.05 V; 10 currents
 2e-5 A to 2.5e-3 A at VCB 0.5 V; 27 °C; 10 GHz to 281.8 GHz at 20 points a decade), the cold junction
 resistance 1e15 Ω, tauD = 0, Rbcx and Rbci open. The hot laws are those of section 8: re = n Vt/Ic
 (1 + Ic/IKF), Cbe = (hot depletion part) + tauF/re, tauA = re·Cbe, alpha0 from ic and ib.
@@ -620,31 +712,37 @@ Each approximation source of section 8 ("Where the errors come from") is evaluat
 own data with every other input exact, and carried to the elements by the steps after the cold step
 (`synth::tail`: first RE, the RE iteration, the 1/Ic lines, the peel and the substrate branch at
 every hot point, in the order of `extract_all`; test `tail_repeats_extract_all` holds it to
-extract_all within 1e-9 on a draw's own cold state). The cold state each source starts from is
-exact (totals from the depletion laws, Cbeo, Cbco, m and phi of the draw, the saturated real parts
-from the relations of 3.1 with the exact shares), with one part replaced:
+extract_all within 1e-9 on a draw's own cold state). The cold state each run starts from is exact
+(totals from the depletion laws, Cbeo, Cbco, m and phi of the draw, the saturated real parts from
+the relations of 3.1 with the exact shares), with the parts of some sources put in, each as its
+own change to that state (`synth::cold_with`), so that all four together give the draw's own cold
+state:
 
 1. cold totals: the draw's extracted totals, and Cbeo, m, phi (both junctions) moved by the second
    pad method on those totals less the method on the exact totals;
-2. second pad method: the method on the exact totals;
+2. second pad method: the method on the exact totals less the exact values;
 3. cold saturations: the draw's extracted Re Z11, Re Z12, Re Z22, Re Z23;
 4. port-3 line: the draw's extracted Re(Z33-Z23) intercept.
 
 Shares, RCX, RBP and the split at VCB follow from each state by `cold::shares_and_port3`, as in the
-extraction. An element's predicted error is the sum of its four errors (first order). A per-bias
-element is scored on its worst error over the hot points against its worst predicted error over the
-same points: where its error changes sign with current, the first-order sum near the crossing says
-nothing (seen: tauA +8.3e-4 % against -4.5e-5 % predicted, where the worst over the currents was
-+0.123 % against +0.123 %).
+extraction. `synth::trace` runs the state with no source in (its error e0: the steps' own, the RE
+iteration's stop and rounding), each source alone (its effect d_k, the run less the run with none)
+and each pair (the interaction e_ij), and bounds the RE iteration's stop in every run (section 8,
+"Bounds"). An element's predicted error is e0 + Σ d_k (first order); section 8 holds the known
+answer to that sum within 2 Σ |e_ij| + stop + floor. A per-bias element is scored on its worst
+error over the hot points against its worst predicted error over the same points: where its error
+changes sign with current, the first-order sum near the crossing says nothing (seen: tauA
++8.3e-4 % against -4.5e-5 % predicted, where the worst over the currents was +0.123 % against
++0.123 %).
 
 Verdicts: "miss" when an element's |error| is past 2 |predicted| + 1e-8 % (the rounding of exact
 relations: pads, alpha0), or the rebuilt Z is past 5 % (the z_unseen gate) at a mid-point, or the
 prediction could not be made; "stop" when a step refuses the draw (the message is printed); "ok"
-otherwise. A NaN is never a pass. Tests (`src/synth.rs`): the generator's words and determinism,
-the ranges (2000 draws inside their ranges and reaching both ends), the miss rule just past twice
-the prediction in both signs, the Z gate just past 5 %, the worst element and entry in either
-order, garbled sets stopping by name, and one draw's printed errors against extract_all run
-directly on the same draw.
+otherwise. A NaN is never a pass. The factor 2 is the score's, not a test bound: no test asserts a
+draw. Tests (`src/synth.rs`): the generator's words and determinism, the ranges (2000 draws inside
+their ranges and reaching both ends), the miss rule just past twice the prediction in both signs,
+the Z gate just past 5 %, the worst element and entry in either order, garbled sets stopping by
+name, and one draw's printed errors against extract_all run directly on the same draw.
 
 ### Scores
 
@@ -673,6 +771,13 @@ Every draw's errors are what the four sources predict: the worst element's error
 lies within 0.991 to 1.007 before and 0.99993 to 1.00007 after, over the 100 draws of seed 7.
 After the fixes the largest source of the worst element is the port-3 line in 89 of the 91 draws that
 ran (before: port-3 line 35, second pad method 20, cold totals 18 of 73); it reaches RBP and RCI
-through the 2×2 solve with determinant ki and Re Z22 divided by ki² (3.1, 3.3). The stops at the
-pads step are the de-embedding figure of section 2, which reads the device's own C-E admittance on
-draws with a small Cpce (issue 6, item 2); that step is not this section's to change.
+through the 2×2 solve with determinant ki and Re Z22 divided by ki² (3.1, 3.3).
+
+At commit 42652d7 with the prediction e0 + Σ d_k above (`radiohbt-extract synth --seed 7 --draws
+100 -j 4`, 9.8 s on 4 threads; `--seed S --draws 1` for S = 1 to 6 and `--seed 1 --draws 6`): no
+draw stops at the pads step any more. Seeds 1 to 6 give the "after" column above unchanged; seed 1,
+6 draws: 6 ok, worst element RCI -7.68 % (draw 2), worst Z 0.108 % (Z21, draw 2); seed 7, 100
+draws: 100 ok, worst element RCI -14.49 % (draw 97), worst Z 0.230 % (Z21, draw 18, one of the
+draws that stopped at the pads step before). The worst element's error over its prediction lies
+within 0.99998 to 1.00022, and its largest source is the port-3 line in 98 of the 100 draws, the
+cold saturations in 2.
