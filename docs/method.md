@@ -773,7 +773,7 @@ After the fixes the largest source of the worst element is the port-3 line in 89
 ran (before: port-3 line 35, second pad method 20, cold totals 18 of 73); it reaches RBP and RCI
 through the 2×2 solve with determinant ki and Re Z22 divided by ki² (3.1, 3.3).
 
-At commit 42652d7 with the prediction e0 + Σ d_k above (`radiohbt-extract synth --seed 7 --draws
+At commit 68e02bc, with the prediction e0 + Σ d_k above (`radiohbt-extract synth --seed 7 --draws
 100 -j 4`, 9.8 s on 4 threads; `--seed S --draws 1` for S = 1 to 6 and `--seed 1 --draws 6`): no
 draw stops at the pads step any more. Seeds 1 to 6 give the "after" column above unchanged; seed 1,
 6 draws: 6 ok, worst element RCI -7.68 % (draw 2), worst Z 0.108 % (Z21, draw 2); seed 7, 100
