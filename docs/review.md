@@ -80,3 +80,21 @@ multiplied by Nx.
 - Budgets (plan 14): see R3 above; the one unmet stands on `signoff/pending`.
 - `showmod`'s resistances are at tnom while the instance runs up to 40.7 K hot at 2.5 mA: the VBIC
   comparison (plan 8.2, not built) will need them at the junction temperature.
+
+## Repair: tests and figures that can't fail (issue 7)
+
+Test names are cargo test names; figures are printed by the tests named (`cargo test --release
+--locked NAME -- --nocapture`) on this machine at the commit that closes the issue.
+
+| id | finding | test or run | what it showed |
+|---|---|---|---|
+| T1 | VBIC's note "The temperature limiting function received NaN." was kept as a warning; ngspice prints it once a process. | the note voids the run wherever it stands, inside a completed stepping sequence too, and on a cache hit (`ngspice::tests::the_temperature_nan_note_voids_the_run`, `a_real_log_with_the_temperature_nan_note_fails`, `a_real_log_with_a_kept_warning_and_no_note_passes`, `a_run_whose_log_holds_the_note_fails_and_is_not_cached`; the shipped bench's log from before the cold points were flagged `off` kept in `tests/cases/ngspice/temperature_nan_bench.log.txt`) | the note comes from the first Newton pass of a cold point's operating point, started from the junctions' critical voltages while the pins sit at -VR: 423 of 575 cold points (23 configurations, each point alone) print it without `off`, none with it; every deck kind of the shipped configuration, the twelve robustness cases and Nx 1 to 10 (96 runs) prints no note. Against runs without `off`: elements move by at most 3.3e-7 relative, z_unseen by 1.9e-6 relative |
+| T2 | The thermal share had no second figure, and its values sat 3 times below the plan's. | the twin deck adds DC operating points (free and held device, ±1 mV and ±2 mV, ±0.1 K) and starts its grid at 100 Hz; `tests/decks.rs` `twin_share_against_dc_operating_points`, `twin_share_of_the_device_without_its_wiring`; `runs::tests::second_figure_*`; docs/method.md section 7 | at 100 Hz the twin's share misses the DC points' by 18.98 % to 18.99 % on every entry against derived bounds of 0.040 % to 0.452 %: listed miss `miss:twin_share_vs_dc`. Each Y entry's AC thermal change is -0.5912 of the DC one, -(1-L)/(1+L) for L = 0.2569: ngspice's AC takes the electrothermal loop with the opposite sign of its DC solution; at the grid's start this changes the thermal term's sign and its size by 1e-6, so the rule's figure (0.084 % at 10 GHz) stands. Without the loop (held device against frozen twin) the two agree within 3.8e-5 against bounds of 3.6e-4 to 2.2e-3. The factor of 3: the plan's 26 %, 0.65 %, 0.26 % are the bare device's (25.73 %, 0.649 %, 0.260 % with pads and wiring taken out); the pads and wiring lower abs(Z21/Z11) at 1 GHz by 3.35 against 3.34 for the shares. ngspice takes cth = 1 pF (the card gives 0.429 pF): thermal pole 14.0 MHz |
+| T3 | Tj never moved in the known answer. | `known_answer` `ideality_with_the_junction_heating_with_current` (Tj rise = 12 kK/W · Ic · VCE, 0.3 K to 42 K; re = n k Tj/(q Ic) at each point's Tj) | n off by -7.8e-6 % against its bound 3.8e-4 %, intercept -1.6e-4 % against 0.0013 %. Tj dropped from the abscissa: n -0.009 %, intercept +5.4 %; sign turned: -0.018 % and +10.7 %; the test fails on both (24 and 48 times its bound on n). The issue's premise, a 1 % to 2 % move of n, does not hold for a rise proportional to Ic: it adds a near-constant n k Rth VCE/q to re, which moves the intercept |
+| T4 | The two current-gain figures had no tests. | `pipeline::gain_figures`; `pipeline::tests::gain_rows_take_the_worst_ratio_either_way_in_both_orders`, `gain_rows_over_no_fit_current_are_absent`, `a_gain_at_or_below_zero_or_not_finite_is_refused_by_bias`, `alpha0_at_or_above_one_gives_its_figure_and_no_ratio`; `report::tests::a_gain_row_at_or_above_alpha0_one_prints_no_gain` | ratios 1.5 and 1/2.1 give 2.1 in both orders; no fit current gives both figures absent; a gain at or below 0 or not finite stops the run naming the bias (before: a NaN alpha0 fell out of the max, a bad gain printed `inf`); alpha0 >= 1 gives alpha0_max that value and no ratio |
+| T5 | The interpolation table had equal corners. | `validate::tests::every_table_column_interpolates_in_inverse_ic_with_rbci_open_at_one_current`, `an_element_outside_the_table_that_moves_with_bias_is_refused_by_name` | every column differs at every current, Rbci open at one; each field against its own interpolation in the first, middle and last interval. Swapping any of the 14 pairs of `to_row` entries in a copy fails the new test (the old one caught 4 of 14). An element outside the table that differs between fit currents is now refused by name |
+| T6 | `check_all` had no unit test; a configured current with no reference point was left out of z_unseen. | `validate::tests::check_all_compares_fit_currents_off_the_grid_and_unseen_currents_everywhere`, `check_all_refuses_a_configured_current_without_one_reference_point`, `compare_takes_the_worst_of_unequal_errors_per_entry_in_both_orders` | fit currents judged at the off-grid points only (on-grid points carry a 33 % error that would show), unseen at every point; counts and names checked; a current with no reference point, or two, is refused naming it; the on-grid tolerance just inside (0.5e-9) and just past (2e-9) |
+| T7 | Limits with no case just past them. | `cold::tests::the_cold_window_takes_w_r_c_just_at_the_ratio_and_refuses_it_just_past`, `the_cold_window_refuses_garbled_figures`; `substrate::tests::the_substrate_window_takes_a_share_just_at_dominance_and_refuses_one_just_under`, `the_substrate_window_refuses_garbled_input` (MIN_W_TAU at 1.001 and 0.999 of 4); `pads::tests::the_chain_goes_past_a_deembedding_residual_just_under_its_bound_and_stops_just_over_it`; `hot::tests::re_just_below_the_cold_re_z12_passes_and_at_or_just_above_it_stops`, `the_re_iteration_stops_on_a_first_re_just_past_the_cold_re_z12`, `the_re_iteration_converges_at_its_last_step_and_not_one_past`; `report::tests::the_re_iteration_line_names_the_cap_or_the_steps` | LOW_FREQ_RATIO 0.1: 0.0999 and 0.1 kept, 0.1001 refused; DOMINANCE 0.5: 0.5 kept, 0.4995 refused; de-embedding 0.0099 % goes on, 0.0101 % stops; RE = r12 - 1 mOhm passes, r12 and r12 + 1 mOhm stop with re_margin_ohm 0 and -0.001; convergence at steps 49 and 50 counted, at 51 no count. Each stop names its figure and limit; robust_08's stop now names the nearest frequency outside the cold window (15.8 GHz, w·R·C 0.1051) |
+| T8 | "Y21 at the lowest frequency is about gm", asserting only Re Y21 > 0. | `tests/decks.rs` `bench_run` (`y21_against_gm`) | at 20 uA and 10 GHz Re Y21 7.309e-4 S against gm/(1 + gm RE) 7.328e-4 S (RE: the instance's re 28.52 Ohm plus 1.0 Ohm wiring): -0.261 % within the bound 0.518 % derived from the terms the formula leaves out; RE doubled moves the reference 2.1 % |
+| T9 | Bounds set at about twice the error of one data set. | `known_answer` (every element and per-bias bound from `synth::trace`: each cold approximation's effect, their pair interactions, the RE iteration's stop distance and a rounding floor), `error_sources` (each full-run error against the sum of its sources), `cold::tests::second_pad_method_recovers_a_power_law` (against `synth::pad2_truncated`, the five-point stencils' h^4 and h^6 terms in closed form), `a_wrong_re_moves...`, `re_doubled...`; checks through `listed::hold` | all met; worst error/bound 0.999 (per-bias Cbe), 1.000 (Rsub); e.g. Cbeo 4 % → 0.02487 %, RBI per bias 1 % → 0.040 % to 0.115 %, Co, m, phi 3 % → 1.5e-4 %, 4.5e-5 %, 2.2e-5 %. The cold-step elements' bounds equal their errors by construction (they show only that no other source enters); the second pad method's own closed form is the test there |
+| T10 | Doc figures that differed from the run. | docs/method.md (fixed under issue 6: 30 fit frequencies, 29 mid-points, the grid's end at 281.8 GHz); D15 above | D15 now names the refusal the test makes: configuration 27 °C against SIGNOFF_TEMP 85 |
