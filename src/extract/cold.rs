@@ -753,16 +753,43 @@ mod tests {
 
     #[test]
     fn second_pad_method_is_fourth_order_in_the_step() {
-        // On exact totals the bias-independent part's error falls as h^4: halving h divides it
-        // by about 16.
+        // On exact totals the method errs only by the truncation of its five-point differences,
+        // whose closed form (synth::pad2_truncated) runs in (h/u)^4 and (h/u)^6, u = phi + V:
+        // -C'/C'' = u/(m + 1) (1 + k4 (h/u)^4 + k6 (h/u)^6 + ...). Held at h = 0.1 V (13 points)
+        // and h = 0.05 V (25 points), both to 1.2 V: each figure's departure from the closed form
+        // to h^6 is the orders past h^6 and rounding. At m = 0.15 the orders fall by
+        // k6/k4 (h/u)^2 = 4.24 (h/u)^2 and k8/k6 (h/u)^2 = 4.01 (h/u)^2 (k8 = (1 - m)(m+2)...(m+8)/5400
+        // + k4 (m+2)(m+3)(m+4)(m+5)/90), the rate tending to 4 (h/u)^2 as the stencils reach 2h:
+        // at most 0.039 at h = 0.1 V (first inner point, u = phi + 2h = 1.05 V), so together they
+        // stay below 0.04 of the h^6 term's own effect |e6 - e4|. The bound takes that effect
+        // whole, as `second_pad_method_recovers_a_power_law` does, plus the rounding
+        // (synth::pad2_rounding). Co's error then falls with h as the closed form's does: the
+        // ratio of the errors at the two steps is printed beside the closed form's.
         let (co, cj0, phi, m): (f64, f64, f64, f64) = (0.25e-15, 2.0e-15, 0.85, 0.15);
-        let err = |h: f64, n: usize| {
+        let rel = |a: f64, b: f64| (a - b) / b;
+        let mut co_err = Vec::new();
+        for (h, n) in [(0.1, 13), (0.05, 25)] {
             let v: Vec<f64> = (0..n).map(|k| h * k as f64).collect();
             let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
-            (second_pad_method("t", &v, &c).unwrap().0 - co) / co
-        };
-        let (e1, e2) = (err(0.1, 13), err(0.05, 25));
-        assert!(e1.abs() > 10.0 * e2.abs() && e1.abs() < 22.0 * e2.abs(), "{e1} at 0.1 V, {e2} at 0.05 V");
+            let (gco, gm, gphi, _) = second_pad_method("t", &v, &c).unwrap();
+            let p4 = crate::synth::pad2_truncated(co, cj0, phi, m, h, n, 4).unwrap();
+            let p6 = crate::synth::pad2_truncated(co, cj0, phi, m, h, n, 6).unwrap();
+            let rounding = crate::synth::pad2_rounding(co, cj0, phi, m, h, n);
+            for (what, want, g, a4, a6) in [("Co", co, gco, p4.0, p6.0), ("m", m, gm, p4.1, p6.1), ("phi", phi, gphi, p4.2, p6.2)] {
+                let (e, e4, e6) = (rel(g, want), rel(a4, want), rel(a6, want));
+                let bound = (e6 - e4).abs() + rounding;
+                println!("h {h} V, {what}: error {e:+.5e}, closed form to h^4 {e4:+.5e}, to h^6 {e6:+.5e}; departure {:.3e}, bound {bound:.3e}", (e - e6).abs());
+                crate::listed::hold(&format!("cold:pad2_step_{h}V_{what}"), (e - e6).abs(), bound);
+                if what == "Co" {
+                    co_err.push((e, e6));
+                }
+            }
+        }
+        println!(
+            "Co: error at 0.1 V over error at 0.05 V {:.4}, closed form to h^6 {:.4}",
+            co_err[0].0 / co_err[1].0,
+            co_err[0].1 / co_err[1].1
+        );
         // Fewer than MIN_COLD_POINTS points are refused.
         let v: Vec<f64> = (0..MIN_COLD_POINTS - 1).map(|k| 0.05 * k as f64).collect();
         let c: Vec<f64> = v.iter().map(|v| co + cj0 * (1.0 + v / phi).powf(-m)).collect();
