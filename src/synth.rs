@@ -1351,20 +1351,34 @@ mod tests {
         }
     }
 
-    /// The steps after the cold step, run from the draw's own cold state, give what extract_all
-    /// gave (they differ only by the pads: exact in `tail`, extracted in extract_all).
+    /// The steps after the cold step, run from the draw's own cold state on the points
+    /// de-embedded with the pads extract_all found, give what extract_all gave to the last bit:
+    /// `tail` makes the same calls on the same inputs in the same order (first RE, the RE
+    /// iteration, which sets the cold resistances and inductances afresh at every RE it tries
+    /// from the fields `cold::prepare` set, the 1/Ic lines, the peel and the substrate branch
+    /// at every hot point, rising current), and f64 arithmetic with no threads is
+    /// deterministic, so there is no rounding between the two to bound. (`trace` runs `tail` on
+    /// the exact pads instead; the pads' own error, within their rounding bound, enters there
+    /// as part of the run with no source in.)
     #[test]
     fn tail_repeats_extract_all() {
         let s = draw(1, 1).remove(0);
         let d = s.data().unwrap();
         let x = s.extract(&d).unwrap();
-        let (p0, hot) = deembedded(&s, &d);
-        let f = tail(x.cold.clone(), &p0, &hot, [s.cpbe, s.cpbc, s.cpce], s.temp_c).unwrap().found;
-        let g = found([x.pads.cpbe, x.pads.cpbc, x.pads.cpce], &x.cold, &x.outer, &x.re_lines, &x.hot);
-        let all = |f: &Found| f.scalars.iter().chain(f.per_bias.iter().flatten()).copied().collect::<Vec<f64>>();
-        for (a, b) in all(&f).iter().zip(all(&g)) {
-            assert!(((a - b) / b).abs() < 1e-9, "{a} against {b}");
-        }
+        let pads = [x.pads.cpbe, x.pads.cpbc, x.pads.cpce];
+        let de = |p: &Point| {
+            let mut q = p.clone();
+            for (f, y) in q.freqs.iter().zip(q.y3.iter_mut()) {
+                *y = crate::twoport::deembed_y3(y, &pad_y2(pads[0], pads[1], pads[2], crate::extract::omega(*f)));
+            }
+            q
+        };
+        let (p0, hot): (Point, Vec<Point>) = (de(&d.cold[0]), d.hot.iter().map(de).collect());
+        let f = tail(x.cold.clone(), &p0, &hot, pads, s.temp_c).unwrap().found;
+        let g = found(pads, &x.cold, &x.outer, &x.re_lines, &x.hot);
+        let all = |f: &Found| f.scalars.iter().chain(f.per_bias.iter().flatten()).map(|v| v.to_bits()).collect::<Vec<u64>>();
+        assert_eq!(f.per_bias.len(), g.per_bias.len());
+        assert_eq!(all(&f), all(&g));
     }
 
     #[test]
