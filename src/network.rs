@@ -332,6 +332,16 @@ impl Mna {
         f: f64,
         rhs: &[Vec<(Idx, Complex64)>],
     ) -> Result<DMatrix<Complex64>, NetworkError> {
+        self.solve_kept(f, rhs).map(|s| s.x)
+    }
+
+    /// `solve`, keeping the factors, the condition figure, the equilibrated system's 1-norm and
+    /// the column scales (`y3_solve_figures`).
+    fn solve_kept(
+        &self,
+        f: f64,
+        rhs: &[Vec<(Idx, Complex64)>],
+    ) -> Result<Solved, NetworkError> {
         let n = self.size();
         let (mut a, nz) = self.matrix_nz();
         let singular = |rcond: f64| NetworkError::Singular { f, rcond };
@@ -384,8 +394,19 @@ impl Mna {
         if x.iter().any(|v| !v.re.is_finite() || !v.im.is_finite()) {
             return Err(singular(rcond));
         }
-        Ok(x)
+        Ok(Solved { x, lu, rcond, norm1, cs })
     }
+}
+
+/// A nodal solve with what it was made from: the solution (unscaled), the factors of the
+/// equilibrated system, the reciprocal condition figure it passed on, that system's 1-norm and
+/// the column scales (unknown i of the equilibrated system is x_i / cs_i).
+struct Solved {
+    x: DMatrix<Complex64>,
+    lu: Lu,
+    rcond: f64,
+    norm1: f64,
+    cs: Vec<f64>,
 }
 
 impl Mna {
@@ -711,6 +732,22 @@ impl Lu {
         u * l
     }
 
+    /// `||L||_1` (unit diagonal included) and `||U||_1`: their product bounds `|| |L| |U| ||_1`.
+    fn norm1_l_u(&self) -> (f64, f64) {
+        let n = self.n;
+        let mut l = vec![1.0f64; n];
+        let mut u: Vec<f64> = self.diag.iter().map(modulus).collect();
+        for i in 0..n {
+            for (j, v) in self.l.row(i) {
+                l[*j] += modulus(v);
+            }
+            for (j, v) in self.u.row(i) {
+                u[*j] += modulus(v);
+            }
+        }
+        (l.iter().cloned().fold(0.0, f64::max), u.iter().cloned().fold(0.0, f64::max))
+    }
+
     /// `||A^-1||_1` from every column of the inverse.
     fn inv_norm1_exact(&self) -> f64 {
         let n = self.n;
@@ -789,6 +826,51 @@ fn y3_with(el: &Elements, f: f64, substrate: bool) -> Result<Matrix3<Complex64>,
 /// driven with 1 V and the other two at E; Y[(j, k)] is the current into terminal j.
 pub fn y3(el: &Elements, f: f64) -> Result<Matrix3<Complex64>, NetworkError> {
     y3_with(el, f, true)
+}
+
+/// What the nodal solve behind `y3` gives for a bound on its own rounding.
+#[derive(Debug, Clone)]
+pub struct SolveFigures {
+    /// Unknowns of the nodal system.
+    pub n: usize,
+    /// The reciprocal condition figure (1-norm, equilibrated) the solve passed on: a lower bound
+    /// of the true one from the LU factors, or the true one (`condition_checked`), so 1/rcond
+    /// bounds the equilibrated system's condition number from above.
+    pub rcond: f64,
+    /// `||L||_1 ||U||_1 / ||A||_1` of the equilibrated system A and its factors: at least
+    /// `|| |L| |U| ||_1 / ||A||_1`, the growth in elimination's backward error bound
+    /// `|dA| <= gamma_3n |L| |U|` (Higham, *Accuracy and Stability of Numerical Algorithms*,
+    /// Thm 9.4).
+    pub growth: f64,
+    /// Per entry (j, k) of Y: `||y_k||_1 / |y_jk|`, y_k the equilibrated solution of port k's
+    /// drive and y_jk its component that is Y[(j, k)]. A relative error d of y_k in the 1-norm
+    /// moves Y[(j, k)] by at most d times this, relative.
+    pub spread: Matrix3<f64>,
+}
+
+/// `y3` at frequency f with the figures of its nodal solve (`SolveFigures`).
+pub fn y3_solve_figures(el: &Elements, f: f64) -> Result<(Matrix3<Complex64>, SolveFigures), NetworkError> {
+    check(el)?;
+    check_frequency(f)?;
+    let mut m = stamp(el, f, true);
+    let src = [m.source(Node::B), m.source(Node::C), m.source(Node::S)];
+    let one = Complex64::new(1.0, 0.0);
+    let rhs: Vec<Vec<(Idx, Complex64)>> = src.iter().map(|&k| vec![(Idx::Branch(k), one)]).collect();
+    let s = m.solve_kept(f, &rhs)?;
+    let n = m.size();
+    let col_norm = |k: usize| (0..n).map(|i| modulus(&s.x[(i, k)]) / s.cs[i]).sum::<f64>();
+    let mut y = Matrix3::from_element(Complex64::new(0.0, 0.0));
+    let mut spread = Matrix3::from_element(0.0);
+    for k in 0..3 {
+        let norm = col_norm(k);
+        for j in 0..3 {
+            let i = m.index(Idx::Branch(src[j]));
+            y[(j, k)] = s.x[(i, k)];
+            spread[(j, k)] = norm / (modulus(&s.x[(i, k)]) / s.cs[i]);
+        }
+    }
+    let (l, u) = s.lu.norm1_l_u();
+    Ok((y, SolveFigures { n, rcond: s.rcond, growth: l * u / s.norm1, spread }))
 }
 
 /// `y3` at each frequency, in order; the first refused frequency is the error.
@@ -1552,6 +1634,39 @@ mod tests {
             z[i * n + 2] = c(0.0, 0.0);
         }
         assert!(Lu::new(z, n).is_none());
+    }
+
+    #[test]
+    fn norms_of_the_factors() {
+        // [[1, 2], [3, 4]]: the pivot is 3, L = [[1, 0], [1/3, 1]], U = [[3, 4], [0, 2/3]];
+        // ||L||_1 = 4/3, ||U||_1 = 14/3, each within the roundings that make it: 1/3, 2 - 4/3,
+        // the modulus (a square and a root) and the column sum, 5 at most.
+        let lu = Lu::new(vec![c(1.0, 0.0), c(2.0, 0.0), c(3.0, 0.0), c(4.0, 0.0)], 2).unwrap();
+        let (l, u) = lu.norm1_l_u();
+        let eps = f64::EPSILON / 2.0;
+        assert!((l - 4.0 / 3.0).abs() <= 5.0 * eps * 4.0 / 3.0, "{l}");
+        assert!((u - 14.0 / 3.0).abs() <= 5.0 * eps * 14.0 / 3.0, "{u}");
+    }
+
+    #[test]
+    fn solve_figures_come_with_the_y_of_y3() {
+        let el = synthetic();
+        for f in [1e10, 1e11, 1e12] {
+            let (y, fig) = y3_solve_figures(&el, f).unwrap();
+            assert_eq!(y, y3(&el, f).unwrap(), "f {f:e}");
+            assert_eq!(fig.n, 26);
+            assert!(fig.rcond >= RCOND_MIN && fig.rcond <= 1.0, "{}", fig.rcond);
+            // ||L|| ||U|| >= ||L U|| = ||P A||: the growth is not below 1 but for the factors'
+            // rounding, |L U - P A| <= gamma_3n |L||U| (Higham, Thm 9.4), 3 of it for complex.
+            let g = 3.0 * 78.0 * f64::EPSILON / 2.0;
+            assert!(fig.growth >= 1.0 - g * fig.growth, "{}", fig.growth);
+            // A column's 1-norm holds each of its components: every spread is 1 or more.
+            assert!(fig.spread.iter().all(|s| *s >= 1.0 && s.is_finite()), "{:?}", fig.spread);
+        }
+        // Refused as y3 refuses.
+        assert_eq!(y3_solve_figures(&el, -1.0).unwrap_err().to_string(), y3(&el, -1.0).unwrap_err().to_string());
+        let bad = Elements { rbx: f64::NAN, ..el };
+        assert_eq!(y3_solve_figures(&bad, 1e10).unwrap_err().to_string(), y3(&bad, 1e10).unwrap_err().to_string());
     }
 
     #[test]
