@@ -578,8 +578,40 @@ fn ideality_with_the_junction_heating_with_current() {
     }
 }
 
+/// 2-norm condition number and 2-norm of a square complex matrix.
+fn cond2<const N: usize>(m: &nalgebra::SMatrix<radiohbt_extract::twoport::C64, N, N>) -> (f64, f64) {
+    let sv = nalgebra::DMatrix::from_column_slice(N, N, m.as_slice()).svd(false, false).singular_values;
+    (sv.max() / sv.min(), sv.max())
+}
+
+/// gamma_k = k EPS / (1 - k EPS) (Higham, section 3.1).
+fn gamma(k: f64) -> f64 {
+    k * EPS / (1.0 - k * EPS)
+}
+
+/// The closed form against the nodal model, normwise: |Y closed - Y nodal|_2 / |Y nodal|_2 at four
+/// element sets (cold at 0 V and 1.2 V, hot at the lowest and the top current) and four
+/// frequencies. The bound at each set and frequency is the two computations' rounding:
+/// - The nodal solve (`network::y3_solve_figures`): elimination with partial pivoting of the
+///   equilibrated n x n system has a backward error |dA| <= gamma_3n |L||U| (Higham, Thm 9.4), at
+///   most eps_b = 3 gamma_3n G |A|_1 in the 1-norm, G = |L|_1 |U|_1 / |A|_1 (the figure's
+///   `growth`), the factor 3 for complex products (each errs by up to sqrt(2) gamma_2 where a
+///   real one errs by EPS, Higham, Lemma 3.5). With kappa = 1/rcond (the solve's own figure, an
+///   upper bound of the 1-norm condition number) each drive's equilibrated solution y_k is then
+///   within d = kappa eps_b / (1 - kappa eps_b) of itself, relative, in the 1-norm; the one step
+///   of refinement leaves at most d kappa eps_b + 2 gamma_(n+1) kappa of it (Higham, Thm 12.1),
+///   which is below d. Entry (j, k) of Y is one component of y_k times its column scale, so it
+///   is within d spread_jk |Y_jk|, and |dY|_2 <= |dY|_F <= d |spread o |Y||_F.
+/// - The closed form (`synth::y3_closed`): five inversions (the intrinsic T's 2x2 Z, then the
+///   inner three-port's Y after CP is eliminated, the Z with RBX, RCX and RE, the Y with Cbeo
+///   and Cbco, the Z with the inductances), each within 3 n kappa_i EPS of its result (n = 2 or
+///   3; the solve's bound that `floor_rel` takes, Higham ch. 9), kappa_i the 2-norm condition
+///   number of the matrix inverted, read off the closed form of the network stripped of what
+///   the later stages add; and the four sums between them, one rounding each. Their sum,
+///   relative to |Y|_2.
 #[test]
 fn closed_form_equals_the_nodal_model() {
+    use radiohbt_extract::twoport::{C64, M2};
     let s = set();
     let els = [
         s.cold_elements(0.0),
@@ -587,18 +619,49 @@ fn closed_form_equals_the_nodal_model() {
         s.hot_elements(0, s.ic_lo),
         s.hot_elements(s.n_hot - 1, s.ic_hi),
     ];
-    let mut worst: f64 = 0.0;
-    for el in &els {
+    // (measured, bound) where measured/bound is largest, and the largest measured.
+    let mut worst = (0.0f64, 1.0f64);
+    let mut measured_worst: f64 = 0.0;
+    println!("\n| set | f (Hz) | abs(dY)/abs(Y) | nodal part | closed-form part | rcond | growth |\n|---|---|---|---|---|---|---|");
+    for (i, el) in els.iter().enumerate() {
         for f in [10e9, 95e9, 300e9, 1e12] {
-            let (a, b) = (y3_closed(el, f).unwrap(), y3(el, f).unwrap());
-            for (p, q) in a.iter().zip(b.iter()) {
-                worst = worst.max((p - q).norm() / q.norm());
+            let a = y3_closed(el, f).unwrap();
+            let (b, fig) = radiohbt_extract::network::y3_solve_figures(el, f).unwrap();
+            assert_eq!(b, y3(el, f).unwrap(), "the figures' Y is y3's");
+            let (_, norm) = cond2(&b);
+            let measured = cond2(&(a - b)).1 / norm;
+            // Nodal part.
+            let kappa = 1.0 / fig.rcond;
+            let eps_b = 3.0 * gamma(3.0 * fig.n as f64) * fig.growth;
+            let d = kappa * eps_b / (1.0 - kappa * eps_b);
+            let fro = (0..3).flat_map(|j| (0..3).map(move |k| (j, k))).map(|(j, k)| (fig.spread[(j, k)] * b[(j, k)].norm()).powi(2)).sum::<f64>().sqrt();
+            let nodal = d * fro / norm;
+            // Closed-form part: the stages' matrices, as y3_closed builds them.
+            let w = 2.0 * std::f64::consts::PI * f;
+            let sj = C64::new(0.0, w);
+            let one = C64::new(1.0, 0.0);
+            let ze = el.rej / (one + sj * el.rej * el.cbe);
+            let zbc = one / (sj * el.cbci + el.rbci.map_or(0.0, |r| 1.0 / r));
+            let al = radiohbt_extract::network::alpha(el, f);
+            let z_core = M2::new(el.rbi + ze, ze, ze - al * zbc, el.rci + ze + (one - al) * zbc);
+            let pads0 = Elements { cpbe: 0.0, cpbc: 0.0, cpce: 0.0, ..el.clone() };
+            let l0 = Elements { lb: 0.0, le: 0.0, lc: 0.0, ..pads0.clone() };
+            let c0 = Elements { cbeo: 0.0, cbco: 0.0, ..l0.clone() };
+            let r0 = Elements { rbx: 0.0, rcx: 0.0, re: 0.0, ..c0.clone() };
+            let mut rounding = 4.0 * EPS + 3.0 * 2.0 * cond2(&z_core).0 * EPS;
+            for st in [&r0, &c0, &l0, &pads0] {
+                rounding += 3.0 * 3.0 * cond2(&y3_closed(st, f).unwrap()).0 * EPS;
             }
+            let bound = nodal + rounding;
+            println!("| {i} | {f:.3e} | {measured:.3e} | {nodal:.3e} | {rounding:.3e} | {:.3e} | {:.3} |", fig.rcond, fig.growth);
+            if !(measured / bound <= worst.0 / worst.1) {
+                worst = (measured, bound);
+            }
+            measured_worst = measured_worst.max(measured);
         }
     }
-    println!("\nclosed form against network::y3: worst abs(dY)/abs(Y) {worst:.3e}");
-    // Rounding of two solution orders: measured 9e-14.
-    assert!(worst < 2e-13, "closed form differs from network::y3 by {worst:e}");
+    println!("closed form against network::y3: worst abs(dY)/abs(Y) {measured_worst:.3e}; largest measured/bound {:.3e} of {:.3e}", worst.0 / worst.1, worst.1);
+    hold(&key("closed_form_nodal"), worst.0, worst.1);
 }
 
 /// Pad-free copy of a point's data (the extraction de-embeds; the step functions do not).
