@@ -16,8 +16,12 @@ use serde::Serialize;
 const STEP: &str = "substrate";
 /// The cold Re(Z33 - Z23) line assumes w Rsub Csub at least this over its window: there the
 /// branch's real part Rsub/(1 + (w Rsub Csub)^2) differs from its 1/w^2 asymptote by a 1/w^4
-/// term that moves the line's intercept by 0.27 Ohm for Rsub = 400 Ohm over a window from
-/// w Rsub Csub = 4 to 12.4 (0.11 Ohm from 5), about 1% of the intercept (docs/method.md).
+/// remainder that moves the line's intercept up by 0.27 Ohm for Rsub = 400 Ohm over a window
+/// from w Rsub Csub = 4 to 12.4 (0.11 Ohm from 5), about 1% of the intercept. That remainder is
+/// one of two parts of the line's error, of opposite sign: the rest of the network seen from
+/// port 3 departs from its low-frequency share as w^2 and pulls the intercept down. On the
+/// known-answer set (Rsub Csub 8.1 ps, window from 100 GHz) the remainder gives +0.51 %, the
+/// rest -0.61 %, and the line errs by -0.098 % (docs/method.md, section 3.1).
 pub const MIN_W_TAU: f64 = 4.0;
 /// The cold step chooses its port-3 window by w Rsub Csub >= MIN_W_TAU (1 + TAU_MARGIN) with
 /// Rsub Csub estimated from the cold port 3; this step checks MIN_W_TAU at that window's start
