@@ -879,19 +879,73 @@ fn error_sources() {
     let _ = (PAIRS, floor_pct);
 }
 
+/// A cold point's data with the pads `pads` removed, as extract_all removes them.
+fn deembedded_with(p: &Point, pads: [f64; 3]) -> Point {
+    let mut q = p.clone();
+    for (f, y) in q.freqs.iter().zip(q.y3.iter_mut()) {
+        let yp = radiohbt_extract::twoport::pad_y2(pads[0], pads[1], pads[2], 2.0 * std::f64::consts::PI * f);
+        *y = radiohbt_extract::twoport::deembed_y3(y, &yp);
+    }
+    q
+}
+
+/// The depletion law C(V) = co + cj0 (1 + V/phi)^-m at the volts v.
+fn law(l: (f64, f64, f64, f64), v: &[f64]) -> Vec<f64> {
+    v.iter().map(|&v| l.0 + l.1 * (1.0 + v / l.2).powf(-l.3)).collect()
+}
+
+/// The law's parameters moved by the least-squares fit of `dc` (at the volts v) by the law's
+/// first-order changes in co, cj0, phi and m.
+fn law_moved_by(l: (f64, f64, f64, f64), v: &[f64], dc: &[f64]) -> (f64, f64, f64, f64) {
+    let (_, cj0, phi, m) = l;
+    // Columns scaled to the size of C (1 fF) for the solve.
+    let a = nalgebra::DMatrix::from_fn(v.len(), 4, |i, j| {
+        let x = 1.0 + v[i] / phi;
+        match j {
+            0 => 1e-15,
+            1 => 1e-15 * x.powf(-m),
+            2 => cj0 * m * v[i] / (phi * phi) * x.powf(-m - 1.0),
+            _ => -cj0 * x.ln() * x.powf(-m),
+        }
+    });
+    let t = a.svd(true, true).solve(&nalgebra::DVector::from_column_slice(dc), 0.0).unwrap();
+    (l.0 + 1e-15 * t[0], l.1 + 1e-15 * t[1], l.2 + t[2], l.3 + t[3])
+}
+
 /// The cold bias grid moved (steps 0.5/8 V to 0.5/12 V, each holding the hot VCB, each to
-/// 1.2 V or just below), on this set and on it with the B-E grading at 0.105 (issue 6, item 7):
-/// every cold point takes the same low-frequency window, so the part of Cbeo and Cbco that the
-/// cold totals carry (the second pad method on the data less the method on the exact totals of
-/// the same grid) stays the same from grid to grid. A window whose point count stepped from one
-/// cold bias to the next moved that part by 10% to several times itself (docs/method.md, 3.2).
+/// 1.2 V or just below), on this set and on it with the B-E grading at 0.105 (issue 6, item 7).
+///
+/// First, every grid's totals are those of one low-frequency window, the h = 0.05 V grid's
+/// (the zero-bias point's, in every grid): `cold::totals` over that window on each grid's
+/// points, de-embedded as extract_all de-embeds them, gives the extraction's totals to the last
+/// bit (the same operations on the same data). A window whose point count stepped from one cold
+/// bias to the next put a step into the totals' error, which moved the part of Cbeo the totals
+/// carry by 10 % to several times itself from grid to grid (docs/method.md, 3.2); this keeps it
+/// out.
+///
+/// Then the part of Cbeo and Cbco that the totals carry, P(h) (the second pad method on the data
+/// less the method on the exact totals of the same grid), moves from h = 0.05 V to each other h
+/// by no more than the closed form and the totals' error allow. The totals' error dC splits into
+/// a change of the depletion law, law(L') - law(L) with L' = L + dL, dL fitted to dC on the
+/// h = 0.05 V grid by the law's first-order changes in Co, Cj0, phi and m (the same dL on every
+/// grid), and the rest dR. So P(h) = Pl(h) + Pr(h) + e(h): Pl the method on law(L') less the
+/// method on law(L), Pr the method on the exact totals plus dR less the method on the exact
+/// totals, e their interaction (what is left). On a power law every grid gives the law's own
+/// parameters but for the truncation of the differences, so Pl moves with h only as the closed
+/// form does: synth::pad2_truncated to h^6 at L' less at L, within the change between L' and L
+/// of the h^6 term's own effect (the orders past it fall by 0.04 of it an order, see
+/// cold::tests::second_pad_method_is_fourth_order_in_the_step) and the rounding of both runs
+/// (synth::pad2_rounding). dR is what no law holds, sampled by each grid's two lines over its
+/// own points: it moves P by at most its part on either grid, |Pr(h)| + |Pr(0.05)|, and the
+/// interaction by |e(h)| + |e(0.05)|. The bound is the sum.
 #[test]
 fn moving_the_cold_grid_makes_no_element_jump() {
+    let pc = |a: f64, b: f64| 100.0 * (a - b) / b;
     for m_e in [set().m_e, 0.105] {
-        let mut parts: Vec<(f64, f64, f64)> = Vec::new();
         println!("\nB-E grading {m_e}: error % against the cold step h");
         println!("| h (V) | points | Cbeo | Cbeo, totals' part | Cbco | Cbco, totals' part | RBX | RCI | RCX | RBP | LE |");
         println!("|---|---|---|---|---|---|---|---|---|---|---|");
+        let mut grids: Vec<(f64, Set, Data, Extraction)> = Vec::new();
         for k in [8, 9, 10, 11, 12] {
             let h = 0.5 / k as f64;
             let n = (1.2 / h + 1e-9).floor() as usize + 1;
@@ -899,28 +953,76 @@ fn moving_the_cold_grid_makes_no_element_jump() {
             let d = s.data().unwrap();
             let x = s.extract(&d).unwrap_or_else(|e| panic!("h = {h}: {e}"));
             let v = s.cold_volts();
-            let ebe: Vec<f64> = v.iter().map(|&v| s.cbeo + s.cbe_dep(v)).collect();
-            let ebc: Vec<f64> = v.iter().map(|&v| s.cbco + s.cbc_dep(v)).collect();
-            let (obe, ..) = cold::second_pad_method("C_BE", &v, &ebe).unwrap();
-            let (obc, ..) = cold::second_pad_method("C_BC", &v, &ebc).unwrap();
-            let pc = |a: f64, b: f64| 100.0 * (a - b) / b;
-            let (pe, pb) = (pc(x.cold.cbeo, s.cbeo) - pc(obe, s.cbeo), pc(x.cold.cbco, s.cbco) - pc(obc, s.cbco));
+            let (obe, ..) = cold::second_pad_method("C_BE", &v, &law((s.cbeo, s.cje0, s.phi_e, s.m_e), &v)).unwrap();
+            let (obc, ..) = cold::second_pad_method("C_BC", &v, &law((s.cbco, s.cjc0, s.phi_c, s.m_c), &v)).unwrap();
             println!(
-                "| {h:.4} | {n} | {:+.4e} | {pe:+.4e} | {:+.4e} | {pb:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} |",
+                "| {h:.4} | {n} | {:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} | {:+.4e} |",
                 pc(x.cold.cbeo, s.cbeo),
+                pc(x.cold.cbeo, s.cbeo) - pc(obe, s.cbeo),
                 pc(x.cold.cbco, s.cbco),
+                pc(x.cold.cbco, s.cbco) - pc(obc, s.cbco),
                 pc(x.outer.rbx, s.rbx),
                 pc(x.outer.rci, s.rci),
                 pc(x.outer.rcx, s.rcx),
                 pc(x.outer.rbp, s.rbp),
                 pc(x.outer.le, s.le)
             );
-            parts.push((h, pe, pb));
+            grids.push((h, s, d, x));
         }
-        let (_, e0, b0) = *parts.iter().find(|p| (p.0 - 0.05).abs() < 1e-12).unwrap();
-        for &(h, pe, pb) in &parts {
-            assert!((pe - e0).abs() <= 0.1 * e0.abs(), "m {m_e}, h {h}: Cbeo's totals part {pe}% against {e0}% at h = 0.05");
-            assert!((pb - b0).abs() <= 0.1 * b0.abs(), "m {m_e}, h {h}: Cbco's totals part {pb}% against {b0}% at h = 0.05");
+        // One window for every grid: the h = 0.05 V grid's.
+        let r = grids.iter().position(|g| (g.0 - 0.05).abs() < 1e-12).unwrap();
+        let (_, s0, d0, x0) = &grids[r];
+        let pads0 = [x0.pads.cpbe, x0.pads.cpbc, x0.pads.cpce];
+        let cold0: Vec<Point> = d0.cold.iter().map(|p| deembedded_with(p, pads0)).collect();
+        let idx0 = cold::cold_window(&cold0.iter().collect::<Vec<&Point>>()).unwrap();
+        for (h, _, d, x) in &grids {
+            let pads = [x.pads.cpbe, x.pads.cpbc, x.pads.cpce];
+            let (be, bc): (Vec<f64>, Vec<f64>) = d.cold.iter().map(|p| cold::totals(&deembedded_with(p, pads), &idx0).unwrap()).unzip();
+            let bits = |v: &[f64]| v.iter().map(|x| x.to_bits()).collect::<Vec<u64>>();
+            assert_eq!(bits(&be), bits(&x.cold.cbe_tot), "m {m_e}, h {h}: C_BE totals are not those of the h = 0.05 V window");
+            assert_eq!(bits(&bc), bits(&x.cold.cbc_tot), "m {m_e}, h {h}: C_BC totals are not those of the h = 0.05 V window");
+        }
+
+        // The totals' part and its split, per junction and grid.
+        println!("\n| junction | h (V) | totals' part % | law's part % | its closed form % | rest's part % | interaction % | move from h = 0.05 V % | bound % |");
+        println!("|---|---|---|---|---|---|---|---|---|");
+        for jn in ["B-E", "B-C"] {
+            let lw = |s: &Set| if jn == "B-E" { (s.cbeo, s.cje0, s.phi_e, s.m_e) } else { (s.cbco, s.cjc0, s.phi_c, s.m_c) };
+            let tot = |x: &Extraction| if jn == "B-E" { x.cold.cbe_tot.clone() } else { x.cold.cbc_tot.clone() };
+            let l = lw(s0);
+            let v0 = s0.cold_volts();
+            let dc0: Vec<f64> = tot(x0).iter().zip(law(l, &v0)).map(|(a, b)| a - b).collect();
+            let l1 = law_moved_by(l, &v0, &dc0);
+            // Per grid: (P, Pl, closed form of Pl, its departure bound, Pr, e).
+            let mut parts = Vec::new();
+            for (h, s, _, x) in &grids {
+                let (v, n) = (s.cold_volts(), s.cold_n);
+                let method = |c: &[f64]| cold::second_pad_method(jn, &v, c).unwrap().0;
+                let ex = law(l, &v);
+                let m_ex = method(&ex);
+                let p = pc(method(&tot(x)), l.0) - pc(m_ex, l.0);
+                let l1v = law(l1, &v);
+                let pl = pc(method(&l1v), l.0) - pc(m_ex, l.0);
+                // The exact totals plus dR = dC - (law(L') - law(L)) = totals - law(L').
+                let with_rest: Vec<f64> = ex.iter().zip(tot(x)).zip(&l1v).map(|((e, t), a)| e + (t - a)).collect();
+                let pr = pc(method(&with_rest), l.0) - pc(m_ex, l.0);
+                let cf = |q: (f64, f64, f64, f64), o: u32| synth::pad2_truncated(q.0, q.1, q.2, q.3, *h, n, o).unwrap().0;
+                let pl_cf = 100.0 * (cf(l1, 6) - cf(l, 6)) / l.0;
+                let h6 = 100.0 * ((cf(l1, 6) - cf(l1, 4)) - (cf(l, 6) - cf(l, 4))).abs() / l.0;
+                let rounding = 100.0 * (synth::pad2_rounding(l1.0, l1.1, l1.2, l1.3, *h, n) * l1.0 + synth::pad2_rounding(l.0, l.1, l.2, l.3, *h, n) * l.0) / l.0;
+                parts.push((*h, p, pl, pl_cf, h6 + rounding, pr, p - pl - pr));
+            }
+            let q0 = parts[r];
+            for &(h, p, pl, pl_cf, dep, pr, e) in &parts {
+                let moved = (p - q0.1).abs();
+                let bound = (pl_cf - q0.3).abs() + dep + q0.4 + pr.abs() + q0.5.abs() + e.abs() + q0.6.abs();
+                println!("| {jn} | {h:.4} | {p:+.5e} | {pl:+.5e} | {pl_cf:+.5e} | {pr:+.4e} | {e:+.2e} | {moved:.3e} | {bound:.3e} |");
+                // The law's part against its closed form, on its own.
+                hold(&key(&format!("grid_law_part_m{m_e}_{jn}_h{h:.4}")), (pl - pl_cf).abs(), dep);
+                if (h - 0.05).abs() > 1e-12 {
+                    hold(&key(&format!("grid_move_m{m_e}_{jn}_h{h:.4}")), moved, bound);
+                }
+            }
         }
     }
 }
