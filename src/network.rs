@@ -842,10 +842,10 @@ pub struct SolveFigures {
     /// `|dA| <= gamma_3n |L| |U|` (Higham, *Accuracy and Stability of Numerical Algorithms*,
     /// Thm 9.4).
     pub growth: f64,
-    /// Per entry (j, k) of Y: `||y_k||_1 / |y_jk|`, y_k the equilibrated solution of port k's
-    /// drive and y_jk its component that is Y[(j, k)]. A relative error d of y_k in the 1-norm
-    /// moves Y[(j, k)] by at most d times this, relative.
-    pub spread: Matrix3<f64>,
+    /// Per entry (j, k) of Y: `cs_j ||y_k||_1`, y_k the equilibrated solution of port k's drive
+    /// and cs_j the column scale of its component that is Y[(j, k)] (Y[(j, k)] = cs_j y_jk). A
+    /// relative error d of y_k in the 1-norm moves Y[(j, k)] by at most d times this.
+    pub scale: Matrix3<f64>,
 }
 
 /// `y3` at frequency f with the figures of its nodal solve (`SolveFigures`).
@@ -860,17 +860,17 @@ pub fn y3_solve_figures(el: &Elements, f: f64) -> Result<(Matrix3<Complex64>, So
     let n = m.size();
     let col_norm = |k: usize| (0..n).map(|i| modulus(&s.x[(i, k)]) / s.cs[i]).sum::<f64>();
     let mut y = Matrix3::from_element(Complex64::new(0.0, 0.0));
-    let mut spread = Matrix3::from_element(0.0);
+    let mut scale = Matrix3::from_element(0.0);
     for k in 0..3 {
         let norm = col_norm(k);
         for j in 0..3 {
             let i = m.index(Idx::Branch(src[j]));
             y[(j, k)] = s.x[(i, k)];
-            spread[(j, k)] = norm / (modulus(&s.x[(i, k)]) / s.cs[i]);
+            scale[(j, k)] = s.cs[i] * norm;
         }
     }
     let (l, u) = s.lu.norm1_l_u();
-    Ok((y, SolveFigures { n, rcond: s.rcond, growth: l * u / s.norm1, spread }))
+    Ok((y, SolveFigures { n, rcond: s.rcond, growth: l * u / s.norm1, scale }))
 }
 
 /// `y3` at each frequency, in order; the first refused frequency is the error.
@@ -1271,23 +1271,36 @@ mod tests {
         // at B1, 60*240/400 = 36 at B2, 100*240/400 = 60 at C1. With ze = re + RE = 70:
         // Z11 = 30 + 15 + 36 + 70 = 151, Z12 = Z21 = 36 + 70 = 106, Z22 = 55 + 60 + 36 + 70 = 221,
         // det = 151*221 - 106^2 = 22135. S sees Rsub into S1, which has no other path: row 3 is 0.
-        let y = y3(&resistive(), 1e9).unwrap();
-        let d = 22135.0;
+        // Each entry within the solve's rounding (`solve_rounding`) and the one rounding of the
+        // quotient here; row and column 3 within the solve's rounding of 0.
+        let (y, fig) = y3_solve_figures(&resistive(), 1e9).unwrap();
+        let r = solve_rounding(&fig);
+        let d: f64 = 22135.0;
         let want = [[221.0 / d, -106.0 / d], [-106.0 / d, 151.0 / d]];
+        let eps = f64::EPSILON / 2.0;
         for j in 0..2 {
             for k in 0..2 {
-                assert!(
-                    rel(y[(j, k)], c(want[j][k], 0.0)) < 1e-13,
-                    "Y{}{} = {}",
-                    j + 1,
-                    k + 1,
-                    y[(j, k)]
-                );
+                let bound = r * fig.scale[(j, k)] + eps * want[j][k].abs();
+                assert!((y[(j, k)] - c(want[j][k], 0.0)).norm() <= bound, "Y{}{} = {} against {}, bound {bound:e}", j + 1, k + 1, y[(j, k)], want[j][k]);
             }
         }
         for k in 0..3 {
-            assert!(y[(2, k)].norm() < 1e-18 && y[(k, 2)].norm() < 1e-18);
+            assert!(y[(2, k)].norm() <= r * fig.scale[(2, k)] && y[(k, 2)].norm() <= r * fig.scale[(k, 2)], "{y}");
         }
+    }
+
+    /// The nodal solve's rounding, relative, of each drive's equilibrated solution in the
+    /// 1-norm (tests/known_answer.rs, `closed_form_equals_the_nodal_model`): elimination's
+    /// backward error gamma_3n |L||U| (Higham, Thm 9.4), 3 of it for complex products, at most
+    /// eps_b = 3 gamma_3n growth of ||A||_1; forward kappa eps_b / (1 - kappa eps_b), kappa =
+    /// 1/rcond, which the refinement step does not raise (Higham, Thm 12.1). Entry (j, k) of Y
+    /// is then within this times scale[(j, k)].
+    fn solve_rounding(fig: &SolveFigures) -> f64 {
+        let u = f64::EPSILON / 2.0;
+        let k3n = 3.0 * fig.n as f64;
+        let eps_b = 3.0 * k3n * u / (1.0 - k3n * u) * fig.growth;
+        let kappa = 1.0 / fig.rcond;
+        kappa * eps_b / (1.0 - kappa * eps_b)
     }
 
     #[test]
@@ -1625,9 +1638,17 @@ mod tests {
         let want: Vec<Complex64> = (0..n).map(|j| c(j as f64 + 1.0, -(j as f64) * 0.5)).collect();
         let mut b = matvec(&a, n, &want);
         lu.solve(&mut b);
-        for (x, w) in b.iter().zip(&want) {
-            assert!((x - w).norm() < 1e-12, "{x} against {w}");
-        }
+        // Within the solve's rounding (`solve_rounding`, here without equilibration) and that
+        // of b = A x, which is a backward error of gamma_n |A| |x| (3 of it for complex).
+        let u = f64::EPSILON / 2.0;
+        let g = |k: f64| k * u / (1.0 - k * u);
+        let norm_a = norm1_dense(&a, n);
+        let (l1, u1) = lu.norm1_l_u();
+        let kappa = norm_a * lu.inv_norm1_exact();
+        let eps_b = 3.0 * g(3.0 * n as f64) * l1 * u1 / norm_a + 3.0 * g(n as f64);
+        let bound = kappa * eps_b / (1.0 - kappa * eps_b) * want.iter().map(|w| w.norm()).sum::<f64>();
+        let err: f64 = b.iter().zip(&want).map(|(x, w)| (x - w).norm()).sum();
+        assert!(err <= bound, "{err:e} against {bound:e}");
         // A zero column has no pivot.
         let mut z = a.clone();
         for i in 0..n {
@@ -1660,8 +1681,14 @@ mod tests {
             // rounding, |L U - P A| <= gamma_3n |L||U| (Higham, Thm 9.4), 3 of it for complex.
             let g = 3.0 * 78.0 * f64::EPSILON / 2.0;
             assert!(fig.growth >= 1.0 - g * fig.growth, "{}", fig.growth);
-            // A column's 1-norm holds each of its components: every spread is 1 or more.
-            assert!(fig.spread.iter().all(|s| *s >= 1.0 && s.is_finite()), "{:?}", fig.spread);
+            // A column's 1-norm holds each of its components: every scale is at least its
+            // entry, but for the roundings between them: the modulus's square and root and
+            // the division by cs on the way in, the product with cs on the way out, and the
+            // entry's own modulus; 6 at most (the sum only adds terms that are not negative).
+            let eps = f64::EPSILON / 2.0;
+            for (s, v) in fig.scale.iter().zip(y.iter()) {
+                assert!(s.is_finite() && *s >= v.norm() * (1.0 - 6.0 * eps), "{s:e} against {:e}", v.norm());
+            }
         }
         // Refused as y3 refuses.
         assert_eq!(y3_solve_figures(&el, -1.0).unwrap_err().to_string(), y3(&el, -1.0).unwrap_err().to_string());
@@ -1703,16 +1730,25 @@ mod tests {
         let d_for = |r: f64| 4.0 * r;
         // Just above the bound: solved, on the exact figure (the factors' bound is below it).
         let d = d_for(RCOND_MIN * 1.02);
+        // The figures against their closed forms: d as stored is exact, the pivot 1 + d - 1 = d
+        // too (Sterbenz), and no step cancels (1 + 1/d and 2 + d add terms of one sign), so each
+        // side is within its count of roundings: the inverse's columns (complex divisions, the
+        // moduli's squares and roots, their sums), ||A||_1 and the quotient, fewer than 40 here;
+        // the closed form's 3.
+        let within = |a: f64, b: f64| (a / b - 1.0).abs() <= 43.0 * f64::EPSILON / 2.0;
         let (_, r) = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).unwrap();
-        assert!((r / rcond(d) - 1.0).abs() < 1e-6, "{r:e} against {:e}", rcond(d));
+        assert!(within(r, rcond(d)), "{r:e} against {:e}", rcond(d));
         // Just below: refused, with its exact figure.
         let d = d_for(RCOND_MIN * 0.98);
         let r = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).err().unwrap();
-        assert!(r < RCOND_MIN && (r / rcond(d) - 1.0).abs() < 1e-6, "{r:e}");
-        // Well inside: passed on the factors' bound, a figure at or below the true one.
+        assert!(r < RCOND_MIN && within(r, rcond(d)), "{r:e}");
+        // Well inside: passed on the factors' bound, a figure at or below the true one. The
+        // bound: M(U)^-T e gives 1 and 2/d, M(L)^-T e gives 2 and 1, so ||A^-1||_1 <= 4/d and the
+        // figure is d/(4 (2 + d)), (2 + d)/4 of the true one.
         let d = d_for(1e-6);
         let (_, r) = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).unwrap();
-        assert!(r <= rcond(d) && r >= 0.5 * rcond(d), "{r:e} against {:e}", rcond(d));
+        let ds = (1.0 + d) - 1.0;
+        assert!(r <= rcond(d) && within(r, ds / (4.0 * (2.0 + ds))), "{r:e} against {:e}", ds / (4.0 * (2.0 + ds)));
         // d lost in 1 + d: an exact zero pivot, figure 0.
         assert_eq!(factor_checked(m(1e-20), 2, norm1_dense(&m(1e-20), 2)).err(), Some(0.0));
         // A not-a-number entry is refused.

@@ -601,7 +601,7 @@ fn gamma(k: f64) -> f64 {
 ///   within d = kappa eps_b / (1 - kappa eps_b) of itself, relative, in the 1-norm; the one step
 ///   of refinement leaves at most d kappa eps_b + 2 gamma_(n+1) kappa of it (Higham, Thm 12.1),
 ///   which is below d. Entry (j, k) of Y is one component of y_k times its column scale, so it
-///   is within d spread_jk |Y_jk|, and |dY|_2 <= |dY|_F <= d |spread o |Y||_F.
+///   is within d scale_jk, and |dY|_2 <= |dY|_F <= d |scale|_F.
 /// - The closed form (`synth::y3_closed`): five inversions (the intrinsic T's 2x2 Z, then the
 ///   inner three-port's Y after CP is eliminated, the Z with RBX, RCX and RE, the Y with Cbeo
 ///   and Cbco, the Z with the inductances), each within 3 n kappa_i EPS of its result (n = 2 or
@@ -634,8 +634,7 @@ fn closed_form_equals_the_nodal_model() {
             let kappa = 1.0 / fig.rcond;
             let eps_b = 3.0 * gamma(3.0 * fig.n as f64) * fig.growth;
             let d = kappa * eps_b / (1.0 - kappa * eps_b);
-            let fro = (0..3).flat_map(|j| (0..3).map(move |k| (j, k))).map(|(j, k)| (fig.spread[(j, k)] * b[(j, k)].norm()).powi(2)).sum::<f64>().sqrt();
-            let nodal = d * fro / norm;
+            let nodal = d * fig.scale.norm() / norm;
             // Closed-form part: the stages' matrices, as y3_closed builds them.
             let w = 2.0 * std::f64::consts::PI * f;
             let sj = C64::new(0.0, w);
