@@ -690,7 +690,18 @@ mod tests {
             fits: vec![],
         };
         resistances(&mut c, re).unwrap();
-        assert!((c.rbx - rbx).abs() < 1e-9 && (c.rbi0 - rbi).abs() < 1e-9 && (c.rci - rci).abs() < 1e-9);
+        // Rounding: every figure is a sum of products of the inputs, the shares and their
+        // reciprocals, made here and inverted there in fewer than 30 operations along any
+        // path; so within gamma_30 times the sum of its terms in magnitude (Higham, ch. 3):
+        // s_p for RBX + RBI, s_x for RBX, s_p + s_x for RBI, s_c for RCI.
+        let u = f64::EPSILON / 2.0;
+        let g30 = 30.0 * u / (1.0 - 30.0 * u);
+        let s_p = r11 / (ke * ke) + re;
+        let s_x = (ke * (ke - ki).abs() * s_p + r12 + re * ke * ke) / (ke * kx);
+        let s_c = (r22 + rcx * (kx + ki).powi(2) + rbp * kx * kx + (s_p + s_x) * (ke - ki).powi(2) + s_x * (ke - ki - kx).powi(2) + re * ke * ke) / (ki * ki);
+        for (what, got, want, s) in [("RBX", c.rbx, rbx, s_x), ("RBI", c.rbi0, rbi, s_p + s_x), ("RCI", c.rci, rci, s_c)] {
+            assert!((got - want).abs() <= g30 * s, "{what}: {got} against {want}, bound {:e}", g30 * s);
+        }
         // An RE past the cold Re(Z11) share leaves no room for RBX + RBI: refused, never clamped.
         assert!(resistances(&mut c, r11 / (ke * ke) + 1.0).is_err());
     }
