@@ -163,14 +163,16 @@ difference (h = 0.05 V: 400 D). That was the cause: on the known-answer set with
 point or not (the cold step of commit 5d40bb2 on the same data, every grid holding 0.5 V and running
 to 1.2 V or just below). With one window for every cold point the totals' error is smooth in V, and
 the same grids give Cbeo +0.014% to +0.063% for h from 0.025 V to 0.0625 V (+0.33% at 0.1 V, the
-five-point truncation); test `moving_the_cold_grid_makes_no_element_jump` (section 8) holds the part
-the totals carry within 10% of itself over five of these grids.
+five-point truncation); test `moving_the_cold_grid_makes_no_element_jump` (section 8) holds every
+grid's totals to one window to the last bit, and the move of the part the totals carry over five of
+these grids within the closed form of its depletion-law share plus the rest's share on both grids.
 
 The method's own truncation grows as the grading falls too. Three-point differences bias the ratio
 by h^2 (m+2)(m-1)/(12 (phi+V)^2) relative (-5.3e-4 at 0 V for m 0.15, phi 0.85 V, h 0.05 V), which the
 line carries into Co by the (Cj0/Co)/m above: on exact totals Cbeo -0.83% at m 0.15 and -1.32% at
 m 0.105, Cbco -0.44%. Five-point differences are fourth order (test
-`second_pad_method_is_fourth_order_in_the_step`): on exact totals Cbeo +0.014% at m 0.15 and
+`second_pad_method_is_fourth_order_in_the_step`, which holds Co, m and phi at h = 0.1 V and 0.05 V
+to the closed form of section 8, "Where the errors come from"): on exact totals Cbeo +0.014% at m 0.15 and
 +0.021% at m 0.105, Cbco +0.012%. The paper's method is unchanged: the same ratio line and the same
 depletion line, with derivatives of higher order.
 
@@ -437,8 +439,13 @@ The data are computed by the library's generator `radiohbt_extract::synth` (`Set
 `radiohbt-extract synth` draws with (section 10): a closed form of the section-3 network
 (`synth::y3_closed`: intrinsic T as a Z, the extrinsic and substrate branches stamped and CP
 eliminated, series elements in Z, shunt capacitances in Y). The test holds the fixed set and the
-checks. It equals the exact nodal model `network::y3` within 9.2e-14 (worst
-|ΔY|/|Y| over 4 element sets, cold and hot, at 10 GHz, 95 GHz, 300 GHz and 1 THz; bound 2e-13).
+checks. It equals the exact nodal model `network::y3` within 2.2e-15 normwise (worst
+‖ΔY‖₂/‖Y‖₂ over 4 element sets, cold and hot, at 10 GHz, 95 GHz, 300 GHz and 1 THz), against
+bounds of 2.2e-9 to 4.1e-8 derived from the two computations' rounding: the nodal solve's
+(elimination's backward error γ₃ₙ·|L||U| with its 26 unknowns and the growth of its factors, times
+1/rcond, the solve's own condition figure, up to 3070; `network::y3_solve_figures`), which sets
+them, and the closed form's five inversions (3·n·κ·2^-53 each, κ of each matrix inverted; up to
+4.2e-12).
 The closed form is used because `network::y3` costs about 11 ms a call in a debug build, and
 the data take about 1100 calls.
 
@@ -592,7 +599,18 @@ Error in % (B-E grading 0.105):
 
 Every element moves smoothly with h (the five-point truncation, as h⁴), and the totals' part of
 Cbeo and Cbco (the method on the data less the method on the exact totals of the same grid) stays
-within 2 % of itself; the test holds it within 10 %. With a window per cold point that part was
+within 2 % of itself. The test holds every grid's totals to the h = 0.05 V grid's window to the
+last bit (a window per cold point breaks that), and the part's move from h = 0.05 V to a bound
+from its sources: the totals' error splits into a change of the depletion law (fitted on the
+h = 0.05 V grid by the law's first-order changes in Co, Cj0, phi and m, the same on every grid)
+and a rest. On a power law every grid returns the law's parameters but for the truncation, so the
+law's share moves only as the closed form `synth::pad2_truncated` does (Cbeo's share +1.06023e-2 %
+to +1.06029e-2 % over the five grids at grading 0.15, the closed form within its next term and
+rounding); the rest, which no law holds, is what each grid's two lines sample differently (3 % of
+the part for Cbeo at grading 0.15, 11 % at 0.105) and moves the part by at most its share on
+both grids. The bound is the closed form's change, its next term and rounding, the rest's share
+on both grids and their interaction (below 1.2e-7 %); the moves reach 0.091 of it (Cbeo at
+h = 0.0417 V, grading 0.15). With a window per cold point that part was
 -1.08 %, -1.21 %, -1.34 %, -1.20 %, -1.31 % for the known-answer grading (h = 0.05, 0.0625, 0.0556,
 0.0455, 0.0417 V) and +30 %, +25 %, +0.012 %, +0.012 %, +0.012 % with the grading at 0.105 (3.2).
 
@@ -808,7 +826,8 @@ Each approximation source of section 8 ("Where the errors come from") is evaluat
 own data with every other input exact, and carried to the elements by the steps after the cold step
 (`synth::tail`: first RE, the RE iteration, the 1/Ic lines, the peel and the substrate branch at
 every hot point, in the order of `extract_all`; test `tail_repeats_extract_all` holds it to
-extract_all within 1e-9 on a draw's own cold state). The cold state each run starts from is exact
+extract_all to the last bit on a draw's own cold state and the points de-embedded with the pads
+extract_all found). The cold state each run starts from is exact
 (totals from the depletion laws, Cbeo, Cbco, m and phi of the draw, the saturated real parts from
 the relations of 3.1 with the exact shares), with the parts of some sources put in, each as its
 own change to that state (`synth::cold_with`), so that all four together give the draw's own cold
