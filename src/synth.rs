@@ -1266,6 +1266,8 @@ mod tests {
             assert!(r.lo < r.hi && r.lo > 0.0 || r.name.starts_with("Ccs fall"), "{}: [{}, {})", r.name, r.lo, r.hi);
             let v: Vec<f64> = sets.iter().map(|s| (r.get)(s)).collect();
             assert!(v.iter().all(|&x| x >= r.lo && x < r.hi), "{} leaves [{}, {})", r.name, r.lo, r.hi);
+            // Each end's outer 2 %: 2000 uniform draws all miss it with probability
+            // 0.98^2000 < 3e-18, so a range the draws do not fill is the generator's fault.
             let span = r.hi - r.lo;
             assert!(v.iter().any(|&x| x < r.lo + 0.02 * span) && v.iter().any(|&x| x > r.hi - 0.02 * span), "{} does not fill its range", r.name);
         }
@@ -1463,9 +1465,13 @@ mod tests {
             ("RBP", pc(x.outer.rbp, s.rbp)),
             ("RE", pc(x.outer.re, s.re)),
         ];
+        // The table prints `{:+.4e}`: 5 significant digits, so a figure is within half a unit
+        // of its last digit, 0.5 10^(floor(log10 |e|) - 4), of the value, and reading it back
+        // adds one rounding.
+        let half_unit = |e: f64| 0.5 * 10f64.powi(e.abs().log10().floor() as i32 - 4) + f64::EPSILON * e.abs();
         for (n, e) in direct {
             let p = printed(n);
-            assert!((p - e).abs() <= 1e-4 * e.abs(), "{n}: printed {p}, direct {e}");
+            assert!((p - e).abs() <= half_unit(e), "{n}: printed {p}, direct {e}");
         }
         // Per-bias: the worst over the hot points, here Cbe.
         let worst = d
@@ -1475,6 +1481,6 @@ mod tests {
             .map(|(p, syn)| pc(x.hot.iter().find(|h| h.ic == p.ic).unwrap().elements.cbe, syn.cbe))
             .fold(0.0f64, |w, e| if e.abs() > w.abs() { e } else { w });
         let p = printed("Cbe");
-        assert!((p - worst).abs() <= 1e-4 * worst.abs(), "Cbe: printed {p}, direct {worst}");
+        assert!((p - worst).abs() <= half_unit(worst), "Cbe: printed {p}, direct {worst}");
     }
 }
