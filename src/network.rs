@@ -332,6 +332,16 @@ impl Mna {
         f: f64,
         rhs: &[Vec<(Idx, Complex64)>],
     ) -> Result<DMatrix<Complex64>, NetworkError> {
+        self.solve_kept(f, rhs).map(|s| s.x)
+    }
+
+    /// `solve`, keeping the factors, the condition figure, the equilibrated system's 1-norm and
+    /// the column scales (`y3_solve_figures`).
+    fn solve_kept(
+        &self,
+        f: f64,
+        rhs: &[Vec<(Idx, Complex64)>],
+    ) -> Result<Solved, NetworkError> {
         let n = self.size();
         let (mut a, nz) = self.matrix_nz();
         let singular = |rcond: f64| NetworkError::Singular { f, rcond };
@@ -384,8 +394,19 @@ impl Mna {
         if x.iter().any(|v| !v.re.is_finite() || !v.im.is_finite()) {
             return Err(singular(rcond));
         }
-        Ok(x)
+        Ok(Solved { x, lu, rcond, norm1, cs })
     }
+}
+
+/// A nodal solve with what it was made from: the solution (unscaled), the factors of the
+/// equilibrated system, the reciprocal condition figure it passed on, that system's 1-norm and
+/// the column scales (unknown i of the equilibrated system is x_i / cs_i).
+struct Solved {
+    x: DMatrix<Complex64>,
+    lu: Lu,
+    rcond: f64,
+    norm1: f64,
+    cs: Vec<f64>,
 }
 
 impl Mna {
@@ -711,6 +732,22 @@ impl Lu {
         u * l
     }
 
+    /// `||L||_1` (unit diagonal included) and `||U||_1`: their product bounds `|| |L| |U| ||_1`.
+    fn norm1_l_u(&self) -> (f64, f64) {
+        let n = self.n;
+        let mut l = vec![1.0f64; n];
+        let mut u: Vec<f64> = self.diag.iter().map(modulus).collect();
+        for i in 0..n {
+            for (j, v) in self.l.row(i) {
+                l[*j] += modulus(v);
+            }
+            for (j, v) in self.u.row(i) {
+                u[*j] += modulus(v);
+            }
+        }
+        (l.iter().cloned().fold(0.0, f64::max), u.iter().cloned().fold(0.0, f64::max))
+    }
+
     /// `||A^-1||_1` from every column of the inverse.
     fn inv_norm1_exact(&self) -> f64 {
         let n = self.n;
@@ -789,6 +826,51 @@ fn y3_with(el: &Elements, f: f64, substrate: bool) -> Result<Matrix3<Complex64>,
 /// driven with 1 V and the other two at E; Y[(j, k)] is the current into terminal j.
 pub fn y3(el: &Elements, f: f64) -> Result<Matrix3<Complex64>, NetworkError> {
     y3_with(el, f, true)
+}
+
+/// What the nodal solve behind `y3` gives for a bound on its own rounding.
+#[derive(Debug, Clone)]
+pub struct SolveFigures {
+    /// Unknowns of the nodal system.
+    pub n: usize,
+    /// The reciprocal condition figure (1-norm, equilibrated) the solve passed on: a lower bound
+    /// of the true one from the LU factors, or the true one (`condition_checked`), so 1/rcond
+    /// bounds the equilibrated system's condition number from above.
+    pub rcond: f64,
+    /// `||L||_1 ||U||_1 / ||A||_1` of the equilibrated system A and its factors: at least
+    /// `|| |L| |U| ||_1 / ||A||_1`, the growth in elimination's backward error bound
+    /// `|dA| <= gamma_3n |L| |U|` (Higham, *Accuracy and Stability of Numerical Algorithms*,
+    /// Thm 9.4).
+    pub growth: f64,
+    /// Per entry (j, k) of Y: `cs_j ||y_k||_1`, y_k the equilibrated solution of port k's drive
+    /// and cs_j the column scale of its component that is Y[(j, k)] (Y[(j, k)] = cs_j y_jk). A
+    /// relative error d of y_k in the 1-norm moves Y[(j, k)] by at most d times this.
+    pub scale: Matrix3<f64>,
+}
+
+/// `y3` at frequency f with the figures of its nodal solve (`SolveFigures`).
+pub fn y3_solve_figures(el: &Elements, f: f64) -> Result<(Matrix3<Complex64>, SolveFigures), NetworkError> {
+    check(el)?;
+    check_frequency(f)?;
+    let mut m = stamp(el, f, true);
+    let src = [m.source(Node::B), m.source(Node::C), m.source(Node::S)];
+    let one = Complex64::new(1.0, 0.0);
+    let rhs: Vec<Vec<(Idx, Complex64)>> = src.iter().map(|&k| vec![(Idx::Branch(k), one)]).collect();
+    let s = m.solve_kept(f, &rhs)?;
+    let n = m.size();
+    let col_norm = |k: usize| (0..n).map(|i| modulus(&s.x[(i, k)]) / s.cs[i]).sum::<f64>();
+    let mut y = Matrix3::from_element(Complex64::new(0.0, 0.0));
+    let mut scale = Matrix3::from_element(0.0);
+    for k in 0..3 {
+        let norm = col_norm(k);
+        for j in 0..3 {
+            let i = m.index(Idx::Branch(src[j]));
+            y[(j, k)] = s.x[(i, k)];
+            scale[(j, k)] = s.cs[i] * norm;
+        }
+    }
+    let (l, u) = s.lu.norm1_l_u();
+    Ok((y, SolveFigures { n, rcond: s.rcond, growth: l * u / s.norm1, scale }))
 }
 
 /// `y3` at each frequency, in order; the first refused frequency is the error.
@@ -1189,23 +1271,36 @@ mod tests {
         // at B1, 60*240/400 = 36 at B2, 100*240/400 = 60 at C1. With ze = re + RE = 70:
         // Z11 = 30 + 15 + 36 + 70 = 151, Z12 = Z21 = 36 + 70 = 106, Z22 = 55 + 60 + 36 + 70 = 221,
         // det = 151*221 - 106^2 = 22135. S sees Rsub into S1, which has no other path: row 3 is 0.
-        let y = y3(&resistive(), 1e9).unwrap();
-        let d = 22135.0;
+        // Each entry within the solve's rounding (`solve_rounding`) and the one rounding of the
+        // quotient here; row and column 3 within the solve's rounding of 0.
+        let (y, fig) = y3_solve_figures(&resistive(), 1e9).unwrap();
+        let r = solve_rounding(&fig);
+        let d: f64 = 22135.0;
         let want = [[221.0 / d, -106.0 / d], [-106.0 / d, 151.0 / d]];
+        let eps = f64::EPSILON / 2.0;
         for j in 0..2 {
             for k in 0..2 {
-                assert!(
-                    rel(y[(j, k)], c(want[j][k], 0.0)) < 1e-13,
-                    "Y{}{} = {}",
-                    j + 1,
-                    k + 1,
-                    y[(j, k)]
-                );
+                let bound = r * fig.scale[(j, k)] + eps * want[j][k].abs();
+                assert!((y[(j, k)] - c(want[j][k], 0.0)).norm() <= bound, "Y{}{} = {} against {}, bound {bound:e}", j + 1, k + 1, y[(j, k)], want[j][k]);
             }
         }
         for k in 0..3 {
-            assert!(y[(2, k)].norm() < 1e-18 && y[(k, 2)].norm() < 1e-18);
+            assert!(y[(2, k)].norm() <= r * fig.scale[(2, k)] && y[(k, 2)].norm() <= r * fig.scale[(k, 2)], "{y}");
         }
+    }
+
+    /// The nodal solve's rounding, relative, of each drive's equilibrated solution in the
+    /// 1-norm (tests/known_answer.rs, `closed_form_equals_the_nodal_model`): elimination's
+    /// backward error gamma_3n |L||U| (Higham, Thm 9.4), 3 of it for complex products, at most
+    /// eps_b = 3 gamma_3n growth of ||A||_1; forward kappa eps_b / (1 - kappa eps_b), kappa =
+    /// 1/rcond, which the refinement step does not raise (Higham, Thm 12.1). Entry (j, k) of Y
+    /// is then within this times scale[(j, k)].
+    fn solve_rounding(fig: &SolveFigures) -> f64 {
+        let u = f64::EPSILON / 2.0;
+        let k3n = 3.0 * fig.n as f64;
+        let eps_b = 3.0 * k3n * u / (1.0 - k3n * u) * fig.growth;
+        let kappa = 1.0 / fig.rcond;
+        kappa * eps_b / (1.0 - kappa * eps_b)
     }
 
     #[test]
@@ -1543,15 +1638,62 @@ mod tests {
         let want: Vec<Complex64> = (0..n).map(|j| c(j as f64 + 1.0, -(j as f64) * 0.5)).collect();
         let mut b = matvec(&a, n, &want);
         lu.solve(&mut b);
-        for (x, w) in b.iter().zip(&want) {
-            assert!((x - w).norm() < 1e-12, "{x} against {w}");
-        }
+        // Within the solve's rounding (`solve_rounding`, here without equilibration) and that
+        // of b = A x, which is a backward error of gamma_n |A| |x| (3 of it for complex).
+        let u = f64::EPSILON / 2.0;
+        let g = |k: f64| k * u / (1.0 - k * u);
+        let norm_a = norm1_dense(&a, n);
+        let (l1, u1) = lu.norm1_l_u();
+        let kappa = norm_a * lu.inv_norm1_exact();
+        let eps_b = 3.0 * g(3.0 * n as f64) * l1 * u1 / norm_a + 3.0 * g(n as f64);
+        let bound = kappa * eps_b / (1.0 - kappa * eps_b) * want.iter().map(|w| w.norm()).sum::<f64>();
+        let err: f64 = b.iter().zip(&want).map(|(x, w)| (x - w).norm()).sum();
+        assert!(err <= bound, "{err:e} against {bound:e}");
         // A zero column has no pivot.
         let mut z = a.clone();
         for i in 0..n {
             z[i * n + 2] = c(0.0, 0.0);
         }
         assert!(Lu::new(z, n).is_none());
+    }
+
+    #[test]
+    fn norms_of_the_factors() {
+        // [[1, 2], [3, 4]]: the pivot is 3, L = [[1, 0], [1/3, 1]], U = [[3, 4], [0, 2/3]];
+        // ||L||_1 = 4/3, ||U||_1 = 14/3, each within the roundings that make it: 1/3, 2 - 4/3,
+        // the modulus (a square and a root) and the column sum, 5 at most.
+        let lu = Lu::new(vec![c(1.0, 0.0), c(2.0, 0.0), c(3.0, 0.0), c(4.0, 0.0)], 2).unwrap();
+        let (l, u) = lu.norm1_l_u();
+        let eps = f64::EPSILON / 2.0;
+        assert!((l - 4.0 / 3.0).abs() <= 5.0 * eps * 4.0 / 3.0, "{l}");
+        assert!((u - 14.0 / 3.0).abs() <= 5.0 * eps * 14.0 / 3.0, "{u}");
+    }
+
+    #[test]
+    fn solve_figures_come_with_the_y_of_y3() {
+        let el = synthetic();
+        for f in [1e10, 1e11, 1e12] {
+            let (y, fig) = y3_solve_figures(&el, f).unwrap();
+            assert_eq!(y, y3(&el, f).unwrap(), "f {f:e}");
+            assert_eq!(fig.n, 26);
+            assert!(fig.rcond >= RCOND_MIN && fig.rcond <= 1.0, "{}", fig.rcond);
+            // ||L|| ||U|| >= ||L U|| = ||P A||: the growth is not below 1 but for the factors'
+            // rounding, |L U - P A| <= gamma_3n |L||U| (Higham, Thm 9.4), 3 of it for complex.
+            let g = 3.0 * 78.0 * f64::EPSILON / 2.0;
+            assert!(fig.growth >= 1.0 - g * fig.growth, "{}", fig.growth);
+            // A column's 1-norm holds each of its components: every scale is at least its
+            // entry, but for the roundings between them: the modulus's square and root and
+            // the division by cs on the way in, the product with cs on the way out, and the
+            // entry's own modulus; 6 at most (the sum only adds terms that are not negative).
+            let eps = f64::EPSILON / 2.0;
+            for (s, v) in fig.scale.iter().zip(y.iter()) {
+                assert!(s.is_finite() && *s >= v.norm() * (1.0 - 6.0 * eps), "{s:e} against {:e}", v.norm());
+            }
+        }
+        // Refused as y3 refuses.
+        assert_eq!(y3_solve_figures(&el, -1.0).unwrap_err().to_string(), y3(&el, -1.0).unwrap_err().to_string());
+        let bad = Elements { rbx: f64::NAN, ..el };
+        assert_eq!(y3_solve_figures(&bad, 1e10).unwrap_err().to_string(), y3(&bad, 1e10).unwrap_err().to_string());
     }
 
     #[test]
@@ -1588,16 +1730,25 @@ mod tests {
         let d_for = |r: f64| 4.0 * r;
         // Just above the bound: solved, on the exact figure (the factors' bound is below it).
         let d = d_for(RCOND_MIN * 1.02);
+        // The figures against their closed forms: d as stored is exact, the pivot 1 + d - 1 = d
+        // too (Sterbenz), and no step cancels (1 + 1/d and 2 + d add terms of one sign), so each
+        // side is within its count of roundings: the inverse's columns (complex divisions, the
+        // moduli's squares and roots, their sums), ||A||_1 and the quotient, fewer than 40 here;
+        // the closed form's 3.
+        let within = |a: f64, b: f64| (a / b - 1.0).abs() <= 43.0 * f64::EPSILON / 2.0;
         let (_, r) = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).unwrap();
-        assert!((r / rcond(d) - 1.0).abs() < 1e-6, "{r:e} against {:e}", rcond(d));
+        assert!(within(r, rcond(d)), "{r:e} against {:e}", rcond(d));
         // Just below: refused, with its exact figure.
         let d = d_for(RCOND_MIN * 0.98);
         let r = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).err().unwrap();
-        assert!(r < RCOND_MIN && (r / rcond(d) - 1.0).abs() < 1e-6, "{r:e}");
-        // Well inside: passed on the factors' bound, a figure at or below the true one.
+        assert!(r < RCOND_MIN && within(r, rcond(d)), "{r:e}");
+        // Well inside: passed on the factors' bound, a figure at or below the true one. The
+        // bound: M(U)^-T e gives 1 and 2/d, M(L)^-T e gives 2 and 1, so ||A^-1||_1 <= 4/d and the
+        // figure is d/(4 (2 + d)), (2 + d)/4 of the true one.
         let d = d_for(1e-6);
         let (_, r) = factor_checked(m(d), 2, norm1_dense(&m(d), 2)).unwrap();
-        assert!(r <= rcond(d) && r >= 0.5 * rcond(d), "{r:e} against {:e}", rcond(d));
+        let ds = (1.0 + d) - 1.0;
+        assert!(r <= rcond(d) && within(r, ds / (4.0 * (2.0 + ds))), "{r:e} against {:e}", ds / (4.0 * (2.0 + ds)));
         // d lost in 1 + d: an exact zero pivot, figure 0.
         assert_eq!(factor_checked(m(1e-20), 2, norm1_dense(&m(1e-20), 2)).err(), Some(0.0));
         // A not-a-number entry is refused.

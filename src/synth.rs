@@ -1266,6 +1266,8 @@ mod tests {
             assert!(r.lo < r.hi && r.lo > 0.0 || r.name.starts_with("Ccs fall"), "{}: [{}, {})", r.name, r.lo, r.hi);
             let v: Vec<f64> = sets.iter().map(|s| (r.get)(s)).collect();
             assert!(v.iter().all(|&x| x >= r.lo && x < r.hi), "{} leaves [{}, {})", r.name, r.lo, r.hi);
+            // Each end's outer 2 %: 2000 uniform draws all miss it with probability
+            // 0.98^2000 < 3e-18, so a range the draws do not fill is the generator's fault.
             let span = r.hi - r.lo;
             assert!(v.iter().any(|&x| x < r.lo + 0.02 * span) && v.iter().any(|&x| x > r.hi - 0.02 * span), "{} does not fill its range", r.name);
         }
@@ -1351,20 +1353,34 @@ mod tests {
         }
     }
 
-    /// The steps after the cold step, run from the draw's own cold state, give what extract_all
-    /// gave (they differ only by the pads: exact in `tail`, extracted in extract_all).
+    /// The steps after the cold step, run from the draw's own cold state on the points
+    /// de-embedded with the pads extract_all found, give what extract_all gave to the last bit:
+    /// `tail` makes the same calls on the same inputs in the same order (first RE, the RE
+    /// iteration, which sets the cold resistances and inductances afresh at every RE it tries
+    /// from the fields `cold::prepare` set, the 1/Ic lines, the peel and the substrate branch
+    /// at every hot point, rising current), and f64 arithmetic with no threads is
+    /// deterministic, so there is no rounding between the two to bound. (`trace` runs `tail` on
+    /// the exact pads instead; the pads' own error, within their rounding bound, enters there
+    /// as part of the run with no source in.)
     #[test]
     fn tail_repeats_extract_all() {
         let s = draw(1, 1).remove(0);
         let d = s.data().unwrap();
         let x = s.extract(&d).unwrap();
-        let (p0, hot) = deembedded(&s, &d);
-        let f = tail(x.cold.clone(), &p0, &hot, [s.cpbe, s.cpbc, s.cpce], s.temp_c).unwrap().found;
-        let g = found([x.pads.cpbe, x.pads.cpbc, x.pads.cpce], &x.cold, &x.outer, &x.re_lines, &x.hot);
-        let all = |f: &Found| f.scalars.iter().chain(f.per_bias.iter().flatten()).copied().collect::<Vec<f64>>();
-        for (a, b) in all(&f).iter().zip(all(&g)) {
-            assert!(((a - b) / b).abs() < 1e-9, "{a} against {b}");
-        }
+        let pads = [x.pads.cpbe, x.pads.cpbc, x.pads.cpce];
+        let de = |p: &Point| {
+            let mut q = p.clone();
+            for (f, y) in q.freqs.iter().zip(q.y3.iter_mut()) {
+                *y = crate::twoport::deembed_y3(y, &pad_y2(pads[0], pads[1], pads[2], crate::extract::omega(*f)));
+            }
+            q
+        };
+        let (p0, hot): (Point, Vec<Point>) = (de(&d.cold[0]), d.hot.iter().map(de).collect());
+        let f = tail(x.cold.clone(), &p0, &hot, pads, s.temp_c).unwrap().found;
+        let g = found(pads, &x.cold, &x.outer, &x.re_lines, &x.hot);
+        let all = |f: &Found| f.scalars.iter().chain(f.per_bias.iter().flatten()).map(|v| v.to_bits()).collect::<Vec<u64>>();
+        assert_eq!(f.per_bias.len(), g.per_bias.len());
+        assert_eq!(all(&f), all(&g));
     }
 
     #[test]
@@ -1449,9 +1465,13 @@ mod tests {
             ("RBP", pc(x.outer.rbp, s.rbp)),
             ("RE", pc(x.outer.re, s.re)),
         ];
+        // The table prints `{:+.4e}`: 5 significant digits, so a figure is within half a unit
+        // of its last digit, 0.5 10^(floor(log10 |e|) - 4), of the value, and reading it back
+        // adds one rounding.
+        let half_unit = |e: f64| 0.5 * 10f64.powi(e.abs().log10().floor() as i32 - 4) + f64::EPSILON * e.abs();
         for (n, e) in direct {
             let p = printed(n);
-            assert!((p - e).abs() <= 1e-4 * e.abs(), "{n}: printed {p}, direct {e}");
+            assert!((p - e).abs() <= half_unit(e), "{n}: printed {p}, direct {e}");
         }
         // Per-bias: the worst over the hot points, here Cbe.
         let worst = d
@@ -1461,6 +1481,6 @@ mod tests {
             .map(|(p, syn)| pc(x.hot.iter().find(|h| h.ic == p.ic).unwrap().elements.cbe, syn.cbe))
             .fold(0.0f64, |w, e| if e.abs() > w.abs() { e } else { w });
         let p = printed("Cbe");
-        assert!((p - worst).abs() <= 1e-4 * worst.abs(), "Cbe: printed {p}, direct {worst}");
+        assert!((p - worst).abs() <= half_unit(worst), "Cbe: printed {p}, direct {worst}");
     }
 }
