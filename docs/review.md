@@ -96,5 +96,5 @@ Test names are cargo test names; figures are printed by the tests named (`cargo 
 | T6 | `check_all` had no unit test; a configured current with no reference point was left out of z_unseen. | `validate::tests::check_all_compares_fit_currents_off_the_grid_and_unseen_currents_everywhere`, `check_all_refuses_a_configured_current_without_one_reference_point`, `compare_takes_the_worst_of_unequal_errors_per_entry_in_both_orders` | fit currents judged at the off-grid points only (on-grid points carry a 33 % error that would show), unseen at every point; counts and names checked; a current with no reference point, or two, is refused naming it; the on-grid tolerance just inside (0.5e-9) and just past (2e-9) |
 | T7 | Limits with no case just past them. | `cold::tests::the_cold_window_takes_w_r_c_just_at_the_ratio_and_refuses_it_just_past`, `the_cold_window_refuses_garbled_figures`; `substrate::tests::the_substrate_window_takes_a_share_just_at_dominance_and_refuses_one_just_under`, `the_substrate_window_refuses_garbled_input` (MIN_W_TAU at 1.001 and 0.999 of 4); `pads::tests::the_chain_goes_past_a_deembedding_residual_just_under_its_bound_and_stops_just_over_it`; `hot::tests::re_just_below_the_cold_re_z12_passes_and_at_or_just_above_it_stops`, `the_re_iteration_stops_on_a_first_re_just_past_the_cold_re_z12`, `the_re_iteration_converges_at_its_last_step_and_not_one_past`; `report::tests::the_re_iteration_line_names_the_cap_or_the_steps` | LOW_FREQ_RATIO 0.1: 0.0999 and 0.1 kept, 0.1001 refused; DOMINANCE 0.5: 0.5 kept, 0.4995 refused; de-embedding 0.0099 % goes on, 0.0101 % stops; RE = r12 - 1 mOhm passes, r12 and r12 + 1 mOhm stop with re_margin_ohm 0 and -0.001; convergence at steps 49 and 50 counted, at 51 no count. Each stop names its figure and limit; robust_08's stop now names the nearest frequency outside the cold window (15.8 GHz, w·R·C 0.1051) |
 | T8 | "Y21 at the lowest frequency is about gm", asserting only Re Y21 > 0. | `tests/decks.rs` `bench_run` (`y21_against_gm`) | at 20 uA and 10 GHz Re Y21 7.309e-4 S against gm/(1 + gm RE) 7.328e-4 S (RE: the instance's re 28.52 Ohm plus 1.0 Ohm wiring): -0.261 % within the bound 0.518 % derived from the terms the formula leaves out; RE doubled moves the reference 2.1 % |
-| T9 | Bounds set at about twice the error of one data set. | `known_answer` (every element and per-bias bound from `synth::trace`: each cold approximation's effect, their pair interactions, the RE iteration's stop distance and a rounding floor), `error_sources` (each full-run error against the sum of its sources), `cold::tests::second_pad_method_recovers_a_power_law` (against `synth::pad2_truncated`, the five-point stencils' h^4 and h^6 terms in closed form), `a_wrong_re_moves...`, `re_doubled...`; checks through `listed::hold` | all met; worst error/bound 0.999 (per-bias Cbe), 1.000 (Rsub); e.g. Cbeo 4 % → 0.02487 %, RBI per bias 1 % → 0.040 % to 0.115 %, Co, m, phi 3 % → 1.5e-4 %, 4.5e-5 %, 2.2e-5 %. The cold-step elements' bounds equal their errors by construction (they show only that no other source enters); the second pad method's own closed form is the test there |
+| T9 | Bounds set at about twice the error of one data set. | `known_answer` (every element and per-bias bound from `synth::trace`: each cold approximation's effect, their pair interactions, the RE iteration's stop distance and a rounding floor), `error_sources` (each full-run error against the sum of its sources), `cold::tests::second_pad_method_recovers_a_power_law` (against `synth::pad2_truncated`, the five-point stencils' h^4 and h^6 terms in closed form), `a_wrong_re_moves...`, `re_doubled...`; checks through `listed::hold` | all met; worst error/bound 0.999 (per-bias Cbe), 1.000 (Rsub); e.g. Cbeo 4 % → 0.02487 %, RBI per bias 1 % → 0.040 % to 0.115 %, Co, m, phi 3 % → 1.5e-4 %, 4.5e-5 %, 2.2e-5 %. The cold-step elements' bounds equal their errors by construction (they show only that no other source enters); the second pad method's own closed form is the test there. Also derived: `cold::tests::second_pad_method_is_fourth_order_in_the_step` (the errors at h = 0.1 V and 0.05 V against the h^4 and h^6 closed form; Co's error ratio 15.170 against 15.149; was a ratio between 10 and 22), `moving_the_cold_grid_makes_no_element_jump` (every grid's totals from the same window to the last bit; the totals' part of Cbeo and Cbco against the closed form's change, its next term, the rest's share and rounding, largest use 0.091 of the bound; was 10 %), `synth` `tail_repeats_extract_all` (bit for bit; was 1e-9), `closed_form_equals_the_nodal_model` (normwise, within both computations' a-priori rounding: bounds 2.2e-9 to 4.1e-8 against 2.2e-15 measured; was 2e-13, set at twice a measured 9e-14; the a-priori bound is 1e6 to 1e7 times looser than the data), the network's resistor, LU and condition tests and `cold` `resistances_invert_the_cold_relations` (rounding of their operation counts) |
 | T10 | Doc figures that differed from the run. | docs/method.md (fixed under issue 6: 30 fit frequencies, 29 mid-points, the grid's end at 281.8 GHz); D15 above | D15 now names the refusal the test makes: configuration 27 °C against SIGNOFF_TEMP 85 |
