@@ -4,8 +4,9 @@
 //! `wrdata` records that these take, through the project's strict parser (`wrdata.rs`).
 //!
 //! Every function fails by name on input it cannot measure: vectors of unequal length, a scale
-//! that does not rise, a NaN or infinity, a reference point outside the record, a step of zero,
-//! no crossing. Nothing is defaulted.
+//! that does not rise, a NaN or infinity, a reference point outside the record, a step of zero
+//! (or one so small against its DC level that its 50 % value rounds onto one of its ends), no
+//! crossing. Nothing is defaulted.
 //!
 //! Definitions.
 //! - `delay_50`: each waveform is taken relative to its value at `t[0]` (the operating point);
@@ -49,6 +50,10 @@ pub enum MeasureError {
     SettleOutside { t_settle: f64, t0: f64, t1: f64 },
     #[error("delay_50: {which}: a step of zero ({v0:e} V at t[0] and at t_settle = {t_settle:e} s)")]
     ZeroStep { which: &'static str, v0: f64, t_settle: f64 },
+    #[error(
+        "delay_50: {which}: a step of {step:e} V from {v0:e} V is below the resolution of its level: no 50 % value lies strictly between its ends in binary"
+    )]
+    StepUnresolved { which: &'static str, v0: f64, step: f64 },
     #[error(
         "delay_50: {which}: never reaches 50 % of its step ({step:e} V) at a sample before t_settle = {t_settle:e} s{}",
         match last_before { Some((t, v)) => format!(" (last sample before it: {v:e} V of the step at {t:e} s)"), None => String::new() }
@@ -145,6 +150,9 @@ fn crossing(which: &'static str, t: &[f64], v: &[f64], t_settle: f64) -> Result<
     }
     let s = step.signum();
     let half = v[0] + 0.5 * step;
+    if !(s * (half - v[0]) > 0.0 && s * (settled - half) > 0.0) {
+        return Err(MeasureError::StepUnresolved { which, v0: v[0], step });
+    }
     // Samples at or before t_settle: index 0..=last.
     let last = if t[i + 1] <= t_settle { i + 1 } else { i };
     for k in 1..=last {
@@ -160,8 +168,9 @@ fn crossing(which: &'static str, t: &[f64], v: &[f64], t_settle: f64) -> Result<
 
 /// The 50 % delay of a step from `vin` to `vout` on the time record `t` (see the module's
 /// definitions). Fails by name on unequal lengths, fewer than 2 samples, t not strictly rising,
-/// a NaN or infinity, `t_settle` outside (t[0], t[n-1]], a step of zero, and a waveform that has
-/// not reached its 50 % at a sample before `t_settle`.
+/// a NaN or infinity, `t_settle` outside (t[0], t[n-1]], a step of zero or one whose 50 % level
+/// rounds onto one of its ends, and a waveform that has not reached its 50 % at a sample before
+/// `t_settle`.
 pub fn delay_50(t: &[f64], vin: &[f64], vout: &[f64], t_settle: f64) -> Result<Delay> {
     const W: &str = "delay_50";
     if vin.len() != t.len() {
