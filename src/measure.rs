@@ -56,7 +56,7 @@ pub enum MeasureError {
     StepUnresolved { which: &'static str, v0: f64, step: f64 },
     #[error(
         "delay_50: {which}: never reaches 50 % of its step ({step:e} V) at a sample before t_settle = {t_settle:e} s{}",
-        match last_before { Some((t, v)) => format!(" (last sample before it: {v:e} V of the step at {t:e} s)"), None => String::new() }
+        match last_before { Some((t, x)) => format!(" (the last sample before it, at {t:e} s, stands at {x:.6} of the step)"), None => String::new() }
     )]
     Never50 { which: &'static str, step: f64, t_settle: f64, last_before: Option<(f64, f64)> },
     #[error("bandwidth_3db: f_ref = {f_ref:e} Hz lies outside the sweep {f0:e} Hz to {f1:e} Hz")]

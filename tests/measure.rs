@@ -117,6 +117,7 @@ fn delay_never_reaching_fifty_percent_fails_by_name() {
         let e = delay_50(&t, &vin_rise(), &out(x), 12.5).unwrap_err();
         assert!(matches!(e, MeasureError::Never50 { which: "output", .. }), "{e}");
         assert!(e.to_string().contains("output: never reaches 50 %"), "{e}");
+        assert!(e.to_string().contains(&format!("at 1.2e1 s, stands at {:.6} of the step", x / ((x + 1.0) / 2.0))), "{e}");
     }
     // The input read as it starts to rise (t_settle = 4.5, inside its first rising interval,
     // every sample before it at 0) fails alike.
@@ -674,6 +675,10 @@ fn records_with_the_wrong_scale_or_too_few_rows_fail() {
     assert!(matches!(read_tran(&p, "v(in)", "v(out)").unwrap_err(), MeasureError::Scale { want: "time", .. }));
     let p = w("one.dat", " time v(in) v(out) \n 0 0.5 0.25 \n");
     assert!(matches!(read_tran(&p, "v(in)", "v(out)").unwrap_err(), MeasureError::TooFew { n: 1, .. }));
+    let p = w("two.dat", " time v(in) v(out) \n 0 0.5 0.25 \n 1 0.5 0.25 \n");
+    assert_eq!(read_tran(&p, "v(in)", "v(out)").unwrap().t, vec![0.0, 1.0]);
+    let p = w("ac_one.dat", " frequency v(out) v(out) v(in) v(in) \n 1 1 0 1 0 \n");
+    assert!(matches!(read_ac_ratio(&p, "v(out)", "v(in)").unwrap_err(), MeasureError::TooFew { n: 1, .. }));
     let p = w("sweep.dat", " v-sweep v(out) v(out) v(in) v(in) \n 1 1 0 1 0 \n 2 1 0 1 0 \n");
     assert!(matches!(read_ac_ratio(&p, "v(out)", "v(in)").unwrap_err(), MeasureError::Scale { want: "frequency", .. }));
     let p = w("zero.dat", " frequency v(out) v(out) v(in) v(in) \n 1 1 0 1 0 \n 2 1 0 0 0 \n");
