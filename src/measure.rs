@@ -12,12 +12,11 @@
 //! - `delay_50`: each waveform is taken relative to its value at `t[0]` (the operating point);
 //!   its settled change is its value at `t_settle` (linearly interpolated) less that value; its
 //!   50 % crossing is the first time, in the direction of its change, at which it reaches half its
-//!   settled change, linearly interpolated between the two samples that bracket it. The crossing
-//!   must be bracketed by samples at or before `t_settle`: since the value at `t_settle` is the
+//!   settled change, linearly interpolated between the two samples that bracket it. A sample
+//!   strictly before `t_settle` must stand at or past 50 %: since the value at `t_settle` is the
 //!   whole change, a waveform reaches its 50 % by `t_settle` on the interpolant whatever it does,
-//!   so the rule that has teeth is that a sample before `t_settle` already stands at or past 50 %;
-//!   a waveform that passes 50 % only in the interval that holds `t_settle` is read mid-step and
-//!   fails (`Never50`). delay = tout50 - tin50 (negative when the output crosses first).
+//!   so that is the rule with teeth; a waveform that passes 50 % only in the last interval before
+//!   `t_settle` (or the one that holds it) is read mid-step and fails (`Never50`). delay = tout50 - tin50 (negative when the output crosses first).
 //! - `bandwidth_3db`: the gain reference is |H(f_ref)|, with |H| in dB interpolated linearly in
 //!   ln f between the samples around `f_ref`; the -3 dB frequency is the first frequency above
 //!   `f_ref` where |H| falls to reference/sqrt(2), with |H| in dB interpolated linearly in ln f.
@@ -153,8 +152,8 @@ fn crossing(which: &'static str, t: &[f64], v: &[f64], t_settle: f64) -> Result<
     if !(s * (half - v[0]) > 0.0 && s * (settled - half) > 0.0) {
         return Err(MeasureError::StepUnresolved { which, v0: v[0], step });
     }
-    // Samples at or before t_settle: index 0..=last.
-    let last = if t[i + 1] <= t_settle { i + 1 } else { i };
+    // Samples strictly before t_settle: index 0..=last (t[i] <= t_settle, and t_settle > t[0]).
+    let last = if t[i] < t_settle { i } else { i - 1 };
     for k in 1..=last {
         if s * (v[k] - half) >= 0.0 {
             // s * (v[k-1] - half) < 0 here (the first such k; index 0 is 50 % short of it).
@@ -169,8 +168,8 @@ fn crossing(which: &'static str, t: &[f64], v: &[f64], t_settle: f64) -> Result<
 /// The 50 % delay of a step from `vin` to `vout` on the time record `t` (see the module's
 /// definitions). Fails by name on unequal lengths, fewer than 2 samples, t not strictly rising,
 /// a NaN or infinity, `t_settle` outside (t[0], t[n-1]], a step of zero or one whose 50 % level
-/// rounds onto one of its ends, and a waveform that has not reached its 50 % at a sample before
-/// `t_settle`.
+/// rounds onto one of its ends, and a waveform that has not reached its 50 % at a sample strictly
+/// before `t_settle`.
 pub fn delay_50(t: &[f64], vin: &[f64], vout: &[f64], t_settle: f64) -> Result<Delay> {
     const W: &str = "delay_50";
     if vin.len() != t.len() {

@@ -119,6 +119,16 @@ fn delay_never_reaching_fifty_percent_fails_by_name() {
         assert!(e.to_string().contains("output: never reaches 50 %"), "{e}");
         assert!(e.to_string().contains(&format!("at 1.2e1 s, stands at {:.6} of the step", x / ((x + 1.0) / 2.0))), "{e}");
     }
+    // t_settle on a sample, the whole step inside the interval before it (0 at 11, 1 at 12):
+    // no sample strictly before t_settle reaches 50 %.
+    let e = delay_50(&t, &vin_rise(), &out(0.0).iter().enumerate().map(|(k, &v)| if k == 12 { 1.0 } else { v }).collect::<Vec<_>>(), 12.0)
+        .unwrap_err();
+    assert!(matches!(e, MeasureError::Never50 { which: "output", .. }), "{e}");
+    // ... and with the sample at 11 at 1/2, it is reached there.
+    let mut v = out(0.0);
+    v[11] = 0.5;
+    v[12] = 1.0;
+    assert_eq!(delay_50(&t, &vin_rise(), &v, 12.0).unwrap().tout50, 11.0);
     // The input read as it starts to rise (t_settle = 4.5, inside its first rising interval,
     // every sample before it at 0) fails alike.
     let e = delay_50(&t, &vin_rise(), &vout_rise(2), 4.5).unwrap_err();
