@@ -2,7 +2,10 @@
 * (pins c b e s, npn13G2's order) and an AC bench that drives ports B, C and S against E in turn
 * with ideal 1 V sources (plan sections 3 and 8.3). Filled by radiohbt_extract::network
 * (subckt_text, bench_text): names in double braces are holes; element values are written with 17
-* significant digits. A line led by a question-mark guard is written only when its element is
+* significant digits. For playback (bench_lib_text) the block between the two marker lines is
+* replaced by a `.lib FILE SECTION` line that loads one written section of a library, and NAME is
+* that section; the library reader (radiohbt_extract::subckt::read_lib) matches each written
+* section against the block, line by line. A line led by a question-mark guard is written only when its element is
 * present (Rbcx, Rbci: a resistor; tauD: above zero), one led by an exclamation-mark guard only
 * when it is absent.
 *@subckt begin

@@ -22,3 +22,4 @@ pub mod ngspice;
 pub mod runs;
 pub mod synth;
 pub mod listed;
+pub mod subckt;

@@ -939,8 +939,9 @@ fn check_name(name: &str) -> Result<(), NetworkError> {
     }
 }
 
-/// Splits a line into its holes: (name, byte start, byte end) of each `{{name}}`.
-fn holes_of(
+/// Splits a line into its holes: (name, byte start, byte end) of each `{{name}}`; a guard
+/// keeps its `?` or `!` in the name.
+pub(crate) fn holes_of(
     line: &str,
     file: &str,
     lineno: usize,
@@ -1157,6 +1158,82 @@ pub fn fill_bench(
     let mut required = required_elements(el);
     required.extend(["FSTART", "FSTOP", "NPD"].map(String::from));
     fill_lines(&lines, 1, file, &values, &required)
+}
+
+/// The bench part of a template text with the subcircuit block (its marker lines included)
+/// replaced by `.lib "<lib>" <section>`: the written section that `lib` holds, driven as
+/// `fill_bench` drives the subcircuit (`NAME` is the section, which names its subcircuit). The
+/// library's path must be absolute (ngspice runs in a run folder of its own) and hold no double
+/// quote.
+pub fn fill_bench_lib(
+    template: &str,
+    file: &str,
+    lib: &std::path::Path,
+    section: &str,
+    fstart: f64,
+    fstop: f64,
+    per_decade: u32,
+) -> Result<String, NetworkError> {
+    check_name(section)?;
+    let lib_s = lib.display().to_string();
+    if !lib.is_absolute() || lib_s.contains('"') {
+        return Err(NetworkError::Bench(format!(
+            "library path `{lib_s}` must be absolute and hold no double quote"
+        )));
+    }
+    // The bench's own checks of the grid, on any element set: only the text around the
+    // subcircuit is kept.
+    let lines: Vec<&str> = template.lines().collect();
+    let (b, e) = subckt_range(&lines, file)?;
+    if !(fstart.is_finite() && fstart > 0.0) {
+        return Err(NetworkError::Bench(format!(
+            "start frequency {fstart:e} must be above zero"
+        )));
+    }
+    if !(fstop.is_finite() && fstop > fstart) {
+        return Err(NetworkError::Bench(format!(
+            "stop frequency {fstop:e} must be above the start {fstart:e}"
+        )));
+    }
+    if per_decade == 0 {
+        return Err(NetworkError::Bench(
+            "points per decade must be at least 1".into(),
+        ));
+    }
+    let mut values = BTreeMap::new();
+    values.insert("NAME".to_string(), Hole::Text(section.into()));
+    values.insert("FSTART".into(), Hole::Text(format!("{fstart:.16e}")));
+    values.insert("FSTOP".into(), Hole::Text(format!("{fstop:.16e}")));
+    values.insert("NPD".into(), Hole::Text(per_decade.to_string()));
+    let required: BTreeSet<String> = ["NAME", "FSTART", "FSTOP", "NPD"].map(String::from).into();
+    // Lines before the begin marker (b - 1), the call, and lines after the end marker (e).
+    let head = fill_lines(&lines[..b - 1], 1, file, &values, &BTreeSet::new())?;
+    let call = format!(".lib \"{lib_s}\" {section}\n");
+    let tail = fill_lines(&lines[e + 1..], e + 2, file, &values, &required)?;
+    Ok(format!("{head}{call}{tail}"))
+}
+
+/// The subcircuit block of `decks/network.sp.tpl` (between its marker lines), as (line number
+/// from 1, text), and the template's path for messages: what the library reader matches a
+/// written section against.
+pub fn subckt_template() -> Result<(String, Vec<(usize, String)>), NetworkError> {
+    let (text, file) = read_template()?;
+    let lines: Vec<&str> = text.lines().collect();
+    let (b, e) = subckt_range(&lines, &file)?;
+    Ok((file, (b..e).map(|i| (i + 1, lines[i].to_string())).collect()))
+}
+
+/// The bench of `decks/network.sp.tpl` around the written section `section` of the library
+/// file `lib` (`fill_bench_lib`).
+pub fn bench_lib_text(
+    lib: &std::path::Path,
+    section: &str,
+    fstart: f64,
+    fstop: f64,
+    per_decade: u32,
+) -> Result<String, NetworkError> {
+    let (text, file) = read_template()?;
+    fill_bench_lib(&text, &file, lib, section, fstart, fstop, per_decade)
 }
 
 /// The four-pin subcircuit `name` (pins `c b e s`) of `decks/network.sp.tpl`, filled with `el`.

@@ -50,6 +50,9 @@ pub struct Outcome {
     /// with file and line, and the stepping sequences.
     pub solver_warnings: Vec<(String, crate::ngspice::LogScan)>,
     pub out_dir: PathBuf,
+    /// The written library `<config>_<corner>.lib` in `out_dir` with its playback (row
+    /// `playback`); None when no bias point passed (no file is written).
+    pub library: Option<crate::subckt::Library>,
     /// The reference points (target current, data), for the Touchstone files.
     #[serde(skip)]
     pub reference: Vec<(f64, Point)>,
@@ -152,8 +155,16 @@ pub enum Run {
     Stopped { figures: Vec<(String, Option<f64>)>, reason: String },
 }
 
+/// `run_config_as` with the provenance of this process's command line (`Provenance::from_process`).
 pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run> {
+    run_config_as(cfg, ctx, pending, &crate::subckt::Provenance::from_process(&cfg.name))
+}
+
+/// A configuration's run, its library's header naming `provenance` as what generated it.
+pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance: &crate::subckt::Provenance) -> Result<Run> {
     let t0 = std::time::Instant::now();
+    // An earlier run's library goes first: a run that stops leaves none.
+    crate::subckt::clear_library(&out_dir(ctx, cfg), &cfg.name, &cfg.corner.hbt)?;
     let mut timing = Timing { ngspice_seconds: 0.0, total_seconds: 0.0, runs_cached: 0, runs: 0 };
     if let Some(n) = &ctx.netlist {
         check_signoff_netlist(cfg, n)?;
@@ -218,6 +229,25 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run>
         &crate::deck::device_lines(&bench.deck_text)?,
         &crate::deck::device_lines(&reference.deck_text)?,
     );
+    // The library of the written bias points, read back and played back (rows playback).
+    eprintln!("{}: library and playback", cfg.name);
+    let sections = crate::subckt::written_sections(&extraction.hot, &cfg.bias.ic, &checks)
+        .with_context(|| format!("configuration {}: written bias points", cfg.name))?;
+    let library = crate::subckt::write_and_play(cfg, &ctx.root, &out_dir(ctx, cfg), provenance, sections)
+        .with_context(|| format!("configuration {}: library", cfg.name))?;
+    let mut solver_warnings: Vec<(String, crate::ngspice::LogScan)> =
+        [&twin, &open, &bench, &reference].iter().map(|r| (r.kind.clone(), r.log.clone())).collect();
+    if let Some(l) = &library {
+        for p in &l.playback {
+            timing.runs += 1;
+            if p.cached {
+                timing.runs_cached += 1;
+            } else {
+                timing.ngspice_seconds += p.ngspice_seconds;
+            }
+        }
+        solver_warnings.extend(l.logs.iter().cloned());
+    }
     timing.total_seconds = t0.elapsed().as_secs_f64();
     Ok(Run::Done(Box::new(Outcome {
         config: cfg.name.clone(),
@@ -232,8 +262,9 @@ pub fn run_config(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<Run>
         gains,
         bias_steps,
         timing,
-        solver_warnings: [&twin, &open, &bench, &reference].iter().map(|r| (r.kind.clone(), r.log.clone())).collect(),
+        solver_warnings,
         out_dir: out_dir(ctx, cfg),
+        library,
         reference: refs,
         rebuilt,
     })))
@@ -266,6 +297,7 @@ pub fn figures(o: &Outcome) -> Vec<(String, Option<f64>)> {
         ("re_iteration_steps".into(), e.re_iteration.steps.map(|s| s as f64)),
         ("deck_mismatches".into(), Some(o.deck_mismatches as f64)),
         ("z_unseen_worst_err_pct".into(), o.z_unseen),
+        ("playback_worst_err_ppm".into(), playback_figure(o)),
     ];
     // Printed figures with no bound of the specification (some bounded by the project's goals).
     v.push(("deembed_open_residual_pct".into(), e.pads.deembed_open_residual_pct));
@@ -280,6 +312,12 @@ pub fn figures(o: &Outcome) -> Vec<(String, Option<f64>)> {
     v.push(("alpha0_max".into(), o.gains.alpha0_max));
     v.push(("beta_ratio_worst".into(), o.gains.beta_ratio_worst));
     v
+}
+
+/// Row playback: the worst over the written library's sections (ppm); absent when no library
+/// was written.
+pub fn playback_figure(o: &Outcome) -> Option<f64> {
+    o.library.as_ref().and_then(|l| crate::subckt::playback_figure(&l.playback).ok().flatten())
 }
 
 /// The figures of rows alpha0_below_one (`alpha0_max`) and beta_vs_instance
