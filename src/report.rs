@@ -177,8 +177,39 @@ fn report_md(o: &Outcome, written: &[(String, String)]) -> String {
         let _ = writeln!(s, "| {} | {} | {:.3}% | {:.3}% | {:.3}% | {:.3}% | {:.3}% |", c.name, c.points, c.worst_pct[0], c.worst_pct[1], c.worst_pct[2], c.worst_pct[3], c.worst);
     }
     let _ = writeln!(s, "\nRuns: {} of which {} from the cache; ngspice {:.2} s; whole configuration {:.2} s.", o.timing.runs, o.timing.runs_cached, o.timing.ngspice_seconds, o.timing.total_seconds);
+    playback_md(&mut s, o.library.as_ref());
     solver_warnings_md(&mut s, &o.solver_warnings);
     s
+}
+
+/// The section "Library and playback": the written library and, per section, the playback's
+/// worst |dZ|/|Z| in ppm with its entry and frequency (row playback).
+fn playback_md(s: &mut String, lib: Option<&crate::subckt::Library>) {
+    use crate::subckt::PLAYBACK_MAX_PPM;
+    let _ = writeln!(s, "\n## Library and playback (row playback, bound {PLAYBACK_MAX_PPM} ppm)\n");
+    let Some(lib) = lib else {
+        let _ = writeln!(s, "No library written: no bias point passed z_unseen.");
+        return;
+    };
+    let name = lib.path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    let _ = writeln!(
+        s,
+        "`{name}`: {} sections, one per written bias point. ngspice ran each section, loaded from the file, in the three-port bench of decks/network.sp.tpl (b, c, s against e); its Z against the nodal model fed the values read back from the file, at the unseen frequencies (the fit grid's log mid-points) and the grid's two ends.\n",
+        lib.sections.len()
+    );
+    let _ = writeln!(s, "| section | Ic (A) | points | worst (ppm) | entry | f (Hz) |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|");
+    for x in &lib.sections {
+        match lib.playback.iter().find(|p| p.section == x.name) {
+            Some(p) => {
+                let w = &p.worst;
+                let _ = writeln!(s, "| {} | {:e} | {} | {:.3e} | Z{}{} | {:.4e} |", x.name, x.ic, w.points, w.ppm, w.entry.0, w.entry.1, w.f);
+            }
+            None => {
+                let _ = writeln!(s, "| {} | {:e} | none: not played back | | | |", x.name, x.ic);
+            }
+        }
+    }
 }
 
 /// The section "Solver warnings kept": per ngspice run, the count of warnings that the log scan
