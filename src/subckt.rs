@@ -917,12 +917,274 @@ pub fn summary_text(lib: &Library) -> Result<String> {
 mod tests {
     use super::*;
 
+    /// SG13G2-like, every value different; Rbcx and Rbci present, tauD above zero.
+    fn synthetic() -> Elements {
+        Elements {
+            cpbe: 8e-15,
+            cpbc: 3e-15,
+            cpce: 6e-15,
+            lb: 30e-12,
+            le: 15e-12,
+            lc: 25e-12,
+            cbeo: 0.2e-15,
+            cbco: 0.6e-15,
+            rbx: 30.0,
+            re: 31.0,
+            rcx: 55.0,
+            rci: 50.0,
+            rbi: 60.0,
+            cbcx: 0.83e-15,
+            rbcx: Some(7e6),
+            rbp: 22.0,
+            cbci: 0.36e-15,
+            rbci: Some(5e6),
+            rej: 40.0,
+            cbe: 6e-15,
+            alpha0: 0.998_765_432_109_876_5,
+            tau_a: 0.45e-12,
+            tau_d: 0.07e-12,
+            ccs: 1.1e-15,
+            rsub: 400.0,
+            csub: 21.5e-15,
+        }
+    }
+
+    fn header() -> Header {
+        Header {
+            provenance: Provenance { command: "radiohbt-extract run configs/x.toml".into(), config_file: "configs/x.toml".into() },
+            config: "x".into(),
+            corner: "typ".into(),
+            temp: 27.0,
+            kit: "ihp-sg13g2".into(),
+            ngspice: "ngspice-45".into(),
+            fstart: 1e10,
+            fstop: 2.8183829312644538e11,
+        }
+    }
+
+    fn section(ic: f64, el: Elements) -> Section {
+        Section { name: section_name(ic).unwrap(), ic, ic_measured: ic * (1.0 - 1e-5), z_unseen_worst_pct: 0.5, elements: el }
+    }
+
+    /// Three sections: every optional line written; Rbcx and Rbci open with tauD = 0; Rbci
+    /// alone open.
+    fn three() -> Vec<Section> {
+        let a = synthetic();
+        let b = Elements { rbcx: None, rbci: None, tau_d: 0.0, alpha0: 0.997_1, ..synthetic() };
+        let c = Elements { rbci: None, rbx: 35.5, ..synthetic() };
+        vec![section(2e-5, a), section(1.2e-3, b), section(2.5e-3, c)]
+    }
+
+    #[track_caller]
+    fn err(text: &str) -> String {
+        match read_lib(text) {
+            Ok(_) => panic!("read back without error"),
+            Err(e) => format!("{e:#}"),
+        }
+    }
+
     #[test]
     fn section_names_of_the_issue() {
         for (ic, name) in [(1.2e-3, "ic1m2"), (2e-5, "ic20u"), (2.5e-3, "ic2m5"), (1.6e-4, "ic160u"), (1e-3, "ic1m")] {
             assert_eq!(section_name(ic).unwrap(), name, "{ic:e}");
             assert_eq!(section_current(name).unwrap().to_bits(), ic.to_bits(), "{name}");
         }
+    }
+
+    #[test]
+    fn section_names_both_ways() {
+        // Every prefix, one to three digits before the letter, and a long measured current:
+        // each name reads back as exactly the current, bit for bit.
+        let cases = [
+            (1e-15, "ic1f"),
+            (5e-14, "ic50f"),
+            (3.3e-12, "ic3p3"),
+            (4.7e-10, "ic470p"),
+            (1e-9, "ic1n"),
+            (1.23456e-4, "ic123u456"),
+            (0.999, "ic999m"),
+            (1.199972919171899e-3, "ic1m199972919171899"),
+        ];
+        for (ic, name) in cases {
+            assert_eq!(section_name(ic).unwrap(), name, "{ic:e}");
+            assert_eq!(section_current(name).unwrap().to_bits(), ic.to_bits(), "{name}");
+        }
+        // A sweep of currents: the name of each reads back as the same bits.
+        let mut x = 1.0000000000000002e-15;
+        while x < 1.0 {
+            let n = section_name(x).unwrap();
+            assert_eq!(section_current(&n).unwrap().to_bits(), x.to_bits(), "{x:e} {n}");
+            x *= 1.37;
+        }
+    }
+
+    #[test]
+    fn currents_that_no_name_holds_are_refused() {
+        // Not above zero or not finite; just below 1 fA and at 1 A (no prefix letter), while
+        // 1 fA and the greatest current below 1 A are named.
+        for ic in [0.0, -1e-3, f64::NAN, f64::INFINITY, 1.0, 9.999999999999999e-16, 2.0] {
+            assert!(section_name(ic).is_err(), "{ic:e}");
+        }
+        assert_eq!(section_name(1e-15).unwrap(), "ic1f");
+        assert_eq!(section_name(1.0 - f64::EPSILON / 2.0).unwrap(), "ic999m9999999999999");
+        for bad in [
+            "", "ic", "ic1", "icm2", "ic01m", "ic1000u", "ic1m20", "ic1x2", "ib1m2", "ic1m2a", "ic1m-2", "IC1m2", "ic 1m2", "ic1M2",
+        ] {
+            assert!(section_current(bad).is_err(), "{bad:?}");
+        }
+    }
+
+    #[test]
+    fn two_sections_of_one_name_are_refused() {
+        let s = section(1.2e-3, synthetic());
+        let e = lib_text(&header(), &[s.clone(), s.clone()]).unwrap_err().to_string();
+        assert!(e.contains("section ic1m2 stands twice"), "{e}");
+        // A name that is not its current's.
+        let mut w = s.clone();
+        w.name = "ic1m".into();
+        let e = lib_text(&header(), &[w]).unwrap_err().to_string();
+        assert!(e.contains("is named ic1m2"), "{e}");
+        assert!(lib_text(&header(), &[]).is_err());
+    }
+
+    #[test]
+    fn the_file_reads_back_bit_for_bit() {
+        let secs = three();
+        let text = lib_text(&header(), &secs).unwrap();
+        let back = read_lib(&text).unwrap();
+        assert_eq!(back.len(), 3);
+        for (s, (name, el)) in secs.iter().zip(&back) {
+            assert_eq!(&s.name, name);
+            for ((n, a, _), (_, b, _)) in s.elements.named().into_iter().zip(el.named()) {
+                assert_eq!(a.map(f64::to_bits), b.map(f64::to_bits), "{name} {n}");
+            }
+        }
+        assert_eq!(back[1].1.tau_d, 0.0);
+        assert_eq!((back[1].1.rbcx, back[1].1.rbci), (None, None));
+        assert_eq!((back[2].1.rbcx, back[2].1.rbci), (Some(7e6), None));
+    }
+
+    #[test]
+    fn the_header_holds_its_fields() {
+        let text = lib_text(&header(), &three()).unwrap();
+        for want in [
+            "* x_typ.lib: ",
+            "* Generated by `radiohbt-extract run configs/x.toml`",
+            "* Configuration file: configs/x.toml (configuration x).",
+            "* Corner: hbt_typ of the kit's cornerHBT.lib, temperature 27 degC.",
+            "* Kit: ihp-sg13g2.",
+            "* ngspice --version: ngspice-45.",
+            "small-signal AC analysis and small-step transient analysis",
+            "first to its last frequency, 1.0000e10 Hz to 2.8184e11 Hz",
+            "* No DC model:",
+            "* Pins: c b e s, npn13G2's order; s is the device's substrate pin bn.",
+            "* Transport: alpha(w) ie with alpha(w) = alpha0 exp(-j w tauD)/(1 + j w tauA)",
+            "sections with it: ic20u ic2m5.",
+            "* ic1m2        1.2e-3        1.2000e-3             0.500",
+        ] {
+            assert!(text.contains(want), "no `{want}` in\n{text}");
+        }
+        // Every header line is a comment, before the first section.
+        let head: Vec<&str> = text.lines().take_while(|l| !l.starts_with(".lib")).collect();
+        assert!(head.iter().all(|l| l.starts_with('*') || l.is_empty()), "{head:?}");
+    }
+
+    /// The text with line `from` (its first match) replaced by `to`.
+    fn edit(text: &str, from: &str, to: &str) -> String {
+        assert!(text.contains(from), "no `{from}`");
+        text.replacen(from, to, 1)
+    }
+
+    fn line_of<'a>(text: &'a str, start: &str) -> &'a str {
+        text.lines().find(|l| l.starts_with(start)).unwrap_or_else(|| panic!("no line {start}"))
+    }
+
+    #[test]
+    fn a_missing_or_repeated_element_or_value_fails_by_name() {
+        let text = lib_text(&header(), &three()).unwrap();
+        let rbx = line_of(&text, "RBX ");
+        // The line gone.
+        let e = err(&edit(&text, &format!("{rbx}\n"), ""));
+        assert!(e.contains("section ic20u") && e.contains("element RBX is missing"), "{e}");
+        // Its value gone, or not a number, or not finite.
+        let e = err(&edit(&text, rbx, "RBX bd b1"));
+        assert!(e.contains("element RBX: 3 words"), "{e}");
+        let e = err(&edit(&text, rbx, "RBX bd b1 3.0e1x"));
+        assert!(e.contains("element RBX: value of RBX `3.0e1x` is not a number"), "{e}");
+        assert_eq!(read_lib(&edit(&text, rbx, "RBX bd b1 30")).unwrap()[0].1.rbx, 30.0);
+        let e = err(&edit(&text, rbx, "RBX bd b1 30k"));
+        assert!(e.contains("`30k` is not a number"), "{e}");
+        let e = err(&edit(&text, rbx, "RBX bd b1 inf"));
+        assert!(e.contains("is not finite"), "{e}");
+        // Twice.
+        let e = err(&edit(&text, rbx, &format!("{rbx}\n{rbx}")));
+        assert!(e.contains("element RBX stands twice"), "{e}");
+        // A value the network refuses.
+        let e = err(&edit(&text, rbx, "RBX bd b1 -3.0e1"));
+        assert!(e.contains("element RBX: negative"), "{e}");
+        // Half of the delay line's group.
+        let ed = line_of(&text, "Ed ");
+        let e = err(&edit(&text, &format!("{ed}\n"), ""));
+        assert!(e.contains("element Ed is missing but element Td stands"), "{e}");
+        // The delay line's Gt where the delay is absent (section ic1m2, tauD = 0).
+        let at = text.find("\n.lib ic1m2\n").unwrap();
+        let (a, b) = text.split_at(at);
+        let gt = line_of(b, "Gt ");
+        let e = err(&format!("{a}{}", edit(b, gt, &gt.replace(" xa ", " xt "))));
+        assert!(e.contains("section ic1m2") && e.contains("element Gt: word 3 is `xt`, the template's is `xa`"), "{e}");
+    }
+
+    #[test]
+    fn exchanged_nodes_fail_by_element() {
+        let text = lib_text(&header(), &three()).unwrap();
+        // RBX and RE with each other's nodes: RBX is named (it comes first in the template).
+        let (rbx, re) = (line_of(&text, "RBX "), line_of(&text, "RE "));
+        let v = |l: &str| l.split_whitespace().last().unwrap().to_string();
+        let swapped = edit(&edit(&text, rbx, &format!("RBX ed e1 {}", v(rbx))), re, &format!("RE bd b1 {}", v(re)));
+        let e = err(&swapped);
+        assert!(e.contains("section ic20u") && e.contains("element RBX: word 1 is `ed`, the template's is `bd`"), "{e}");
+        // One element's nodes in the other order.
+        let e = err(&edit(&text, rbx, &format!("RBX b1 bd {}", v(rbx))));
+        assert!(e.contains("element RBX: word 1 is `b1`"), "{e}");
+    }
+
+    #[test]
+    fn a_line_the_template_does_not_hold_fails() {
+        let text = lib_text(&header(), &three()).unwrap();
+        let rbx = line_of(&text, "RBX ");
+        let e = err(&edit(&text, rbx, &format!("{rbx}\nRX9 bd b1 1.0")));
+        assert!(e.contains("element RX9: a line the template does not hold"), "{e}");
+        let e = err(&edit(&text, rbx, &format!("{rbx}\n+ 1.0")));
+        assert!(e.contains("`+ 1.0`: a line the template does not hold"), "{e}");
+        let e = err(&edit(&text, rbx, &format!("{rbx}\n.param q=1")));
+        assert!(e.contains("a line the template does not hold"), "{e}");
+        // Outside a section.
+        let e = err(&format!("R1 a b 1\n{text}"));
+        assert!(e.contains("line 1: `R1 a b 1`: a line outside any `.lib` section"), "{e}");
+    }
+
+    #[test]
+    fn sections_open_and_close_by_name() {
+        let text = lib_text(&header(), &three()).unwrap();
+        let e = err(&edit(&text, ".endl ic1m2", ".endl ic1m"));
+        assert!(e.contains("section ic1m2") && e.contains("closes with `.endl ic1m2`"), "{e}");
+        let e = err(&edit(&text, ".endl ic2m5\n", ""));
+        assert!(e.contains("section ic2m5") && e.contains("has no `.endl ic2m5`"), "{e}");
+        let e = err(&edit(&text, ".endl ic20u\n", ""));
+        assert!(e.contains("inside section ic20u"), "{e}");
+        let e = err(&edit(&text, ".subckt ic1m2 c b e s", ".subckt ic1m2 c b e"));
+        assert!(e.contains("section ic1m2") && e.contains("expected `.subckt ic1m2 c b e s`"), "{e}");
+        let e = err(&edit(&text, ".ends ic1m2", ".ends ic20u"));
+        assert!(e.contains("expected `.ends ic1m2`"), "{e}");
+        let e = err(&edit(&text, "\n.lib ic1m2\n", "\n.lib icx\n"));
+        assert!(e.contains("section name `icx`"), "{e}");
+        // A repeated section, and a file with none.
+        let first = &text[text.find("\n.lib ic20u").unwrap() + 1..text.find(".endl ic20u").unwrap() + ".endl ic20u\n".len()];
+        let e = err(&format!("{text}{first}"));
+        assert!(e.contains("section ic20u stands twice"), "{e}");
+        let head: String = text.lines().take_while(|l| !l.starts_with(".lib")).map(|l| format!("{l}\n")).collect();
+        assert!(err(&head).contains("no `.lib` section"));
+        assert!(err("").contains("no `.lib` section"));
     }
 
     #[test]
@@ -940,5 +1202,56 @@ mod tests {
         assert_eq!(playback_points(7), vec![0, 1, 3, 5, 6]);
         assert_eq!(playback_points(1), vec![0]);
         assert!(playback_points(0).is_empty());
+    }
+
+    #[test]
+    fn compare_takes_the_worst_entry_and_point_in_both_orders() {
+        let el = synthetic();
+        let freqs = [1e10, 3e10, 1e11];
+        let exact: Vec<Matrix3<Complex64>> = freqs.iter().map(|&f| network::y3(&el, f).unwrap()).collect();
+        // Exact data: every error is rounding (the model's Y inverted twice, once on each
+        // side, is the same computation): zero.
+        assert_eq!(compare(&freqs, &exact, &[0, 1, 2], &el).unwrap().ppm, 0.0);
+        // Z = Y^-1; a Y scaled by 1/(1 + d) is a Z scaled by 1 + d in every entry: d = 3e-6
+        // at point 1 and 2e-6 at point 2 give 3 ppm at point 1 whichever order the points
+        // stand in (to the rounding of the scaling and the inversions, far below 1e-3 ppm).
+        let mut ys = exact.clone();
+        ys[1] /= Complex64::new(1.0 + 3e-6, 0.0);
+        ys[2] /= Complex64::new(1.0 + 2e-6, 0.0);
+        for idx in [[1, 2], [2, 1]] {
+            let w = compare(&freqs, &ys, &idx, &el).unwrap();
+            assert!((w.ppm - 3.0).abs() < 1e-3 && w.f == 3e10 && w.points == 2, "{w:?}");
+        }
+        // One entry off: its name.
+        let mut zs: Vec<Matrix3<Complex64>> = exact.iter().map(|y| y.try_inverse().unwrap()).collect();
+        zs[0][(2, 1)] *= Complex64::new(1.0 + 5e-6, 0.0);
+        let ys: Vec<Matrix3<Complex64>> = zs.iter().map(|z| z.try_inverse().unwrap()).collect();
+        let w = compare(&freqs, &ys, &[0, 1, 2], &el).unwrap();
+        assert_eq!(w.entry, (3, 2), "{w:?}");
+        assert!((w.ppm - 5.0).abs() < 1e-3, "{w:?}");
+        // Refused: no point, an index off the grid, a singular Y, a NaN.
+        assert!(compare(&freqs, &exact, &[], &el).is_err());
+        assert!(compare(&freqs, &exact, &[3], &el).is_err());
+        let mut sing = exact.clone();
+        sing[0] = Matrix3::from_element(Complex64::new(1.0, 0.0));
+        assert!(compare(&freqs, &sing, &[0], &el).unwrap_err().to_string().contains("singular"));
+        let mut nan = exact.clone();
+        nan[0][(0, 0)] = Complex64::new(f64::NAN, 0.0);
+        assert!(compare(&freqs, &nan, &[0], &el).is_err());
+    }
+
+    #[test]
+    fn the_playback_figure_is_the_worst_section_in_both_orders() {
+        let p = |name: &str, ppm: f64| PlaybackBias {
+            section: name.into(),
+            worst: Worst { ppm, entry: (1, 1), f: 1e10, points: 31 },
+            cached: false,
+            ngspice_seconds: 0.0,
+        };
+        let (a, b) = (p("ic20u", 2e-8), p("ic2m5", 0.7));
+        assert_eq!(playback_figure(&[a.clone(), b.clone()]).unwrap(), Some(0.7));
+        assert_eq!(playback_figure(&[b, a]).unwrap(), Some(0.7));
+        assert_eq!(playback_figure(&[]).unwrap(), None);
+        assert!(playback_figure(&[p("ic1m", f64::NAN)]).is_err());
     }
 }
