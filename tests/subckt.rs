@@ -377,3 +377,24 @@ fn the_examples_are_current() {
         assert_eq!(rest, now, "examples/{file} is not current: run scripts/examples.sh");
     }
 }
+
+/// The README's example deck runs on the committed sample library (its `/path/` the examples
+/// folder), one thread, through the project's runner with its log scan; an emitter follower's
+/// gain into 50 Ohm lies above 0 and at most 1.
+#[test]
+fn the_readme_deck_runs_on_the_sample() {
+    let readme = std::fs::read_to_string(root().join("README.md")).unwrap();
+    let start = readme.find("```spice\n").expect("a spice block in the README") + "```spice\n".len();
+    let deck = &readme[start..start + readme[start..].find("```").unwrap()];
+    assert!(deck.contains(".lib /path/npn13g2_nx1_typ_typ.lib ic1m2\n") && deck.contains("x1 c b e 0 ic1m2\n"), "{deck}");
+    let examples = root().join("examples").display().to_string();
+    let deck = deck
+        .replace("/path/", &format!("{examples}/"))
+        .replace(".end\n", ".control\nset num_threads=1\nrun\nprint vm(e)[0]\n.endc\n.end\n");
+    let run = radiohbt_extract::ngspice::run_fresh(&scratch("readme"), "readme_deck", "readme deck", &deck, &[]).unwrap();
+    let log = std::fs::read_to_string(run.dir.join(radiohbt_extract::ngspice::LOG_FILE)).unwrap();
+    let line = log.lines().find(|l| l.trim_start().starts_with("vm(e)[0] = ")).unwrap_or_else(|| panic!("no gain in\n{log}"));
+    let g: f64 = line.split('=').nth(1).unwrap().trim().parse().unwrap();
+    println!("README deck: |v(e)/v(b)| at 10 GHz = {g}");
+    assert!(g > 0.0 && g <= 1.0, "{g}");
+}

@@ -18,6 +18,42 @@ slope, intercept and residual; the 1/Ic plots; the proof per bias point), a Touc
 written bias point (`bench_*.s2p`, the reference deck; `rebuilt_*.s2p`, the extracted network) and
 `misses.txt` (each bias point that missed, with its measured error and its pending-list key).
 
+## For integrators: the written library
+
+A run writes `build/out/<config>/<corner>/<config>_<corner>.lib`, for the shipped configuration
+`build/out/npn13g2_nx1_typ/typ/npn13g2_nx1_typ_typ.lib`: one library section per bias point that
+passed the unseen-point check, named after its fit current (`ic20u` for 20 uA, `ic1m2` for 1.2 mA,
+`ic2m5` for 2.5 mA; a bias point that missed has no section). Each section holds one subcircuit of
+the same name, pins `c b e s` in npn13G2's order (`s` is the device's substrate pin `bn`): the whole
+extracted network of npn13G2 with its placed wiring, linear R, L, C and controlled sources with 17
+significant digits. Its header says what generated it, from which configuration, corner,
+temperature, kit and ngspice, and each section's worst error against the kit's VBIC netlist at
+unseen frequencies; `<config>_<corner>.md` beside it gives each section's figures, and `report.md`
+the playback of each section (ngspice on the written file against the exact nodal model, row
+`playback`). A committed sample is `examples/npn13g2_nx1_typ_typ.lib` with its short report
+(`bash scripts/examples.sh` regenerates both).
+
+Include one section with `.lib /path/npn13g2_nx1_typ_typ.lib ic1m2` and instance it where the
+device and its wiring stand, for instance as an emitter follower into 50 Ohm:
+
+```spice
+* emitter follower: npn13G2 and its wiring at Ic = 1.2 mA, small signal only
+.lib /path/npn13g2_nx1_typ_typ.lib ic1m2
+x1 c b e 0 ic1m2
+vcc c 0 dc 0
+vin b 0 dc 0 ac 1
+rl e 0 50
+.ac dec 20 10g 300g
+.end
+```
+
+What the network is not: it is no DC model. It is linear and carries no bias, so it sets no
+operating point, its DC pin voltages and currents are not the device's, and it knows nothing of
+large signals or of other currents than its section's. It is for small-signal AC and small-step
+transient analysis about that bias point, proven from the configuration's first to its last
+frequency (10 GHz to 281.8 GHz for the shipped configuration); in a transient, only changes about
+the operating point that the rest of the circuit sets are meaningful.
+
 ## Sign-off
 
 The project needs `signoff`, the machine's tested sign-off command (`signoff help`). Its last line
