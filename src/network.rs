@@ -1960,6 +1960,43 @@ mod tests {
     }
 
     #[test]
+    fn lib_bench_loads_the_section_in_place_of_the_block() {
+        let lib = std::path::Path::new("/abs/dir/x_typ.lib");
+        let text = bench_lib_text(lib, "ic1m2", 1e10, 1e12, 20).unwrap();
+        assert!(text.contains("\n.lib \"/abs/dir/x_typ.lib\" ic1m2\n"), "{text}");
+        assert!(text.contains("\nX1 c b 0 s ic1m2\n"), "{text}");
+        assert!(text.contains("ac dec 20 1.0000000000000000e10 1.0000000000000000e12"), "{text}");
+        // Nothing of the block: no subcircuit, no element, no marker, no hole.
+        for gone in [".subckt", ".ends", "Cpbe", "Gt ", SUBCKT_BEGIN, SUBCKT_END, "{{", "}}"] {
+            assert!(!text.contains(gone), "`{gone}` in\n{text}");
+        }
+        // The rest of the template stands as bench_text writes it.
+        let full = bench_text(&synthetic(), "ic1m2", 1e10, 1e12, 20).unwrap();
+        let after = |t: &str| t[t.find("* bench:").unwrap()..].to_string();
+        assert_eq!(after(&text), after(&full));
+        // Refused: a relative path, a quote in the path, a bad section name, a bad grid.
+        assert!(bench_lib_text(std::path::Path::new("x.lib"), "ic1m2", 1e10, 1e12, 20).is_err());
+        assert!(bench_lib_text(std::path::Path::new("/a\"b/x.lib"), "ic1m2", 1e10, 1e12, 20).is_err());
+        assert!(matches!(bench_lib_text(lib, "1m2", 1e10, 1e12, 20), Err(NetworkError::Name(_))));
+        assert!(bench_lib_text(lib, "ic1m2", 1e12, 1e12, 20).is_err());
+        assert!(bench_lib_text(lib, "ic1m2", 0.0, 1e12, 20).is_err());
+        assert!(bench_lib_text(lib, "ic1m2", 1e10, 1e12, 0).is_err());
+    }
+
+    #[test]
+    fn the_subcircuit_block_is_the_one_subckt_text_fills() {
+        let (file, lines) = subckt_template().unwrap();
+        assert!(file.ends_with(TEMPLATE));
+        assert!(lines.first().unwrap().1.starts_with(".subckt {{NAME}} c b e s"), "{lines:?}");
+        assert!(lines.last().unwrap().1.starts_with(".ends {{NAME}}"), "{lines:?}");
+        let text = std::fs::read_to_string(template_path()).unwrap();
+        let all: Vec<&str> = text.lines().collect();
+        for (n, l) in &lines {
+            assert_eq!(all[n - 1], l, "line {n}");
+        }
+    }
+
+    #[test]
     fn bench_fills_every_hole() {
         let text = bench_text(&synthetic(), "hbt_d", 1e10, 1e12, 20).unwrap();
         assert!(!text.contains("{{"));
