@@ -229,7 +229,7 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
         &crate::deck::device_lines(&bench.deck_text)?,
         &crate::deck::device_lines(&reference.deck_text)?,
     );
-    // The library of the written bias points, read back and played back (rows playback).
+    // The library of the written bias points, read back and played back (row playback).
     eprintln!("{}: library and playback", cfg.name);
     let sections = crate::subckt::written_sections(&extraction.hot, &cfg.bias.ic, &checks)
         .with_context(|| format!("configuration {}: written bias points", cfg.name))?;
