@@ -23,3 +23,4 @@ pub mod runs;
 pub mod synth;
 pub mod listed;
 pub mod measure;
+pub mod subckt;

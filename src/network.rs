@@ -939,8 +939,9 @@ fn check_name(name: &str) -> Result<(), NetworkError> {
     }
 }
 
-/// Splits a line into its holes: (name, byte start, byte end) of each `{{name}}`.
-fn holes_of(
+/// Splits a line into its holes: (name, byte start, byte end) of each `{{name}}`; a guard
+/// keeps its `?` or `!` in the name.
+pub(crate) fn holes_of(
     line: &str,
     file: &str,
     lineno: usize,
@@ -1157,6 +1158,82 @@ pub fn fill_bench(
     let mut required = required_elements(el);
     required.extend(["FSTART", "FSTOP", "NPD"].map(String::from));
     fill_lines(&lines, 1, file, &values, &required)
+}
+
+/// The bench part of a template text with the subcircuit block (its marker lines included)
+/// replaced by `.lib "<lib>" <section>`: the written section that `lib` holds, driven as
+/// `fill_bench` drives the subcircuit (`NAME` is the section, which names its subcircuit). The
+/// library's path must be absolute (ngspice runs in a run folder of its own) and hold no double
+/// quote.
+pub fn fill_bench_lib(
+    template: &str,
+    file: &str,
+    lib: &std::path::Path,
+    section: &str,
+    fstart: f64,
+    fstop: f64,
+    per_decade: u32,
+) -> Result<String, NetworkError> {
+    check_name(section)?;
+    let lib_s = lib.display().to_string();
+    if !lib.is_absolute() || lib_s.contains('"') {
+        return Err(NetworkError::Bench(format!(
+            "library path `{lib_s}` must be absolute and hold no double quote"
+        )));
+    }
+    // The bench's own checks of the grid, on any element set: only the text around the
+    // subcircuit is kept.
+    let lines: Vec<&str> = template.lines().collect();
+    let (b, e) = subckt_range(&lines, file)?;
+    if !(fstart.is_finite() && fstart > 0.0) {
+        return Err(NetworkError::Bench(format!(
+            "start frequency {fstart:e} must be above zero"
+        )));
+    }
+    if !(fstop.is_finite() && fstop > fstart) {
+        return Err(NetworkError::Bench(format!(
+            "stop frequency {fstop:e} must be above the start {fstart:e}"
+        )));
+    }
+    if per_decade == 0 {
+        return Err(NetworkError::Bench(
+            "points per decade must be at least 1".into(),
+        ));
+    }
+    let mut values = BTreeMap::new();
+    values.insert("NAME".to_string(), Hole::Text(section.into()));
+    values.insert("FSTART".into(), Hole::Text(format!("{fstart:.16e}")));
+    values.insert("FSTOP".into(), Hole::Text(format!("{fstop:.16e}")));
+    values.insert("NPD".into(), Hole::Text(per_decade.to_string()));
+    let required: BTreeSet<String> = ["NAME", "FSTART", "FSTOP", "NPD"].map(String::from).into();
+    // Lines before the begin marker (b - 1), the call, and lines after the end marker (e).
+    let head = fill_lines(&lines[..b - 1], 1, file, &values, &BTreeSet::new())?;
+    let call = format!(".lib \"{lib_s}\" {section}\n");
+    let tail = fill_lines(&lines[e + 1..], e + 2, file, &values, &required)?;
+    Ok(format!("{head}{call}{tail}"))
+}
+
+/// The subcircuit block of `decks/network.sp.tpl` (between its marker lines), as (line number
+/// from 1, text), and the template's path for messages: what the library reader matches a
+/// written section against.
+pub fn subckt_template() -> Result<(String, Vec<(usize, String)>), NetworkError> {
+    let (text, file) = read_template()?;
+    let lines: Vec<&str> = text.lines().collect();
+    let (b, e) = subckt_range(&lines, &file)?;
+    Ok((file, (b..e).map(|i| (i + 1, lines[i].to_string())).collect()))
+}
+
+/// The bench of `decks/network.sp.tpl` around the written section `section` of the library
+/// file `lib` (`fill_bench_lib`).
+pub fn bench_lib_text(
+    lib: &std::path::Path,
+    section: &str,
+    fstart: f64,
+    fstop: f64,
+    per_decade: u32,
+) -> Result<String, NetworkError> {
+    let (text, file) = read_template()?;
+    fill_bench_lib(&text, &file, lib, section, fstart, fstop, per_decade)
 }
 
 /// The four-pin subcircuit `name` (pins `c b e s`) of `decks/network.sp.tpl`, filled with `el`.
@@ -1880,6 +1957,43 @@ mod tests {
             assert!(lines.contains_key(inst), "{inst} missing:\n{text}");
         }
         assert!(lines["Gt"].contains(" xt e "), "{}", lines["Gt"]);
+    }
+
+    #[test]
+    fn lib_bench_loads_the_section_in_place_of_the_block() {
+        let lib = std::path::Path::new("/abs/dir/x_typ.lib");
+        let text = bench_lib_text(lib, "ic1m2", 1e10, 1e12, 20).unwrap();
+        assert!(text.contains("\n.lib \"/abs/dir/x_typ.lib\" ic1m2\n"), "{text}");
+        assert!(text.contains("\nX1 c b 0 s ic1m2\n"), "{text}");
+        assert!(text.contains("ac dec 20 1.0000000000000000e10 1.0000000000000000e12"), "{text}");
+        // Nothing of the block: no subcircuit, no element, no marker, no hole.
+        for gone in [".subckt", ".ends", "Cpbe", "Gt ", SUBCKT_BEGIN, SUBCKT_END, "{{", "}}"] {
+            assert!(!text.contains(gone), "`{gone}` in\n{text}");
+        }
+        // The rest of the template stands as bench_text writes it.
+        let full = bench_text(&synthetic(), "ic1m2", 1e10, 1e12, 20).unwrap();
+        let after = |t: &str| t[t.find("* bench:").unwrap()..].to_string();
+        assert_eq!(after(&text), after(&full));
+        // Refused: a relative path, a quote in the path, a bad section name, a bad grid.
+        assert!(bench_lib_text(std::path::Path::new("x.lib"), "ic1m2", 1e10, 1e12, 20).is_err());
+        assert!(bench_lib_text(std::path::Path::new("/a\"b/x.lib"), "ic1m2", 1e10, 1e12, 20).is_err());
+        assert!(matches!(bench_lib_text(lib, "1m2", 1e10, 1e12, 20), Err(NetworkError::Name(_))));
+        assert!(bench_lib_text(lib, "ic1m2", 1e12, 1e12, 20).is_err());
+        assert!(bench_lib_text(lib, "ic1m2", 0.0, 1e12, 20).is_err());
+        assert!(bench_lib_text(lib, "ic1m2", 1e10, 1e12, 0).is_err());
+    }
+
+    #[test]
+    fn the_subcircuit_block_is_the_one_subckt_text_fills() {
+        let (file, lines) = subckt_template().unwrap();
+        assert!(file.ends_with(TEMPLATE));
+        assert!(lines.first().unwrap().1.starts_with(".subckt {{NAME}} c b e s"), "{lines:?}");
+        assert!(lines.last().unwrap().1.starts_with(".ends {{NAME}}"), "{lines:?}");
+        let text = std::fs::read_to_string(template_path()).unwrap();
+        let all: Vec<&str> = text.lines().collect();
+        for (n, l) in &lines {
+            assert_eq!(all[n - 1], l, "line {n}");
+        }
     }
 
     #[test]
