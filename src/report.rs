@@ -5,7 +5,7 @@
 
 use crate::extract::NamedFit;
 use crate::pipeline::Outcome;
-use crate::validate::{Z_UNSEEN_MAX_PCT, miss_key};
+use crate::validate::{BiasCheck, ENTRIES, Z_UNSEEN_MAX_PCT, miss_key};
 use anyhow::{Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -65,13 +65,7 @@ pub fn write_all(o: &Outcome, pending: &[String]) -> Result<()> {
     });
     std::fs::write(dir.join("elements.json"), serde_json::to_string_pretty(&json)?)?;
     // misses.txt
-    let mut m = String::from("# bias point, measured worst |dZ|/|Z| (percent), bound (percent), pending key\n");
-    for c in o.checks.iter().filter(|c| !c.passes()) {
-        let key = miss_key(&o.config, &c.name);
-        let listed = if pending.contains(&key) { "listed" } else { "NOT LISTED" };
-        let _ = writeln!(m, "{}  {:.3}  {Z_UNSEEN_MAX_PCT}  {key} ({listed})", c.name, c.worst);
-    }
-    std::fs::write(dir.join("misses.txt"), m)?;
+    std::fs::write(dir.join("misses.txt"), misses_txt(&o.checks, &o.config, pending))?;
     // Touchstone: the reference deck's two-port (bn on the emitter) and the rebuilt network's,
     // over the reference grid, one pair of files per written bias point. The rebuilt network is
     // the one the proof solved for the bias point's check, at the same frequencies.
@@ -170,14 +164,41 @@ fn report_md(o: &Outcome, written: &[(String, String)]) -> String {
     for (n, a, b, r) in &o.beta {
         let _ = writeln!(s, "{}", gain_row(n, *a, *b, *r));
     }
-    let _ = writeln!(s, "\n## Unseen points (row z_unseen, bound {Z_UNSEEN_MAX_PCT}%)\n");
-    let _ = writeln!(s, "| bias | points | Z11 | Z12 | Z21 | Z22 | worst |");
-    let _ = writeln!(s, "|---|---|---|---|---|---|---|");
-    for c in &o.checks {
-        let _ = writeln!(s, "| {} | {} | {:.3}% | {:.3}% | {:.3}% | {:.3}% | {:.3}% |", c.name, c.points, c.worst_pct[0], c.worst_pct[1], c.worst_pct[2], c.worst_pct[3], c.worst);
-    }
+    s.push_str(&unseen_table(&o.checks));
     let _ = writeln!(s, "\nRuns: {} of which {} from the cache; ngspice {:.2} s; whole configuration {:.2} s.", o.timing.runs, o.timing.runs_cached, o.timing.ngspice_seconds, o.timing.total_seconds);
     solver_warnings_md(&mut s, &o.solver_warnings);
+    s
+}
+
+/// misses.txt: one line per bias point past the z_unseen bound, with its worst error, the entry
+/// that gives it, the bound and its pending key (and whether the list names it).
+fn misses_txt(checks: &[BiasCheck], config: &str, pending: &[String]) -> String {
+    let mut m = String::from("# bias point, measured worst |dZ|/|Z| (percent), its entry, bound (percent), pending key\n");
+    for c in checks.iter().filter(|c| !c.passes()) {
+        let key = miss_key(config, &c.name);
+        let listed = if pending.contains(&key) { "listed" } else { "NOT LISTED" };
+        let _ = writeln!(m, "{}  {:.3}  {}  {Z_UNSEEN_MAX_PCT}  {key} ({listed})", c.name, c.worst, c.worst_entry());
+    }
+    m
+}
+
+/// The section "Unseen points": per checked bias point, the worst error of each entry that
+/// z_unseen judges, the worst of them and its entry.
+fn unseen_table(checks: &[BiasCheck]) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "\n## Unseen points (row z_unseen, bound {Z_UNSEEN_MAX_PCT}%)\n");
+    let _ = writeln!(
+        s,
+        "Worst |Zrebuilt - Zref|/|Zref| per entry: {} of the two-port with bn on the emitter; {} of the three-port (b, c and s against e, the other ports open).\n",
+        ENTRIES[..4].join(", "),
+        ENTRIES[4..].join(", ")
+    );
+    let _ = writeln!(s, "| bias | points | {} | worst | entry |", ENTRIES.join(" | "));
+    let _ = writeln!(s, "|---|---|{}---|---|", "---|".repeat(ENTRIES.len()));
+    for c in checks {
+        let cells: Vec<String> = c.worst_pct.iter().map(|v| format!("{v:.3}%")).collect();
+        let _ = writeln!(s, "| {} | {} | {} | {:.3}% | {} |", c.name, c.points, cells.join(" | "), c.worst, c.worst_entry());
+    }
     s
 }
 
@@ -312,6 +333,46 @@ mod tests {
         assert!(s.contains("- bench: /r/bench/ngspice.log: line 38: `Warning: singular matrix:  check nodes a and b`\n"), "{s}");
         assert!(s.contains("- bench: /r/bench/ngspice.log: line 40: `Warning: Dynamic gmin stepping failed`\n"), "{s}");
         assert_eq!(s.matches("\n- ").count(), 2);
+    }
+
+    fn bias_check(name: &str, worst_pct: [f64; 9]) -> BiasCheck {
+        let worst = worst_pct.iter().cloned().fold(0.0, f64::max);
+        BiasCheck { name: name.into(), ic: 1e-3, unseen_current: name.starts_with("unseen"), hot_label: None, worst_pct, worst, points: 29 }
+    }
+
+    #[test]
+    fn the_unseen_table_has_a_column_per_entry_in_order_and_names_the_worst() {
+        let checks = [
+            bias_check("ic=1e-3", [0.11, 0.12, 0.21, 0.22, 0.13, 0.23, 0.31, 0.32, 0.33]),
+            bias_check("unseen ic=2e-3", [1.1, 1.2, 2.1, 2.2, 6.5, 2.3, 3.1, 3.2, 3.3]),
+        ];
+        let t = unseen_table(&checks);
+        assert!(t.starts_with("\n## Unseen points (row z_unseen, bound 5%)\n"), "{t}");
+        assert!(t.contains("Z11, Z12, Z21, Z22 of the two-port with bn on the emitter; Z13, Z23, Z31, Z32, Z33 of the three-port"), "{t}");
+        assert!(t.contains("| bias | points | Z11 | Z12 | Z21 | Z22 | Z13 | Z23 | Z31 | Z32 | Z33 | worst | entry |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"), "{t}");
+        // Each value in its entry's column; the worst and its entry at the end.
+        assert!(t.contains("| ic=1e-3 | 29 | 0.110% | 0.120% | 0.210% | 0.220% | 0.130% | 0.230% | 0.310% | 0.320% | 0.330% | 0.330% | Z33 |\n"), "{t}");
+        assert!(t.contains("| unseen ic=2e-3 | 29 | 1.100% | 1.200% | 2.100% | 2.200% | 6.500% | 2.300% | 3.100% | 3.200% | 3.300% | 6.500% | Z13 |\n"), "{t}");
+        // Every row has as many cells as the header.
+        for l in t.lines().filter(|l| l.starts_with('|')) {
+            assert_eq!(l.matches('|').count(), 14, "{l}");
+        }
+    }
+
+    #[test]
+    fn misses_txt_names_a_port3_miss_with_its_entry_and_key() {
+        let checks = [
+            bias_check("ic=1e-3", [0.1, 0.1, 0.2, 0.2, 0.1, 0.2, 0.3, 0.3, 5.2]),
+            bias_check("unseen ic=2e-3", [1.0; 9]),
+            bias_check("ic=3e-3", [7.0, 0.1, 0.2, 0.2, 0.1, 0.2, 0.3, 0.3, 0.3]),
+        ];
+        let m = misses_txt(&checks, "c", &[miss_key("c", "ic=3e-3")]);
+        assert_eq!(
+            m,
+            "# bias point, measured worst |dZ|/|Z| (percent), its entry, bound (percent), pending key\n\
+             ic=1e-3  5.200  Z33  5  miss:bias:c/ic=1e-3 (NOT LISTED)\n\
+             ic=3e-3  7.000  Z11  5  miss:bias:c/ic=3e-3 (listed)\n"
+        );
     }
 
     #[test]

@@ -1,18 +1,30 @@
 //! Proof at points the fit never saw (plan section 8.1): Z rebuilt from the extracted elements by
-//! the exact nodal model, against the reference deck's Z, both on the two-port with bn on the
-//! emitter; at the unseen frequencies (the log mid-points of the fit grid) at every fit current,
-//! and at every frequency at the unseen currents, whose elements come from the two neighbouring
-//! fit currents by interpolation in 1/Ic.
+//! the exact nodal model, against the reference deck's Z, on nine entries: the two-port with bn on
+//! the emitter (Z11, Z12, Z21, Z22), and the port-3 entries of the three-port Z with b, c and s
+//! against e (Z13, Z23, Z31, Z32, Z33), since a cell ties s to ground while e moves; at the unseen
+//! frequencies (the log mid-points of the fit grid) at every fit current, and at every frequency
+//! at the unseen currents, whose elements come from the two neighbouring fit currents by
+//! interpolation in 1/Ic.
 
 use crate::elements::Elements;
 use crate::extract::{HotResult, Point};
 use crate::fit::{interp_inv_ic_vec, worst};
-use crate::twoport::{C64, M2, M3, y_to_z, y2_bn_grounded};
+use crate::twoport::{C64, M2, M3, SINGULAR_REL_DET, y_to_z, y2_bn_grounded};
 use serde::Serialize;
 use std::collections::BTreeMap;
 
 /// The accuracy bound of row z_unseen (the specification's), in percent.
 pub const Z_UNSEEN_MAX_PCT: f64 = 5.0;
+
+/// The entries that z_unseen judges, in the order of [`BiasCheck::worst_pct`]: first the
+/// two-port with bn on the emitter (ports b and c against e), then the port-3 entries of the
+/// three-port Z (ports b, c and s against e, every port open but the driven one).
+pub const ENTRIES: [&str; 9] = ["Z11", "Z12", "Z21", "Z22", "Z13", "Z23", "Z31", "Z32", "Z33"];
+
+/// (row, column) of each entry of [`ENTRIES`]: the first four in the bn-grounded two-port's Z,
+/// the last five in the three-port Z.
+const TWO_PORT: [(usize, usize); 4] = [(0, 0), (0, 1), (1, 0), (1, 1)];
+const PORT3: [(usize, usize); 5] = [(0, 2), (1, 2), (2, 0), (2, 1), (2, 2)];
 
 #[derive(Debug, thiserror::Error)]
 pub enum ValidateError {
@@ -32,8 +44,9 @@ pub struct BiasCheck {
     pub unseen_current: bool,
     /// The fit current's extracted elements (label of its HotResult); None at an unseen current.
     pub hot_label: Option<String>,
-    /// Worst |Zrebuilt - Zref| / |Zref| per entry Z11, Z12, Z21, Z22, in percent.
-    pub worst_pct: [f64; 4],
+    /// Worst |Zrebuilt - Zref| / |Zref| per entry of [`ENTRIES`], in percent: Z11, Z12, Z21,
+    /// Z22 of the bn-grounded two-port, then Z13, Z23, Z31, Z32, Z33 of the three-port.
+    pub worst_pct: [f64; 9],
     pub worst: f64,
     pub points: usize,
 }
@@ -42,6 +55,24 @@ impl BiasCheck {
     pub fn passes(&self) -> bool {
         self.worst <= Z_UNSEEN_MAX_PCT
     }
+
+    /// The entry that gives the worst error (the first of equal ones, in the order of
+    /// [`ENTRIES`]).
+    pub fn worst_entry(&self) -> &'static str {
+        ENTRIES[worst_index(&self.worst_pct)]
+    }
+}
+
+/// The index of the greatest value, the first on a tie (a NaN is never the greatest; the
+/// check refuses one before it is stored).
+fn worst_index(v: &[f64; 9]) -> usize {
+    let mut k = 0;
+    for i in 1..v.len() {
+        if v[i] > v[k] {
+            k = i;
+        }
+    }
+    k
 }
 
 /// The pending list's project-own key for a bias point of a configuration that misses.
@@ -125,8 +156,35 @@ fn zgnd_of_y3(y3: &crate::twoport::M3, what: &str) -> Result<M2, ValidateError> 
     y_to_z(&y2_bn_grounded(y3)).map_err(|e| ValidateError::Msg(format!("{what}: {e}")))
 }
 
+/// The three-port Z (b, c and s against e) of a three-port Y, refusing one that is singular
+/// (|det| of Y scaled by its largest entry below twoport::SINGULAR_REL_DET) or holds an entry
+/// that is not finite, naming `what`. Scaled by the largest entry before nalgebra's closed-form
+/// inverse, as twoport's inversions are, so that admittances near 1e-15 S do not underflow.
+fn z3_of_y3(y3: &M3, what: &str) -> Result<M3, ValidateError> {
+    for (k, v) in y3.iter().enumerate() {
+        if !(v.re.is_finite() && v.im.is_finite()) {
+            return err(format!("{what}: three-port Y holds a non-finite entry at row {}, column {} ({v})", k % 3, k / 3));
+        }
+    }
+    let scale = y3.iter().map(|v| v.norm()).fold(0.0_f64, f64::max);
+    let singular = |rel_det: f64| format!("{what}: three-port Y is singular (|det| / max|entry|^3 = {rel_det:e}, limit {SINGULAR_REL_DET:e}); no three-port Z for the port-3 entries");
+    if scale == 0.0 {
+        return err(singular(0.0));
+    }
+    let ms = y3.map(|v| v / scale);
+    let rel_det = ms.determinant().norm();
+    if !rel_det.is_finite() || rel_det < SINGULAR_REL_DET {
+        return err(singular(rel_det));
+    }
+    let inv = ms.try_inverse().ok_or_else(|| ValidateError::Msg(singular(rel_det)))?.map(|v| v / scale);
+    if inv.iter().any(|v| !(v.re.is_finite() && v.im.is_finite())) {
+        return err(format!("{what}: the three-port Z holds an entry that is not finite"));
+    }
+    Ok(inv)
+}
+
 /// Worst error per entry of the rebuilt Z against the reference at the given frequency indices.
-pub fn compare(el: &Elements, r: &Point, idx: &[usize]) -> Result<[f64; 4], ValidateError> {
+pub fn compare(el: &Elements, r: &Point, idx: &[usize]) -> Result<[f64; 9], ValidateError> {
     if idx.is_empty() {
         return err(format!("{}: no frequencies to compare", r.label));
     }
@@ -140,25 +198,28 @@ fn rebuilt_y3(el: &Elements, r: &Point, k: usize) -> Result<M3, ValidateError> {
     crate::network::y3(el, f).map_err(|e| ValidateError::Msg(format!("{}: network at {f} Hz: {e}", r.label)))
 }
 
-/// Worst error per entry of the rebuilt Z against the reference; `yn[m]` is the rebuilt
-/// three-port Y at the reference frequency `idx[m]`.
-fn compare_rebuilt(r: &Point, idx: &[usize], yn: &[M3]) -> Result<[f64; 4], ValidateError> {
+/// Worst error per entry of [`ENTRIES`] of the rebuilt Z against the reference; `yn[m]` is the
+/// rebuilt three-port Y at the reference frequency `idx[m]`.
+fn compare_rebuilt(r: &Point, idx: &[usize], yn: &[M3]) -> Result<[f64; 9], ValidateError> {
     if idx.is_empty() {
         return err(format!("{}: no frequencies to compare", r.label));
     }
     if idx.len() != yn.len() {
         return err(format!("{}: {} rebuilt frequencies against {} to compare", r.label, yn.len(), idx.len()));
     }
-    let mut w = [0.0f64; 4];
+    let mut w = [0.0f64; 9];
     for (&k, yn) in idx.iter().zip(yn) {
         let f = r.freqs[k];
         let zr = zgnd_of_y3(&r.y3[k], &r.label)?;
         let zn = zgnd_of_y3(yn, "rebuilt")?;
-        for (i, (a, b)) in [(0, 0), (0, 1), (1, 0), (1, 1)].iter().enumerate() {
-            let d: C64 = zn[(*a, *b)] - zr[(*a, *b)];
-            let e = 100.0 * d.norm() / zr[(*a, *b)].norm();
+        let zr3 = z3_of_y3(&r.y3[k], &format!("{} at {f} Hz", r.label))?;
+        let zn3 = z3_of_y3(yn, &format!("rebuilt at {f} Hz"))?;
+        let pairs = TWO_PORT.iter().map(|&(a, b)| (zn[(a, b)], zr[(a, b)])).chain(PORT3.iter().map(|&(a, b)| (zn3[(a, b)], zr3[(a, b)])));
+        for (i, (n, rf)) in pairs.enumerate() {
+            let d: C64 = n - rf;
+            let e = 100.0 * d.norm() / rf.norm();
             if !e.is_finite() {
-                return err(format!("{}: error at {f} Hz is not finite", r.label));
+                return err(format!("{}: error of {} at {f} Hz is not finite", r.label, ENTRIES[i]));
             }
             w[i] = w[i].max(e);
         }
@@ -313,7 +374,7 @@ mod tests {
     use crate::extract::HotResult;
 
     fn check(name: &str, worst: f64) -> BiasCheck {
-        BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct: [worst, 0.0, 0.0, 0.0], worst, points: 5 }
+        BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct: [worst, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], worst, points: 5 }
     }
 
     #[test]
@@ -521,50 +582,166 @@ mod tests {
         assert!(e.contains("Rbcx"), "{e}");
     }
 
-    /// The exact network's three-port Y at `f`, its bn-grounded Z entries Z11, Z12, Z21, Z22
-    /// each times (1 + d[i]): the reference then reads 100*|d|/|1 + d| % on entry i.
-    fn perturbed(el: &Elements, f: f64, d: [f64; 4]) -> M3 {
-        let mut y = crate::network::y3(el, f).unwrap();
-        let mut z = y_to_z(&y2_bn_grounded(&y)).unwrap();
-        for (i, (a, b)) in [(0, 0), (0, 1), (1, 0), (1, 1)].into_iter().enumerate() {
-            z[(a, b)] *= C64::from(1.0 + d[i]);
+    /// Permanent of the moduli of a square matrix of order 1 to 3 (rows as slices): the sum of
+    /// the moduli of the terms of its determinant.
+    fn perm_abs(a: &[Vec<C64>]) -> f64 {
+        match a.len() {
+            1 => a[0][0].norm(),
+            n => (0..n).map(|j| a[0][j].norm() * perm_abs(&minor(a, 0, j))).sum(),
         }
-        let yz = crate::twoport::z_to_y(&z).unwrap();
-        y.fixed_view_mut::<2, 2>(0, 0).copy_from(&yz);
-        y
     }
 
-    /// The rounding bound, in percent, of the Z -> Y -> Z round trip that `perturbed` and
-    /// `compare` make at `f`: each 2x2 inversion moves an entry by at most about
-    /// 2*kappa(Z)*U*|Z|max (kappa the condition number, |Z|max the largest entry); two
-    /// inversions, the product by 1 + d and the difference give at most 8*kappa*U*|Z|max/|Zij|
-    /// relative on entry ij. The bound takes 16 (twice that) over the smallest entry.
-    fn roundtrip_pct(el: &Elements, f: f64) -> f64 {
-        let z = y_to_z(&y2_bn_grounded(&crate::network::y3(el, f).unwrap())).unwrap();
-        let sv = z.svd(false, false).singular_values;
-        let kappa = sv[0] / sv[1];
-        let zmax = z.iter().map(|v| v.norm()).fold(0.0, f64::max);
-        let zmin = z.iter().map(|v| v.norm()).fold(f64::INFINITY, f64::min);
-        100.0 * 16.0 * kappa * U * zmax / zmin
+    fn det(a: &[Vec<C64>]) -> C64 {
+        match a.len() {
+            1 => a[0][0],
+            n => (0..n).map(|j| a[0][j] * det(&minor(a, 0, j)) * if j % 2 == 0 { 1.0 } else { -1.0 }).sum(),
+        }
+    }
+
+    /// `a` without row i and column j.
+    fn minor(a: &[Vec<C64>], i: usize, j: usize) -> Vec<Vec<C64>> {
+        a.iter().enumerate().filter(|(r, _)| *r != i).map(|(_, row)| row.iter().enumerate().filter(|(c, _)| *c != j).map(|(_, v)| *v).collect()).collect()
+    }
+
+    fn rows<const N: usize>(m: &nalgebra::SMatrix<C64, N, N>) -> Vec<Vec<C64>> {
+        (0..N).map(|i| (0..N).map(|j| m[(i, j)]).collect()).collect()
+    }
+
+    /// Rounding bound of the inverses that the check takes (`z3_of_y3` for the three-port,
+    /// twoport's y_to_z for the two-port): the greatest relative error of an entry of the
+    /// computed inverse of `a` (order 2 or 3), to first order in U, when each entry of `a` is
+    /// off by at most `eps_in` relative.
+    ///
+    /// Both scale `a` by its largest modulus (U on each entry), take nalgebra's closed form
+    /// X_ij = C_ji / det (C_ji the cofactor, a signed determinant of the minor without row j and
+    /// column i) and scale back (U). In complex f64 a product is off by at most sqrt(2)*2U < 3U
+    /// relative, a quotient by at most 3U + 2U + U = 6U (num_complex: the numerator's products,
+    /// the squared modulus, the two real divisions), and a sum's additions by at most
+    /// sqrt(2)*U < 2U each times the sum of the moduli of its terms. A sum of products of k
+    /// entries each off by e, each term passing at most s additions, is then off by at most
+    /// (k*e + 3(k-1)U + 2s*U) * perm(|M|), perm the permanent of the moduli (the sum of the
+    /// terms' moduli). nalgebra's 3x3 determinant m11*(m22*m33 - m32*m23) - m12*(..) + m13*(..)
+    /// has k = 3, s = 3: (3e + 12U); a 2x2 determinant, and so a 3x3 cofactor, k = 2, s = 1:
+    /// (2e + 5U); a 2x2 cofactor is one entry: e. Relative to the exact value each is divided by
+    /// |det M|, so with rho(M) = perm(|M|)/|det M| the entry X_ij is off by at most
+    /// rho(minor_ji)*(cofactor's) + rho(a)*(determinant's) + 6U + U.
+    fn inv_bound(a: &[Vec<C64>], eps_in: f64) -> f64 {
+        let n = a.len();
+        let e = eps_in + U;
+        let rho = |m: &[Vec<C64>]| perm_abs(m) / det(m).norm();
+        let det_err = match n {
+            2 => (2.0 * e + 5.0 * U) * rho(a),
+            3 => (3.0 * e + 12.0 * U) * rho(a),
+            _ => panic!("order {n}"),
+        };
+        let mut worst = 0.0f64;
+        for i in 0..n {
+            for j in 0..n {
+                let m = minor(a, j, i);
+                let cof_err = if n == 2 { e } else { (2.0 * e + 5.0 * U) * rho(&m) };
+                worst = worst.max(cof_err + det_err + 7.0 * U);
+            }
+        }
+        worst
+    }
+
+    /// The exact network's three-port Y at `f`, changed so that each entry i of ENTRIES reads
+    /// 1 + d[i] times the network's (the check then reads 100*|d|/|1 + d| % on entry i); with
+    /// the rounding bound, in percent, of that reading.
+    ///
+    /// The bn-grounded Z is the Schur complement of the three-port Z:
+    /// Zg = Z_A - z_b z_c / Z33 (Z_A the upper 2x2 block, z_b = (Z13, Z23), z_c = (Z31, Z32)).
+    /// So the three-port Z with port-3 entries Z3_i3, Z3_3j times 1 + d and upper block
+    /// Zg*(1 + d) + z_b' z_c' / Z33' has both sets of entries as asked, and its inverse is the
+    /// reference Y. The rebuilt side of the check inverts the network's Y with the same
+    /// functions as here, so it reads these very Zg and Z3.
+    ///
+    /// Bound: the targets times 1 + d are off by at most 4U (1 + d rounded, one product with a
+    /// real); the upper block's sum Zg' + s, s = Z13'*Z32'/Z33' (9U: one product and one
+    /// quotient), is off by at most 2U(|Zg'| + |s|) + 9U|s|, so the bn-grounded Z of the matrix
+    /// as stored is off from Zg*(1 + d) by at most 6U + 11U*|s|/|Zg'| relative. Inverting that
+    /// matrix gives Y' off by eps_y = inv_bound(Z3', 0); the check's inversions of Y' then give
+    /// Z3 off by inv_bound(Y', eps_y) and Zg off by inv_bound(Y'_A, eps_y). With eta the
+    /// greatest of the entries' relative errors, the read error is within
+    /// 100*(2*eta/(1 - eta)) of 100*|d|/|1 + d| (|d + eta(1 + d)| / (|1 + d||1 + eta|)), and the
+    /// check's own difference, moduli and quotient add at most 100*9U for |d| <= 0.5.
+    fn perturbed(el: &Elements, f: f64, d: [f64; 9]) -> (M3, f64) {
+        let y = crate::network::y3(el, f).unwrap();
+        let zg = zgnd_of_y3(&y, "network").unwrap();
+        let z3 = z3_of_y3(&y, "network").unwrap();
+        assert!(d.iter().all(|v| v.abs() <= 0.5), "{d:?}");
+        let k = |i: usize| C64::from(1.0 + d[i]);
+        let mut zt = M3::zeros();
+        for (i, &(a, b)) in PORT3.iter().enumerate() {
+            zt[(a, b)] = z3[(a, b)] * k(4 + i);
+        }
+        let mut form = 0.0f64;
+        for (i, &(a, b)) in TWO_PORT.iter().enumerate() {
+            let g = zg[(a, b)] * k(i);
+            let s = zt[(a, 2)] * zt[(2, b)] / zt[(2, 2)];
+            zt[(a, b)] = g + s;
+            form = form.max(6.0 * U + 11.0 * U * s.norm() / g.norm());
+        }
+        let yt = z3_of_y3(&zt, "target").unwrap();
+        let eps_y = inv_bound(&rows(&zt), 0.0);
+        let eta3 = 4.0 * U + inv_bound(&rows(&yt), eps_y);
+        let eta2 = form + inv_bound(&rows(&y2_bn_grounded(&yt)), eps_y);
+        let eta = eta3.max(eta2);
+        assert!(eta < 1e-6, "eta {eta:e}: the first-order bound needs eta far below 1");
+        (yt, 100.0 * (2.0 * eta / (1.0 - eta) + 9.0 * U))
+    }
+
+    /// 100*|d|/|1 + d| per entry, the greatest over the given perturbations.
+    fn reads(ds: &[[f64; 9]]) -> [f64; 9] {
+        let mut w = [0.0f64; 9];
+        for d in ds {
+            for i in 0..9 {
+                w[i] = w[i].max(100.0 * d[i].abs() / (1.0 + d[i]).abs());
+            }
+        }
+        w
+    }
+
+    #[test]
+    fn perturbed_reads_each_entry_alone() {
+        // One entry at a time: that entry reads its error, the eight others read the rounding.
+        let el = crate::extract::testdata::elements();
+        let p0 = crate::extract::testdata::point(&el, 5e-4);
+        for i in 0..9 {
+            let mut d = [0.0; 9];
+            d[i] = 0.04;
+            let mut p = p0.clone();
+            let (y, tol) = perturbed(&el, p.freqs[11], d);
+            p.y3[11] = y;
+            let w = compare(&el, &p, &[11]).unwrap();
+            for j in 0..9 {
+                let want = if i == j { 100.0 * 0.04 / 1.04 } else { 0.0 };
+                assert!((w[j] - want).abs() <= tol, "{} perturbed, {} reads {} against {want} (tol {tol:e})", ENTRIES[i], ENTRIES[j], w[j]);
+            }
+        }
     }
 
     #[test]
     fn compare_takes_the_worst_of_unequal_errors_per_entry_in_both_orders() {
         let el = crate::extract::testdata::elements();
         let p0 = crate::extract::testdata::point(&el, 5e-4);
-        // Two frequencies with unequal errors, each entry's worst at a different one of them.
-        let (da, db) = ([0.01, 0.04, -0.02, 0.03], [0.03, -0.01, 0.05, 0.02]);
-        let want = [0.03 / 1.03, 0.04 / 1.04, 0.05 / 1.05, 0.03 / 1.03].map(|v| 100.0 * v);
+        // Two frequencies with unequal errors, each entry's worst at a different one of them,
+        // the port-3 entries' too (Z13, Z31, Z33 worst at the first, Z23, Z32 at the second).
+        let da = [0.01, 0.04, -0.02, 0.03, 0.045, -0.01, -0.035, 0.015, 0.025];
+        let db = [0.03, -0.01, 0.05, 0.02, -0.02, 0.035, 0.01, -0.04, 0.012];
+        let want = reads(&[da, db]);
         for (fa, fb) in [(3, 17), (17, 3)] {
             let mut p = p0.clone();
-            p.y3[fa] = perturbed(&el, p.freqs[fa], da);
-            p.y3[fb] = perturbed(&el, p.freqs[fb], db);
-            let tol = roundtrip_pct(&el, p.freqs[fa]).max(roundtrip_pct(&el, p.freqs[fb]));
-            assert!(tol < 1e-6, "{tol}");
+            let (ya, ta) = perturbed(&el, p.freqs[fa], da);
+            let (yb, tb) = perturbed(&el, p.freqs[fb], db);
+            p.y3[fa] = ya;
+            p.y3[fb] = yb;
+            let tol = ta.max(tb);
+            assert!(tol < 1e-4, "{tol}");
             for idx in [vec![fa, fb], vec![fb, fa], vec![fa, 9, fb]] {
                 let w = compare(&el, &p, &idx).unwrap();
-                for i in 0..4 {
-                    assert!((w[i] - want[i]).abs() <= tol, "entry {i}, frequencies {idx:?}: {} against {}", w[i], want[i]);
+                for i in 0..9 {
+                    assert!((w[i] - want[i]).abs() <= tol, "{}, frequencies {idx:?}: {} against {}", ENTRIES[i], w[i], want[i]);
                 }
             }
         }
@@ -581,28 +758,44 @@ mod tests {
         let hot = vec![mk(2e-4, 131.0, 5e-15), mk(4e-4, 66.0, 7e-15)];
         let fit_grid = [10e9, 20e9, 40e9];
         let freqs = vec![10e9, 14.1e9, 20e9, 28.3e9, 40e9];
-        let point = |el: &Elements, ic_measured: f64, d: &[[f64; 4]]| {
+        let tol = std::cell::Cell::new(0.0f64);
+        let point = |el: &Elements, ic_measured: f64, d: &[[f64; 9]]| {
             let mut p = crate::extract::testdata::point(el, ic_measured);
             p.label = format!("ref{ic_measured:e}");
             p.freqs = freqs.clone();
-            p.y3 = freqs.iter().zip(d).map(|(f, d)| perturbed(el, *f, *d)).collect();
+            p.y3 = freqs
+                .iter()
+                .zip(d)
+                .map(|(f, d)| {
+                    let (y, t) = perturbed(el, *f, *d);
+                    tol.set(tol.get().max(t));
+                    y
+                })
+                .collect();
             p
         };
-        let big = [0.5; 4];
+        let big = [0.5; 9];
         // Fit currents: unequal errors at the two mid-points, in one order at 2e-4 A and in the
         // other at 4e-4 A.
-        let (da, db) = ([0.01, 0.04, -0.02, 0.03], [0.03, -0.01, 0.05, 0.02]);
-        let want_fit = [0.03 / 1.03, 0.04 / 1.04, 0.05 / 1.05, 0.03 / 1.03].map(|v| 100.0 * v);
+        let da = [0.01, 0.04, -0.02, 0.03, 0.045, -0.01, -0.035, 0.015, 0.025];
+        let db = [0.03, -0.01, 0.05, 0.02, -0.02, 0.035, 0.01, -0.04, 0.012];
+        let want_fit = reads(&[da, db]);
         let r_lo = point(&hot[0].elements, 2.0002e-4, &[big, da, big, db, big]);
         let r_hi = point(&hot[1].elements, 3.9996e-4, &[big, db, big, da, big]);
         // The unseen current: its worst entries at fit-grid frequencies (10 and 40 GHz), which it
         // compares too.
         let unseen = elements_at(&hot, 3e-4).unwrap();
-        let du = [[0.02, 0.0, 0.0, 0.06], [0.01; 4], [0.0, 0.03, 0.0, 0.0], [0.01; 4], [0.0, 0.0, 0.07, 0.0]];
-        let want_unseen = [0.02 / 1.02, 0.03 / 1.03, 0.07 / 1.07, 0.06 / 1.06].map(|v| 100.0 * v);
+        let du = [
+            [0.02, 0.0, 0.0, 0.06, 0.0, 0.0, 0.04, 0.0, 0.0],
+            [0.01; 9],
+            [0.0, 0.03, 0.0, 0.0, 0.05, 0.0, 0.0, 0.0, 0.08],
+            [0.01; 9],
+            [0.0, 0.0, 0.07, 0.0, 0.0, 0.02, 0.0, 0.03, 0.0],
+        ];
+        let want_unseen = reads(&du);
         let r_un = point(&unseen, 3e-4, &du);
-        let tol = freqs.iter().map(|f| roundtrip_pct(&hot[0].elements, *f).max(roundtrip_pct(&hot[1].elements, *f)).max(roundtrip_pct(&unseen, *f))).fold(0.0, f64::max);
-        assert!(tol < 1e-6, "{tol}");
+        let tol = tol.get();
+        assert!(tol < 1e-4, "{tol}");
         let fit_t = [2e-4, 4e-4];
         let un_t = [3e-4];
         // In the reference's order, whatever that order is.
@@ -622,12 +815,14 @@ mod tests {
                     (format!("ic={target:e}"), false, Some(format!("h{target:e}")), 2, want_fit)
                 };
                 assert_eq!((&c.name, c.unseen_current, &c.hot_label, c.points), (&name, unseen_current, &label, points));
-                for i in 0..4 {
-                    assert!((c.worst_pct[i] - want[i]).abs() <= tol, "{name} entry {i}: {} against {}", c.worst_pct[i], want[i]);
+                for i in 0..9 {
+                    assert!((c.worst_pct[i] - want[i]).abs() <= tol, "{name} {}: {} against {}", ENTRIES[i], c.worst_pct[i], want[i]);
                 }
                 let w = want.iter().cloned().fold(0.0, f64::max);
                 assert!((c.worst - w).abs() <= tol, "{name}: {} against {w}", c.worst);
             }
+            // The unseen current's worst is a port-3 entry, Z33 (8 % at 20 GHz).
+            assert_eq!(checks.iter().find(|c| c.unseen_current).unwrap().worst_entry(), "Z33");
         }
         // A frequency 0.5e-9 relative off a grid frequency is on the grid; 2e-9 off is not.
         assert!(on_grid(20e9 * (1.0 + 0.5e-9), &fit_grid));
@@ -635,14 +830,121 @@ mod tests {
         assert!(!on_grid(20e9 * (1.0 - 2e-9), &fit_grid));
         let mut r_near = r_lo.clone();
         r_near.freqs[2] = 20e9 * (1.0 + 2e-9); // now off the grid: compared, and it reads 33.3%
-        r_near.y3[2] = perturbed(&hot[0].elements, r_near.freqs[2], big);
+        let (y, t) = perturbed(&hot[0].elements, r_near.freqs[2], big);
+        r_near.y3[2] = y;
         let c = check_all(&hot, &fit_t, &un_t, &[(2e-4, r_near), (3e-4, r_un.clone()), (4e-4, r_hi.clone())], &fit_grid).unwrap();
         assert_eq!(c[0].points, 3);
-        assert!((c[0].worst - 100.0 * 0.5 / 1.5).abs() <= tol, "{}", c[0].worst);
+        assert!((c[0].worst - 100.0 * 0.5 / 1.5).abs() <= t, "{}", c[0].worst);
         // A fit current's reference with no frequency off the grid: refused.
         let mut r_on = r_lo.clone();
         r_on.freqs = vec![10e9, 10e9 * (1.0 + 0.5e-9), 20e9, 40e9 * (1.0 - 0.5e-9), 40e9];
         assert!(check_all(&hot, &fit_t, &un_t, &[(2e-4, r_on), (3e-4, r_un.clone()), (4e-4, r_hi.clone())], &fit_grid).is_err());
+    }
+
+    #[test]
+    fn a_point_that_misses_only_on_a_port3_entry_is_named_with_it() {
+        // Each port-3 entry in turn 6 % off at one mid-point of a fit current, the two-port's
+        // four entries exact: the point misses, and its worst entry is that port-3 entry.
+        let base = crate::extract::testdata::elements();
+        let mk = |ic: f64, rej: f64| HotResult { label: format!("h{ic:e}"), ic, elements: Elements { rej, ..base.clone() }, fits: vec![] };
+        let hot = vec![mk(2e-4, 131.0), mk(4e-4, 66.0)];
+        let fit_grid = [10e9, 20e9, 40e9];
+        let freqs = vec![10e9, 14.1e9, 20e9, 28.3e9, 40e9];
+        let unseen = elements_at(&hot, 3e-4).unwrap();
+        let exact = |el: &Elements, ic: f64| {
+            let mut p = crate::extract::testdata::point(el, ic);
+            p.freqs = freqs.clone();
+            p.y3 = freqs.iter().map(|f| crate::network::y3(el, *f).unwrap()).collect();
+            p
+        };
+        for i in 4..9 {
+            let mut d = [0.0; 9];
+            d[i] = 0.06;
+            let mut r_lo = exact(&hot[0].elements, 2e-4);
+            let (y, tol) = perturbed(&hot[0].elements, freqs[3], d);
+            r_lo.y3[3] = y;
+            let reference = vec![(2e-4, r_lo), (3e-4, exact(&unseen, 3e-4)), (4e-4, exact(&hot[1].elements, 4e-4))];
+            let checks = check_all(&hot, &[2e-4, 4e-4], &[3e-4], &reference, &fit_grid).unwrap();
+            let c = &checks[0];
+            assert!(!c.passes(), "{}: {}", ENTRIES[i], c.worst);
+            assert_eq!(c.worst_entry(), ENTRIES[i]);
+            assert!((c.worst - 100.0 * 0.06 / 1.06).abs() <= tol, "{}", c.worst);
+            for j in 0..4 {
+                assert!(c.worst_pct[j] <= tol, "{} perturbed, {} reads {}", ENTRIES[i], ENTRIES[j], c.worst_pct[j]);
+            }
+            // The other points pass; z_unseen reads the miss until it is listed by name.
+            assert!(checks[1..].iter().all(|c| c.passes()));
+            assert_eq!(z_unseen_figure(&checks, "c", &[]).unwrap(), Some(c.worst));
+            let listed = z_unseen_figure(&checks, "c", &[miss_key("c", "ic=2e-4")]).unwrap().unwrap();
+            assert!(listed < Z_UNSEEN_MAX_PCT, "{listed}");
+        }
+    }
+
+    #[test]
+    fn a_singular_three_port_y_is_refused_by_name() {
+        let el = crate::extract::testdata::elements();
+        let p0 = crate::extract::testdata::point(&el, 5e-4);
+        let f = p0.freqs[7];
+        // The substrate port cut off (its row and column 0): the two-port with bn on the emitter
+        // is as before, but no three-port Z exists.
+        let mut p = p0.clone();
+        for k in 0..3 {
+            p.y3[7][(2, k)] = C64::from(0.0);
+            p.y3[7][(k, 2)] = C64::from(0.0);
+        }
+        assert!(zgnd_of_y3(&p.y3[7], "two-port").is_ok());
+        let e = compare(&el, &p, &[3, 7]).unwrap_err().to_string();
+        assert!(e.contains(&format!("synthetic at {f} Hz: three-port Y is singular")), "{e}");
+        // A zero matrix, and a non-finite entry: refused, naming the point.
+        let mut p = p0.clone();
+        p.y3[7] = M3::zeros();
+        let e = compare(&el, &p, &[7]).unwrap_err().to_string();
+        assert!(e.contains("synthetic") && e.contains("singular"), "{e}");
+        let mut p = p0.clone();
+        p.y3[7][(2, 1)] = C64::new(f64::NAN, 0.0);
+        let e = compare(&el, &p, &[7]).unwrap_err().to_string();
+        assert!(e.contains("synthetic") && e.contains("non-finite"), "{e}");
+        // The rebuilt side: refused by the same name.
+        let mut y = crate::network::y3(&el, f).unwrap();
+        for k in 0..3 {
+            y[(2, k)] = C64::from(0.0);
+            y[(k, 2)] = C64::from(0.0);
+        }
+        let e = compare_rebuilt(&p0, &[7], &[y]).unwrap_err().to_string();
+        assert!(e.contains(&format!("rebuilt at {f} Hz: three-port Y is singular")), "{e}");
+        // Past the singular limit (|det| of the scaled matrix against twoport::SINGULAR_REL_DET;
+        // diag(1, 1, t) has |det|/max^3 = t): refused as singular. Just inside it the closed
+        // form divides by det through its squared modulus, which underflows to 0 below
+        // |det| = 2^-511 (about 1.5e-154): the inverse is not finite and is refused so. At
+        // 1e-150 the inverse is finite: 1/1e-150 where the identity has 1, zeros elsewhere.
+        let diag = |t: f64| M3::from_diagonal(&nalgebra::Vector3::new(C64::from(1.0), C64::from(1.0), C64::from(t)));
+        let e = z3_of_y3(&diag(0.5 * SINGULAR_REL_DET), "x").unwrap_err().to_string();
+        assert!(e.starts_with("validate: x: three-port Y is singular"), "{e}");
+        let e = z3_of_y3(&diag(2.0 * SINGULAR_REL_DET), "x").unwrap_err().to_string();
+        assert!(e.starts_with("validate: x: the three-port Z holds an entry that is not finite"), "{e}");
+        let z = z3_of_y3(&diag(1e-150), "x").unwrap();
+        assert_eq!((z[(2, 2)], z[(0, 0)], z[(0, 2)]), (C64::from(1.0 / 1e-150), C64::from(1.0), C64::from(0.0)));
+    }
+
+    #[test]
+    fn the_worst_entry_is_the_greatest_in_both_orders_and_the_first_on_a_tie() {
+        let mk = |w: [f64; 9]| BiasCheck { name: "x".into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct: w, worst: w.iter().cloned().fold(0.0, f64::max), points: 5 };
+        let mut a = [0.0; 9];
+        a[2] = 5.5; // Z21
+        a[6] = 6.0; // Z31
+        assert_eq!(mk(a).worst_entry(), "Z31");
+        a.swap(2, 6);
+        assert_eq!(mk(a).worst_entry(), "Z21");
+        let mut t = [1.0; 9];
+        t[4] = 3.0;
+        t[8] = 3.0;
+        assert_eq!(mk(t).worst_entry(), "Z13");
+        // Only a port-3 entry past the bound: just past misses, at the bound passes.
+        let mut p = [4.9, 1.0, 2.0, 0.5, 0.1, 0.2, 0.3, 0.4, 5.0];
+        assert!(mk(p).passes());
+        p[8] = 5.0001;
+        assert!(!mk(p).passes());
+        assert_eq!(mk(p).worst_entry(), "Z33");
     }
 
     #[test]

@@ -3,7 +3,9 @@
 //! through the library to a verdict:
 //!
 //! - `written, worst z_unseen X %`: every bias point within the z_unseen bound;
-//! - `misses N of M bias points: NAME X % ZIJ, ...`: the points past the bound, by name;
+//! - `misses N of M bias points: NAME X % ZIJ, ...`: the points past the bound, by name, with the
+//!   entry that gives each one's worst (one of the nine that z_unseen judges: Z11, Z12, Z21, Z22
+//!   of the bn-grounded two-port, Z13, Z23, Z31, Z32, Z33 of the three-port);
 //! - `stopped after step S: MSG`: a stop at an invariant, or an error of the run.
 //!
 //! The verdict comes from the per-point checks of the run, not from the z_unseen figure (which
@@ -16,14 +18,13 @@ use radiohbt_extract::config::Config;
 use radiohbt_extract::extract::ExtractError;
 use radiohbt_extract::pipeline::{self, Run};
 use radiohbt_extract::runs::RunCtx;
-use radiohbt_extract::validate::{BiasCheck, ValidateError, Z_UNSEEN_MAX_PCT};
+use radiohbt_extract::validate::{BiasCheck, ENTRIES, ValidateError, Z_UNSEEN_MAX_PCT};
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
-const ENTRIES: [&str; 4] = ["Z11", "Z12", "Z21", "Z22"];
 const CASES: usize = 12;
 const KEY_PREFIX: &str = "case:";
 
@@ -65,7 +66,7 @@ fn worst_point(points: &[Point]) -> Option<&Point> {
 
 fn point_of(c: &BiasCheck) -> Result<Point, String> {
     let mut k = 0;
-    for i in 0..4 {
+    for i in 0..ENTRIES.len() {
         if !c.worst_pct[i].is_finite() {
             return Err(format!("{}: error of {} is not finite", c.name, ENTRIES[i]));
         }
@@ -178,8 +179,20 @@ fn run_case(cfg: &Config, ctx: &RunCtx) -> Result<Verdict, String> {
     }
 }
 
+/// A percentage to three places; a miss that three places would print at the bound (5.0001 as
+/// 5.000) gets as many more places as it needs to read past it, so that its row reads back.
+fn fmt_pct(pct: f64) -> String {
+    for places in 3..=17 {
+        let s = format!("{pct:.places$}");
+        if pct <= Z_UNSEEN_MAX_PCT || s.parse::<f64>().is_ok_and(|v| v > Z_UNSEEN_MAX_PCT) {
+            return s;
+        }
+    }
+    format!("{pct:e}")
+}
+
 fn fmt_point(p: &Point) -> String {
-    format!("{} {:.3} % {}", p.name, p.pct, p.entry)
+    format!("{} {} % {}", p.name, fmt_pct(p.pct), p.entry)
 }
 
 /// The line the test prints for a case.
@@ -204,9 +217,9 @@ fn row(name: &str, v: &Verdict) -> Option<String> {
         Verdict::Misses { missed, of } => {
             let w = worst_point(missed).expect("a miss");
             Some(format!(
-                "{KEY_PREFIX}{name}  misses {} of {of} bias points, worst {:.3} % ({} {}); {}",
+                "{KEY_PREFIX}{name}  misses {} of {of} bias points, worst {} % ({} {}); {}",
                 missed.len(),
-                w.pct,
+                fmt_pct(w.pct),
                 w.name,
                 w.entry,
                 missed.iter().map(fmt_point).collect::<Vec<_>>().join(", ")
@@ -539,7 +552,8 @@ fn a_garbled_row_fails() {
         "case:robust_01  misses one of 13 bias points, worst 7.0 % (ic=2e-5 Z21); ic=2e-5 7.0 % Z21",
         "case:robust_01  misses 2 of 13 bias points, worst 7.0 % (ic=2e-5 Z21); ic=2e-5 7.0 % Z21",
         "case:robust_01  misses 1 of 13 bias points, worst 7.0 % (ic=2e-5 Z21); ic=2e-5 7.0 Z21",
-        "case:robust_01  misses 1 of 13 bias points, worst 7.0 % (ic=2e-5 Z21); ic=2e-5 7.0 % Z31",
+        "case:robust_01  misses 1 of 13 bias points, worst 7.0 % (ic=2e-5 Z21); ic=2e-5 7.0 % Z34",
+        "case:robust_01  misses 1 of 13 bias points, worst 7.0 % (ic=2e-5 Z21); ic=2e-5 7.0 % Z3",
         "case:robust_01  misses 1 of 13 bias points, worst 7.0 % (ic=2e-5 Z21); ic=2e-5 seven % Z21",
         "case:robust_01  misses 1 of 13 bias points, worst 7.0 % (ic=2e-5 Z21)",
         "case:robust_01  misses 2 of 13 bias points, worst 7.0 % (ic=2e-5 Z21); ic=2e-5 7.0 % Z21, ic=2e-5 6.0 % Z21",
@@ -556,7 +570,7 @@ fn a_garbled_row_fails() {
     assert!(case_rows(&at.replace("5.0 % Z21", "5.001 % Z21")).is_ok());
 }
 
-fn check(name: &str, worst_pct: [f64; 4]) -> BiasCheck {
+fn check(name: &str, worst_pct: [f64; 9]) -> BiasCheck {
     let worst = worst_pct.iter().cloned().fold(0.0, f64::max);
     BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct, worst, points: 14 }
 }
@@ -564,12 +578,12 @@ fn check(name: &str, worst_pct: [f64; 4]) -> BiasCheck {
 #[test]
 fn the_verdict_reads_the_per_point_checks() {
     // Just within the bound: written; just past it: a miss, by name, with its worst entry.
-    let within = [check("ic=1e-3", [1.0, 5.0, 2.0, 0.5]), check("ic=2e-3", [0.2, 0.1, 3.0, 0.4])];
+    let within = [check("ic=1e-3", [1.0, 5.0, 2.0, 0.5, 0.1, 0.2, 0.3, 0.4, 0.6]), check("ic=2e-3", [0.2, 0.1, 3.0, 0.4, 0.1, 0.1, 0.1, 0.1, 0.1])];
     assert_eq!(verdict_of_checks(&within).unwrap(), Verdict::Written { worst: pt("ic=1e-3", 5.0, "Z12"), of: 2 });
-    let past = [check("ic=1e-3", [1.0, 5.0001, 2.0, 0.5]), check("ic=2e-3", [0.2, 0.1, 3.0, 0.4])];
+    let past = [check("ic=1e-3", [1.0, 5.0001, 2.0, 0.5, 0.1, 0.2, 0.3, 0.4, 0.6]), check("ic=2e-3", [0.2, 0.1, 3.0, 0.4, 0.1, 0.1, 0.1, 0.1, 0.1])];
     assert_eq!(verdict_of_checks(&past).unwrap(), Verdict::Misses { missed: vec![pt("ic=1e-3", 5.0001, "Z12")], of: 2 });
     // The worst of unequal values, in both orders.
-    let a = [check("ic=1e-3", [1.0, 0.0, 0.0, 0.0]), check("ic=2e-3", [0.0, 0.0, 0.0, 2.0])];
+    let a = [check("ic=1e-3", [1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]), check("ic=2e-3", [0.0, 0.0, 0.0, 2.0, 0.0, 0.0, 0.0, 0.0, 0.0])];
     let b = [a[1].clone(), a[0].clone()];
     for c in [&a[..], &b[..]] {
         match verdict_of_checks(c).unwrap() {
@@ -583,7 +597,41 @@ fn the_verdict_reads_the_per_point_checks() {
     assert!(row("r", &n).unwrap().contains("worst 9.000 % (b Z21)"));
     // No checks, or an error that is not finite: no verdict.
     assert!(verdict_of_checks(&[]).is_err());
-    assert!(verdict_of_checks(&[check("x", [f64::NAN, 0.0, 0.0, 0.0])]).is_err());
+    assert!(verdict_of_checks(&[check("x", [f64::NAN, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])]).is_err());
+    assert!(verdict_of_checks(&[check("x", [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, f64::NAN])]).is_err());
+}
+
+#[test]
+fn a_percentage_past_the_bound_prints_past_it() {
+    assert_eq!(fmt_pct(7.2714), "7.271");
+    assert_eq!(fmt_pct(5.0), "5.000");
+    assert_eq!(fmt_pct(4.99996), "5.000");
+    assert_eq!(fmt_pct(5.0004), "5.0004");
+    assert_eq!(fmt_pct(5.00000004), "5.00000004");
+    assert_eq!(fmt_pct(5.0006), "5.001");
+}
+
+#[test]
+fn a_point_that_misses_only_on_a_port3_entry_is_named_with_it() {
+    // The two-port's four entries within the bound, one port-3 entry just past it: a miss, named
+    // with that entry, in the verdict and in the row, and the row reads back.
+    for (k, entry) in ENTRIES.iter().enumerate().skip(4) {
+        let mut w = [1.0, 4.9, 2.0, 0.5, 0.1, 0.2, 0.3, 0.4, 0.6];
+        w[k] = 5.0001;
+        let v = verdict_of_checks(&[check("ic=1e-3", w), check("ic=2e-3", [0.2; 9])]).unwrap();
+        assert_eq!(v, Verdict::Misses { missed: vec![pt("ic=1e-3", 5.0001, entry)], of: 2 });
+        let r = row("robust_01", &v).unwrap();
+        // 5.0001 to three places would read 5.000, at the bound: it gets a fourth place.
+        assert_eq!(r, format!("case:robust_01  misses 1 of 2 bias points, worst 5.0001 % (ic=1e-3 {entry}); ic=1e-3 5.0001 % {entry}"));
+        assert_eq!(case_rows(&r).unwrap(), vec![("robust_01".to_string(), Listed::Misses { names: ["ic=1e-3".to_string()].into_iter().collect() })]);
+    }
+    // Unequal port-3 and two-port errors, in both orders: the greater names the entry.
+    let mut w = [0.0; 9];
+    w[2] = 5.5;
+    w[6] = 6.0;
+    assert_eq!(verdict_of_checks(&[check("ic=1e-3", w)]).unwrap(), Verdict::Misses { missed: vec![pt("ic=1e-3", 6.0, "Z31")], of: 1 });
+    w.swap(2, 6);
+    assert_eq!(verdict_of_checks(&[check("ic=1e-3", w)]).unwrap(), Verdict::Misses { missed: vec![pt("ic=1e-3", 6.0, "Z21")], of: 1 });
 }
 
 #[test]
