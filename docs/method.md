@@ -298,14 +298,13 @@ MIN_W_TAU).
 ## 6. Proof at unseen points (plan 8.1)
 
 The reference deck runs every fit and unseen current over the fit grid and its log mid-points.
-Z rebuilt by the exact nodal model (bn on the emitter, pads in) is compared entry by entry with the
-reference deck's Z at the mid-points for the fit currents (29 frequencies each, the end currents
-included) and at every frequency for the unseen currents (59 each). Elements at an unseen current
-come from its two neighbouring fit currents by linear interpolation in 1/Ic of re and re·Cbe (both
-linear in 1/Ic by the paper's Fig. 5), and of RBI, Cbci, 1/Rbci, alpha0, tauA, Ccs, Rsub, Csub.
-Row z_unseen is the worst over every checked point not named on the committed pending list (second
-review, finding 2), so a new miss fails the row until it is listed by name. Result: worst 1.77%
-(Z22 at 2.5 mA); all 10 fit currents written.
+Z rebuilt by the exact nodal model (pads in) is compared entry by entry with the reference deck's
+Z at the mid-points for the fit currents (29 frequencies each, the end currents included) and at
+every frequency for the unseen currents (59 each). Elements at an unseen current come from its two
+neighbouring fit currents by linear interpolation in 1/Ic of re and re·Cbe (both linear in 1/Ic by
+the paper's Fig. 5), and of RBI, Cbci, 1/Rbci, alpha0, tauA, Ccs, Rsub, Csub. Row z_unseen is the
+worst over every checked point not named on the committed pending list (second review, finding
+2), so a new miss fails the row until it is listed by name.
 
 The check refuses, naming the current, a configured fit or unseen current with no reference point
 or with two (it is never left out of z_unseen), and a fit reference with no off-grid frequency.
@@ -315,6 +314,94 @@ fit currents only when it is the same at all of them; one that differs is refuse
 finite or is at or below 0 (alpha0, or the instance's gm/gpi) stops the run naming the bias; an
 alpha0 at or above 1 is printed as `alpha0_max` (row alpha0_below_one fails) and leaves
 `beta_ratio_worst` absent, so beta_vs_instance fails as not measured.
+
+### 6.1 The nine entries
+
+A cell ties the written network's `s` to ground and moves `e`, so the gate takes two sets of
+entries, each `|Zrebuilt - Zref|/|Zref|`, worst over the point's frequencies per entry
+(`validate::ENTRIES`):
+
+- Z11, Z12, Z21, Z22 of the two-port with bn on the emitter, `(Y3[1..2, 1..2])⁻¹`, as before;
+- Z13, Z23, Z31, Z32, Z33 of the three-port Z, `Y3⁻¹` with b, c and s against e (every port open
+  but the driven one).
+
+What the port-3 entries see. With port 3 open no current flows in the substrate branch, so the
+pin s sits at the potential of node CP: Z31 and Z32 are V(CP)/Ib and V(CP)/Ic with the other ports
+open. Driving port 3 with a current puts the branch in series with the source, so Z13 and Z23 do
+not depend on Ccs, Rsub or Csub either. Those four gate node CP, that is RBP, Cbcx and how the
+collector resistance divides around C1 (RCX, RBP, RCI); Z33 = Ccs in series with Rsub ∥ Csub, plus
+the network's driving-point impedance at CP, is the one entry that gates the branch itself.
+
+A point is written only if all nine are within the bound; misses.txt and the report's table name
+each point's worst entry. A three-port Y that is singular (|det| of Y scaled by its largest entry
+below `twoport::SINGULAR_REL_DET`), holds an entry that is not finite, or inverts to one that is
+not (the closed form divides by |det|², which underflows below |det| ≈ 1.5e-154), is refused
+naming the point and frequency or the rebuilt side (`validate::tests::a_singular_three_port_y_is_refused_by_name`).
+
+The tests build a reference whose nine entries are each off by a chosen factor: since the
+bn-grounded Z is the Schur complement `Z_A - z_b z_c/Z33` of the three-port Z, a three-port Z with
+port-3 entries times (1 + d) and upper block `Zg(1 + d) + z_b' z_c'/Z33'` has both sets as asked.
+Their tolerance is the rounding bound of that construction and of the check's inversions, to first
+order in U: a sum of products of k entries off by e, each term through s additions, is off by at
+most (k e + 3(k-1)U + 2sU) times the permanent of the moduli, so each entry of nalgebra's closed-form
+inverse is off by at most ρ(minor)(2e + 5U) + ρ(A)(3e + 12U) + 7U, ρ = perm|M|/|det M|
+(`validate::tests::inv_bound`); on the test network this gives 2e-13 relative, 5e-11 percent.
+
+### 6.2 Figures
+
+`target/release/radiohbt-extract run configs/npn13g2_nx1_typ.toml --build build/port3` (commit
+bd1b9fa): 13 points checked, none missed; z_unseen 2.655 % (Z32 at 2.5 mA), against 1.769 % (Z22
+at 2.5 mA) on the four two-port entries alone.
+
+| bias | two-port worst | port-3 worst | entry |
+|---|---|---|---|
+| ic=2e-5 | 0.315 % | 0.690 % | Z13 |
+| ic=4e-5 | 0.349 % | 0.692 % | Z13 |
+| unseen ic=5.7e-5 | 0.441 % | 0.759 % | Z13 |
+| ic=8e-5 | 0.385 % | 0.710 % | Z13 |
+| ic=1.6e-4 | 0.449 % | 0.759 % | Z13 |
+| ic=3e-4 | 0.573 % | 0.834 % | Z13 |
+| ic=5e-4 | 0.645 % | 0.905 % | Z13 |
+| unseen ic=6.2e-4 | 0.852 % | 0.906 % | Z13 |
+| ic=8e-4 | 0.706 % | 0.972 % | Z13 |
+| ic=1.2e-3 | 0.781 % | 1.024 % | Z13 |
+| ic=1.8e-3 | 1.100 % | 1.556 % | Z32 |
+| unseen ic=2.1e-3 | 1.380 % | 2.022 % | Z32 |
+| ic=2.5e-3 | 1.769 % | 2.655 % | Z32 |
+
+Z33, the branch's entry, stays within 0.042 % to 0.335 %. Z13 rises with frequency to its worst
+at the top of each point's grid (266 GHz at the fit currents, 282 GHz at the unseen ones). Z32 at the top currents is worst at the lowest mid-point (2.66 % at
+10.6 GHz at 2.5 mA) and falls to 0.74 % at 266 GHz: with the base open, V(CP)/Ic at low frequency
+follows the current gain, and of single elements scaled alone, 1 - alpha0 and RCI move it most.
+
+### 6.3 The robustness cases
+
+With the five entries in the gate (`cargo test --release --locked --test robustness`, 12 cases,
+rows `case:` of `signoff/pending`), four cases that were written now miss, and two that missed
+miss at more points; the stops are as before:
+
+- robust_02 (Nx 3), robust_05 (Nx 6), robust_07 (Nx 2), robust_10 (Nx 9), written before with
+  two-port worsts 2.71 %, 3.73 %, 1.68 %, 4.69 %, now miss 11, 12, 12 and 9 of 13 points, mostly on
+  Z31 (5.1 % to 10.2 %; robust_05 from 7.2 mA on Z32, 6.3 % to 8.7 %), worst at the top of the band
+  (Z31 grows with frequency to 200 GHz to 280 GHz). Z31 does not depend on the substrate branch (6.1); of single elements scaled alone, RCI,
+  RCX and RBX lower it most (robust_02 at 1.71e-4 A: RCI × 0.1 gives 2.0 %), so the error is in
+  the collector resistance's division around C1 and CP. robust_10 also misses on Z33 at its three
+  top currents (16.2 mA to 22.5 mA; 5.4 % to 6.8 % at 10.6 GHz, falling below 0.5 % above 40 GHz);
+  the twin's thermal share of Z33 there is below 0.001 %, and no single element of the branch
+  brings it under 6 % (Csub × 0.94: 6.18 %).
+- robust_06 (Nx 9) misses 12 of 13 points (7 before), robust_12 (Nx 5) 9 of 13 (4 before); the new
+  misses are on Z32 (robust_06 from 1.44 mA, robust_12 from 0.8 mA): flat at low frequency (3 % to
+  9 %, rising with current) with a peak near a zero of Z32 at 190 GHz to 210 GHz (robust_12 111 %
+  at 10.5 mA), where RCX scaled up by 6 % to 19 % helps most.
+- robust_03 (Nx 2) and robust_11 (Nx 1) stay written: worst 3.402 % (Z21) and 2.625 % (Z32).
+
+The method holds RCX and RCI fixed over bias (from the cold step, section 3.3) while VBIC's
+quasi-saturation makes the epi resistance depend on bias; the two-port entries average it, the
+port-3 entries read node CP directly. What would fix it: RCI (or the RCX/RCI split) per bias as
+a column of the 1/Ic table, taken from port 3 at each hot point as the substrate branch is. For
+robust_10's Z33 no single element of the branch fits, so its topology at those currents is in
+question (a conductance across Ccs is one candidate, not tried). Neither is built; the misses
+stand on the pending list.
 
 ## 7. The thermal rule (finding D7)
 
