@@ -378,17 +378,21 @@ follows the current gain, and of single elements scaled alone, 1 - alpha0 and RC
 
 With the five entries in the gate (`cargo test --release --locked --test robustness`, 12 cases,
 rows `case:` of `signoff/pending`), four cases that were written now miss, and two that missed
-miss at more points; the stops are as before:
+miss at more points; the stops are as before. The error against frequency, the scans of one
+element at a time (scaled by 10^(k/40), k = -40 to 40, the rest as extracted, against the same
+reference data) and the twin's three-port shares below come from a one-off scan with the
+library's functions on the same runs, not kept in the repository:
 
 - robust_02 (Nx 3), robust_05 (Nx 6), robust_07 (Nx 2), robust_10 (Nx 9), written before with
   two-port worsts 2.71 %, 3.73 %, 1.68 %, 4.69 %, now miss 11, 12, 12 and 9 of 13 points, mostly on
   Z31 (5.1 % to 10.2 %; robust_05 from 7.2 mA on Z32, 6.3 % to 8.7 %), worst at the top of the band
-  (Z31 grows with frequency to 200 GHz to 280 GHz). Z31 does not depend on the substrate branch (6.1); of single elements scaled alone, RCI,
-  RCX and RBX lower it most (robust_02 at 1.71e-4 A: RCI × 0.1 gives 2.0 %), so the error is in
-  the collector resistance's division around C1 and CP. robust_10 also misses on Z33 at its three
-  top currents (16.2 mA to 22.5 mA; 5.4 % to 6.8 % at 10.6 GHz, falling below 0.5 % above 40 GHz);
-  the twin's thermal share of Z33 there is below 0.001 %, and no single element of the branch
-  brings it under 6 % (Csub × 0.94: 6.18 %).
+  (Z31 grows with frequency to 200 GHz to 280 GHz). Z31 does not depend on the substrate branch
+  (6.1); of single elements scaled alone, RCI, RCX and RBX lower it most (robust_02 at 1.71e-4 A:
+  RCI × 0.1 gives 2.0 %), so the error is in the collector resistance's division around C1 and CP.
+  robust_10 also misses on Z33 at its three top currents (16.2 mA to 22.5 mA; 5.4 % to 6.8 % at 10.6
+  GHz, falling below 0.5 % above 40 GHz); the twin's thermal share of Z33 (at the top fit current)
+  is below 0.001 %, and no single element of the branch brings the 22.5 mA point under 6 % (Csub ×
+  0.94: 6.18 %).
 - robust_06 (Nx 9) misses 12 of 13 points (7 before), robust_12 (Nx 5) 9 of 13 (4 before); the new
   misses are on Z32 (robust_06 from 1.44 mA, robust_12 from 0.8 mA): flat at low frequency (3 % to
   9 %, rising with current) with a peak near a zero of Z32 at 190 GHz to 210 GHz (robust_12 111 %
@@ -396,8 +400,8 @@ miss at more points; the stops are as before:
 - robust_03 (Nx 2) and robust_11 (Nx 1) stay written: worst 3.402 % (Z21) and 2.625 % (Z32).
 
 The method holds RCX and RCI fixed over bias (from the cold step, section 3.3) while VBIC's
-quasi-saturation makes the epi resistance depend on bias; the two-port entries average it, the
-port-3 entries read node CP directly. What would fix it: RCI (or the RCX/RCI split) per bias as
+quasi-saturation makes the epi resistance depend on bias; the bn-grounded two-port of those four
+cases stays within 5 % with it, the port-3 entries, which read node CP, do not. What would fix it: RCI (or the RCX/RCI split) per bias as
 a column of the 1/Ic table, taken from port 3 at each hot point as the substrate branch is. For
 robust_10's Z33 no single element of the branch fits, so its topology at those currents is in
 question (a conductance across Ccs is one candidate, not tried). Neither is built; the misses
