@@ -369,11 +369,11 @@ at 2.5 mA) on the four two-port entries alone.
 | unseen ic=2.1e-3 | 1.380 % | 2.022 % | Z32 |
 | ic=2.5e-3 | 1.769 % | 2.655 % | Z32 |
 
-Z33, the branch's entry, stays within 0.042 % to 0.335 %. Z13 rises with frequency to its worst
-at the top of each point's grid (266 GHz at the fit currents, 282 GHz at the unseen ones). Z32 at the top currents is worst at the lowest mid-point (2.66 % at
-10.6 GHz at 2.5 mA) and falls to 0.74 % at 266 GHz: with the base open, V(CP)/Ic at low frequency
-follows the current gain, and of single elements scaled alone (the scan of 6.3), 1 - alpha0
-and RCI move it most.
+Z33, the branch's entry, stays within 0.042 % to 0.335 %. Z13 rises with frequency to its worst at
+the top of each point's grid (266 GHz at the fit currents, 282 GHz at the unseen ones). Z32 at the
+top currents is worst at the lowest mid-point (2.66 % at 10.6 GHz at 2.5 mA) and falls to 0.74 % at
+266 GHz: with the base open, V(CP)/Ic at low frequency follows the current gain, and of single
+elements scaled alone (the scan of 6.3), 1 - alpha0 and RCI move it most.
 
 ### 6.3 The robustness cases
 
