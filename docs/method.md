@@ -334,17 +334,18 @@ the network's driving-point impedance at CP, is the one entry that gates the bra
 
 A point is written only if all nine are within the bound; misses.txt and the report's table name
 each point's worst entry. A three-port Y that is singular (|det| of Y scaled by its largest entry
-below `twoport::SINGULAR_REL_DET`), holds an entry that is not finite, or inverts to one that is
-not (the closed form divides by |det|², which underflows below |det| ≈ 1.5e-154), is refused
-naming the point and frequency or the rebuilt side (`validate::tests::a_singular_three_port_y_is_refused_by_name`).
+below `twoport::SINGULAR_REL_DET`), holds an entry that is not finite, or inverts to one that is not
+(the closed form divides by |det|², which underflows below |det| ≈ 1.5e-154), is refused naming the
+point and frequency or the rebuilt side
+(`validate::tests::a_singular_three_port_y_is_refused_by_name`).
 
 The tests build a reference whose nine entries are each off by a chosen factor: since the
 bn-grounded Z is the Schur complement `Z_A - z_b z_c/Z33` of the three-port Z, a three-port Z with
 port-3 entries times (1 + d) and upper block `Zg(1 + d) + z_b' z_c'/Z33'` has both sets as asked.
 Their tolerance is the rounding bound of that construction and of the check's inversions, to first
 order in U: a sum of products of k entries off by e, each term through s additions, is off by at
-most (k e + 3(k-1)U + 2sU) times the permanent of the moduli, so each entry of nalgebra's closed-form
-inverse is off by at most ρ(minor)(2e + 5U) + ρ(A)(3e + 12U) + 7U, ρ = perm|M|/|det M|
+most (k e + 3(k-1)U + 2sU) times the permanent of the moduli, so each entry of nalgebra's
+closed-form inverse is off by at most ρ(minor)(2e + 5U) + ρ(A)(3e + 12U) + 7U, ρ = perm|M|/|det M|
 (`validate::tests::inv_bound`); on the test network this gives 2e-13 relative, 5e-11 percent.
 
 ### 6.2 Figures
@@ -402,11 +403,11 @@ library's functions on the same runs, not kept in the repository:
 
 The method holds RCX and RCI fixed over bias (from the cold step, section 3.3) while VBIC's
 quasi-saturation makes the epi resistance depend on bias; the bn-grounded two-port of those four
-cases stays within 5 % with it, the port-3 entries, which read node CP, do not. What would fix it: RCI (or the RCX/RCI split) per bias as
-a column of the 1/Ic table, taken from port 3 at each hot point as the substrate branch is. For
-robust_10's Z33 no single element of the branch fits, so its topology at those currents is in
-question (a conductance across Ccs is one candidate, not tried). Neither is built; the misses
-stand on the pending list.
+cases stays within 5 % with it, the port-3 entries, which read node CP, do not. What would fix it:
+RCI (or the RCX/RCI split) per bias as a column of the 1/Ic table, taken from port 3 at each hot
+point as the substrate branch is. For robust_10's Z33 no single element of the branch fits, so its
+topology at those currents is in question (a conductance across Ccs is one candidate, not tried).
+Neither is built; the misses stand on the pending list.
 
 ## 7. The thermal rule (finding D7)
 
