@@ -7,15 +7,15 @@ Configuration file configs/npn13g2_nx1_typ.toml, hbt_typ at 27 degC; ngspice-45 
 
 | section | Ic (A) | z_unseen worst (%) | playback worst (ppm) | at |
 |---|---|---|---|---|
-| ic20u | 2e-5 | 0.315 | 2.49e-8 | Z22 at 1.0593e10 Hz |
-| ic40u | 4e-5 | 0.349 | 2.34e-8 | Z32 at 1.1885e10 Hz |
-| ic80u | 8e-5 | 0.385 | 1.47e-8 | Z31 at 1.0000e10 Hz |
-| ic160u | 1.6e-4 | 0.449 | 1.58e-8 | Z32 at 1.0000e10 Hz |
-| ic300u | 3e-4 | 0.573 | 1.38e-8 | Z13 at 1.1885e10 Hz |
-| ic500u | 5e-4 | 0.645 | 9.82e-9 | Z31 at 9.4406e10 Hz |
-| ic800u | 8e-4 | 0.706 | 1.15e-8 | Z32 at 1.4962e10 Hz |
-| ic1m2 | 1.2e-3 | 0.781 | 7.46e-9 | Z32 at 1.4962e10 Hz |
-| ic1m8 | 1.8e-3 | 1.100 | 1.38e-8 | Z11 at 1.1885e10 Hz |
-| ic2m5 | 2.5e-3 | 1.769 | 1.18e-8 | Z11 at 1.3335e10 Hz |
+| ic20u | 2e-5 | 0.690 | 2.49e-8 | Z22 at 1.0593e10 Hz |
+| ic40u | 4e-5 | 0.692 | 2.34e-8 | Z32 at 1.1885e10 Hz |
+| ic80u | 8e-5 | 0.710 | 1.47e-8 | Z31 at 1.0000e10 Hz |
+| ic160u | 1.6e-4 | 0.759 | 1.58e-8 | Z32 at 1.0000e10 Hz |
+| ic300u | 3e-4 | 0.834 | 1.38e-8 | Z13 at 1.1885e10 Hz |
+| ic500u | 5e-4 | 0.905 | 9.82e-9 | Z31 at 9.4406e10 Hz |
+| ic800u | 8e-4 | 0.972 | 1.15e-8 | Z32 at 1.4962e10 Hz |
+| ic1m2 | 1.2e-3 | 1.024 | 7.46e-9 | Z32 at 1.4962e10 Hz |
+| ic1m8 | 1.8e-3 | 1.556 | 1.38e-8 | Z11 at 1.1885e10 Hz |
+| ic2m5 | 2.5e-3 | 2.655 | 1.18e-8 | Z11 at 1.3335e10 Hz |
 
-Worst over the sections: z_unseen 1.769 % (bound 5 %, at unseen frequencies 1.0000e10 Hz to 2.8184e11 Hz); playback 2.49e-8 ppm (bound 1 ppm, at those frequencies and both ends).
+Worst over the sections: z_unseen 2.655 % (bound 5 %, at unseen frequencies 1.0000e10 Hz to 2.8184e11 Hz); playback 2.49e-8 ppm (bound 1 ppm, at those frequencies and both ends).
