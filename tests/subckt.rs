@@ -386,7 +386,7 @@ fn the_readme_deck_runs_on_the_sample() {
     let readme = std::fs::read_to_string(root().join("README.md")).unwrap();
     let start = readme.find("```spice\n").expect("a spice block in the README") + "```spice\n".len();
     let deck = &readme[start..start + readme[start..].find("```").unwrap()];
-    assert!(deck.contains(".lib /path/npn13g2_nx1_typ_typ.lib ic1m2\n") && deck.contains("x1 c b e 0 ic1m2\n"), "{deck}");
+    assert!(deck.contains(".lib /path/npn13g2_nx1_typ_typ.lib ic1m2\n") && deck.contains("x1 0 b e 0 ic1m2\n"), "{deck}");
     let examples = root().join("examples").display().to_string();
     let deck = deck
         .replace("/path/", &format!("{examples}/"))

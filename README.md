@@ -16,7 +16,8 @@ network at bias points and frequencies that no fit used.
 row per bias point that passed the unseen-point check), `report.md` (every fit with its window,
 slope, intercept and residual; the 1/Ic plots; the proof per bias point), a Touchstone pair per
 written bias point (`bench_*.s2p`, the reference deck; `rebuilt_*.s2p`, the extracted network) and
-`misses.txt` (each bias point that missed, with its measured error and its pending-list key).
+`misses.txt` (each bias point that missed, with its measured worst error, the Z entry that gives
+it, the bound and its pending-list key).
 
 ## For integrators: the written library
 
@@ -34,13 +35,12 @@ the playback of each section (ngspice on the written file against the exact noda
 (`bash scripts/examples.sh` regenerates both).
 
 Include one section with `.lib /path/npn13g2_nx1_typ_typ.lib ic1m2` and instance it where the
-device and its wiring stand, for instance as an emitter follower into 50 Ohm:
+device and its wiring stand, for instance as an emitter follower into 50 Ohm (collector on AC ground):
 
 ```spice
 * emitter follower: npn13G2 and its wiring at Ic = 1.2 mA, small signal only
 .lib /path/npn13g2_nx1_typ_typ.lib ic1m2
-x1 c b e 0 ic1m2
-vcc c 0 dc 0
+x1 0 b e 0 ic1m2
 vin b 0 dc 0 ac 1
 rl e 0 50
 .ac dec 20 10g 300g
