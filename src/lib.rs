@@ -22,4 +22,5 @@ pub mod ngspice;
 pub mod runs;
 pub mod synth;
 pub mod listed;
+pub mod ef;
 pub mod measure;
