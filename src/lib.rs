@@ -24,3 +24,4 @@ pub mod synth;
 pub mod listed;
 pub mod ef;
 pub mod measure;
+pub mod subckt;
