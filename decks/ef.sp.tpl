@@ -10,10 +10,10 @@
 *   h  half:    a again, driven by a step of half the amplitude (the linearity check).
 * Each: the collector on VCC, the base driven from VIN through RS, the emitter biased by an
 * ideal current source IE from the negative supply VEE, the emitter driving an N-section RC
-* ladder (ef_line) into CL. Zero-volt sources (VIB, VIC, VIS, VIE) sense the pin currents of a, b and h. The supplies,
-* the base bias and IE are those of the bench deck's operating point at this fit current, so
-* that the emitter sits at 0 V DC and bn (s on ground) at the bench's collector-substrate
-* voltage.
+* ladder (ef_line) into CL. Zero-volt sources (VIB, VIC, VIS, VIE) sense the pin currents of
+* a, b and h. The supplies, the base bias and IE are those of the bench deck's operating point
+* at this fit current, so that the emitter sits at 0 V DC and bn (s on ground) at the bench's
+* collector-substrate voltage.
 *
 * Models: the kit's corner library and the configured temperature, or under sign-off the header
 * and the cell netlist that sign-off names (its header holds the .lib lines and .temp); then

@@ -62,7 +62,7 @@ pub struct Line {
 }
 
 /// The two lines. Sized by runs of this deck on the shipped configuration (the figures are in
-/// the report's EF table and `docs/method.md`): the long line sets most of the delay at the high
+/// the report's EF table): the long line sets most of the delay at the high
 /// current and still leaves the device more than [`SHARE_MIN`] of it there; at the low current
 /// its -3 dB frequency stays inside the proven band. The short line, at the high current, is
 /// the case whose bandwidth follows RE most closely: RE x 1.5 in the written file moves it by
@@ -86,8 +86,8 @@ pub const T_STEP_S: f64 = 10e-12;
 /// electrical tail of the cases (the long line at the low current) has a time constant near
 /// 13 ps, so that at 200 ps it has fallen below 1e-6 of the step; the device's thermal time
 /// constant as ngspice takes it is rth cth = 11352 K/W x 1 pF = 11.4 ns (docs/method.md 7.1):
-/// 200 ps is 1.8 % of it, and the free device's output has drifted from the frozen twin's by
-/// some 2e-4 of the step there.
+/// 200 ps is 1.8 % of it, and the free device's settled output differs from the frozen twin's by
+/// 1.6e-4 of the step there at 1.2 mA (1.4e-5 at 80 uA).
 pub const T_SETTLE_S: f64 = 200e-12;
 pub const TSTOP_S: f64 = 250e-12;
 
@@ -96,12 +96,14 @@ pub const TMAX_S: f64 = 0.05e-12;
 
 /// ngspice's tolerances in the deck. The step is 1 mV (0.5 mV halved) on DC levels up to some
 /// 1.4 V: reltol 1e-6 takes each node to within 1.4 uV, 0.14 % of the step (ngspice's default,
-/// 1e-3, would be 1.4 times the step); vntol 1e-9 V; abstol 1e-14 A against pin currents of
-/// 0.14 uA (the base at the low current) and up. Tighter values (reltol 1e-7 with vntol 1e-10 V and
-/// abstol 1e-15 A) stopped ngspice's transient at a time step too small.
+/// 1e-3, would be 1.4 times the step); vntol 1e-9 V; abstol stays at ngspice's 1e-12 A, 1e-5 of
+/// the least pin current (the base at the low current, 94 nA) and some 1e-7 of the line's charging
+/// current. Runs of the four cases with tmax 0.02 ps and 0.03 ps, and with reltol 1e-7 and vntol
+/// 1e-10 V, moved no delay by more than 2.2e-4 ps. With abstol 1e-14 A the case ic1m2_long
+/// stopped at tmax 0.02 ps, ngspice's time step too small at 4e-16 s.
 pub const RELTOL: f64 = 1e-6;
 pub const VNTOL: f64 = 1e-9;
-pub const ABSTOL: f64 = 1e-14;
+pub const ABSTOL: f64 = 1e-12;
 
 /// The negative supply that feeds the emitter's current source (V); the source is ideal, so its
 /// value enters nothing but the source's own voltage.
@@ -436,6 +438,21 @@ pub struct Ef {
     pub delay_worst_case: String,
     pub bw_err_pct: f64,
     pub bw_worst_case: String,
+    /// Each case's ngspice run, in the order of `cases`.
+    #[serde(skip)]
+    pub runs: Vec<CaseRun>,
+}
+
+/// One case's ngspice run: its kind (`ef <case>`), the folder holding its outputs (the run
+/// folder, or the cache entry), whether it came from the cache, ngspice's seconds (0 on a cache
+/// hit) and the log's kept warnings.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CaseRun {
+    pub kind: String,
+    pub dir: PathBuf,
+    pub cached: bool,
+    pub ngspice_seconds: f64,
+    pub log: ngspice::LogScan,
 }
 
 /// The rows' worst over the cases: the least delay margin and the greatest bandwidth error
@@ -448,7 +465,8 @@ pub fn worst(cases: &[Case]) -> Result<(usize, f64, usize, f64)> {
 }
 
 /// Runs one case whose deck text is `text`; `ic_target` its fit current, `vcb` the configured
-/// VCB, `band` the proven band.
+/// VCB, `band` the proven band. Returns the case and its run (cached or not, ngspice's seconds,
+/// the log's kept warnings).
 #[allow(clippy::too_many_arguments)]
 fn run_case(
     ctx: &RunCtx,
@@ -460,11 +478,12 @@ fn run_case(
     line: &Line,
     src: Sources,
     text: &str,
-) -> Result<Case> {
+) -> Result<(Case, ngspice::RunOutcome)> {
     let expected = [Expected::record(OP_FILE), Expected::record(TRAN_FILE), Expected::data(AC_FILE, ac_rows())];
     let run = ngspice::run_deck(&ctx.root, ctx.header.as_deref(), "ef", text, &expected)
         .with_context(|| format!("ef case {name}"))?;
-    evaluate(&run.dir, name, section, ic_target, vcb, band, line, src)
+    let case = evaluate(&run.dir, name, section, ic_target, vcb, band, line, src)?;
+    Ok((case, run))
 }
 
 /// The rows of the `.ac` sweep: AC_PER_DECADE a decade from AC_START_HZ to AC_STOP_HZ, and the
@@ -552,19 +571,28 @@ pub fn bench_ops(cfg: &Config, ctx: &RunCtx, ics: &[f64]) -> Result<Vec<BenchOp>
         .collect()
 }
 
-/// Every case: BIASES x LINES, against the library `lib` whose section for each bias is
-/// `section(ic)`. Fails on the first case refused or not run, naming it.
-pub fn run(cfg: &Config, ctx: &RunCtx, lib: &Path, section: impl Fn(f64) -> Result<String>) -> Result<Ef> {
+/// Every case: BIASES x LINES, against the written library `lib` (read back here: each bias
+/// must have its section, named by `subckt::section_name`). Fails on the first case refused or
+/// not run, naming it.
+pub fn run(cfg: &Config, ctx: &RunCtx, lib: &Path) -> Result<Ef> {
+    runs::check_signoff_corner(cfg, ctx, |k| std::env::var(k).ok().filter(|v| !v.is_empty()))?;
     let band = proven_band(cfg)?;
+    let written = crate::subckt::read_lib_file(lib).with_context(|| format!("ef: the written library {}", lib.display()))?;
     let ops = bench_ops(cfg, ctx, &BIASES)?;
     let mut cases = Vec::new();
+    let mut runs = Vec::new();
     for (ic, op) in BIASES.iter().zip(&ops) {
-        let sec = section(*ic)?;
+        let sec = crate::subckt::section_name(*ic)?;
+        if !written.iter().any(|(n, _)| *n == sec) {
+            bail!("ef: the written library {} has no section {sec} (fit current {ic:e} A): that bias point was not written", lib.display());
+        }
         let src = sources(cfg, op);
         for line in &LINES {
             let name = format!("{sec}_{}", line.name);
             let text = render(cfg, ctx, line, &src, lib, &sec)?;
-            cases.push(run_case(ctx, &name, &sec, *ic, cfg.bias.vcb, band, line, src, &text)?);
+            let (case, run) = run_case(ctx, &name, &sec, *ic, cfg.bias.vcb, band, line, src, &text)?;
+            cases.push(case);
+            runs.push(CaseRun { kind: format!("ef {name}"), dir: run.dir, cached: run.cached, ngspice_seconds: run.ngspice_seconds, log: run.log });
         }
     }
     let (kd, d, kb, b) = worst(&cases)?;
@@ -576,7 +604,32 @@ pub fn run(cfg: &Config, ctx: &RunCtx, lib: &Path, section: impl Fn(f64) -> Resu
         delay_margin_ps: d,
         bw_err_pct: b,
         cases,
+        runs,
     })
+}
+
+/// The follower on a configuration's written library, as the run calls it: its ngspice runs
+/// counted into `timing` and their kept warnings added to `warnings`; a run refused or failed,
+/// or no library written, is the error's text (the rows then have no figure).
+pub fn run_written(
+    cfg: &Config,
+    ctx: &RunCtx,
+    lib: Option<&crate::subckt::Library>,
+    timing: &mut crate::pipeline::Timing,
+    warnings: &mut Vec<(String, ngspice::LogScan)>,
+) -> std::result::Result<Ef, String> {
+    let lib = lib.ok_or_else(|| format!("configuration {}: no library written, so no emitter follower", cfg.name))?;
+    let e = run(cfg, ctx, &lib.path).map_err(|e| format!("configuration {}: {e:#}", cfg.name))?;
+    for r in &e.runs {
+        timing.runs += 1;
+        if r.cached {
+            timing.runs_cached += 1;
+        } else {
+            timing.ngspice_seconds += r.ngspice_seconds;
+        }
+        warnings.push((r.kind.clone(), r.log.clone()));
+    }
+    Ok(e)
 }
 
 /// The figures `radiohbt-extract ef` prints, `name = value`: the rows' two, then each case's.

@@ -52,6 +52,21 @@ enum Cmd {
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
+    /// The emitter follower with an RC line (rows ef_delay and ef_bandwidth): runs the
+    /// configuration (through the cache) and writes its library and report, then prints the
+    /// follower's figures on the written library as `name = value`: `delay_margin_ps` (least over
+    /// the cases), `bw_err_pct` (worst), and each case's. Under sign-off it reads
+    /// $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR as `bench` does. Exits non-zero when a
+    /// simulation fails or a case is refused.
+    Ef {
+        #[arg(long)]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// The build folder outside sign-off: run folders, cache and outputs.
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// Writes the cell netlist (device and placed wiring as a subcircuit c b e s) of a configuration.
     Netlist {
         config: PathBuf,
@@ -206,6 +221,25 @@ fn real_main(cli: Cli) -> Result<()> {
                 eprintln!("radiohbt-extract: {r}");
             }
             Ok(())
+        }
+        Cmd::Ef { config, pending, build } => {
+            let ctx = RunCtx::from_env(&build)?;
+            let cfg = Config::load(&config)?;
+            let keys = radiohbt_extract::validate::pending_keys(&pending)?;
+            let o = match pipeline::run_config(&cfg, &ctx, &keys)? {
+                pipeline::Run::Done(o) => o,
+                pipeline::Run::Stopped { reason, .. } => bail!("ef: {reason}"),
+            };
+            radiohbt_extract::report::write_all(&o, &keys)?;
+            match &o.ef {
+                Ok(e) => {
+                    for (n, v) in radiohbt_extract::ef::figures(e) {
+                        println!("{n} = {v:.9e}");
+                    }
+                    Ok(())
+                }
+                Err(m) => bail!("ef: {m}"),
+            }
         }
         Cmd::Budget { config, build, pending } => {
             let exe = std::env::current_exe().context("the tool's own executable")?;

@@ -53,6 +53,8 @@ pub struct Outcome {
     /// The written library `<config>_<corner>.lib` in `out_dir` with its playback (row
     /// `playback`); None when no bias point passed (no file is written).
     pub library: Option<crate::subckt::Library>,
+    /// The emitter follower's cases on the written library, or why it has none.
+    pub ef: std::result::Result<crate::ef::Ef, String>,
     /// The reference points (target current, data), for the Touchstone files.
     #[serde(skip)]
     pub reference: Vec<(f64, Point)>,
@@ -248,6 +250,9 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
         }
         solver_warnings.extend(l.logs.iter().cloned());
     }
+    // The emitter follower on the written library (rows ef_delay and ef_bandwidth).
+    eprintln!("{}: emitter follower", cfg.name);
+    let ef = crate::ef::run_written(cfg, ctx, library.as_ref(), &mut timing, &mut solver_warnings);
     timing.total_seconds = t0.elapsed().as_secs_f64();
     Ok(Run::Done(Box::new(Outcome {
         config: cfg.name.clone(),
@@ -265,6 +270,7 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
         solver_warnings,
         out_dir: out_dir(ctx, cfg),
         library,
+        ef,
         reference: refs,
         rebuilt,
     })))

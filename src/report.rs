@@ -178,6 +178,7 @@ fn report_md(o: &Outcome, written: &[(String, String)]) -> String {
     }
     let _ = writeln!(s, "\nRuns: {} of which {} from the cache; ngspice {:.2} s; whole configuration {:.2} s.", o.timing.runs, o.timing.runs_cached, o.timing.ngspice_seconds, o.timing.total_seconds);
     playback_md(&mut s, o.library.as_ref());
+    ef_md(&mut s, &o.ef);
     solver_warnings_md(&mut s, &o.solver_warnings);
     s
 }
@@ -209,6 +210,67 @@ fn playback_md(s: &mut String, lib: Option<&crate::subckt::Library>) {
                 let _ = writeln!(s, "| {} | {:e} | none: not played back | | | |", x.name, x.ic);
             }
         }
+    }
+}
+
+/// The section "Emitter follower": per case (bias, line) the 50 % delays of the full circuit and
+/// of the written network with the error and its bound (row ef_delay), their -3 dB frequencies
+/// with the error (row ef_bandwidth), the frozen-thermal twin's figures, the ideal follower's
+/// delay and the device's share, the step-halving figure and the operating point; or why the
+/// follower has no figures.
+fn ef_md(s: &mut String, ef: &std::result::Result<crate::ef::Ef, String>) {
+    use crate::ef;
+    let _ = writeln!(s, "\n## Emitter follower with an RC line (rows ef_delay and ef_bandwidth)\n");
+    let e = match ef {
+        Ok(e) => e,
+        Err(m) => {
+            let _ = writeln!(s, "No figures: {m}");
+            return;
+        }
+    };
+    let name = e.lib.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    let _ = writeln!(
+        s,
+        "decks/ef.sp.tpl: a {:.0} Ohm source, the emitter on an ideal current source from {} V, a {}-section RC line into its load; the network is the written section of `{name}`. Step {:e} V rising in {:e} s, settled values at {:e} s; gain reference at {:e} Hz; proven band {:.4e} Hz to {:.4e} Hz.\n",
+        ef::RS_OHM, ef::VEE_V, ef::SECTIONS, ef::STEP_V, ef::RISE_S, ef::T_SETTLE_S, ef::F_REF_HZ, e.band.0, e.band.1
+    );
+    let _ = writeln!(s, "- delay_margin_ps = {:.4} (least, {}); bw_err_pct = {:.4} (worst, {})\n", e.delay_margin_ps, e.delay_worst_case, e.bw_err_pct, e.bw_worst_case);
+    let _ = writeln!(s, "| bias | line (R, C, CL) | delay full (ps) | delay network (ps) | error (ps) | bound (ps) | f-3dB full (GHz) | f-3dB network (GHz) | error (%) | twin delay (ps) | twin f-3dB (GHz) | ideal delay (ps) | device share (%) | halving (%) | thermal share at ref (%) |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    for c in &e.cases {
+        let _ = writeln!(
+            s,
+            "| {} | {} ({:.0} Ohm, {:.1} fF, {:.1} fF) | {:.4} | {:.4} | {:.4} | {:.3} | {:.3} | {:.3} | {:.3} | {:.4} | {:.3} | {:.4} | {:.1} | {:.3} | {:.4} |",
+            c.section,
+            c.line.name,
+            c.line.r_total,
+            1e15 * c.line.c_total,
+            1e15 * c.line.c_load,
+            1e12 * c.delay_full,
+            1e12 * c.delay_net,
+            c.delay_err_ps,
+            c.delay_bound_ps,
+            1e-9 * c.f3db_full,
+            1e-9 * c.f3db_net,
+            c.bw_err_pct,
+            1e12 * c.delay_twin,
+            1e-9 * c.f3db_twin,
+            1e12 * c.delay_ideal,
+            100.0 * c.device_share,
+            100.0 * c.halving,
+            c.thermal_share_pct
+        );
+    }
+    let _ = writeln!(s, "\nOperating points of the full circuit (the twin's equal within 1e-6):\n");
+    let _ = writeln!(s, "| case | Ic (A) | Ib (A) | VBE (V) | VCB (V) | emitter (V) | Tj rise (K) | VB source (V) | VCC (V) | IE (A) |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|---|");
+    for c in &e.cases {
+        let (o, r) = (&c.op_full, &c.sources);
+        let _ = writeln!(
+            s,
+            "| {} | {:.6e} | {:.4e} | {:.6} | {:.7} | {:.3e} | {:.3} | {:.6} | {:.6} | {:.6e} |",
+            c.name, o.ic, o.ib, o.vbe, o.vcb, o.ve, o.tj, r.vb_src, r.vcc, r.ie
+        );
     }
 }
 
