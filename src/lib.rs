@@ -22,5 +22,6 @@ pub mod ngspice;
 pub mod runs;
 pub mod synth;
 pub mod listed;
+pub mod ef;
 pub mod measure;
 pub mod subckt;
