@@ -989,3 +989,75 @@ draws: 100 ok, worst element RCI -14.49 % (draw 97), worst Z 0.230 % (Z21, draw 
 draws that stopped at the pads step before). The worst element's error over its prediction lies
 within 0.99998 to 1.00022, and its largest source is the port-3 line in 98 of the 100 draws, the
 cold saturations in 2.
+
+## 11. The written library and its playback (plan 8.3, finding D10)
+
+`src/subckt.rs` writes `<config>_<corner>.lib` into the run's out folder: one `.lib` section per
+fit current that passed z_unseen, named from its current (`ic20u`, `ic1m2`, `ic2m5`), each one
+subcircuit `c b e s` of the section-3 network from decks/network.sp.tpl with every value at 17
+significant digits. The transport is alpha(w) ie = alpha0 exp(-j w tauD) ie/(1 + j w tauA), as the
+nodal model has it: Fie copies ie (sensed by Vie) into 1 Ohm || tauA farads, and Gt takes alpha0 times
+that voltage out of c2 into b2 (a matched line Td carries tauD when it is above zero; every section
+here has tauD = 0). The header names the command, configuration, corner, temperature, kit and
+ngspice, what the network is for and is not (no DC model), and each section's worst unseen-point
+error.
+
+Playback (row `playback`): ngspice runs each section, loaded from the written file, in the
+three-port bench of the template (b, c, s against e) on the reference grid, and its Z is compared
+with `network::y3` fed the values that `subckt::read_lib` reads back from the file, at the 29 log
+mid-points and both ends of the fit grid. Worst over the nine entries, the 31 points and the ten
+sections: 2.49e-8 ppm (ic20u; bound 1 ppm), from `radiohbt-extract run
+configs/npn13g2_nx1_typ.toml` (report.md, section "Library and playback") and sign-off's extract
+bench.
+
+How much a printed digit moves it (`tests/subckt.rs`
+`one_digit_of_alpha0_in_the_file_against_the_values_read_back`): the entries' sensitivity to
+alpha0, S = (dZ/Z)/(dalpha0/alpha0), reaches 22.8 at 2.5 mA (Z32 at 10 GHz; every other element
+below 1), so one unit in alpha0's 10th significant digit (1.0e-10 relative) moves playback by
+2.28e-3 ppm and one unit in its 7th digit by 2.28 ppm. The issue's case "a 10th-digit change moves
+the figure past 1 ppm" does not hold on this device; it stands as `miss:playback_10th_digit` on the
+pending list. It takes the 8th digit (4.4e-8 relative) to pass 1 ppm; D10's six printed digits
+would move playback by up to some 100 ppm at 10 GHz.
+
+## 12. The emitter follower with an RC line (plan 8.4, finding D17)
+
+`decks/ef.sp.tpl`, run by `src/ef.rs` (`radiohbt-extract ef --config CONFIG`, and inside every
+`run`): the configuration's npn13G2 with its placed wiring, the collector on a supply, the emitter
+on an ideal current source from -1.5 V, the base driven from a 50 Ohm source; the supplies and base
+level set from the bench's operating point at the same fit current, so that the emitter sits at
+0 V, the device at its fit current with VCB 0.5 V at its pins, and bn (s on ground) at the bench's
+collector-substrate voltage. The emitter drives a 10-section RC line into a load. Five circuits
+alike in every other line: (a) the full VBIC netlist, (b) its frozen-thermal twin (npn13G2_5t,
+thermal node on 1 F), (c) the written section from the written file, (d) a unity VCVS from the base
+node (the ideal follower), (h) circuit (a) with the step halved.
+
+Figures: the 50 % delay of a 1 mV step rising in 2 ps (`measure::delay_50`, settled values at
+200 ps: the slowest electrical tail, about 13 ps, has fallen below 1e-6 of the step, and 200 ps is
+1.8 % of the thermal time constant 11.4 ns that ngspice takes, section 7.1); the -3 dB frequency of
+V(out)/V(in) (`measure::bandwidth_3db`) against the gain at 1 GHz, 70 times above the thermal pole,
+where the follower's own thermal share |H(a) - H(b)|/|H(b)| is measured (0.0024 % to 0.015 %, bound
+0.5 %), because ngspice 45's AC takes the thermal loop with the wrong sign below the pole (7.2).
+Refused, naming the case: an operating point off target, the halved step moving the delay by more
+than 1 % (a large-signal part of at most 2 % of the delay, under half the row's 5 %), a -3 dB
+frequency outside the proven band (10 GHz to 281.8 GHz), a device share of the delay,
+1 - d(d)/d(a), below 30 %.
+
+Cases: fit currents 80 uA and 1.2 mA; lines short (100 Ohm, 5 fF, load 5 fF) and long (300 Ohm,
+10 fF, load 5 fF). From `radiohbt-extract ef --config configs/npn13g2_nx1_typ.toml` (delays in ps,
+-3 dB in GHz; error of (c) against (a)):
+
+| case | delay (a) / (c) / (b) / (d) | error (bound 2 ps) | -3 dB (a) / (c) / (b) | error | device share | halving |
+|---|---|---|---|---|---|---|
+| 80 uA, short | 3.3217 / 3.3272 / 3.3217 / 0.7066 | 0.0054 | 19.840 / 19.874 / 19.839 | 0.171 % | 78.7 % | 0.129 % |
+| 80 uA, long | 6.9521 / 6.9675 / 6.9520 / 2.3828 | 0.0154 | 13.865 / 13.885 / 13.864 | 0.148 % | 65.7 % | 0.149 % |
+| 1.2 mA, short | 2.0897 / 2.0903 / 2.0900 / 0.7066 | 0.0006 | 114.09 / 114.54 / 114.08 | 0.398 % | 66.2 % | 0.005 % |
+| 1.2 mA, long | 3.8753 / 3.8733 / 3.8757 / 2.3828 | 0.0019 | 46.733 / 46.792 / 46.732 | 0.126 % | 38.5 % | 0.008 % |
+
+Rows: `ef.delay_margin_ps` 1.985 (least, 80 uA long), `ef.bw_err_pct` 0.398 (worst, 1.2 mA short).
+Every delay lies under 40 ps, so the delay bound is its 2 ps floor in every case, and the delay row
+is loose: the planted fault `written_re_scaled` (RE x 1.5 in the written file only) leaves
+`delay_margin_ps` at 1.813 and is caught by `ef_bandwidth` at 16.02 % (1.2 mA, short line; sign-off's
+fault run). The long line sets most of the delay (d(d)/d(a) 61 %) only at 1.2 mA; at 80 uA the
+device's output resistance, near 1/gm = 325 Ohm, carries 66 % of it. One line that set most of the
+delay at both currents would leave the device under 30 % at 1.2 mA or put the -3 dB frequency under
+10 GHz at 80 uA (a line R above about 700 Ohm), so the two lines are sized for the high current.
