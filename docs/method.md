@@ -1016,8 +1016,9 @@ alpha0, S = (dZ/Z)/(dalpha0/alpha0), reaches 22.8 at 2.5 mA (Z32 at 10 GHz; ever
 below 1), so one unit in alpha0's 10th significant digit (1.0e-10 relative) moves playback by
 2.28e-3 ppm and one unit in its 7th digit by 2.28 ppm. The issue's case "a 10th-digit change moves
 the figure past 1 ppm" does not hold on this device; it stands as `miss:playback_10th_digit` on the
-pending list. It takes the 8th digit (4.4e-8 relative) to pass 1 ppm; D10's six printed digits
-would move playback by up to some 100 ppm at 10 GHz.
+pending list. It takes the 8th digit (4.4e-8 relative) to pass 1 ppm; six printed digits (a
+rounding of up to 5e-7 relative) would move it by up to some 11 ppm at 10 GHz by this S (D10's
+150 ppm is at 1 GHz, where S is larger; not run here).
 
 ## 12. The emitter follower with an RC line (plan 8.4, finding D17)
 
@@ -1058,6 +1059,7 @@ Every delay lies under 40 ps, so the delay bound is its 2 ps floor in every case
 is loose: the planted fault `written_re_scaled` (RE x 1.5 in the written file only) leaves
 `delay_margin_ps` at 1.813 and is caught by `ef_bandwidth` at 16.02 % (1.2 mA, short line; sign-off's
 fault run). The long line sets most of the delay (d(d)/d(a) 61 %) only at 1.2 mA; at 80 uA the
-device's output resistance, near 1/gm = 325 Ohm, carries 66 % of it. One line that set most of the
-delay at both currents would leave the device under 30 % at 1.2 mA or put the -3 dB frequency under
-10 GHz at 80 uA (a line R above about 700 Ohm), so the two lines are sized for the high current.
+device's output resistance, near 1/gm = 325 Ohm, carries 66 % of it. An estimate from the output
+resistances, not run: a line that set most of the delay at 80 uA needs R above about twice the
+device's 350 Ohm, and the same line would leave the device well under 30 % at 1.2 mA (output
+resistance near 50 Ohm), so the two lines are sized for the high current.
