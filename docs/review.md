@@ -16,7 +16,7 @@ what it showed. "Run" means `radiohbt-extract run configs/npn13g2_nx1_typ.toml` 
 | D7 | grid inside the thermal tail | twin deck `decks/twin.sp.tpl`; `pipeline::tests::thermal_rule_names_the_lowest_passing_frequency` | 0.084% at 10 GHz; lowest passing 3.98 GHz; a start just past the bound is refused naming it |
 | D8 | RE-iteration cap equal to the bound | cap 50 by count, no step count when not converged (`hot::iterate_re`); test `hot::tests::an_oscillating_re_iteration_stops_at_the_cap_without_a_step_count` | converged in 3 steps on the shipped configuration; the oscillating case stops at 50 with steps absent and last abs(dRE) 0.4 Ohm |
 | D9 | bias search stalls | clamped secant on (VBE, ln Ic), cap 40, steps per point (`decks/bench.sp.tpl`); `tests/decks.rs` target 1e-30 A fails by name | 2 or 3 steps at every point, Ic within 6.1e-5 of target |
-| D10 | alpha0 magnifies printing error | every value written with 17 significant digits (`deck::num`, the network template) | playback of the network template against the nodal model 5.5e-14 (tests/network_playback.rs); the subcircuit writer itself is not built (pending) |
+| D10 | alpha0 magnifies printing error | every value written with 17 significant digits (`deck::num`, the network template) | playback of the network template against the nodal model 5.5e-14 (tests/network_playback.rs); the written library's playback: see S1 below |
 | D11 | le doubled could move nothing | area ratio from the geometry read back from the bench deck's instance line (`deck::instance_geometry`, `geometry::area_ratio`); row deck_agreement | fault `emitter_length_doubled`: deck_mismatches 1 (ratio 0.429 against 0.375) |
 | D12 | tiny windows pass vacuously | `fit::MIN_POINTS = 5`; `fit::tests` (4 refused, 5 accepted); `hot::tests::window_of_four_fails` | refused by name |
 | D13 | a worst over nothing printed 0 | `validate::tests::z_unseen_takes_the_worst_in_both_orders_and_skips_only_listed_points` (everything listed gives an absent figure) | absent, so the row fails as not measured |
@@ -98,3 +98,15 @@ Test names are cargo test names; figures are printed by the tests named (`cargo 
 | T8 | "Y21 at the lowest frequency is about gm", asserting only Re Y21 > 0. | `tests/decks.rs` `bench_run` (`y21_against_gm`) | at 20 uA and 10 GHz Re Y21 7.309e-4 S against gm/(1 + gm RE) 7.328e-4 S (RE: the instance's re 28.52 Ohm plus 1.0 Ohm wiring): -0.261 % within the bound 0.518 % derived from the terms the formula leaves out; RE doubled moves the reference 2.1 % |
 | T9 | Bounds set at about twice the error of one data set. | `known_answer` (every element and per-bias bound from `synth::trace`: each cold approximation's effect, their pair interactions, the RE iteration's stop distance and a rounding floor), `error_sources` (each full-run error against the sum of its sources), `cold::tests::second_pad_method_recovers_a_power_law` (against `synth::pad2_truncated`, the five-point stencils' h^4 and h^6 terms in closed form), `a_wrong_re_moves...`, `re_doubled...`; checks through `listed::hold` | all met; worst error/bound 0.999 (per-bias Cbe), 1.000 (Rsub); e.g. Cbeo 4 % → 0.02487 %, RBI per bias 1 % → 0.040 % to 0.115 %, Co, m, phi 3 % → 1.5e-4 %, 4.5e-5 %, 2.2e-5 %. The cold-step elements' bounds equal their errors by construction (they show only that no other source enters); the second pad method's own closed form is the test there. Also derived: `cold::tests::second_pad_method_is_fourth_order_in_the_step` (the errors at h = 0.1 V and 0.05 V against the h^4 and h^6 closed form; Co's error ratio 15.170 against 15.149; was a ratio between 10 and 22), `moving_the_cold_grid_makes_no_element_jump` (every grid's totals from the same window to the last bit; the totals' part of Cbeo and Cbco against the closed form's change, its next term, the rest's share and rounding, largest use 0.091 of the bound; was 10 %), `synth` `tail_repeats_extract_all` (bit for bit; was 1e-9), `closed_form_equals_the_nodal_model` (normwise, within both computations' a-priori rounding: bounds 2.2e-9 to 4.1e-8 against 2.2e-15 measured; was 2e-13, set at twice a measured 9e-14; the a-priori bound is 1e6 to 1e7 times looser than the data), the network's resistor, LU and condition tests and `cold` `resistances_invert_the_cold_relations` (rounding of their operation counts) |
 | T10 | Doc figures that differed from the run. | docs/method.md (fixed under issue 6: 30 fit frequencies, 29 mid-points, the grid's end at 281.8 GHz); D15 above | D15 now names the refusal the test makes: configuration 27 °C against SIGNOFF_TEMP 85 |
+
+## The subcircuit and its proof on an emitter follower (issue 8)
+
+Figures from `radiohbt-extract run configs/npn13g2_nx1_typ.toml`, `radiohbt-extract ef --config
+configs/npn13g2_nx1_typ.toml` and `signoff run signoff/radiohbt.toml` on this machine at the commit
+that closes the issue; docs/method.md sections 6, 11 and 12.
+
+| id | finding | test or run | what it showed |
+|---|---|---|---|
+| S1 (D10) | alpha0 near 1 magnifies printing error; the writer was not built. | `src/subckt.rs`: `<config>_<corner>.lib`, one section per written bias, 17 significant digits; `read_lib` parses it back strictly; row `playback` (signoff/radiohbt.toml, max 1 ppm): ngspice on the written file against `network::y3` fed the values read back; `tests/subckt.rs` (a value changed in the file, nodes of two elements exchanged, a missing section, header fields, the examples current, the README deck run) | playback worst 2.49e-8 ppm over ten sections, nine entries, 31 points. alpha0's 10th digit moves it 2.28e-3 ppm, its 7th 2.28 ppm (S = 22.8 at 10 GHz): the issue's 10th-digit case is a listed miss, `miss:playback_10th_digit` |
+| S2 (second review) | The substrate port, which a cell ties to ground while the emitter moves, was gated by nothing. | z_unseen takes Z13, Z23, Z31, Z32, Z33 of the three-port beside the bn-grounded two-port's four (`validate::tests`, the report's unseen table and misses.txt name the entry) | shipped: no point misses; z_unseen 2.655 % (Z32 at 2.5 mA; 1.769 % on the four old entries); port-3 worst per bias 0.69 % (Z13, 20 uA) to 2.655 % (Z32, 2.5 mA); Z33 0.042 % to 0.335 %. Robustness: robust_02, 05, 07, 10 now miss (mostly Z31, rising to the top of the band; robust_10 also Z33), robust_06 and robust_12 miss at more points; rows on the pending list |
+| S3 (D17) | The follower proof could sit outside the proven band, the line could hide the device, bn sat at another voltage. | `decks/ef.sp.tpl`, `src/ef.rs`, `radiohbt-extract ef`; rows `ef_delay`, `ef_bandwidth` (bench `ef`); fault `written_re_scaled` (`tests/faults/written_re_scaled.patch`); `tests/ef.rs`, `tests/measure.rs` | four cases (80 uA and 1.2 mA, two lines): delay errors 0.0006 ps to 0.0154 ps (bound 2 ps), bandwidth errors 0.126 % to 0.398 %; device share 38.5 % to 78.7 %; -3 dB 13.9 GHz to 114 GHz, inside 10 GHz to 281.8 GHz; halving 0.005 % to 0.149 % (bound 1 %); emitter within 2.7 uV of 0 V. Fault: ef_bandwidth 16.02 % (caught); ef_delay margin 1.813 ps (not caught by the delay row). Second figures: a 10-section RC ladder's delay 28.141774 ps against its closed form 28.141773 ps; one RC section's -3 dB 1.591438 GHz against 1/(2 pi R C) 1.591549 GHz |
