@@ -128,16 +128,19 @@ pub struct Provenance {
 }
 
 impl Provenance {
-    /// From this process's command line: the executable's file name and its arguments, and
-    /// the argument that names a `.toml` file whose stem is the configuration's name (or a
-    /// note that the command line names none).
+    /// From this process's command line: the argument that names a `.toml` file whose stem is
+    /// the configuration's name (or a note that the command line names none), and the command
+    /// that writes this library, `radiohbt-extract run CONFIG_FILE` with the command line's
+    /// `--corner` if it has one. Options that change no output (-j, --build, --pending) and the
+    /// subcommand that ran (run, bench, ef, budget) stay out, so that the same network gives the
+    /// same file, and the playback and follower runs that load it hit the cache.
     pub fn from_process(config: &str) -> Provenance {
         let args: Vec<String> = std::env::args().collect();
-        let exe = args
-            .first()
-            .map(|a| Path::new(a).file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_else(|| a.clone()))
-            .unwrap_or_else(|| "radiohbt-extract".into());
-        let command = std::iter::once(exe).chain(args.iter().skip(1).cloned()).collect::<Vec<_>>().join(" ");
+        Provenance::from_args(config, &args)
+    }
+
+    /// `from_process` on a given command line (`args[0]` the executable).
+    pub fn from_args(config: &str, args: &[String]) -> Provenance {
         let config_file = args
             .iter()
             .skip(1)
@@ -147,6 +150,13 @@ impl Provenance {
             })
             .cloned()
             .unwrap_or_else(|| format!("{config}.toml (its path is not on the command line)"));
+        let corner = args.iter().skip(1).position(|a| a == "--corner").and_then(|k| args.get(k + 2)).cloned().or_else(|| {
+            args.iter().skip(1).find_map(|a| a.strip_prefix("--corner=").map(str::to_string))
+        });
+        let mut command = format!("radiohbt-extract run {config_file}");
+        if let Some(c) = corner {
+            command.push_str(&format!(" --corner {c}"));
+        }
         Provenance { command, config_file }
     }
 }
@@ -1253,5 +1263,21 @@ mod tests {
         assert_eq!(playback_figure(&[b, a]).unwrap(), Some(0.7));
         assert_eq!(playback_figure(&[]).unwrap(), None);
         assert!(playback_figure(&[p("ic1m", f64::NAN)]).is_err());
+    }
+
+    #[test]
+    fn the_provenance_is_the_command_that_writes_the_file_whatever_ran() {
+        let a = |v: &[&str]| v.iter().map(|x| x.to_string()).collect::<Vec<String>>();
+        let run = Provenance::from_args("npn13g2_nx1_typ", &a(&["/x/radiohbt-extract", "run", "configs/npn13g2_nx1_typ.toml", "-j", "8", "--build", "b"]));
+        let budget = Provenance::from_args("npn13g2_nx1_typ", &a(&["radiohbt-extract", "budget", "configs/npn13g2_nx1_typ.toml"]));
+        let bench = Provenance::from_args("npn13g2_nx1_typ", &a(&["target/release/radiohbt-extract", "bench", "--config", "configs/npn13g2_nx1_typ.toml", "--pending", "p"]));
+        assert_eq!(run.command, "radiohbt-extract run configs/npn13g2_nx1_typ.toml");
+        assert_eq!((&budget, &bench), (&run, &run));
+        let c = Provenance::from_args("n", &a(&["radiohbt-extract", "run", "c/n.toml", "--corner", "typ"]));
+        assert_eq!(c.command, "radiohbt-extract run c/n.toml --corner typ");
+        let c = Provenance::from_args("n", &a(&["radiohbt-extract", "run", "--corner=typ", "c/n.toml"]));
+        assert_eq!(c.command, "radiohbt-extract run c/n.toml --corner typ");
+        let none = Provenance::from_args("n", &a(&["radiohbt-extract", "run", "c/m.toml"]));
+        assert_eq!(none.config_file, "n.toml (its path is not on the command line)");
     }
 }
