@@ -80,11 +80,11 @@ pub fn to_point(s: &Sweep) -> Point {
 }
 
 /// The thermal rule on the twin's shares.
-pub fn thermal_rule(freqs: &[f64], shares: &[[f64; 4]], start: f64) -> Result<Thermal> {
+pub fn thermal_rule<S: AsRef<[f64]>>(freqs: &[f64], shares: &[S], start: f64) -> Result<Thermal> {
     if freqs.len() != shares.len() || freqs.is_empty() {
         bail!("thermal twin: {} frequencies against {} share rows", freqs.len(), shares.len());
     }
-    let worst: Vec<f64> = shares.iter().map(|s| 100.0 * s.iter().cloned().fold(0.0, f64::max)).collect();
+    let worst: Vec<f64> = shares.iter().map(|s| 100.0 * s.as_ref().iter().cloned().fold(0.0, f64::max)).collect();
     // From the top down, the lowest frequency above which every share passes.
     let mut lowest = None;
     for k in (0..freqs.len()).rev() {
@@ -503,5 +503,17 @@ mod tests {
         let s2 = vec![[0.0; 4], [0.0; 4], [0.0; 4], [0.0, 0.0, 0.0, 0.0051], [0.0; 4]];
         assert!(thermal_rule(&f, &s2, 1e10).is_err());
         assert!(thermal_rule(&f, &s2[..4], 1e10).is_err());
+        // So does a port-3 entry alone (the twin's rows hold the nine entries of z_unseen), just
+        // past the bound and just inside it.
+        let row = |k: usize, v: f64| {
+            let mut r = [0.0; 9];
+            r[k] = v;
+            r
+        };
+        let s3 = vec![row(8, 0.0), row(8, 0.0), row(8, 0.0), row(8, 0.0051), row(8, 0.0)];
+        let e = thermal_rule(&f, &s3, 1e10).unwrap_err().to_string();
+        assert!(e.contains("0.510%") && e.contains("3e10"), "{e}");
+        let s3 = vec![row(4, 0.0), row(4, 0.0), row(4, 0.0), row(4, 0.0049), row(4, 0.0)];
+        assert!((thermal_rule(&f, &s3, 1e10).unwrap().share_at_start_pct - 0.49).abs() < 1e-12);
     }
 }

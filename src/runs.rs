@@ -744,11 +744,24 @@ pub fn thermal_shares(y_free: &M2, y_frozen: &M2) -> Result<[f64; 4]> {
     Ok([s(0, 0), s(0, 1), s(1, 0), s(1, 1)])
 }
 
-/// The thermal twin at the top fit current: per frequency, the dynamic thermal share of
-/// |Z11|, |Z12|, |Z21|, |Z22| of the two-port with bn on the emitter,
-/// |Zij(free) - Zij(frozen)| / |Zij(frozen)|. The DC points that the deck writes at its end
+/// The dynamic thermal share of the three-port Z's port-3 entries Z13, Z23, Z31, Z32, Z33 (b, c
+/// and bn against e, the other ports open), as z_unseen takes them.
+pub fn thermal_shares3(y_free: &M3, y_frozen: &M3) -> Result<[f64; 5]> {
+    let inv = |y: &M3, which: &str| -> Result<M3> {
+        let z = y.try_inverse().ok_or_else(|| anyhow!("the {which} three-port Y is singular"))?;
+        if z.iter().all(|v| v.re.is_finite() && v.im.is_finite()) { Ok(z) } else { Err(anyhow!("the {which} three-port Z is not finite")) }
+    };
+    let (zf, zz) = (inv(y_free, "free")?, inv(y_frozen, "frozen")?);
+    let s = |r: usize, c: usize| (zf[(r, c)] - zz[(r, c)]).norm() / zz[(r, c)].norm();
+    Ok([s(0, 2), s(1, 2), s(2, 0), s(2, 1), s(2, 2)])
+}
+
+/// The thermal twin at the top fit current: per frequency, the dynamic thermal share
+/// |Zij(free) - Zij(frozen)| / |Zij(frozen)| of every entry that z_unseen judges
+/// (`validate::ENTRIES`): Z11, Z12, Z21, Z22 of the two-port with bn on the emitter, then Z13,
+/// Z23, Z31, Z32, Z33 of the three-port (`thermal_shares3`). The DC points that the deck writes at its end
 /// are read and checked here too (`read_twin_dc`); `thermal_second` compares with them.
-pub fn run_twin(cfg: &Config, ctx: &RunCtx) -> Result<(DeckRun, Vec<f64>, Vec<[f64; 4]>)> {
+pub fn run_twin(cfg: &Config, ctx: &RunCtx) -> Result<(DeckRun, Vec<f64>, Vec<[f64; 9]>)> {
     check_signoff_corner(cfg, ctx, env_var)?;
     let grid = twin_freqs(cfg)?;
     let run = run_kind(DeckKind::Twin, cfg, ctx, &twin_expected(grid.len()))?;
@@ -775,7 +788,12 @@ pub fn run_twin(cfg: &Config, ctx: &RunCtx) -> Result<(DeckRun, Vec<f64>, Vec<[f
     let mut shares = Vec::with_capacity(freqs.len());
     for (m, f) in freqs.iter().enumerate() {
         let (yf, yz) = (twoport::y2_bn_grounded(&free[m]), twoport::y2_bn_grounded(&frozen[m]));
-        shares.push(thermal_shares(&yf, &yz).with_context(|| format!("twin at {f:e} Hz"))?);
+        let two = thermal_shares(&yf, &yz).with_context(|| format!("twin at {f:e} Hz"))?;
+        let three = thermal_shares3(&free[m], &frozen[m]).with_context(|| format!("twin at {f:e} Hz"))?;
+        let mut all = [0.0; 9];
+        all[..4].copy_from_slice(&two);
+        all[4..].copy_from_slice(&three);
+        shares.push(all);
     }
     Ok((run, freqs, shares))
 }
@@ -1729,5 +1747,25 @@ mod tests {
         assert!(t.contains("\nCthf tf 0 1.0000000000000000e0\n") && t.contains("\nvth th 0 dc 0\n"));
         assert!(t.contains("\noption reltol=1.0000000000000001e-9 vntol=9.9999999999999998e-13 abstol=1.0000000000000001e-15\n"), "{t}");
         assert!(t.contains("ac dec 20 1.0000000000000000e2 "), "{t}");
+    }
+
+    #[test]
+    fn port3_thermal_shares_read_each_entry_where_it_is() {
+        use crate::twoport::C64;
+        // A three-port Z with every entry different (diagonally dominant: its condition is near 1,
+        // so the two inversions each way leave some 1e-15, a thousandth of the 1e-12 asserted);
+        // the free one differs in Z31 alone by 1 %,
+        // then in Z23 alone by 2 %.
+        let z = M3::from_fn(|r, c| C64::new(if r == c { 100.0 } else { 0.0 } + 10.0 + (3 * r + c) as f64, 1.0 + (r * r) as f64 - c as f64));
+        let y = z.try_inverse().unwrap();
+        let mut zf = z;
+        zf[(2, 0)] *= C64::new(1.01, 0.0);
+        let s = thermal_shares3(&zf.try_inverse().unwrap(), &y).unwrap();
+        assert!((s[2] - 0.01).abs() < 1e-12 && s.iter().enumerate().all(|(k, v)| k == 2 || v.abs() < 1e-12), "{s:?}");
+        let mut zf = z;
+        zf[(1, 2)] *= C64::new(1.0, 0.02);
+        let s = thermal_shares3(&zf.try_inverse().unwrap(), &y).unwrap();
+        assert!((s[1] - 0.02).abs() < 1e-12 && s.iter().enumerate().all(|(k, v)| k == 1 || v.abs() < 1e-12), "{s:?}");
+        assert!(thermal_shares3(&M3::zeros(), &y).is_err());
     }
 }

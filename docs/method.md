@@ -413,7 +413,8 @@ Neither is built; the misses stand on the pending list.
 
 A twin deck runs the kit's `npn13G2_5t` with 1 F on its thermal node beside the plain npn13G2 at the
 top fit current; the dynamic thermal share of each |Zij| is |Zij(free) - Zij(frozen)|/|Zij(frozen)|,
-bn on the emitter. A configuration whose grid starts where the worst share exceeds 0.5% is refused,
+bn on the emitter, and of the three-port's port-3 entries Z13, Z23, Z31, Z32, Z33 (the nine
+entries z_unseen judges, section 6). A configuration whose grid starts where the worst share exceeds 0.5% is refused,
 naming the lowest frequency from which every share passes. Here: 0.084% at 10 GHz (Z11); the lowest
 passing frequency is 3.98 GHz. The twin's grid runs from start/1e8 (100 Hz here) to the top of the
 fit grid; the deck solves its operating points with reltol 1e-9, vntol 1e-12 V, abstol 1e-15 A.
