@@ -556,7 +556,9 @@ pub const MISS_FACTOR: f64 = 2.0;
 /// ... plus this floor in percent, the rounding of relations that are exact (pads, alpha0):
 /// the step relations return exact inputs within 2.5e-13 relative (docs/method.md, section 8).
 pub const FLOOR_PCT: f64 = 1e-8;
-/// Or when the rebuilt Z is past this at a mid-point (percent; the z_unseen gate).
+/// Or when the rebuilt Z is past this at a mid-point (percent; z_unseen's bound). Scored on the
+/// bn-grounded two-port's four entries only: the three-port's port-3 entries, which z_unseen also
+/// judges (validate::ENTRIES), are not scored here.
 pub const Z_GATE_PCT: f64 = 5.0;
 
 use crate::extract::cold::{self, Cold};
