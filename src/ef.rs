@@ -486,6 +486,57 @@ fn run_case(
     Ok((case, run))
 }
 
+/// The vectors that the delays read from the transient record (each looked up by name): the
+/// two inputs, then the outputs of circuits a, b, c, d and h.
+pub const TRAN_VECTORS: [&str; 7] = ["v(in)", "v(inh)", "v(o_a)", "v(o_b)", "v(o_c)", "v(o_d)", "v(o_h)"];
+
+/// Reads the transient record `path` once (`wrdata::read`, real columns, every name of `names`
+/// in its header) and returns the time followed by each vector of `names`, in that order, with
+/// `measure::read_tran`'s checks: a scale named `time`, at least 2 rows, no imaginary part.
+pub fn read_tran_vectors(path: &Path, names: &[&str]) -> measure::Result<Vec<Vec<f64>>> {
+    let tab = crate::wrdata::read(path, names, false)?;
+    if !tab.scale_name.eq_ignore_ascii_case("time") {
+        return Err(measure::MeasureError::Scale { file: tab.file, kind: "transient", found: tab.scale_name, want: "time" });
+    }
+    if tab.scale.len() < 2 {
+        return Err(measure::MeasureError::TooFew { what: "read_tran", n: tab.scale.len() });
+    }
+    let mut out = Vec::with_capacity(names.len() + 1);
+    out.push(tab.scale.clone());
+    for name in names {
+        // Present: the parser checked the header against `names`.
+        let v = tab.get(name).expect("checked by wrdata::read");
+        if v.iter().any(|z| z.im != 0.0) {
+            return Err(measure::MeasureError::NotReal { file: tab.file.clone(), vector: name.to_string() });
+        }
+        out.push(v.iter().map(|z| z.re).collect());
+    }
+    Ok(out)
+}
+
+/// Reads the AC record `path` once (`wrdata::read`, complex columns) and returns H = num/den
+/// for each `num` of `nums`, with `measure::read_ac_ratio`'s checks: a scale named
+/// `frequency`, at least 2 rows, `den` nowhere zero.
+pub fn read_ac_ratios<const N: usize>(path: &Path, nums: [&str; N], den: &str) -> measure::Result<[measure::Ac; N]> {
+    let mut names: Vec<&str> = nums.to_vec();
+    names.push(den);
+    let tab = crate::wrdata::read(path, &names, true)?;
+    if !tab.scale_name.eq_ignore_ascii_case("frequency") {
+        return Err(measure::MeasureError::Scale { file: tab.file, kind: "AC", found: tab.scale_name, want: "frequency" });
+    }
+    if tab.scale.len() < 2 {
+        return Err(measure::MeasureError::TooFew { what: "read_ac_ratio", n: tab.scale.len() });
+    }
+    let d = tab.get(den).expect("checked by wrdata::read");
+    if let Some(k) = d.iter().position(|x| x.norm() == 0.0) {
+        return Err(measure::MeasureError::ZeroDenominator { file: tab.file.clone(), num: nums.join(", "), den: den.into(), f: tab.scale[k] });
+    }
+    Ok(nums.map(|num| {
+        let n = tab.get(num).expect("checked by wrdata::read");
+        measure::Ac { file: tab.file.clone(), f: tab.scale.clone(), h: n.iter().zip(d).map(|(a, b)| a / b).collect() }
+    }))
+}
+
 /// The rows of the `.ac` sweep: AC_PER_DECADE a decade from AC_START_HZ to AC_STOP_HZ, and the
 /// first point.
 pub fn ac_rows() -> usize {
@@ -509,17 +560,16 @@ pub fn evaluate(
     check_op(&format!("ef case {name}, full circuit"), &op_full, ic_target, vcb)?;
     check_same_op(&format!("ef case {name}, twin"), &op_twin, &op_full)?;
     check_same_op(&format!("ef case {name}, half-step circuit"), &op_half, &op_full)?;
-    let tran = dir.join(TRAN_FILE);
-    let delay = |vin: &str, vout: &str| -> Result<Delay> {
-        let t = measure::read_tran(&tran, vin, vout).with_context(ctxt)?;
-        t.delay_50(T_SETTLE_S).with_context(|| format!("ef case {name}: {vout}"))
+    // Each record is parsed once and its vectors taken from the one table.
+    let tran = read_tran_vectors(&dir.join(TRAN_FILE), &TRAN_VECTORS).with_context(ctxt)?;
+    let delay = |vin: usize, vout: usize| -> Result<Delay> {
+        let t = &tran[0];
+        measure::delay_50(t, &tran[vin], &tran[vout], T_SETTLE_S).with_context(|| format!("ef case {name}: {}", TRAN_VECTORS[vout - 1]))
     };
-    let (da, db, dc, dd, dh) =
-        (delay("v(in)", "v(o_a)")?, delay("v(in)", "v(o_b)")?, delay("v(in)", "v(o_c)")?, delay("v(in)", "v(o_d)")?, delay("v(inh)", "v(o_h)")?);
+    // Columns of `tran` (after the time): v(in) 1, v(inh) 2, v(o_a) .. v(o_d) 3 to 6, v(o_h) 7.
+    let (da, db, dc, dd, dh) = (delay(1, 3)?, delay(1, 4)?, delay(1, 5)?, delay(1, 6)?, delay(2, 7)?);
     let halving = measure::linear_enough(da.delay, dh.delay, HALVING_BOUND).with_context(ctxt)?;
-    let ac = dir.join(AC_FILE);
-    let h = |vout: &str| measure::read_ac_ratio(&ac, vout, "v(in)").with_context(ctxt);
-    let (ha, hb, hc, hd) = (h("v(o_a)")?, h("v(o_b)")?, h("v(o_c)")?, h("v(o_d)")?);
+    let [ha, hb, hc, hd] = read_ac_ratios(&dir.join(AC_FILE), ["v(o_a)", "v(o_b)", "v(o_c)", "v(o_d)"], "v(in)").with_context(ctxt)?;
     let th = thermal_share(&format!("ef case {name}"), &ha.f, &ha.h, &hb.h)?;
     let bw = |x: &measure::Ac, which: &str| x.bandwidth_3db(F_REF_HZ).with_context(|| format!("ef case {name}: {which}"));
     let (fa, fb, fc, fd) = (bw(&ha, "full")?, bw(&hb, "twin")?, bw(&hc, "network")?, bw(&hd, "ideal")?);
