@@ -144,6 +144,10 @@ option numdgt=15
 * Tolerances that resolve a step of millivolts on DC levels of volts (ngspice's defaults are
 * reltol 1e-3, vntol 1e-6 V, abstol 1e-12 A).
 option reltol={{reltol}} vntol={{vntol}} abstol={{abstol}}
+* The time step follows the truncation-error test: each charge's error estimate held to the
+* tolerance itself (trtol 1, ngspice's default 7), with a charge floor below every charge that
+* the step moves (chgtol, ngspice's default 1e-14 C); tmax caps the step on the settled tail.
+option trtol={{trtol}} chgtol={{chgtol}}
 op
 * Operating points of a, b and h: the currents into the cell's pins (A), the device's pin
 * voltages (V), the emitter's DC level (V) and the junction temperature rise (K).

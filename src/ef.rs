@@ -82,25 +82,55 @@ pub const STEP_V: f64 = 1e-3;
 pub const RISE_S: f64 = 2e-12;
 pub const T_STEP_S: f64 = 10e-12;
 
-/// The time at which the settled values are read (s), and the end of the transient. The slowest
+/// The time at which the settled values are read (s), and the end of the transient there: the
+/// measurement reads nothing after it, and ngspice ends its transient on tstop itself (a
+/// breakpoint), written as 2.000000000000000e-10. The slowest
 /// electrical tail of the cases (the long line at the low current) has a time constant near
 /// 13 ps, so that at 200 ps it has fallen below 1e-6 of the step; the device's thermal time
 /// constant as ngspice takes it is rth cth = 11352 K/W x 1 pF = 11.4 ns (docs/method.md 7.1):
 /// 200 ps is 1.8 % of it, and the free device's settled output differs from the frozen twin's by
 /// 1.6e-4 of the step there at 1.2 mA (1.4e-5 at 80 uA).
 pub const T_SETTLE_S: f64 = 200e-12;
-pub const TSTOP_S: f64 = 250e-12;
+pub const TSTOP_S: f64 = T_SETTLE_S;
 
-/// The transient's largest time step (s): 1/40 of the rise time.
-pub const TMAX_S: f64 = 0.05e-12;
+/// The transient's time step: ngspice's trapezoidal rule with its step set by the local
+/// truncation error test (LTE), and TMAX_S (s) only a cap, met on the settled tail. ngspice
+/// (CKTterr) holds each charge's LTE estimate to trtol x max(abstol + reltol |i|,
+/// reltol max(|q|, chgtol) / h). With its defaults, trtol 7 and chgtol 1e-14 C, the charge floor
+/// reltol chgtol / h is 1e-7 A at h = 0.1 ps, 1 % of a line section's charging current
+/// (1 mV on 100 Ohm), so the test hardly bound: the deck held the step to tmax 0.05 ps everywhere
+/// instead (5014 rows a case). CHGTOL lies below every charge that the step moves (0.5 fF x
+/// 0.5 mV = 2.5e-19 C), so that abstol + reltol |i| and the device charges' own reltol |q| set
+/// the tolerance, and TRTOL holds the estimate to that tolerance, not to 7 times it. The step
+/// is then fine where the waveforms bend (down to 2e-5 ps at the ramp's corners, 0.009 ps to
+/// 0.047 ps at the outputs' 50 % crossings) and long on the tail: 417 to 776 rows a case.
+///
+/// The bound on the change. The old setting's error, estimated for one pole of time constant
+/// tau at step h: the trapezoidal rule shortens tau by h^2/(12 tau^2) of itself, moving the 50 %
+/// delay tau ln 2 by ln 2 h^2 / (12 tau), and the linear interpolation of the 50 % crossing
+/// between rows errs by up to h^2 |v''| / (8 |v'|) = h^2 / (8 tau); with h = 0.05 ps and tau =
+/// 1.02 ps (the least delay of the cases, 0.707 ps of the ideal follower on the short line, over
+/// ln 2) that is (ln 2/12 + 1/8) h^2 / tau = 4.5e-4 ps. A setting no less accurate than the old
+/// one moves no delay by more than twice that, 9.0e-4 ps, nor the row ef_delay's margin
+/// (bound - |d(c) - d(a)|, the bound 2 ps in every case) by more than 1.8e-3 ps. Measured, all
+/// five circuits of the four cases (`radiohbt-extract ef`, and runs of these decks at tmax
+/// 0.01 ps, whose estimate is 25 times smaller, as the reference): the old setting lay within
+/// 2.5e-4 ps of the reference, this one within 5.1e-5 ps; from the old setting to this one the
+/// delays moved by at most 2.4e-4 ps (ic80u_short, circuit h), the margins by at most 2.7e-5 ps
+/// (delay_margin_ps 1.984627 to 1.984603 ps), and no bandwidth (the transient reads none). Holding
+/// the estimate to 0.3 of the tolerance (trtol 0.3) moved no delay by more than 1.5e-5 ps.
+pub const TMAX_S: f64 = 5e-12;
+pub const TRTOL: f64 = 1.0;
+pub const CHGTOL: f64 = 1e-20;
 
 /// ngspice's tolerances in the deck. The step is 1 mV (0.5 mV halved) on DC levels up to some
 /// 1.4 V: reltol 1e-6 takes each node to within 1.4 uV, 0.14 % of the step (ngspice's default,
 /// 1e-3, would be 1.4 times the step); vntol 1e-9 V; abstol stays at ngspice's 1e-12 A, 1e-5 of
 /// the least pin current (the base at the low current, 94 nA) and some 1e-7 of the line's charging
-/// current. Runs of the four cases with tmax 0.02 ps and 0.03 ps, and with reltol 1e-7 and vntol
-/// 1e-10 V, moved no delay by more than 2.2e-4 ps. With abstol 1e-14 A the case ic1m2_long
-/// stopped at tmax 0.02 ps, ngspice's time step too small at 4e-16 s.
+/// current. Runs of the four cases with reltol 1e-7 and vntol 1e-10 V moved no delay by more than
+/// 1.5e-4 ps (2.2e-4 ps with the step held at 0.05 ps). With abstol 1e-14 A the case ic1m2_long
+/// stopped, ngspice's time step too small (4e-16 s with the step held at 0.02 ps, 6e-24 s with the
+/// truncation-error test of TRTOL and CHGTOL).
 pub const RELTOL: f64 = 1e-6;
 pub const VNTOL: f64 = 1e-9;
 pub const ABSTOL: f64 = 1e-12;
@@ -241,6 +271,8 @@ pub fn deck_vars(
     set("reltol", num(RELTOL));
     set("vntol", num(VNTOL));
     set("abstol", num(ABSTOL));
+    set("trtol", num(TRTOL));
+    set("chgtol", num(CHGTOL));
     set("tmax", num(TMAX_S));
     set("tstop", num(TSTOP_S));
     set("per_decade", AC_PER_DECADE.to_string());
