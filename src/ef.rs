@@ -142,9 +142,18 @@ pub const VEE_V: f64 = -1.5;
 /// The capacitance on the twin's thermal node (F), as the thermal twin deck takes it.
 pub const C_FREEZE_F: f64 = runs::TWIN_FREEZE_F;
 
-/// The `.ac` sweep: per decade, from, to (Hz).
+/// The `.ac` sweep: per decade, from, to (Hz). It starts at the gain reference F_REF_HZ: the
+/// measurement reads nothing below it (`measure::bandwidth_3db` takes |H| at f_ref and searches
+/// above it; the thermal share is read at f_ref), and f_ref is then the sweep's first point
+/// exactly. Starting at 1e8 Hz ran 100 more points of 401 and moved no figure in its 10 printed
+/// digits: the points from 1e9 Hz up agree with the longer sweep's, frequencies and voltages,
+/// within 3e-13 relative (ngspice multiplies the frequency up point by point). The density: with |H| in dB interpolated linearly in ln f between
+/// points du = ln 10 / N apart, a single pole's -3 dB frequency errs by up to du^2/8 of itself
+/// (|d2 dB/du2| / |d dB/du| = 1 at the pole): 6.6e-5 at N = 100, 2.7e-4 at 50. Against a sweep at
+/// 400 a decade, N = 100 moved bw_err_pct by at most 0.0077 (ic1m2_short, 0.3979 against 0.3901)
+/// and N = 50 by 0.019, so the density stays at 100 a decade.
 pub const AC_PER_DECADE: u32 = 100;
-pub const AC_START_HZ: f64 = 1e8;
+pub const AC_START_HZ: f64 = F_REF_HZ;
 pub const AC_STOP_HZ: f64 = 1e12;
 
 /// The gain reference of the bandwidth (Hz). Not a low frequency: ngspice 45's AC takes the
