@@ -646,16 +646,34 @@ pub fn evaluate(
     })
 }
 
-/// The bench deck's operating point at each fit current of `ics` (the bench run again, through
-/// the cache).
+/// The bench deck's operating point at each fit current of `ics`, from the bench run (through
+/// the cache: the same deck text, key and expected files as `runs::run_bench`). Only the points'
+/// operating-point records are read, not their AC files: point kk of the bench deck is the cold
+/// point at 0 V, then each reverse cold point, then each fit current in the configuration's
+/// order (`runs::bench_points`), and `runs::read_op` refuses a record whose target is not that
+/// fit current, with every check that the bench's own reading makes (Ic within IC_REL_TOL, VCB
+/// within VCB_TOL, the pin currents summing to zero, every record finite).
 pub fn bench_ops(cfg: &Config, ctx: &RunCtx, ics: &[f64]) -> Result<Vec<BenchOp>> {
-    let (run, sweeps) = runs::run_bench(cfg, ctx)?;
+    runs::check_signoff_corner(cfg, ctx, |k| std::env::var(k).ok().filter(|v| !v.is_empty()))?;
+    let kind = DeckKind::Bench;
+    let text = runs::render_deck(kind, cfg, ctx)?;
+    let first_hot = 1 + cfg.bias.cold_reverse.len();
+    let points = first_hot + cfg.bias.ic.len();
+    let rows = cfg.fit_freqs().len();
+    let expected: Vec<Expected> = (0..points).flat_map(|kk| runs::expected_point_files(kk, rows)).collect();
+    let run = ngspice::run_deck(&ctx.root, ctx.header.as_deref(), kind.name(), &text, &expected)
+        .with_context(|| format!("configuration {}: {} deck", cfg.name, kind.name()))?;
     ics.iter()
         .map(|&ic| {
-            let kk = sweeps
+            let k = cfg
+                .bias
+                .ic
                 .iter()
-                .position(|s| s.op.ic_target == Some(ic))
+                .position(|&x| x == ic)
                 .ok_or_else(|| anyhow!("ef: {ic:e} A is not a fit current of configuration {}", cfg.name))?;
+            let kk = first_hot + k;
+            runs::read_op(&run.dir, kk, cfg, &format!("fit Ic={ic:e} A"), None, Some(ic))
+                .with_context(|| format!("configuration {}: bench deck", cfg.name))?;
             let path = run.dir.join(format!("op_{kk}.txt"));
             bench_op(&runs::read_records(&path)?, &path.display().to_string())
         })
