@@ -656,22 +656,22 @@ pub fn evaluate(
 pub fn bench_ops(cfg: &Config, ctx: &RunCtx, ics: &[f64]) -> Result<Vec<BenchOp>> {
     runs::check_signoff_corner(cfg, ctx, |k| std::env::var(k).ok().filter(|v| !v.is_empty()))?;
     let kind = DeckKind::Bench;
-    let text = runs::render_deck(kind, cfg, ctx)?;
     let first_hot = 1 + cfg.bias.cold_reverse.len();
     let points = first_hot + cfg.bias.ic.len();
+    let kks = ics
+        .iter()
+        .map(|&ic| match cfg.bias.ic.iter().position(|&x| x == ic) {
+            Some(k) => Ok((ic, first_hot + k)),
+            None => Err(anyhow!("ef: {ic:e} A is not a fit current of configuration {}", cfg.name)),
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let text = runs::render_deck(kind, cfg, ctx)?;
     let rows = cfg.fit_freqs().len();
     let expected: Vec<Expected> = (0..points).flat_map(|kk| runs::expected_point_files(kk, rows)).collect();
     let run = ngspice::run_deck(&ctx.root, ctx.header.as_deref(), kind.name(), &text, &expected)
         .with_context(|| format!("configuration {}: {} deck", cfg.name, kind.name()))?;
-    ics.iter()
-        .map(|&ic| {
-            let k = cfg
-                .bias
-                .ic
-                .iter()
-                .position(|&x| x == ic)
-                .ok_or_else(|| anyhow!("ef: {ic:e} A is not a fit current of configuration {}", cfg.name))?;
-            let kk = first_hot + k;
+    kks.into_iter()
+        .map(|(ic, kk)| {
             runs::read_op(&run.dir, kk, cfg, &format!("fit Ic={ic:e} A"), None, Some(ic))
                 .with_context(|| format!("configuration {}: bench deck", cfg.name))?;
             let path = run.dir.join(format!("op_{kk}.txt"));
@@ -768,4 +768,85 @@ pub fn figures(e: &Ef) -> Vec<(String, f64)> {
         put("thermal_share_pct", c.thermal_share_pct);
     }
     v
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tmp(tag: &str, name: &str, text: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("radiohbt-ef-{tag}-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let p = d.join(name);
+        std::fs::write(&p, text).unwrap();
+        p
+    }
+
+    // The file's columns in another order than TRAN_VECTORS: each vector is taken by its name.
+    const TRAN: &str = " time v(o_h) v(o_d) v(o_c) v(o_b) v(o_a) v(inh) v(in) \n \
+                        0 7 6 5 4 3 2 1 \n \
+                        1e-12 17 16 15 14 13 12 11 \n";
+
+    #[test]
+    fn the_transient_record_is_read_once_into_named_columns() {
+        let p = tmp("tran", "ok.dat", TRAN);
+        let t = read_tran_vectors(&p, &TRAN_VECTORS).unwrap();
+        assert_eq!(t[0], vec![0.0, 1e-12]);
+        for (k, _) in TRAN_VECTORS.iter().enumerate() {
+            assert_eq!(t[k + 1], vec![(k + 1) as f64, (k + 11) as f64], "{}", TRAN_VECTORS[k]);
+        }
+        std::fs::remove_file(&p).unwrap();
+    }
+
+    #[test]
+    fn a_transient_record_that_is_short_garbled_or_not_a_transient_fails() {
+        let err = |tag: &str, text: &str| {
+            let p = tmp("tran-bad", tag, text);
+            let e = read_tran_vectors(&p, &TRAN_VECTORS).unwrap_err().to_string();
+            std::fs::remove_file(&p).unwrap();
+            e
+        };
+        let one_row: String = TRAN.lines().take(2).map(|l| format!("{l}\n")).collect();
+        assert!(err("short.dat", &one_row).contains("1 point(s), at least 2"));
+        assert!(err("garbled.dat", &TRAN.replacen("1e-12", "1e-12x", 1)).contains("unparsable number `1e-12x`"));
+        assert!(err("noh.dat", &TRAN.replacen("v(o_h)", "v(o_x)", 1)).contains("lacks vector `v(o_h)`"));
+        assert!(err("scale.dat", &TRAN.replacen("time", "frequency", 1)).contains("the scale is `frequency`"));
+        let e = read_tran_vectors(Path::new("/nonexistent/ef_tran.dat"), &TRAN_VECTORS).unwrap_err().to_string();
+        assert!(e.contains("/nonexistent/ef_tran.dat: cannot read"), "{e}");
+    }
+
+    const AC: &str = " frequency v(in) v(in) v(o_a) v(o_a) v(o_b) v(o_b) \n \
+                      1e9 2 0 1 1 0 2 \n \
+                      2e9 0 4 4 0 1 0 \n";
+
+    #[test]
+    fn the_ac_record_is_read_once_into_ratios() {
+        let p = tmp("ac", "ok.dat", AC);
+        let [a, b] = read_ac_ratios(&p, ["v(o_a)", "v(o_b)"], "v(in)").unwrap();
+        assert_eq!(a.f, vec![1e9, 2e9]);
+        let c = num_complex::Complex64::new;
+        assert_eq!(a.h, vec![c(0.5, 0.5), c(0.0, -1.0)]);
+        assert_eq!(b.h, vec![c(0.0, 1.0), c(0.0, -0.25)]);
+        std::fs::remove_file(&p).unwrap();
+    }
+
+    #[test]
+    fn an_ac_record_with_a_zero_input_or_a_time_scale_fails() {
+        let p = tmp("ac-bad", "zero.dat", &AC.replacen("2e9 0 4", "2e9 0 0", 1));
+        let e = read_ac_ratios(&p, ["v(o_a)", "v(o_b)"], "v(in)").unwrap_err().to_string();
+        assert!(e.contains("v(in) is zero at 2e9 Hz"), "{e}");
+        let p = tmp("ac-bad", "time.dat", &AC.replacen("frequency", "time", 1));
+        let e = read_ac_ratios(&p, ["v(o_a)"], "v(in)").unwrap_err().to_string();
+        assert!(e.contains("the scale is `time`"), "{e}");
+    }
+
+    #[test]
+    fn a_current_that_is_not_a_fit_current_is_refused_before_any_run() {
+        let cfg = Config::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("configs/npn13g2_nx1_typ.toml")).unwrap();
+        let root = std::env::temp_dir().join(format!("radiohbt-ef-ops-{}", std::process::id()));
+        let ctx = RunCtx { root: root.clone(), header: None, netlist: None };
+        let e = format!("{:#}", bench_ops(&cfg, &ctx, &[8e-5, 1.2345e-3]).unwrap_err());
+        assert!(e.contains("1.2345e-3 A is not a fit current"), "{e}");
+        assert!(!root.join("runs").exists() && !root.join("cache").exists(), "a run was started");
+    }
 }
