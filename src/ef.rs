@@ -82,25 +82,55 @@ pub const STEP_V: f64 = 1e-3;
 pub const RISE_S: f64 = 2e-12;
 pub const T_STEP_S: f64 = 10e-12;
 
-/// The time at which the settled values are read (s), and the end of the transient. The slowest
+/// The time at which the settled values are read (s), and the end of the transient there: the
+/// measurement reads nothing after it, and ngspice ends its transient on tstop itself (a
+/// breakpoint), written as 2.000000000000000e-10. The slowest
 /// electrical tail of the cases (the long line at the low current) has a time constant near
 /// 13 ps, so that at 200 ps it has fallen below 1e-6 of the step; the device's thermal time
 /// constant as ngspice takes it is rth cth = 11352 K/W x 1 pF = 11.4 ns (docs/method.md 7.1):
 /// 200 ps is 1.8 % of it, and the free device's settled output differs from the frozen twin's by
 /// 1.6e-4 of the step there at 1.2 mA (1.4e-5 at 80 uA).
 pub const T_SETTLE_S: f64 = 200e-12;
-pub const TSTOP_S: f64 = 250e-12;
+pub const TSTOP_S: f64 = T_SETTLE_S;
 
-/// The transient's largest time step (s): 1/40 of the rise time.
-pub const TMAX_S: f64 = 0.05e-12;
+/// The transient's time step: ngspice's trapezoidal rule with its step set by the local
+/// truncation error test (LTE), and TMAX_S (s) only a cap, met on the settled tail. ngspice
+/// (CKTterr) holds each charge's LTE estimate to trtol x max(abstol + reltol |i|,
+/// reltol max(|q|, chgtol) / h). With its defaults, trtol 7 and chgtol 1e-14 C, the charge floor
+/// reltol chgtol / h is 1e-7 A at h = 0.1 ps, 1 % of a line section's charging current
+/// (1 mV on 100 Ohm), so the test hardly bound: the deck held the step to tmax 0.05 ps everywhere
+/// instead (5014 rows a case). CHGTOL lies below every charge that the step moves (0.5 fF x
+/// 0.5 mV = 2.5e-19 C), so that abstol + reltol |i| and the device charges' own reltol |q| set
+/// the tolerance, and TRTOL holds the estimate to that tolerance, not to 7 times it. The step
+/// is then fine where the waveforms bend (down to 2e-5 ps at the ramp's corners, 0.009 ps to
+/// 0.047 ps at the outputs' 50 % crossings) and long on the tail: 417 to 776 rows a case.
+///
+/// The bound on the change. The old setting's error, estimated for one pole of time constant
+/// tau at step h: the trapezoidal rule shortens tau by h^2/(12 tau^2) of itself, moving the 50 %
+/// delay tau ln 2 by ln 2 h^2 / (12 tau), and the linear interpolation of the 50 % crossing
+/// between rows errs by up to h^2 |v''| / (8 |v'|) = h^2 / (8 tau); with h = 0.05 ps and tau =
+/// 1.02 ps (the least delay of the cases, 0.707 ps of the ideal follower on the short line, over
+/// ln 2) that is (ln 2/12 + 1/8) h^2 / tau = 4.5e-4 ps. A setting no less accurate than the old
+/// one moves no delay by more than twice that, 9.0e-4 ps, nor the row ef_delay's margin
+/// (bound - |d(c) - d(a)|, the bound 2 ps in every case) by more than 1.8e-3 ps. Measured, all
+/// five circuits of the four cases (`radiohbt-extract ef`, and runs of these decks at tmax
+/// 0.01 ps, whose estimate is 25 times smaller, as the reference): the old setting lay within
+/// 2.5e-4 ps of the reference, this one within 5.1e-5 ps; from the old setting to this one the
+/// delays moved by at most 2.4e-4 ps (ic80u_short, circuit h), the margins by at most 2.7e-5 ps
+/// (delay_margin_ps 1.984627 to 1.984603 ps), and no bandwidth (the transient reads none). Holding
+/// the estimate to 0.3 of the tolerance (trtol 0.3) moved no delay by more than 1.5e-5 ps.
+pub const TMAX_S: f64 = 5e-12;
+pub const TRTOL: f64 = 1.0;
+pub const CHGTOL: f64 = 1e-20;
 
 /// ngspice's tolerances in the deck. The step is 1 mV (0.5 mV halved) on DC levels up to some
 /// 1.4 V: reltol 1e-6 takes each node to within 1.4 uV, 0.14 % of the step (ngspice's default,
 /// 1e-3, would be 1.4 times the step); vntol 1e-9 V; abstol stays at ngspice's 1e-12 A, 1e-5 of
 /// the least pin current (the base at the low current, 94 nA) and some 1e-7 of the line's charging
-/// current. Runs of the four cases with tmax 0.02 ps and 0.03 ps, and with reltol 1e-7 and vntol
-/// 1e-10 V, moved no delay by more than 2.2e-4 ps. With abstol 1e-14 A the case ic1m2_long
-/// stopped at tmax 0.02 ps, ngspice's time step too small at 4e-16 s.
+/// current. Runs of the four cases with reltol 1e-7 and vntol 1e-10 V moved no delay by more than
+/// 1.5e-4 ps (2.2e-4 ps with the step held at 0.05 ps). With abstol 1e-14 A the case ic1m2_long
+/// stopped, ngspice's time step too small (4e-16 s with the step held at 0.02 ps, 6e-24 s with the
+/// truncation-error test of TRTOL and CHGTOL).
 pub const RELTOL: f64 = 1e-6;
 pub const VNTOL: f64 = 1e-9;
 pub const ABSTOL: f64 = 1e-12;
@@ -112,9 +142,18 @@ pub const VEE_V: f64 = -1.5;
 /// The capacitance on the twin's thermal node (F), as the thermal twin deck takes it.
 pub const C_FREEZE_F: f64 = runs::TWIN_FREEZE_F;
 
-/// The `.ac` sweep: per decade, from, to (Hz).
+/// The `.ac` sweep: per decade, from, to (Hz). It starts at the gain reference F_REF_HZ: the
+/// measurement reads nothing below it (`measure::bandwidth_3db` takes |H| at f_ref and searches
+/// above it; the thermal share is read at f_ref), and f_ref is then the sweep's first point
+/// exactly. Starting at 1e8 Hz ran 100 more points of 401 and moved no figure in its 10 printed
+/// digits: the points from 1e9 Hz up agree with the longer sweep's, frequencies and voltages,
+/// within 3e-13 relative (ngspice multiplies the frequency up point by point). The density: with |H| in dB interpolated linearly in ln f between
+/// points du = ln 10 / N apart, a single pole's -3 dB frequency errs by up to du^2/8 of itself
+/// (|d2 dB/du2| / |d dB/du| = 1 at the pole): 6.6e-5 at N = 100, 2.7e-4 at 50. Against a sweep at
+/// 400 a decade, N = 100 moved bw_err_pct by at most 0.0077 (ic1m2_short, 0.3979 against 0.3901)
+/// and N = 50 by 0.019, so the density stays at 100 a decade.
 pub const AC_PER_DECADE: u32 = 100;
-pub const AC_START_HZ: f64 = 1e8;
+pub const AC_START_HZ: f64 = F_REF_HZ;
 pub const AC_STOP_HZ: f64 = 1e12;
 
 /// The gain reference of the bandwidth (Hz). Not a low frequency: ngspice 45's AC takes the
@@ -241,6 +280,8 @@ pub fn deck_vars(
     set("reltol", num(RELTOL));
     set("vntol", num(VNTOL));
     set("abstol", num(ABSTOL));
+    set("trtol", num(TRTOL));
+    set("chgtol", num(CHGTOL));
     set("tmax", num(TMAX_S));
     set("tstop", num(TSTOP_S));
     set("per_decade", AC_PER_DECADE.to_string());
@@ -486,6 +527,57 @@ fn run_case(
     Ok((case, run))
 }
 
+/// The vectors that the delays read from the transient record (each looked up by name): the
+/// two inputs, then the outputs of circuits a, b, c, d and h.
+pub const TRAN_VECTORS: [&str; 7] = ["v(in)", "v(inh)", "v(o_a)", "v(o_b)", "v(o_c)", "v(o_d)", "v(o_h)"];
+
+/// Reads the transient record `path` once (`wrdata::read`, real columns, every name of `names`
+/// in its header) and returns the time followed by each vector of `names`, in that order, with
+/// `measure::read_tran`'s checks: a scale named `time`, at least 2 rows, no imaginary part.
+pub fn read_tran_vectors(path: &Path, names: &[&str]) -> measure::Result<Vec<Vec<f64>>> {
+    let tab = crate::wrdata::read(path, names, false)?;
+    if !tab.scale_name.eq_ignore_ascii_case("time") {
+        return Err(measure::MeasureError::Scale { file: tab.file, kind: "transient", found: tab.scale_name, want: "time" });
+    }
+    if tab.scale.len() < 2 {
+        return Err(measure::MeasureError::TooFew { what: "read_tran", n: tab.scale.len() });
+    }
+    let mut out = Vec::with_capacity(names.len() + 1);
+    out.push(tab.scale.clone());
+    for name in names {
+        // Present: the parser checked the header against `names`.
+        let v = tab.get(name).expect("checked by wrdata::read");
+        if v.iter().any(|z| z.im != 0.0) {
+            return Err(measure::MeasureError::NotReal { file: tab.file.clone(), vector: name.to_string() });
+        }
+        out.push(v.iter().map(|z| z.re).collect());
+    }
+    Ok(out)
+}
+
+/// Reads the AC record `path` once (`wrdata::read`, complex columns) and returns H = num/den
+/// for each `num` of `nums`, with `measure::read_ac_ratio`'s checks: a scale named
+/// `frequency`, at least 2 rows, `den` nowhere zero.
+pub fn read_ac_ratios<const N: usize>(path: &Path, nums: [&str; N], den: &str) -> measure::Result<[measure::Ac; N]> {
+    let mut names: Vec<&str> = nums.to_vec();
+    names.push(den);
+    let tab = crate::wrdata::read(path, &names, true)?;
+    if !tab.scale_name.eq_ignore_ascii_case("frequency") {
+        return Err(measure::MeasureError::Scale { file: tab.file, kind: "AC", found: tab.scale_name, want: "frequency" });
+    }
+    if tab.scale.len() < 2 {
+        return Err(measure::MeasureError::TooFew { what: "read_ac_ratio", n: tab.scale.len() });
+    }
+    let d = tab.get(den).expect("checked by wrdata::read");
+    if let Some(k) = d.iter().position(|x| x.norm() == 0.0) {
+        return Err(measure::MeasureError::ZeroDenominator { file: tab.file.clone(), num: nums.join(", "), den: den.into(), f: tab.scale[k] });
+    }
+    Ok(nums.map(|num| {
+        let n = tab.get(num).expect("checked by wrdata::read");
+        measure::Ac { file: tab.file.clone(), f: tab.scale.clone(), h: n.iter().zip(d).map(|(a, b)| a / b).collect() }
+    }))
+}
+
 /// The rows of the `.ac` sweep: AC_PER_DECADE a decade from AC_START_HZ to AC_STOP_HZ, and the
 /// first point.
 pub fn ac_rows() -> usize {
@@ -509,17 +601,16 @@ pub fn evaluate(
     check_op(&format!("ef case {name}, full circuit"), &op_full, ic_target, vcb)?;
     check_same_op(&format!("ef case {name}, twin"), &op_twin, &op_full)?;
     check_same_op(&format!("ef case {name}, half-step circuit"), &op_half, &op_full)?;
-    let tran = dir.join(TRAN_FILE);
-    let delay = |vin: &str, vout: &str| -> Result<Delay> {
-        let t = measure::read_tran(&tran, vin, vout).with_context(ctxt)?;
-        t.delay_50(T_SETTLE_S).with_context(|| format!("ef case {name}: {vout}"))
+    // Each record is parsed once and its vectors taken from the one table.
+    let tran = read_tran_vectors(&dir.join(TRAN_FILE), &TRAN_VECTORS).with_context(ctxt)?;
+    let delay = |vin: usize, vout: usize| -> Result<Delay> {
+        let t = &tran[0];
+        measure::delay_50(t, &tran[vin], &tran[vout], T_SETTLE_S).with_context(|| format!("ef case {name}: {}", TRAN_VECTORS[vout - 1]))
     };
-    let (da, db, dc, dd, dh) =
-        (delay("v(in)", "v(o_a)")?, delay("v(in)", "v(o_b)")?, delay("v(in)", "v(o_c)")?, delay("v(in)", "v(o_d)")?, delay("v(inh)", "v(o_h)")?);
+    // Columns of `tran` (after the time): v(in) 1, v(inh) 2, v(o_a) .. v(o_d) 3 to 6, v(o_h) 7.
+    let (da, db, dc, dd, dh) = (delay(1, 3)?, delay(1, 4)?, delay(1, 5)?, delay(1, 6)?, delay(2, 7)?);
     let halving = measure::linear_enough(da.delay, dh.delay, HALVING_BOUND).with_context(ctxt)?;
-    let ac = dir.join(AC_FILE);
-    let h = |vout: &str| measure::read_ac_ratio(&ac, vout, "v(in)").with_context(ctxt);
-    let (ha, hb, hc, hd) = (h("v(o_a)")?, h("v(o_b)")?, h("v(o_c)")?, h("v(o_d)")?);
+    let [ha, hb, hc, hd] = read_ac_ratios(&dir.join(AC_FILE), ["v(o_a)", "v(o_b)", "v(o_c)", "v(o_d)"], "v(in)").with_context(ctxt)?;
     let th = thermal_share(&format!("ef case {name}"), &ha.f, &ha.h, &hb.h)?;
     let bw = |x: &measure::Ac, which: &str| x.bandwidth_3db(F_REF_HZ).with_context(|| format!("ef case {name}: {which}"));
     let (fa, fb, fc, fd) = (bw(&ha, "full")?, bw(&hb, "twin")?, bw(&hc, "network")?, bw(&hd, "ideal")?);
@@ -555,16 +646,34 @@ pub fn evaluate(
     })
 }
 
-/// The bench deck's operating point at each fit current of `ics` (the bench run again, through
-/// the cache).
+/// The bench deck's operating point at each fit current of `ics`, from the bench run (through
+/// the cache: the same deck text, key and expected files as `runs::run_bench`). Only the points'
+/// operating-point records are read, not their AC files: point kk of the bench deck is the cold
+/// point at 0 V, then each reverse cold point, then each fit current in the configuration's
+/// order (`runs::bench_points`), and `runs::read_op` refuses a record whose target is not that
+/// fit current, with every check that the bench's own reading makes (Ic within IC_REL_TOL, VCB
+/// within VCB_TOL, the pin currents summing to zero, every record finite).
 pub fn bench_ops(cfg: &Config, ctx: &RunCtx, ics: &[f64]) -> Result<Vec<BenchOp>> {
-    let (run, sweeps) = runs::run_bench(cfg, ctx)?;
-    ics.iter()
-        .map(|&ic| {
-            let kk = sweeps
-                .iter()
-                .position(|s| s.op.ic_target == Some(ic))
-                .ok_or_else(|| anyhow!("ef: {ic:e} A is not a fit current of configuration {}", cfg.name))?;
+    runs::check_signoff_corner(cfg, ctx, |k| std::env::var(k).ok().filter(|v| !v.is_empty()))?;
+    let kind = DeckKind::Bench;
+    let first_hot = 1 + cfg.bias.cold_reverse.len();
+    let points = first_hot + cfg.bias.ic.len();
+    let kks = ics
+        .iter()
+        .map(|&ic| match cfg.bias.ic.iter().position(|&x| x == ic) {
+            Some(k) => Ok((ic, first_hot + k)),
+            None => Err(anyhow!("ef: {ic:e} A is not a fit current of configuration {}", cfg.name)),
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let text = runs::render_deck(kind, cfg, ctx)?;
+    let rows = cfg.fit_freqs().len();
+    let expected: Vec<Expected> = (0..points).flat_map(|kk| runs::expected_point_files(kk, rows)).collect();
+    let run = ngspice::run_deck(&ctx.root, ctx.header.as_deref(), kind.name(), &text, &expected)
+        .with_context(|| format!("configuration {}: {} deck", cfg.name, kind.name()))?;
+    kks.into_iter()
+        .map(|(ic, kk)| {
+            runs::read_op(&run.dir, kk, cfg, &format!("fit Ic={ic:e} A"), None, Some(ic))
+                .with_context(|| format!("configuration {}: bench deck", cfg.name))?;
             let path = run.dir.join(format!("op_{kk}.txt"));
             bench_op(&runs::read_records(&path)?, &path.display().to_string())
         })
@@ -659,4 +768,85 @@ pub fn figures(e: &Ef) -> Vec<(String, f64)> {
         put("thermal_share_pct", c.thermal_share_pct);
     }
     v
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tmp(tag: &str, name: &str, text: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("radiohbt-ef-{tag}-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let p = d.join(name);
+        std::fs::write(&p, text).unwrap();
+        p
+    }
+
+    // The file's columns in another order than TRAN_VECTORS: each vector is taken by its name.
+    const TRAN: &str = " time v(o_h) v(o_d) v(o_c) v(o_b) v(o_a) v(inh) v(in) \n \
+                        0 7 6 5 4 3 2 1 \n \
+                        1e-12 17 16 15 14 13 12 11 \n";
+
+    #[test]
+    fn the_transient_record_is_read_once_into_named_columns() {
+        let p = tmp("tran", "ok.dat", TRAN);
+        let t = read_tran_vectors(&p, &TRAN_VECTORS).unwrap();
+        assert_eq!(t[0], vec![0.0, 1e-12]);
+        for (k, _) in TRAN_VECTORS.iter().enumerate() {
+            assert_eq!(t[k + 1], vec![(k + 1) as f64, (k + 11) as f64], "{}", TRAN_VECTORS[k]);
+        }
+        std::fs::remove_file(&p).unwrap();
+    }
+
+    #[test]
+    fn a_transient_record_that_is_short_garbled_or_not_a_transient_fails() {
+        let err = |tag: &str, text: &str| {
+            let p = tmp("tran-bad", tag, text);
+            let e = read_tran_vectors(&p, &TRAN_VECTORS).unwrap_err().to_string();
+            std::fs::remove_file(&p).unwrap();
+            e
+        };
+        let one_row: String = TRAN.lines().take(2).map(|l| format!("{l}\n")).collect();
+        assert!(err("short.dat", &one_row).contains("1 point(s), at least 2"));
+        assert!(err("garbled.dat", &TRAN.replacen("1e-12", "1e-12x", 1)).contains("unparsable number `1e-12x`"));
+        assert!(err("noh.dat", &TRAN.replacen("v(o_h)", "v(o_x)", 1)).contains("lacks vector `v(o_h)`"));
+        assert!(err("scale.dat", &TRAN.replacen("time", "frequency", 1)).contains("the scale is `frequency`"));
+        let e = read_tran_vectors(Path::new("/nonexistent/ef_tran.dat"), &TRAN_VECTORS).unwrap_err().to_string();
+        assert!(e.contains("/nonexistent/ef_tran.dat: cannot read"), "{e}");
+    }
+
+    const AC: &str = " frequency v(in) v(in) v(o_a) v(o_a) v(o_b) v(o_b) \n \
+                      1e9 2 0 1 1 0 2 \n \
+                      2e9 0 4 4 0 1 0 \n";
+
+    #[test]
+    fn the_ac_record_is_read_once_into_ratios() {
+        let p = tmp("ac", "ok.dat", AC);
+        let [a, b] = read_ac_ratios(&p, ["v(o_a)", "v(o_b)"], "v(in)").unwrap();
+        assert_eq!(a.f, vec![1e9, 2e9]);
+        let c = num_complex::Complex64::new;
+        assert_eq!(a.h, vec![c(0.5, 0.5), c(0.0, -1.0)]);
+        assert_eq!(b.h, vec![c(0.0, 1.0), c(0.0, -0.25)]);
+        std::fs::remove_file(&p).unwrap();
+    }
+
+    #[test]
+    fn an_ac_record_with_a_zero_input_or_a_time_scale_fails() {
+        let p = tmp("ac-bad", "zero.dat", &AC.replacen("2e9 0 4", "2e9 0 0", 1));
+        let e = read_ac_ratios(&p, ["v(o_a)", "v(o_b)"], "v(in)").unwrap_err().to_string();
+        assert!(e.contains("v(in) is zero at 2e9 Hz"), "{e}");
+        let p = tmp("ac-bad", "time.dat", &AC.replacen("frequency", "time", 1));
+        let e = read_ac_ratios(&p, ["v(o_a)"], "v(in)").unwrap_err().to_string();
+        assert!(e.contains("the scale is `time`"), "{e}");
+    }
+
+    #[test]
+    fn a_current_that_is_not_a_fit_current_is_refused_before_any_run() {
+        let cfg = Config::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("configs/npn13g2_nx1_typ.toml")).unwrap();
+        let root = std::env::temp_dir().join(format!("radiohbt-ef-ops-{}", std::process::id()));
+        let ctx = RunCtx { root: root.clone(), header: None, netlist: None };
+        let e = format!("{:#}", bench_ops(&cfg, &ctx, &[8e-5, 1.2345e-3]).unwrap_err());
+        assert!(e.contains("1.2345e-3 A is not a fit current"), "{e}");
+        assert!(!root.join("runs").exists() && !root.join("cache").exists(), "a run was started");
+    }
 }
