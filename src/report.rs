@@ -252,8 +252,8 @@ fn ef_md(s: &mut String, ef: &std::result::Result<crate::ef::Ef, String>) {
     let name = e.lib.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
     let _ = writeln!(
         s,
-        "decks/ef.sp.tpl: a {:.0} Ohm source, the emitter on an ideal current source from {} V, a {}-section RC line into its load; the network is the written section of `{name}`. Step {:e} V rising in {:e} s, settled values at {:e} s (transient: reltol {:e}, vntol {:e} V, abstol {:e} A, largest step {:e} s); gain reference at {:e} Hz; proven band {:.4e} Hz to {:.4e} Hz.\n",
-        ef::RS_OHM, ef::VEE_V, ef::SECTIONS, ef::STEP_V, ef::RISE_S, ef::T_SETTLE_S, ef::RELTOL, ef::VNTOL, ef::ABSTOL, ef::TMAX_S, ef::F_REF_HZ, e.band.0, e.band.1
+        "decks/ef.sp.tpl: a {:.0} Ohm source, the emitter on an ideal current source from {} V, a {}-section RC line into its load; the network is the written section of `{name}`. Step {:e} V rising in {:e} s, settled values at {:e} s (transient: reltol {:e}, vntol {:e} V, abstol {:e} A, trtol {:e}, chgtol {:e} C, largest step {:e} s); gain reference at {:e} Hz; proven band {:.4e} Hz to {:.4e} Hz.\n",
+        ef::RS_OHM, ef::VEE_V, ef::SECTIONS, ef::STEP_V, ef::RISE_S, ef::T_SETTLE_S, ef::RELTOL, ef::VNTOL, ef::ABSTOL, ef::TRTOL, ef::CHGTOL, ef::TMAX_S, ef::F_REF_HZ, e.band.0, e.band.1
     );
     let _ = writeln!(s, "- delay_margin_ps = {:.4} (least, {}); bw_err_pct = {:.4} (worst, {})\n", e.delay_margin_ps, e.delay_worst_case, e.bw_err_pct, e.bw_worst_case);
     let _ = writeln!(s, "| bias | line (R, C, CL) | delay full (ps) | delay network (ps) | error (ps) | bound (ps) | f-3dB full (GHz) | f-3dB network (GHz) | error (%) | twin delay (ps) | twin f-3dB (GHz) | ideal delay (ps) | device share (%) | halving (%) | thermal share at ref (%) |");

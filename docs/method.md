@@ -1033,7 +1033,10 @@ alike in every other line: (a) the full VBIC netlist, (b) its frozen-thermal twi
 thermal node on 1 F), (c) the written section from the written file, (d) a unity VCVS from the base
 node (the ideal follower), (h) circuit (a) with the step halved.
 
-Figures: the 50 % delay of a 1 mV step rising in 2 ps (`measure::delay_50`, settled values at
+Figures: the 50 % delay of a 1 mV step rising in 2 ps (`measure::delay_50`; the transient's step
+set by ngspice's truncation-error test, trtol 1 and chgtol 1e-20 C, capped at 5 ps: the delays lie
+within 5.1e-5 ps of a run at a fixed 0.01 ps step, and within 2.4e-4 ps of the former fixed 0.05 ps
+step; settled values at
 200 ps: the slowest electrical tail, about 13 ps, has fallen below 1e-6 of the step, and 200 ps is
 1.8 % of the thermal time constant 11.4 ns that ngspice takes, section 7.1); the -3 dB frequency of
 V(out)/V(in) (`measure::bandwidth_3db`) against the gain at 1 GHz, 70 times above the thermal pole,
@@ -1050,10 +1053,10 @@ Cases: fit currents 80 uA and 1.2 mA; lines short (100 Ohm, 5 fF, load 5 fF) and
 
 | case | delay (a) / (c) / (b) / (d) | error (bound 2 ps) | -3 dB (a) / (c) / (b) | error | device share | halving |
 |---|---|---|---|---|---|---|
-| 80 uA, short | 3.3217 / 3.3272 / 3.3217 / 0.7066 | 0.0054 | 19.840 / 19.874 / 19.839 | 0.171 % | 78.7 % | 0.129 % |
+| 80 uA, short | 3.3219 / 3.3274 / 3.3219 / 0.7066 | 0.0055 | 19.840 / 19.874 / 19.839 | 0.171 % | 78.7 % | 0.131 % |
 | 80 uA, long | 6.9521 / 6.9675 / 6.9520 / 2.3828 | 0.0154 | 13.865 / 13.885 / 13.864 | 0.148 % | 65.7 % | 0.149 % |
-| 1.2 mA, short | 2.0897 / 2.0903 / 2.0900 / 0.7066 | 0.0006 | 114.09 / 114.54 / 114.08 | 0.398 % | 66.2 % | 0.005 % |
-| 1.2 mA, long | 3.8753 / 3.8733 / 3.8757 / 2.3828 | 0.0019 | 46.733 / 46.792 / 46.732 | 0.126 % | 38.5 % | 0.008 % |
+| 1.2 mA, short | 2.0896 / 2.0901 / 2.0898 / 0.7066 | 0.0006 | 114.09 / 114.54 / 114.08 | 0.398 % | 66.2 % | 0.004 % |
+| 1.2 mA, long | 3.8752 / 3.8732 / 3.8756 / 2.3828 | 0.0019 | 46.733 / 46.792 / 46.732 | 0.126 % | 38.5 % | 0.008 % |
 
 Rows: `ef.delay_margin_ps` 1.985 (least, 80 uA long), `ef.bw_err_pct` 0.398 (worst, 1.2 mA short).
 Every delay lies under 40 ps, so the delay bound is its 2 ps floor in every case, and the delay row

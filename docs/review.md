@@ -109,4 +109,4 @@ that closes the issue; docs/method.md sections 6, 11 and 12.
 |---|---|---|---|
 | S1 (D10) | alpha0 near 1 magnifies printing error; the writer was not built. | `src/subckt.rs`: `<config>_<corner>.lib`, one section per written bias, 17 significant digits; `read_lib` parses it back strictly; row `playback` (signoff/radiohbt.toml, max 1 ppm): ngspice on the written file against `network::y3` fed the values read back; `tests/subckt.rs` (a value changed in the file, nodes of two elements exchanged, a missing section, header fields, the examples current, the README deck run) | playback worst 2.49e-8 ppm over ten sections, nine entries, 31 points. alpha0's 10th digit moves it 2.28e-3 ppm, its 7th 2.28 ppm (S = 22.8 at 10 GHz): the issue's 10th-digit case is a listed miss, `miss:playback_10th_digit` |
 | S2 (second review) | The substrate port, which a cell ties to ground while the emitter moves, was gated by nothing. | z_unseen takes Z13, Z23, Z31, Z32, Z33 of the three-port beside the bn-grounded two-port's four (`validate::tests`, the report's unseen table and misses.txt name the entry) | shipped: no point misses; z_unseen 2.655 % (Z32 at 2.5 mA; 1.769 % on the four old entries); port-3 worst per bias 0.69 % (Z13, 20 uA) to 2.655 % (Z32, 2.5 mA); Z33 0.042 % to 0.335 %. Robustness: robust_02, 05, 07, 10 now miss (mostly Z31, rising to the top of the band; robust_10 also Z33), robust_06 and robust_12 miss at more points; rows on the pending list |
-| S3 (D17) | The follower proof could sit outside the proven band, the line could hide the device, bn sat at another voltage. | `decks/ef.sp.tpl`, `src/ef.rs`, `radiohbt-extract ef`; rows `ef_delay`, `ef_bandwidth` (bench `ef`); fault `written_re_scaled` (`tests/faults/written_re_scaled.patch`); `tests/ef.rs`, `tests/measure.rs` | four cases (80 uA and 1.2 mA, two lines): delay errors 0.0006 ps to 0.0154 ps (bound 2 ps), bandwidth errors 0.126 % to 0.398 %; device share 38.5 % to 78.7 %; -3 dB 13.9 GHz to 114 GHz, inside 10 GHz to 281.8 GHz; halving 0.005 % to 0.149 % (bound 1 %); emitter within 2.7 uV of 0 V. Fault: ef_bandwidth 16.02 % (caught); ef_delay margin 1.813 ps (not caught by the delay row). Second figures: a 10-section RC ladder's delay 28.141774 ps against its closed form 28.141773 ps; one RC section's -3 dB 1.591438 GHz against 1/(2 pi R C) 1.591549 GHz |
+| S3 (D17) | The follower proof could sit outside the proven band, the line could hide the device, bn sat at another voltage. | `decks/ef.sp.tpl`, `src/ef.rs`, `radiohbt-extract ef`; rows `ef_delay`, `ef_bandwidth` (bench `ef`); fault `written_re_scaled` (`tests/faults/written_re_scaled.patch`); `tests/ef.rs`, `tests/measure.rs` | four cases (80 uA and 1.2 mA, two lines): delay errors 0.0006 ps to 0.0154 ps (bound 2 ps), bandwidth errors 0.126 % to 0.398 %; device share 38.5 % to 78.7 %; -3 dB 13.9 GHz to 114 GHz, inside 10 GHz to 281.8 GHz; halving 0.004 % to 0.149 % (bound 1 %); emitter within 2.7 uV of 0 V. Fault: ef_bandwidth 16.02 % (caught); ef_delay margin 1.813 ps (not caught by the delay row). Second figures: a 10-section RC ladder's delay 28.141774 ps against its closed form 28.141773 ps; one RC section's -3 dB 1.591438 GHz against 1/(2 pi R C) 1.591549 GHz |
