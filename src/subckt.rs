@@ -148,7 +148,7 @@ impl Provenance {
                 let p = Path::new(a.as_str());
                 p.extension().is_some_and(|e| e == "toml") && p.file_stem().is_some_and(|s| s == config)
             })
-            .cloned()
+            .map(|a| relative_to_cwd(a))
             .unwrap_or_else(|| format!("{config}.toml (its path is not on the command line)"));
         let corner = args.iter().skip(1).position(|a| a == "--corner").and_then(|k| args.get(k + 2)).cloned().or_else(|| {
             args.iter().skip(1).find_map(|a| a.strip_prefix("--corner=").map(str::to_string))
@@ -159,6 +159,19 @@ impl Provenance {
         }
         Provenance { command, config_file }
     }
+}
+
+/// A configuration path as the header names it: relative to the working folder where it lies
+/// inside it, without a leading `./`, so that `configs/x.toml`, `./configs/x.toml` and its
+/// absolute path write the same file.
+fn relative_to_cwd(a: &str) -> String {
+    let p = Path::new(a);
+    let rel = match std::env::current_dir() {
+        Ok(cwd) if p.is_absolute() => p.strip_prefix(&cwd).map(Path::to_path_buf).unwrap_or_else(|_| p.to_path_buf()),
+        _ => p.to_path_buf(),
+    };
+    let rel = rel.strip_prefix(".").map(Path::to_path_buf).unwrap_or(rel);
+    rel.to_string_lossy().to_string()
 }
 
 /// One written bias point.
@@ -1277,6 +1290,11 @@ mod tests {
         assert_eq!(c.command, "radiohbt-extract run c/n.toml --corner typ");
         let c = Provenance::from_args("n", &a(&["radiohbt-extract", "run", "--corner=typ", "c/n.toml"]));
         assert_eq!(c.command, "radiohbt-extract run c/n.toml --corner typ");
+        let cwd = std::env::current_dir().unwrap();
+        let abs = cwd.join("configs/npn13g2_nx1_typ.toml").to_string_lossy().to_string();
+        for form in [abs.as_str(), "./configs/npn13g2_nx1_typ.toml"] {
+            assert_eq!(Provenance::from_args("npn13g2_nx1_typ", &a(&["radiohbt-extract", "run", form])), run, "{form}");
+        }
         let none = Provenance::from_args("n", &a(&["radiohbt-extract", "run", "c/m.toml"]));
         assert_eq!(none.config_file, "n.toml (its path is not on the command line)");
     }
