@@ -1197,6 +1197,41 @@ pub fn twin_second_figure(run: &DeckRun, cfg: &Config) -> Result<ThermalSecond> 
     thermal_second(freqs[0], &yf, &yz, &dc, cfg.corner.temp)
 }
 
+/// One fit current of the delay deck (issue 9, finding D19): the free device and its
+/// frozen-thermal twin at the same bias, over the delay grid (`delay_freqs`).
+#[derive(Debug, Clone)]
+pub struct DelaySweep {
+    pub label: String,
+    pub ic_target: f64,
+    /// The free device's operating point (checked by `read_op` as the bench's).
+    pub op: OpPoint,
+    /// The frequencies as ngspice ran them: `delay_freqs` within GRID_REL_TOL.
+    pub freqs: Vec<f64>,
+    /// Three-port Y (b, c, bn against e) of the free device and of the frozen twin.
+    pub y3: Vec<M3>,
+    pub y3_frozen: Vec<M3>,
+    /// Per frequency the dynamic thermal share, worst over the nine entries that z_unseen
+    /// judges (`thermal_shares`, `thermal_shares3`), as a fraction (not percent).
+    pub share: Vec<f64>,
+    /// The lowest frequency of the grid above which every share is at most
+    /// pipeline::THERMAL_SHARE_MAX_PCT (`delay_f_start`).
+    pub f_start: f64,
+}
+
+/// The delay deck at every fit current: per bias the free device and its frozen twin, their
+/// thermal share and f_start.
+pub fn run_delay(cfg: &Config, ctx: &RunCtx) -> Result<(DeckRun, Vec<DelaySweep>)> {
+    let _ = (cfg, ctx);
+    bail!("run_delay: the delay deck is not in this build yet")
+}
+
+/// The frequency where |h21| first falls through 1, by log-log interpolation between the two
+/// grid points around it.
+pub fn h21_unity_crossing(freqs: &[f64], h21: &[C64]) -> Result<f64> {
+    let _ = (freqs, h21);
+    bail!("h21_unity_crossing: not in this build yet")
+}
+
 fn is_spice_name(s: &str) -> bool {
     let mut c = s.chars();
     matches!(c.next(), Some(ch) if ch.is_ascii_alphabetic()) && c.all(|ch| ch.is_ascii_alphanumeric() || ch == '_')
