@@ -185,6 +185,7 @@ pub enum DeckKind {
     Bench,
     Reference,
     Twin,
+    Delay,
 }
 
 impl DeckKind {
@@ -194,6 +195,7 @@ impl DeckKind {
             DeckKind::Bench => "bench",
             DeckKind::Reference => "reference",
             DeckKind::Twin => "twin",
+            DeckKind::Delay => "delay",
         }
     }
     pub fn template(self) -> &'static str {
@@ -202,6 +204,7 @@ impl DeckKind {
             DeckKind::Bench => "bench.sp.tpl",
             DeckKind::Reference => "reference.sp.tpl",
             DeckKind::Twin => "twin.sp.tpl",
+            DeckKind::Delay => "delay.sp.tpl",
         }
     }
 }
@@ -411,6 +414,24 @@ pub fn deck_vars(kind: DeckKind, cfg: &Config, ctx: &RunCtx) -> Result<Vars> {
             set(&mut v, "fd_vb", signed_list(&steps.iter().map(|s| s.0).collect::<Vec<_>>()));
             set(&mut v, "fd_vc", signed_list(&steps.iter().map(|s| s.1).collect::<Vec<_>>()));
             set(&mut v, "fd_dt", signed_list(&steps.iter().map(|s| s.2).collect::<Vec<_>>()));
+        }
+        DeckKind::Delay => {
+            device_vars(&mut v, cfg);
+            search_vars(&mut v, cfg);
+            let grid = delay_freqs(cfg);
+            let top = *grid.last().ok_or_else(|| anyhow!("configuration {}: empty delay grid", cfg.name))?;
+            set(&mut v, "per_decade", delay_per_decade(cfg).to_string());
+            set(&mut v, "fstart", num(DELAY_START_HZ));
+            set(&mut v, "fstop", num(top * (1.0 + STOP_NUDGE)));
+            if cfg.bias.ic.is_empty() {
+                bail!("configuration {}: no fit current", cfg.name);
+            }
+            set(&mut v, "nic", cfg.bias.ic.len().to_string());
+            set(&mut v, "ic_targets", list(&cfg.bias.ic));
+            set(&mut v, "c_freeze", num(TWIN_FREEZE_F));
+            set(&mut v, "reltol", num(TWIN_RELTOL));
+            set(&mut v, "vntol", num(TWIN_VNTOL));
+            set(&mut v, "abstol", num(TWIN_ABSTOL));
         }
     }
     Ok(v)
@@ -1197,6 +1218,25 @@ pub fn twin_second_figure(run: &DeckRun, cfg: &Config) -> Result<ThermalSecond> 
     thermal_second(freqs[0], &yf, &yz, &dc, cfg.corner.temp)
 }
 
+/// The delay deck's grid (issue 9, finding D19): from DELAY_START_HZ, well below the fit grid
+/// and where the thermal share at low current is still far above its bound, to DELAY_STOP_HZ,
+/// past fT at every fit current (fT is near 24 GHz at 20 uA and above 200 GHz at 2.5 mA), at
+/// `delay_per_decade` points a decade.
+pub const DELAY_START_HZ: f64 = 1e8;
+pub const DELAY_STOP_HZ: f64 = 1e12;
+/// The delay grid's least density: the configuration's per_decade where it is larger.
+pub const DELAY_MIN_PER_DECADE: u32 = 20;
+
+/// Points a decade of the delay grid: the configuration's per_decade, at least DELAY_MIN_PER_DECADE.
+pub fn delay_per_decade(cfg: &Config) -> u32 {
+    cfg.frequency.per_decade.max(DELAY_MIN_PER_DECADE)
+}
+
+/// The delay deck's grid: DELAY_START_HZ to DELAY_STOP_HZ at `delay_per_decade`.
+pub fn delay_freqs(cfg: &Config) -> Vec<f64> {
+    log_grid(DELAY_START_HZ, DELAY_STOP_HZ, delay_per_decade(cfg))
+}
+
 /// One fit current of the delay deck (issue 9, finding D19): the free device and its
 /// frozen-thermal twin at the same bias, over the delay grid (`delay_freqs`).
 #[derive(Debug, Clone)]
@@ -1218,18 +1258,216 @@ pub struct DelaySweep {
     pub f_start: f64,
 }
 
-/// The delay deck at every fit current: per bias the free device and its frozen twin, their
-/// thermal share and f_start.
-pub fn run_delay(cfg: &Config, ctx: &RunCtx) -> Result<(DeckRun, Vec<DelaySweep>)> {
-    let _ = (cfg, ctx);
-    bail!("run_delay: the delay deck is not in this build yet")
+/// The files that the delay deck writes for its point `kk` over a grid of `rows`.
+pub fn delay_point_files(kk: usize, rows: usize) -> Vec<Expected> {
+    vec![
+        Expected::record(format!("op_{kk}.txt")),
+        Expected::record(format!("frozen_{kk}.txt")),
+        Expected::data(format!("delay_{kk}_p1.dat"), rows),
+        Expected::data(format!("delay_{kk}_p2.dat"), rows),
+        Expected::data(format!("delay_{kk}_p3.dat"), rows),
+    ]
 }
 
-/// The frequency where |h21| first falls through 1, by log-log interpolation between the two
-/// grid points around it.
+/// The frozen circuit's records of a delay point, in the order the deck prints them.
+const FROZEN_RECORDS: [&str; 6] = ["r_icf", "r_ibf", "r_isf", "r_ief", "r_vcbf", "r_tjf"];
+
+/// The frozen twin stands at the free device's bias when its Ic is within this of the free
+/// one's (relative) and its junction temperature rise within this times max(|rise|, 1 K), as
+/// `run_twin` asks. Both circuits are one matrix solved to reltol TWIN_RELTOL (1e-9), so a
+/// difference past 1e-6 is a circuit that differs, not the solver's rounding.
+pub const FROZEN_SAME_REL: f64 = 1e-6;
+
+/// The worst dynamic thermal share over the nine entries that z_unseen judges, at one
+/// frequency: Z11, Z12, Z21, Z22 of the two-port with bn on the emitter and Z13, Z23, Z31, Z32,
+/// Z33 of the three-port, each |Z(free) - Z(frozen)| / |Z(frozen)|. A share that is not a
+/// number fails.
+pub fn worst_share9(y_free: &M3, y_frozen: &M3) -> Result<f64> {
+    let two = thermal_shares(&twoport::y2_bn_grounded(y_free), &twoport::y2_bn_grounded(y_frozen))?;
+    let three = thermal_shares3(y_free, y_frozen)?;
+    let mut worst: f64 = 0.0;
+    for (k, s) in two.iter().chain(three.iter()).enumerate() {
+        if !s.is_finite() {
+            bail!("the thermal share of entry {k} of the nine is {s}");
+        }
+        worst = worst.max(*s);
+    }
+    Ok(worst)
+}
+
+/// f_start of one bias (finding D19, the thermal rule applied per bias): the lowest grid
+/// frequency from which every share up to the top of the grid is at most
+/// pipeline::THERMAL_SHARE_MAX_PCT (shares as fractions). Fails, naming `label`, when even the
+/// top frequency does not pass, and on a share that is negative or not a number, a grid that
+/// does not rise, or lengths that differ.
+pub fn delay_f_start(label: &str, freqs: &[f64], share: &[f64]) -> Result<f64> {
+    let max = crate::pipeline::THERMAL_SHARE_MAX_PCT;
+    if freqs.is_empty() || freqs.len() != share.len() {
+        bail!("{label}: {} frequencies against {} thermal shares", freqs.len(), share.len());
+    }
+    for (k, (f, s)) in freqs.iter().zip(share).enumerate() {
+        if !(f.is_finite() && *f > 0.0) || (k > 0 && !(*f > freqs[k - 1])) {
+            bail!("{label}: grid point {k} ({f:e} Hz) is not a positive frequency above the one before");
+        }
+        if !(s.is_finite() && *s >= 0.0) {
+            bail!("{label}: the thermal share at {f:e} Hz is {s}");
+        }
+    }
+    let mut lowest = None;
+    for k in (0..freqs.len()).rev() {
+        if 100.0 * share[k] <= max {
+            lowest = Some(freqs[k]);
+        } else {
+            break;
+        }
+    }
+    lowest.ok_or_else(|| {
+        let n = freqs.len() - 1;
+        anyhow!(
+            "{label}: the dynamic thermal share never passes the thermal rule: {:.4}% at the top frequency {:e} Hz (bound {max}%)",
+            100.0 * share[n],
+            freqs[n]
+        )
+    })
+}
+
+/// Point `kk` of a delay run in `dir`: the free device's operating point (`read_op`), the
+/// frozen twin at the same bias (Ic and junction temperature within FROZEN_SAME_REL, VCB within
+/// VCB_TOL of the free one's, its terminal currents summing to zero), both circuits' three-port
+/// Y over `grid`, the worst share per frequency and f_start.
+pub fn read_delay_point(dir: &Path, kk: usize, cfg: &Config, target: f64, grid: &[f64]) -> Result<DelaySweep> {
+    let label = format!("delay Ic={target:e} A");
+    let op = read_op(dir, kk, cfg, &label, None, Some(target))?;
+    let path = dir.join(format!("frozen_{kk}.txt"));
+    let r = read_records(&path)?;
+    if r.len() != FROZEN_RECORDS.len() {
+        bail!("{}: {} records, {} expected", path.display(), r.len(), FROZEN_RECORDS.len());
+    }
+    let g = |k: &str| rec(&r, &path, k);
+    let (icf, tjf, vcbf) = (g("r_icf")?, g("r_tjf")?, g("r_vcbf")?);
+    if !((icf / op.ic - 1.0).abs() <= FROZEN_SAME_REL && (tjf - op.tj_rise).abs() <= FROZEN_SAME_REL * op.tj_rise.abs().max(1.0)) {
+        bail!(
+            "{}: point {kk} ({label}): the frozen twin is not at the free device's bias: Ic {icf} A against {} A, Tj rise {tjf} K against {} K",
+            path.display(),
+            op.ic,
+            op.tj_rise
+        );
+    }
+    if !((vcbf - op.vcb).abs() <= VCB_TOL) {
+        bail!("{}: point {kk} ({label}): the frozen twin's VCB {vcbf} V against the free device's {} V", path.display(), op.vcb);
+    }
+    let terminals = [("Ib", g("r_ibf")?), ("Ic", icf), ("Is", g("r_isf")?), ("Ie", g("r_ief")?)];
+    check_kcl(&terminals).map_err(|m| anyhow!("{}: point {kk} ({label}), the frozen twin: {m}", path.display()))?;
+    let files = [1, 2, 3].map(|p| format!("delay_{kk}_p{p}.dat"));
+    let ctx = || format!("point {kk} ({label})");
+    let (freqs, free) = read_excitations(dir, files.clone(), PORT_VECTORS, grid).with_context(ctx)?;
+    let (_, frozen) = read_excitations(dir, files, TWIN_FROZEN_VECTORS, grid).with_context(ctx)?;
+    let y3: Vec<M3> = free.into_iter().map(twoport::y3_from_excitations).collect();
+    let y3_frozen: Vec<M3> = frozen.into_iter().map(twoport::y3_from_excitations).collect();
+    let mut share = Vec::with_capacity(freqs.len());
+    for (m, f) in freqs.iter().enumerate() {
+        share.push(worst_share9(&y3[m], &y3_frozen[m]).with_context(|| format!("{}: at {f:e} Hz", ctx()))?);
+    }
+    let f_start = delay_f_start(&label, &freqs, &share)?;
+    Ok(DelaySweep { label, ic_target: target, op, freqs, y3, y3_frozen, share, f_start })
+}
+
+/// The delay deck at every fit current, rising: per bias the free device and its frozen twin
+/// over `delay_freqs`, their thermal share and f_start. The run goes through the runner (run
+/// folder, .spiceinit, PDK, one thread, cache, log scan); its files are checked like the
+/// bench's (missing, short or extra fail).
+pub fn run_delay(cfg: &Config, ctx: &RunCtx) -> Result<(DeckRun, Vec<DelaySweep>)> {
+    check_signoff_corner(cfg, ctx, env_var)?;
+    let grid = delay_freqs(cfg);
+    let expected: Vec<Expected> = (0..cfg.bias.ic.len()).flat_map(|kk| delay_point_files(kk, grid.len())).collect();
+    let run = run_kind(DeckKind::Delay, cfg, ctx, &expected)?;
+    let mut sweeps = Vec::with_capacity(cfg.bias.ic.len());
+    for (kk, &it) in cfg.bias.ic.iter().enumerate() {
+        sweeps.push(read_delay_point(&run.dir, kk, cfg, it, &grid).with_context(|| format!("configuration {}: delay deck", cfg.name))?);
+    }
+    Ok((run, sweeps))
+}
+
+/// How `delay_h21` takes h21 from a delay sweep's three-port.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum H21Deembed {
+    /// The placed pads of the configuration subtracted (`twoport::deembed_y3`), bn on the
+    /// emitter: h21 = Y21/Y11 of the two-port.
+    Pads,
+    /// The placed pads subtracted, then the placed series wiring (rb + j w lb, re + j w le,
+    /// rc + j w lc) taken off the two-port's Z with bn open, Z - [[Zb + Ze, Ze], [Ze, Zc + Ze]]:
+    /// exact with bn open, where no current leaves by the substrate pin, so that the wiring is
+    /// a T in series with the device's three terminals. h21 of the device alone, bn open.
+    PadsAndSeries,
+}
+
+/// h21 of the free device of a delay sweep per frequency, de-embedded of the configuration's
+/// placed wiring as `how` says.
+pub fn delay_h21(cfg: &Config, s: &DelaySweep, how: H21Deembed) -> Result<Vec<C64>> {
+    let w = &cfg.wiring;
+    let mut out = Vec::with_capacity(s.freqs.len());
+    for (f, y3) in s.freqs.iter().zip(&s.y3) {
+        let wv = 2.0 * std::f64::consts::PI * f;
+        let y = twoport::deembed_y3(y3, &twoport::pad_y2(w.cpbe, w.cpbc, w.cpce, wv));
+        let h = match how {
+            H21Deembed::Pads => twoport::h21_from_y(&twoport::y2_bn_grounded(&y)),
+            H21Deembed::PadsAndSeries => {
+                let z = twoport::z2_bn_open(&y).with_context(|| format!("{}: at {f:e} Hz", s.label))?;
+                let (zb, ze, zc) = (C64::new(w.rb, wv * w.lb), C64::new(w.re, wv * w.le), C64::new(w.rc, wv * w.lc));
+                let zd = z - M2::new(zb + ze, ze, ze, zc + ze);
+                twoport::h21_from_y(&twoport::z_to_y(&zd).with_context(|| format!("{}: at {f:e} Hz", s.label))?)
+            }
+        };
+        if !(h.re.is_finite() && h.im.is_finite()) {
+            bail!("{}: h21 at {f:e} Hz is not finite", s.label);
+        }
+        out.push(h);
+    }
+    Ok(out)
+}
+
+/// The frequency where |h21| first falls through 1: the first grid interval with |h21| >= 1 at
+/// its lower end and below 1 at its upper end, interpolated linearly in (ln f, ln |h21|)
+/// (exact for a roll-off of constant slope in dB a decade); a grid point where |h21| is exactly
+/// 1 is its own answer. Fails by name when |h21| never falls through 1 on the grid, and on a
+/// grid that does not rise, lengths that differ, fewer than two points, or an h21 that is zero
+/// or not finite.
 pub fn h21_unity_crossing(freqs: &[f64], h21: &[C64]) -> Result<f64> {
-    let _ = (freqs, h21);
-    bail!("h21_unity_crossing: not in this build yet")
+    if freqs.len() != h21.len() {
+        bail!("h21 unity crossing: {} frequencies against {} values of h21", freqs.len(), h21.len());
+    }
+    if freqs.len() < 2 {
+        bail!("h21 unity crossing: {} points, two at least", freqs.len());
+    }
+    let mut mag = Vec::with_capacity(h21.len());
+    for (k, (f, h)) in freqs.iter().zip(h21).enumerate() {
+        if !(f.is_finite() && *f > 0.0) || (k > 0 && !(*f > freqs[k - 1])) {
+            bail!("h21 unity crossing: grid point {k} ({f:e} Hz) is not a positive frequency above the one before");
+        }
+        let m = h.norm();
+        if !(m.is_finite() && m > 0.0) {
+            bail!("h21 unity crossing: |h21| at {f:e} Hz is {m}");
+        }
+        mag.push(m);
+    }
+    for k in 0..mag.len() - 1 {
+        if mag[k] >= 1.0 && mag[k + 1] < 1.0 {
+            if mag[k] == 1.0 {
+                return Ok(freqs[k]);
+            }
+            let (x0, x1) = (freqs[k].ln(), freqs[k + 1].ln());
+            let (y0, y1) = (mag[k].ln(), mag[k + 1].ln());
+            return Ok((x0 - y0 * (x1 - x0) / (y1 - y0)).exp());
+        }
+    }
+    let n = mag.len() - 1;
+    bail!(
+        "h21 unity crossing: |h21| does not fall through 1 between {:e} Hz and {:e} Hz (|h21| {:.4e} to {:.4e})",
+        freqs[0],
+        freqs[n],
+        mag[0],
+        mag[n]
+    )
 }
 
 fn is_spice_name(s: &str) -> bool {

@@ -639,3 +639,187 @@ fn ngspice_grid_equals_log_grid_where_the_floor_rounds_down() {
     }
     std::fs::remove_dir_all(&root).unwrap();
 }
+
+// ---- The delay deck (issue 9, finding D19) ----
+
+#[test]
+fn delay_deck_renders_with_its_grid() {
+    let c = cfg();
+    let ctx = plain(Path::new("/unused"));
+    let t = runs::render_deck(DeckKind::Delay, &c, &ctx).unwrap();
+    assert!(t.contains("set num_threads=1") && t.contains("option numdgt=15"));
+    assert!(t.contains("\n.lib cornerHBT.lib hbt_typ\n") && t.contains("\n* .include \"none\"\n"));
+    // 100 MHz to 1 THz at 20 points a decade, the stop raised by STOP_NUDGE as in every deck
+    let grid = runs::delay_freqs(&c);
+    assert_eq!(grid.len(), 81);
+    assert_eq!((grid[0], runs::delay_per_decade(&c)), (1e8, 20));
+    assert!((grid[80] / 1e12 - 1.0).abs() < 1e-12, "{}", grid[80]);
+    let ac = format!("ac dec 20 {} {}", deck::num(1e8), deck::num(grid[80] * (1.0 + runs::STOP_NUDGE)));
+    assert_eq!(t.matches(&ac).count(), 3, "{ac}");
+    assert!(!t.contains(&deck::num(c.frequency.start)), "the fit grid's start is not the delay deck's");
+    // every fit current, the frozen twin on TWIN_FREEZE_F, the twin's tolerances
+    assert!(t.contains(&format!("\ncompose s_ictgt values {}\n", c.bias.ic.iter().map(|&x| deck::num(x)).collect::<Vec<_>>().join(" "))));
+    assert!(t.contains("\nlet s_nic = 10\n"));
+    assert!(t.contains("\nxqf cdf bdf edf bnf tf npn13G2_5t ") && t.contains("\nCthf tf 0 1.0000000000000000e0\n"));
+    assert!(t.contains("\noption reltol=1.0000000000000001e-9 vntol=9.9999999999999998e-13 abstol=1.0000000000000001e-15\n"), "{t}");
+    // the device and wiring lines are the bench's
+    let bench = runs::render_deck(DeckKind::Bench, &c, &ctx).unwrap();
+    assert_eq!(deck::device_lines(&t).unwrap(), deck::device_lines(&bench).unwrap());
+    // a denser configuration grid carries over; a sparser one keeps 20 a decade
+    let mut d = c.clone();
+    d.frequency.per_decade = 40;
+    assert_eq!(runs::delay_freqs(&d).len(), 161);
+    assert_eq!(runs::render_deck(DeckKind::Delay, &d, &ctx).unwrap().matches("ac dec 40 ").count(), 3);
+    d.frequency.per_decade = 10;
+    assert_eq!(runs::delay_freqs(&d).len(), 81);
+    // under sign-off the header and the cell netlist stand in for the kit's lines
+    let s = RunCtx { root: "/x".into(), header: Some("/so/header.spice".into()), netlist: Some("/so/cells.spice".into()) };
+    let t = runs::render_deck(DeckKind::Delay, &c, &s).unwrap();
+    assert!(t.contains("\n* .lib cornerHBT.lib") && t.contains("\n.include \"/so/header.spice\"\n.include \"/so/cells.spice\"\n"));
+    // no fit current: refused before any run
+    let mut e = c.clone();
+    e.bias.ic.clear();
+    assert!(runs::render_deck(DeckKind::Delay, &e, &ctx).unwrap_err().to_string().contains("no fit current"));
+}
+
+#[test]
+fn delay_f_start_is_the_lowest_point_of_the_passing_top_run() {
+    let f: Vec<f64> = (0..6).map(|k| 1e8 * 10f64.powi(k)).collect();
+    // the bound is pipeline::THERMAL_SHARE_MAX_PCT = 0.5 %, shares as fractions
+    let at = radiohbt_extract::pipeline::THERMAL_SHARE_MAX_PCT / 100.0;
+    let inside = at * (1.0 - 1e-9);
+    let past = at * (1.0 + 1e-9);
+    assert_eq!(runs::delay_f_start("b", &f, &[0.3, 0.02, inside, 0.001, 1e-4, 1e-5]).unwrap(), 1e10);
+    assert_eq!(runs::delay_f_start("b", &f, &[0.3, 0.02, past, 0.001, 1e-4, 1e-5]).unwrap(), 1e11);
+    // a share above the bound above a passing stretch moves f_start up past it
+    assert_eq!(runs::delay_f_start("b", &f, &[1e-4, 1e-4, 1e-4, 0.02, 1e-4, 1e-5]).unwrap(), 1e12);
+    assert_eq!(runs::delay_f_start("b", &f, &[1e-4; 6]).unwrap(), 1e8);
+    // a sweep whose share never passes fails by name
+    let e = runs::delay_f_start("delay Ic=2e-5 A", &f, &[0.3, 0.2, 0.1, 0.05, 0.02, past]).unwrap_err().to_string();
+    assert!(e.contains("delay Ic=2e-5 A: the dynamic thermal share never passes") && e.contains("at the top frequency 1e13 Hz"), "{e}");
+    // garbled inputs fail
+    assert!(runs::delay_f_start("b", &f, &[1e-4; 5]).is_err());
+    assert!(runs::delay_f_start("b", &[], &[]).is_err());
+    assert!(runs::delay_f_start("b", &f, &[1e-4, 1e-4, f64::NAN, 1e-4, 1e-4, 1e-4]).unwrap_err().to_string().contains("NaN"));
+    assert!(runs::delay_f_start("b", &f, &[1e-4, 1e-4, -1e-4, 1e-4, 1e-4, 1e-4]).is_err());
+    let mut g = f.clone();
+    g.swap(2, 3);
+    assert!(runs::delay_f_start("b", &g, &[1e-4; 6]).unwrap_err().to_string().contains("grid point 3"));
+}
+
+/// |h21| of a single pole, h0 / |1 + j f/fb|.
+fn single_pole(h0: f64, fb: f64, f: f64) -> num_complex::Complex64 {
+    num_complex::Complex64::new(h0, 0.0) / num_complex::Complex64::new(1.0, f / fb)
+}
+
+#[test]
+fn h21_crossing_of_a_single_pole_off_the_grid() {
+    // h21 = h0/(1 + j f/fb) crosses 1 at f1 = fb sqrt(h0^2 - 1) exactly.
+    // Bound on the log-log interpolation: with x = ln f, y(x) = ln|h21| = ln h0 - ln(1 + e^(2u))/2,
+    // u = x - ln fb, so y' = -s and y'' = -2 s (1 - s), s = (f/fb)^2 / (1 + (f/fb)^2) rising in f.
+    // The chord through the grid points (x0, y0), (x1, y1) around the crossing departs from y
+    // by at most eps = (x1 - x0)^2 / 8 max|y''| on the interval, and the chord's zero x^ against
+    // y's zero x*: |y(x^)| <= eps and |y(x^) - y(x*)| >= min|y'| |x^ - x*|, so
+    // |x^ - x*| <= eps / min|y'| = eps / s(f0), and max|y''| <= 2 s(1 - s) at f0 when s(f0) >= 1/2
+    // (s(1 - s) falls above 1/2), else 1/2. The frequency: |f^/f1 - 1| <= exp(|x^ - x*|) - 1.
+    for (h0, fb, per_decade) in [(37.0, 2.3e9, 20u32), (120.0, 2.1e8, 20), (12.0, 2e9, 3), (1.5, 1e10, 2)] {
+        let f1 = fb * (h0 * h0 - 1.0f64).sqrt();
+        let freqs = radiohbt_extract::config::log_grid(1e8, 1e12, per_decade);
+        let h: Vec<_> = freqs.iter().map(|&f| single_pole(h0, fb, f)).collect();
+        let got = runs::h21_unity_crossing(&freqs, &h).unwrap();
+        let k = freqs.iter().position(|&f| f > f1).unwrap() - 1;
+        assert!(freqs.iter().all(|f| (f / f1 - 1.0).abs() > 1e-3), "f1 {f1:e} lies on the grid");
+        let s = |f: f64| (f / fb).powi(2) / (1.0 + (f / fb).powi(2));
+        let s0 = s(freqs[k]);
+        let ypp = if s0 >= 0.5 { 2.0 * s0 * (1.0 - s0) } else { 0.5 };
+        let eps = (freqs[k + 1] / freqs[k]).ln().powi(2) / 8.0 * ypp;
+        let bound = (eps / s0).exp() - 1.0;
+        let err = (got / f1 - 1.0).abs();
+        println!("single pole h0 {h0}, fb {fb:e} Hz, {per_decade}/decade: crossing {got:.6e} Hz against {f1:.6e} Hz, {err:.3e} (bound {bound:.3e})");
+        assert!(err <= bound, "{err:e} against {bound:e}");
+        // and the bound catches a factor of 2
+        assert!(bound < 0.5, "{bound}");
+    }
+}
+
+#[test]
+fn h21_crossing_picks_the_first_fall_in_both_orders_and_fails_without_one() {
+    let c = |m: f64| num_complex::Complex64::new(0.0, m);
+    let f = [1e9, 2e9, 4e9, 8e9, 16e9];
+    // two falls through 1, the steeper first, then the shallower first: each time the first
+    let a = runs::h21_unity_crossing(&f, &[c(4.0), c(0.25), c(4.0), c(0.5), c(0.5)]).unwrap();
+    assert!((a / (1e9 * 2f64.powf(0.5)) - 1.0).abs() < 1e-12, "{a:e}");
+    let b = runs::h21_unity_crossing(&f, &[c(4.0), c(0.5), c(4.0), c(0.25), c(0.25)]).unwrap();
+    assert!((b / (1e9 * 2f64.powf(2.0 / 3.0)) - 1.0).abs() < 1e-12, "{b:e}");
+    // a rise through 1 is not a fall: the fall after it is taken
+    let r = runs::h21_unity_crossing(&f, &[c(0.5), c(2.0), c(2.0), c(0.5), c(0.5)]).unwrap();
+    assert!((r / (4e9 * 2f64.powf(0.5)) - 1.0).abs() < 1e-12, "{r:e}");
+    // exactly 1 at a grid point with a fall after it
+    assert_eq!(runs::h21_unity_crossing(&f, &[c(2.0), c(1.0), c(0.5), c(0.2), c(0.1)]).unwrap(), 2e9);
+    // no crossing: above 1 throughout, below 1 throughout, a rise alone
+    for m in [[3.0, 2.5, 2.0, 1.5, 1.0 + 1e-12], [0.9, 0.8, 0.7, 0.6, 0.5], [0.5, 0.8, 1.0, 1.2, 1.5]] {
+        let h: Vec<_> = m.iter().map(|&x| c(x)).collect();
+        let e = runs::h21_unity_crossing(&f, &h).unwrap_err().to_string();
+        assert!(e.contains("|h21| does not fall through 1 between 1e9 Hz and 1.6e10 Hz"), "{e}");
+    }
+    // garbled inputs
+    assert!(runs::h21_unity_crossing(&f[..4], &[c(2.0), c(0.5), c(0.4), c(0.3), c(0.2)]).is_err());
+    assert!(runs::h21_unity_crossing(&f[..1], &[c(2.0)]).is_err());
+    assert!(runs::h21_unity_crossing(&f, &[c(2.0), c(f64::NAN), c(0.5), c(0.2), c(0.1)]).unwrap_err().to_string().contains("NaN"));
+    assert!(runs::h21_unity_crossing(&f, &[c(2.0), c(0.0), c(0.5), c(0.2), c(0.1)]).is_err());
+    assert!(runs::h21_unity_crossing(&[1e9, 2e9, 2e9, 8e9, 16e9], &[c(2.0), c(1.5), c(0.5), c(0.2), c(0.1)]).unwrap_err().to_string().contains("grid point 2"));
+}
+
+#[test]
+fn delay_run() {
+    // The delay deck on the shipped configuration: per fit current f_start, the frequency where
+    // the pad-de-embedded |h21| (the placed pads from the configuration, bn on the emitter)
+    // falls through 1, and the top of the grid. The delay analysis compares its extrapolated
+    // fT with this crossing (issue 9, second figures).
+    let c = cfg();
+    let root = fresh_root("delay");
+    let (run, sweeps) = runs::run_delay(&c, &plain(&root)).unwrap();
+    assert!(!run.cached);
+    assert_eq!(sweeps.len(), c.bias.ic.len());
+    let grid = runs::delay_freqs(&c);
+    println!("delay: ngspice {:.3} s, {} points a bias, run folder {}", run.ngspice_seconds, grid.len(), run.dir.display());
+    for (s, it) in sweeps.iter().zip(&c.bias.ic) {
+        assert_eq!(s.ic_target, *it);
+        assert!((s.op.ic / it - 1.0).abs() <= 1e-4 && (s.op.vcb - c.bias.vcb).abs() <= 1e-4, "{:?}", s.op);
+        assert_eq!((s.freqs.len(), s.y3.len(), s.y3_frozen.len(), s.share.len()), (grid.len(), grid.len(), grid.len(), grid.len()));
+        assert!(s.freqs.iter().zip(&grid).all(|(a, b)| (a / b - 1.0).abs() <= 1e-11));
+        let h21 = runs::delay_h21(&c, s, runs::H21Deembed::Pads).unwrap();
+        let ft = runs::h21_unity_crossing(&s.freqs, &h21).unwrap();
+        let bare = runs::delay_h21(&c, s, runs::H21Deembed::PadsAndSeries).unwrap();
+        let ft_bare = runs::h21_unity_crossing(&s.freqs, &bare).unwrap();
+        // for orientation: f |h21| at the last grid point where |h21| is 10 or more (20 dB)
+        let m = h21.iter().rposition(|h| h.norm() >= 10.0).unwrap();
+        let k = s.freqs.iter().position(|f| *f >= s.f_start).unwrap();
+        println!(
+            "delay: {}: Ic {:.6e} A, Tj rise {:.3} K, {} steps; f_start {:.4e} Hz (share {:.4}% there, {:.4}% a point below); |h21| = 1 at {:.4e} Hz (pads off), {:.4e} Hz (pads and series wiring off, bn open); f|h21| {:.4e} Hz at {:.4e} Hz; top {:.4e} Hz, |h21| {:.4} there",
+            s.label,
+            s.op.ic,
+            s.op.tj_rise,
+            s.op.steps.unwrap(),
+            s.f_start,
+            100.0 * s.share[k],
+            if k > 0 { 100.0 * s.share[k - 1] } else { f64::NAN },
+            ft,
+            ft_bare,
+            s.freqs[m] * h21[m].norm(),
+            s.freqs[m],
+            s.freqs.last().unwrap(),
+            h21.last().unwrap().norm()
+        );
+        // the crossing lies inside the sweep, above its f_start
+        assert!(ft > s.f_start && ft < *s.freqs.last().unwrap(), "{ft:e}");
+        assert!(ft_bare > s.f_start && ft_bare < *s.freqs.last().unwrap(), "{ft_bare:e}");
+    }
+    assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
+    // a second run is a cache hit with the same numbers
+    let (again, s2) = runs::run_delay(&c, &plain(&root)).unwrap();
+    assert!(again.cached && again.ngspice_seconds == 0.0);
+    assert_eq!(s2.last().unwrap().y3, sweeps.last().unwrap().y3);
+    assert_eq!(s2.last().unwrap().f_start, sweeps.last().unwrap().f_start);
+    std::fs::remove_dir_all(&root).unwrap();
+}
