@@ -823,3 +823,94 @@ fn delay_run() {
     assert_eq!(s2.last().unwrap().f_start, sweeps.last().unwrap().f_start);
     std::fs::remove_dir_all(&root).unwrap();
 }
+
+/// Copies a run folder's files into a fresh folder.
+fn copy_dir(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for e in std::fs::read_dir(from).unwrap() {
+        let e = e.unwrap();
+        std::fs::copy(e.path(), to.join(e.file_name())).unwrap();
+    }
+}
+
+#[test]
+fn delay_read_refuses_a_frozen_twin_off_bias_and_a_garbled_or_missing_file() {
+    // One delay run on the shipped configuration; its first point read again from edited copies.
+    let c = cfg();
+    let root = fresh_root("delay-read");
+    let (run, sweeps) = runs::run_delay(&c, &plain(&root)).unwrap();
+    let grid = runs::delay_freqs(&c);
+    let it = c.bias.ic[0];
+    let read = |d: &Path| runs::read_delay_point(d, 0, &c, it, &grid).map_err(|e| format!("{e:#}"));
+    let (ic, tj) = (sweeps[0].op.ic, sweeps[0].op.tj_rise);
+    let rec = std::fs::read_to_string(run.dir.join("frozen_0.txt")).unwrap();
+    let value = |name: &str| -> f64 {
+        let l = rec.lines().find(|l| l.trim_start().starts_with(&format!("{name} ="))).unwrap();
+        l.split(" = ").nth(1).unwrap().trim().parse().unwrap()
+    };
+    // the frozen record rewritten with Ic and Tj moved by `di` and `dt` of the bound
+    // FROZEN_SAME_REL, Ie moved with Ic so that the terminal currents still sum to zero
+    let edited = |tag: &str, di: f64, dt: f64| -> PathBuf {
+        let d = root.join(tag);
+        copy_dir(&run.dir, &d);
+        let b = runs::FROZEN_SAME_REL;
+        let icf = ic * (1.0 + di * b);
+        let ief = value("r_ief") - (icf - value("r_icf"));
+        let tjf = tj + dt * b * tj.abs().max(1.0);
+        let text = format!(
+            "r_icf = {icf:e}\nr_ibf = {:e}\nr_isf = {:e}\nr_ief = {ief:e}\nr_vcbf = {:e}\nr_tjf = {tjf:e}\n",
+            value("r_ibf"),
+            value("r_isf"),
+            value("r_vcbf")
+        );
+        std::fs::write(d.join("frozen_0.txt"), text).unwrap();
+        d
+    };
+    read(&edited("inside", 0.9, 0.9)).unwrap();
+    read(&edited("inside-neg", -0.9, -0.9)).unwrap();
+    let e = read(&edited("ic-past", 1.1, 0.0)).unwrap_err();
+    assert!(e.contains("the frozen twin is not at the free device's bias"), "{e}");
+    let e = read(&edited("tj-past", 0.0, -1.1)).unwrap_err();
+    assert!(e.contains("the frozen twin is not at the free device's bias"), "{e}");
+    // Ib of the frozen record moved by 1e-3 of itself (2.4e-11 A at 20 uA, past the sum's bound
+    // of 1e-13 A + 1e-9 of the largest current): its terminal currents no longer sum to zero
+    let d = root.join("kcl");
+    copy_dir(&run.dir, &d);
+    let text: String = ["r_icf", "r_ibf", "r_isf", "r_ief", "r_vcbf", "r_tjf"]
+        .iter()
+        .map(|n| format!("{n} = {:e}\n", if *n == "r_ibf" { value(n) * 1.001 } else { value(n) }))
+        .collect();
+    std::fs::write(d.join("frozen_0.txt"), text).unwrap();
+    let e = read(&d).unwrap_err();
+    assert!(e.contains("the frozen twin: terminal currents"), "{e}");
+    // a record missing, one too many, one garbled
+    let d = root.join("missing-rec");
+    copy_dir(&run.dir, &d);
+    let no_tj: String = rec.lines().filter(|l| !l.contains("r_tjf")).map(|l| format!("{l}\n")).collect();
+    std::fs::write(d.join("frozen_0.txt"), no_tj).unwrap();
+    assert!(read(&d).unwrap_err().contains("5 records, 6 expected"));
+    std::fs::write(d.join("frozen_0.txt"), format!("{rec}r_extra = 1\n")).unwrap();
+    assert!(read(&d).unwrap_err().contains("7 records, 6 expected"));
+    std::fs::write(d.join("frozen_0.txt"), rec.replacen(" = ", " = x", 1)).unwrap();
+    assert!(read(&d).unwrap_err().contains("is not a number"));
+    // an excitation file missing, or short
+    let d = root.join("missing-dat");
+    copy_dir(&run.dir, &d);
+    std::fs::remove_file(d.join("delay_0_p2.dat")).unwrap();
+    assert!(read(&d).unwrap_err().contains("delay_0_p2.dat"));
+    let d = root.join("short-dat");
+    copy_dir(&run.dir, &d);
+    let t = std::fs::read_to_string(d.join("delay_0_p3.dat")).unwrap();
+    let short: String = t.lines().take(t.lines().count() - 1).map(|l| format!("{l}\n")).collect();
+    std::fs::write(d.join("delay_0_p3.dat"), short).unwrap();
+    let e = read(&d).unwrap_err();
+    assert!(e.contains("delay_0_p3.dat") && e.contains("grid has 80 points"), "{e}");
+    // the runner's own file check: missing, short and extra files fail the run
+    let expected: Vec<ngspice::Expected> = (0..c.bias.ic.len()).flat_map(|kk| runs::delay_point_files(kk, grid.len())).collect();
+    ngspice::check_outputs(&run.dir, &expected, true).unwrap();
+    let mut more = expected.clone();
+    more.push(Expected::data("delay_10_p1.dat", grid.len()));
+    assert!(ngspice::check_outputs(&run.dir, &more, true).unwrap_err().contains("delay_10_p1.dat: missing"));
+    assert!(ngspice::check_outputs(&run.dir, &expected[5..], true).unwrap_err().contains("extra file(s) the deck should not write: delay_0_p1.dat"));
+    std::fs::remove_dir_all(&root).unwrap();
+}
