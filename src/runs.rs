@@ -12,6 +12,11 @@
 //!   The deck ends with DC operating points of the plain device and of a held copy (its
 //!   thermal node on a DC source), which `thermal_second` compares with the twin's share at
 //!   the twin grid's first frequency (issue 7, item 2).
+//! - `run_delay` (issue 9, finding D19): at every fit current the plain npn13G2 beside its
+//!   frozen-thermal twin from 100 MHz to 1 THz, the worst of the nine thermal shares per
+//!   frequency and `f_start`, the frequency from which the delay analysis's sweep passes the
+//!   thermal rule; `h21_unity_crossing` on its de-embedded h21 (`delay_h21`) gives fT's second
+//!   figure.
 //! - `write_dut`: the device and wiring alone as a four-pin cell `c b e s`.
 //!
 //! Under sign-off (`$SIGNOFF_HEADER` set) the decks include the header and the cell netlist in

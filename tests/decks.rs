@@ -816,6 +816,45 @@ fn delay_run() {
         assert!(ft_bare > s.f_start && ft_bare < *s.freqs.last().unwrap(), "{ft_bare:e}");
     }
     assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
+    // Against the thermal twin (a second run of the same two circuits at the top fit current,
+    // its grid from start/1e8 to the top of the fit grid at the same density, so that every
+    // delay frequency up to that top lies on it): the worst of the nine shares per frequency,
+    // and the lowest frequency from which they pass. The two runs reach the top current by
+    // different search paths, each within 1e-4 of it, so that their shares differ by a little.
+    // The thermal part of Z is rth times (dI/dT)(dP/dV) over the loop, each factor at most
+    // proportional to Ic near a fixed VBE (the junction currents' temperature derivative, the
+    // dissipated power's voltage derivative), against |Z| that falls at most as 1/Ic (the
+    // emitter entries, re = n Vt/Ic): the share goes at most as Ic^3 (est.), so that a relative
+    // difference d in Ic moves it by at most 3 d of itself. The f_start's are compared where the
+    // shares at f_start and a point below lie outside the bound by more than that in both runs.
+    let (twin, tf, tshares) = runs::run_twin(&c, &plain(&root)).unwrap();
+    let top = sweeps.last().unwrap();
+    let ic_twin = runs::read_records(&twin.dir.join("op_twin.txt")).unwrap()["r_ic"];
+    let margin = 3.0 * (ic_twin / top.op.ic - 1.0).abs();
+    let bound = radiohbt_extract::pipeline::THERMAL_SHARE_MAX_PCT / 100.0;
+    let mut worst_rel: f64 = 0.0;
+    let mut common = 0;
+    for (f, share) in top.freqs.iter().zip(&top.share) {
+        if let Some(k) = tf.iter().position(|g| (g / f - 1.0).abs() < 1e-9) {
+            let t = tshares[k].iter().cloned().fold(0.0, f64::max);
+            worst_rel = worst_rel.max((t - share).abs() / share);
+            common += 1;
+            if (f / top.f_start - 1.0).abs() < 1e-9 {
+                assert!(t <= bound * (1.0 - margin) && *share <= bound * (1.0 - margin), "{t} {share} at f_start {f:e}");
+            }
+            if (f * 10f64.powf(1.0 / runs::delay_per_decade(&c) as f64) / top.f_start - 1.0).abs() < 1e-9 {
+                assert!(t >= bound * (1.0 + margin) && *share >= bound * (1.0 + margin), "{t} {share} below f_start, {f:e}");
+            }
+        }
+    }
+    let rule = radiohbt_extract::pipeline::thermal_rule(&tf, &tshares, c.frequency.start).unwrap();
+    println!(
+        "delay: top current against the twin: Ic {:.9e} A against {ic_twin:.9e} A; f_start {:.4e} Hz against the twin's lowest passing {:.4e} Hz; worst share differs by {:.3e} of itself over {common} common frequencies (3 dIc/Ic {margin:.3e})",
+        top.op.ic, top.f_start, rule.lowest_passing_hz, worst_rel
+    );
+    assert!(worst_rel <= margin, "{worst_rel:e} against {margin:e}");
+    assert!(common >= 60, "{common}");
+    assert!((rule.lowest_passing_hz / top.f_start - 1.0).abs() < 1e-9);
     // a second run is a cache hit with the same numbers
     let (again, s2) = runs::run_delay(&c, &plain(&root)).unwrap();
     assert!(again.cached && again.ngspice_seconds == 0.0);
