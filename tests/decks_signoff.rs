@@ -69,6 +69,7 @@ fn signoff_mode() {
         runs::run_open(&cfg, &ctx).err(),
         runs::run_reference(&cfg, &ctx).err(),
         runs::run_twin(&cfg, &ctx).err(),
+        runs::run_delay(&cfg, &ctx).err(),
     ] {
         let e = format!("{:#}", e.expect("refused"));
         assert!(e.contains("corner.hbt = `typ` differs from SIGNOFF_HBT = `wcs`"), "{e}");
