@@ -364,13 +364,20 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
     let lb = fit(STEP, "cold Re(Z12) against 1/w^2", &x, &b)?;
     let lc = fit(STEP, "cold Re(Z22-Z21) against 1/w^2", &x, &c)?;
     let win = window_str(&fw);
+    // Every frequency of the zero-bias point, for the plots: 1/w^2 and the three real parts,
+    // and whether the window took it.
+    let all_x: Vec<f64> = p0.freqs.iter().map(|f| 1.0 / omega(*f).powi(2)).collect();
+    let in_win: Vec<bool> = (0..p0.freqs.len()).map(|k| idx.contains(&k)).collect();
+    let all_a: Vec<f64> = zo.iter().map(|z| (z[(0, 0)] - z[(0, 1)]).re).collect();
+    let all_b: Vec<f64> = zo.iter().map(|z| z[(0, 1)].re).collect();
+    let all_c: Vec<f64> = zo.iter().map(|z| (z[(1, 1)] - z[(1, 0)]).re).collect();
     let mut sat_worst: f64 = 0.0;
-    for (name, l, yl) in [
-        ("cold Re(Z11-Z12)", &la, "Re(Z11-Z12) (Ohm)"),
-        ("cold Re(Z12)", &lb, "Re(Z12) (Ohm)"),
-        ("cold Re(Z22-Z21)", &lc, "Re(Z22-Z21) (Ohm)"),
+    for (name, l, yl, all_y) in [
+        ("cold Re(Z11-Z12)", &la, "Re(Z11-Z12) (Ohm)", &all_a),
+        ("cold Re(Z12)", &lb, "Re(Z12) (Ohm)", &all_b),
+        ("cold Re(Z22-Z21)", &lc, "Re(Z22-Z21) (Ohm)", &all_c),
     ] {
-        let nf = NamedFit::new(name, "1/w^2 (s^2)", yl, win.clone(), l, "intercept");
+        let nf = NamedFit::new(name, "1/w^2 (s^2)", yl, win.clone(), l, "intercept").with_data(STEP, &all_x, all_y, &in_win)?;
         match nf.worst_residual_pct {
             Some(p) => sat_worst = sat_worst.max(p),
             None => return Err(ExtractError::Step { step: STEP, msg: format!("{name}: intercept 0, residual undefined") }),
@@ -391,7 +398,8 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
     }
     let z23: Vec<f64> = idx.iter().map(|&k| z3[k][(1, 2)].re).collect();
     let l23 = fit(STEP, "cold Re(Z23) against 1/w^2", &x, &z23)?;
-    fits.push(NamedFit::new("cold Re(Z23)", "1/w^2 (s^2)", "Re(Z23) (Ohm)", win.clone(), &l23, "intercept"));
+    let all_23: Vec<f64> = z3.iter().map(|z| z[(1, 2)].re).collect();
+    fits.push(NamedFit::new("cold Re(Z23)", "1/w^2 (s^2)", "Re(Z23) (Ohm)", win.clone(), &l23, "intercept").with_data(STEP, &all_x, &all_23, &in_win)?);
     let r23 = l23.intercept;
     // Port 3: Re(Z33-Z23) against 1/w^2 over the window where the substrate branch's real part
     // has fallen as 1/w^2, chosen by that line's validity rule with Rsub Csub estimated first.
@@ -405,7 +413,8 @@ pub fn prepare(cold: &[&Point], ratio: f64, vcb: f64) -> Result<Cold, ExtractErr
         window_str(&hi.iter().map(|&k| p0.freqs[k]).collect::<Vec<_>>()),
         &l33,
         "intercept",
-    ));
+    )
+    .with_data(STEP, &all_x, &d33, &(0..p0.freqs.len()).map(|k| hi.contains(&k)).collect::<Vec<_>>())?);
     let r33m23 = l33.intercept;
 
     let mut c = Cold {

@@ -121,9 +121,8 @@ fn ordinates(hot: &[&Point], o: &Outer) -> Result<Vec<f64>, ExtractError> {
     hot.iter().map(|p| re_plus_rej(p, o)).collect()
 }
 
-/// The line of RE + re against 1/gm over its window (the hot points sorted by rising Ic, so the
-/// window runs from the lowest current, at the largest 1/gm).
-fn gm_line(hot: &[&Point], y: &[f64]) -> Result<(crate::fit::LineFit, usize), ExtractError> {
+/// 1/gm of every hot point, the abscissa of the line against 1/gm; a gm not above 0 is refused.
+fn gm_x(hot: &[&Point]) -> Result<Vec<f64>, ExtractError> {
     let mut x = Vec::new();
     for p in hot {
         if !(p.gm > 0.0) {
@@ -131,6 +130,13 @@ fn gm_line(hot: &[&Point], y: &[f64]) -> Result<(crate::fit::LineFit, usize), Ex
         }
         x.push(1.0 / p.gm);
     }
+    Ok(x)
+}
+
+/// The line of RE + re against 1/gm over its window (the hot points sorted by rising Ic, so the
+/// window runs from the lowest current, at the largest 1/gm).
+fn gm_line(hot: &[&Point], y: &[f64]) -> Result<(crate::fit::LineFit, usize), ExtractError> {
+    let x = gm_x(hot)?;
     let n = current_window(&x, y, "RE + re against 1/gm")?;
     Ok((fit(STEP, "RE + re against 1/gm", &x[..n], &y[..n])?, n))
 }
@@ -208,7 +214,8 @@ pub fn re_lines(hot: &[&Point], o: &Outer, temp_c: f64) -> Result<ReLines, Extra
         format!("{:.4e} A to {:.4e} A", hot[0].ic, hot[ng - 1].ic),
         &lg,
         "values",
-    );
+    )
+    .with_data(STEP, &gm_x(hot)?, &y, &(0..hot.len()).map(|k| k < ng).collect::<Vec<_>>())?;
     let mut x = Vec::new();
     let mut y11 = Vec::new();
     for p in hot {
@@ -221,9 +228,11 @@ pub fn re_lines(hot: &[&Point], o: &Outer, temp_c: f64) -> Result<ReLines, Extra
     let n = current_window(&x, &y, "RE + re against kTj/(q Ic)")?;
     let l = fit(STEP, "RE + re against kTj/(q Ic)", &x[..n], &y[..n])?;
     let win = format!("{:.4e} A to {:.4e} A", hot[0].ic, hot[n - 1].ic);
-    let ic_fit = NamedFit::new("RE + re against kTj/(q Ic)", "k Tj/(q Ic) (Ohm)", "RE + re (Ohm)", win.clone(), &l, "values");
+    let in_win: Vec<bool> = (0..hot.len()).map(|k| k < n).collect();
+    let ic_fit = NamedFit::new("RE + re against kTj/(q Ic)", "k Tj/(q Ic) (Ohm)", "RE + re (Ohm)", win.clone(), &l, "values").with_data(STEP, &x, &y, &in_win)?;
     let l11 = fit(STEP, "Re(Z11 - Z12) against kTj/(q Ic)", &x[..n], &y11[..n])?;
-    let z_fit = NamedFit::new("Re(Z11-Z12) at the lowest fit frequency against kTj/(q Ic)", "k Tj/(q Ic) (Ohm)", "Re(Z11-Z12) (Ohm)", win, &l11, "values");
+    let z_fit = NamedFit::new("Re(Z11-Z12) at the lowest fit frequency against kTj/(q Ic)", "k Tj/(q Ic) (Ohm)", "Re(Z11-Z12) (Ohm)", win, &l11, "values")
+        .with_data(STEP, &x, &y11, &in_win)?;
     let ideality = l.slope;
     let p = hot[0];
     let tj = temp_c + 273.15 + p.tj_rise;

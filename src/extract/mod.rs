@@ -72,7 +72,16 @@ pub struct Point {
     pub y3: Vec<M3>,
 }
 
-/// A named straight-line fit with its window, for the report.
+/// One data point of a fit's plot: its abscissa and ordinate, and whether the fit's window
+/// took it.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
+pub struct FitPoint {
+    pub x: f64,
+    pub y: f64,
+    pub in_window: bool,
+}
+
+/// A named straight-line fit with its window, for the report and its plots.
 #[derive(Debug, Clone, Serialize)]
 pub struct NamedFit {
     pub name: String,
@@ -84,6 +93,9 @@ pub struct NamedFit {
     pub intercept: f64,
     pub worst_residual_pct: Option<f64>,
     pub residual_basis: String,
+    /// Every data point of the line's plot, in the window or not: the window's points (the
+    /// fit's own data) by `new`, the rest added by `with_data` where the step has them.
+    pub points: Vec<FitPoint>,
 }
 
 impl NamedFit {
@@ -103,7 +115,24 @@ impl NamedFit {
             intercept: f.intercept,
             worst_residual_pct: pct,
             residual_basis: basis.into(),
+            points: f.x.iter().zip(&f.y).map(|(&x, &y)| FitPoint { x, y, in_window: true }).collect(),
         }
+    }
+
+    /// The same fit with every data point of its plot: `x[k]`, `y[k]`, and whether the window
+    /// took point k. Refused, naming the fit: lengths that differ, and a count in the window
+    /// other than the fit's `n`.
+    pub fn with_data(mut self, step: &'static str, x: &[f64], y: &[f64], in_window: &[bool]) -> Result<NamedFit, ExtractError> {
+        let refuse = |msg: String| ExtractError::Step { step, msg: format!("fit {}: plot data: {msg}", self.name) };
+        if x.len() != y.len() || x.len() != in_window.len() {
+            return Err(refuse(format!("{} abscissae, {} ordinates, {} window marks", x.len(), y.len(), in_window.len())));
+        }
+        let inside = in_window.iter().filter(|&&w| w).count();
+        if inside != self.n {
+            return Err(refuse(format!("{inside} points marked in the window against the fit's {}", self.n)));
+        }
+        self.points = (0..x.len()).map(|k| FitPoint { x: x[k], y: y[k], in_window: in_window[k] }).collect();
+        Ok(self)
     }
 }
 

@@ -125,12 +125,18 @@ pub fn extract(p: &Point, el: &Elements, port3_f_lo: f64) -> Result<Substrate, E
             msg: format!("{}: w Rsub Csub = {wt_min:.3} at the start of the cold port-3 window, below {MIN_W_TAU}: the cold port-3 line does not hold", p.label),
         });
     }
+    let in_win: Vec<bool> = (0..p.freqs.len()).map(|k| win.contains(&k)).collect();
     let win = format!("{:.4e} Hz to {:.4e} Hz", fw[0], fw[fw.len() - 1]);
     Ok(Substrate {
         ccs,
         rsub,
         csub,
-        fits: vec![NamedFit::new("1/Re(zsub) against w^2", "w^2 (rad^2/s^2)", "1/Re(zsub) (S)", win, &l, "values")],
+        fits: vec![NamedFit::new("1/Re(zsub) against w^2", "w^2 (rad^2/s^2)", "1/Re(zsub) (S)", win, &l, "values").with_data(
+            STEP,
+            &zs.iter().map(|(w, _)| w * w).collect::<Vec<_>>(),
+            &re_zsub.iter().map(|r| 1.0 / r).collect::<Vec<_>>(),
+            &in_win,
+        )?],
     })
 }
 
