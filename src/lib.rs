@@ -15,6 +15,7 @@ pub mod twoport;
 pub mod extract;
 pub mod validate;
 pub mod pipeline;
+pub mod plot;
 pub mod report;
 pub mod wrdata;
 pub mod deck;
