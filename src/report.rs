@@ -128,17 +128,23 @@ fn write_plot(dir: &Path, title: &str, file: String, svg: &str) -> Result<PlotFi
 
 /// The paper's lines grouped into plots by fit name, in the order each name first comes: one
 /// data set per source (`(label, fit)`), so that the same line at every bias point shares a
-/// plot, as the paper's figures show them.
-pub fn fit_groups<'a>(sources: impl IntoIterator<Item = (&'a str, &'a NamedFit)>) -> Vec<(String, Vec<crate::plot::LineSet<'a>>)> {
+/// plot, as the paper's figures show them. A label twice in one plot (two fits of one name from
+/// one source, which the plot could not tell apart) is refused by name.
+pub fn fit_groups<'a>(sources: impl IntoIterator<Item = (&'a str, &'a NamedFit)>) -> Result<Vec<(String, Vec<crate::plot::LineSet<'a>>)>> {
     let mut groups: Vec<(String, Vec<crate::plot::LineSet<'a>>)> = Vec::new();
     for (label, fit) in sources {
         let set = crate::plot::LineSet { label, fit };
         match groups.iter_mut().find(|(n, _)| *n == fit.name) {
-            Some((_, v)) => v.push(set),
+            Some((_, v)) => {
+                if v.iter().any(|s| s.label == label) {
+                    anyhow::bail!("plot `{}`: data set `{label}` comes twice; each fit of one source needs its own name", fit.name);
+                }
+                v.push(set)
+            }
             None => groups.push((fit.name.clone(), vec![set])),
         }
     }
-    groups
+    Ok(groups)
 }
 
 /// Every NamedFit of the extraction with the label of its data set: the cold step's, the 1/Ic
@@ -162,7 +168,7 @@ fn all_fits(o: &Outcome) -> Vec<(&str, &NamedFit)> {
 pub fn write_plots(o: &Outcome, dir: &Path) -> Result<Plots> {
     let mut lines = Vec::new();
     let mut files: Vec<String> = Vec::new();
-    for (name, sets) in fit_groups(all_fits(o)) {
+    for (name, sets) in fit_groups(all_fits(o))? {
         let file = format!("line_{}.svg", crate::plot::slug(&name));
         if files.contains(&file) {
             anyhow::bail!("plot `{name}`: its file name {file} is another plot's");
@@ -737,9 +743,12 @@ mod tests {
         let l = crate::fit::fit_line(&x, &x).unwrap();
         let f = |n: &str| NamedFit::new(n, "x", "y", "w".into(), &l, "values");
         let (a1, b1, a2, c1) = (f("A"), f("B"), f("A"), f("C"));
-        let g = fit_groups([("p1", &a1), ("p1", &b1), ("p2", &a2), ("p2", &c1)]);
+        let g = fit_groups([("p1", &a1), ("p1", &b1), ("p2", &a2), ("p2", &c1)]).unwrap();
         let names: Vec<(&str, Vec<&str>)> = g.iter().map(|(n, v)| (n.as_str(), v.iter().map(|s| s.label).collect())).collect();
         assert_eq!(names, [("A", vec!["p1", "p2"]), ("B", vec!["p1"]), ("C", vec!["p2"])]);
+        // Two fits of one name from one source: refused, naming both.
+        let e = fit_groups([("p1", &a1), ("p2", &b1), ("p1", &a2)]).unwrap_err().to_string();
+        assert!(e.contains("plot `A`: data set `p1` comes twice"), "{e}");
     }
 
     #[test]
