@@ -223,6 +223,43 @@ impl Set {
 
     /// Cold points (rising reverse volts), hot points (rising current), the open structure.
     pub fn data(&self) -> Result<Data, SynthError> {
+        self.data_with(None)
+    }
+
+    /// The hot point's three-port Y on `freqs`: the elements' own transport, or `tr`.
+    fn hot_y3(el: &Elements, freqs: &[f64], tr: Option<&PaperTransport>) -> Result<Vec<M3>, SynthError> {
+        match tr {
+            None => Set::y3_data(el, freqs),
+            Some(t) => freqs.iter().map(|&f| y3_closed_with(el, f, t.alpha(el, f))).collect(),
+        }
+    }
+
+    /// The delay analysis's data (`extract::delay`): every hot point on `freqs` (pads in), with
+    /// the elements' own transport or `tr`, the sweep's start as the thermal rule's start (the
+    /// set has no thermal element), and the hot point's synthetic elements.
+    pub fn delay_data(&self, freqs: &[f64], tr: Option<&PaperTransport>) -> Result<Vec<(crate::extract::delay::DelayPoint, Elements)>, SynthError> {
+        if freqs.len() < 2 {
+            return Err(SynthError::Data(format!("delay sweep of {} frequencies", freqs.len())));
+        }
+        let mut out = Vec::new();
+        for (k, ic) in self.hot_currents().into_iter().enumerate() {
+            let el = self.hot_elements(k, ic);
+            out.push((
+                crate::extract::delay::DelayPoint {
+                    label: format!("ic={ic:.3e}"),
+                    ic,
+                    freqs: freqs.to_vec(),
+                    y3: Set::hot_y3(&el, freqs, tr)?,
+                    f_start: freqs[0],
+                },
+                el,
+            ));
+        }
+        Ok(out)
+    }
+
+    /// `data` with the hot points' transport `tr` (None: the elements' own, single pole).
+    pub fn data_with(&self, tr: Option<&PaperTransport>) -> Result<Data, SynthError> {
         if self.cold_n < 2 || self.n_hot < 2 {
             return Err(SynthError::Data(format!("{} cold and {} hot points: at least 2 of each", self.cold_n, self.n_hot)));
         }
@@ -259,7 +296,7 @@ impl Set {
                 // The T's transconductance: alpha0 / re.
                 gm: self.alpha0 / el.rej,
                 freqs: freqs.clone(),
-                y3: Set::y3_data(&el, &freqs)?,
+                y3: Set::hot_y3(&el, &freqs, tr)?,
             });
             hot_el.push(el);
         }
@@ -281,13 +318,48 @@ impl Set {
 /// admittances and CP eliminated; RBX, RCX and the common RE added in Z; Cbeo, Cbco in Y; LB, LC
 /// and the common LE in Z; the pads in Y. It is network::y3 without the nodal solve.
 pub fn y3_closed(el: &Elements, f: f64) -> Result<M3, SynthError> {
+    y3_closed_with(el, f, alpha(el, f))
+}
+
+/// The paper's transport, its appendix form (A8):
+/// `alpha = alpha0 exp(-j m w tauB)/(1 + j w tauB) sin(w tauC)/(w tauC) exp(-j w tauC)`, with
+/// tauB the base transit time, tauC the collector depletion-region delay and m the excess-phase
+/// factor (sin(x)/x taken as 1 at x = 0).
+pub fn paper_alpha(alpha0: f64, tau_b: f64, tau_c: f64, m: f64, f: f64) -> C64 {
+    let w = omega(f);
+    let x = w * tau_c;
+    let sinc = if x == 0.0 { 1.0 } else { x.sin() / x };
+    alpha0 * sinc * C64::from_polar(1.0, -w * (m * tau_b + tau_c)) / C64::new(1.0, w * tau_b)
+}
+
+/// A transport of the paper's form for synthetic data: tauB of every hot point re Cbe (the
+/// single-pole time of the set's own transport) or the given value, tauC and m the given ones.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PaperTransport {
+    pub tau_b: Option<f64>,
+    pub tau_c: f64,
+    pub m: f64,
+}
+
+impl PaperTransport {
+    /// tauB at a hot point with elements `el`.
+    pub fn tau_b_at(&self, el: &Elements) -> f64 {
+        self.tau_b.unwrap_or(el.rej * el.cbe)
+    }
+
+    pub fn alpha(&self, el: &Elements, f: f64) -> C64 {
+        paper_alpha(el.alpha0, self.tau_b_at(el), self.tau_c, self.m, f)
+    }
+}
+
+/// `y3_closed` with the transport `a` at f in place of the elements' own alpha.
+pub fn y3_closed_with(el: &Elements, f: f64, a: C64) -> Result<M3, SynthError> {
     let bad = |what: &str| SynthError::Data(format!("closed form at {f:e} Hz: {what} is singular"));
     let s = C64::new(0.0, omega(f));
     let one = C64::new(1.0, 0.0);
     let g = |r: Option<f64>| r.map_or(0.0, |r| 1.0 / r);
     let ze = el.rej / (one + s * el.rej * el.cbe);
     let zbc = one / (s * el.cbci + g(el.rbci));
-    let a = alpha(el, f);
     let z_core = M2::new(el.rbi + ze, ze, ze - a * zbc, el.rci + ze + (one - a) * zbc);
     let y_core = z_core.try_inverse().ok_or_else(|| bad("intrinsic T"))?;
     // Nodes B1, C1, S, CP against E1.

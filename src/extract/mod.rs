@@ -6,6 +6,7 @@
 //! loop is the paper's RE iteration (cold step, hot step, cold step ...), bounded by count.
 
 pub mod cold;
+pub mod delay;
 pub mod hot;
 pub mod pads;
 pub mod substrate;
@@ -175,6 +176,9 @@ pub struct Extraction {
     pub re_iteration: hot::ReIteration,
     pub re_lines: hot::ReLines,
     pub hot: Vec<HotResult>,
+    /// Steps 5 and 6 on the delay analysis's own sweep (`delay::analyse`, which also sets each
+    /// fit current's tauD); None where that sweep was not run.
+    pub delays: Option<delay::Delays>,
 }
 
 /// Runs every step on one configuration's data. `open` is the open structure's two-port Y;
@@ -258,7 +262,7 @@ pub fn extract_all(
         h.fits.extend(s.fits);
         results.push(h);
     }
-    Ok(Extraction { pads, cold: c, outer, re_iteration, re_lines, hot: results })
+    Ok(Extraction { pads, cold: c, outer, re_iteration, re_lines, hot: results, delays: None })
 }
 
 #[cfg(test)]
