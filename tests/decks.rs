@@ -639,3 +639,317 @@ fn ngspice_grid_equals_log_grid_where_the_floor_rounds_down() {
     }
     std::fs::remove_dir_all(&root).unwrap();
 }
+
+// ---- The delay deck (issue 9, finding D19) ----
+
+#[test]
+fn delay_deck_renders_with_its_grid() {
+    let c = cfg();
+    let ctx = plain(Path::new("/unused"));
+    let t = runs::render_deck(DeckKind::Delay, &c, &ctx).unwrap();
+    assert!(t.contains("set num_threads=1") && t.contains("option numdgt=15"));
+    assert!(t.contains("\n.lib cornerHBT.lib hbt_typ\n") && t.contains("\n* .include \"none\"\n"));
+    // 100 MHz to 1 THz at 20 points a decade, the stop raised by STOP_NUDGE as in every deck
+    let grid = runs::delay_freqs(&c);
+    assert_eq!(grid.len(), 81);
+    assert_eq!((grid[0], runs::delay_per_decade(&c)), (1e8, 20));
+    assert!((grid[80] / 1e12 - 1.0).abs() < 1e-12, "{}", grid[80]);
+    let ac = format!("ac dec 20 {} {}", deck::num(1e8), deck::num(grid[80] * (1.0 + runs::STOP_NUDGE)));
+    assert_eq!(t.matches(&ac).count(), 3, "{ac}");
+    assert!(!t.contains(&deck::num(c.frequency.start)), "the fit grid's start is not the delay deck's");
+    // every fit current, the frozen twin on TWIN_FREEZE_F, the twin's tolerances
+    assert!(t.contains(&format!("\ncompose s_ictgt values {}\n", c.bias.ic.iter().map(|&x| deck::num(x)).collect::<Vec<_>>().join(" "))));
+    assert!(t.contains("\nlet s_nic = 10\n"));
+    assert!(t.contains("\nxqf cdf bdf edf bnf tf npn13G2_5t ") && t.contains("\nCthf tf 0 1.0000000000000000e0\n"));
+    assert!(t.contains("\noption reltol=1.0000000000000001e-9 vntol=9.9999999999999998e-13 abstol=1.0000000000000001e-15\n"), "{t}");
+    // the device and wiring lines are the bench's
+    let bench = runs::render_deck(DeckKind::Bench, &c, &ctx).unwrap();
+    assert_eq!(deck::device_lines(&t).unwrap(), deck::device_lines(&bench).unwrap());
+    // a denser configuration grid carries over; a sparser one keeps 20 a decade
+    let mut d = c.clone();
+    d.frequency.per_decade = 40;
+    assert_eq!(runs::delay_freqs(&d).len(), 161);
+    assert_eq!(runs::render_deck(DeckKind::Delay, &d, &ctx).unwrap().matches("ac dec 40 ").count(), 3);
+    d.frequency.per_decade = 10;
+    assert_eq!(runs::delay_freqs(&d).len(), 81);
+    // under sign-off the header and the cell netlist stand in for the kit's lines
+    let s = RunCtx { root: "/x".into(), header: Some("/so/header.spice".into()), netlist: Some("/so/cells.spice".into()) };
+    let t = runs::render_deck(DeckKind::Delay, &c, &s).unwrap();
+    assert!(t.contains("\n* .lib cornerHBT.lib") && t.contains("\n.include \"/so/header.spice\"\n.include \"/so/cells.spice\"\n"));
+    // no fit current: refused before any run
+    let mut e = c.clone();
+    e.bias.ic.clear();
+    assert!(runs::render_deck(DeckKind::Delay, &e, &ctx).unwrap_err().to_string().contains("no fit current"));
+}
+
+#[test]
+fn delay_f_start_is_the_lowest_point_of_the_passing_top_run() {
+    let f: Vec<f64> = (0..6).map(|k| 1e8 * 10f64.powi(k)).collect();
+    // the bound is pipeline::THERMAL_SHARE_MAX_PCT = 0.5 %, shares as fractions
+    let at = radiohbt_extract::pipeline::THERMAL_SHARE_MAX_PCT / 100.0;
+    let inside = at * (1.0 - 1e-9);
+    let past = at * (1.0 + 1e-9);
+    assert_eq!(runs::delay_f_start("b", &f, &[0.3, 0.02, inside, 0.001, 1e-4, 1e-5]).unwrap(), 1e10);
+    assert_eq!(runs::delay_f_start("b", &f, &[0.3, 0.02, past, 0.001, 1e-4, 1e-5]).unwrap(), 1e11);
+    // a share above the bound above a passing stretch moves f_start up past it
+    assert_eq!(runs::delay_f_start("b", &f, &[1e-4, 1e-4, 1e-4, 0.02, 1e-4, 1e-5]).unwrap(), 1e12);
+    assert_eq!(runs::delay_f_start("b", &f, &[1e-4; 6]).unwrap(), 1e8);
+    // a sweep whose share never passes fails by name
+    let e = runs::delay_f_start("delay Ic=2e-5 A", &f, &[0.3, 0.2, 0.1, 0.05, 0.02, past]).unwrap_err().to_string();
+    assert!(e.contains("delay Ic=2e-5 A: the dynamic thermal share never passes") && e.contains("at the top frequency 1e13 Hz"), "{e}");
+    // garbled inputs fail
+    assert!(runs::delay_f_start("b", &f, &[1e-4; 5]).is_err());
+    assert!(runs::delay_f_start("b", &[], &[]).is_err());
+    assert!(runs::delay_f_start("b", &f, &[1e-4, 1e-4, f64::NAN, 1e-4, 1e-4, 1e-4]).unwrap_err().to_string().contains("NaN"));
+    assert!(runs::delay_f_start("b", &f, &[1e-4, 1e-4, -1e-4, 1e-4, 1e-4, 1e-4]).is_err());
+    let mut g = f.clone();
+    g.swap(2, 3);
+    assert!(runs::delay_f_start("b", &g, &[1e-4; 6]).unwrap_err().to_string().contains("grid point 3"));
+}
+
+/// |h21| of a single pole, h0 / |1 + j f/fb|.
+fn single_pole(h0: f64, fb: f64, f: f64) -> num_complex::Complex64 {
+    num_complex::Complex64::new(h0, 0.0) / num_complex::Complex64::new(1.0, f / fb)
+}
+
+#[test]
+fn h21_crossing_of_a_single_pole_off_the_grid() {
+    // h21 = h0/(1 + j f/fb) crosses 1 at f1 = fb sqrt(h0^2 - 1) exactly.
+    // Bound on the log-log interpolation: with x = ln f, y(x) = ln|h21| = ln h0 - ln(1 + e^(2u))/2,
+    // u = x - ln fb, so y' = -s and y'' = -2 s (1 - s), s = (f/fb)^2 / (1 + (f/fb)^2) rising in f.
+    // The chord through the grid points (x0, y0), (x1, y1) around the crossing departs from y
+    // by at most eps = (x1 - x0)^2 / 8 max|y''| on the interval, and the chord's zero x^ against
+    // y's zero x*: |y(x^)| <= eps and |y(x^) - y(x*)| >= min|y'| |x^ - x*|, so
+    // |x^ - x*| <= eps / min|y'| = eps / s(f0), and max|y''| <= 2 s(1 - s) at f0 when s(f0) >= 1/2
+    // (s(1 - s) falls above 1/2), else 1/2. The frequency: |f^/f1 - 1| <= exp(|x^ - x*|) - 1.
+    for (h0, fb, per_decade) in [(37.0, 2.3e9, 20u32), (120.0, 2.1e8, 20), (12.0, 2e9, 3), (1.5, 1e10, 2)] {
+        let f1 = fb * (h0 * h0 - 1.0f64).sqrt();
+        let freqs = radiohbt_extract::config::log_grid(1e8, 1e12, per_decade);
+        let h: Vec<_> = freqs.iter().map(|&f| single_pole(h0, fb, f)).collect();
+        let got = runs::h21_unity_crossing(&freqs, &h).unwrap();
+        let k = freqs.iter().position(|&f| f > f1).unwrap() - 1;
+        assert!(freqs.iter().all(|f| (f / f1 - 1.0).abs() > 1e-3), "f1 {f1:e} lies on the grid");
+        let s = |f: f64| (f / fb).powi(2) / (1.0 + (f / fb).powi(2));
+        let s0 = s(freqs[k]);
+        let ypp = if s0 >= 0.5 { 2.0 * s0 * (1.0 - s0) } else { 0.5 };
+        let eps = (freqs[k + 1] / freqs[k]).ln().powi(2) / 8.0 * ypp;
+        let bound = (eps / s0).exp() - 1.0;
+        let err = (got / f1 - 1.0).abs();
+        println!("single pole h0 {h0}, fb {fb:e} Hz, {per_decade}/decade: crossing {got:.6e} Hz against {f1:.6e} Hz, {err:.3e} (bound {bound:.3e})");
+        assert!(err <= bound, "{err:e} against {bound:e}");
+        // and the bound catches a factor of 2
+        assert!(bound < 0.5, "{bound}");
+    }
+}
+
+#[test]
+fn h21_crossing_picks_the_first_fall_in_both_orders_and_fails_without_one() {
+    let c = |m: f64| num_complex::Complex64::new(0.0, m);
+    let f = [1e9, 2e9, 4e9, 8e9, 16e9];
+    // two falls through 1, the steeper first, then the shallower first: each time the first
+    let a = runs::h21_unity_crossing(&f, &[c(4.0), c(0.25), c(4.0), c(0.5), c(0.5)]).unwrap();
+    assert!((a / (1e9 * 2f64.powf(0.5)) - 1.0).abs() < 1e-12, "{a:e}");
+    let b = runs::h21_unity_crossing(&f, &[c(4.0), c(0.5), c(4.0), c(0.25), c(0.25)]).unwrap();
+    assert!((b / (1e9 * 2f64.powf(2.0 / 3.0)) - 1.0).abs() < 1e-12, "{b:e}");
+    // a rise through 1 is not a fall: the fall after it is taken
+    let r = runs::h21_unity_crossing(&f, &[c(0.5), c(2.0), c(2.0), c(0.5), c(0.5)]).unwrap();
+    assert!((r / (4e9 * 2f64.powf(0.5)) - 1.0).abs() < 1e-12, "{r:e}");
+    // exactly 1 at a grid point with a fall after it
+    assert_eq!(runs::h21_unity_crossing(&f, &[c(2.0), c(1.0), c(0.5), c(0.2), c(0.1)]).unwrap(), 2e9);
+    // no crossing: above 1 throughout, below 1 throughout, a rise alone
+    for m in [[3.0, 2.5, 2.0, 1.5, 1.0 + 1e-12], [0.9, 0.8, 0.7, 0.6, 0.5], [0.5, 0.8, 1.0, 1.2, 1.5]] {
+        let h: Vec<_> = m.iter().map(|&x| c(x)).collect();
+        let e = runs::h21_unity_crossing(&f, &h).unwrap_err().to_string();
+        assert!(e.contains("|h21| does not fall through 1 between 1e9 Hz and 1.6e10 Hz"), "{e}");
+    }
+    // garbled inputs
+    assert!(runs::h21_unity_crossing(&f[..4], &[c(2.0), c(0.5), c(0.4), c(0.3), c(0.2)]).is_err());
+    assert!(runs::h21_unity_crossing(&f[..1], &[c(2.0)]).is_err());
+    assert!(runs::h21_unity_crossing(&f, &[c(2.0), c(f64::NAN), c(0.5), c(0.2), c(0.1)]).unwrap_err().to_string().contains("NaN"));
+    assert!(runs::h21_unity_crossing(&f, &[c(2.0), c(0.0), c(0.5), c(0.2), c(0.1)]).is_err());
+    assert!(runs::h21_unity_crossing(&[1e9, 2e9, 2e9, 8e9, 16e9], &[c(2.0), c(1.5), c(0.5), c(0.2), c(0.1)]).unwrap_err().to_string().contains("grid point 2"));
+}
+
+#[test]
+fn delay_run() {
+    // The delay deck on the shipped configuration: per fit current f_start, the frequency where
+    // the pad-de-embedded |h21| (the placed pads from the configuration, bn on the emitter)
+    // falls through 1, and the top of the grid. The delay analysis compares its extrapolated
+    // fT with this crossing (issue 9, second figures).
+    let c = cfg();
+    let root = fresh_root("delay");
+    let (run, sweeps) = runs::run_delay(&c, &plain(&root)).unwrap();
+    assert!(!run.cached);
+    assert_eq!(sweeps.len(), c.bias.ic.len());
+    let grid = runs::delay_freqs(&c);
+    println!("delay: ngspice {:.3} s, {} points a bias, run folder {}", run.ngspice_seconds, grid.len(), run.dir.display());
+    for (s, it) in sweeps.iter().zip(&c.bias.ic) {
+        assert_eq!(s.ic_target, *it);
+        assert!((s.op.ic / it - 1.0).abs() <= 1e-4 && (s.op.vcb - c.bias.vcb).abs() <= 1e-4, "{:?}", s.op);
+        assert_eq!((s.freqs.len(), s.y3.len(), s.y3_frozen.len(), s.share.len()), (grid.len(), grid.len(), grid.len(), grid.len()));
+        assert!(s.freqs.iter().zip(&grid).all(|(a, b)| (a / b - 1.0).abs() <= 1e-11));
+        let h21 = runs::delay_h21(&c, s, runs::H21Deembed::Pads).unwrap();
+        let ft = runs::h21_unity_crossing(&s.freqs, &h21).unwrap();
+        let bare = runs::delay_h21(&c, s, runs::H21Deembed::PadsAndSeries).unwrap();
+        let ft_bare = runs::h21_unity_crossing(&s.freqs, &bare).unwrap();
+        // for orientation: f |h21| at the last grid point where |h21| is 10 or more (20 dB)
+        let m = h21.iter().rposition(|h| h.norm() >= 10.0).unwrap();
+        let k = s.freqs.iter().position(|f| *f >= s.f_start).unwrap();
+        println!(
+            "delay: {}: Ic {:.6e} A, Tj rise {:.3} K, {} steps; f_start {:.4e} Hz (share {:.4}% there, {:.4}% a point below); |h21| = 1 at {:.4e} Hz (pads off), {:.4e} Hz (pads and series wiring off, bn open); f|h21| {:.4e} Hz at {:.4e} Hz; top {:.4e} Hz, |h21| {:.4} there",
+            s.label,
+            s.op.ic,
+            s.op.tj_rise,
+            s.op.steps.unwrap(),
+            s.f_start,
+            100.0 * s.share[k],
+            if k > 0 { 100.0 * s.share[k - 1] } else { f64::NAN },
+            ft,
+            ft_bare,
+            s.freqs[m] * h21[m].norm(),
+            s.freqs[m],
+            s.freqs.last().unwrap(),
+            h21.last().unwrap().norm()
+        );
+        // the crossing lies inside the sweep, above its f_start
+        assert!(ft > s.f_start && ft < *s.freqs.last().unwrap(), "{ft:e}");
+        assert!(ft_bare > s.f_start && ft_bare < *s.freqs.last().unwrap(), "{ft_bare:e}");
+    }
+    assert!(run.log.steppings.is_empty() && run.log.warnings.is_empty(), "{:?}", run.log);
+    // Against the thermal twin (a second run of the same two circuits at the top fit current,
+    // its grid from start/1e8 to the top of the fit grid at the same density, so that every
+    // delay frequency up to that top lies on it): the worst of the nine shares per frequency,
+    // and the lowest frequency from which they pass. The two runs reach the top current by
+    // different search paths, each within 1e-4 of it, so that their shares differ by a little.
+    // The thermal part of Z is rth times (dI/dT)(dP/dV) over the loop, each factor at most
+    // proportional to Ic near a fixed VBE (the junction currents' temperature derivative, the
+    // dissipated power's voltage derivative), against |Z| that falls at most as 1/Ic (the
+    // emitter entries, re = n Vt/Ic): the share goes at most as Ic^3 (est.), so that a relative
+    // difference d in Ic moves it by at most 3 d of itself. The f_start's are compared where the
+    // shares at f_start and a point below lie outside the bound by more than that in both runs.
+    let (twin, tf, tshares) = runs::run_twin(&c, &plain(&root)).unwrap();
+    let top = sweeps.last().unwrap();
+    let ic_twin = runs::read_records(&twin.dir.join("op_twin.txt")).unwrap()["r_ic"];
+    let margin = 3.0 * (ic_twin / top.op.ic - 1.0).abs();
+    let bound = radiohbt_extract::pipeline::THERMAL_SHARE_MAX_PCT / 100.0;
+    let mut worst_rel: f64 = 0.0;
+    let mut common = 0;
+    for (f, share) in top.freqs.iter().zip(&top.share) {
+        if let Some(k) = tf.iter().position(|g| (g / f - 1.0).abs() < 1e-9) {
+            let t = tshares[k].iter().cloned().fold(0.0, f64::max);
+            worst_rel = worst_rel.max((t - share).abs() / share);
+            common += 1;
+            if (f / top.f_start - 1.0).abs() < 1e-9 {
+                assert!(t <= bound * (1.0 - margin) && *share <= bound * (1.0 - margin), "{t} {share} at f_start {f:e}");
+            }
+            if (f * 10f64.powf(1.0 / runs::delay_per_decade(&c) as f64) / top.f_start - 1.0).abs() < 1e-9 {
+                assert!(t >= bound * (1.0 + margin) && *share >= bound * (1.0 + margin), "{t} {share} below f_start, {f:e}");
+            }
+        }
+    }
+    let rule = radiohbt_extract::pipeline::thermal_rule(&tf, &tshares, c.frequency.start).unwrap();
+    println!(
+        "delay: top current against the twin: Ic {:.9e} A against {ic_twin:.9e} A; f_start {:.4e} Hz against the twin's lowest passing {:.4e} Hz; worst share differs by {:.3e} of itself over {common} common frequencies (3 dIc/Ic {margin:.3e})",
+        top.op.ic, top.f_start, rule.lowest_passing_hz, worst_rel
+    );
+    assert!(worst_rel <= margin, "{worst_rel:e} against {margin:e}");
+    assert!(common >= 60, "{common}");
+    assert!((rule.lowest_passing_hz / top.f_start - 1.0).abs() < 1e-9);
+    // a second run is a cache hit with the same numbers
+    let (again, s2) = runs::run_delay(&c, &plain(&root)).unwrap();
+    assert!(again.cached && again.ngspice_seconds == 0.0);
+    assert_eq!(s2.last().unwrap().y3, sweeps.last().unwrap().y3);
+    assert_eq!(s2.last().unwrap().f_start, sweeps.last().unwrap().f_start);
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+/// Copies a run folder's files into a fresh folder.
+fn copy_dir(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for e in std::fs::read_dir(from).unwrap() {
+        let e = e.unwrap();
+        std::fs::copy(e.path(), to.join(e.file_name())).unwrap();
+    }
+}
+
+#[test]
+fn delay_read_refuses_a_frozen_twin_off_bias_and_a_garbled_or_missing_file() {
+    // One delay run on the shipped configuration; its first point read again from edited copies.
+    let c = cfg();
+    let root = fresh_root("delay-read");
+    let (run, sweeps) = runs::run_delay(&c, &plain(&root)).unwrap();
+    let grid = runs::delay_freqs(&c);
+    let it = c.bias.ic[0];
+    let read = |d: &Path| runs::read_delay_point(d, 0, &c, it, &grid).map_err(|e| format!("{e:#}"));
+    let (ic, tj) = (sweeps[0].op.ic, sweeps[0].op.tj_rise);
+    let rec = std::fs::read_to_string(run.dir.join("frozen_0.txt")).unwrap();
+    let value = |name: &str| -> f64 {
+        let l = rec.lines().find(|l| l.trim_start().starts_with(&format!("{name} ="))).unwrap();
+        l.split(" = ").nth(1).unwrap().trim().parse().unwrap()
+    };
+    // the frozen record rewritten with Ic and Tj moved by `di` and `dt` of the bound
+    // FROZEN_SAME_REL, Ie moved with Ic so that the terminal currents still sum to zero
+    let edited = |tag: &str, di: f64, dt: f64| -> PathBuf {
+        let d = root.join(tag);
+        copy_dir(&run.dir, &d);
+        let b = runs::FROZEN_SAME_REL;
+        let icf = ic * (1.0 + di * b);
+        let ief = value("r_ief") - (icf - value("r_icf"));
+        let tjf = tj + dt * b * tj.abs().max(1.0);
+        let text = format!(
+            "r_icf = {icf:e}\nr_ibf = {:e}\nr_isf = {:e}\nr_ief = {ief:e}\nr_vcbf = {:e}\nr_tjf = {tjf:e}\n",
+            value("r_ibf"),
+            value("r_isf"),
+            value("r_vcbf")
+        );
+        std::fs::write(d.join("frozen_0.txt"), text).unwrap();
+        d
+    };
+    read(&edited("inside", 0.9, 0.9)).unwrap();
+    read(&edited("inside-neg", -0.9, -0.9)).unwrap();
+    let e = read(&edited("ic-past", 1.1, 0.0)).unwrap_err();
+    assert!(e.contains("the frozen twin is not at the free device's bias"), "{e}");
+    let e = read(&edited("tj-past", 0.0, -1.1)).unwrap_err();
+    assert!(e.contains("the frozen twin is not at the free device's bias"), "{e}");
+    // Ib of the frozen record moved by 1e-3 of itself (2.4e-11 A at 20 uA, past the sum's bound
+    // of 1e-13 A + 1e-9 of the largest current): its terminal currents no longer sum to zero
+    let d = root.join("kcl");
+    copy_dir(&run.dir, &d);
+    let text: String = ["r_icf", "r_ibf", "r_isf", "r_ief", "r_vcbf", "r_tjf"]
+        .iter()
+        .map(|n| format!("{n} = {:e}\n", if *n == "r_ibf" { value(n) * 1.001 } else { value(n) }))
+        .collect();
+    std::fs::write(d.join("frozen_0.txt"), text).unwrap();
+    let e = read(&d).unwrap_err();
+    assert!(e.contains("the frozen twin: terminal currents"), "{e}");
+    // a record missing, one too many, one garbled
+    let d = root.join("missing-rec");
+    copy_dir(&run.dir, &d);
+    let no_tj: String = rec.lines().filter(|l| !l.contains("r_tjf")).map(|l| format!("{l}\n")).collect();
+    std::fs::write(d.join("frozen_0.txt"), no_tj).unwrap();
+    assert!(read(&d).unwrap_err().contains("5 records, 6 expected"));
+    std::fs::write(d.join("frozen_0.txt"), format!("{rec}r_extra = 1\n")).unwrap();
+    assert!(read(&d).unwrap_err().contains("7 records, 6 expected"));
+    std::fs::write(d.join("frozen_0.txt"), rec.replacen(" = ", " = x", 1)).unwrap();
+    assert!(read(&d).unwrap_err().contains("is not a number"));
+    // an excitation file missing, or short
+    let d = root.join("missing-dat");
+    copy_dir(&run.dir, &d);
+    std::fs::remove_file(d.join("delay_0_p2.dat")).unwrap();
+    assert!(read(&d).unwrap_err().contains("delay_0_p2.dat"));
+    let d = root.join("short-dat");
+    copy_dir(&run.dir, &d);
+    let t = std::fs::read_to_string(d.join("delay_0_p3.dat")).unwrap();
+    let short: String = t.lines().take(t.lines().count() - 1).map(|l| format!("{l}\n")).collect();
+    std::fs::write(d.join("delay_0_p3.dat"), short).unwrap();
+    let e = read(&d).unwrap_err();
+    assert!(e.contains("delay_0_p3.dat") && e.contains("grid has 80 points"), "{e}");
+    // the runner's own file check: missing, short and extra files fail the run
+    let expected: Vec<ngspice::Expected> = (0..c.bias.ic.len()).flat_map(|kk| runs::delay_point_files(kk, grid.len())).collect();
+    ngspice::check_outputs(&run.dir, &expected, true).unwrap();
+    let mut more = expected.clone();
+    more.push(Expected::data("delay_10_p1.dat", grid.len()));
+    assert!(ngspice::check_outputs(&run.dir, &more, true).unwrap_err().contains("delay_10_p1.dat: missing"));
+    assert!(ngspice::check_outputs(&run.dir, &expected[5..], true).unwrap_err().contains("extra file(s) the deck should not write: delay_0_p1.dat"));
+    std::fs::remove_dir_all(&root).unwrap();
+}
