@@ -188,7 +188,7 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
     let hot_sweeps: Vec<&Sweep> = sweeps.iter().filter(|s| s.op.cold_reverse.is_none()).collect();
     let hot: Vec<Point> = hot_sweeps.iter().map(|s| to_point(s)).collect();
     let bias_steps: Vec<(String, Option<u32>)> = hot_sweeps.iter().map(|s| (s.op.label.clone(), s.op.steps)).collect();
-    let extraction = match crate::extract::extract_all(
+    let mut extraction = match crate::extract::extract_all(
         (&of, &oy),
         [cfg.wiring.cpbe, cfg.wiring.cpbc, cfg.wiring.cpce],
         &cold,
@@ -217,6 +217,13 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
         beta.push((h.label.clone(), a, a / (1.0 - a), s.op.gm / gpi));
     }
     let gains = gain_figures(&beta).with_context(|| format!("configuration {}", cfg.name))?;
+    // Steps 5 and 6 on the delay deck's own sweep per fit current (finding D19); they set each
+    // fit current's tauD (finding D20) before the proof and the library read the elements.
+    eprintln!("{}: delay sweep", cfg.name);
+    let (delay_run, delay_sweeps) = runs::run_delay(cfg, ctx)?;
+    note(&delay_run, &mut timing);
+    let delays = delay_analysis(cfg, &mut extraction, &hot_sweeps, &delay_sweeps).with_context(|| format!("configuration {}", cfg.name))?;
+    extraction.delays = Some(delays);
     eprintln!("{}: reference", cfg.name);
     let (reference, rsweeps) = runs::run_reference(cfg, ctx)?;
     note(&reference, &mut timing);
@@ -238,7 +245,7 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
     let library = crate::subckt::write_and_play(cfg, &ctx.root, &out_dir(ctx, cfg), provenance, sections)
         .with_context(|| format!("configuration {}: library", cfg.name))?;
     let mut solver_warnings: Vec<(String, crate::ngspice::LogScan)> =
-        [&twin, &open, &bench, &reference].iter().map(|r| (r.kind.clone(), r.log.clone())).collect();
+        [&twin, &open, &bench, &delay_run, &reference].iter().map(|r| (r.kind.clone(), r.log.clone())).collect();
     if let Some(l) = &library {
         for p in &l.playback {
             timing.runs += 1;
@@ -274,6 +281,97 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
         reference: refs,
         rebuilt,
     })))
+}
+
+/// The fit current at which the fT second figure is taken: the lowest. There fT lies furthest
+/// below the frequencies where the base-collector feed-through holds |h21| up (|h21| flattens
+/// near Cbc/(Cbe + Cbc), well below 1 at 20 uA on the shipped configuration, while from some
+/// 0.3 mA up it stays near or above 1 past fT and its crossing of 1 is no fT).
+pub fn ft_second_index(_n: usize) -> usize {
+    0
+}
+
+/// The delay analysis (extract::delay) on the delay deck's sweeps: each fit current's sweep is
+/// paired with its extracted elements by the configured current (the bench point of the same
+/// label holds it), analysed with the pads and outer elements found, and the elements take the
+/// tauD rule's values. The fT second figure: fT by extrapolation against the frequency where
+/// |h21| of the same sweep (the same de-embedding, from the same thermal start) falls through 1
+/// (runs::h21_unity_crossing), at the middle fit current.
+pub fn delay_analysis(cfg: &Config, x: &mut Extraction, bench: &[&Sweep], sweeps: &[runs::DelaySweep]) -> Result<crate::extract::delay::Delays> {
+    use crate::extract::delay;
+    let mut points = Vec::with_capacity(x.hot.len());
+    for h in &x.hot {
+        let target = bench
+            .iter()
+            .find(|s| s.op.label == h.label)
+            .and_then(|s| s.op.ic_target)
+            .ok_or_else(|| anyhow!("{}: no bench point with a target current of that label", h.label))?;
+        let mut found = sweeps.iter().filter(|d| d.ic_target == target);
+        let d = found.next().ok_or_else(|| anyhow!("{}: the delay deck has no sweep at {target:e} A", h.label))?;
+        if found.next().is_some() {
+            bail!("{}: the delay deck has two sweeps at {target:e} A", h.label);
+        }
+        points.push(delay::DelayPoint { label: h.label.clone(), target, ic: d.op.ic, freqs: d.freqs.clone(), y3: d.y3.clone(), f_start: d.f_start });
+    }
+    if points.len() != sweeps.len() {
+        bail!("the delay deck ran {} sweeps for {} fit currents", sweeps.len(), points.len());
+    }
+    let pads = [x.pads.cpbe, x.pads.cpbc, x.pads.cpce];
+    let w_max = crate::extract::omega(cfg.frequency.stop);
+    let mut d = delay::analyse(&points, &mut x.hot, &x.outer, pads, cfg.device.m, w_max)?;
+    let k = ft_second_index(points.len());
+    let p = &points[k];
+    let second = match &d.per_bias[k].ft {
+        Ok(f) => {
+            let h = delay::h21_points(p, pads)?;
+            let (fs, hs): (Vec<f64>, Vec<crate::twoport::C64>) = h.into_iter().unzip();
+            match runs::h21_unity_crossing(&fs, &hs) {
+                Ok(c) => Ok(delay::FtSecond { label: p.label.clone(), ft: f.ft, crossing: c, diff_pct: 100.0 * (f.ft - c) / c }),
+                Err(e) => Err(format!("{}: {e}", p.label)),
+            }
+        }
+        Err(e) => Err(format!("no fT by extrapolation ({e})")),
+    };
+    d.ft_vs_crossing = Some(second);
+    Ok(d)
+}
+
+/// The delay analysis's figures: row tauc_causal's `tauc_margin_ps`, the lines over the fit
+/// currents and the second figures, and per fit current (named by its section,
+/// subckt::section_name) alpha0 of the Fig. 7 line and its ratio to the DC alpha0, tauB, tauC
+/// and its sigma, tauD, tauec, 1/(2 pi fT), their difference, fT, the roll-off slope and the
+/// thermal start. A part that was not measured leaves its figures absent.
+pub fn delay_figures(d: &crate::extract::delay::Delays) -> Vec<(String, Option<f64>)> {
+    let ps = |x: f64| 1e12 * x;
+    let mut v: Vec<(String, Option<f64>)> = vec![("tauc_margin_ps".into(), d.tauc_margin.map(ps))];
+    v.push(("tauf_ps".into(), d.tau_f.as_ref().ok().map(|l| ps(l.intercept))));
+    v.push(("cje_line_ff".into(), d.tau_f.as_ref().ok().map(|l| 1e15 * l.slope)));
+    v.push(("tauec_intercept_ps".into(), d.tauec_line.as_ref().ok().map(|l| ps(l.intercept))));
+    v.push(("tauf_two_point_diff_pct".into(), d.tau_f_two_point_diff_pct));
+    v.push(("ft_vs_crossing_pct".into(), d.ft_vs_crossing.as_ref().and_then(|r| r.as_ref().ok()).map(|s| s.diff_pct)));
+    for b in &d.per_bias {
+        let Ok(sec) = crate::subckt::section_name(b.target) else {
+            v.push((format!("bias_{:e}_named", b.target), None));
+            continue;
+        };
+        let f7 = b.fig7.as_ref().ok();
+        let te = b.tauec.as_ref().ok();
+        let ft = b.ft.as_ref().ok();
+        let mut put = |k: &str, x: Option<f64>| v.push((format!("{sec}_{k}"), x));
+        put("f_start_ghz", Some(1e-9 * b.f_start));
+        put("alpha0_line", f7.map(|f| f.alpha0_line));
+        put("alpha0_ratio", f7.map(|f| f.alpha0_ratio));
+        put("taub_ps", f7.map(|f| ps(f.tau_b)));
+        put("tauc_ps", f7.map(|f| ps(f.tau_c)));
+        put("tauc_sigma_ps", f7.map(|f| ps(f.tau_c_sigma)));
+        put("taud_ps", Some(ps(b.tau_d)));
+        put("tauec_ps", te.map(|t| ps(t.tauec)));
+        put("inv_2pi_ft_ps", ft.map(|f| ps(f.inv_2pi_ft)));
+        put("ft_minus_tauec_ps", b.ft_minus_tauec().map(ps));
+        put("ft_ghz", ft.map(|f| 1e-9 * f.ft));
+        put("rolloff_db_dec", ft.map(|f| f.slope_db_dec));
+    }
+    v
 }
 
 /// Each fit current's elements with its unseen-frequency check, paired by label.
@@ -317,6 +415,10 @@ pub fn figures(o: &Outcome) -> Vec<(String, Option<f64>)> {
     v.push(("thermal_share_at_start_pct".into(), Some(o.thermal.share_at_start_pct)));
     v.push(("alpha0_max".into(), o.gains.alpha0_max));
     v.push(("beta_ratio_worst".into(), o.gains.beta_ratio_worst));
+    match &e.delays {
+        Some(d) => v.extend(delay_figures(d)),
+        None => v.push(("tauc_margin_ps".into(), None)),
+    }
     v
 }
 

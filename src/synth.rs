@@ -247,6 +247,7 @@ impl Set {
             out.push((
                 crate::extract::delay::DelayPoint {
                     label: format!("ic={ic:.3e}"),
+                    target: ic,
                     ic,
                     freqs: freqs.to_vec(),
                     y3: Set::hot_y3(&el, freqs, tr)?,

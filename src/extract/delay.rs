@@ -17,10 +17,16 @@
 //! - tauF and the depletion term: re Cbe against re over the fit currents (intercept tauF, slope
 //!   the emitter depletion capacitance; finding D18: not against 1/Ic, whose high-injection
 //!   knee enters the intercept).
-//! - tauec by the low-frequency rule, eq. (20): Re(Z21) of the pad-de-embedded bn-open two-port
-//!   times the whole base-collector capacitance at the hot VCB, Cbci + Cbcx + Cbco (D18), over
-//!   the window w re Cbe <= 0.1 (D19). tauec against re: intercept tauF + (RE + RC) Cbc by the
-//!   paper's eq. (19).
+//! - tauec by the low-frequency rule, eq. (20): the low-frequency Re(Z21) of the pad-de-embedded
+//!   bn-open two-port times the whole base-collector capacitance at the hot VCB, Cbci + Cbcx +
+//!   Cbco (D18), over the window w re Cbe <= 0.1 (D19). With the collector open, the transport
+//!   current returns through the base-collector branch, so Z21 = ... - alpha/(G + j w C_BC) with
+//!   alpha = alpha0 (1 - j w tau) + O(w^2): Re(Z21) = R21 - alpha0 G/(w C_BC)^2 + O(w^2) for
+//!   w C_BC >> G, where R21 C_BC is the paper's tauec and G the junction's conductance (the
+//!   paper's large Rbci, open in the network where the hot step does not resolve it). The rule
+//!   reads R21 as the intercept of Re(Z21) against 1/w^2 (on the shipped configuration the
+//!   1/w^2 term holds Re(Z21) below its plateau up to some 1.5 GHz at 20 uA: G about 16 nS).
+//!   tauec against re: intercept tauF + (RE + RC) Cbc by the paper's eq. (19).
 //! - fT: |h21| in dB of the pad-de-embedded two-port with bn on the emitter against log f, over
 //!   the window where the local slope is within 0.5 dB/decade of -20, f >= 5 fbeta and
 //!   |h21| >= 10 dB; fT where the -20 dB/decade line through the window reaches 0 dB; the
@@ -51,8 +57,9 @@ const STEP: &str = "delay";
 /// w tau = 0.3 that is 3.6 % and 3 % at the window's top, less over the window.
 pub const W_TAU_MAX: f64 = 0.3;
 /// The eq. (20) window (finding D19): w re Cbe <= 0.1. The rule reads the low-frequency limit of
-/// Re(Z21) from a line against w^2 whose neglected terms are of relative size (w re Cbe)^2
-/// (the emitter block's next term, re/(1 + j w re Cbe)), at most 1 % at the window's top.
+/// Re(Z21) from a line against 1/w^2 (module doc) that drops the terms of relative size
+/// (w re Cbe)^2 (the emitter block's next term, re/(1 + j w re Cbe)), at most 1 % at the
+/// window's top.
 pub const W_RE_CBE_MAX: f64 = 0.1;
 /// fT's window: the local slope of |h21| in dB against log10 f within SLOPE_TOL_DB of -20
 /// dB/decade, f at least F_BETA_FACTOR fbeta, |h21| at least H21_MIN_DB (finding D19).
@@ -71,7 +78,8 @@ pub const TAU_D_MIN_PHASE: f64 = 1e-3;
 #[derive(Debug, Clone)]
 pub struct DelayPoint {
     pub label: String,
-    /// Measured collector current (A).
+    /// The configured fit current (A) that the point was biased to, and the measured one.
+    pub target: f64,
     pub ic: f64,
     pub freqs: Vec<f64>,
     pub y3: Vec<M3>,
@@ -109,9 +117,11 @@ pub struct Fig7 {
 /// tauec by eq. (20) at one bias.
 #[derive(Debug, Clone, Serialize)]
 pub struct Tauec {
-    /// Re(Z21) against w^2 over the window; its intercept is the low-frequency Re(Z21).
+    /// Re(Z21) against 1/w^2 over the window; its intercept is the low-frequency Re(Z21), R21.
     pub line: NamedFit,
     pub re_z21: f64,
+    /// The junction conductance that the line's slope gives, G = -slope C_BC^2/alpha0 (S).
+    pub g_bc: f64,
     /// Cbci + Cbcx + Cbco at the hot VCB (F).
     pub c_bc: f64,
     pub tauec: f64,
@@ -138,6 +148,7 @@ pub struct Ft {
 #[derive(Debug, Clone, Serialize)]
 pub struct DelayBias {
     pub label: String,
+    pub target: f64,
     pub ic: f64,
     pub f_start: f64,
     pub fig7: Result<Fig7, String>,
@@ -188,6 +199,19 @@ pub struct Delays {
     /// last points of the table, 100 (line - two points)/two points.
     pub tau_f_two_point: Option<f64>,
     pub tau_f_two_point_diff_pct: Option<f64>,
+    /// Second figure: fT by extrapolation against the frequency where |h21| of the same sweep
+    /// falls through 1, at one fit current (set by the caller that has the crossing).
+    pub ft_vs_crossing: Option<Result<FtSecond, String>>,
+}
+
+/// fT by extrapolation against the unity crossing of |h21| at one fit current.
+#[derive(Debug, Clone, Serialize)]
+pub struct FtSecond {
+    pub label: String,
+    pub ft: f64,
+    pub crossing: f64,
+    /// 100 (fT - crossing)/crossing.
+    pub diff_pct: f64,
 }
 
 fn step_err(msg: String) -> ExtractError {
@@ -335,9 +359,9 @@ pub fn tau_d_rule(f: &Fig7, w_max: f64) -> (f64, Option<f64>, String) {
     (f.tau_d_causal, Some(f.tau_a_causal), format!("tauD = T - sqrt(K) = {:.4e} s, tauA = sqrt(K) = {:.4e} s", f.tau_d_causal, f.tau_a_causal))
 }
 
-/// tauec by eq. (20): Re(Z21) of the pad-de-embedded bn-open two-port against w^2 over
+/// tauec by eq. (20): Re(Z21) of the pad-de-embedded bn-open two-port against 1/w^2 over
 /// w re Cbe <= W_RE_CBE_MAX from the thermal start; its intercept times c_bc.
-pub fn tauec(p: &DelayPoint, pads: [f64; 3], rej: f64, cbe: f64, c_bc: f64) -> Result<Result<Tauec, String>, ExtractError> {
+pub fn tauec(p: &DelayPoint, pads: [f64; 3], rej: f64, cbe: f64, c_bc: f64, alpha0: f64) -> Result<Result<Tauec, String>, ExtractError> {
     let label = p.label.as_str();
     let mut x = Vec::new();
     let mut y = Vec::new();
@@ -346,7 +370,7 @@ pub fn tauec(p: &DelayPoint, pads: [f64; 3], rej: f64, cbe: f64, c_bc: f64) -> R
         let w = omega(p.freqs[i]);
         if w * rej * cbe <= W_RE_CBE_MAX {
             let z = alg(STEP, z2_bn_open(&deembedded(p, i, pads)))?;
-            x.push(w * w);
+            x.push(1.0 / (w * w));
             y.push(z[(1, 0)].re);
             f.push(p.freqs[i]);
         }
@@ -357,13 +381,14 @@ pub fn tauec(p: &DelayPoint, pads: [f64; 3], rej: f64, cbe: f64, c_bc: f64) -> R
     }
     let l = match crate::fit::fit_line(&x, &y) {
         Ok(l) => l,
-        Err(e) => return Ok(Err(format!("{label}: Re(Z21) against w^2: {e}"))),
+        Err(e) => return Ok(Err(format!("{label}: Re(Z21) against 1/w^2: {e}"))),
     };
     let (f_lo, f_hi) = (f[0], f[f.len() - 1]);
     let win = format!("{f_lo:.4e} Hz to {f_hi:.4e} Hz (w re Cbe <= {W_RE_CBE_MAX})");
     Ok(Ok(Tauec {
-        line: NamedFit::new("Re(Z21) against w^2 (Fig. 8, eq. (20))", "w^2 (rad^2/s^2)", "Re(Z21) (Ohm)", win, &l, "values"),
+        line: NamedFit::new("Re(Z21) against 1/w^2 (Fig. 8, eq. (20))", "1/w^2 (s^2/rad^2)", "Re(Z21) (Ohm)", win, &l, "values"),
         re_z21: l.intercept,
+        g_bc: -l.slope * c_bc * c_bc / alpha0,
         c_bc,
         tauec: l.intercept * c_bc,
         f_lo,
@@ -451,14 +476,38 @@ pub fn ft(label: &str, h21: &[(f64, C64)]) -> Result<Ft, String> {
     })
 }
 
-/// A line of `y` against re over the fit currents (rising current): the window from the lowest
-/// current while each local slope stays within hot::SLOPE_TOL of the first (the rule of the RE
-/// line, docs/method.md 4.3), at least fit::MIN_POINTS points.
+/// The window of a line over the fit currents (rising current): from the lowest current while
+/// each local slope departs from the one before it by at most SLOPE_STEP_TOL, at least
+/// fit::MIN_POINTS points. The lines against re have for slope the emitter depletion
+/// capacitance, which rises smoothly with VBE (by 1.2 % to 1.5 % a doubling of the current on
+/// the shipped configuration), so a slope against the first (the RE line's rule, hot::
+/// current_window) stops where nothing bends; the high-injection knee (D18) is a bend, 13 %
+/// in one step there.
+pub const SLOPE_STEP_TOL: f64 = 0.02;
+
+pub fn step_window(x: &[f64], y: &[f64], what: &str) -> Result<usize, String> {
+    let min = crate::fit::MIN_POINTS;
+    if x.len() != y.len() || x.len() < min {
+        return Err(format!("{what}: {} currents against {} values; at least {min} needed", x.len(), y.len()));
+    }
+    let slope = |k: usize| (y[k] - y[k - 1]) / (x[k] - x[k - 1]);
+    let mut n = 2;
+    while n < x.len() {
+        let (a, b) = (slope(n - 1), slope(n));
+        if !(((b / a) - 1.0).abs() <= SLOPE_STEP_TOL) {
+            break;
+        }
+        n += 1;
+    }
+    if n < min {
+        return Err(format!("{what}: the local slope stays within {}% of the one before over only {n} currents; at least {min} needed", SLOPE_STEP_TOL * 100.0));
+    }
+    Ok(n)
+}
+
+/// A line of `y` against re over the fit currents (rising current) over `step_window`.
 pub fn current_line(name: &str, y_label: &str, ics: &[f64], re: &[f64], y: &[f64]) -> Result<CurrentLine, String> {
-    let n = super::hot::current_window(re, y, name).map_err(|e| match e {
-        ExtractError::Step { msg, .. } => msg,
-        e => e.to_string(),
-    })?;
+    let n = step_window(re, y, name)?;
     let l = crate::fit::fit_line(&re[..n], &y[..n]).map_err(|e| format!("{name}: {e}"))?;
     let win = format!("{:.4e} A to {:.4e} A", ics[0], ics[n - 1]);
     Ok(CurrentLine {
@@ -510,7 +559,7 @@ pub fn analyse(points: &[DelayPoint], hot: &mut [HotResult], outer: &Outer, pads
         let alpha = alpha_points(p, outer, pads)?;
         let f7 = fig7(&p.label, &alpha, el.tau_a, m, el.alpha0);
         let c_bc = el.cbci + outer.cbcx + outer.cbco;
-        let te = tauec(p, pads, el.rej, el.cbe, c_bc)?;
+        let te = tauec(p, pads, el.rej, el.cbe, c_bc, el.alpha0)?;
         let ftr = ft(&p.label, &h21_points(p, pads)?);
         let (tau_d, tau_a, rule) = match &f7 {
             Ok(f) => tau_d_rule(f, w_max),
@@ -520,7 +569,7 @@ pub fn analyse(points: &[DelayPoint], hot: &mut [HotResult], outer: &Outer, pads
         if let Some(a) = tau_a {
             h.elements.tau_a = a;
         }
-        per_bias.push(DelayBias { label: p.label.clone(), ic: p.ic, f_start: p.f_start, fig7: f7, tauec: te, ft: ftr, tau_d, tau_d_rule: rule });
+        per_bias.push(DelayBias { label: p.label.clone(), target: p.target, ic: p.ic, f_start: p.f_start, fig7: f7, tauec: te, ft: ftr, tau_d, tau_d_rule: rule });
     }
     let ics: Vec<f64> = hot.iter().map(|h| h.ic).collect();
     let re: Vec<f64> = hot.iter().map(|h| h.elements.rej).collect();
@@ -539,6 +588,6 @@ pub fn analyse(points: &[DelayPoint], hot: &mut [HotResult], outer: &Outer, pads
         }
         Err(_) => (None, None),
     };
-    Ok(Delays { m, w_max, per_bias, tau_f, tauec_line, tauc_margin, tau_f_two_point, tau_f_two_point_diff_pct })
+    Ok(Delays { m, w_max, per_bias, tau_f, tauec_line, tauc_margin, tau_f_two_point, tau_f_two_point_diff_pct, ft_vs_crossing: None })
 }
 
