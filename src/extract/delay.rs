@@ -591,3 +591,425 @@ pub fn analyse(points: &[DelayPoint], hot: &mut [HotResult], outer: &Outer, pads
     Ok(Delays { m, w_max, per_bias, tau_f, tauec_line, tauc_margin, tau_f_two_point, tau_f_two_point_diff_pct, ft_vs_crossing: None })
 }
 
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// The unit roundoff of f64, 2^-53.
+    const EPS: f64 = f64::EPSILON / 2.0;
+
+    /// Least-squares weights of a line over x: slope = sum(a_i y_i), intercept = sum(b_i y_i),
+    /// a_i = (x_i - xm)/Sxx, b_i = 1/n - xm a_i. The bias of either from an error e_i in y_i is
+    /// sum(a_i e_i) or sum(b_i e_i), at most sum(|a_i| |e_i|) or sum(|b_i| |e_i|).
+    fn ls_weights(x: &[f64]) -> (Vec<f64>, Vec<f64>) {
+        let n = x.len() as f64;
+        let xm = x.iter().sum::<f64>() / n;
+        let sxx: f64 = x.iter().map(|v| (v - xm) * (v - xm)).sum();
+        let a: Vec<f64> = x.iter().map(|v| (v - xm) / sxx).collect();
+        let b: Vec<f64> = a.iter().map(|ai| 1.0 / n - xm * ai).collect();
+        (a, b)
+    }
+
+    fn dot_abs(w: &[f64], e: &[f64]) -> f64 {
+        w.iter().zip(e).map(|(a, b)| (a * b).abs()).sum()
+    }
+
+    fn dot(w: &[f64], e: &[f64]) -> f64 {
+        w.iter().zip(e).map(|(a, b)| a * b).sum()
+    }
+
+    /// d tauC/dK and d tauC/dT (the derivation at `split`).
+    fn dtau_c(k: f64, t: f64, m: f64) -> (f64, f64) {
+        let p = 1.0 + m;
+        let c = 3.0 + p * p;
+        let r = (3.0 * (c * k - t * t)).sqrt();
+        (-3.0 * p / (2.0 * r), (3.0 + 3.0 * p * t / r) / c)
+    }
+
+    #[test]
+    fn split_returns_tau_b_and_tau_c_and_refuses_lines_without_a_solution() {
+        for (tb, tc, m) in [(0.41e-12, 0.07e-12, 0.22), (0.3e-12, 0.0, 0.0), (2.7e-12, 0.015e-12, 0.0), (0.3e-12, -0.01e-12, 0.0)] {
+            let k = tb * tb + tc * tc / 3.0;
+            let t = (1.0 + m) * tb + tc;
+            let (b, c, s) = split(k, t, m, 0.0, 0.0).unwrap();
+            // Rounding: K and T carry 3 EPS relative each; D = 3 (cK - T^2) loses the factor
+            // (cK + T^2)/(cK - T^2) in the subtraction and carries 8 EPS of its own operations,
+            // sqrt(D) half of that; tauB = (pT + r)/c and tauC = (3T - p r)/c add 3 EPS and lose
+            // (pT + r)/|...| and (3T + p r)/c of their terms' errors. Bound: 16 EPS (cK + T^2)/
+            // (cK - T^2) times (3T + p r)/c.
+            let p = 1.0 + m;
+            let cc = 3.0 + p * p;
+            let r = (3.0 * (cc * k - t * t)).sqrt();
+            let bound = 16.0 * EPS * (cc * k + t * t) / (cc * k - t * t) * (3.0 * t + p * r) / cc;
+            assert!((b - tb).abs() <= bound && (c - tc).abs() <= bound, "{tb:e} {tc:e} {m}: {b:e} {c:e}, bound {bound:e}");
+            assert_eq!(s, 0.0);
+        }
+        // K just below T^2/c: no real tauB; refused by name, and a NaN too.
+        let (t, m) = (0.3e-12, 0.0);
+        let e = split(t * t / 4.0 * (1.0 - 1e-9), t, m, 0.0, 0.0).unwrap_err();
+        assert!(e.contains("no tauB and tauC solve them"), "{e}");
+        assert!(split(f64::NAN, t, m, 0.0, 0.0).is_err());
+        // sigma by propagation: K's and T's errors in quadrature through the derivatives.
+        let (tb, tc) = (0.41e-12, 0.07e-12);
+        let (k, t) = (tb * tb + tc * tc / 3.0, 1.22 * tb + tc);
+        let (dk, dt) = dtau_c(k, t, 0.22);
+        let (_, _, s) = split(k, t, 0.22, 1e-27, 2e-16).unwrap();
+        let want = ((dk * 1e-27).powi(2) + (dt * 2e-16).powi(2)).sqrt();
+        assert!((s / want - 1.0).abs() < 1e-12, "{s:e} {want:e}");
+        // Finite differences agree with the derivatives (a check of the derivation): central
+        // steps h = 1e-4 of K and T leave a truncation of order h^2 = 1e-8 relative.
+        let h = 1e-4;
+        let tc_of = |k: f64, t: f64| split(k, t, 0.22, 0.0, 0.0).unwrap().1;
+        let fk = (tc_of(k * (1.0 + h), t) - tc_of(k * (1.0 - h), t)) / (2.0 * h * k);
+        let ft = (tc_of(k, t * (1.0 + h)) - tc_of(k, t * (1.0 - h))) / (2.0 * h * t);
+        assert!((fk / dk - 1.0).abs() < 1e-6 && (ft / dt - 1.0).abs() < 1e-6, "{fk:e} {dk:e} {ft:e} {dt:e}");
+    }
+
+    fn single_pole(a0: f64, tau: f64, freqs: &[f64]) -> Vec<(f64, C64)> {
+        freqs.iter().map(|&f| (f, a0 / C64::new(1.0, omega(f) * tau))).collect()
+    }
+
+    /// The rounding bound of tauB and tauC from lines fitted to data that carry `ey` relative
+    /// error each: the slopes' and intercept's errors through the least-squares weights, K's
+    /// by K = s/i, then the derivatives of tauB (by symmetry at most |d tauC| + p times it over
+    /// c, taken as the sum of both derivatives' magnitudes) and tauC.
+    fn line_rounding(alpha: &[(f64, C64)], f7: &Fig7, ey: f64) -> f64 {
+        let w: Vec<f64> = alpha.iter().filter(|(f, _)| *f >= f7.f_lo && *f <= f7.f_hi).map(|(f, _)| omega(*f)).collect();
+        let w2: Vec<f64> = w.iter().map(|w| w * w).collect();
+        let a: Vec<(f64, C64)> = alpha.iter().filter(|(f, _)| *f >= f7.f_lo && *f <= f7.f_hi).cloned().collect();
+        let ya: Vec<f64> = a.iter().map(|(_, a)| ey / a.norm_sqr()).collect();
+        let yb: Vec<f64> = a.iter().map(|(_, a)| ey * (a.im / a.re).abs()).collect();
+        let (sa, ia) = ls_weights(&w2);
+        let (sb, _) = ls_weights(&w);
+        let i = 1.0 / (f7.alpha0_line * f7.alpha0_line);
+        let dk = dot_abs(&sa, &ya) / i + f7.k * dot_abs(&ia, &ya) / i;
+        let dt = dot_abs(&sb, &yb);
+        let (gk, gt) = dtau_c(f7.k, f7.t, f7.m);
+        (gk.abs() + 1.0) * dk + (gt.abs() + 1.0) * dt
+    }
+
+    #[test]
+    fn fig7_on_a_single_pole_gives_tau_b_and_a_tau_c_of_zero() {
+        // 1/|alpha|^2 = (1 + w^2 tau^2)/alpha0^2 and Im/Re = -w tau hold exactly for a single
+        // pole: both lines are exact, so tauB = tau and tauC = 0 but for rounding (1/|alpha|^2
+        // and Im/Re each carry at most 8 EPS relative from alpha's own 4 operations and theirs).
+        let (a0, tau) = (0.9981, 0.37e-12);
+        let freqs = crate::config::log_grid(1e9, 1e12, 20);
+        let a = single_pole(a0, tau, &freqs);
+        let f = fig7("t", &a, tau, 0.0, 0.9983).unwrap();
+        let bound = line_rounding(&a, &f, 8.0 * EPS);
+        println!("single pole: tauB {:.15e} s, tauC {:.3e} s, sigma {:.3e} s, rounding bound {bound:.3e} s; {} points to {:.4e} Hz", f.tau_b, f.tau_c, f.tau_c_sigma, f.magnitude.n, f.f_hi);
+        assert!((f.tau_b - tau).abs() <= bound, "{:e}", f.tau_b);
+        assert!(f.tau_c.abs() <= bound, "{:e}", f.tau_c);
+        assert!((f.alpha0_line / a0 - 1.0).abs() <= 1e3 * EPS, "{}", f.alpha0_line);
+        assert!((f.alpha0_ratio - a0 / 0.9983).abs() <= 1e3 * EPS);
+        // The window: w tau <= 0.3 from the thermal start, f_hi the last such frequency.
+        assert!(omega(f.f_hi) * tau <= W_TAU_MAX && freqs.iter().any(|&g| g > f.f_hi && omega(g) * tau > W_TAU_MAX));
+        // The causal form: tauA = sqrt(K) = tau, tauD = T - sqrt(K) = 0 but for rounding; the
+        // rule writes tauD = 0.
+        let (td, ta, rule) = tau_d_rule(&f, omega(300e9));
+        assert_eq!((td, ta), (0.0, None), "{rule}");
+    }
+
+    #[test]
+    fn the_fig7_window_takes_a_frequency_just_inside_w_tau_and_leaves_one_just_past() {
+        let (a0, tau) = (0.998, 0.5e-12);
+        // Six frequencies; the sixth at w tau = 0.3 (1 + 1e-9) is out, so five remain; moved to
+        // 0.3 (1 - 1e-9) it is in (six).
+        let fmax = W_TAU_MAX / (2.0 * std::f64::consts::PI * tau);
+        let mut freqs: Vec<f64> = (1..=5).map(|k| fmax * k as f64 / 6.0).collect();
+        freqs.push(fmax * (1.0 + 1e-9));
+        let f = fig7("t", &single_pole(a0, tau, &freqs), tau, 0.0, a0).unwrap();
+        assert_eq!((f.magnitude.n, f.phase.n), (5, 5));
+        freqs[5] = fmax * (1.0 - 1e-9);
+        let f = fig7("t", &single_pole(a0, tau, &freqs), tau, 0.0, a0).unwrap();
+        assert_eq!(f.magnitude.n, 6);
+        // The fifth moved past the bound too: four points, refused by name and count.
+        freqs[4] = fmax * (1.0 + 2e-9);
+        freqs[5] = fmax * (1.0 + 3e-9);
+        let e = fig7("ic=1e-4", &single_pole(a0, tau, &freqs), tau, 0.0, a0).unwrap_err();
+        assert!(e.starts_with("ic=1e-4: Fig. 7: 4 frequencies meet w tauA <= 0.3"), "{e}");
+        // A tauA that is not a time above 0 is refused.
+        assert!(fig7("t", &single_pole(a0, tau, &freqs), 0.0, 0.0, a0).is_err());
+    }
+
+    #[test]
+    fn fig7_on_the_papers_form_moves_by_its_dropped_terms() {
+        // alpha of the appendix form (A8) with tauB 0.3 ps, tauC 0.06 ps, m 0.22. With
+        // v = w tauB, u = w tauC, the magnitude line's data are (1/alpha0^2)(1 + v^2) u^2/sin^2 u
+        // = (1/alpha0^2)(1 + v^2 + u^2/3 + M4 + M6 + ...), M4 = v^2 u^2/3 + u^4/15, M6 = v^2
+        // u^4/15 + 2 u^6/189; the phase line's, Im/Re = -tan(m v + atan v + u) = -(w T + L3 + L5
+        // + ...), L3 = ((w T)^3 - v^3)/3, L5 = v^5/5 - (w T)^2 v^3/3 + 2 (w T)^5/15. The lines
+        // take the linear terms, and the dropped ones move them by the least-squares fit of
+        // those terms alone (a line fit is linear in its data). Prediction: the lines through
+        // the kept and the leading dropped terms (M4, L3) give tauB', tauC'. Bound on the rest:
+        // the next terms (M6, L5) through the fit weights, times 1/(1 - rho) for the terms after
+        // them (each carries another (w tau)^2 with a coefficient no larger, rho = 2 (w T)^2 at
+        // the window's top), carried to tauC by its derivatives, and the data's rounding.
+        let (a0, tb, tc, m) = (0.9979, 0.3e-12, 0.06e-12, 0.22);
+        let t = (1.0 + m) * tb + tc;
+        let freqs = crate::config::log_grid(1e9, 1e12, 20);
+        let a: Vec<(f64, C64)> = freqs.iter().map(|&f| (f, crate::synth::paper_alpha(a0, tb, tc, m, f))).collect();
+        let f = fig7("t", &a, t, m, a0).unwrap();
+        let sel: Vec<f64> = freqs.iter().cloned().filter(|g| *g >= f.f_lo && *g <= f.f_hi).collect();
+        let w: Vec<f64> = sel.iter().map(|g| omega(*g)).collect();
+        let w2: Vec<f64> = w.iter().map(|w| w * w).collect();
+        let k = tb * tb + tc * tc / 3.0;
+        let m4: Vec<f64> = w.iter().map(|w| ((w * tb).powi(2) * (w * tc).powi(2) / 3.0 + (w * tc).powi(4) / 15.0) / (a0 * a0)).collect();
+        let m6: Vec<f64> = w.iter().map(|w| ((w * tb).powi(2) * (w * tc).powi(4) / 15.0 + 2.0 * (w * tc).powi(6) / 189.0) / (a0 * a0)).collect();
+        let l3: Vec<f64> = w.iter().map(|w| ((w * t).powi(3) - (w * tb).powi(3)) / 3.0).collect();
+        let l5: Vec<f64> = w.iter().map(|w| (w * tb).powi(5) / 5.0 - (w * t).powi(2) * (w * tb).powi(3) / 3.0 + 2.0 * (w * t).powi(5) / 15.0).collect();
+        let (sa, ia) = ls_weights(&w2);
+        let (sb, _) = ls_weights(&w);
+        // Predicted lines: slope and intercept of (1/a0^2)(1 + K w^2) + M4, and -(T w + L3).
+        let (s0, i0) = (k / (a0 * a0) + dot(&sa, &m4), 1.0 / (a0 * a0) + dot(&ia, &m4));
+        let (kp, tp) = (s0 / i0, t + dot(&sb, &l3));
+        let (_, tcp, _) = split(kp, tp, m, 0.0, 0.0).unwrap();
+        let rho = 2.0 * (omega(f.f_hi) * t).powi(2);
+        let dk = (dot_abs(&sa, &m6) / i0 + kp * dot_abs(&ia, &m6) / i0) / (1.0 - rho);
+        let dt = dot_abs(&sb, &l5) / (1.0 - rho);
+        let (gk, gt) = dtau_c(kp, tp, m);
+        let bound = gk.abs() * dk + gt.abs() * dt + line_rounding(&a, &f, 8.0 * EPS);
+        println!(
+            "paper's form: tauB {:.6e} s (true {tb:e}), tauC {:.6e} s (true {tc:e}), predicted {tcp:.6e} s, off it by {:.3e} s, bound {bound:.3e} s",
+            f.tau_b,
+            f.tau_c,
+            f.tau_c - tcp
+        );
+        assert!((f.tau_c - tcp).abs() <= bound);
+        // The causal form: its first two Taylor terms match the lines' K and T.
+        assert!((f.tau_a_causal - f.k.sqrt()).abs() <= 4.0 * EPS * f.tau_a_causal && (f.tau_a_causal + f.tau_d_causal - f.t).abs() <= 4.0 * EPS * f.t);
+    }
+
+    #[test]
+    fn tau_d_is_zero_within_three_sigma_or_below_a_milliradian_and_written_past_both() {
+        let freqs = crate::config::log_grid(1e9, 1e12, 20);
+        let a: Vec<(f64, C64)> = freqs.iter().map(|&f| (f, crate::synth::paper_alpha(0.998, 0.3e-12, 0.06e-12, 0.0, f))).collect();
+        let mut f = fig7("t", &a, 0.36e-12, 0.0, 0.998).unwrap();
+        assert!(f.tau_c > 0.0 && f.tau_d_causal > 0.0);
+        let w_max = omega(300e9);
+        // |tauC| just within 3 sigma: 0; just past: the causal delay, with tauA = sqrt(K).
+        f.tau_c_sigma = f.tau_c / SIGMAS * (1.0 + 1e-9);
+        assert_eq!(tau_d_rule(&f, w_max).0, 0.0);
+        f.tau_c_sigma = f.tau_c / SIGMAS * (1.0 - 1e-9);
+        let (td, ta, _) = tau_d_rule(&f, w_max);
+        assert_eq!((td, ta), (f.tau_d_causal, Some(f.tau_a_causal)));
+        // w_max tauD just below 1 mrad: 0; just above: written.
+        let w_mrad = TAU_D_MIN_PHASE / f.tau_d_causal;
+        assert_eq!(tau_d_rule(&f, w_mrad * (1.0 - 1e-9)).0, 0.0);
+        assert_eq!(tau_d_rule(&f, w_mrad * (1.0 + 1e-9)).0, f.tau_d_causal);
+        // tauC past 3 sigma below 0: no causal delay; tauD = 0 (the row reads tauC).
+        f.tau_c = -f.tau_c;
+        f.tau_d_causal = -f.tau_d_causal;
+        let (td, ta, rule) = tau_d_rule(&f, w_max);
+        assert_eq!((td, ta), (0.0, None));
+        assert!(rule.contains("not above 0"), "{rule}");
+    }
+
+    /// A DelayBias whose Fig. 7 lines give tauC and sigma (the lines themselves are placeholders).
+    fn bias(label: &str, tau_c: Option<(f64, f64)>) -> DelayBias {
+        let x = [1.0, 2.0, 3.0, 4.0, 5.0];
+        let l = crate::fit::fit_line(&x, &[1.0, 2.0, 3.0, 4.0, 5.1]).unwrap();
+        let nf = NamedFit::new("x", "x", "y", String::new(), &l, "values");
+        let fig7 = match tau_c {
+            Some((tc, s)) => Ok(Fig7 {
+                magnitude: nf.clone(),
+                phase: nf,
+                alpha0_line: 0.998,
+                alpha0_dc: 0.998,
+                alpha0_ratio: 1.0,
+                k: 0.0,
+                k_sigma: 0.0,
+                t: 0.0,
+                t_sigma: 0.0,
+                m: 0.0,
+                tau_b: 0.3e-12,
+                tau_c: tc,
+                tau_c_sigma: s,
+                tau_a_causal: 0.3e-12,
+                tau_d_causal: 0.0,
+                f_lo: 1e9,
+                f_hi: 1e11,
+            }),
+            None => Err(format!("{label}: Fig. 7: 4 frequencies meet w tauA <= 0.3")),
+        };
+        DelayBias {
+            label: label.into(),
+            target: 1e-4,
+            ic: 1e-4,
+            f_start: 1e9,
+            fig7,
+            tauec: Err("none".into()),
+            ft: Err("none".into()),
+            tau_d: 0.0,
+            tau_d_rule: String::new(),
+        }
+    }
+
+    #[test]
+    fn the_tauc_row_takes_the_least_margin_in_both_orders_and_fails_below_minus_three_sigma() {
+        // tauC + 3 sigma: 0.002 ps at a; -0.0001 ps at b (tauC -1.0 fs, sigma 0.3 fs: 0.1 fs
+        // past -3 sigma); 0.01 ps at c.
+        let a = bias("a", Some((0.0005e-12, 0.0005e-12)));
+        let b = bias("b", Some((-0.0010e-12, 0.0003e-12)));
+        let c = bias("c", Some((0.004e-12, 0.002e-12)));
+        for set in [vec![a.clone(), b.clone(), c.clone()], vec![c.clone(), b.clone(), a.clone()], vec![b.clone(), a.clone(), c.clone()]] {
+            let (n, v) = tauc_margin(&set).unwrap().unwrap();
+            assert_eq!(n, "b");
+            assert!((v + 0.0001e-12).abs() < 1e-28, "{v:e}");
+            assert!(v < 0.0, "the row (min 0) fails on {v:e}");
+        }
+        // Just inside: tauC at -3 sigma exactly (margin 0) passes the row's min 0.
+        let b0 = bias("b", Some((-0.0009e-12, 0.0003e-12)));
+        for set in [vec![a.clone(), b0.clone()], vec![b0.clone(), a.clone()]] {
+            let (n, v) = tauc_margin(&set).unwrap().unwrap();
+            assert_eq!(n, "b");
+            assert!(v.abs() < 1e-28, "{v:e}");
+        }
+        // Both above: the lesser of two unequal margins, in both orders.
+        for set in [vec![a.clone(), c.clone()], vec![c.clone(), a.clone()]] {
+            assert_eq!(tauc_margin(&set).unwrap().unwrap().0, "a");
+        }
+        // A fit current without tauC leaves the figure absent, wherever it stands; so does none.
+        let none = bias("n", None);
+        for set in [vec![none.clone(), a.clone()], vec![a.clone(), none.clone()]] {
+            assert_eq!(tauc_margin(&set).unwrap(), None);
+        }
+        assert_eq!(tauc_margin(&[]).unwrap(), None);
+        // A NaN is refused by name.
+        let nan = bias("nan", Some((f64::NAN, 0.0)));
+        assert!(tauc_margin(&[a, nan]).is_err());
+    }
+
+    #[test]
+    fn the_step_window_stops_at_a_bend_just_past_two_percent() {
+        // Slopes 2.00, 2.03, 2.06, 2.09 (each within 2 % of the one before), then a bend.
+        let x: Vec<f64> = (0..8).map(|k| 100.0 - 10.0 * k as f64).collect();
+        let build = |bend: f64| {
+            let s = [2.0, 2.03, 2.06, 2.09, 2.09 * bend, 2.09 * bend, 2.09 * bend];
+            let mut y = vec![1.0];
+            for k in 1..8 {
+                y.push(y[k - 1] + s[k - 1] * (x[k] - x[k - 1]));
+            }
+            y
+        };
+        assert_eq!(step_window(&x, &build(1.0 + 0.02 * (1.0 + 1e-6)), "t").unwrap(), 5);
+        assert_eq!(step_window(&x, &build(1.0 + 0.02 * (1.0 - 1e-6)), "t").unwrap(), 8);
+        assert_eq!(step_window(&x, &build(1.0 - 0.02 * (1.0 + 1e-6)), "t").unwrap(), 5);
+        // A bend after three currents: fewer than 5 points, refused with the count.
+        let y: Vec<f64> = x.iter().enumerate().map(|(k, v)| if k < 3 { 2.0 * v } else { 2.0 * x[2] + 3.0 * (v - x[2]) }).collect();
+        let e = step_window(&x, &y, "re Cbe against re").unwrap_err();
+        assert!(e.contains("over only 3 currents"), "{e}");
+        assert!(step_window(&x[..4], &y[..4], "t").is_err());
+        assert!(step_window(&x, &y[..7], "t").is_err());
+    }
+
+    #[test]
+    fn the_tau_f_line_and_its_two_point_hand_calculation() {
+        // re Cbe = tauF + Cje re exactly (Cbe = Cje + tauF/re): intercept tauF, slope Cje.
+        let (tf, cje) = (0.21e-12, 2.7e-15);
+        let ics = [2e-5, 4e-5, 8e-5, 1.6e-4, 3e-4, 5e-4];
+        let re: Vec<f64> = ics.iter().map(|i| 0.0259 / i).collect();
+        let y: Vec<f64> = re.iter().map(|r| tf + cje * r).collect();
+        let l = current_line("re Cbe against re (tauF)", "re Cbe (s)", &ics, &re, &y).unwrap();
+        assert_eq!(l.ics.len(), 6);
+        assert!((l.intercept / tf - 1.0).abs() < 1e-9 && (l.slope / cje - 1.0).abs() < 1e-12, "{:e} {:e}", l.intercept, l.slope);
+        // Two points by hand: (re, re Cbe) = (10, 3) and (30, 7): slope 0.2, intercept 1.
+        assert_eq!(two_point_intercept((10.0, 3.0), (30.0, 7.0)), 1.0);
+        assert_eq!(two_point_intercept((30.0, 7.0), (10.0, 3.0)), 1.0);
+    }
+
+    /// h21 = A exp(j psi) f^(s/20) with a constant phase psi = -(pi/2 - delta): slope s dB a
+    /// decade exactly, and f Re(1/h21)/Im(1/h21) = f tan(delta) at every f.
+    fn power_law(freqs: &[f64], a: f64, s: f64, delta: f64) -> Vec<(f64, C64)> {
+        freqs.iter().map(|&f| (f, C64::from_polar(a * f.powf(s / 20.0), -(std::f64::consts::FRAC_PI_2 - delta)))).collect()
+    }
+
+    #[test]
+    fn ft_of_a_single_pole_lies_within_its_window_rules_bound() {
+        // h21 = beta0/(1 + j f/fbeta): f |h21| = fT / sqrt(1 + (fbeta/f)^2) with fT = beta0
+        // fbeta, and the local slope is -20 x^2/(1 + x^2), x = f/fbeta. The slope rule keeps
+        // x^2 >= 39 (0.5 dB/decade), so each point's f |h21| lies within 1 - 1/sqrt(1 + 1/39)
+        // = 1.26 % below fT, and so does the window's mean in log: 0 <= 1 - fT'/fT <= 1.26 %.
+        // The central differences of the slope rule differ from the derivative by a third-order
+        // term of the grid step (0.05 decade), below 1e-3 dB/decade here; the bound is for the
+        // points the window takes, which the test reads back from the window.
+        let (beta0, fbeta) = (420.0, 0.6e9);
+        let freqs = crate::config::log_grid(1e8, 1e12, 20);
+        let h: Vec<(f64, C64)> = freqs.iter().map(|&f| (f, beta0 / C64::new(1.0, f / fbeta))).collect();
+        let r = ft("t", &h).unwrap();
+        let ft_true = beta0 * fbeta;
+        let x2 = (r.f_lo / fbeta).powi(2);
+        let per_point = 1.0 - 1.0 / (1.0 + 1.0 / x2).sqrt();
+        let bound = 1.0 - 1.0 / (1.0f64 + 1.0 / 39.0).sqrt();
+        println!("single pole: fT {:.6e} Hz against {ft_true:.6e} Hz ({:.4}%), slope {:.4} dB/decade, window {:.4e} to {:.4e} Hz, fbeta {:.4e} Hz", r.ft, 100.0 * (r.ft / ft_true - 1.0), r.slope_db_dec, r.f_lo, r.f_hi, r.f_beta);
+        assert!(x2 >= 39.0 * (1.0 - 1e-3), "{x2}");
+        assert!(r.ft <= ft_true * (1.0 + 1e-12) && 1.0 - r.ft / ft_true <= per_point.min(bound) + 1e-12);
+        assert!((r.f_beta / fbeta - 1.0).abs() < 1e-12);
+        assert!((r.slope_db_dec + 20.0).abs() <= SLOPE_TOL_DB);
+        assert!((r.inv_2pi_ft * 2.0 * std::f64::consts::PI * r.ft - 1.0).abs() < 1e-15);
+    }
+
+    #[test]
+    fn each_ft_window_rule_takes_a_point_just_inside_and_leaves_one_just_past() {
+        let freqs = crate::config::log_grid(1e9, 1e12, 20);
+        let a = 1e12;
+        // delta with fbeta = f0 tan(delta) = 1 MHz: f >= 5 fbeta everywhere.
+        let d = (1e6f64 / 1e9).atan();
+        let n_all = |s: f64| ft("t", &power_law(&freqs, a, s, d)).map(|r| r.line.n);
+        // Slope: -20.5 (1 - 1e-9) is within 0.5 of -20 at every point; -20.5 (1 + 1e-9) at none.
+        let s_in = -20.5 * (1.0 - 1e-9);
+        let n_in = n_all(s_in).unwrap();
+        let e = n_all(-20.5 * (1.0 + 1e-9)).unwrap_err();
+        assert!(e.contains("no window of 5 points") && e.contains("the longest holds 0"), "{e}");
+        // |h21| >= 10 dB: the points are those with A f^(s/20) >= 10^(1/2); one grid point set
+        // to 10 dB (1 - 1e-9) at the top leaves it out, (1 + 1e-9) takes it.
+        let h = power_law(&freqs, a, -20.0, d);
+        let k = h.iter().rposition(|(_, h)| h.norm() >= 10f64.sqrt()).unwrap();
+        let at = |scale: f64| {
+            let mut g = h.clone();
+            // Every point above k scaled down with it, so that the slopes stay -20 nearby.
+            let target = 10f64.sqrt() * scale;
+            let r = target / g[k].1.norm();
+            for p in g.iter_mut() {
+                p.1 *= r;
+            }
+            ft("t", &g).unwrap()
+        };
+        let hi_in = at(1.0 + 1e-9);
+        let hi_out = at(1.0 - 1e-9);
+        assert_eq!(hi_in.f_hi, freqs[k]);
+        assert_eq!(hi_out.f_hi, freqs[k - 1]);
+        assert_eq!(hi_in.line.n, hi_out.line.n + 1);
+        // f >= 5 fbeta: fbeta set so that 5 fbeta falls on grid point j within 1e-9.
+        let j = 10;
+        let fb_in = freqs[j] / 5.0 * (1.0 - 1e-9);
+        let fb_out = freqs[j] / 5.0 * (1.0 + 1e-9);
+        let lo = |fb: f64| ft("t", &power_law(&freqs, a, -20.0, (fb / freqs[0]).atan())).unwrap();
+        assert_eq!(lo(fb_in).f_lo, freqs[j]);
+        assert_eq!(lo(fb_out).f_lo, freqs[j + 1]);
+        assert!(n_in > 5);
+    }
+
+    #[test]
+    fn an_h21_with_no_window_of_five_points_fails_by_name() {
+        // A single pole with beta0 8 (18.1 dB): |h21| >= 10 dB holds only up to f = 2.32 fbeta,
+        // where the slope is -20 x^2/(1 + x^2) = -16.9 dB/decade: no point meets both rules.
+        let freqs = crate::config::log_grid(1e8, 1e12, 20);
+        let h: Vec<(f64, C64)> = freqs.iter().map(|&f| (f, 8.0 / C64::new(1.0, f / 1e9))).collect();
+        let e = ft("ic=2e-5", &h).unwrap_err();
+        assert!(e.starts_with("ic=2e-5: fT: no window of 5 points"), "{e}");
+        // Four qualifying points are not a window either: the power law on a grid of four.
+        let d = (1e6f64 / 1e9).atan();
+        let e = ft("t", &power_law(&freqs[..4], 1e12, -20.0, d)).unwrap_err();
+        assert!(e.contains("4 frequencies of h21"), "{e}");
+        // A garbled input fails: a non-finite gain, a frequency that does not rise.
+        let mut h = power_law(&freqs, 1e12, -20.0, d);
+        h[7].1 = C64::new(f64::NAN, 0.0);
+        assert!(ft("t", &h).unwrap_err().contains("point 7"));
+        let mut h = power_law(&freqs, 1e12, -20.0, d);
+        h[7].0 = h[6].0;
+        assert!(ft("t", &h).unwrap_err().contains("does not rise"));
+    }
+}
