@@ -81,7 +81,8 @@ pub fn miss_key(config: &str, name: &str) -> String {
 }
 
 /// Element values that interpolate linearly in 1/Ic: re and re*Cbe (both are linear in 1/Ic by
-/// the paper's Fig. 5), the rest as they are; Rbci as a conductance (an open one is 0).
+/// the paper's Fig. 5), the rest as they are; Rbci as a conductance (an open one is 0); tauD
+/// (finding D20: it moves with bias where the delay analysis writes it, and is 0 elsewhere).
 fn to_row(e: &Elements) -> Vec<f64> {
     vec![
         e.rej,
@@ -94,6 +95,7 @@ fn to_row(e: &Elements) -> Vec<f64> {
         e.ccs,
         e.rsub,
         e.csub,
+        e.tau_d,
     ]
 }
 
@@ -109,6 +111,7 @@ fn from_row(base: &Elements, r: &[f64]) -> Elements {
     e.ccs = r[7];
     e.rsub = r[8];
     e.csub = r[9];
+    e.tau_d = r[10];
     e
 }
 
@@ -125,6 +128,7 @@ fn outside_table(e: &Elements) -> Elements {
         ccs: 0.0,
         rsub: 0.0,
         csub: 0.0,
+        tau_d: 0.0,
         ..e.clone()
     }
 }
@@ -566,20 +570,78 @@ mod tests {
     #[test]
     fn an_element_outside_the_table_that_moves_with_bias_is_refused_by_name() {
         let base = crate::extract::testdata::elements();
-        let mk = |ic: f64, rej: f64, tau_d: f64| HotResult { label: format!("h{ic:e}"), ic, elements: Elements { rej, tau_d, ..base.clone() }, fits: vec![] };
-        let hot = vec![mk(1e-4, 262.0, 0.0), mk(2e-4, 133.0, 0.0), mk(4e-4, 67.0, 0.0)];
+        let mk = |ic: f64, rej: f64, rbx: f64| HotResult { label: format!("h{ic:e}"), ic, elements: Elements { rej, rbx, ..base.clone() }, fits: vec![] };
+        let hot = vec![mk(1e-4, 262.0, 33.0), mk(2e-4, 133.0, 33.0), mk(4e-4, 67.0, 33.0)];
         assert!(elements_at(&hot, 3e-4).is_ok());
-        // tauD is not a column of the table: one that moves at the last current is refused,
+        // RBX is not a column of the table: one that moves at the last current is refused,
         // naming it, at any current asked (not only in the interval that reaches it).
-        let hot = vec![mk(1e-4, 262.0, 0.0), mk(2e-4, 133.0, 0.0), mk(4e-4, 67.0, 0.05e-12)];
+        let hot = vec![mk(1e-4, 262.0, 33.0), mk(2e-4, 133.0, 33.0), mk(4e-4, 67.0, 33.5)];
         for ic in [1.5e-4, 3e-4] {
             let e = elements_at(&hot, ic).unwrap_err().to_string();
-            assert!(e.contains("tauD") && e.contains("h4e-4"), "{e}");
+            assert!(e.contains("RBX") && e.contains("h4e-4"), "{e}");
         }
         let mut hot = vec![mk(1e-4, 262.0, 0.0), mk(2e-4, 133.0, 0.0)];
         hot[1].elements.rbcx = Some(1e7);
         let e = elements_at(&hot, 1.5e-4).unwrap_err().to_string();
         assert!(e.contains("Rbcx"), "{e}");
+    }
+
+    /// Finding D20: tauD is a column of the 1/Ic table. Four fit currents whose tauD differs at
+    /// every one (0 at the second, as the delay rule writes where tauC is within 3 sigma), with
+    /// every other column different too, so that each corner of each interval differs; asked
+    /// off the grid in both axes: at currents between the fit currents (the last interval
+    /// included) and, through the network, at a frequency off the fit grid, where the rebuilt
+    /// three-port must be the one of the elements interpolated by hand.
+    #[test]
+    fn tau_d_interpolates_in_inverse_ic_with_every_corner_different_off_both_grids() {
+        let base = crate::extract::testdata::elements();
+        let mk = |ic: f64, rej: f64, cbe: f64, alpha0: f64, tau_a: f64, tau_d: f64| HotResult {
+            label: format!("h{ic:e}"),
+            ic,
+            elements: Elements { rej, cbe, alpha0, tau_a, tau_d, ..base.clone() },
+            fits: vec![],
+        };
+        let hot = vec![
+            mk(1e-4, 262.0, 4.1e-15, 0.9978, 0.52e-12, 0.031e-12),
+            mk(2e-4, 133.0, 5.3e-15, 0.9985, 0.61e-12, 0.0),
+            mk(4e-4, 67.0, 7.6e-15, 0.9981, 0.49e-12, 0.017e-12),
+            mk(8e-4, 35.0, 11.9e-15, 0.9972, 0.57e-12, 0.044e-12),
+        ];
+        // Rounding bound as in the test above: t within 22 U, a + t (b - a) within 3 U more, the
+        // amplification (|a| + |b - a|)/|a + t (b - a)| at most 3 for tauD in [0.017, 0.044] ps
+        // at t >= 0.2 (and t b alone, 2 U, where the interval starts at 0): 3 (22 + 3) U = 75 U,
+        // relative. Bound 1e-12 (U = 1.1e-16).
+        let rtol = 1e-12;
+        assert!(75.0 * U < rtol);
+        let f_off = 2.3e10;
+        for (ic, lo, hi) in [(1.3e-4, 0, 1), (2.9e-4, 1, 2), (6.1e-4, 2, 3), (7.2e-4, 2, 3)] {
+            let (a, b) = (&hot[lo].elements, &hot[hi].elements);
+            let t = (1.0 / ic - 1.0 / hot[lo].ic) / (1.0 / hot[hi].ic - 1.0 / hot[lo].ic);
+            assert!(t > 0.2 && t < 0.9, "{ic}: t = {t}");
+            let e = elements_at(&hot, ic).unwrap();
+            let tau_d = a.tau_d + t * (b.tau_d - a.tau_d);
+            assert!(!ne(e.tau_d, tau_d, rtol), "tauD at {ic} A: {:e} against {tau_d:e}", e.tau_d);
+            assert!(e.tau_d > 0.0, "tauD at {ic} A is {:e}", e.tau_d);
+            // The other columns move with it (re, alpha0, tauA), the outer elements do not.
+            assert!(!ne(e.alpha0, a.alpha0 + t * (b.alpha0 - a.alpha0), rtol) && !ne(e.tau_a, a.tau_a + t * (b.tau_a - a.tau_a), rtol));
+            assert_eq!(outside_table(&e), outside_table(&base), "at {ic} A");
+            // Off the frequency grid too: the network of the interpolated elements is the
+            // network of the elements interpolated by hand. Only tauD differs between the two,
+            // by at most rtol of itself; an entry moves by at most S w |d tauD| with S <= 30 (the
+            // largest sensitivity of an entry to alpha, plan 8.3) and w tauD <= 0.007 here:
+            // 2.1e-13. Bound 1e-9.
+            let by_hand = Elements { tau_d, ..e.clone() };
+            let (y, yh) = (crate::network::y3(&e, f_off).unwrap(), crate::network::y3(&by_hand, f_off).unwrap());
+            let d = (y - yh).norm() / yh.norm();
+            assert!(d < 1e-9, "{ic} A: |dY|/|Y| = {d:e}");
+        }
+        // On a fit current its own tauD comes back, 0 included.
+        for h in &hot {
+            assert_eq!(elements_at(&hot, h.ic).unwrap().tau_d, h.elements.tau_d, "at {} A", h.ic);
+        }
+        // Past the table's ends: refused, never extrapolated.
+        assert!(elements_at(&hot, 8e-4 * (1.0 + 1e-9)).is_err());
+        assert!(elements_at(&hot, 1e-4 * (1.0 - 1e-9)).is_err());
     }
 
     /// Permanent of the moduli of a square matrix of order 1 to 3 (rows as slices): the sum of
