@@ -164,6 +164,7 @@ fn report_md(o: &Outcome, written: &[(String, String)]) -> String {
     for (n, a, b, r) in &o.beta {
         let _ = writeln!(s, "{}", gain_row(n, *a, *b, *r));
     }
+    delay_md(&mut s, e.delays.as_ref());
     s.push_str(&unseen_table(&o.checks));
     let _ = writeln!(s, "\nRuns: {} of which {} from the cache; ngspice {:.2} s; whole configuration {:.2} s.", o.timing.runs, o.timing.runs_cached, o.timing.ngspice_seconds, o.timing.total_seconds);
     playback_md(&mut s, o.library.as_ref());
@@ -232,6 +233,103 @@ fn unseen_table(checks: &[BiasCheck]) -> String {
         let _ = writeln!(s, "| {} | {} | {} | {:.3}% | {} |", c.name, c.points, cells.join(" | "), c.worst, c.worst_entry());
     }
     s
+}
+
+/// The section "Delays" (the paper's Section IV; plan 7, steps 5 and 6): per fit current alpha0
+/// of the Fig. 7 line beside the DC-gain alpha0 with their ratio, tauB, tauC with its sigma,
+/// tauD as written and its rule, tauec by eq. (20), 1/(2 pi fT), their difference, the
+/// roll-off slope and each window; then the lines over the fit currents (tauF, tauec), row
+/// tauc_causal and the second figures.
+fn delay_md(s: &mut String, d: Option<&crate::extract::delay::Delays>) {
+    use crate::extract::delay as dl;
+    let _ = writeln!(s, "\n## Delays (the paper's Section IV; row tauc_causal)\n");
+    let Some(d) = d else {
+        let _ = writeln!(s, "Not run: no delay sweep.");
+        return;
+    };
+    let ps = |x: f64| format!("{:.5}", 1e12 * x);
+    let or = |r: Option<String>| r.unwrap_or_else(|| "absent".into());
+    let _ = writeln!(
+        s,
+        "On the delay deck's own sweep per fit current, from the frequency where that bias's thermal share passes the thermal rule. Transport of the appendix form with m = {}; Fig. 7 window w tauA <= {} (tauA the hot step's); eq. (20) window w re Cbe <= {}, Re(Z21) against 1/w^2 times Cbci + Cbcx + Cbco; fT over the window where the local slope is within {} dB/decade of -20, f >= {} fbeta and |h21| >= {} dB. Times in ps.\n",
+        d.m, dl::W_TAU_MAX, dl::W_RE_CBE_MAX, dl::SLOPE_TOL_DB, dl::F_BETA_FACTOR, dl::H21_MIN_DB
+    );
+    let _ = writeln!(s, "| bias | f start (Hz) | alpha0 (Fig. 7) | alpha0 (DC) | ratio | tauB | tauC | sigma | tauC + 3 sigma | tauD written | tauec | 1/(2 pi fT) | 1/(2 pi fT) - tauec | fT (Hz) | slope (dB/decade) |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    for b in &d.per_bias {
+        let f7 = b.fig7.as_ref().ok();
+        let te = b.tauec.as_ref().ok();
+        let ft = b.ft.as_ref().ok();
+        let _ = writeln!(
+            s,
+            "| {} | {:.4e} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            b.label,
+            b.f_start,
+            or(f7.map(|f| format!("{:.7}", f.alpha0_line))),
+            or(f7.map(|f| format!("{:.7}", f.alpha0_dc))),
+            or(f7.map(|f| format!("{:.6}", f.alpha0_ratio))),
+            or(f7.map(|f| ps(f.tau_b))),
+            or(f7.map(|f| ps(f.tau_c))),
+            or(f7.map(|f| ps(f.tau_c_sigma))),
+            or(f7.map(|f| ps(f.tau_c + dl::SIGMAS * f.tau_c_sigma))),
+            ps(b.tau_d),
+            or(te.map(|t| ps(t.tauec))),
+            or(ft.map(|f| ps(f.inv_2pi_ft))),
+            or(b.ft_minus_tauec().map(ps)),
+            or(ft.map(|f| format!("{:.4e}", f.ft))),
+            or(ft.map(|f| format!("{:.3} +- {:.3}", f.slope_db_dec, f.slope_std_err))),
+        );
+    }
+    let _ = writeln!(s, "\nWindows and rules per fit current:\n");
+    for b in &d.per_bias {
+        let w = |r: &Result<String, String>| match r {
+            Ok(x) => x.clone(),
+            Err(e) => format!("absent: {e}"),
+        };
+        let _ = writeln!(s, "- {}: Fig. 7 {}; eq. (20) {}; fT {}; {}", b.label,
+            w(&b.fig7.as_ref().map(|f| format!("{:.4e} Hz to {:.4e} Hz ({} points, K {:.6e} s^2, T {:.6e} s)", f.f_lo, f.f_hi, f.magnitude.n, f.k, f.t)).map_err(|e| e.clone())),
+            w(&b.tauec.as_ref().map(|t| format!("{:.4e} Hz to {:.4e} Hz ({} points, Re(Z21) {:.4} Ohm, C_BC {:.4e} F, junction conductance {:.3e} S)", t.f_lo, t.f_hi, t.line.n, t.re_z21, t.c_bc, t.g_bc)).map_err(|e| e.clone())),
+            w(&b.ft.as_ref().map(|f| format!("{:.4e} Hz to {:.4e} Hz ({} points, fbeta {:.4e} Hz)", f.f_lo, f.f_hi, f.line.n, f.f_beta)).map_err(|e| e.clone())),
+            b.tau_d_rule);
+    }
+    let line = |r: &Result<dl::CurrentLine, String>, what: &str, slope: &str| match r {
+        Ok(l) => format!("{what}: intercept {} ps, slope {:.5e} F ({slope}) over {:.4e} A to {:.4e} A ({} currents), worst residual {}", ps(l.intercept), l.slope, l.ics[0], l.ics[l.ics.len() - 1], l.ics.len(), l.line.worst_residual_pct.map(|p| format!("{p:.4}% of the values")).unwrap_or_else(|| "undefined".into())),
+        Err(e) => format!("{what}: absent: {e}"),
+    };
+    let _ = writeln!(s, "\n{}.", line(&d.tau_f, "re Cbe against re (tauF at the intercept, D18)", "the emitter depletion term"));
+    let _ = writeln!(s, "{}.", line(&d.tauec_line, "tauec against re (tauF + (RE + RC) Cbc at the intercept, eq. (19))", "Cje + Cbc"));
+    let mut fits: Vec<NamedFit> = Vec::new();
+    for r in [&d.tau_f, &d.tauec_line] {
+        if let Ok(l) = r {
+            fits.push(l.line.clone());
+        }
+    }
+    for b in &d.per_bias {
+        if let Ok(f) = &b.fig7 {
+            fits.push(NamedFit { name: format!("{}: {}", b.label, f.magnitude.name), ..f.magnitude.clone() });
+            fits.push(NamedFit { name: format!("{}: {}", b.label, f.phase.name), ..f.phase.clone() });
+        }
+        if let Ok(t) = &b.tauec {
+            fits.push(NamedFit { name: format!("{}: {}", b.label, t.line.name), ..t.line.clone() });
+        }
+        if let Ok(f) = &b.ft {
+            fits.push(NamedFit { name: format!("{}: {}", b.label, f.line.name), ..f.line.clone() });
+        }
+    }
+    let _ = writeln!(s);
+    fits_table(s, &fits);
+    let _ = writeln!(s, "\nRow tauc_causal: least tauC + 3 sigma = {} ps (bound: at least 0).", or(d.tauc_margin.map(ps)));
+    let _ = writeln!(
+        s,
+        "Second figures: tauF from the line against the intercept through the window's first and last points of the table, {} ps, difference {}%; fT by extrapolation against |h21| = 1 of the same sweep: {}.",
+        or(d.tau_f_two_point.map(ps)),
+        or(d.tau_f_two_point_diff_pct.map(|p| format!("{p:.3}"))),
+        match &d.ft_vs_crossing {
+            Some(Ok(x)) => format!("{} fT {:.4e} Hz, crossing {:.4e} Hz, difference {:.3}%", x.label, x.ft, x.crossing, x.diff_pct),
+            Some(Err(e)) => format!("absent: {e}"),
+            None => "absent: not taken".into(),
+        }
+    );
 }
 
 /// The section "Emitter follower": per case (bias, line) the 50 % delays of the full circuit and
