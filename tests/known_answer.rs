@@ -1025,3 +1025,303 @@ fn moving_the_cold_grid_makes_no_element_jump() {
         }
     }
 }
+
+// ---------------------------------------------------------------------------------------------
+// Delays (the paper's Section IV; src/extract/delay.rs) on the set's own delay sweep.
+
+use radiohbt_extract::extract::delay::{self, DelayPoint};
+use radiohbt_extract::extract::{HotResult, omega};
+use radiohbt_extract::twoport::{C64, h21_from_y, z2_bn_open};
+
+/// The delay deck's grid (runs::delay_freqs at its least density): 100 MHz to 1 THz.
+fn delay_grid() -> Vec<f64> {
+    use radiohbt_extract::runs::{DELAY_MIN_PER_DECADE, DELAY_START_HZ, DELAY_STOP_HZ};
+    radiohbt_extract::config::log_grid(DELAY_START_HZ, DELAY_STOP_HZ, DELAY_MIN_PER_DECADE)
+}
+
+/// The first-order (low-frequency) terms of the section-3 network with the junction resistances
+/// open, in closed form: T, where 1/h21 = 1/beta0 + j w T + O(w^2) for the two-port with bn on
+/// the emitter, and R21, where Re(Z21) = R21 + O(w^2) for the bn-open two-port; and C_BC =
+/// Cbci + Cbcx + Cbco.
+///
+/// h21 (collector and bn on the emitter): take ie = 1 through the emitter junction. At DC the
+/// nodes sit at V(E1) = RE, V(B2) = RE + re, V(B1) = V(B2) + RBI (1 - a0), V(BD) = V(B1) +
+/// RBX (1 - a0), V(C1) = V(CP) = -a0 RCX, V(C2) = -a0 (RCX + RCI), V(S1) = 0 (a0 = alpha0).
+/// To first order the capacitors carry s C times those voltages and alpha = a0 (1 - s ta),
+/// ta = tauA + tauD. KCL gives I1 = (1 - a0) + s (a0 ta + Q + Cbeo V(BD)) and I2 = a0 - s (a0 ta
+/// + Q + a0 RCX Ccs), with Q = Cbci V(B2,C2) + Cbcx V(B1,CP) + Cbco V(BD), so
+/// T = (a0 ta + Q + Cbeo V(BD))/a0 + ((1 - a0)/a0) (ta + Q/a0 + RCX Ccs).
+///
+/// Z21 (collector and bn open): the collector side floats at DC, at -a0/(s C_BC) + O(1); the
+/// capacitors carry O(1) currents, i_k = a0 C_k/C_BC of the transport current each, which set
+/// the O(1) drops on both sides: V(B2) = RE + re, V(B1) = V(B2) + RBI (1 - i_o - i_x), V(BD) =
+/// V(B1) + RBX (1 - i_o); from CD, V(C1) = -RCX i_o, V(CP) = V(C1) + RBP i_x, V(C2) = V(C1) -
+/// RCI (a0 - i_i). With ie = 1 - s Cbeo V(BD), sum_k s C_k (Vbase_k - Vcoll_k) = alpha ie gives
+/// the collector's O(1) term, so R21 C_BC = a0 ta + a0 Cbeo V(BD) + Cbci (V(B2) - V(C2)) +
+/// Cbcx (V(B1) - V(CP)) + Cbco V(BD), all voltages relative to V(CD).
+///
+/// Eq. (20) reads tauec = R21 C_BC = 1/(2 pi fT) = T: the difference is what the paper leaves out
+/// (most of it the collector resistances' share RCX, RCI with the capacitive split).
+fn first_order(el: &Elements) -> (f64, f64, f64) {
+    let a0 = el.alpha0;
+    let ta = el.tau_a + el.tau_d;
+    let cbc = el.cbci + el.cbcx + el.cbco;
+    let vci = el.re + el.rej + a0 * (el.rcx + el.rci);
+    let vcx = el.re + el.rej + el.rbi * (1.0 - a0) + a0 * el.rcx;
+    let vbd = el.re + el.rej + (el.rbi + el.rbx) * (1.0 - a0);
+    let q = el.cbci * vci + el.cbcx * vcx + el.cbco * vbd;
+    let t = (a0 * ta + q + el.cbeo * vbd) / a0 + (1.0 - a0) / a0 * (ta + q / a0 + el.rcx * el.ccs);
+    let (io, ix, ii) = (a0 * el.cbco / cbc, a0 * el.cbcx / cbc, a0 * el.cbci / cbc);
+    let vb2 = el.re + el.rej;
+    let vb1 = vb2 + el.rbi * (1.0 - io - ix);
+    let vbd = vb1 + el.rbx * (1.0 - io);
+    let sum = el.cbci * (vb2 + el.rcx * io + el.rci * (a0 - ii)) + el.cbcx * (vb1 + el.rcx * io - el.rbp * ix) + el.cbco * vbd;
+    let r21 = (a0 * ta + a0 * el.cbeo * vbd + sum) / cbc;
+    (t, r21, cbc)
+}
+
+/// 2-norm condition number of a three-port Y.
+fn cond3(y: &radiohbt_extract::twoport::M3) -> f64 {
+    let sv = y.svd(false, false).singular_values;
+    sv.max() / sv.min()
+}
+
+/// Eq. (20) on the exact network (network::y3): its own h21's first-order time T and its
+/// Re(Z21)'s low-frequency limit R21, each read at 10 MHz, 20 MHz and 40 MHz and extrapolated
+/// (both are even in w after their first term: Im(1/h21)/w = T + c2 w^2 + c4 w^4 ...,
+/// Re(Z21) = R21 + d2 w^2 + ...), against their closed forms (`first_order`). Two Richardson
+/// steps, g1 = (4 g(w) - g(2w))/3 and g2 = (4 g(2w) - g(4w))/3, leave -4 c4 w^4 and 16 times
+/// that: |g1 - g2| = 60 |c4| w^4 bounds g1's remainder. Rounding: each Y entry within 90 kappa
+/// EPS of its own size (floor_rel: the nodal solve and the bn-open reduction), so Im(1/h21),
+/// a part wT of |1/h21|, within 2 floor |1/h21|/(wT) relative, and Re(Z21), a part of |Z21|,
+/// within 2 floor |Z21|/Re(Z21); Richardson multiplies by 5/3. Then eq. (20)'s difference,
+/// T - R21 C_BC, is the closed form's.
+#[test]
+fn eq20_on_the_exact_network() {
+    let el = Elements {
+        cpbe: 0.0,
+        cpbc: 0.0,
+        cpce: 0.0,
+        lb: 28e-12,
+        le: 13e-12,
+        lc: 22e-12,
+        cbeo: 0.25e-15,
+        cbco: 0.5e-15,
+        rbx: 33.0,
+        re: 27.0,
+        rcx: 60.0,
+        rci: 45.0,
+        rbi: 71.0,
+        cbcx: 0.9e-15,
+        rbcx: None,
+        rbp: 19.0,
+        cbci: 0.34e-15,
+        rbci: None,
+        rej: 41.0,
+        cbe: 9.0e-15,
+        alpha0: 0.9983,
+        tau_a: 0.37e-12,
+        tau_d: 0.05e-12,
+        ccs: 1.05e-15,
+        rsub: 450.0,
+        csub: 18e-15,
+    };
+    let (t_cf, r_cf, cbc) = first_order(&el);
+    let read = |f: f64| {
+        let y3m = y3(&el, f).unwrap();
+        let inv = C64::from(1.0) / h21_from_y(&y2_bn_grounded(&y3m));
+        let z = z2_bn_open(&y3m).unwrap();
+        let fl = floor_rel(cond3(&y3m));
+        let w = omega(f);
+        (inv.im / w, z[(1, 0)].re, 2.0 * fl * inv.norm() / inv.im.abs(), 2.0 * fl * z[(1, 0)].norm() / z[(1, 0)].re.abs())
+    };
+    let (f1, f2, f3) = (1e7, 2e7, 4e7);
+    let (a, b, c) = (read(f1), read(f2), read(f3));
+    let rich = |g1: f64, g2: f64| (4.0 * g1 - g2) / 3.0;
+    let (t1, t2) = (rich(a.0, b.0), rich(b.0, c.0));
+    let (r1, r2) = (rich(a.1, b.1), rich(b.1, c.1));
+    let t_bound = (t1 - t2).abs() + 5.0 / 3.0 * a.2.max(b.2) * t1.abs();
+    let r_bound = (r1 - r2).abs() + 5.0 / 3.0 * a.3.max(b.3) * r1.abs();
+    println!("\neq. (20) on the exact network: T {t1:.12e} s against {t_cf:.12e} s (bound {t_bound:.3e}); R21 {r1:.10e} Ohm against {r_cf:.10e} Ohm (bound {r_bound:.3e})");
+    hold(&key("eq20_t_closed_form"), (t1 - t_cf).abs(), t_bound);
+    hold(&key("eq20_r21_closed_form"), (r1 - r_cf).abs(), r_bound);
+    let diff = t1 - r1 * cbc;
+    let diff_cf = t_cf - r_cf * cbc;
+    println!("eq. (20): 1/(2 pi fT) = T {:.6} ps, tauec = R21 C_BC {:.6} ps, T - R21 C_BC {:.6} ps ({:.3}% of T), closed form {:.6} ps", 1e12 * t1, 1e12 * r1 * cbc, 1e12 * diff, 100.0 * diff / t1, 1e12 * diff_cf);
+    hold(&key("eq20_difference"), (diff - diff_cf).abs(), t_bound + r_bound * cbc);
+}
+
+/// The true outer network of a set (as the hot step peels it).
+fn true_outer(s: &Set) -> Outer {
+    let (cbcx, _) = s.cbc_split(s.vcb);
+    Outer { lb: s.lb, le: s.le, lc: s.lc, cbeo: s.cbeo, cbco: s.cbco, rbx: s.rbx, re: s.re, rcx: s.rcx, rbp: s.rbp, cbcx, rci: s.rci }
+}
+
+/// Least-squares weights of a line over x (slope = sum a_i y_i, intercept = sum b_i y_i).
+fn ls_weights(x: &[f64]) -> (Vec<f64>, Vec<f64>) {
+    let n = x.len() as f64;
+    let xm = x.iter().sum::<f64>() / n;
+    let sxx: f64 = x.iter().map(|v| (v - xm) * (v - xm)).sum();
+    let a: Vec<f64> = x.iter().map(|v| (v - xm) / sxx).collect();
+    let b: Vec<f64> = a.iter().map(|ai| 1.0 / n - xm * ai).collect();
+    (a, b)
+}
+
+fn dot_abs(w: &[f64], e: &[f64]) -> f64 {
+    w.iter().zip(e).map(|(a, b)| (a * b).abs()).sum()
+}
+
+/// First-order bound on tauB's and tauC's errors when the alpha the Fig. 7 lines read is off by
+/// at most `eps` relative at each frequency of their window: 1/|alpha|^2 moves by at most
+/// (2 eps + eps^2)/|alpha|^2 and Im/Re = tan(phase), whose phase moves by at most asin(eps), by
+/// at most (1 + tan^2) asin(eps)/(1 - (1 + |tan|) asin(eps)); the lines move by the
+/// least-squares weights times those, K = s/i by ds/i + K di/i, T by the slope's move; tauB and
+/// tauC by their derivatives (`delay::split`: d tauC/dK = -3p/(2r), d tauC/dT = (3 + 3pT/r)/c,
+/// d tauB/dK = 3/(2r), d tauB/dT = (p - 3T/r)/c, r = sqrt(3 (cK - T^2))).
+fn fig7_bound(f7: &delay::Fig7, alpha: &[(f64, C64)], eps: impl Fn(f64) -> f64) -> (f64, f64) {
+    let win: Vec<(f64, C64)> = alpha.iter().filter(|(f, _)| *f >= f7.f_lo && *f <= f7.f_hi).cloned().collect();
+    assert_eq!(win.len(), f7.magnitude.n);
+    let w: Vec<f64> = win.iter().map(|(f, _)| omega(*f)).collect();
+    let w2: Vec<f64> = w.iter().map(|w| w * w).collect();
+    let ea: Vec<f64> = win.iter().map(|(f, a)| (2.0 * eps(*f) + eps(*f).powi(2)) / a.norm_sqr()).collect();
+    let eb: Vec<f64> = win
+        .iter()
+        .map(|(f, a)| {
+            let t = (a.im / a.re).abs();
+            let d = eps(*f).min(1.0).asin();
+            (1.0 + t * t) * d / (1.0 - (1.0 + t) * d)
+        })
+        .collect();
+    let (sa, ia) = ls_weights(&w2);
+    let (sb, _) = ls_weights(&w);
+    let i = 1.0 / (f7.alpha0_line * f7.alpha0_line);
+    let dk = dot_abs(&sa, &ea) / i + f7.k * dot_abs(&ia, &ea) / i;
+    let dt = dot_abs(&sb, &eb);
+    let p = 1.0 + f7.m;
+    let c = 3.0 + p * p;
+    let r = (3.0 * (c * f7.k - f7.t * f7.t)).sqrt();
+    let tc = 3.0 * p / (2.0 * r) * dk + (3.0 + 3.0 * p * f7.t / r) / c * dt;
+    let tb = 3.0 / (2.0 * r) * dk + (p - 3.0 * f7.t / r).abs() / c * dt;
+    (tb, tc)
+}
+
+/// The delay set: the known-answer set's hot points on the delay grid, with the true elements.
+fn delay_points(s: &Set, tr: Option<&synth::PaperTransport>) -> (Vec<DelayPoint>, Vec<Elements>) {
+    let dd = s.delay_data(&delay_grid(), tr).unwrap_or_else(|e| panic!("delay data: {e}"));
+    dd.into_iter().unzip()
+}
+
+/// The delay step on exact inputs: the true outer network, pads and per-bias elements, on the
+/// set's own single-pole transport (tauA = re Cbe). Each figure against its known answer:
+/// tauB = re Cbe and tauC = 0 within the rounding of alpha carried through the lines
+/// (`fig7_bound` with eps the rounding floor), alpha0; tauF of re Cbe = tauF + Cje re (the set's
+/// law, exact) within its rounding; tauec (eq. (20)) against the closed form R21 C_BC within
+/// the rule's dropped terms, (w re Cbe)^2 of R21 at each point of the window through the
+/// intercept's weights; 1/(2 pi fT) against the closed form T within the fT rule's single-pole
+/// bound, 1.26 % (h21 = 1/(1/beta0 + j w T + O(w^2)), and its window keeps the local slope
+/// within 0.5 dB/decade of -20, x^2 >= 39 for a single pole: delay::tests). tauD = 0 at every
+/// current. The paper's transport passes through the peel: alpha of the peel is (A8)'s.
+#[test]
+fn delay_step_on_exact_inputs() {
+    let s = set();
+    let (pts, els) = delay_points(&s, None);
+    let outer = true_outer(&s);
+    let pads = [s.cpbe, s.cpbc, s.cpce];
+    let mut hot: Vec<HotResult> = pts.iter().zip(&els).map(|(p, el)| HotResult { label: p.label.clone(), ic: p.ic, elements: el.clone(), fits: vec![] }).collect();
+    let d = delay::analyse(&pts, &mut hot, &outer, pads, 0.0, omega(300e9)).unwrap();
+    let kappa = pts.iter().flat_map(|p| p.y3.iter().map(cond3)).fold(1.0f64, f64::max);
+    let fl = floor_rel(kappa);
+    println!("\ndelay step on exact inputs (rounding floor {fl:.3e}):\n| bias | tauB - re Cbe (s) | bound | tauC (s) | bound | sigma | tauec/(R21 C_BC) - 1 | bound | 1/(2 pi fT T) - 1 | slope (dB/decade) |\n|---|---|---|---|---|---|---|---|---|---|");
+    let mut checks: Vec<(String, f64, f64)> = Vec::new();
+    let mut hold = |k: String, v: f64, b: f64| checks.push((k, v, b));
+    for ((b, p), el) in d.per_bias.iter().zip(&pts).zip(&els) {
+        let f7 = b.fig7.as_ref().unwrap();
+        let alpha = delay::alpha_points(p, &outer, pads).unwrap();
+        let (tb_b, tc_b) = fig7_bound(f7, &alpha, |_| fl);
+        let tau = el.rej * el.cbe;
+        hold(key(&format!("delay_exact_taub_{}", p.label)), (f7.tau_b - tau).abs(), tb_b);
+        hold(key(&format!("delay_exact_tauc_{}", p.label)), f7.tau_c.abs(), tc_b);
+        assert!((f7.alpha0_line / el.alpha0 - 1.0).abs() <= 1e6 * fl, "alpha0 {}", f7.alpha0_line);
+        assert_eq!(b.tau_d, 0.0, "{}", b.tau_d_rule);
+        let (t_cf, r_cf, cbc) = first_order(el);
+        let te = b.tauec.as_ref().unwrap();
+        let win: Vec<f64> = p.freqs.iter().cloned().filter(|f| *f >= te.f_lo && *f <= te.f_hi).collect();
+        let x: Vec<f64> = win.iter().map(|f| 1.0 / omega(*f).powi(2)).collect();
+        let (_, bi) = ls_weights(&x);
+        let dropped: Vec<f64> = win.iter().map(|f| (omega(*f) * el.rej * el.cbe).powi(2)).collect();
+        let te_bound = dot_abs(&bi, &dropped);
+        let te_rel = te.tauec / (r_cf * cbc) - 1.0;
+        hold(key(&format!("delay_exact_tauec_{}", p.label)), te_rel.abs(), te_bound);
+        let ft = b.ft.as_ref().unwrap();
+        let ft_rel = ft.inv_2pi_ft / t_cf - 1.0;
+        let single_pole = 1.0 - 1.0 / (1.0f64 + 1.0 / 39.0).sqrt();
+        hold(key(&format!("delay_exact_ft_{}", p.label)), (ft.ft * t_cf * 2.0 * std::f64::consts::PI - 1.0).abs(), single_pole);
+        println!("| {} | {:+.3e} | {tb_b:.3e} | {:+.3e} | {tc_b:.3e} | {:.3e} | {te_rel:+.4e} | {te_bound:.4e} | {ft_rel:+.4e} | {:.4} |", p.label, f7.tau_b - tau, f7.tau_c, f7.tau_c_sigma, ft.slope_db_dec);
+    }
+    // tauF: re Cbe = tauF + Cje re exactly; y carries 4 EPS (Cbe = Cje + tauF/re and the
+    // product), the line n EPS more, through the intercept's weights.
+    let l = d.tau_f.as_ref().unwrap();
+    let n = l.ics.len();
+    let xs: Vec<f64> = l.points[..n].iter().map(|p| p.0).collect();
+    let ey: Vec<f64> = l.points[..n].iter().map(|p| (4.0 + n as f64) * EPS * p.1).collect();
+    let (_, bi) = ls_weights(&xs);
+    let tf_bound = dot_abs(&bi, &ey);
+    println!("tauF {:.15e} s against {:e} s (bound {tf_bound:.3e}), slope {:.6e} F against Cje {:e} F over {n} currents", l.intercept, s.tau_f, l.slope, s.cje_hot);
+    hold(key("delay_exact_tauf"), (l.intercept - s.tau_f).abs(), tf_bound);
+    // The paper's transport through the peel: alpha of the peeled T is (A8)'s to the floor.
+    let tr = synth::PaperTransport { tau_b: None, tau_c: 0.05e-12, m: 0.22 };
+    let (pp, pe) = delay_points(&s, Some(&tr));
+    let mut worst: f64 = 0.0;
+    for (p, el) in pp.iter().zip(&pe) {
+        for (f, a) in delay::alpha_points(p, &outer, pads).unwrap() {
+            worst = worst.max((a / tr.alpha(el, f) - 1.0).norm());
+        }
+    }
+    let kp = pp.iter().flat_map(|p| p.y3.iter().map(cond3)).fold(1.0f64, f64::max);
+    println!("alpha of the peel against (A8) with tauC 0.05 ps, m 0.22: worst {worst:.3e} relative (floor {:.3e})", floor_rel(kp));
+    hold(key("delay_exact_paper_alpha"), worst, floor_rel(kp));
+    for (k, v, b) in checks {
+        radiohbt_extract::listed::hold(&k, v, b);
+    }
+}
+
+/// The delay step on the extraction of the known-answer set (its outer network and per-bias
+/// elements as extract_all found them). tauB and tauC carry the peel's alpha errors, which
+/// the cold step's approximations leave in the outer network: each against its known answer
+/// within `fig7_bound` with eps the measured alpha error at each frequency (alpha of the
+/// extracted peel against the set's own transport). tauF carries re's and Cbe's errors:
+/// within the first-order move of the intercept, sum |b_i| |d(re Cbe)_i - slope d(re)_i|, and
+/// the true line's own rounding. Row tauc_causal's figure is printed: the true tauC is 0, so
+/// its sign is the sign of the errors.
+#[test]
+fn delay_step_on_the_extraction() {
+    let s = set();
+    let (_, x, _) = base();
+    let mut x = x.clone();
+    let (pts, els) = delay_points(&s, None);
+    let pads = [x.pads.cpbe, x.pads.cpbc, x.pads.cpce];
+    let d = delay::analyse(&pts, &mut x.hot, &x.outer, pads, 0.0, omega(300e9)).unwrap();
+    println!("\ndelay step on the extraction:\n| bias | worst alpha error | tauB/(re Cbe) - 1 | tauC (s) | bound | sigma | tauC + 3 sigma (s) |\n|---|---|---|---|---|---|---|");
+    for ((b, p), el) in d.per_bias.iter().zip(&pts).zip(&els) {
+        let f7 = b.fig7.as_ref().unwrap();
+        let alpha = delay::alpha_points(p, &x.outer, pads).unwrap();
+        let err: Vec<(f64, f64)> = alpha.iter().map(|(f, a)| (*f, (a / radiohbt_extract::network::alpha(el, *f) - 1.0).norm())).collect();
+        let eps = |f: f64| err.iter().find(|e| e.0 == f).unwrap().1;
+        let (tb_b, tc_b) = fig7_bound(f7, &alpha, eps);
+        let tau = el.rej * el.cbe;
+        let worst = err.iter().filter(|e| e.0 >= f7.f_lo && e.0 <= f7.f_hi).map(|e| e.1).fold(0.0f64, f64::max);
+        println!("| {} | {worst:.3e} | {:+.4e} | {:+.4e} | {tc_b:.3e} | {:.3e} | {:+.4e} |", p.label, f7.tau_b / tau - 1.0, f7.tau_c, f7.tau_c_sigma, f7.tau_c + delay::SIGMAS * f7.tau_c_sigma);
+        hold(&key(&format!("delay_extracted_taub_{}", p.label)), (f7.tau_b - tau).abs(), tb_b);
+        hold(&key(&format!("delay_extracted_tauc_{}", p.label)), f7.tau_c.abs(), tc_b);
+    }
+    println!("row tauc_causal's figure on this set: {:?} s", d.tauc_margin);
+    let l = d.tau_f.as_ref().unwrap();
+    let n = l.ics.len();
+    let xs: Vec<f64> = l.points[..n].iter().map(|p| p.0).collect();
+    let (_, bi) = ls_weights(&xs);
+    let moved: Vec<f64> = (0..n).map(|k| (l.points[k].1 - els[k].rej * els[k].cbe) - s.cje_hot * (l.points[k].0 - els[k].rej)).collect();
+    let ey: Vec<f64> = (0..n).map(|k| (4.0 + n as f64) * EPS * l.points[k].1).collect();
+    let bound = dot_abs(&bi, &moved) + dot_abs(&bi, &ey);
+    println!("tauF {:.6e} s against {:e} s, off by {:.3e} s (first-order bound {bound:.3e} s); two points {:?} s, {:?} %", l.intercept, s.tau_f, l.intercept - s.tau_f, d.tau_f_two_point, d.tau_f_two_point_diff_pct);
+    hold(&key("delay_extracted_tauf"), (l.intercept - s.tau_f).abs(), bound);
+}

@@ -59,7 +59,10 @@ pub const W_TAU_MAX: f64 = 0.3;
 /// The eq. (20) window (finding D19): w re Cbe <= 0.1. The rule reads the low-frequency limit of
 /// Re(Z21) from a line against 1/w^2 (module doc) that drops the terms of relative size
 /// (w re Cbe)^2 (the emitter block's next term, re/(1 + j w re Cbe)), at most 1 % at the
-/// window's top.
+/// window's top, and the transport's own next term, (w tauA)^2 of its first, of the same size
+/// on a quasi-static device (tauA near re Cbe). The known-answer test bounds the rule by the
+/// first alone and lists where the second shows (signoff/pending, miss:known_answer:
+/// delay_exact_tauec_*).
 pub const W_RE_CBE_MAX: f64 = 0.1;
 /// fT's window: the local slope of |h21| in dB against log10 f within SLOPE_TOL_DB of -20
 /// dB/decade, f at least F_BETA_FACTOR fbeta, |h21| at least H21_MIN_DB (finding D19).
