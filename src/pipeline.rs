@@ -347,6 +347,7 @@ pub fn delay_figures(d: &crate::extract::delay::Delays) -> Vec<(String, Option<f
     v.push(("tauf_ps".into(), d.tau_f.as_ref().ok().map(|l| ps(l.intercept))));
     v.push(("cje_line_ff".into(), d.tau_f.as_ref().ok().map(|l| 1e15 * l.slope)));
     v.push(("tauec_intercept_ps".into(), d.tauec_line.as_ref().ok().map(|l| ps(l.intercept))));
+    v.push(("tauec_intercept_eq19_ps".into(), d.tauec_intercept_eq19.map(ps)));
     v.push(("tauf_two_point_diff_pct".into(), d.tau_f_two_point_diff_pct));
     v.push(("ft_vs_crossing_pct".into(), d.ft_vs_crossing.as_ref().and_then(|r| r.as_ref().ok()).map(|s| s.diff_pct)));
     for b in &d.per_bias {

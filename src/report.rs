@@ -298,6 +298,7 @@ fn delay_md(s: &mut String, d: Option<&crate::extract::delay::Delays>) {
     };
     let _ = writeln!(s, "\n{}.", line(&d.tau_f, "re Cbe against re (tauF at the intercept, D18)", "the emitter depletion term"));
     let _ = writeln!(s, "{}.", line(&d.tauec_line, "tauec against re (tauF + (RE + RC) Cbc at the intercept, eq. (19))", "Cje + Cbc"));
+    let _ = writeln!(s, "Eq. (19)'s intercept from the elements, tauF + (RE + RCX + RCI) C_BC: {} ps.", or(d.tauec_intercept_eq19.map(ps)));
     let mut fits: Vec<NamedFit> = Vec::new();
     for r in [&d.tau_f, &d.tauec_line] {
         if let Ok(l) = r {

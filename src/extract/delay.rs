@@ -195,6 +195,9 @@ pub struct Delays {
     pub tau_f: Result<CurrentLine, String>,
     /// tauec against re: intercept tauF + (RE + RC) Cbc by eq. (19).
     pub tauec_line: Result<CurrentLine, String>,
+    /// Eq. (19)'s intercept from the elements: tauF of the re Cbe line plus (RE + RCX + RCI)
+    /// times the mean C_BC over the tauec line's window (s); absent without both lines.
+    pub tauec_intercept_eq19: Option<f64>,
     /// Row tauc_causal: least over the fit currents of tauC + 3 sigma (s); absent when some fit
     /// current has no tauC.
     pub tauc_margin: Option<f64>,
@@ -583,6 +586,14 @@ pub fn analyse(points: &[DelayPoint], hot: &mut [HotResult], outer: &Outer, pads
         Err(e) => Err(format!("tauec against re: a fit current has no tauec ({e})")),
     };
     let tauc_margin = tauc_margin(&per_bias).map_err(|e| step_err(e.to_string()))?.map(|(_, v)| v);
+    let tauec_intercept_eq19 = match (&tau_f, &tauec_line) {
+        (Ok(f), Ok(l)) => {
+            let n = l.ics.len();
+            let c_bc = per_bias[..n].iter().filter_map(|b| b.tauec.as_ref().ok().map(|t| t.c_bc)).sum::<f64>() / n as f64;
+            Some(f.intercept + (outer.re + outer.rcx + outer.rci) * c_bc)
+        }
+        _ => None,
+    };
     let (tau_f_two_point, tau_f_two_point_diff_pct) = match &tau_f {
         Ok(l) => {
             let k = l.ics.len() - 1;
@@ -591,7 +602,7 @@ pub fn analyse(points: &[DelayPoint], hot: &mut [HotResult], outer: &Outer, pads
         }
         Err(_) => (None, None),
     };
-    Ok(Delays { m, w_max, per_bias, tau_f, tauec_line, tauc_margin, tau_f_two_point, tau_f_two_point_diff_pct, ft_vs_crossing: None })
+    Ok(Delays { m, w_max, per_bias, tau_f, tauec_line, tauec_intercept_eq19, tauc_margin, tau_f_two_point, tau_f_two_point_diff_pct, ft_vs_crossing: None })
 }
 
 
