@@ -283,13 +283,12 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
     })))
 }
 
-/// The fit current at which the fT second figure is taken: the lowest. There fT lies furthest
-/// below the frequencies where the base-collector feed-through holds |h21| up (|h21| flattens
-/// near Cbc/(Cbe + Cbc), well below 1 at 20 uA on the shipped configuration, while from some
-/// 0.3 mA up it stays near or above 1 past fT and its crossing of 1 is no fT).
-pub fn ft_second_index(_n: usize) -> usize {
-    0
-}
+/// The fit current at which the fT second figure is taken (index among the rising fit
+/// currents): the lowest. There fT lies furthest below the frequencies where the
+/// base-collector feed-through holds |h21| up: on the shipped configuration |h21| flattens
+/// near 0.47 past fT at 20 uA and near 0.67 at 80 uA, while at 0.5 mA it falls through 1 only
+/// at 660 GHz against an extrapolated fT of 243 GHz, a crossing that is no fT.
+pub const FT_SECOND_INDEX: usize = 0;
 
 /// The delay analysis (extract::delay) on the delay deck's sweeps: each fit current's sweep is
 /// paired with its extracted elements by the configured current (the bench point of the same
@@ -319,7 +318,7 @@ pub fn delay_analysis(cfg: &Config, x: &mut Extraction, bench: &[&Sweep], sweeps
     let pads = [x.pads.cpbe, x.pads.cpbc, x.pads.cpce];
     let w_max = crate::extract::omega(cfg.frequency.stop);
     let mut d = delay::analyse(&points, &mut x.hot, &x.outer, pads, cfg.device.m, w_max)?;
-    let k = ft_second_index(points.len());
+    let k = FT_SECOND_INDEX;
     let p = &points[k];
     let second = match &d.per_bias[k].ft {
         Ok(f) => {
