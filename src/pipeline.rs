@@ -482,6 +482,55 @@ pub fn gain_figures(beta: &[(String, f64, f64, f64)]) -> Result<GainFigures> {
 mod tests {
     use super::*;
 
+    /// A part of the delay analysis that was not measured leaves its figures absent, never 0:
+    /// an h21 with no window of 5 points (fT, 1/(2 pi fT), their difference with tauec, the
+    /// slope), and a fit current without Fig. 7 lines (its tauB, tauC, and row tauc_causal's
+    /// figure over all fit currents).
+    #[test]
+    fn delay_figures_of_a_part_not_measured_are_absent() {
+        use crate::extract::delay::{self, DelayBias, Delays};
+        let freqs = crate::config::log_grid(1e9, 1e12, 20);
+        let alpha: Vec<(f64, crate::twoport::C64)> =
+            freqs.iter().map(|&f| (f, 0.998 / crate::twoport::C64::new(1.0, crate::extract::omega(f) * 0.4e-12))).collect();
+        let f7 = delay::fig7("fit Ic=2e-5 A", &alpha, 0.4e-12, 0.0, 0.998).unwrap();
+        // beta0 8: no fT window (delay::tests).
+        let h: Vec<(f64, crate::twoport::C64)> = freqs.iter().map(|&f| (f, 8.0 / crate::twoport::C64::new(1.0, f / 1e9))).collect();
+        let ft = delay::ft("fit Ic=2e-5 A", &h);
+        assert!(ft.is_err());
+        let b = |label: &str, target: f64, fig7: Result<delay::Fig7, String>| DelayBias {
+            label: label.into(),
+            target,
+            ic: target,
+            f_start: 1e9,
+            fig7,
+            tauec: Err("not measured".into()),
+            ft: ft.clone(),
+            tau_d: 0.0,
+            tau_d_rule: String::new(),
+        };
+        let per_bias = vec![b("fit Ic=2e-5 A", 2e-5, Ok(f7)), b("fit Ic=4e-5 A", 4e-5, Err("no lines".into()))];
+        let tauc_margin = delay::tauc_margin(&per_bias).unwrap().map(|x| x.1);
+        let d = Delays {
+            m: 0.0,
+            w_max: 2e12,
+            per_bias,
+            tau_f: Err("not measured".into()),
+            tauec_line: Err("not measured".into()),
+            tauec_intercept_eq19: None,
+            tauc_margin,
+            tau_f_two_point: None,
+            tau_f_two_point_diff_pct: None,
+            ft_vs_crossing: None,
+        };
+        let v = delay_figures(&d);
+        let get = |n: &str| v.iter().find(|(k, _)| k == n).unwrap_or_else(|| panic!("{n} not among the figures")).1;
+        for n in ["ic20u_ft_ghz", "ic20u_inv_2pi_ft_ps", "ic20u_ft_minus_tauec_ps", "ic20u_rolloff_db_dec", "ic40u_taub_ps", "ic40u_tauc_ps", "tauc_margin_ps", "tauf_ps", "ft_vs_crossing_pct"] {
+            assert_eq!(get(n), None, "{n}");
+        }
+        assert!(get("ic20u_tauc_ps").is_some() && get("ic20u_taub_ps").is_some());
+        assert_eq!(get("ic40u_taud_ps"), Some(0.0));
+    }
+
     #[test]
     fn the_signoff_netlist_must_be_the_configurations() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
