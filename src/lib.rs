@@ -25,3 +25,4 @@ pub mod listed;
 pub mod ef;
 pub mod measure;
 pub mod subckt;
+pub mod vbic;

@@ -67,6 +67,22 @@ enum Cmd {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// The VBIC comparison (plan 8.2; findings, no bounds): runs the configuration (through the
+    /// cache) and writes its outputs, runs `showmod` of its instance, and compares the extracted
+    /// elements less the placed wiring with the card at tnom and at the junction temperature,
+    /// and the bias-point elements with the instance's `show` values; adds the section to
+    /// report.md and prints the figures as `name = value`. Under sign-off it reads
+    /// $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR as `bench` does. Exits non-zero when a
+    /// simulation fails, the card lacks a parameter or a figure is not finite.
+    Vbic {
+        #[arg(long)]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// The build folder outside sign-off: run folders, cache and outputs.
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// Writes the cell netlist (device and placed wiring as a subcircuit c b e s) of a configuration.
     Netlist {
         config: PathBuf,
@@ -120,6 +136,9 @@ fn run_one(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<()> {
         }
     };
     radiohbt_extract::report::write_all(&o, pending)?;
+    // The VBIC comparison's section of report.md (plan 8.2).
+    let v = radiohbt_extract::vbic::run(cfg, ctx, &o.extraction, None)?;
+    radiohbt_extract::report::write_vbic(&o.out_dir, &v)?;
     let missed: Vec<String> = o.checks.iter().filter(|c| !c.passes()).map(|c| format!("{} {:.3}%", c.name, c.worst)).collect();
     eprintln!(
         "{}: written to {}; {} bias points checked, missed: {}",
@@ -240,6 +259,23 @@ fn real_main(cli: Cli) -> Result<()> {
                 }
                 Err(m) => bail!("ef: {m}"),
             }
+        }
+        Cmd::Vbic { config, pending, build } => {
+            let ctx = RunCtx::from_env(&build)?;
+            let cfg = Config::load(&config)?;
+            let keys = radiohbt_extract::validate::pending_keys(&pending)?;
+            let o = match pipeline::run_config(&cfg, &ctx, &keys)? {
+                pipeline::Run::Done(o) => o,
+                pipeline::Run::Stopped { reason, .. } => bail!("vbic: {reason}"),
+            };
+            radiohbt_extract::report::write_all(&o, &keys)?;
+            // TF stands against tauF where the delay analysis gives one (absent on this branch).
+            let v = radiohbt_extract::vbic::run(&cfg, &ctx, &o.extraction, None)?;
+            radiohbt_extract::report::write_vbic(&o.out_dir, &v)?;
+            for (n, x) in radiohbt_extract::vbic::figures(&v)? {
+                println!("{n} = {x:.9e}");
+            }
+            Ok(())
         }
         Cmd::Budget { config, build, pending } => {
             let exe = std::env::current_exe().context("the tool's own executable")?;

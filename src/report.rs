@@ -384,10 +384,153 @@ fn gain_row(name: &str, alpha0: f64, b: f64, instance: f64) -> String {
     format!("| {name} | {alpha0:.6} | {beta} | {instance:.1} |")
 }
 
+// --- The VBIC comparison (plan 8.2): its section of report.md ---------------------------------
+
+/// The heading of the VBIC section; `write_vbic` replaces a section under it.
+pub const VBIC_HEADING: &str = "## VBIC comparison (findings, no bounds)";
+
+/// The VBIC section: the card rows (extracted, wiring, less wiring, card at tnom and at Tj, both
+/// differences), why each element stands against its parameter, the TF row or its absence, per
+/// fit current the card's resistances at that junction temperature and the bias-point elements
+/// against `show`, and the figures.
+pub fn vbic_md(c: &crate::vbic::Comparison) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "{VBIC_HEADING}\n");
+    let _ = writeln!(
+        s,
+        "Model card `{}` of the configuration's instance as ngspice's `showmod` gives it (decks/vbic.sp.tpl, the instance alone at zero bias; 6 significant digits, checked against the bench's 15-digit records of the same parameters): tnom {} deg C; the instance at {} deg C, model dtemp {} K. The card at Tj is VBIC's own temperature law as ngspice 45 evaluates it (src/vbic.rs): tnom to the instance's temperature, then to the junction's, the instance's temperature plus its thermal node: R(T) = R (T/T0)^X with X = xre, xrbx, xrbi, xrcx; a depletion capacitance C (P/P(T))^M through the built-in potential's law (pe with eaie, pc with eaic); CBEO, CBCO and TF unchanged. The kit's card gives `xrb` and `xrc`, which ngspice 45 reads as xrbx and xrcx, so RBI (xrbi = 0) has no temperature law here.\n",
+        c.model, c.tnom_c, c.t_inst_c, c.dtemp_k
+    );
+    let _ = writeln!(s, "| element | card | extracted at | extracted | wiring | less wiring | card at tnom | difference | Tj rise (K) | card at Tj | difference at Tj |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|---|---|");
+    for r in c.rows.iter().chain(c.tf.as_ref().ok()) {
+        let _ = writeln!(
+            s,
+            "| {} | {} | {} | {:.6e} | {} | {:.6e} | {:.6e} | {:+.3}% | {:.3} | {:.6e} | {:+.3}% |",
+            r.element,
+            r.param,
+            r.at,
+            r.extracted,
+            if r.wiring == 0.0 { "none".to_string() } else { format!("{}", r.wiring) },
+            r.device(),
+            r.card,
+            r.diff_pct(),
+            r.tj_rise,
+            r.card_tj,
+            r.diff_tj_pct()
+        );
+    }
+    if let Err(why) = &c.tf {
+        let _ = writeln!(s, "\nTF: absent; {why}.");
+    }
+    let _ = writeln!(s, "\nWhich element stands against which card parameter, and why:\n");
+    for r in c.rows.iter().chain(c.tf.as_ref().ok()) {
+        let _ = writeln!(s, "- {} against {}: {}", r.element, r.param, r.why);
+    }
+    let _ = writeln!(s, "\nPer fit current, the card's resistances at that junction temperature against the one extracted value less wiring (RE, RBX and RCX are bias-independent elements):\n");
+    let find = |k: &str| c.rows.iter().find(|r| r.key == k).map(|r| r.device());
+    let _ = writeln!(s, "| bias | Ic (A) | Tj rise (K) | card re at Tj | RE less wiring | difference | card rbx at Tj | RBX less wiring | difference | card rcx at Tj | RCX less wiring | difference | card rbi at Tj |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let cell = |v: Option<f64>, card: f64| v.map(|d| format!("{d:.4} | {:+.3}%", crate::vbic::pct(d, card))).unwrap_or_else(|| "absent | absent".into());
+    for b in &c.bias {
+        let _ = writeln!(
+            s,
+            "| {} | {:.6e} | {:.3} | {:.4} | {} | {:.4} | {} | {:.4} | {} | {:.4} |",
+            b.name,
+            b.ic,
+            b.tj_rise,
+            b.re_tj,
+            cell(find("re"), b.re_tj),
+            b.rbx_tj,
+            cell(find("rbx"), b.rbx_tj),
+            b.rcx_tj,
+            cell(find("rcx"), b.rcx_tj),
+            b.rbi_tj
+        );
+    }
+    let _ = writeln!(s, "\nPer fit current, the extracted bias-point elements against the instance's `show` values at the bench's operating point: 1/gx (gx = dIrbi/dVrbi = qb/RBI(Tj)) against the hot RBI, cbe (dQbe/dVbei, depletion and diffusion) against Cbe, cbc (dQbc/dVbci) against Cbci, cbep (dQbep/dVbep, the extrinsic base-collector junction) against Cbcx:\n");
+    let _ = writeln!(s, "| bias | RBI | 1/gx | difference | Cbe | cbe | difference | Cbci | cbc | difference | Cbcx | cbep | difference |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    for b in &c.bias {
+        let d = b.show_diffs();
+        let _ = writeln!(
+            s,
+            "| {} | {:.4} | {:.4} | {:+.3}% | {:.6e} | {:.6e} | {:+.3}% | {:.6e} | {:.6e} | {:+.3}% | {:.6e} | {:.6e} | {:+.3}% |",
+            b.name, b.rbi, b.rbi_gx, d[0].1, b.cbe, b.cbe_show, d[1].1, b.cbci, b.cbc_show, d[2].1, b.cbcx, b.cbep_show, d[3].1
+        );
+    }
+    let _ = writeln!(s, "\nFigures (`radiohbt-extract vbic`, sign-off bench `vbic`, goals without bounds):\n");
+    match crate::vbic::figures(c) {
+        Ok(f) => {
+            for (n, v) in f {
+                let _ = writeln!(s, "- {n} = {v:.6e}");
+            }
+        }
+        Err(e) => {
+            let _ = writeln!(s, "- none: {e:#}");
+        }
+    }
+    s
+}
+
+/// Puts the VBIC section into `dir/report.md` (written before by `write_all`): a section under
+/// VBIC_HEADING is replaced, up to the next `## ` heading; otherwise the section is appended. A
+/// missing report.md is an error.
+pub fn write_vbic(dir: &Path, c: &crate::vbic::Comparison) -> Result<()> {
+    let p = dir.join("report.md");
+    let text = std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?;
+    std::fs::write(&p, with_section(&text, &vbic_md(c))).with_context(|| format!("writing {}", p.display()))
+}
+
+/// `text` with `section` (which opens with its own heading line) in place of the section under
+/// that heading, up to the next `## ` heading, or appended after a blank line.
+fn with_section(text: &str, section: &str) -> String {
+    let heading = section.lines().next().unwrap_or_default();
+    let at_line_start = |i: usize| i == 0 || text.as_bytes()[i - 1] == b'\n';
+    let start = text.match_indices(heading).map(|(i, _)| i).find(|&i| at_line_start(i) && text[i..].lines().next() == Some(heading));
+    match start {
+        Some(i) => {
+            let after = i + heading.len();
+            let end = text[after..].find("\n## ").map(|j| after + j + 1).unwrap_or(text.len());
+            let tail = &text[end..];
+            let sep = if tail.is_empty() || section.ends_with("\n\n") { "" } else { "\n" };
+            format!("{}{section}{sep}{tail}", &text[..i])
+        }
+        None => {
+            let sep = if text.is_empty() || text.ends_with("\n\n") {
+                ""
+            } else if text.ends_with('\n') {
+                "\n"
+            } else {
+                "\n\n"
+            };
+            format!("{text}{sep}{section}")
+        }
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::ngspice::{KeptWarning, LogScan, Stepping, SteppingRun};
+
+    #[test]
+    fn the_vbic_section_is_appended_once_and_replaced_in_place() {
+        let sec = format!("{VBIC_HEADING}\n\nfirst\n");
+        let base = "# r\n\n## A\n\na\n";
+        let one = with_section(base, &sec);
+        assert_eq!(one, format!("{base}\n{sec}"));
+        // Again: replaced, not appended twice.
+        let sec2 = format!("{VBIC_HEADING}\n\nsecond\n");
+        let two = with_section(&one, &sec2);
+        assert_eq!(two, format!("{base}\n{sec2}"));
+        // A section in the middle is replaced up to the next heading, which stays.
+        let mid = format!("# r\n\n{VBIC_HEADING}\n\nold\n\n## B\n\nb\n");
+        assert_eq!(with_section(&mid, &sec2), format!("# r\n\n{sec2}\n## B\n\nb\n"));
+        // A heading that only starts with the VBIC heading's text is not it.
+        let other = format!("# r\n\n{VBIC_HEADING} and more\n\nx\n");
+        assert_eq!(with_section(&other, &sec), format!("{other}\n{sec}"));
+    }
 
     #[test]
     fn touchstone_data_pairs_reference_and_rebuilt_by_name_and_frequency() {
