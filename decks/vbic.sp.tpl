@@ -21,9 +21,11 @@ option numdgt=15
 * voltages.
 alter @q.xq.qnpn13g2[off] = 1
 op
-* The instance's temperature (deg C), then the card.
+* The instance's temperature (deg C) and its scale (area and multiplier), then the card.
 let v_temp = @q.xq.qnpn13g2[temp]
-print v_temp > vbic_op.txt
+let v_area = @q.xq.qnpn13g2[area]
+let v_m = @q.xq.qnpn13g2[m]
+print v_temp v_area v_m > vbic_op.txt
 showmod q.xq.qnpn13g2 > showmod.txt
 .endc
 .end

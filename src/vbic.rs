@@ -135,17 +135,25 @@ pub fn parse_showmod(text: &str, file: &str, model: &str) -> Result<Card> {
 }
 
 /// The card read from a run folder of the deck (`showmod.txt`), with the instance's
-/// temperature (deg C, `vbic_op.txt`); the card must hold every [`REQUIRED`] parameter.
+/// temperature (deg C, `vbic_op.txt`); the card must hold every [`REQUIRED`] parameter, and the
+/// instance must take it unscaled (area and multiplier 1: VBIC scales its currents and
+/// capacitances by area times m and divides its resistances by it, and the comparison reads the
+/// card as the instance's own values).
 pub fn read_dir(dir: &Path) -> Result<(Card, f64)> {
     let p = dir.join(SHOWMOD_FILE);
     let text = std::fs::read_to_string(&p).with_context(|| format!("{}: cannot read", p.display()))?;
     let card = parse_showmod(&text, &p.display().to_string(), MODEL)?;
     card.require(&REQUIRED)?;
-    let r = runs::read_records(&dir.join(OP_FILE))?;
-    if r.len() != 1 {
-        bail!("{}: {} records, not the one `v_temp`", dir.join(OP_FILE).display(), r.len());
+    let op = dir.join(OP_FILE);
+    let r = runs::read_records(&op)?;
+    let get = |k: &str| r.get(k).copied().ok_or_else(|| anyhow!("{}: no record `{k}`", op.display()));
+    let (t, area, m) = (get("v_temp")?, get("v_area")?, get("v_m")?);
+    if r.len() != 3 {
+        bail!("{}: {} records, not the three v_temp, v_area, v_m", op.display(), r.len());
     }
-    let t = *r.get("v_temp").ok_or_else(|| anyhow!("{}: no record `v_temp`", dir.join(OP_FILE).display()))?;
+    if area != 1.0 || m != 1.0 {
+        bail!("{}: the instance scales its card by area {area} and multiplier {m}; the comparison takes the card unscaled", op.display());
+    }
     Ok((card, t))
 }
 

@@ -132,11 +132,20 @@ fn a_missing_parameter_fails_by_name() {
     std::fs::write(d.join(vbic::OP_FILE), sample("vbic_op.txt")).unwrap();
     let e = format!("{:#}", vbic::read_dir(&d).unwrap_err());
     assert!(e.contains("no parameter `xre`"), "{e}");
-    // And one without its temperature record.
+    // And one without its temperature record, one with a record more, and an instance that
+    // scales its card (area 2, or a multiplier of 2).
     std::fs::write(d.join(vbic::SHOWMOD_FILE), sample("showmod.txt")).unwrap();
-    std::fs::write(d.join(vbic::OP_FILE), "v_other = 2.7e1\n").unwrap();
-    let e = format!("{:#}", vbic::read_dir(&d).unwrap_err());
-    assert!(e.contains("no record `v_temp`"), "{e}");
+    let op = sample("vbic_op.txt");
+    for (text, want) in [
+        (op.replace("v_temp", "v_other"), "no record `v_temp`"),
+        (format!("{op}v_other = 1\n"), "4 records, not the three"),
+        (op.replace("v_area = 1.000000000000000e+00", "v_area = 2.000000000000000e+00"), "scales its card by area 2 and multiplier 1"),
+        (op.replace("v_m = 1.000000000000000e+00", "v_m = 2.000000000000000e+00"), "scales its card by area 1 and multiplier 2"),
+    ] {
+        std::fs::write(d.join(vbic::OP_FILE), &text).unwrap();
+        let e = format!("{:#}", vbic::read_dir(&d).unwrap_err());
+        assert!(e.contains(want), "want `{want}` in: {e}");
+    }
 }
 
 #[test]
@@ -382,7 +391,7 @@ fn the_deck_renders_for_the_kit_and_under_signoff() {
     let kit = vbic::render(&cfg, &plain(Path::new("/unused"))).unwrap();
     assert!(kit.contains("\n.lib cornerHBT.lib hbt_typ\n") && kit.contains("\n* .include \"none\"\n"), "{kit}");
     assert!(kit.contains("\nxq c b 0 bn npn13G2 Nx=1 le=8.9999999999999996e-7 we=7.0000000000000005e-8\n"), "{kit}");
-    assert!(kit.contains("\nshowmod q.xq.qnpn13g2 > showmod.txt\n") && kit.contains("\nprint v_temp > vbic_op.txt\n"));
+    assert!(kit.contains("\nshowmod q.xq.qnpn13g2 > showmod.txt\n") && kit.contains("\nprint v_temp v_area v_m > vbic_op.txt\n"));
     let ctx = RunCtx { root: "/unused".into(), header: Some("/h/header.spice".into()), netlist: Some("/h/cells.spice".into()) };
     let so = vbic::render(&cfg, &ctx).unwrap();
     assert!(so.contains("\n* .lib cornerHBT.lib hbt_typ\n") && so.contains("\n.include \"/h/header.spice\"\n") && so.contains("\n.include \"/h/cells.spice\"\n"), "{so}");

@@ -7,7 +7,8 @@ outside sign-off, runs it, and derives the others:
 
 - `showmod.txt`: ngspice's `showmod q.xq.qnpn13g2` of the instance (npn13G2, Nx = 1, hbt_typ,
   27 deg C), as the deck writes it.
-- `vbic_op.txt`: the deck's record of the instance's temperature, `v_temp` (deg C).
+- `vbic_op.txt`: the deck's records of the instance's temperature, `v_temp` (deg C), its area
+  `v_area` and multiplier `v_m`.
 - `showmod_garbled.txt`: `showmod.txt` with rbx's value `25.86x7`.
 - `showmod_short.txt`: `showmod.txt` cut inside cje's line, after its name.
 - `showmod_no_xre.txt`: `showmod.txt` without the line of `xre`.
