@@ -596,18 +596,41 @@ pub fn figures(c: &Comparison) -> Result<Vec<(String, f64)>> {
     Ok(v)
 }
 
+/// The bench's zero-bias cold point and its fit-current points, from the bench run (through the
+/// cache: the same deck text, key and expected files as `runs::run_bench`). Only the points'
+/// operating-point records are read, not their AC files: point kk of the bench deck is the cold
+/// point at 0 V, then each reverse cold point, then each fit current in the configuration's
+/// order (`runs::bench_points`, whose labels these are), and `runs::read_op` checks each record
+/// as the bench's own reading does.
+pub fn bench_points(cfg: &Config, ctx: &RunCtx) -> Result<(OpPoint, Vec<OpPoint>)> {
+    runs::check_signoff_corner(cfg, ctx, |k| std::env::var(k).ok().filter(|v| !v.is_empty()))?;
+    let kind = runs::DeckKind::Bench;
+    let first_hot = 1 + cfg.bias.cold_reverse.len();
+    let points = first_hot + cfg.bias.ic.len();
+    let text = runs::render_deck(kind, cfg, ctx)?;
+    let rows = cfg.fit_freqs().len();
+    let expected: Vec<crate::ngspice::Expected> = (0..points).flat_map(|kk| runs::expected_point_files(kk, rows)).collect();
+    let run = crate::ngspice::run_deck(&ctx.root, ctx.header.as_deref(), kind.name(), &text, &expected)
+        .with_context(|| format!("configuration {}: {} deck", cfg.name, kind.name()))?;
+    let ctxt = || format!("configuration {}: bench deck", cfg.name);
+    let cold0 = runs::read_op(&run.dir, 0, cfg, "cold VR=0 V", Some(0.0), None).with_context(ctxt)?;
+    let hot = cfg
+        .bias
+        .ic
+        .iter()
+        .enumerate()
+        .map(|(k, &ic)| runs::read_op(&run.dir, first_hot + k, cfg, &format!("fit Ic={ic:e} A"), None, Some(ic)).with_context(ctxt))
+        .collect::<Result<Vec<_>>>()?;
+    Ok((cold0, hot))
+}
+
 /// The whole comparison for a configuration whose extraction ran: the deck's card, the bench's
-/// points (through the cache) checked against it, then [`compare`].
+/// operating points (through the cache) checked against it, then [`compare`].
 pub fn run(cfg: &Config, ctx: &RunCtx, x: &Extraction, tau_f: Option<&TauF>) -> Result<Comparison> {
     let sm = run_showmod(cfg, ctx)?;
-    let (_, sweeps) = runs::run_bench(cfg, ctx)?;
-    let cold0 = sweeps
-        .iter()
-        .find(|s| s.op.cold_reverse == Some(0.0))
-        .ok_or_else(|| anyhow!("configuration {}: the bench has no zero-bias cold point", cfg.name))?;
-    check_bench_records(&sm.card, &cold0.op.show).with_context(|| format!("configuration {}: showmod against the bench at {}", cfg.name, cold0.op.label))?;
-    let hot: Vec<OpPoint> = sweeps.iter().filter(|s| s.op.cold_reverse.is_none()).map(|s| s.op.clone()).collect();
-    compare(x, &cfg.wiring, &cold0.op, &hot, &sm.card, sm.t_inst_c, tau_f).with_context(|| format!("configuration {}: VBIC comparison", cfg.name))
+    let (cold0, hot) = bench_points(cfg, ctx)?;
+    check_bench_records(&sm.card, &cold0.show).with_context(|| format!("configuration {}: showmod against the bench at {}", cfg.name, cold0.label))?;
+    compare(x, &cfg.wiring, &cold0, &hot, &sm.card, sm.t_inst_c, tau_f).with_context(|| format!("configuration {}: VBIC comparison", cfg.name))
 }
 
 #[cfg(test)]

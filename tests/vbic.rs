@@ -368,9 +368,11 @@ fn the_whole_comparison_on_the_shipped_configuration() {
     assert!(md.contains("TF: absent;") && md.contains("- rbi_gx_worst_diff_pct = "), "{md}");
 
     // A card without xre, a card with CJE at 0, and a bench short of one fit point: refused.
+    // The operating points read from the records alone are the bench's own.
+    let (cold0, hot) = vbic::bench_points(&cfg, &ctx).unwrap();
     let (_, sweeps) = radiohbt_extract::runs::run_bench(&cfg, &ctx).unwrap();
-    let cold0 = sweeps.iter().find(|s| s.op.cold_reverse == Some(0.0)).unwrap().op.clone();
-    let hot: Vec<_> = sweeps.iter().filter(|s| s.op.cold_reverse.is_none()).map(|s| s.op.clone()).collect();
+    assert_eq!(sweeps.iter().find(|s| s.op.cold_reverse == Some(0.0)).unwrap().op, cold0);
+    assert_eq!(sweeps.iter().filter(|s| s.op.cold_reverse.is_none()).map(|s| s.op.clone()).collect::<Vec<_>>(), hot);
     let good = card(&sample("showmod.txt"));
     vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot, &good, 27.0, None).unwrap();
     let e = format!("{:#}", vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot, &card(&sample("showmod_no_xre.txt")), 27.0, None).unwrap_err());
