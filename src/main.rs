@@ -137,7 +137,7 @@ fn run_one(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<()> {
     };
     radiohbt_extract::report::write_all(&o, pending)?;
     // The VBIC comparison's section of report.md (plan 8.2).
-    let v = radiohbt_extract::vbic::run(cfg, ctx, &o.extraction, None)?;
+    let v = radiohbt_extract::vbic::run(cfg, ctx, &o.extraction)?;
     radiohbt_extract::report::write_vbic(&o.out_dir, &v)?;
     let missed: Vec<String> = o.checks.iter().filter(|c| !c.passes()).map(|c| format!("{} {:.3}%", c.name, c.worst)).collect();
     eprintln!(
@@ -269,8 +269,7 @@ fn real_main(cli: Cli) -> Result<()> {
                 pipeline::Run::Stopped { reason, .. } => bail!("vbic: {reason}"),
             };
             radiohbt_extract::report::write_all(&o, &keys)?;
-            // TF stands against tauF where the delay analysis gives one (absent on this branch).
-            let v = radiohbt_extract::vbic::run(&cfg, &ctx, &o.extraction, None)?;
+            let v = radiohbt_extract::vbic::run(&cfg, &ctx, &o.extraction)?;
             radiohbt_extract::report::write_vbic(&o.out_dir, &v)?;
             for (n, x) in radiohbt_extract::vbic::figures(&v)? {
                 println!("{n} = {x:.9e}");

@@ -11,7 +11,7 @@
 //!   hot RBI, cbe against Cbe, cbc against Cbci, cbep against Cbcx.
 //!
 //! Which extracted element stands against which card parameter, and why, is stated per row
-//! ([`CardRow::why`]). TF stands against tauF from the delay analysis; where that is not given the
+//! ([`CardRow::why`]). TF stands against tauF from the delay analysis; where that gives none the
 //! row is absent, with its reason.
 
 use crate::config::{Config, Wiring};
@@ -353,8 +353,38 @@ pub struct TauF {
     pub tj_rise: f64,
 }
 
-/// Why the TF row is absent where no tauF is given.
-pub const TF_ABSENT: &str = "no tauF: the delay analysis (issue 9, Delays) is not built on this branch, so TF stands against nothing";
+/// tauF from the extraction's delay analysis, the intercept of re Cbe against re, with the mean
+/// junction rise of the line's fit currents (matched to the bench's points by their measured
+/// Ic, which the line carries); or why there is none (the analysis did not run, or gave no
+/// line). A line current with no bench point is an error.
+pub fn tau_f_of(x: &Extraction, hot: &[OpPoint]) -> Result<std::result::Result<TauF, String>> {
+    let Some(d) = &x.delays else {
+        return Ok(Err("the delay analysis did not run, so TF stands against nothing".into()));
+    };
+    let l = match &d.tau_f {
+        Ok(l) => l,
+        Err(e) => return Ok(Err(format!("the delay analysis gives no tauF ({e}), so TF stands against nothing"))),
+    };
+    if l.ics.is_empty() {
+        bail!("tauF's line holds no fit current");
+    }
+    let rises: Vec<f64> = l
+        .ics
+        .iter()
+        .map(|ic| hot.iter().find(|o| o.ic == *ic).map(|o| o.tj_rise).ok_or_else(|| anyhow!("tauF's line: no bench operating point at {ic:e} A")))
+        .collect::<Result<_>>()?;
+    let mean = rises.iter().sum::<f64>() / rises.len() as f64;
+    let at = format!(
+        "re Cbe against re (delay analysis), {} fit currents {:.4e} A to {:.4e} A (junction rise {:.3} K to {:.3} K, mean {:.3} K)",
+        l.ics.len(),
+        l.ics[0],
+        l.ics[l.ics.len() - 1],
+        rises.iter().cloned().fold(f64::INFINITY, f64::min),
+        rises.iter().cloned().fold(f64::NEG_INFINITY, f64::max),
+        mean
+    );
+    Ok(Ok(TauF { value: l.intercept, at, tj_rise: mean }))
+}
 
 /// One fit current: the card's resistances at its junction temperature, and the extracted
 /// bias-point elements against the instance's `show` values there.
@@ -427,8 +457,9 @@ const WHY_TF: &str = "tauF, the intercept of re Cbe against re (the delay analys
 
 /// The comparison on one configuration's extraction. `wiring` is the configuration's placed
 /// wiring; `cold0` the bench's zero-bias cold point; `hot` the bench's fit-current points (each
-/// matched to the extraction's by label); `card` and `t_inst_c` from the deck. Every value is
-/// checked finite and every card value nonzero, by name.
+/// matched to the extraction's by label); `card` and `t_inst_c` from the deck; `tau_f` the TF
+/// row's tauF or why it is absent. Every value is checked finite and every card value nonzero,
+/// by name.
 pub fn compare(
     x: &Extraction,
     wiring: &Wiring,
@@ -436,7 +467,7 @@ pub fn compare(
     hot: &[OpPoint],
     card: &Card,
     t_inst_c: f64,
-    tau_f: Option<&TauF>,
+    tau_f: std::result::Result<&TauF, String>,
 ) -> Result<Comparison> {
     card.require(&REQUIRED)?;
     if cold0.cold_reverse != Some(0.0) {
@@ -499,8 +530,8 @@ pub fn compare(
         row("cbco", "Cbco", "cbco", &cold_at, c.cbco, 0.0, cold_rise, WHY_CBCO)?,
     ];
     let tf = match tau_f {
-        Some(tf) => Ok(row("tf", "tauF", "tf", &tf.at, tf.value, 0.0, tf.tj_rise, WHY_TF)?),
-        None => Err(TF_ABSENT.to_string()),
+        Ok(tf) => Ok(row("tf", "tauF", "tf", &tf.at, tf.value, 0.0, tf.tj_rise, WHY_TF)?),
+        Err(why) => Err(why),
     };
     let mut bias = Vec::with_capacity(x.hot.len());
     for h in &by_ic {
@@ -626,11 +657,13 @@ pub fn bench_points(cfg: &Config, ctx: &RunCtx) -> Result<(OpPoint, Vec<OpPoint>
 
 /// The whole comparison for a configuration whose extraction ran: the deck's card, the bench's
 /// operating points (through the cache) checked against it, then [`compare`].
-pub fn run(cfg: &Config, ctx: &RunCtx, x: &Extraction, tau_f: Option<&TauF>) -> Result<Comparison> {
+pub fn run(cfg: &Config, ctx: &RunCtx, x: &Extraction) -> Result<Comparison> {
     let sm = run_showmod(cfg, ctx)?;
     let (cold0, hot) = bench_points(cfg, ctx)?;
     check_bench_records(&sm.card, &cold0.show).with_context(|| format!("configuration {}: showmod against the bench at {}", cfg.name, cold0.label))?;
-    compare(x, &cfg.wiring, &cold0, &hot, &sm.card, sm.t_inst_c, tau_f).with_context(|| format!("configuration {}: VBIC comparison", cfg.name))
+    let tau_f = tau_f_of(x, &hot).with_context(|| format!("configuration {}: VBIC comparison", cfg.name))?;
+    compare(x, &cfg.wiring, &cold0, &hot, &sm.card, sm.t_inst_c, tau_f.as_ref().map_err(|e| e.clone()))
+        .with_context(|| format!("configuration {}: VBIC comparison", cfg.name))
 }
 
 #[cfg(test)]

@@ -292,7 +292,7 @@ fn the_worst_show_difference_is_the_greatest_magnitude_in_both_orders() {
     let a = bias_row("ic=2e-5", 63.0, 70.0);
     let b = bias_row("ic=2.5e-3", 33.6, 30.0);
     for set in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
-        let f = vbic::figures(&small_comparison(set, Err(vbic::TF_ABSENT.into()))).unwrap();
+        let f = vbic::figures(&small_comparison(set, Err("no tauF".into()))).unwrap();
         let v = f.iter().find(|(n, _)| n == "rbi_gx_worst_diff_pct").unwrap().1;
         assert!((v - 12.0).abs() < 1e-9, "{v}");
         // RE's two figures, no TF figure.
@@ -302,7 +302,7 @@ fn the_worst_show_difference_is_the_greatest_magnitude_in_both_orders() {
     // The sign flipped: -12 % is the worst.
     let b2 = bias_row("ic=2.5e-3", 26.4, 30.0);
     for set in [vec![a.clone(), b2.clone()], vec![b2.clone(), a.clone()]] {
-        let f = vbic::figures(&small_comparison(set, Err(vbic::TF_ABSENT.into()))).unwrap();
+        let f = vbic::figures(&small_comparison(set, Err("no tauF".into()))).unwrap();
         let v = f.iter().find(|(n, _)| n == "rbi_gx_worst_diff_pct").unwrap().1;
         assert!((v + 12.0).abs() < 1e-9, "{v}");
     }
@@ -322,15 +322,16 @@ fn the_whole_comparison_on_the_shipped_configuration() {
         pipeline::Run::Done(o) => o,
         pipeline::Run::Stopped { reason, .. } => panic!("{reason}"),
     };
-    let c = vbic::run(&cfg, &ctx, &o.extraction, None).unwrap();
+    let c = vbic::run(&cfg, &ctx, &o.extraction).unwrap();
     let f = vbic::figures(&c).unwrap();
     for (n, v) in &f {
         println!("{n} = {v:.6e}");
         assert!(v.is_finite(), "{n} = {v}");
     }
-    // One pair of figures per card row (TF absent), then the four worst show differences.
+    // One pair of figures per card row, TF's last (the delay analysis gives tauF on the shipped
+    // configuration), then the four worst show differences.
     let mut want: Vec<String> = Vec::new();
-    for k in ["re", "rbx", "rbi", "rbx_rbi", "rcx", "cje", "cbeo", "cje_cbeo", "cjc", "cjep", "cjc_cjep", "cbco"] {
+    for k in ["re", "rbx", "rbi", "rbx_rbi", "rcx", "cje", "cbeo", "cje_cbeo", "cjc", "cjep", "cjc_cjep", "cbco", "tf"] {
         want.push(format!("{k}_diff_pct"));
         want.push(format!("{k}_tj_diff_pct"));
     }
@@ -338,8 +339,11 @@ fn the_whole_comparison_on_the_shipped_configuration() {
         want.push(format!("{k}_worst_diff_pct"));
     }
     assert_eq!(f.iter().map(|(n, _)| n.clone()).collect::<Vec<_>>(), want);
-    assert_eq!(c.tf, Err(vbic::TF_ABSENT.to_string()));
     assert_eq!(c.bias.len(), cfg.bias.ic.len());
+    // TF's row is the delay analysis's tauF against the card's tf, which has no law.
+    let line = o.extraction.delays.as_ref().unwrap().tau_f.as_ref().unwrap();
+    let tf = c.tf.as_ref().unwrap();
+    assert_eq!((tf.extracted, tf.wiring, tf.card, tf.card_tj), (line.intercept, 0.0, 2.08e-13, 2.08e-13));
     // Each row's wiring is the configuration's where the element holds it.
     let row = |k: &str| c.rows.iter().find(|r| r.key == k).unwrap();
     assert_eq!((row("re").wiring, row("rbx").wiring, row("rcx").wiring, row("rbi").wiring), (cfg.wiring.re, cfg.wiring.rb, cfg.wiring.rc, 0.0));
@@ -347,14 +351,28 @@ fn the_whole_comparison_on_the_shipped_configuration() {
     let top = c.bias.last().unwrap();
     assert!(top.tj_rise > 10.0 && top.re_tj < row("re").card, "{top:?}");
 
-    // The TF row where a tauF is given (a value made up for the path: 2.0e-13 s against the
-    // card's 2.08e-13 s, -3.846 %).
+    // tauF from an extraction without the delay analysis, and with a line that failed: the TF
+    // row is absent with the reason; with a line whose current the bench lacks, an error.
+    let (cold0, hot) = vbic::bench_points(&cfg, &ctx).unwrap();
+    let mut x = o.extraction.clone();
+    x.delays = None;
+    assert!(vbic::tau_f_of(&x, &hot).unwrap().unwrap_err().contains("did not run"));
+    let mut x = o.extraction.clone();
+    x.delays.as_mut().unwrap().tau_f = Err("no window".into());
+    let why = vbic::tau_f_of(&x, &hot).unwrap().unwrap_err();
+    assert!(why.contains("gives no tauF (no window)"), "{why}");
+    let none = vbic::compare(&x, &cfg.wiring, &cold0, &hot, &card(&sample("showmod.txt")), 27.0, Err(why.clone())).unwrap();
+    assert_eq!(none.tf, Err(why));
+    assert!(!vbic::figures(&none).unwrap().iter().any(|(n, _)| n.starts_with("tf_")));
+    let mut x = o.extraction.clone();
+    x.delays.as_mut().unwrap().tau_f.as_mut().unwrap().ics[0] *= 1.5;
+    let e = format!("{:#}", vbic::tau_f_of(&x, &hot).unwrap_err());
+    assert!(e.contains("tauF's line: no bench operating point at"), "{e}");
+    // A tauF made up for the path: 2.0e-13 s against the card's 2.08e-13 s, -3.846 %.
     let tau = TauF { value: 2.0e-13, at: "made-up tauF".into(), tj_rise: 3.0 };
-    let c2 = vbic::run(&cfg, &ctx, &o.extraction, Some(&tau)).unwrap();
+    let c2 = vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot, &card(&sample("showmod.txt")), 27.0, Ok(&tau)).unwrap();
     let tf = c2.tf.as_ref().unwrap();
     assert!((tf.diff_pct() - 100.0 * (2.0e-13 - 2.08e-13) / 2.08e-13).abs() < 1e-9 && tf.diff_tj_pct() == tf.diff_pct(), "{tf:?}");
-    let f2 = vbic::figures(&c2).unwrap();
-    assert!(f2.iter().any(|(n, _)| n == "tf_diff_pct") && f2.iter().any(|(n, _)| n == "tf_tj_diff_pct"));
 
     // The section in report.md, once, however often it is written.
     radiohbt_extract::report::write_all(&o, &[]).unwrap();
@@ -365,25 +383,24 @@ fn the_whole_comparison_on_the_shipped_configuration() {
     for r in &c.rows {
         assert!(md.contains(&format!("| {} | {} |", r.element, r.param)), "{}", r.element);
     }
-    assert!(md.contains("TF: absent;") && md.contains("- rbi_gx_worst_diff_pct = "), "{md}");
+    assert!(md.contains("| tauF | tf |") && md.contains("- tf_diff_pct = ") && md.contains("- rbi_gx_worst_diff_pct = "), "{md}");
 
     // A card without xre, a card with CJE at 0, and a bench short of one fit point: refused.
     // The operating points read from the records alone are the bench's own.
-    let (cold0, hot) = vbic::bench_points(&cfg, &ctx).unwrap();
     let (_, sweeps) = radiohbt_extract::runs::run_bench(&cfg, &ctx).unwrap();
     assert_eq!(sweeps.iter().find(|s| s.op.cold_reverse == Some(0.0)).unwrap().op, cold0);
     assert_eq!(sweeps.iter().filter(|s| s.op.cold_reverse.is_none()).map(|s| s.op.clone()).collect::<Vec<_>>(), hot);
     let good = card(&sample("showmod.txt"));
-    vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot, &good, 27.0, None).unwrap();
-    let e = format!("{:#}", vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot, &card(&sample("showmod_no_xre.txt")), 27.0, None).unwrap_err());
+    vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot, &good, 27.0, Err(String::new())).unwrap();
+    let e = format!("{:#}", vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot, &card(&sample("showmod_no_xre.txt")), 27.0, Err(String::new())).unwrap_err());
     assert!(e.contains("no parameter `xre`"), "{e}");
     let mut zero = good.clone();
     zero.values.insert("cje".into(), 0.0);
-    let e = format!("{:#}", vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot, &zero, 27.0, None).unwrap_err());
+    let e = format!("{:#}", vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot, &zero, 27.0, Err(String::new())).unwrap_err());
     assert!(e.contains("Cbe (cold) against cje") && e.contains("value is 0"), "{e}");
-    let e = format!("{:#}", vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot[1..], &good, 27.0, None).unwrap_err());
+    let e = format!("{:#}", vbic::compare(&o.extraction, &cfg.wiring, &cold0, &hot[1..], &good, 27.0, Err(String::new())).unwrap_err());
     assert!(e.contains("9 bench fit points against 10 extracted"), "{e}");
-    let e = format!("{:#}", vbic::compare(&o.extraction, &cfg.wiring, &hot[0], &hot, &good, 27.0, None).unwrap_err());
+    let e = format!("{:#}", vbic::compare(&o.extraction, &cfg.wiring, &hot[0], &hot, &good, 27.0, Err(String::new())).unwrap_err());
     assert!(e.contains("not the zero-bias cold point"), "{e}");
 }
 
