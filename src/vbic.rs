@@ -25,7 +25,8 @@ use std::path::Path;
 /// The deck template and its kind (run folder and cache).
 pub const TEMPLATE: &str = "vbic.sp.tpl";
 pub const KIND: &str = "vbic";
-/// What the deck writes: showmod's text, and the instance's temperature as a record.
+/// What the deck writes: showmod's text, and the instance's temperature, area and multiplier as
+/// records.
 pub const SHOWMOD_FILE: &str = "showmod.txt";
 pub const OP_FILE: &str = "vbic_op.txt";
 /// The model of the instance `q.xq.qnpn13g2`, as showmod names it.
@@ -37,9 +38,9 @@ const DECK_VARS: [&str; 9] = ["hbt", "temp", "kit_on", "signoff_on", "header", "
 
 /// The card parameters the comparison and the temperature law read; a card without one of them
 /// is refused by name.
-pub const REQUIRED: [&str; 23] = [
-    "tnom", "dtemp", "re", "rbx", "rbi", "rcx", "cje", "pe", "me", "cbeo", "cjc", "cjep", "pc", "mc", "cbco", "tf", "td",
-    "xre", "xrbx", "xrbi", "xrcx", "eaie", "eaic",
+pub const REQUIRED: [&str; 22] = [
+    "tnom", "dtemp", "re", "rbx", "rbi", "rcx", "cje", "pe", "me", "cbeo", "cjc", "cjep", "pc", "mc", "cbco", "tf", "xre",
+    "xrbx", "xrbi", "xrcx", "eaie", "eaic",
 ];
 
 /// showmod prints a value with 6 significant digits (C's %g): the printed mantissa m (1 <= m <
