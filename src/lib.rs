@@ -26,3 +26,4 @@ pub mod listed;
 pub mod ef;
 pub mod measure;
 pub mod subckt;
+pub mod vbic;
