@@ -19,7 +19,9 @@ written bias point (`bench_*.s2p`, the reference deck; `rebuilt_*.s2p`, the extr
 `misses.txt` (each bias point that missed, with its measured worst error, the Z entry that gives
 it, the bound and its pending-list key). It also writes the library `npn13g2_nx1_typ_typ.lib` with its short report
 `npn13g2_nx1_typ_typ.md` (below), and `report.md` holds the library's playback and the emitter
-follower's table (docs/method.md sections 11 and 12).
+follower's table (docs/method.md sections 11 and 12), the delays of the paper's Section IV per fit
+current, the VBIC comparison, and SVG plots of every line, of rebuilt against reference Z and of the
+unseen-point errors per entry, linked from it.
 
 ## For integrators: the written library
 
@@ -81,6 +83,7 @@ fresh run folder; results are cached by content under `build/cache/`.
     radiohbt-extract netlist CONFIG --name CELL -o FILE        # the cell netlist (device and wiring)
     radiohbt-extract bench --config CONFIG                     # sign-off's bench: prints name = value
     radiohbt-extract ef --config CONFIG                        # the emitter follower with an RC line: full VBIC against the written section
+    radiohbt-extract vbic --config CONFIG                      # extracted elements less the wiring against the instance's card (showmod, show)
     radiohbt-extract budget CONFIG [--build DIR]               # plan 14's budgets measured on one configuration
     radiohbt-extract synth --seed S --draws N [-j N]           # synthetic networks drawn and extracted: a score, never a gate
 
