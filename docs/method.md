@@ -1067,3 +1067,37 @@ device's output resistance, near 1/gm = 325 Ohm, carries 66 % of it. An estimate
 resistances, not run: a line that set most of the delay at 80 uA needs R above about twice the
 device's 350 Ohm, and the same line would leave the device well under 30 % at 1.2 mA (output
 resistance near 50 Ohm), so the two lines are sized for the high current.
+
+## 14. The extracted elements against the instance's card (plan 8.2; findings, no bounds)
+
+`radiohbt-extract vbic --config CONFIG` (src/vbic.rs, decks/vbic.sp.tpl; also a section of every
+`run`'s report.md, and goals without bounds under sign-off's bench `vbic`): each extracted element,
+less the placed wiring where the element holds it, against the value ngspice reports for the
+instance, `showmod` for the card (checked against the bench's 15-digit records of the same
+parameters) and `show` for bias-point values. Resistances are also taken at the junction temperature
+by VBIC's own law as ngspice 45 applies it (`vbictemp.c`; the kit's `xrb` and `xrc` are aliases of
+xrbx and xrcx, so RBI has no temperature law here; CBEO, CBCO and TF have none). From the shipped
+configuration (RE and tauF at the mean junction rise of their lines' currents, 4.13 K):
+
+| element / card | extracted | less wiring | card at tnom | difference | card at Tj | difference at Tj |
+|---|---|---|---|---|---|---|
+| RE / re | 29.308 Ohm | 28.308 Ohm | 28.52 Ohm | -0.743 % | 28.357 Ohm | -0.171 % |
+| RBX / rbx (cold) | 35.880 Ohm | 31.880 Ohm | 25.864 Ohm | +23.263 % | same | |
+| RBI / rbi (cold; qb = 1) | 77.305 Ohm | 77.305 Ohm | 82.107 Ohm | -5.849 % | same | |
+| RBX + RBI | 113.185 Ohm | 109.185 Ohm | 107.971 Ohm | +1.125 % | same | |
+| RCX / rcx | 55.394 Ohm | 52.394 Ohm | 52 Ohm | +0.757 % | same | |
+| Cbe (cold, 0 V) / cje | 2.17859 fF | | 2.17872 fF | -0.006 % | | |
+| Cbeo / cbeo | 0.20718 fF | | 0.20705 fF | +0.062 % | | |
+| Cbci / cjc | 0.34697 fF | | 0.3825 fF | -9.288 % | | |
+| Cbcx / cjep | 0.92527 fF | | 0.89 fF | +3.963 % | | |
+| Cbci + Cbcx / cjc + cjep | 1.27224 fF | | 1.2725 fF | -0.020 % | | |
+| Cbco / cbco | 0.59026 fF | | 0.59 fF | +0.044 % | | |
+| tauF / tf | 0.21431 ps | | 0.208 ps | +3.033 % | no law | |
+
+The sums hold where the splits do not: RBX + RBI within 1.1 % while RBX reads 23 % high and RBI 6 %
+low (the cold step's division between them), Cbci + Cbcx within 0.02 % while each is 4 % to 9 % off
+(the split follows the drawn area ratio 0.375, not the card's cjc/(cjc + cjep) = 0.30). Per fit
+current (20 uA to 2.5 mA, junction rise 0.28 K to 40.7 K): hot RBI against the instance's 1/gx -9.7 %
+to -12.1 %; Cbe against show's cbe -0.19 % at 20 uA to +21.2 % at 2.5 mA (the diffusion charge's
+partition that the T network does not hold); RE less wiring against the card at each Tj -0.70 % to
++4.71 %.
