@@ -1096,7 +1096,7 @@ configuration (RE and tauF at the mean junction rise of their lines' currents, 4
 
 The sums hold where the splits do not: RBX + RBI within 1.1 % while RBX reads 23 % high and RBI 6 %
 low (the cold step's division between them), Cbci + Cbcx within 0.02 % while each is 4 % to 9 % off
-(the split follows the drawn area ratio 0.375, not the card's cjc/(cjc + cjep) = 0.30). Per fit
+(the split follows the drawn area ratio, Cbci/Cbcx = 0.375, not the card's cjc/cjep = 0.43). Per fit
 current (20 uA to 2.5 mA, junction rise 0.28 K to 40.7 K): hot RBI against the instance's 1/gx -9.7 %
 to -12.1 %; Cbe against show's cbe -0.19 % at 20 uA to +21.2 % at 2.5 mA (the diffusion charge's
 partition that the T network does not hold); RE less wiring against the card at each Tj -0.70 % to
