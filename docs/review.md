@@ -110,3 +110,17 @@ that closes the issue; docs/method.md sections 6, 11 and 12.
 | S1 (D10) | alpha0 near 1 magnifies printing error; the writer was not built. | `src/subckt.rs`: `<config>_<corner>.lib`, one section per written bias, 17 significant digits; `read_lib` parses it back strictly; row `playback` (signoff/radiohbt.toml, max 1 ppm): ngspice on the written file against `network::y3` fed the values read back; `tests/subckt.rs` (a value changed in the file, nodes of two elements exchanged, a missing section, header fields, the examples current, the README deck run) | playback worst 2.49e-8 ppm over ten sections, nine entries, 31 points. alpha0's 10th digit moves it 2.28e-3 ppm, its 7th 2.28 ppm (S = 22.8 at 10 GHz): the issue's 10th-digit case is a listed miss, `miss:playback_10th_digit` |
 | S2 (second review) | The substrate port, which a cell ties to ground while the emitter moves, was gated by nothing. | z_unseen takes Z13, Z23, Z31, Z32, Z33 of the three-port beside the bn-grounded two-port's four (`validate::tests`, the report's unseen table and misses.txt name the entry) | shipped: no point misses; z_unseen 2.655 % (Z32 at 2.5 mA; 1.769 % on the four old entries); port-3 worst per bias 0.69 % (Z13, 20 uA) to 2.655 % (Z32, 2.5 mA); Z33 0.042 % to 0.335 %. Robustness: robust_02, 05, 07, 10 now miss (mostly Z31, rising to the top of the band; robust_10 also Z33), robust_06 and robust_12 miss at more points; rows on the pending list |
 | S3 (D17) | The follower proof could sit outside the proven band, the line could hide the device, bn sat at another voltage. | `decks/ef.sp.tpl`, `src/ef.rs`, `radiohbt-extract ef`; rows `ef_delay`, `ef_bandwidth` (bench `ef`); fault `written_re_scaled` (`tests/faults/written_re_scaled.patch`); `tests/ef.rs`, `tests/measure.rs` | four cases (80 uA and 1.2 mA, two lines): delay errors 0.0006 ps to 0.0154 ps (bound 2 ps), bandwidth errors 0.126 % to 0.398 %; device share 38.5 % to 78.7 %; -3 dB 13.9 GHz to 114 GHz, inside 10 GHz to 281.8 GHz; halving 0.004 % to 0.149 % (bound 1 %); emitter within 2.7 uV of 0 V. Fault: ef_bandwidth 16.02 % (caught); ef_delay margin 1.813 ps (not caught by the delay row). Second figures: a 10-section RC ladder's delay 28.141774 ps against its closed form 28.141773 ps; one RC section's -3 dB 1.591438 GHz against 1/(2 pi R C) 1.591549 GHz |
+
+## The paper's delays and fT, the VBIC comparison, and the report's plots (issue 9)
+
+Figures from `radiohbt-extract run configs/npn13g2_nx1_typ.toml` (report.md, sections on delays,
+VBIC and plots) and `signoff run signoff/radiohbt.toml` on this machine at the commit that closes
+the stop; docs/method.md sections 13 and 14.
+
+| id | finding | test or run | what it showed |
+|---|---|---|---|
+| D18 | Eq. (20) with Cbci + Cbcx alone reads tauec about 31 % low; re·Cbe against 1/Ic carries the high-injection knee. | `src/extract/delay.rs`: eq. (20) with Cbci + Cbcx + Cbco at the hot VCB; tauF from re·Cbe against re; eq. (20) proven on the exact network (`known_answer` delay tests: the first-order h21 and Re(Z21) against closed forms, 2e-16) | tauF 0.2143 ps (7 currents, 20 uA to 0.8 mA; the card's tf 0.208 ps, +3.0 %); tauec 6.4865 ps at 20 uA to 0.4171 ps at 2.5 mA against 1/(2 pi fT) 6.5407 to 0.4546 ps (difference 0.028 ps to 0.054 ps). Eq. (20) reads Re(Z21) against 1/w^2: against w^2 the junction conductance (16 nS to 330 nS) held it low up to about 1.5 GHz (0.15 ps against 1.96 ps at 80 uA). On exact inputs eq. (20) exceeds its emitter-block bound at the four lowest synthetic currents by up to 15 % (the transport's own (w tauA)^2 term was not in the bound): listed misses `miss:known_answer:delay_exact_tauec_*` |
+| D19 | The delay lines need frequencies below the fit grid at low current. | the delay deck `decks/delay.sp.tpl` (`runs::run_delay`): per fit current 100 MHz to 1 THz, free and frozen twin, the sweep starting where that bias's thermal share over the nine entries passes 0.5 %; fT's window by slope within 0.5 dB/decade of -20, f >= 5 f_beta, abs(h21) >= 10 dB | f_start 100 MHz at 20 uA to 3.98 GHz at 2.5 mA (equal to the thermal twin's at 2.5 mA); roll-off slopes -19.935 to -19.798 dB/decade. Second figure: fT extrapolated 24.33 GHz against the unity crossing of abs(h21) with the pads off, 26.85 GHz (-9.4 %), at the lowest fit current; from about 0.5 mA up the base-collector feed-through holds abs(h21) near 1 past fT, so no crossing stands there |
+| D20 | tauC >= 0 sits on the true value; a tiny tauC would write a line that stalls a transient; tau_d was not interpolated. | row `tauc_causal` (least tauC + 3 sigma, min 0); tauD a column of the 1/Ic table (`validate::tests`, every corner different, off the grid in both axes, last interval); tauD = 0 where abs(tauC) < 3 sigma or w_max tauD < 1 mrad | tauC -0.0119 ps at 20 uA to -0.0071 ps at 2.5 mA, sigma 5e-5 to 6e-5 ps: the row fails at -0.01168 ps and stands on the pending list as `radiohbt:spec:tauc_causal` (section 13 of docs/method.md). tauD = 0 at every fit current |
+| V1 | The VBIC comparison was not built. | `radiohbt-extract vbic`, bench `vbic` with goals without bounds; `tests/vbic.rs` (showmod reader on committed samples and garbled input, the temperature law against ngspice at 67 °C) | the sums hold where the splits do not: RBX + RBI +1.1 % (RBX +23 %, RBI -5.8 %), Cbci + Cbcx -0.02 % (Cbci -9.3 %, Cbcx +4.0 %); RE less wiring -0.17 % at Tj; Cbe at 0 V -0.006 %; Cbeo +0.06 %, Cbco +0.04 %; tauF +3.0 % |
+| V2 | The report had no plots or error histograms. | `src/plot.rs` (plotters, SVG only); `tests/plot.rs` (well-formed SVG, one named series per data set, histogram counts, empty or non-finite sets refused by name) | the shipped run writes the lines, rebuilt against reference Z per entry at three currents, and nine histograms of 467 points each (worst Z32 2.655 %) |
