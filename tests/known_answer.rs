@@ -1325,3 +1325,82 @@ fn delay_step_on_the_extraction() {
     println!("tauF {:.6e} s against {:e} s, off by {:.3e} s (first-order bound {bound:.3e} s); two points {:?} s, {:?} %", l.intercept, s.tau_f, l.intercept - s.tau_f, d.tau_f_two_point, d.tau_f_two_point_diff_pct);
     hold(&key("delay_extracted_tauf"), (l.intercept - s.tau_f).abs(), bound);
 }
+
+/// tauC against one error at a time in the outer network that the peel takes off (docs/method.md,
+/// section 13.6): the known-answer set's single-pole transport (true tauC = 0) on the delay grid,
+/// peeled with the true outer network but for one element moved by the amount that the shipped
+/// configuration's extraction stands off the instance's card (section 3.3: RBX +6.0 Ohm, RCI
+/// +39.7 Ohm, RBP +0.55 Ohm, RCX +0.4 Ohm, RE -0.2 Ohm, Cbcx at the hot VCB +0.033 fF), and by
+/// +10 % of each element. Printed: tauC at the lowest and highest current.
+///
+/// Checked: (1) the true outer network gives tauC within its rounding bound (`fig7_bound`).
+/// (2) RCI off by dR: with Rbci open, zbc = 1/(j w Cbci) and alpha of the peel is
+/// alpha zbc/(zbc - dR) = alpha/(1 - j x), x = w d, d = Cbci dR, exactly. So the magnitude line
+/// reads K + d^2 (1/|1 - jx|^2 = 1/(1 + x^2)) and the phase line T - d + (cubic terms of
+/// atan x). With m = 0, split(K + d^2, T - d) on K = T^2 = tau^2 gives
+/// tauC = -d - d^2/(3 tau) + O(d^3/tau^2) (expansion of sqrt(9 tau^2 + 6 tau d + 9 d^2)). Bound
+/// on |tauC + d|: d^2/(3 tau) (that term; the O(d^3) rest is below it by d/tau < 0.01 here);
+/// the cubic term of atan x, whose least-squares slope against w over a window [w_lo, w_hi] lies
+/// between its derivatives at the ends, at most d (w_hi d)^2; the magnitude line's dropped w^4
+/// term tau^2 d^2 w^4, whose slope against w^2 is at most 2 w_hi^2 tau^2 d^2, moving K by that
+/// and tauC by 1/(2 tau) of it (d tauC/dK = -3p/(2r), r = 3 tau): tau d^2 w_hi^2; and the
+/// rounding bound of (1).
+#[test]
+fn tauc_against_outer_errors() {
+    let s = set();
+    let (pts, els) = delay_points(&s, None);
+    let outer = true_outer(&s);
+    let pads = [s.cpbe, s.cpbc, s.cpce];
+    let fit = |o: &Outer, p: &DelayPoint, el: &Elements| {
+        let a = delay::alpha_points(p, o, pads).unwrap();
+        let f = delay::fig7(&p.label, &a, el.tau_a, 0.0, el.alpha0).unwrap();
+        (f, a)
+    };
+    let tauc = |o: &Outer| -> Vec<f64> { pts.iter().zip(&els).map(|(p, el)| fit(o, p, el).0.tau_c).collect() };
+    let kappa = pts.iter().flat_map(|p| p.y3.iter().map(cond3)).fold(1.0f64, f64::max);
+    let fl = floor_rel(kappa);
+    let mut checks: Vec<(String, f64, f64)> = Vec::new();
+    let d_r = 39.7;
+    let mut o_r = outer.clone();
+    o_r.rci += d_r;
+    println!("\nRCI off by {d_r} Ohm: tauC against -Cbci dR\n| bias | tauC, true outer (s) | bound | tauC (fs) | -Cbci dR (fs) | difference (fs) | bound (fs) |\n|---|---|---|---|---|---|---|");
+    for (p, el) in pts.iter().zip(&els) {
+        let (f0, a0) = fit(&outer, p, el);
+        let (_, b0) = fig7_bound(&f0, &a0, |_| fl);
+        checks.push((key(&format!("tauc_true_outer_{}", p.label)), f0.tau_c.abs(), b0));
+        let (f1, a1) = fit(&o_r, p, el);
+        let (_, b1) = fig7_bound(&f1, &a1, |_| fl);
+        let d = el.cbci * d_r;
+        let tau = el.rej * el.cbe;
+        let w_hi = omega(f1.f_hi);
+        let bound = d * d / (3.0 * tau) + d * (w_hi * d).powi(2) + tau * d * d * w_hi * w_hi + b1;
+        println!("| {} | {:+.3e} | {b0:.3e} | {:+.5} | {:+.5} | {:+.5} | {:.5} |", p.label, f0.tau_c, 1e15 * f1.tau_c, -1e15 * d, 1e15 * (f1.tau_c + d), 1e15 * bound);
+        checks.push((key(&format!("tauc_rci_error_{}", p.label)), (f1.tau_c + d).abs(), bound));
+    }
+    type Move = (&'static str, fn(&mut Outer, f64), f64, f64);
+    let moves: [Move; 8] = [
+        ("Cbcx", |o, d| o.cbcx += d, 0.033e-15, 0.1 * outer.cbcx),
+        ("RBX", |o, d| o.rbx += d, 6.0, 0.1 * outer.rbx),
+        ("RCI", |o, d| o.rci += d, 39.7, 0.1 * outer.rci),
+        ("RBP", |o, d| o.rbp += d, 0.55, 0.1 * outer.rbp),
+        ("RCX", |o, d| o.rcx += d, 0.4, 0.1 * outer.rcx),
+        ("RE", |o, d| o.re += d, -0.2, 0.1 * outer.re),
+        ("Cbco", |o, d| o.cbco += d, 0.0, 0.1 * outer.cbco),
+        ("Cbeo", |o, d| o.cbeo += d, 0.0, 0.1 * outer.cbeo),
+    ];
+    let n = pts.len() - 1;
+    println!("\ntauC against outer errors (true tauC 0), at {} and {}:", pts[0].label, pts[n].label);
+    println!("| element | move as on ngspice | tauC lowest (fs) | tauC highest (fs) | move +10 % | tauC lowest (fs) | tauC highest (fs) |\n|---|---|---|---|---|---|---|");
+    for (name, f, d_ng, d10) in moves {
+        let mut o1 = outer.clone();
+        f(&mut o1, d_ng);
+        let a = tauc(&o1);
+        let mut o2 = outer.clone();
+        f(&mut o2, d10);
+        let b = tauc(&o2);
+        println!("| {name} | {d_ng:.4e} | {:+.4} | {:+.4} | {d10:.4e} | {:+.4} | {:+.4} |", 1e15 * a[0], 1e15 * a[n], 1e15 * b[0], 1e15 * b[n]);
+    }
+    for (k, v, b) in checks {
+        hold(&k, v, b);
+    }
+}

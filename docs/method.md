@@ -1067,3 +1067,127 @@ device's output resistance, near 1/gm = 325 Ohm, carries 66 % of it. An estimate
 resistances, not run: a line that set most of the delay at 80 uA needs R above about twice the
 device's 350 Ohm, and the same line would leave the device well under 30 % at 1.2 mA (output
 resistance near 50 Ohm), so the two lines are sized for the high current.
+
+## 13. Delays, Section IV (plan steps 5 and 6, findings D18 to D20)
+
+Code: `src/extract/delay.rs`. Every figure below comes from `radiohbt-extract run
+configs/npn13g2_nx1_typ.toml` (report.md, section "Delays") or from the test named beside it.
+
+### 13.1 The two Fig. 7 lines
+
+With the appendix form (A8), `alpha = alpha0 exp(-j m w tauB)/(1 + j w tauB) sin(w tauC)/(w tauC)
+exp(-j w tauC)`: `1/|alpha|^2 = (1/alpha0^2)(1 + K w^2) + O(w^4)`, `K = tauB^2 + tauC^2/3` (eq. (15),
+1/sinc^2 x = 1 + x^2/3 + ...), and `Im(alpha)/Re(alpha) = -w T + O(w^3)`, `T = (1 + m) tauB + tauC`
+(eqs. (16), (17)). The magnitude line's intercept gives alpha0 and slope/intercept gives K; the
+phase line's slope gives -T. With p = 1 + m, c = 3 + p^2 the two give `c tauB^2 - 2pT tauB + T^2 -
+3K = 0`: `tauB = (pT + sqrt(D))/c`, `tauC = (3T - p sqrt(D))/c`, `D = 3(cK - T^2)` (D <= 0 fails by
+name). Window w tauA <= 0.3 (tauA the hot step's): the dropped terms are at most 0.4 (w tau)^2 of
+the kept ones on the magnitude line and (w T)^2/3 on the phase line, 3.6 % and 3 % at the top.
+On a single pole (tauC = 0, m = 0) K = T^2 and the split returns tauB = T, tauC = 0 exactly; to
+first order in small errors dT and dK, `tauC = dT - dK/(2 tau)`, the phase's extra delay less the
+magnitude's.
+
+### 13.2 tauC's sigma
+
+sigma from the lines' own standard errors: var(K) by first-order propagation of slope and
+intercept with their covariance (s^2 = SSR/(n - 2)), var(T) the phase slope's; the lines are
+fitted apart, so `sigma^2 = (dtauC/dK)^2 var K + (dtauC/dT)^2 var T`, `dtauC/dK = -3p/(2r)`,
+`dtauC/dT = (3 + 3pT/r)/c`, r = sqrt(D). Row tauc_causal: least over the fit currents of tauC +
+3 sigma, at 0 or above.
+
+### 13.3 Eq. (20), the tauF line and fT's window
+
+Eq. (20): with the collector open, Z21 = ... - alpha/(G + j w C_BC); to first order
+Re(Z21) = R21 - alpha0 G/(w C_BC)^2, so Re(Z21) against 1/w^2 gives R21 at the intercept and
+tauec = R21 C_BC with C_BC = Cbci + Cbcx + Cbco at the hot VCB (D18). Window w re Cbe <= 0.1 (D19):
+the emitter block's next term is (w re Cbe)^2, at most 1 % at the top. On the exact network
+(`eq20_on_the_exact_network`) T of h21 and R21 match their closed forms, and T - R21 C_BC is the
+closed form's (the collector resistances' share that the paper leaves out). tauF: re Cbe against
+re over the fit currents (intercept tauF, slope the emitter depletion term; not against 1/Ic,
+whose high-injection knee enters the intercept, D18), window by the local slope changing by at
+most 2 % a step. fT: |h21| in dB against log10 f where the local slope is within 0.5 dB/decade of
+-20, f >= 5 fbeta and |h21| >= 10 dB; fT where the -20 dB/decade line through the window meets
+0 dB; for a single pole the window keeps (f/fbeta)^2 >= 39, so 1/(2 pi fT) is within 1.26 % of T.
+
+### 13.4 tauC on the shipped configuration
+
+tauC runs from -0.01185 ps at 20 uA to -0.00713 ps at 2.5 mA with sigma 5e-5 ps to 6e-5 ps;
+row tauc_causal's figure is -0.01168 ps (radiohbt:spec:tauc_causal stays on signoff/pending).
+The card's transport is single-pole (td = 0), so the true tauC is 0.
+
+### 13.5 The exact network
+
+`delay_step_on_exact_inputs` (cargo test --release --locked --test known_answer delay_step --
+--nocapture): on the known-answer set with the true outer network, tauC is within 6e-27 s of 0 at
+every current (rounding). With the outer network that `extract_all` finds on the same exact data,
+tauC is -0.034 fs to -0.027 fs (sigma 1e-4 fs), within the bound the measured alpha error gives:
+the method returns 0 on the section-3 network; the -12 fs on ngspice data are 350 times that.
+
+### 13.6 Which outer error moves tauC
+
+`tauc_against_outer_errors` (same command, filter tauc_against) peels the known-answer set's
+exact data with the true outer network but for one element, moved by what the shipped extraction
+stands off the instance (section 3.3) and by +10 %. tauC in fs at 20 uA and 2.5 mA:
+
+| element | move as on ngspice | tauC | tauC | +10 % move | tauC | tauC |
+|---|---|---|---|---|---|---|
+| Cbcx | +0.033 fF | +1.57 | +1.52 | +0.087 fF | +4.14 | +3.97 |
+| RBX | +6.0 Ohm | -0.08 | -1.00 | +3.3 Ohm | -0.04 | -0.55 |
+| RCI | +39.7 Ohm | -13.70 | -13.81 | +4.5 Ohm | -1.55 | -1.55 |
+| RBP | +0.55 Ohm | -0.005 | -0.07 | +1.9 Ohm | -0.02 | -0.23 |
+| RCX | +0.4 Ohm | -0.51 | -0.58 | +6.0 Ohm | -7.70 | -8.75 |
+| RE | -0.2 Ohm | 0.00 | 0.00 | +2.7 Ohm | 0.00 | 0.00 |
+
+Only RCI's error reaches the size seen on ngspice, and with its shape (flat over current). Why:
+after the peel Zi22 - Zi21 = RCI + zbc; a peel RCI off by dR leaves zbc - dR in alpha's
+denominator, alpha/(1 - j w Cbci dR) with Rbci open: a phase lead of Cbci dR and no first-order
+change of |alpha|, which 13.1 turns into tauC = -Cbci dR. On the known-answer set the measured
+tauC is 5 % to 7 % beyond -Cbci dR (-13.70 fs against -12.93 fs at 20 uA), past the derived
+second-order bound: listed as miss:known_answer:tauc_rci_error_* on signoff/pending (the
+derivation misses a first-order term; not resolved).
+
+### 13.7 The card's differences, one at a time (ngspice)
+
+Each run loads the kit's sg13g2_hbt_mod.lib with one line changed by sed, through a sign-off
+header (the hbt_typ `.param` lines, the changed card, `.temp 27`), into the whole pipeline:
+
+    SIGNOFF_HEADER=$d/header.sp SIGNOFF_NETLIST=signoff/npn13g2_nx1_typ.cell.sp \
+    SIGNOFF_DIR=$d/run SIGNOFF_TEMP=27 SIGNOFF_HBT=typ PDK=ihp-sg13g2 \
+      target/release/radiohbt-extract bench --config configs/npn13g2_nx1_typ.toml
+
+| card change | difference it removes | tauc_margin_ps |
+|---|---|---|
+| none | (the kit's card through the header) | -0.011685 |
+| vef = 0, ver = 0 | Early effect (transport controlled by Vbci) | -0.011570 |
+| avc1 = 0 | avalanche current (Ibc controlled by Vbei) | -0.011684 |
+| qco = 0, gamm = 0 | quasi-saturation (Kull epi charge and RCI's Vbci terms) | -0.011685 |
+| xtf = 0, qtf = 0 | tf's bias dependence (Qbe controlled by Vbci) | -0.011685 |
+| rth = 0 | self-heating | -0.011421 |
+| cjc, cjep split to the geometry's 0.375 (total kept) | the Cbci/Cbcx split | -0.018757 |
+| cbeo = cbco = 0 | Cbeo, Cbco | run refused (second pad method) |
+| cjcp = 0 | substrate branch | run refused |
+
+No dynamic difference of VBIC from the section-3 network moves tauC by more than 3 %; RBI in
+VBIC is lumped (RBI/qb), so its distributed nature is not in the data. Moving the card's split to
+the geometry's ratio leaves the extracted Cbcx as it was and moves the cold resistances (RCI 91.3
+to 99.2 Ohm, RBX 35.9 to 32.7 Ohm), and tauC follows RCI (-0.0188 ps). The cold step's RCI is 91.3
+Ohm against the instance's rci 51.6 Ohm (section 3.3); at zero bias VBIC's RCI is linear (GAMM
+2.25e-14 leaves Kbci = 1 to 1e-14), so the 40 Ohm are not quasi-saturation but what the cold
+closure puts into RCI. With the peel's RCI set to the card's 51.6 Ohm in the delay analysis alone
+(a local run, not committed), tauC is +0.0016 ps at 20 uA to +0.0067 ps at 2.5 mA, sigma 1e-5 ps
+to 3e-5 ps (the lines' residuals fall fivefold: alpha is closer to a single pole); 60 Ohm gives
+a margin of -0.0012 ps, 45 Ohm +0.0039 ps. The positive rest rising with current is consistent
+with a small-signal RCI that grows with Ic (Tj and the Kull term), -Cbci dR giving about +5 Ohm
+at 20 uA and +19 Ohm at 2.5 mA over 51.6.
+
+Cause: the cold step's RCI, carried unchanged into the hot peel, stands some 40 Ohm above the
+collector resistance that the intrinsic T sees; tauC = -Cbci dRCI (-12.7 fs predicted at 20 uA,
+-11.9 fs measured). The earlier finding that tauC follows Cbcx is this: Cbcx moves the cold
+resistances and RCI with them.
+
+A fix tried and not kept: RCI per bias from Re(Zi22 - Zi21) against 1/w^2 over the Fig. 7 window
+(the rule the paper uses for RBI on Re(Z11 - Z12)) gave 194 Ohm at 20 uA to 144 Ohm at 2.5 mA and
+tauC -0.047 ps to -0.026 ps: Re(zbc) on ngspice data is not the 1/w^2 term of an open Rbci, so the
+intercept is not RCI. No principled rule for RCI at the hot points was found within this part;
+a rule for RCI belongs to the cold and hot steps (src/extract/cold.rs, hot.rs), and the row stays
+pending.
