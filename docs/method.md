@@ -196,10 +196,14 @@ step corrects, and the area ratio for Cbci/Cbcx. Here:
   RCI from Re Z22. A resistance that comes out at zero or below is refused by name.
 
 Result: RBX 35.9 Ohm, RBI(cold) 77.3 Ohm, RCX 55.4 Ohm, RCI 91.3 Ohm, RBP 22.5 Ohm. Against the
-instance plus wiring: rbx + 4 = 29.9, rbi 82.1, rcx + 3 = 55.0, rci 51.6, rbp 22.0 Ohm. RCI carries
-VBIC's quasi-saturation, whose small-signal resistance is not the card's rci: in a planning
-prototype with every other element at the instance's values, the rebuilt Z was closest to the
-reference for RCI near 80 Ohm, not 51.6.
+instance plus wiring: rbx + 4 = 29.9, rbi 82.1, rcx + 3 = 55.0, rci 51.6, rbp 22.0 Ohm. RCI reads
+about 40 Ohm above the card's rci. This is not VBIC's quasi-saturation: the same card with qco = gamm
+= 0 gives the same cold RCI and the same tauC (section 13), and at zero bias gamm = 2.25e-14 leaves
+the epi term at 1 to 1e-14. The 40 Ohm come from the cold closure of these relations; the hot peel
+carries them, and the delay lines return tauC = -Cbci dRCI from them (section 13), which fails row
+tauc_causal. (A planning prototype with every other element at the instance's values found the
+rebuilt Z closest to the reference for RCI near 80 Ohm, not 51.6; no rule that reads RCI nearer the
+card was found.)
 
 ### 3.4 Inductances (Fig. 3)
 
@@ -239,7 +243,7 @@ the outer errors leave in the same admittance (on the known-answer set an error 
 alone leaves a flat 1.3e-10 S); the transport time from the slope of Im(1/alpha) against w (single
 pole, `1/alpha = (1 + jw tauA)/alpha0`). The paper's Fig. 7 line, 1/|alpha|^2 against w^2, is kept
 in the report. On the shipped configuration the mean of Re(1/zbc) (0.7 µS to 3.7 µS, mostly the w^2
-term of RCI's quasi-saturation) gave Rbci 0.28 MOhm to 1.4 MOhm; the intercept is 0.04 µS to 0.33
+term dR w^2 Cbci^2 that the peel's RCI error leaves, section 13) gave Rbci 0.28 MOhm to 1.4 MOhm; the intercept is 0.04 µS to 0.33
 µS, below the Im(1/zbc) line's residual (0.04 µS to 0.75 µS) at nine fit currents and within three
 standard errors of itself at the tenth (20 µA): Rbci open at every fit current.
 
