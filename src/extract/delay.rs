@@ -70,6 +70,18 @@ pub const SLOPE_DB: f64 = -20.0;
 pub const SLOPE_TOL_DB: f64 = 0.5;
 pub const F_BETA_FACTOR: f64 = 5.0;
 pub const H21_MIN_DB: f64 = 10.0;
+/// The names of the delay analysis's lines, each its own plot in the report: none is the name
+/// of another step's fit (the hot step's Fig. 7 line over the fit grid is
+/// "1/|alpha|^2 against w^2 (Fig. 7)"; these are on the delay sweep).
+pub const FIG7_MAGNITUDE: &str = "1/|alpha|^2 against w^2 (Fig. 7, delay sweep)";
+pub const FIG7_PHASE: &str = "Im(alpha)/Re(alpha) against w (Fig. 7, delay sweep)";
+pub const TAUEC_RE_Z21: &str = "Re(Z21) against 1/w^2 (Fig. 8, eq. (20), delay sweep)";
+pub const FT_H21: &str = "|h21| in dB against log10 f (fT, delay sweep)";
+pub const TAU_F_LINE: &str = "re Cbe against re (tauF)";
+pub const TAUEC_LINE: &str = "tauec against re (eq. (19))";
+/// Every name above, in the order the report draws them.
+pub const LINE_NAMES: [&str; 6] = [FIG7_MAGNITUDE, FIG7_PHASE, TAUEC_RE_Z21, FT_H21, TAU_F_LINE, TAUEC_LINE];
+
 /// Row tauc_causal: tauC + SIGMAS sigma at or above 0 (finding D20).
 pub const SIGMAS: f64 = 3.0;
 /// tauD is written only where w_max tauD reaches this phase (rad) at the band's top.
@@ -92,7 +104,8 @@ pub struct DelayPoint {
 /// The two Fig. 7 lines at one bias and what they give.
 #[derive(Debug, Clone, Serialize)]
 pub struct Fig7 {
-    /// 1/|alpha|^2 against w^2 and Im(alpha)/Re(alpha) against w.
+    /// 1/|alpha|^2 against w^2 and Im(alpha)/Re(alpha) against w, each with every point from
+    /// the thermal start (the window's marked), for the plots.
     pub magnitude: NamedFit,
     pub phase: NamedFit,
     /// alpha0 from the magnitude line's intercept, the DC-gain alpha0 the network carries
@@ -121,6 +134,7 @@ pub struct Fig7 {
 #[derive(Debug, Clone, Serialize)]
 pub struct Tauec {
     /// Re(Z21) against 1/w^2 over the window; its intercept is the low-frequency Re(Z21), R21.
+    /// Its plot data hold every point from the thermal start, the window's marked.
     pub line: NamedFit,
     pub re_z21: f64,
     /// The junction conductance that the line's slope gives, G = -slope C_BC^2/alpha0 (S).
@@ -135,7 +149,8 @@ pub struct Tauec {
 /// fT by extrapolation at one bias.
 #[derive(Debug, Clone, Serialize)]
 pub struct Ft {
-    /// |h21| in dB against log10 f over the window; its slope is the measured roll-off.
+    /// |h21| in dB against log10 f over the window; its slope is the measured roll-off. Its plot
+    /// data hold every point from the thermal start, the window's marked.
     pub line: NamedFit,
     pub slope_db_dec: f64,
     pub slope_std_err: f64,
@@ -172,7 +187,8 @@ impl DelayBias {
     }
 }
 
-/// A line over the fit currents (re Cbe or tauec against re) with its window.
+/// A line over the fit currents (re Cbe or tauec against re) with its window; its plot data
+/// hold every fit current, the window's marked.
 #[derive(Debug, Clone, Serialize)]
 pub struct CurrentLine {
     pub line: NamedFit,
@@ -314,6 +330,15 @@ pub fn fig7(label: &str, alpha: &[(f64, C64)], tau_ref: f64, m: f64, alpha0_dc: 
     let win = format!("{f_lo:.4e} Hz to {f_hi:.4e} Hz (w tauA <= {W_TAU_MAX})");
     let la = crate::fit::fit_line(&w2, &ia2).map_err(|e| format!("{label}: 1/|alpha|^2 against w^2: {e}"))?;
     let lb = crate::fit::fit_line(&w, &ph).map_err(|e| format!("{label}: Im(alpha)/Re(alpha) against w: {e}"))?;
+    // Every point from the thermal start for the plots, the window's marked.
+    let w_all: Vec<f64> = alpha.iter().map(|(f, _)| omega(*f)).collect();
+    let w2_all: Vec<f64> = w_all.iter().map(|w| w * w).collect();
+    let ia2_all: Vec<f64> = alpha.iter().map(|(_, a)| 1.0 / a.norm_sqr()).collect();
+    let ph_all: Vec<f64> = alpha.iter().map(|(_, a)| a.im / a.re).collect();
+    let mut in_win = vec![false; alpha.len()];
+    for &i in &idx {
+        in_win[i] = true;
+    }
     if !(la.intercept > 0.0) {
         return Err(format!("{label}: 1/|alpha|^2 against w^2: intercept {:.6e} is not above 0", la.intercept));
     }
@@ -328,9 +353,12 @@ pub fn fig7(label: &str, alpha: &[(f64, C64)], tau_ref: f64, m: f64, alpha0_dc: 
     let (tau_b, tau_c, tau_c_sigma) = split(k, t, m, k_sigma, t_sigma).map_err(|e| format!("{label}: {e}"))?;
     let alpha0_line = 1.0 / i.sqrt();
     let ka = k.max(0.0).sqrt();
+    let plot_err = |e: ExtractError| format!("{label}: {e}");
+    let magnitude = NamedFit::new(FIG7_MAGNITUDE, "w^2 (rad^2/s^2)", "1/|alpha|^2", win.clone(), &la, "values").with_data(STEP, &w2_all, &ia2_all, &in_win).map_err(plot_err)?;
+    let phase = NamedFit::new(FIG7_PHASE, "w (rad/s)", "Im(alpha)/Re(alpha)", win, &lb, "range").with_data(STEP, &w_all, &ph_all, &in_win).map_err(plot_err)?;
     Ok(Fig7 {
-        magnitude: NamedFit::new("1/|alpha|^2 against w^2 (Fig. 7)", "w^2 (rad^2/s^2)", "1/|alpha|^2", win.clone(), &la, "values"),
-        phase: NamedFit::new("Im(alpha)/Re(alpha) against w (Fig. 7)", "w (rad/s)", "Im(alpha)/Re(alpha)", win, &lb, "range"),
+        magnitude,
+        phase,
         alpha0_line,
         alpha0_dc,
         alpha0_ratio: alpha0_line / alpha0_dc,
@@ -369,13 +397,19 @@ pub fn tau_d_rule(f: &Fig7, w_max: f64) -> (f64, Option<f64>, String) {
 /// w re Cbe <= W_RE_CBE_MAX from the thermal start; its intercept times c_bc.
 pub fn tauec(p: &DelayPoint, pads: [f64; 3], rej: f64, cbe: f64, c_bc: f64, alpha0: f64) -> Result<Result<Tauec, String>, ExtractError> {
     let label = p.label.as_str();
+    // Every point from the thermal start (for the plot), the window's marked.
+    let (mut x_all, mut y_all, mut in_win) = (Vec::new(), Vec::new(), Vec::new());
     let mut x = Vec::new();
     let mut y = Vec::new();
     let mut f = Vec::new();
     for i in from_start(p)? {
         let w = omega(p.freqs[i]);
-        if w * rej * cbe <= W_RE_CBE_MAX {
-            let z = alg(STEP, z2_bn_open(&deembedded(p, i, pads)))?;
+        let z = alg(STEP, z2_bn_open(&deembedded(p, i, pads)))?;
+        let inside = w * rej * cbe <= W_RE_CBE_MAX;
+        x_all.push(1.0 / (w * w));
+        y_all.push(z[(1, 0)].re);
+        in_win.push(inside);
+        if inside {
             x.push(1.0 / (w * w));
             y.push(z[(1, 0)].re);
             f.push(p.freqs[i]);
@@ -392,7 +426,7 @@ pub fn tauec(p: &DelayPoint, pads: [f64; 3], rej: f64, cbe: f64, c_bc: f64, alph
     let (f_lo, f_hi) = (f[0], f[f.len() - 1]);
     let win = format!("{f_lo:.4e} Hz to {f_hi:.4e} Hz (w re Cbe <= {W_RE_CBE_MAX})");
     Ok(Ok(Tauec {
-        line: NamedFit::new("Re(Z21) against 1/w^2 (Fig. 8, eq. (20))", "1/w^2 (s^2/rad^2)", "Re(Z21) (Ohm)", win, &l, "values"),
+        line: NamedFit::new(TAUEC_RE_Z21, "1/w^2 (s^2/rad^2)", "Re(Z21) (Ohm)", win, &l, "values").with_data(STEP, &x_all, &y_all, &in_win)?,
         re_z21: l.intercept,
         g_bc: -l.slope * c_bc * c_bc / alpha0,
         c_bc,
@@ -471,7 +505,9 @@ pub fn ft(label: &str, h21: &[(f64, C64)]) -> Result<Ft, String> {
     let (f_lo, f_hi) = (h21[a].0, h21[b - 1].0);
     let win = format!("{f_lo:.4e} Hz to {f_hi:.4e} Hz (slope within {SLOPE_TOL_DB} dB/decade of -20, f >= {F_BETA_FACTOR} fbeta, |h21| >= {H21_MIN_DB} dB)");
     Ok(Ft {
-        line: NamedFit::new("|h21| in dB against log10 f (fT)", "log10(f/Hz)", "|h21| (dB)", win, &l, "range"),
+        line: NamedFit::new(FT_H21, "log10(f/Hz)", "|h21| (dB)", win, &l, "range")
+            .with_data(STEP, &lf, &db, &(0..n).map(|i| (a..b).contains(&i)).collect::<Vec<bool>>())
+            .map_err(|e| format!("{label}: {e}"))?,
         slope_db_dec: l.slope,
         slope_std_err: l.slope_std_err,
         f_beta,
@@ -516,8 +552,9 @@ pub fn current_line(name: &str, y_label: &str, ics: &[f64], re: &[f64], y: &[f64
     let n = step_window(re, y, name)?;
     let l = crate::fit::fit_line(&re[..n], &y[..n]).map_err(|e| format!("{name}: {e}"))?;
     let win = format!("{:.4e} A to {:.4e} A", ics[0], ics[n - 1]);
+    let in_win: Vec<bool> = (0..re.len()).map(|k| k < n).collect();
     Ok(CurrentLine {
-        line: NamedFit::new(name, "re (Ohm)", y_label, win, &l, "values"),
+        line: NamedFit::new(name, "re (Ohm)", y_label, win, &l, "values").with_data(STEP, re, y, &in_win).map_err(|e| e.to_string())?,
         intercept: l.intercept,
         slope: l.slope,
         ics: ics[..n].to_vec(),
@@ -580,9 +617,9 @@ pub fn analyse(points: &[DelayPoint], hot: &mut [HotResult], outer: &Outer, pads
     let ics: Vec<f64> = hot.iter().map(|h| h.ic).collect();
     let re: Vec<f64> = hot.iter().map(|h| h.elements.rej).collect();
     let rc: Vec<f64> = hot.iter().map(|h| h.elements.rej * h.elements.cbe).collect();
-    let tau_f = current_line("re Cbe against re (tauF)", "re Cbe (s)", &ics, &re, &rc);
+    let tau_f = current_line(TAU_F_LINE, "re Cbe (s)", &ics, &re, &rc);
     let tauec_line = match per_bias.iter().map(|b| b.tauec.as_ref().map(|t| t.tauec).map_err(|e| e.clone())).collect::<Result<Vec<f64>, String>>() {
-        Ok(y) => current_line("tauec against re (eq. (19))", "tauec (s)", &ics, &re, &y),
+        Ok(y) => current_line(TAUEC_LINE, "tauec (s)", &ics, &re, &y),
         Err(e) => Err(format!("tauec against re: a fit current has no tauec ({e})")),
     };
     let tauc_margin = tauc_margin(&per_bias).map_err(|e| step_err(e.to_string()))?.map(|(_, v)| v);
