@@ -1,7 +1,7 @@
 //! SVG plots of the report (plan section 10), drawn with plotters' SVG backend: the paper's
 //! lines with their data, fit and window ([`line_svg`], over any set of [`NamedFit`]s); Z
-//! against frequency in magnitude and phase ([`z_svg`]); an error histogram with its bound
-//! marked ([`histogram_svg`]).
+//! against frequency in magnitude and phase ([`z_svg`]); |h21| against frequency with fT by
+//! extrapolation ([`h21_svg`]); an error histogram with its bound marked ([`histogram_svg`]).
 //!
 //! Every data set is one group `<g class="series" data-series="NAME">` holding a `<title>` of
 //! its name, its points, its line and its legend entry; axes, captions and the marks of no data
@@ -195,6 +195,29 @@ fn legend(root: &Area, i: usize, label: &str) -> Result<(), String> {
     Ok(())
 }
 
+/// A data set of a line plot against the plot's first: not empty, the same axis labels, its
+/// fit figures and every point finite, as many points in the window as the fit's n.
+fn check_fit(title: &str, label: &str, f: &NamedFit, first: &NamedFit) -> Result<(), PlotError> {
+    let data = |msg: String| PlotError::Data { plot: title.into(), set: label.into(), msg };
+    if f.points.is_empty() {
+        return Err(PlotError::Empty { plot: title.into(), set: label.into() });
+    }
+    if f.x_label != first.x_label || f.y_label != first.y_label {
+        return Err(data(format!("axes `{}` against `{}` differ from the first set's `{}` against `{}`", f.y_label, f.x_label, first.y_label, first.x_label)));
+    }
+    finite(title, label, || "slope".into(), f.slope)?;
+    finite(title, label, || "intercept".into(), f.intercept)?;
+    for (k, p) in f.points.iter().enumerate() {
+        finite(title, label, || format!("x[{k}]"), p.x)?;
+        finite(title, label, || format!("y[{k}]"), p.y)?;
+    }
+    let inside = f.points.iter().filter(|p| p.in_window).count();
+    if inside != f.n {
+        return Err(data(format!("{inside} points in the window against the fit's n = {}", f.n)));
+    }
+    Ok(())
+}
+
 /// One data set of a line plot: its label (a bias point, "cold", ...) and its fit.
 #[derive(Debug, Clone, Copy)]
 pub struct LineSet<'a> {
@@ -213,25 +236,10 @@ pub fn line_svg(title: &str, sets: &[LineSet]) -> Result<String, PlotError> {
     let (mut x0, mut x1) = (0.0f64, 0.0f64);
     let (mut y0, mut y1) = (f64::INFINITY, f64::NEG_INFINITY);
     for s in sets {
-        let f = s.fit;
-        let data = |msg: String| PlotError::Data { plot: title.into(), set: s.label.into(), msg };
-        if f.points.is_empty() {
-            return Err(PlotError::Empty { plot: title.into(), set: s.label.into() });
-        }
-        if f.x_label != first.fit.x_label || f.y_label != first.fit.y_label {
-            return Err(data(format!("axes `{}` against `{}` differ from the first set's `{}` against `{}`", f.y_label, f.x_label, first.fit.y_label, first.fit.x_label)));
-        }
-        finite(title, s.label, || "slope".into(), f.slope)?;
-        finite(title, s.label, || "intercept".into(), f.intercept)?;
-        for (k, p) in f.points.iter().enumerate() {
-            finite(title, s.label, || format!("x[{k}]"), p.x)?;
-            finite(title, s.label, || format!("y[{k}]"), p.y)?;
+        check_fit(title, s.label, s.fit, first.fit)?;
+        for p in &s.fit.points {
             x0 = x0.min(p.x);
             x1 = x1.max(p.x);
-        }
-        let inside = f.points.iter().filter(|p| p.in_window).count();
-        if inside != f.n {
-            return Err(data(format!("{inside} points in the window against the fit's n = {}", f.n)));
         }
     }
     // The y range holds every point and each line at both ends of the x range.
@@ -277,6 +285,139 @@ pub fn line_svg(title: &str, sets: &[LineSet]) -> Result<String, PlotError> {
                 }))
                 .map_err(|e| e.to_string())?;
                 let label = format!("{} ({} of {} in the window)", s.label, s.fit.n, s.fit.points.len());
+                legend(root, i, &label)
+            }
+        }
+    })
+}
+
+/// One data set of the |h21| plot: its label, the fit of |h21| in dB against log10(f/Hz) over
+/// the fT window with every point of its sweep (delay::ft), and fT (Hz), where the -20 dB/decade
+/// line through the window's points reaches 0 dB.
+#[derive(Debug, Clone, Copy)]
+pub struct H21Set<'a> {
+    pub label: &'a str,
+    pub fit: &'a NamedFit,
+    pub ft: f64,
+}
+
+/// log10(fT) of the -20 dB/decade line through the window's points of an |h21| fit (x = log10 f,
+/// y in dB): mean(x + y/20), the 0 dB point of y = -20 (x - log10 fT) in least squares.
+pub fn h21_log_ft(fit: &NamedFit) -> f64 {
+    let inside: Vec<f64> = fit.points.iter().filter(|p| p.in_window).map(|p| p.x + p.y / 20.0).collect();
+    inside.iter().sum::<f64>() / inside.len() as f64
+}
+
+/// |h21| in dB against f (GHz, log axis) with fT by extrapolation, one data set per bias: every
+/// point, filled where the window took it and hollow outside; the fit over the window (thick, its
+/// slope the measured roll-off); the -20 dB/decade line through the window's points (thin) from
+/// the window's lowest frequency down to 0 dB, where fT is marked by a cross. Refused as
+/// [`line_svg`] refuses, and: an fT that is not a frequency above 0, or one that is not where the
+/// -20 dB/decade line through the window's points reaches 0 dB ([`h21_log_ft`]) within the
+/// rounding of that mean and of fT's round trip through Hz: the mean of n terms x + y/20 summed
+/// in any order is off by at most (n - 1) EPS times the greatest |x + y/20| (EPS = 2^-53, each
+/// partial sum at most n times it, then divided by n), its division and the division by 20 one
+/// EPS each, and 10^lft then log10 one ulp and two ulps of a number of that size: n + 4 EPS
+/// times the greatest |x + y/20| in all.
+pub fn h21_svg(title: &str, sets: &[H21Set]) -> Result<String, PlotError> {
+    let first = sets.first().ok_or_else(|| PlotError::NoSets { plot: title.into() })?;
+    let (mut x0, mut x1) = (f64::INFINITY, f64::NEG_INFINITY);
+    let (mut y0, mut y1) = (0.0f64, 0.0f64);
+    let mut lines = Vec::with_capacity(sets.len());
+    for s in sets {
+        check_fit(title, s.label, s.fit, first.fit)?;
+        let data = |msg: String| PlotError::Data { plot: title.into(), set: s.label.into(), msg };
+        finite(title, s.label, || "fT".into(), s.ft)?;
+        if !(s.ft > 0.0) {
+            return Err(data(format!("fT = {} Hz is not a frequency above 0", s.ft)));
+        }
+        let lft = h21_log_ft(s.fit);
+        let n = s.fit.n as f64;
+        let big = s.fit.points.iter().filter(|p| p.in_window).map(|p| (p.x + p.y / 20.0).abs()).fold(0.0f64, f64::max);
+        let tol = (n + 4.0) * (f64::EPSILON / 2.0) * big;
+        if !((s.ft.log10() - lft).abs() <= tol) {
+            return Err(data(format!(
+                "fT = {:.6e} Hz is not where the -20 dB/decade line through the window reaches 0 dB ({:.6e} Hz, log10 off by {:.3e} against {tol:.3e})",
+                s.ft,
+                10f64.powf(lft),
+                s.ft.log10() - lft
+            )));
+        }
+        let win: Vec<f64> = s.fit.points.iter().filter(|p| p.in_window).map(|p| p.x).collect();
+        let (w0, w1) = (win.iter().cloned().fold(f64::INFINITY, f64::min), win.iter().cloned().fold(f64::NEG_INFINITY, f64::max));
+        for p in &s.fit.points {
+            x0 = x0.min(p.x);
+            x1 = x1.max(p.x);
+            y0 = y0.min(p.y);
+            y1 = y1.max(p.y);
+        }
+        // The extrapolation from the window's lowest frequency to fT; the fit over the window.
+        let ex = [(w0, -20.0 * (w0 - lft)), (lft, 0.0)];
+        let fit = [(w0, s.fit.slope * w0 + s.fit.intercept), (w1, s.fit.slope * w1 + s.fit.intercept)];
+        for (x, y) in ex.iter().chain(&fit) {
+            finite(title, s.label, || format!("the lines at log10 f = {x}"), *y)?;
+            x0 = x0.min(*x);
+            x1 = x1.max(*x);
+            y0 = y0.min(*y);
+            y1 = y1.max(*y);
+        }
+        lines.push((ex, fit));
+    }
+    // Frequency in GHz on a log axis.
+    let ghz = |x: f64| 10f64.powf(x) / 1e9;
+    let fr = (ghz(x0) / 1.08, ghz(x1) * 1.08);
+    let yr = padded(y0, y1);
+    let names: Vec<String> = sets.iter().map(|s| s.label.to_string()).collect();
+    let y_label = first.fit.y_label.clone();
+    compose(title, LINE_SIZE, &names, |root, layer| {
+        let mut ch = ChartBuilder::on(root)
+            .margin_top(50)
+            .margin_left(10)
+            .margin_bottom(10)
+            .margin_right(LEGEND_W)
+            .x_label_area_size(46)
+            .y_label_area_size(92)
+            .build_cartesian_2d((fr.0..fr.1).log_scale(), yr.0..yr.1)
+            .map_err(|e| e.to_string())?;
+        match layer {
+            Layer::Frame => {
+                root.fill(&WHITE).map_err(|e| e.to_string())?;
+                root.draw(&Text::new(title.to_string(), (12, 10), font(16))).map_err(|e| e.to_string())?;
+                root.draw(&Text::new(
+                    "filled: in the window; hollow: outside it; thick: the fit over the window; thin: -20 dB/decade to 0 dB, fT at the cross".to_string(),
+                    (12, 32),
+                    font(12),
+                ))
+                .map_err(|e| e.to_string())?;
+                let grid = RGBColor(225, 225, 225);
+                ch.configure_mesh()
+                    .light_line_style(TRANSPARENT)
+                    .bold_line_style(grid)
+                    .x_desc("f (GHz)")
+                    .y_desc(y_label.as_str())
+                    .x_label_formatter(&decade_125)
+                    .y_label_formatter(&num)
+                    .label_style(font(11))
+                    .axis_desc_style(font(13))
+                    .draw()
+                    .map_err(|e| e.to_string())?;
+                ch.draw_series(std::iter::once(PathElement::new(vec![(fr.0, 0.0), (fr.1, 0.0)], BLACK.stroke_width(1)))).map_err(|e| e.to_string())?;
+                Ok(())
+            }
+            Layer::Set(i) => {
+                let s = &sets[i];
+                let c = colour(i);
+                let (ex, fit) = &lines[i];
+                let px = |p: &(f64, f64)| (ghz(p.0), p.1);
+                ch.draw_series(std::iter::once(PathElement::new(ex.iter().map(px).collect::<Vec<_>>(), c.stroke_width(1)))).map_err(|e| e.to_string())?;
+                ch.draw_series(std::iter::once(PathElement::new(fit.iter().map(px).collect::<Vec<_>>(), c.stroke_width(3)))).map_err(|e| e.to_string())?;
+                ch.draw_series(s.fit.points.iter().map(|p| {
+                    let st = if p.in_window { c.filled() } else { c.stroke_width(1) };
+                    Circle::new((ghz(p.x), p.y), 3, st)
+                }))
+                .map_err(|e| e.to_string())?;
+                ch.draw_series(std::iter::once(Cross::new((ghz(ex[1].0), 0.0), 5, c.stroke_width(2)))).map_err(|e| e.to_string())?;
+                let label = format!("{} (fT {:.1} GHz; {} of {})", s.label, s.ft / 1e9, s.fit.n, s.fit.points.len());
                 legend(root, i, &label)
             }
         }
