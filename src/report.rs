@@ -147,8 +147,11 @@ pub fn fit_groups<'a>(sources: impl IntoIterator<Item = (&'a str, &'a NamedFit)>
     Ok(groups)
 }
 
-/// Every NamedFit of the extraction with the label of its data set: the cold step's, the 1/Ic
-/// lines', then each fit current's.
+/// Every NamedFit of the extraction drawn by `line_svg`, with the label of its data set: the
+/// cold step's, the 1/Ic lines', each fit current's, then the delay analysis's (per fit current
+/// the two Fig. 7 lines and eq. (20)'s Re(Z21) line, then re Cbe and tauec against re over the
+/// fit currents). A part of the delay analysis that was not measured has no data set. The |h21|
+/// lines are drawn apart, by `h21_sets`.
 fn all_fits(o: &Outcome) -> Vec<(&str, &NamedFit)> {
     let e = &o.extraction;
     let mut v: Vec<(&str, &NamedFit)> = e.cold.fits.iter().map(|f| ("cold", f)).collect();
@@ -158,7 +161,34 @@ fn all_fits(o: &Outcome) -> Vec<(&str, &NamedFit)> {
     for h in &e.hot {
         v.extend(h.fits.iter().map(|f| (h.label.as_str(), f)));
     }
+    if let Some(d) = &e.delays {
+        for b in &d.per_bias {
+            if let Ok(f) = &b.fig7 {
+                v.push((b.label.as_str(), &f.magnitude));
+                v.push((b.label.as_str(), &f.phase));
+            }
+        }
+        for b in &d.per_bias {
+            if let Ok(t) = &b.tauec {
+                v.push((b.label.as_str(), &t.line));
+            }
+        }
+        for l in [&d.tau_f, &d.tauec_line].into_iter().flatten() {
+            v.push(("fit currents", &l.line));
+        }
+    }
     v
+}
+
+/// The |h21| line of every fit current where fT stands, with its fT, for `plot::h21_svg`.
+fn h21_sets(o: &Outcome) -> Vec<crate::plot::H21Set<'_>> {
+    let Some(d) = &o.extraction.delays else {
+        return Vec::new();
+    };
+    d.per_bias
+        .iter()
+        .filter_map(|b| b.ft.as_ref().ok().map(|f| crate::plot::H21Set { label: b.label.as_str(), fit: &f.line, ft: f.ft }))
+        .collect()
 }
 
 /// Writes every plot of the run into `dir` (the run's out folder): the paper's lines, rebuilt
@@ -176,6 +206,18 @@ pub fn write_plots(o: &Outcome, dir: &Path) -> Result<Plots> {
         files.push(file.clone());
         let svg = crate::plot::line_svg(&name, &sets)?;
         lines.push(write_plot(dir, &name, file, &svg)?);
+    }
+    // |h21| with fT by extrapolation: drawn where the delay analysis ran and some fit current
+    // has fT (none: the delay section says why per fit current).
+    let h21 = h21_sets(o);
+    if !h21.is_empty() {
+        let name = crate::extract::delay::FT_H21;
+        let file = format!("line_{}.svg", crate::plot::slug(name));
+        if files.contains(&file) {
+            anyhow::bail!("plot `{name}`: its file name {file} is another plot's");
+        }
+        let svg = crate::plot::h21_svg(name, &h21)?;
+        lines.push(write_plot(dir, name, file, &svg)?);
     }
     let (z_currents, z) = z_plots(o, dir)?;
     let mut histograms = Vec::new();
@@ -318,8 +360,20 @@ fn plots_md(p: &Plots) -> String {
 ");
     let _ = writeln!(s, "### The paper's lines (data, fit and window)
 ");
-    for f in &p.lines {
+    let delay = |f: &&PlotFile| crate::extract::delay::LINE_NAMES.contains(&f.title.as_str());
+    for f in p.lines.iter().filter(|f| !delay(f)) {
         let _ = writeln!(s, "- [{}]({})", f.title, f.file);
+    }
+    let _ = writeln!(s, "
+### The delay lines (Section IV)
+");
+    let mut any = false;
+    for f in p.lines.iter().filter(delay) {
+        let _ = writeln!(s, "- [{}]({})", f.title, f.file);
+        any = true;
+    }
+    if !any {
+        let _ = writeln!(s, "None drawn: no part of the delay analysis stands (section Delays says why).");
     }
     let _ = writeln!(s, "
 ### Rebuilt against reference Z at {}
@@ -571,6 +625,7 @@ fn delay_md(s: &mut String, d: Option<&crate::extract::delay::Delays>) {
     }
     let _ = writeln!(s);
     fits_table(s, &fits);
+    let _ = writeln!(s, "\nThe plots of these lines (the lines on the delay sweep with every point from the fit current's thermal start, the lines against re with every fit current; the window's points filled; |h21| with its -20 dB/decade extrapolation to 0 dB) are under Plots, \"The delay lines\".");
     let _ = writeln!(s, "\nRow tauc_causal: least tauC + 3 sigma = {} ps (bound: at least 0).", or(d.tauc_margin.map(ps)));
     let _ = writeln!(
         s,
