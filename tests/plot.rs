@@ -4,10 +4,10 @@
 //! finite fails by name. Then the shipped configuration's plots, written beside its report.
 
 use radiohbt_extract::config::Config;
-use radiohbt_extract::extract::NamedFit;
+use radiohbt_extract::extract::{NamedFit, delay};
 use radiohbt_extract::fit::fit_line;
 use radiohbt_extract::pipeline::{self, Run};
-use radiohbt_extract::plot::{self, HIST_BINS, Kind, LineSet, PlotError, Trace};
+use radiohbt_extract::plot::{self, H21Set, HIST_BINS, Kind, LineSet, PlotError, Trace};
 use radiohbt_extract::runs::RunCtx;
 use radiohbt_extract::twoport::C64;
 use std::path::{Path, PathBuf};
@@ -440,6 +440,149 @@ fn a_z_plot_holds_one_series_per_trace() {
 }
 
 // ---------------------------------------------------------------------------------------------
+// The delay lines and the |h21| plot.
+
+/// The points of an SVG `points` attribute.
+fn points_of(s: &str) -> Vec<(i64, i64)> {
+    s.split_whitespace()
+        .map(|p| {
+            let (x, y) = p.split_once(',').unwrap();
+            (x.parse().unwrap(), y.parse().unwrap())
+        })
+        .collect()
+}
+
+/// The pixel row of 0 dB: the frame's horizontal black polyline that is not the x axis (the
+/// axis is the lowest; 0 dB lies above it, the y range being padded below 0).
+fn zero_db_y(root: &El) -> i64 {
+    let frame = root.elements().find(|e| e.attr("class") == Some("frame")).unwrap();
+    let mut rows: Vec<i64> = frame
+        .descendants()
+        .into_iter()
+        .filter(|e| e.name == "polyline" && e.attr("stroke") == Some("#000000"))
+        .map(|e| points_of(e.attr("points").unwrap()))
+        .filter(|p| p.len() == 2 && p[0].1 == p[1].1 && p[1].0 - p[0].0 > 300)
+        .map(|p| p[0].1)
+        .collect();
+    rows.sort();
+    assert_eq!(rows.len(), 2, "the x axis and the 0 dB line: {rows:?}");
+    rows[0]
+}
+
+/// In the series `label` of an |h21| plot: the end of its thin line (the extrapolation) and the
+/// centre of its cross (two crossing lines).
+fn extrapolation_end(root: &El, label: &str) -> ((i64, i64), (i64, i64)) {
+    let g = root.elements().find(|e| e.attr("data-series") == Some(label)).unwrap();
+    let thin: Vec<Vec<(i64, i64)>> = g
+        .descendants()
+        .into_iter()
+        .filter(|e| e.name == "polyline" && e.attr("stroke-width") == Some("1"))
+        .map(|e| points_of(e.attr("points").unwrap()))
+        .collect();
+    assert_eq!(thin.len(), 1, "{label}: one extrapolation");
+    let lines: Vec<&El> = g.descendants().into_iter().filter(|e| e.name == "line").collect();
+    assert_eq!(lines.len(), 2, "{label}: the cross");
+    let c = |e: &El, a: &str, b: &str| (e.attr(a).unwrap().parse::<i64>().unwrap() + e.attr(b).unwrap().parse::<i64>().unwrap()) / 2;
+    (*thin[0].last().unwrap(), (c(lines[0], "x1", "x2"), c(lines[0], "y1", "y2")))
+}
+
+/// h21 of a single pole, beta0/(1 + j f/fbeta), on 20 points a decade from 0.1 GHz to 1 THz.
+fn pole_h21(beta0: f64, fbeta: f64) -> Vec<(f64, C64)> {
+    radiohbt_extract::config::log_grid(1e8, 1e12, 20).into_iter().map(|f| (f, beta0 / C64::new(1.0, f / fbeta))).collect()
+}
+
+#[test]
+fn the_h21_plot_draws_each_extrapolation_to_0_db_at_its_ft() {
+    let a = delay::ft("ic=2e-5", &pole_h21(420.0, 0.06e9)).unwrap();
+    let b = delay::ft("ic=2.5e-3", &pole_h21(380.0, 0.6e9)).unwrap();
+    // Every point from the sweep's start is in the data, the window's marked.
+    for f in [&a, &b] {
+        assert_eq!(f.line.points.len(), 81);
+        assert!(f.line.n < 81 && f.line.points.iter().filter(|p| p.in_window).count() == f.line.n);
+    }
+    let sets = [H21Set { label: "ic=2e-5", fit: &a.line, ft: a.ft }, H21Set { label: "ic=2.5e-3", fit: &b.line, ft: b.ft }];
+    let svg = plot::h21_svg(delay::FT_H21, &sets).unwrap();
+    assert_eq!(series_of(&svg), ["ic=2e-5", "ic=2.5e-3"]);
+    let root = parse_xml(&svg).unwrap();
+    let zero = zero_db_y(&root);
+    let mut ends = Vec::new();
+    for s in &sets {
+        let (end, cross) = extrapolation_end(&root, s.label);
+        assert_eq!((end.1, end), (zero, cross), "{}", s.label);
+        ends.push(end.0);
+        // Points outside the window drawn hollow.
+        let g = root.elements().find(|e| e.attr("data-series") == Some(s.label)).unwrap();
+        let hollow = g.descendants().into_iter().filter(|e| e.name == "circle" && e.attr("fill") == Some("none")).count();
+        assert_eq!(hollow, 81 - s.fit.n, "{}", s.label);
+    }
+    // The higher fT lies to the right, in both orders of the sets.
+    assert!(ends[1] > ends[0], "{ends:?}");
+    let rev = [sets[1], sets[0]];
+    let root = parse_xml(&plot::h21_svg(delay::FT_H21, &rev).unwrap()).unwrap();
+    assert!(extrapolation_end(&root, "ic=2.5e-3").0 .0 > extrapolation_end(&root, "ic=2e-5").0 .0);
+}
+
+#[test]
+fn an_h21_plot_refuses_an_ft_off_its_line_and_empty_or_garbled_sets_by_name() {
+    let a = delay::ft("ic=2e-5", &pole_h21(420.0, 0.06e9)).unwrap();
+    let lft = plot::h21_log_ft(&a.line);
+    // The bound (h21_svg's doc): n + 4 roundings of numbers up to the greatest |x + y/20|.
+    let big = a.line.points.iter().filter(|p| p.in_window).map(|p| (p.x + p.y / 20.0).abs()).fold(0.0, f64::max);
+    let tol = (a.line.n as f64 + 4.0) * f64::EPSILON / 2.0 * big;
+    let at = |ft: f64| plot::h21_svg("h21", &[H21Set { label: "ic=2e-5", fit: &a.line, ft }]);
+    assert!(at(a.ft).is_ok());
+    // Half the bound off: drawn; twice the bound off, either side: refused by name.
+    assert!(at(10f64.powf(lft + 0.5 * tol)).is_ok());
+    for off in [2.0 * tol, -2.0 * tol] {
+        let e = at(10f64.powf(lft + off)).unwrap_err();
+        assert!(matches!(&e, PlotError::Data { set, msg, .. } if set == "ic=2e-5" && msg.contains("not where the -20 dB/decade line")), "{e}");
+    }
+    assert!(matches!(at(f64::NAN), Err(PlotError::NotFinite { what, .. }) if what == "fT"));
+    assert!(at(0.0).unwrap_err().to_string().contains("fT = 0 Hz is not a frequency above 0"));
+    assert_eq!(plot::h21_svg("h21", &[]).unwrap_err(), PlotError::NoSets { plot: "h21".into() });
+    let mut empty = a.line.clone();
+    empty.points.clear();
+    for sets in [
+        [H21Set { label: "ic=4e-5", fit: &empty, ft: a.ft }, H21Set { label: "ic=2e-5", fit: &a.line, ft: a.ft }],
+        [H21Set { label: "ic=2e-5", fit: &a.line, ft: a.ft }, H21Set { label: "ic=4e-5", fit: &empty, ft: a.ft }],
+    ] {
+        assert_eq!(plot::h21_svg("h21", &sets).unwrap_err(), PlotError::Empty { plot: "h21".into(), set: "ic=4e-5".into() });
+    }
+    let mut nan = a.line.clone();
+    nan.points[80].y = f64::NAN;
+    let e = plot::h21_svg("h21", &[H21Set { label: "ic=8e-5", fit: &nan, ft: a.ft }]).unwrap_err();
+    assert!(matches!(&e, PlotError::NotFinite { set, what, .. } if set == "ic=8e-5" && what == "y[80]"), "{e}");
+}
+
+#[test]
+fn the_delay_lines_carry_every_point_with_the_window_marked() {
+    // Fig. 7 on a single pole of tau 0.5 ps: the window w tau <= 0.3 ends near 95 GHz; every
+    // frequency of the grid is in the data, those past it outside the window.
+    let (a0, tau) = (0.998, 0.5e-12);
+    let freqs = radiohbt_extract::config::log_grid(1e9, 1e12, 20);
+    let alpha: Vec<(f64, C64)> = freqs.iter().map(|&f| (f, a0 / C64::new(1.0, 2.0 * std::f64::consts::PI * f * tau))).collect();
+    let f7 = delay::fig7("ic=1e-4", &alpha, tau, 0.0, a0).unwrap();
+    let inside = freqs.iter().filter(|f| 2.0 * std::f64::consts::PI * *f * tau <= delay::W_TAU_MAX).count();
+    for f in [&f7.magnitude, &f7.phase] {
+        assert_eq!((f.points.len(), f.n, f.points.iter().filter(|p| p.in_window).count()), (freqs.len(), inside, inside), "{}", f.name);
+        assert!(f.points.iter().zip(&freqs).all(|(p, g)| p.in_window == (2.0 * std::f64::consts::PI * g * tau <= delay::W_TAU_MAX)));
+    }
+    assert_eq!((f7.magnitude.name.as_str(), f7.phase.name.as_str()), (delay::FIG7_MAGNITUDE, delay::FIG7_PHASE));
+    // The same line at two fit currents: one plot, one series each.
+    let f7b = delay::fig7("ic=2e-4", &alpha, tau, 0.0, a0).unwrap();
+    let svg = plot::line_svg(delay::FIG7_MAGNITUDE, &[LineSet { label: "ic=1e-4", fit: &f7.magnitude }, LineSet { label: "ic=2e-4", fit: &f7b.magnitude }]).unwrap();
+    assert_eq!(series_of(&svg), ["ic=1e-4", "ic=2e-4"]);
+    // A line over the fit currents: every current in the data, the window's first marked.
+    let ics = [2e-5, 4e-5, 8e-5, 1.6e-4, 3e-4, 5e-4, 8e-4];
+    let re: Vec<f64> = ics.iter().map(|i| 0.0259 / i).collect();
+    // A bend after the fifth current (slope 2.7 fF, then 4 fF): the window takes five.
+    let y: Vec<f64> = re.iter().enumerate().map(|(k, r)| if k < 5 { 0.2e-12 + 2.7e-15 * r } else { 0.2e-12 + 2.7e-15 * re[4] + 4e-15 * (r - re[4]) }).collect();
+    let l = delay::current_line(delay::TAU_F_LINE, "re Cbe (s)", &ics, &re, &y).unwrap();
+    assert_eq!((l.line.points.len(), l.line.n), (7, 5));
+    assert_eq!(l.line.points.iter().map(|p| p.in_window).collect::<Vec<_>>(), [true, true, true, true, true, false, false]);
+}
+
+// ---------------------------------------------------------------------------------------------
 // The shipped configuration.
 
 fn root() -> &'static Path {
@@ -474,15 +617,76 @@ fn the_shipped_configuration_writes_its_plots_beside_the_report() {
         total += f.bytes;
     }
     println!("{} plots, {total} B", p.lines.len() + p.z.len() + p.histograms.len());
-    // The paper's lines: one series per data set, the same line at every fit current together.
+    // The paper's lines: one series per data set, the same line at every fit current together;
+    // then the six delay lines, each its own plot.
     let e = &o.extraction;
     let hot_fits = e.hot[0].fits.len();
-    assert_eq!(p.lines.len(), e.cold.fits.len() + 3 + hot_fits);
+    assert_eq!(p.lines.len(), e.cold.fits.len() + 3 + hot_fits + delay::LINE_NAMES.len());
+    // No delay line shares a name (or a file) with another step's fit.
+    let others: Vec<&str> = e.cold.fits.iter().chain(e.hot.iter().flat_map(|h| &h.fits)).map(|f| f.name.as_str()).collect();
+    for n in delay::LINE_NAMES {
+        assert!(!others.iter().any(|o| plot::slug(o) == plot::slug(n)), "{n} is another step's fit");
+    }
     for f in &e.hot[0].fits {
         let file = format!("line_{}.svg", plot::slug(&f.name));
         let svg = std::fs::read_to_string(o.out_dir.join(&file)).unwrap();
         let want: Vec<&str> = e.hot.iter().map(|h| h.label.as_str()).collect();
         assert_eq!(series_of(&svg), want, "{file}");
+    }
+    // The delay plots: written and linked, one series per fit current where that part stands
+    // (per bias) or one over the fit currents (the lines against re); every point of the delay
+    // sweep from the thermal start, or every fit current, in each data set.
+    let d = e.delays.as_ref().expect("the shipped configuration runs the delay analysis");
+    let sweep = radiohbt_extract::runs::delay_freqs(&cfg);
+    let read = |name: &str| {
+        let file = format!("line_{}.svg", plot::slug(name));
+        assert!(p.lines.iter().any(|f| f.file == file && f.title == name), "{file} not written");
+        std::fs::read_to_string(o.out_dir.join(&file)).unwrap()
+    };
+    type Part<'a> = Box<dyn Fn(&'a delay::DelayBias) -> Option<&'a NamedFit> + 'a>;
+    let parts: [(&str, Part); 4] = [
+        (delay::FIG7_MAGNITUDE, Box::new(|b: &delay::DelayBias| b.fig7.as_ref().ok().map(|f| &f.magnitude))),
+        (delay::FIG7_PHASE, Box::new(|b: &delay::DelayBias| b.fig7.as_ref().ok().map(|f| &f.phase))),
+        (delay::TAUEC_RE_Z21, Box::new(|b: &delay::DelayBias| b.tauec.as_ref().ok().map(|t| &t.line))),
+        (delay::FT_H21, Box::new(|b: &delay::DelayBias| b.ft.as_ref().ok().map(|f| &f.line))),
+    ];
+    for (name, part) in &parts {
+        let want: Vec<&str> = d.per_bias.iter().filter(|b| part(b).is_some()).map(|b| b.label.as_str()).collect();
+        assert!(!want.is_empty(), "{name}: no fit current has it");
+        assert_eq!(series_of(&read(name)), want, "{name}");
+        let mut outside = 0;
+        for b in &d.per_bias {
+            if let Some(f) = part(b) {
+                let from_start = sweep.iter().filter(|g| **g >= b.f_start * (1.0 - 1e-12)).count();
+                assert_eq!(f.points.len(), from_start, "{name} {}", b.label);
+                assert_eq!(f.points.iter().filter(|q| q.in_window).count(), f.n, "{name} {}", b.label);
+                outside += f.points.len() - f.n;
+            }
+        }
+        println!("{name}: {} data sets, {outside} points outside the windows", want.len());
+        assert!(outside > 0, "{name}: no point outside a window");
+    }
+    for (name, line) in [(delay::TAU_F_LINE, &d.tau_f), (delay::TAUEC_LINE, &d.tauec_line)] {
+        let l = line.as_ref().unwrap_or_else(|e| panic!("{name}: {e}"));
+        assert_eq!(series_of(&read(name)), ["fit currents"], "{name}");
+        assert_eq!((l.line.points.len(), l.line.n), (cfg.bias.ic.len(), l.ics.len()), "{name}");
+    }
+    // |h21|: the -20 dB/decade extrapolation of each fit current drawn to 0 dB at its fT.
+    let h21 = read(delay::FT_H21);
+    let root = parse_xml(&h21).unwrap();
+    let zero = zero_db_y(&root);
+    for b in &d.per_bias {
+        if let Ok(f) = &b.ft {
+            let (end, cross) = extrapolation_end(&root, &b.label);
+            assert_eq!(end.1, zero, "{}: the extrapolation ends off 0 dB", b.label);
+            assert_eq!(end, cross, "{}: fT's cross is not at the extrapolation's end", b.label);
+            assert!(f.ft > 0.0);
+        }
+    }
+    // report.md lists the delay plots in their own part.
+    let part = md.split("### The delay lines (Section IV)").nth(1).expect("the delay lines' part");
+    for n in delay::LINE_NAMES {
+        assert!(part.contains(&format!("line_{}.svg", plot::slug(n))), "{n}");
     }
     // Rebuilt against reference: the lowest, middle and top fit current, data and model each.
     assert_eq!(p.z_currents, ["ic=2e-5", "ic=3e-4", "ic=2.5e-3"]);
