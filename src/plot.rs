@@ -86,6 +86,13 @@ fn split_svg<'s>(plot: &str, s: &'s str) -> Result<(&'s str, &'s str), PlotError
     Ok((&s[..head_end], &s[head_end..tail]))
 }
 
+/// The backend's elements without the attributes that restate SVG's defaults: `opacity="1"`
+/// (the default opacity) and a stroke width beside `stroke="none"` (no stroke to size). What is
+/// drawn is the same; a plot of some 600 points is a third smaller.
+fn lean(body: &str) -> String {
+    body.replace(" opacity=\"1\"", "").replace(" stroke=\"none\" stroke-width=\"1\"", " stroke=\"none\"")
+}
+
 /// Renders the frame and each named data set by `draw` on the same layout, and puts them into
 /// one SVG document, one group each.
 fn compose(plot: &str, size: (u32, u32), names: &[String], draw: impl Fn(&Area, Layer) -> Result<(), String>) -> Result<String, PlotError> {
@@ -101,12 +108,14 @@ fn compose(plot: &str, size: (u32, u32), names: &[String], draw: impl Fn(&Area, 
     };
     let frame = render(Layer::Frame)?;
     let (head, body) = split_svg(plot, &frame)?;
+    let body = &lean(body);
     let mut out = String::with_capacity(frame.len() * (names.len() + 1));
     out.push_str(head);
     let _ = write!(out, "<title>{}</title>\n<g class=\"frame\">\n{body}</g>\n", esc(plot));
     for (i, name) in names.iter().enumerate() {
         let s = render(Layer::Set(i))?;
         let (_, body) = split_svg(plot, &s)?;
+        let body = lean(body);
         let _ = write!(out, "<g class=\"series\" data-series=\"{}\">\n<title>{}</title>\n{body}</g>\n", esc(name), esc(name));
     }
     out.push_str("</svg>\n");
@@ -734,6 +743,15 @@ mod tests {
     fn slugs_are_file_names() {
         assert_eq!(slug("cold Re(Z11-Z12)"), "cold_re_z11_z12");
         assert_eq!(slug("1/|alpha|^2 against w^2 (Fig. 7)"), "1_alpha_2_against_w_2_fig_7");
+    }
+
+    #[test]
+    fn lean_drops_only_attributes_that_restate_defaults() {
+        let body = "<circle cx=\"1\" cy=\"2\" r=\"3\" opacity=\"1\" fill=\"#1F77B4\" stroke=\"none\" stroke-width=\"1\"/>\n<circle cx=\"1\" cy=\"2\" r=\"3\" opacity=\"0.8\" fill=\"none\" stroke=\"#1F77B4\" stroke-width=\"1\"/>\n";
+        assert_eq!(
+            lean(body),
+            "<circle cx=\"1\" cy=\"2\" r=\"3\" fill=\"#1F77B4\" stroke=\"none\"/>\n<circle cx=\"1\" cy=\"2\" r=\"3\" opacity=\"0.8\" fill=\"none\" stroke=\"#1F77B4\" stroke-width=\"1\"/>\n"
+        );
     }
 
     #[test]
