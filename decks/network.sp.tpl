@@ -7,7 +7,8 @@
 * that section; the library reader (radiohbt_extract::subckt::read_lib) matches each written
 * section against the block, line by line. A line led by a question-mark guard is written only when its element is
 * present (Rbcx, Rbci: a resistor; tauD: above zero), one led by an exclamation-mark guard only
-* when it is absent.
+* when it is absent. tauD stands on two lines (Cdp, Cdl); the reader takes it only where both
+* hold the same value.
 *@subckt begin
 .subckt {{NAME}} c b e s
 * pads at the terminals
@@ -38,14 +39,26 @@ Cbci b2 c2 {{Cbci}}
 Vie b2 bj 0
 Rrej bj e1 {{re}}
 Cbe bj e1 {{Cbe}}
-* transport: V(xa) = ie/(1 + j w tauA) (1 Ohm || tauA farads), delayed by tauD when above
-* zero (buffer Ed, matched line Td); Gt takes alpha0 times it out of c2 and delivers it into b2
+* transport: V(xa) = ie/(1 + j w tauA) (1 Ohm || tauA farads); when tauD is above zero, V(xt) =
+* P(j w tauD) V(xa) with P the second-order Pade all-pass of exp(-s tauD),
+* P(s) = (1 - s tauD/2 + s^2 tauD^2/12)/(1 + s tauD/2 + s^2 tauD^2/12) = 1 - 2 B(s), B(s) = (s tauD/2)/(1 +
+* s tauD/2 + s^2 tauD^2/12): Gdi drives 6 V(xa) into xp, which holds 6 S (Gdr) || tauD farads (Cdp) ||
+* tauD/12 henry (Gdl, Gdg and Cdl, a gyrator of 12 S and 1 S on tauD farads), so V(xp) = B V(xa); Gda,
+* Gdb and Rdt form V(xt) = V(xa) - 2 V(xp). Linear R, C and controlled sources only, the same
+* rational form as network::alpha; no element sets a transient's step of its own. Gt takes alpha0
+* times V(xt) (V(xa) when tauD = 0) out of c2 and delivers it into b2
 Fie e xa Vie 1
 Rxa xa e 1
 Cxa xa e {{tauA}}
-{{?tauD}}Ed xd e xa e 1
-{{?tauD}}Td xd e xt e Z0=1 TD={{tauD}}
-{{?tauD}}Rtd xt e 1
+{{?tauD}}Gdi e xp xa e 6
+{{?tauD}}Gdr xp e xp e 6
+{{?tauD}}Cdp xp e {{tauD}}
+{{?tauD}}Gdl xp e xl e 12
+{{?tauD}}Gdg e xl xp e 1
+{{?tauD}}Cdl xl e {{tauD}}
+{{?tauD}}Gda e xt xa e 1
+{{?tauD}}Gdb xt e xp e 2
+{{?tauD}}Rdt xt e 1
 {{?tauD}}Gt c2 b2 xt e {{alpha0}}
 {{!tauD}}Gt c2 b2 xa e {{alpha0}}
 * collector-substrate branch

@@ -7,7 +7,9 @@
 //! Cpbe B-E, Cpbc B-C, Cpce C-E; LB B-BD, LE E-ED, LC C-CD; Cbeo BD-ED, Cbco BD-CD; RBX BD-B1;
 //! RE ED-E1; RCX CD-C1; RCI C1-C2; RBI B1-B2; Cbcx || Rbcx B1-CP; RBP CP-C1; Cbci || Rbci B2-C2;
 //! re || Cbe B2-E1 carrying ie (B2 to E1); alpha(w)*ie taken out of C2 and delivered into B2, with
-//! alpha(w) = alpha0*exp(-j w tauD)/(1 + j w tauA); Ccs CP-S1; Rsub || Csub S1-S.
+//! alpha(w) = alpha0*P(j w tauD)/(1 + j w tauA), P the second-order Pade all-pass of
+//! exp(-s tauD) (`delay_allpass`), which the template realises with R, C and controlled sources;
+//! Ccs CP-S1; Rsub || Csub S1-S.
 //!
 //! MNA form: shunt elements (capacitors, junction pairs, the substrate pair) are stamped as
 //! admittances; the series elements (LB, LE, LC, RBX, RE, RCX, RCI, RBI, RBP) and the emitter
@@ -74,11 +76,31 @@ pub enum NetworkError {
     Bench(String),
 }
 
-/// alpha(w) = alpha0 * exp(-j w tauD) / (1 + j w tauA), at frequency f (Hz).
+/// alpha(w) = alpha0 * P(j w tauD) / (1 + j w tauA), at frequency f (Hz), with P the delay's
+/// all-pass (`delay_allpass`), the form decks/network.sp.tpl writes (finding D20).
 pub fn alpha(el: &Elements, f: f64) -> Complex64 {
     let w = 2.0 * std::f64::consts::PI * f;
-    let delay = Complex64::from_polar(1.0, -w * el.tau_d);
-    el.alpha0 * delay / Complex64::new(1.0, w * el.tau_a)
+    el.alpha0 * delay_allpass(el.tau_d, w) / Complex64::new(1.0, w * el.tau_a)
+}
+
+/// The delay tau at angular frequency w as the network carries it: the second-order Pade
+/// all-pass of exp(-s tau), P(s) = (1 - s tau/2 + s^2 tau^2/12)/(1 + s tau/2 + s^2 tau^2/12),
+/// at s = j w. With x = w tau, P = N/conj(N), N = (1 - x^2/12) - j x/2: |P| = 1 at every
+/// frequency, and its phase is -2 atan2(x/2, 1 - x^2/12) = -x + x^5/720 + O(x^7), so it differs
+/// from exp(-j x) by a phase alone, x^5/720 to leading order (first order's,
+/// (1 - s tau/2)/(1 + s tau/2), differs by x^3/12). tau = 0 gives exactly 1.
+///
+/// Why second order (finding D20): at the configuration's top frequency, 300 GHz (w_max =
+/// 1.885e12 rad/s), and tauD = 0.5 ps (w_max tauD = 0.942 rad) the first order's phase error is
+/// 0.0617 rad, a change of alpha by 6.2 % that alone passes the 5 % gate; the second order's is
+/// 9.8e-4 rad (0.098 %, a fiftieth of the gate), and 4.3e-3 rad (1/12 of the gate) at
+/// w_max tauD = 1.28 rad (tauD = 0.68 ps). Both forms match exp(-s tau) in the first two
+/// Taylor terms that the delay rule fits (src/extract/delay.rs: |P| = 1 and the phase slope
+/// -tau), so the rule's tauD stands for either.
+pub fn delay_allpass(tau: f64, w: f64) -> Complex64 {
+    let x = w * tau;
+    let n = Complex64::new(1.0 - x * x / 12.0, -x / 2.0);
+    n / n.conj()
 }
 
 /// Refuses an element set the network cannot take, naming the element: a value that is not
@@ -1395,7 +1417,11 @@ mod tests {
             let w = 2.0 * std::f64::consts::PI * f;
             let ze = 1.0 / c(1.0 / el.rej, w * el.cbe);
             let zbc = 1.0 / c(1.0 / el.rbci.unwrap(), w * el.cbci);
-            let a = el.alpha0 * Complex64::from_polar(1.0, -w * el.tau_d) / c(1.0, w * el.tau_a);
+            // The delay's all-pass written out: (1 - s tauD/2 + s^2 tauD^2/12)/(1 + s tauD/2 +
+            // s^2 tauD^2/12) at s = j w.
+            let s = c(0.0, w * el.tau_d);
+            let p = (1.0 - s / 2.0 + s * s / 12.0) / (1.0 + s / 2.0 + s * s / 12.0);
+            let a = el.alpha0 * p / c(1.0, w * el.tau_a);
             let want = Matrix2::new(el.rbi + ze, ze, ze - a * zbc, el.rci + ze + (1.0 - a) * zbc);
             let z = upper(&y3(&el, f).unwrap()).try_inverse().unwrap();
             for j in 0..2 {
@@ -1409,6 +1435,48 @@ mod tests {
                 }
             }
         }
+    }
+
+    #[test]
+    fn the_delay_all_pass_has_unit_magnitude_and_its_stated_phase_at_w_max() {
+        // w_max: the shipped configuration's top frequency, 300 GHz.
+        let w_max = 2.0 * std::f64::consts::PI * 300e9;
+        // |P| = |N|/|conj N| = 1 exactly; num_complex divides as (N conj(conj N))/|N|^2, each
+        // part of the numerator and the denominator within 2 roundings of their products and
+        // sum, the quotient within one more: |P| within 3 u per part, 2 parts, so within
+        // 6 u = 3 eps of 1.
+        let eps = f64::EPSILON;
+        for tau in [0.0, 0.05e-12, 0.5e-12, 5e-12] {
+            for k in 0..=40 {
+                let w = w_max * 10f64.powf(-(k as f64) / 10.0) * 10.0;
+                let p = delay_allpass(tau, w);
+                assert!((p.norm() - 1.0).abs() <= 3.0 * eps, "|P| at tau {tau:e}, w {w:e}: {}", p.norm());
+            }
+        }
+        assert_eq!(delay_allpass(0.0, w_max), c(1.0, 0.0));
+        // Its phase against exp(-j x), x = w_max tauD: e(x) = x + arg P = x - 2 atan2(x/2,
+        // 1 - x^2/12) = x^5/720 - x^7/12096 + x^11/2737152 + ... (the series of 2 atan); for
+        // x <= 1 the terms fall and the x^7 term brackets the rest, so x^5/720 - x^7/12096 <=
+        // e <= x^5/720. The first-order all-pass (1 - s tau/2)/(1 + s tau/2): e1(x) = x -
+        // 2 atan(x/2) = x^3/12 - x^5/80 + x^7/448 - ..., within x^3/12 - x^5/80 <= e1 <= x^3/12.
+        let mut stated = Vec::new();
+        for tau in [0.05e-12, 0.5e-12] {
+            let x = w_max * tau;
+            assert!(x <= 1.0);
+            let e = (delay_allpass(tau, w_max) * Complex64::from_polar(1.0, x)).arg();
+            let (lo, hi) = (x.powi(5) / 720.0 - x.powi(7) / 12096.0, x.powi(5) / 720.0);
+            assert!(e >= lo && e <= hi, "x {x}: phase error {e:e} outside [{lo:e}, {hi:e}]");
+            let first = c(1.0, -x / 2.0) / c(1.0, x / 2.0);
+            let e1 = (first * Complex64::from_polar(1.0, x)).arg();
+            let (lo1, hi1) = (x.powi(3) / 12.0 - x.powi(5) / 80.0, x.powi(3) / 12.0);
+            assert!(e1 >= lo1 && e1 <= hi1, "x {x}: first order {e1:e} outside [{lo1:e}, {hi1:e}]");
+            stated.push((tau, e, e1));
+        }
+        // As `delay_allpass` states them: at tauD = 0.5 ps, 9.8e-4 rad (second order) against
+        // 0.0617 rad (first order), which alone passes the 5 % gate; at 0.05 ps, 1.0e-8 rad.
+        let (_, e5, e51) = stated[1];
+        assert!((e5 - 9.8e-4).abs() <= 0.05e-4 && (e51 - 0.0617).abs() <= 0.00005 && e51 > 0.05, "{e5:e} {e51:e}");
+        assert!((stated[0].1 - 1.0e-8).abs() <= 0.05e-8, "{:e}", stated[0].1);
     }
 
     #[test]
@@ -1928,9 +1996,10 @@ mod tests {
         for (name, v, _) in el.named() {
             let v = v.unwrap();
             if name == "tauD" {
-                let td = lines["Td"].split_whitespace().last().unwrap();
-                let back: f64 = td.strip_prefix("TD=").unwrap().parse().unwrap();
-                assert_eq!(back.to_bits(), v.to_bits(), "tauD");
+                // On both capacitors of the all-pass.
+                for inst in ["Cdp", "Cdl"] {
+                    assert_eq!(last(inst).to_bits(), v.to_bits(), "tauD on {inst}");
+                }
                 continue;
             }
             let inst = instance
@@ -1940,20 +2009,23 @@ mod tests {
         }
     }
 
+    /// The all-pass's elements, written only where tauD is above zero.
+    const DELAY_LINES: [&str; 9] = ["Gdi", "Gdr", "Cdp", "Gdl", "Gdg", "Cdl", "Gda", "Gdb", "Rdt"];
+
     #[test]
     fn open_resistors_and_zero_delay_write_no_line() {
         let mut el = synthetic();
         (el.rbcx, el.rbci, el.tau_d) = (None, None, 0.0);
         let text = subckt_text(&el, "hbt_b").unwrap();
         let lines = value_lines(&text);
-        for inst in ["Rbcx", "Rbci", "Td", "Rtd", "Ed"] {
+        for inst in ["Rbcx", "Rbci"].into_iter().chain(DELAY_LINES) {
             assert!(!lines.contains_key(inst), "{inst} written:\n{text}");
         }
         assert!(lines["Gt"].contains(" xa e "), "{}", lines["Gt"]);
         // Both in the other order: resistors present, delay above zero.
         let text = subckt_text(&synthetic(), "hbt_c").unwrap();
         let lines = value_lines(&text);
-        for inst in ["Rbcx", "Rbci", "Td", "Rtd", "Ed"] {
+        for inst in ["Rbcx", "Rbci"].into_iter().chain(DELAY_LINES) {
             assert!(lines.contains_key(inst), "{inst} missing:\n{text}");
         }
         assert!(lines["Gt"].contains(" xt e "), "{}", lines["Gt"]);

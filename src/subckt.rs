@@ -361,14 +361,16 @@ pub fn lib_text(h: &Header, sections: &[Section]) -> Result<String> {
     w("only changes about the bias that names the section are modelled.");
     w("Pins: c b e s, npn13G2's order; s is the device's substrate pin bn.");
     w("Elements: linear R, L, C and controlled sources only; values in SI units with 17 significant digits.");
-    w("Transport: alpha(w) ie with alpha(w) = alpha0 exp(-j w tauD)/(1 + j w tauA), ie the current of the");
-    w("emitter junction re || Cbe (sensed by Vie, from b2 to e1). Fie drives ie into Rxa (1 Ohm) || Cxa");
+    w("Transport: alpha(w) ie with alpha(w) = alpha0 P(j w tauD)/(1 + j w tauA), ie the current of the");
+    w("emitter junction re || Cbe (sensed by Vie, from b2 to e1), P(s) = (1 - s tauD/2 + s^2 tauD^2/12)/");
+    w("(1 + s tauD/2 + s^2 tauD^2/12) the second-order Pade all-pass of exp(-s tauD) (|P| = 1; its phase");
+    w("differs from -w tauD by (w tauD)^5/720 to leading order). Fie drives ie into Rxa (1 Ohm) || Cxa");
     w("(tauA farads), so V(xa) = ie/(1 + j w tauA); Gt takes alpha0 V(xa) out of c2 and delivers it into b2.");
-    w("With tauD above zero, Ed buffers V(xa) into the lossless line Td (Z0 1 Ohm, TD = tauD) matched by Rtd,");
+    w("With tauD above zero, Gdi to Rdt form V(xt) = P V(xa) from R, C and controlled sources (Cdp and Cdl");
     if any_delay.is_empty() {
-        w("and Gt reads its far end; every section here has tauD = 0 and writes no delay line.");
+        w("hold tauD farads) and Gt reads V(xt); every section here has tauD = 0 and writes no delay.");
     } else {
-        w(&format!("and Gt reads its far end; sections with it: {}.", any_delay.join(" ")));
+        w(&format!("hold tauD farads) and Gt reads V(xt); sections with it: {}.", any_delay.join(" ")));
     }
     w(&format!("Use: .lib /path/{file} ic1m2   then   x1 c b e s ic1m2"));
     w("");
@@ -389,7 +391,7 @@ pub fn lib_text(h: &Header, sections: &[Section]) -> Result<String> {
 // Reader
 
 /// One token of a template element line: literal text, or a value hole with the literal text
-/// around it (`TD={{tauD}}`).
+/// around it (a word such as `X={{name}}`).
 #[derive(Debug, Clone)]
 enum Tok {
     Lit(String),
@@ -1101,8 +1103,9 @@ mod tests {
             "first to its last frequency, 1.0000e10 Hz to 2.8184e11 Hz",
             "* No DC model:",
             "* Pins: c b e s, npn13G2's order; s is the device's substrate pin bn.",
-            "* Transport: alpha(w) ie with alpha(w) = alpha0 exp(-j w tauD)/(1 + j w tauA)",
-            "sections with it: ic20u ic2m5.",
+            "* Transport: alpha(w) ie with alpha(w) = alpha0 P(j w tauD)/(1 + j w tauA)",
+            "the second-order Pade all-pass of exp(-s tauD)",
+            "and Gt reads V(xt); sections with it: ic20u ic2m5.",
             "* ic1m2        1.2e-3        1.2000e-3             0.500",
         ] {
             assert!(text.contains(want), "no `{want}` in\n{text}");
@@ -1145,11 +1148,11 @@ mod tests {
         // A value the network refuses.
         let e = err(&edit(&text, rbx, "RBX bd b1 -3.0e1"));
         assert!(e.contains("element RBX: negative"), "{e}");
-        // Half of the delay line's group.
-        let ed = line_of(&text, "Ed ");
-        let e = err(&edit(&text, &format!("{ed}\n"), ""));
-        assert!(e.contains("element Ed is missing but element Td stands"), "{e}");
-        // The delay line's Gt where the delay is absent (section ic1m2, tauD = 0).
+        // Part of the delay's group.
+        let gdi = line_of(&text, "Gdi ");
+        let e = err(&edit(&text, &format!("{gdi}\n"), ""));
+        assert!(e.contains("element Gdi is missing but element Gdr stands"), "{e}");
+        // The delayed Gt where the delay is absent (section ic1m2, tauD = 0).
         let at = text.find("\n.lib ic1m2\n").unwrap();
         let (a, b) = text.split_at(at);
         let gt = line_of(b, "Gt ");
