@@ -129,8 +129,8 @@ fn the_header_names_its_sources_and_what_the_network_is_for() {
         "first to its last frequency, 1.0000e10 Hz to 2.8184e11 Hz".into(),
         "* No DC model: the network is linear and carries no bias.".into(),
         "* Pins: c b e s, npn13G2's order; s is the device's substrate pin bn.".into(),
-        "* Transport: alpha(w) ie with alpha(w) = alpha0 exp(-j w tauD)/(1 + j w tauA)".into(),
-        "every section here has tauD = 0 and writes no delay line.".into(),
+        "* Transport: alpha(w) ie with alpha(w) = alpha0 P(j w tauD)/(1 + j w tauA)".into(),
+        "every section here has tauD = 0 and writes no delay.".into(),
     ];
     // The worst unseen-point error of each section.
     for c in s.o.checks.iter().filter(|c| !c.unseen_current) {
@@ -397,4 +397,138 @@ fn the_readme_deck_runs_on_the_sample() {
     let g: f64 = line.split('=').nth(1).unwrap().trim().parse().unwrap();
     println!("README deck: |v(e)/v(b)| at 10 GHz = {g}");
     assert!(g > 0.0 && g <= 1.0, "{g}");
+}
+
+// ---------------------------------------------------------------------------------------------
+// The delay's lines (issue 9, finding D20): a written library whose sections carry tauD above
+// zero, without the shipped run (whose sections all have tauD = 0).
+
+/// SG13G2-like, every value different, tauD as given.
+fn delayed(tau_d: f64) -> Elements {
+    Elements {
+        cpbe: 8e-15,
+        cpbc: 3e-15,
+        cpce: 6e-15,
+        lb: 30e-12,
+        le: 15e-12,
+        lc: 25e-12,
+        cbeo: 0.2e-15,
+        cbco: 0.6e-15,
+        rbx: 30.0,
+        re: 31.0,
+        rcx: 55.0,
+        rci: 50.0,
+        rbi: 60.0,
+        cbcx: 0.83e-15,
+        rbcx: None,
+        rbp: 22.0,
+        cbci: 0.36e-15,
+        rbci: Some(5e6),
+        rej: 40.0,
+        cbe: 6e-15,
+        alpha0: 0.998_765_432_109_876_5,
+        tau_a: 0.45e-12,
+        tau_d,
+        ccs: 1.1e-15,
+        rsub: 400.0,
+        csub: 21.5e-15,
+    }
+}
+
+/// A library of two sections: ic20u with tauD = 0.05 ps, ic1m2 with tauD = 0.5 ps.
+fn delayed_lib() -> (String, Vec<(String, Elements)>) {
+    let h = subckt::Header {
+        provenance: Provenance { command: "radiohbt-extract run configs/npn13g2_nx1_typ.toml".into(), config_file: SHIPPED.into() },
+        config: "npn13g2_nx1_typ".into(),
+        corner: "typ".into(),
+        temp: 27.0,
+        kit: "ihp-sg13g2".into(),
+        ngspice: "ngspice-45".into(),
+        fstart: 1e10,
+        fstop: 3e11,
+    };
+    let secs: Vec<subckt::Section> = [(2e-5, 0.05e-12), (1.2e-3, 0.5e-12)]
+        .into_iter()
+        .map(|(ic, td)| subckt::Section {
+            name: section_name(ic).unwrap(),
+            ic,
+            ic_measured: ic,
+            z_unseen_worst_pct: 0.5,
+            elements: delayed(td),
+        })
+        .collect();
+    let text = subckt::lib_text(&h, &secs).unwrap();
+    (text, secs.into_iter().map(|s| (s.name, s.elements)).collect())
+}
+
+#[track_caller]
+fn read_err(text: &str) -> String {
+    match read_lib(text) {
+        Ok(_) => panic!("read back without error"),
+        Err(e) => format!("{e:#}"),
+    }
+}
+
+#[test]
+fn the_delay_lines_read_back_and_a_missing_or_garbled_one_fails() {
+    let (text, want) = delayed_lib();
+    assert!(text.contains("sections with it: ic20u ic1m2."), "{text}");
+    assert!(!text.contains("TD=") && !text.contains("\nTd "), "{text}");
+    let back = read_lib(&text).unwrap();
+    assert_eq!(back.len(), 2);
+    for ((n, a), (m, b)) in want.iter().zip(&back) {
+        assert_eq!(n, m);
+        assert_eq!(a.tau_d.to_bits(), b.tau_d.to_bits(), "{n}: tauD");
+        for ((k, x, _), (_, y, _)) in a.named().into_iter().zip(b.named()) {
+            assert_eq!(x.map(f64::to_bits), y.map(f64::to_bits), "{n} {k}");
+        }
+    }
+    let line = |start: &str| text.lines().find(|l| l.starts_with(start)).unwrap_or_else(|| panic!("no {start}")).to_string();
+    // Each line of the all-pass gone: the group stands together or not at all.
+    for inst in ["Gdi ", "Gdr ", "Cdp ", "Gdl ", "Gdg ", "Cdl ", "Gda ", "Gdb ", "Rdt "] {
+        let l = line(inst);
+        let e = read_err(&text.replacen(&format!("{l}\n"), "", 1));
+        assert!(e.contains("section ic20u") && e.contains(&format!("element {} is missing", inst.trim())), "{inst}: {e}");
+    }
+    // tauD garbled, not finite, negative, or the two capacitors apart by one unit in the last
+    // place.
+    let cdp = line("Cdp ");
+    let v = cdp.split_whitespace().last().unwrap().to_string();
+    let e = read_err(&text.replacen(&cdp, &format!("Cdp xp e {v}x"), 1));
+    assert!(e.contains("element Cdp: value of tauD") && e.contains("is not a number"), "{e}");
+    let e = read_err(&text.replacen(&cdp, "Cdp xp e inf", 1));
+    assert!(e.contains("is not finite"), "{e}");
+    let e = read_err(&text.replacen(&cdp, &format!("Cdp xp e -{v}"), 1).replacen(&line("Cdl "), &format!("Cdl xl e -{v}"), 1));
+    assert!(e.contains("element tauD: negative"), "{e}");
+    let next = f64::from_bits(v.parse::<f64>().unwrap().to_bits() + 1);
+    let e = read_err(&text.replacen(&cdp, &format!("Cdp xp e {next:.16e}"), 1));
+    assert!(e.contains("tauD =") && e.contains("differs from"), "{e}");
+    // A gain of the all-pass changed, or its nodes exchanged: the template's literal word.
+    let gdb = line("Gdb ");
+    let e = read_err(&text.replacen(&gdb, "Gdb xt e xp e 3", 1));
+    assert!(e.contains("element Gdb: word 5 is `3`, the template's is `2`"), "{e}");
+    let e = read_err(&text.replacen(&gdb, "Gdb e xt xp e 2", 1));
+    assert!(e.contains("element Gdb: word 1 is `e`, the template's is `xt`"), "{e}");
+    // Gt reading V(xa) beside the all-pass.
+    let gt = line("Gt ");
+    let e = read_err(&text.replacen(&gt, &gt.replace(" xt ", " xa "), 1));
+    assert!(e.contains("element Gt: word 3 is `xa`, the template's is `xt`"), "{e}");
+}
+
+/// Playback of the written sections with tauD above zero through the project's runner, on the
+/// shipped configuration's playback grid: within the row's bound, 1 ppm.
+#[test]
+fn playback_of_written_delays_meets_its_row() {
+    let cfg = Config::load(&root().join(SHIPPED)).unwrap();
+    let (text, want) = delayed_lib();
+    let dir = scratch("delay_lib");
+    let path = dir.join(lib_file_name(&cfg.name, &cfg.corner.hbt));
+    std::fs::write(&path, &text).unwrap();
+    let names: Vec<String> = want.iter().map(|(n, _)| n.clone()).collect();
+    let (p, _) = play_back(&build(), &path, &names, &cfg).unwrap();
+    assert_eq!(p.len(), 2);
+    for b in &p {
+        println!("playback {} with tauD: {:.3e} ppm (Z{}{} at {:e} Hz)", b.section, b.worst.ppm, b.worst.entry.0, b.worst.entry.1, b.worst.f);
+        assert!(b.worst.ppm <= PLAYBACK_MAX_PPM, "{}: {} ppm", b.section, b.worst.ppm);
+    }
 }
