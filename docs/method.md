@@ -996,10 +996,24 @@ cold saturations in 2.
 `src/subckt.rs` writes `<config>_<corner>.lib` into the run's out folder: one `.lib` section per
 fit current that passed z_unseen, named from its current (`ic20u`, `ic1m2`, `ic2m5`), each one
 subcircuit `c b e s` of the section-3 network from decks/network.sp.tpl with every value at 17
-significant digits. The transport is alpha(w) ie = alpha0 exp(-j w tauD) ie/(1 + j w tauA), as the
-nodal model has it: Fie copies ie (sensed by Vie) into 1 Ohm || tauA farads, and Gt takes alpha0 times
-that voltage out of c2 into b2 (a matched line Td carries tauD when it is above zero; every section
-here has tauD = 0). The header names the command, configuration, corner, temperature, kit and
+significant digits. The transport is alpha(w) ie = alpha0 P(j w tauD) ie/(1 + j w tauA), as the
+nodal model has it (`network::alpha`): Fie copies ie (sensed by Vie) into 1 Ohm || tauA farads, and Gt
+takes alpha0 times that voltage out of c2 into b2. Where tauD is above zero it passes first through P,
+the second-order Pade all-pass of exp(-s tauD), P(s) = (1 - s tauD/2 + s^2 tauD^2/12)/(1 + s tauD/2 +
+s^2 tauD^2/12), written as linear R, C and controlled sources (Gdi to Rdt: a band-pass node of 6 S,
+tauD farads and a gyrator inductance of tauD/12 henry gives B = (s tauD/2)/(1 + s tauD/2 +
+s^2 tauD^2/12), and P = 1 - 2B); so the nodal model and ngspice hold the same rational alpha, and no
+element sets a transient's step of its own (finding D20): on a 1 ns transient of a section with
+tauD = 0.05 ps, 120 time points, as many as with tauD = 0 (tests/network_playback.rs), where the
+former lossless line (Td, TD = tauD) took 1684, and 2175 at TD = 0.1 fs (ngspice-45, the same deck;
+the review's estimate of 1e7 steps for the latter did not show). |P| = 1; its phase is -w tauD + (w tauD)^5/720 +
+O((w tauD)^7): at 300 GHz, the shipped configuration's top, 9.8e-4 rad at tauD = 0.5 ps (w tauD =
+0.94 rad; the first-order all-pass's 0.062 rad would alone pass the 5 % gate) and 1.0e-8 rad at
+0.05 ps. The delay rule (section 7 of the plan, src/extract/delay.rs) matches the first two Taylor
+terms of alpha, which P holds as exp(-s tauD) does, and sets no upper limit on tauD: with m = 0,
+tauD = T - sqrt(K) is at most T/2 (at tauC = 3 tauB), and P's phase error at 300 GHz passes
+4.3e-3 rad (a twelfth of the gate) above tauD = 0.68 ps and 0.026 rad at 1 ps. Every section of the
+shipped configuration has tauD = 0 (tauC is negative at every fit current). The header names the command, configuration, corner, temperature, kit and
 ngspice, what the network is for and is not (no DC model), and each section's worst unseen-point
 error.
 
