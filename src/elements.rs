@@ -42,7 +42,8 @@ pub struct Elements {
     /// Emitter junction, B2 to E1: the paper's re (here `rej`) parallel Cbe.
     pub rej: f64,
     pub cbe: f64,
-    /// Transport alpha0 * exp(-j w tau_d) / (1 + j w tau_a): current from C2 into B2, times ie.
+    /// Transport alpha0 * P(j w tau_d) / (1 + j w tau_a): current from C2 into B2, times ie; P the
+    /// second-order Pade all-pass of exp(-j w tau_d) (`network::delay_allpass`, finding D20).
     pub alpha0: f64,
     pub tau_a: f64,
     pub tau_d: f64,

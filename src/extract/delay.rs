@@ -35,7 +35,10 @@
 //!   from the two lines' own standard errors (`tau_c_sigma`). tauD of the network: the causal
 //!   form `alpha0 exp(-j w tauD)/(1 + j w tauA)` matched to the two lines by its first two
 //!   Taylor terms (tauA = sqrt(K), tauD = T - sqrt(K)); 0 where |tauC| is within 3 sigma or
-//!   w_max tauD is below 1 mrad.
+//!   w_max tauD is below 1 mrad. The network and the written file carry exp(-j w tauD) as the
+//!   second-order Pade all-pass (`network::delay_allpass`), which keeps the same two Taylor
+//!   terms; the rule sets no upper limit on tauD, where that form's phase error, (w tauD)^5/720
+//!   to leading order, would grow (0.026 rad at w tauD = 1.9, tauD = 1 ps at 300 GHz).
 //!
 //! A window holds at least fit::MIN_POINTS points by count; fewer leaves that figure absent,
 //! with the reason by name. A figure is never 0 for a step that did not run.
