@@ -416,11 +416,19 @@ pub fn measure(a: &Args) -> Result<Vec<Figure>> {
         pipeline::Run::Stopped { reason, .. } => bail!("budget: the cold run stopped: {reason}"),
     };
     crate::report::write_all(&o, &keys)?;
+    // The VBIC comparison's section, as `run` writes it (its showmod deck is one more run).
+    let sm = crate::vbic::run_showmod(&cfg, &ctx)?;
+    let v = crate::vbic::run_with(&cfg, &ctx, &o.extraction, &sm)?;
+    crate::report::write_vbic(&o.out_dir, &v)?;
     let wall = t0.elapsed().as_secs_f64();
-    if o.timing.runs == 0 || o.timing.runs_cached != 0 {
-        bail!("budget: the cold run took {} of {} decks from the cache; every deck must run", o.timing.runs_cached, o.timing.runs);
+    if o.timing.runs == 0 || o.timing.runs_cached != 0 || sm.run.cached {
+        bail!(
+            "budget: the cold run took {} of {} decks from the cache; every deck must run",
+            o.timing.runs_cached + usize::from(sm.run.cached),
+            o.timing.runs + 1
+        );
     }
-    let ngs = o.timing.ngspice_seconds;
+    let ngs = o.timing.ngspice_seconds + sm.run.ngspice_seconds;
     if !(ngs.is_finite() && ngs > 0.0) {
         bail!("budget: ngspice time {ngs} s is not a figure");
     }
@@ -459,7 +467,7 @@ pub fn measure(a: &Args) -> Result<Vec<Figure>> {
     let each = hit_s.iter().map(|s| sig(*s)).collect::<Vec<_>>().join(", ");
     let n_pts = sbs.per_point_s.len();
     Ok(vec![
-        Figure::new("ngspice_s", ngs, "s", Some(NGSPICE_MAX_S), format!("{} decks run from an empty cache, one process each", o.timing.runs))?,
+        Figure::new("ngspice_s", ngs, "s", Some(NGSPICE_MAX_S), format!("{} decks run from an empty cache, one process each", o.timing.runs + 1))?,
         Figure::new("rest_s", rest, "s", None, format!("wall time of the whole configuration {} s with `ngspice --version` {} s, less ngspice", sig(wall), sig(version_s)))?,
         Figure::new("rest_share_pct", 100.0 * rest / ngs, "%", Some(REST_MAX_PCT), "of the ngspice time")?,
         Figure::new("cache_hit_s", hit_median, "s", Some(CACHE_HIT_MAX_S), format!("median of {CACHE_HIT_REPEATS} runs of `run` from spawn to exit: {each} s"))?,

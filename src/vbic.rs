@@ -660,6 +660,11 @@ pub fn bench_points(cfg: &Config, ctx: &RunCtx) -> Result<(OpPoint, Vec<OpPoint>
 /// operating points (through the cache) checked against it, then [`compare`].
 pub fn run(cfg: &Config, ctx: &RunCtx, x: &Extraction) -> Result<Comparison> {
     let sm = run_showmod(cfg, ctx)?;
+    run_with(cfg, ctx, x, &sm)
+}
+
+/// `run` on a showmod run already made (the budget counts its ngspice time).
+pub fn run_with(cfg: &Config, ctx: &RunCtx, x: &Extraction, sm: &Showmod) -> Result<Comparison> {
     let (cold0, hot) = bench_points(cfg, ctx)?;
     check_bench_records(&sm.card, &cold0.show).with_context(|| format!("configuration {}: showmod against the bench at {}", cfg.name, cold0.label))?;
     let tau_f = tau_f_of(x, &hot).with_context(|| format!("configuration {}: VBIC comparison", cfg.name))?;
