@@ -866,7 +866,7 @@ pub fn vbic_md(c: &crate::vbic::Comparison) -> String {
             b.name, b.rbi, b.rbi_gx, d[0].1, b.cbe, b.cbe_show, d[1].1, b.cbci, b.cbc_show, d[2].1, b.cbcx, b.cbep_show, d[3].1
         );
     }
-    let _ = writeln!(s, "\nFigures (`radiohbt-extract vbic`, sign-off bench `vbic`, goals without bounds):\n");
+    let _ = writeln!(s, "\nFigures (`radiohbt-extract vbic`, sign-off bench `vbic`, stretch rows without bounds):\n");
     match crate::vbic::figures(c) {
         Ok(f) => {
             for (n, v) in f {

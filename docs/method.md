@@ -1213,7 +1213,8 @@ pending.
 ## 14. The extracted elements against the instance's card (plan 8.2; findings, no bounds)
 
 `radiohbt-extract vbic --config CONFIG` (src/vbic.rs, decks/vbic.sp.tpl; also a section of every
-`run`'s report.md, and goals without bounds under sign-off's bench `vbic`): each extracted element,
+`run`'s report.md, and stretch rows without bounds under sign-off's bench `vbic`: sign-off's
+goals bound only the run's figures, and a bench that no row reads is not run): each extracted element,
 less the placed wiring where the element holds it, against the value ngspice reports for the
 instance, `showmod` for the card (checked against the bench's 15-digit records of the same
 parameters) and `show` for bias-point values. Resistances are also taken at the junction temperature
