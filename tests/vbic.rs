@@ -415,3 +415,38 @@ fn the_deck_renders_for_the_kit_and_under_signoff() {
     let so = vbic::render(&cfg, &ctx).unwrap();
     assert!(so.contains("\n* .lib cornerHBT.lib hbt_typ\n") && so.contains("\n.include \"/h/header.spice\"\n") && so.contains("\n.include \"/h/cells.spice\"\n"), "{so}");
 }
+
+#[test]
+fn rbi_without_a_temperature_law_against_ngspices_gx_at_67_deg_c() {
+    // src/vbic.rs reads from ngspice's source that the card's `xrb` is xrbx's alias, so that
+    // xrbi stays 0 and RBI has no temperature law (card_at gives RBI unchanged at any rise). A
+    // second simulation: the instance alone at zero bias, flagged off, at 27 deg C and at 67 deg C
+    // (option temp): its gx = qb/RBI(T). At zero junction voltages qb = 1; the op's node
+    // voltages stand within vntol (ngspice's default 1e-6 V; the deck sets none) of 0, which
+    // moves q1 = 1 + qje/VER + qjc/VEF (the normalised depletion charges at most the junction
+    // voltage) by at most vntol (1/VER + 1/VEF), and q2 = IS/IKF (exp(V/Vt) - 1) by far less;
+    // gx printed with 15 digits adds 5e-15 each. The law's alternative, xrbi = xrbx = 0.9,
+    // would move RBI by rT^0.9 - 1 = 11.9 % at 67 deg C.
+    let root = fresh("rbi67");
+    let ctx = plain(&root);
+    let base = vbic::render(&cfg(), &ctx).unwrap();
+    let cut = base.find(".control").unwrap();
+    let deck = format!(
+        "{}.control\nset num_threads=1\noption numdgt=15\nalter @q.xq.qnpn13g2[off] = 1\nop\n\
+         let g27 = @q.xq.qnpn13g2[gx]\nprint g27 > gx.txt\noption temp=67\nop\nlet t67 = @q.xq.qnpn13g2[temp]\n\
+         let g67 = @q.xq.qnpn13g2[gx]\nprint t67 g67 >> gx.txt\n.endc\n.end\n",
+        &base[..cut]
+    );
+    let o = radiohbt_extract::ngspice::run_deck(&root, None, "vbic-rbi", &deck, &[radiohbt_extract::ngspice::Expected::record("gx.txt")]).unwrap();
+    let r = radiohbt_extract::runs::read_records(&o.dir.join("gx.txt")).unwrap();
+    assert_eq!(r["t67"], 67.0);
+    let c = card(&sample("showmod.txt"));
+    let t = Temps::of(&c, 27.0).unwrap();
+    let ng = r["g27"] / r["g67"];
+    let law = vbic::card_at(&c, t, "rbi", 40.0).unwrap() / c.get("rbi").unwrap();
+    let bound = 1e-6 * (1.0 / c.get("ver").unwrap() + 1.0 / c.get("vef").unwrap()) + 1e-14;
+    println!("RBI(67 deg C)/RBI(27 deg C): ngspice {ng:.15} law {law:.15} ({:.3e}, bound {bound:.3e}); 1/gx at 27 deg C {:.6} Ohm", ng / law - 1.0, 1.0 / r["g27"]);
+    assert!((ng / law - 1.0).abs() <= bound, "ngspice {ng} law {law}");
+    // 1/gx at zero bias is the card's rbi within showmod's 6 digits (SHOWMOD_RTOL) and qb's move.
+    assert!(((1.0 / r["g27"]) / c.get("rbi").unwrap() - 1.0).abs() <= vbic::SHOWMOD_RTOL + bound);
+}

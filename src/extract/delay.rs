@@ -1066,4 +1066,40 @@ mod tests {
         h[7].0 = h[6].0;
         assert!(ft("t", &h).unwrap_err().contains("does not rise"));
     }
+
+    /// h21 with |h21| in dB given per grid point and a phase of -(pi/2 - delta) (f Re(1/h21)/
+    /// Im(1/h21) = f tan(delta), so fbeta = f0 tan(delta) at the lowest point).
+    fn h21_of_db(freqs: &[f64], db: &[f64], delta: f64) -> Vec<(f64, C64)> {
+        freqs.iter().zip(db).map(|(&f, &d)| (f, C64::from_polar(10f64.powf(d / 20.0), -(std::f64::consts::FRAC_PI_2 - delta)))).collect()
+    }
+
+    #[test]
+    fn the_ft_window_is_the_longer_of_two_runs_in_both_orders_and_the_lower_on_a_tie() {
+        // 61 points from 1 GHz to 1 THz (0.05 decade apart), |h21| from 120 dB falling at -20
+        // dB/decade, except over the four grid intervals from point b to point b + 4, where it
+        // falls at -25: the central slope of points b + 1 .. b + 3 is -25 and of points b and
+        // b + 4 is -22.5, each past
+        // 0.5 dB/decade of -20, so the points qualifying are 0 .. b - 1 and b + 5 .. 60 (f >= 5
+        // fbeta everywhere with fbeta 1 MHz, |h21| >= 10 dB everywhere).
+        let freqs = crate::config::log_grid(1e9, 1e12, 20);
+        assert_eq!(freqs.len(), 61);
+        let lf: Vec<f64> = freqs.iter().map(|f| f.log10()).collect();
+        let d = (1e6f64 / 1e9).atan();
+        let with_break = |b: usize| -> Vec<f64> {
+            let mut db = vec![120.0];
+            for k in 1..lf.len() {
+                let s = if k > b && k <= b + 4 { -25.0 } else { -20.0 };
+                db.push(db[k - 1] + s * (lf[k] - lf[k - 1]));
+            }
+            db
+        };
+        // The longer run first (b = 40: 40 points, then 16), then second (b = 16: 16, then 40).
+        let r = ft("t", &h21_of_db(&freqs, &with_break(40), d)).unwrap();
+        assert_eq!((r.f_lo, r.f_hi, r.line.n), (freqs[0], freqs[39], 40));
+        let r = ft("t", &h21_of_db(&freqs, &with_break(16), d)).unwrap();
+        assert_eq!((r.f_lo, r.f_hi, r.line.n), (freqs[21], freqs[60], 40));
+        // Equal runs (b = 28: 0 .. 27 and 33 .. 60, 28 points each): the lower.
+        let r = ft("t", &h21_of_db(&freqs, &with_break(28), d)).unwrap();
+        assert_eq!((r.f_lo, r.f_hi, r.line.n), (freqs[0], freqs[27], 28));
+    }
 }
