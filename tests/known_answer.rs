@@ -1404,3 +1404,183 @@ fn tauc_against_outer_errors() {
         hold(&k, v, b);
     }
 }
+
+// ---------------------------------------------------------------------------------------------
+// RCI on the instance's values (docs/method.md, sections 3.3 and 13.8).
+
+/// The section-3 network at the shipped configuration's own values: the instance's card as
+/// `showmod` gives it (npn13G2, Nx = 1, typ, tnom 27 C) with the placed wiring merged into the
+/// series resistances (rbx + 4, re + 1, rcx + 3 Ohm), the card's split Cbci/Cbcx = cjc/cjep, its
+/// depletion laws (pe 0.92 V, me 0.12; pc 0.558 V, mc 0.12), cbeo, cbco, cjcp as Ccs, the
+/// subcircuit's Rsub and Csub, and the placed pads and inductances. Hot-point values are the
+/// fixed set's.
+fn instance_set() -> Set {
+    let (cjc, cjep) = (0.3825e-15, 0.89e-15);
+    Set {
+        cpbe: 8e-15,
+        cpbc: 3e-15,
+        cpce: 6e-15,
+        lb: 30e-12,
+        le: 15e-12,
+        lc: 25e-12,
+        cbeo: 2.07053e-16,
+        cbco: 0.59e-15,
+        rbx: 25.8637 + 4.0,
+        re: 28.52 + 1.0,
+        rcx: 52.0 + 3.0,
+        rci: 51.6,
+        rbp: 22.0,
+        rsub: 400.0,
+        csub: 21.5e-15,
+        ccs_cold: 1.50424e-15,
+        cje0: 2.17872e-15,
+        phi_e: 0.92,
+        m_e: 0.12,
+        cjc0: cjc + cjep,
+        phi_c: 0.558,
+        m_c: 0.12,
+        ratio: cjc / cjep,
+        rbi_cold: 82.1069,
+        ..set()
+    }
+}
+
+/// Step 1 of the RCI question: on the exact section-3 network with this device's values the
+/// cold closure returns RCI (and every cold resistance) within the bound that the cold step's
+/// approximations set (the known-answer bounds, `bounds`, traced on this set). The 40 Ohm that
+/// the shipped run finds above the card are therefore not the closure's on the section-3
+/// network.
+#[test]
+fn cold_closure_on_the_instance_values() {
+    let s = instance_set();
+    let (d, x, t) = traced(&s);
+    let b = bounds(&t, 100.0 * floor_rel(kappa_max(&d)));
+    println!("\ncold closure on the section-3 network at the instance's values\n| element | set | extracted | error % | bound % |\n|---|---|---|---|---|");
+    let mut checks = Vec::new();
+    for (name, want, got) in [
+        ("RBX", s.rbx, x.outer.rbx),
+        ("RBI cold", s.rbi_cold, x.cold.rbi0),
+        ("RCI", s.rci, x.outer.rci),
+        ("RCX", s.rcx, x.outer.rcx),
+        ("RBP", s.rbp, x.outer.rbp),
+        ("RE", s.re, x.outer.re),
+    ] {
+        let err = 100.0 * (got - want) / want;
+        let bound = b[at(&t, name, None)].total();
+        println!("| {name} | {want:.4} | {got:.4} | {err:+.4} | {bound:.4} |");
+        checks.push((key(&format!("instance_cold_{name}")), err.abs(), bound));
+    }
+    for (k, v, bd) in checks {
+        hold(&k, v, bd);
+    }
+}
+
+/// The five cold relations (Re Z11, Re Z12, Re Z22, Re Z23, Re(Z33 - Z23)) at the w -> 0 limit
+/// of the cold relations (docs/method.md, section 3.1: each resistance times the product of its
+/// current shares), for the instance's device resistances `d` = [RBX, RBI, RE, RCX, RCI, RBP]
+/// and wiring `w` = [rb, re, rc], the wiring either merged into RBX, RE, RCX inside Cbeo and
+/// Cbco (the section-3 network) or at the device's pins outside them, as the bench places it
+/// (VBIC's cbeo and cbco sit between its own terminals), and `rs` in series with the substrate
+/// junction (VBIC's RS, S to SI; 0 in the section-3 network). Port 1 drive: every wiring
+/// resistance of the base and emitter carries share 1 outside Cbeo; port 2: rc and re carry 1,
+/// rb 0; port 3: re carries 1, rb and rc 0, RS 1.
+fn cold_relations(d: [f64; 6], w: [f64; 3], at_pins: bool, rs: f64, k: [f64; 4]) -> [f64; 5] {
+    let [rbx, rbi, re, rcx, rci, rbp] = d;
+    let [rbw, rew, rcw] = w;
+    let [ke, kx, ki, ko] = k;
+    let (sb, se, sc) = if at_pins { (0.0, 0.0, 0.0) } else { (rbw, rew, rcw) };
+    let (rbx_m, re_m, rcx_m) = (rbx + sb, re + se, rcx + sc);
+    let (ob, oe, oc) = if at_pins { (rbw, rew, rcw) } else { (0.0, 0.0, 0.0) };
+    let r11 = (rbx_m + rbi + re_m) * ke * ke + ob + oe;
+    let r12 = re_m * ke * ke + rbi * ke * (ke - ki) + rbx_m * ke * (ke - ki - kx) + oe;
+    let base2 = rbi * (ke - ki).powi(2) + rbx_m * (ke - ki - kx).powi(2) + re_m * ke * ke + oe;
+    let r22 = rcx_m * (kx + ki).powi(2) + rci * ki * ki + rbp * kx * kx + base2 + oc;
+    let r22m23 = rcx_m * (kx + ki) + rbp * kx + oc;
+    let r33m23 = rcx_m * ko + rbp * (ki + ko) + rs;
+    [r11, r12, r22, r22 - r22m23, r33m23]
+}
+
+/// The cold closure (cold::shares_and_port3, cold::resistances) on five relations, with the
+/// totals, Cbeo, Cbco, area ratio and RE given: [RBX, RBI, RCX, RBP, RCI].
+fn closure(base: &cold::Cold, tot: [f64; 4], ratio: f64, r: [f64; 5], re: f64) -> [f64; 5] {
+    let mut c = base.clone();
+    c.cbe_tot[0] = tot[0];
+    c.cbeo = tot[1];
+    c.cbc_tot[0] = tot[2];
+    c.cbco = tot[3];
+    c.ratio = ratio;
+    (c.r11, c.r12, c.r22, c.r23, c.r33m23) = (r[0], r[1], r[2], r[3], r[4]);
+    cold::shares_and_port3(&mut c).unwrap();
+    cold::resistances(&mut c, re).unwrap();
+    [c.rbx, c.rbi0, c.rcx, c.rbp, c.rci]
+}
+
+/// Step 2 of the RCI question (docs/method.md, section 13.8): the cold relations with the
+/// instance's values put in, in the section-3 network and with the wiring at the device's pins
+/// and VBIC's RS, against the shipped run's (tests/cases/cold/npn13g2_nx1_typ_relations.txt),
+/// and what the cold closure makes of each. Held: the closure returns the instance's
+/// resistances from the section-3 relations at the card's split to rounding. Printed: the
+/// relations against the run's and RCI's parts; the run's figures are a sample, not bounded.
+#[test]
+fn cold_relations_with_the_wiring_at_the_device_pins() {
+    let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cold/npn13g2_nx1_typ_relations.txt");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let mut run = std::collections::HashMap::new();
+    for l in text.lines().filter(|l| !l.trim().is_empty() && !l.starts_with('#')) {
+        let mut it = l.split_whitespace();
+        let (Some(n), Some(v), None) = (it.next(), it.next(), it.next()) else { panic!("{}: line `{l}` is not `name value`", path.display()) };
+        let v: f64 = v.parse().unwrap_or_else(|e| panic!("{}: `{l}`: {e}", path.display()));
+        assert!(run.insert(n.to_string(), v).is_none(), "{}: {n} twice", path.display());
+    }
+    let g = |n: &str| *run.get(n).unwrap_or_else(|| panic!("{}: no {n}", path.display()));
+    let base = base().1.cold.clone();
+    // The instance (showmod) and the placed wiring.
+    let (cje, cbeo, cjc, cjep, cbco) = (2.17872e-15, 2.07053e-16, 0.3825e-15, 0.89e-15, 0.59e-15);
+    let dev = [25.8637, 82.1069, 28.52, 52.0, 51.6, 22.0];
+    let wire = [4.0, 1.0, 3.0];
+    let rs = 1.0;
+    let (cbe_t, cbc_t) = (cje + cbeo, cjc + cjep + cbco);
+    let k = [cje / cbe_t, cjep / cbc_t, cjc / cbc_t, cbco / cbc_t];
+    let tot = [cbe_t, cbeo, cbc_t, cbco];
+    let card_ratio = cjc / cjep;
+    let re_m = dev[2] + wire[1];
+    let sec3 = cold_relations(dev, wire, false, 0.0, k);
+    // The closure is exact on the section-3 relations, so only rounding is left. Each
+    // resistance is a sum of at most 10 rounded terms, each of them at most the sum of the five
+    // relations in size, divided by the closure's pivots: ke kx (RBX), the port-3 determinant
+    // ki (RCX, RBP, which enter RCI once more, 1 + 1/ki) and ki^2 (RCI). So every resistance's
+    // absolute error is at most 10 EPS (sum of relations) (1 + 1/ki) / (ki^2 ke kx).
+    let got = closure(&base, tot, card_ratio, sec3, re_m);
+    let want = [dev[0] + wire[0], dev[1], dev[3] + wire[2], dev[5], dev[4]];
+    let scale: f64 = sec3.iter().sum::<f64>() * (1.0 + 1.0 / k[2]) / (k[2] * k[2] * k[0] * k[1]);
+    let bound = 10.0 * EPS * scale;
+    for (name, (a, b)) in ["RBX", "RBI cold", "RCX", "RBP", "RCI"].iter().zip(got.iter().zip(&want)) {
+        hold(&key(&format!("instance_closure_{name}")), (a - b).abs(), bound);
+    }
+    let vbic = cold_relations(dev, wire, true, rs, k);
+    let wiring_only = cold_relations(dev, wire, true, 0.0, k);
+    let rs_only = cold_relations(dev, wire, false, rs, k);
+    let measured = [g("r11"), g("r12"), g("r22"), g("r23"), g("r33m23")];
+    println!("\ncold relations (Ohm) with the instance's values\n| relation | section-3 network | wiring at the pins, RS | run |\n|---|---|---|---|");
+    for (i, n) in ["Re Z11", "Re Z12", "Re Z22", "Re Z23", "Re(Z33-Z23)"].iter().enumerate() {
+        println!("| {n} | {:.4} | {:.4} | {:.4} |", sec3[i], vbic[i], measured[i]);
+    }
+    let ratio = 0.375;
+    let run_tot = [g("cbe_tot"), g("cbeo"), g("cbc_tot"), g("cbco")];
+    println!("\ncold closure [RBX, RBI, RCX, RBP, RCI] (Ohm)\n| relations | split | RE | RBX | RBI | RCX | RBP | RCI |\n|---|---|---|---|---|---|---|---|");
+    for (name, r, t, ra, re) in [
+        ("section-3", sec3, tot, card_ratio, re_m),
+        ("section-3", sec3, tot, ratio, re_m),
+        ("wiring at the pins", wiring_only, tot, ratio, re_m),
+        ("RS", rs_only, tot, ratio, re_m),
+        ("wiring at the pins, RS", vbic, tot, card_ratio, re_m),
+        ("wiring at the pins, RS", vbic, tot, ratio, re_m),
+        ("wiring at the pins, RS; run's totals", vbic, run_tot, ratio, g("re")),
+        ("run", measured, run_tot, ratio, g("re")),
+    ] {
+        let c = closure(&base, t, ra, r, re);
+        println!("| {name} | {ra:.4} | {re:.3} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} |", c[0], c[1], c[2], c[3], c[4]);
+    }
+    let c = closure(&base, run_tot, ratio, measured, g("re"));
+    assert!((c[4] - g("rci")).abs() < 1e-3 * g("rci"), "the sample's relations give RCI {} against the run's {}", c[4], g("rci"));
+}

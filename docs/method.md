@@ -199,11 +199,16 @@ Result: RBX 35.9 Ohm, RBI(cold) 77.3 Ohm, RCX 55.4 Ohm, RCI 91.3 Ohm, RBP 22.5 O
 instance plus wiring: rbx + 4 = 29.9, rbi 82.1, rcx + 3 = 55.0, rci 51.6, rbp 22.0 Ohm. RCI reads
 about 40 Ohm above the card's rci. This is not VBIC's quasi-saturation: the same card with qco = gamm
 = 0 gives the same cold RCI and the same tauC (section 13), and at zero bias gamm = 2.25e-14 leaves
-the epi term at 1 to 1e-14. The 40 Ohm come from the cold closure of these relations; the hot peel
-carries them, and the delay lines return tauC = -Cbci dRCI from them (section 13), which fails row
-tauc_causal. (A planning prototype with every other element at the instance's values found the
-rebuilt Z closest to the reference for RCI near 80 Ohm, not 51.6; no rule that reads RCI nearer the
-card was found.)
+the epi term at 1 to 1e-14 (VBIC's Irci has the small-signal value 1/rci at Vrci = 0, xrci = 0).
+Nor is it the closure: on the section-3 network at the instance's own values the cold step returns
+RCI 50.95 Ohm (-1.26 %, within its known-answer bound of 1.37 %; test
+`cold_closure_on_the_instance_values`). It is the topology (section 13.8): the bench places the
+wiring resistances between the inductances and the device's pins, and VBIC's cbeo and cbco sit
+between those pins, so rb, re and rc lie outside Cbeo and Cbco, where the section-3 network puts
+them inside; and VBIC's RS (1 Ohm) lies in series with the substrate junction. With both put in,
+the cold relations of the instance's values match the run's to 0.008 Ohm (port 3 to 0.06 Ohm), and
+the closure turns them into RCI 91.0 Ohm against the run's 91.3. The hot peel carries that RCI, and
+the delay lines return tauC = -Cbci dRCI from it (section 13), which fails row tauc_causal.
 
 ### 3.4 Inductances (Fig. 3)
 
@@ -1206,9 +1211,57 @@ resistances and RCI with them.
 A fix tried and not kept: RCI per bias from Re(Zi22 - Zi21) against 1/w^2 over the Fig. 7 window
 (the rule the paper uses for RBI on Re(Z11 - Z12)) gave 194 Ohm at 20 uA to 144 Ohm at 2.5 mA and
 tauC -0.047 ps to -0.026 ps: Re(zbc) on ngspice data is not the 1/w^2 term of an open Rbci, so the
-intercept is not RCI. No principled rule for RCI at the hot points was found within this part;
-a rule for RCI belongs to the cold and hot steps (src/extract/cold.rs, hot.rs), and the row stays
-pending.
+intercept is not RCI. No principled rule for RCI at the hot points was found within this part.
+
+### 13.8 Where the cold step's 40 Ohm come from
+
+`cold_closure_on_the_instance_values` and `cold_relations_with_the_wiring_at_the_device_pins`
+(cargo test --release --locked --test known_answer cold_ -- --nocapture). The instance's values
+(showmod: rbx 25.8637, rbi 82.1069, re 28.52, rcx 52, rci 51.6, rbp 22, rs 1 Ohm; cje 2.17872 fF,
+cbeo 0.207053 fF, cjc 0.3825 fF, cjep 0.89 fF, cbco 0.59 fF) and the placed wiring (rb 4, re 1,
+rc 3 Ohm) put into the cold relations of 3.1. In the section-3 network the wiring is merged into RBX,
+RE and RCX, inside Cbeo and Cbco. The bench deck places Rwb, Rwe, Rwc between LB, LE, LC and the
+device's pins, and VBIC's cbeo (B-E) and cbco (B-C) sit between those pins, so the wiring lies
+outside them: it carries share 1 of a port current (rb and re for port 1; rc and re for port 2;
+re for port 3) where the section-3 relations weight it by ke^2, (kx+ki)^2 and the like. VBIC's RS
+(S to SI) lies in series with its cjcp, which the section-3 branch (Ccs, Rsub || Csub) does not
+hold, so the cold port-3 line's intercept takes it. Each relation in Ohm:
+
+| relation | section-3 network | wiring at the pins, RS | run (ngspice) |
+|---|---|---|---|
+| Re Z11 | 117.9973 | 118.8275 | 118.8195 |
+| Re Z12 | 83.9658 | 83.2917 | 83.2878 |
+| Re Z22 | 100.2107 | 101.7647 | 101.7620 |
+| Re Z23 | 52.1207 | 52.7245 | 52.7221 |
+| Re(Z33-Z23) | 28.9101 | 28.9597 | 28.9015 |
+
+The four relations of the band depart from the section-3 prediction by -0.68 Ohm to +1.55 Ohm,
+and the two placements account for them to 0.008 Ohm; Re(Z33-Z23) departs by less than the port-3
+line's own bias (3.1). RCI is the last unknown of
+the closure and is divided by ki^2 = 0.035, so Re Z22's +1.55 Ohm and what RBX, RBI, RCX and RBP
+take from the other relations reach RCI some 30 times larger. The closure on each set of relations
+(RE 29.52 Ohm but the last two rows):
+
+| relations | Cbci/Cbcx | RBX | RBI | RCX | RBP | RCI |
+|---|---|---|---|---|---|---|
+| section-3 | 0.4298 (card) | 29.864 | 82.107 | 55.000 | 22.000 | 51.600 |
+| section-3 | 0.375 (geometry) | 33.009 | 78.961 | 52.752 | 24.248 | 43.647 |
+| wiring at the pins | 0.375 | 35.951 | 77.015 | 57.853 | 19.147 | 81.243 |
+| RS | 0.375 | 33.009 | 78.961 | 50.086 | 27.914 | 53.425 |
+| wiring at the pins, RS | 0.375 | 35.951 | 77.015 | 55.186 | 22.814 | 91.021 |
+| the same, run's totals and RE 29.308 | 0.375 | 35.886 | 77.309 | 55.239 | 22.761 | 91.897 |
+| run | 0.375 | 35.880 | 77.305 | 55.394 | 22.548 | 91.328 |
+
+The wiring's place gives +37.6 Ohm of RCI, RS +9.8 Ohm, both +47.4 Ohm; the geometry's split -8.0
+Ohm. No dynamic difference of VBIC enters: the departures are of the w -> 0 relations themselves.
+
+No fix within the cold and hot steps: the wiring's place and RS are elements the section-3 network
+does not have, and the cold relations hold five figures for six resistances with RE from the hot
+step, so neither the wiring outside Cbeo and Cbco nor RS can be found from them as well. What would
+remove the cause is a network change (plan section 3): Cbeo and Cbco inside a series part of RB, RE
+and RC that a short structure gives, as the open structure gives the pads, and RS in the substrate
+branch; the cold relations, the peel, the nodal model, the generator and the written subcircuit
+would all take it. Row tauc_causal stays pending.
 
 ## 14. The extracted elements against the instance's card (plan 8.2; findings, no bounds)
 
