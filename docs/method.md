@@ -80,7 +80,10 @@ ports j and k, so
 These are the paper's cold saturation values (eqs. (7), (8), (13): series resistances weighted by
 capacitive division) for the section-3 network. Check against the instance's own values (planning
 prototype at zero bias: showmod's resistances plus the wiring, show's capacitances): Re Z11
-118.0 Ohm predicted against 118.8 measured, Re Z12 84.0 against 83.3, Re(Z22-Z23) 48.1 against 49.0.
+118.0 Ohm predicted against 118.8 measured, Re Z12 84.0 against 83.3, Re(Z22-Z23) 48.1 against 49.0. The differences
+are the placed wiring's: the bench puts it at the device's pins, outside cbeo and cbco, where this
+network merges it into RBX, RE and RCX (section 13.8; with the wiring at the pins and VBIC's rs the
+relations match the run's to 0.008 Ohm).
 
 Window: the fit-grid frequencies where `w·Re(Z11)·(C_BE + C_BC) <= 0.1` holds at every cold point
 (each point's capacitance from Im(Y11)/w at its lowest frequency): the intersection of the points'
@@ -1291,7 +1294,10 @@ configuration (RE and tauF at the mean junction rise of their lines' currents, 4
 | tauF / tf | 0.21431 ps | | 0.208 ps | +3.033 % | no law | |
 
 The sums hold where the splits do not: RBX + RBI within 1.1 % while RBX reads 23 % high and RBI 6 %
-low (the cold step's division between them), Cbci + Cbcx within 0.02 % while each is 4 % to 9 % off
+low (the wiring's place: the bench puts the placed resistors at the device's pins, outside cbeo and
+cbco, where the section-3 network merges them into RBX, RE and RCX; the closure on the relations with
+the wiring at the pins gives RBX 35.95 Ohm and RBI 77.02 Ohm against the run's 35.88 and 77.31,
+section 13.8), Cbci + Cbcx within 0.02 % while each is 4 % to 9 % off
 (the split follows the drawn area ratio, Cbci/Cbcx = 0.375, not the card's cjc/cjep = 0.43). Per fit
 current (20 uA to 2.5 mA, junction rise 0.28 K to 40.7 K): hot RBI against the instance's 1/gx -9.7 %
 to -12.1 %; Cbe against show's cbe -0.19 % at 20 uA to +21.2 % at 2.5 mA (the diffusion charge's
