@@ -222,7 +222,17 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
     eprintln!("{}: delay sweep", cfg.name);
     let (delay_run, delay_sweeps) = runs::run_delay(cfg, ctx)?;
     note(&delay_run, &mut timing);
-    let delays = delay_analysis(cfg, &mut extraction, &hot_sweeps, &delay_sweeps).with_context(|| format!("configuration {}", cfg.name))?;
+    let delays = match delay_analysis(cfg, &mut extraction, &hot_sweeps, &delay_sweeps) {
+        Ok(d) => d,
+        // A stop of the delay step (a fit current whose tauD is not measured): the run stops
+        // there, before any library is written.
+        Err(e) => match e.downcast_ref::<crate::extract::ExtractError>() {
+            Some(crate::extract::ExtractError::Stopped { step, msg, figures }) => {
+                return Ok(Run::Stopped { figures: figures.clone(), reason: format!("configuration {}: stopped after step {step}: {msg}", cfg.name) });
+            }
+            _ => return Err(e.context(format!("configuration {}", cfg.name))),
+        },
+    };
     extraction.delays = Some(delays);
     eprintln!("{}: reference", cfg.name);
     let (reference, rsweeps) = runs::run_reference(cfg, ctx)?;
@@ -284,33 +294,34 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
 }
 
 /// The fit current at which the fT second figure is taken (index among the rising fit
-/// currents): the lowest. There fT lies furthest below the frequencies where the
-/// base-collector feed-through holds |h21| up: on the shipped configuration |h21| flattens
-/// near 0.47 past fT at 20 uA and near 0.67 at 80 uA, while at 0.5 mA it falls through 1 only
-/// at 660 GHz against an extrapolated fT of 243 GHz, a crossing that is no fT.
+/// currents): the lowest. There fT (24 GHz on the shipped configuration) lies inside the bench
+/// deck's fit grid (10 GHz to 282 GHz) and furthest below the frequencies where the
+/// base-collector feed-through holds |h21| up: |h21| flattens near 0.47 past fT at 20 uA and
+/// near 0.67 at 80 uA, while at 0.5 mA it falls through 1 only at 660 GHz against an
+/// extrapolated fT of 243 GHz, a crossing that is no fT.
 pub const FT_SECOND_INDEX: usize = 0;
 
 /// The delay analysis (extract::delay) on the delay deck's sweeps: each fit current's sweep is
 /// paired with its extracted elements by the configured current (the bench point of the same
 /// label holds it), analysed with the pads and outer elements found, and the elements take the
-/// tauD rule's values. The fT second figure: fT by extrapolation against the frequency where
-/// |h21| of the same sweep (the same de-embedding, from the same thermal start) falls through 1
-/// (runs::h21_unity_crossing), at the middle fit current.
+/// tauD rule's values. The fT second figure (a second simulation): fT by extrapolation on the
+/// delay deck against the frequency where |h21| of the bench run at the same fit current
+/// falls through 1 (runs::h21_unity_crossing), both de-embedded of the pads found, at the
+/// lowest fit current (FT_SECOND_INDEX), with its bound (delay::ft_crossing_bound_pct).
 pub fn delay_analysis(cfg: &Config, x: &mut Extraction, bench: &[&Sweep], sweeps: &[runs::DelaySweep]) -> Result<crate::extract::delay::Delays> {
     use crate::extract::delay;
     let mut points = Vec::with_capacity(x.hot.len());
+    let mut bench_of = Vec::with_capacity(x.hot.len());
     for h in &x.hot {
-        let target = bench
-            .iter()
-            .find(|s| s.op.label == h.label)
-            .and_then(|s| s.op.ic_target)
-            .ok_or_else(|| anyhow!("{}: no bench point with a target current of that label", h.label))?;
+        let b = bench.iter().find(|s| s.op.label == h.label).ok_or_else(|| anyhow!("{}: no bench point of that label", h.label))?;
+        let target = b.op.ic_target.ok_or_else(|| anyhow!("{}: the bench point has no target current", h.label))?;
         let mut found = sweeps.iter().filter(|d| d.ic_target == target);
         let d = found.next().ok_or_else(|| anyhow!("{}: the delay deck has no sweep at {target:e} A", h.label))?;
         if found.next().is_some() {
             bail!("{}: the delay deck has two sweeps at {target:e} A", h.label);
         }
         points.push(delay::DelayPoint { label: h.label.clone(), target, ic: d.op.ic, freqs: d.freqs.clone(), y3: d.y3.clone(), f_start: d.f_start });
+        bench_of.push(*b);
     }
     if points.len() != sweeps.len() {
         bail!("the delay deck ran {} sweeps for {} fit currents", sweeps.len(), points.len());
@@ -319,20 +330,32 @@ pub fn delay_analysis(cfg: &Config, x: &mut Extraction, bench: &[&Sweep], sweeps
     let w_max = crate::extract::omega(cfg.frequency.stop);
     let mut d = delay::analyse(&points, &mut x.hot, &x.outer, pads, cfg.device.m, w_max)?;
     let k = FT_SECOND_INDEX;
-    let p = &points[k];
+    let label = &points[k].label;
     let second = match &d.per_bias[k].ft {
-        Ok(f) => {
-            let h = delay::h21_points(p, pads)?;
-            let (fs, hs): (Vec<f64>, Vec<crate::twoport::C64>) = h.into_iter().unzip();
-            match runs::h21_unity_crossing(&fs, &hs) {
-                Ok(c) => Ok(delay::FtSecond { label: p.label.clone(), ft: f.ft, crossing: c, diff_pct: 100.0 * (f.ft - c) / c }),
-                Err(e) => Err(format!("{}: {e}", p.label)),
-            }
-        }
+        Ok(f) => ft_second(f, label, bench_of[k], pads, x.hot[k].elements.alpha0),
         Err(e) => Err(format!("no fT by extrapolation ({e})")),
     };
     d.ft_vs_crossing = Some(second);
     Ok(d)
+}
+
+/// The fT second figure at one fit current: `f` (the delay deck's extrapolation) against the
+/// frequency where |h21| of the bench run's sweep `b` at the same fit current, de-embedded of
+/// `pads` (bn on the emitter), falls through 1; its bound from beta0 = alpha0/(1 - alpha0).
+pub fn ft_second(f: &crate::extract::delay::Ft, label: &str, b: &Sweep, pads: [f64; 3], alpha0: f64) -> Result<crate::extract::delay::FtSecond, String> {
+    use crate::twoport::{deembed_y3, h21_from_y, pad_y2, y2_bn_grounded};
+    if b.freqs.len() != b.y3.len() {
+        return Err(format!("{label}: the bench sweep holds {} frequencies against {} three-port Y", b.freqs.len(), b.y3.len()));
+    }
+    let h: Vec<crate::twoport::C64> = b
+        .freqs
+        .iter()
+        .zip(&b.y3)
+        .map(|(fr, y)| h21_from_y(&y2_bn_grounded(&deembed_y3(y, &pad_y2(pads[0], pads[1], pads[2], crate::extract::omega(*fr))))))
+        .collect();
+    let c = runs::h21_unity_crossing(&b.freqs, &h).map_err(|e| format!("{label}: bench run: {e}"))?;
+    let bound_pct = crate::extract::delay::ft_crossing_bound_pct(f, alpha0 / (1.0 - alpha0), &b.freqs, c).map_err(|e| format!("{label}: {e}"))?;
+    Ok(crate::extract::delay::FtSecond { label: label.to_string(), ft: f.ft, crossing: c, diff_pct: 100.0 * (f.ft - c) / c, bound_pct })
 }
 
 /// The delay analysis's figures: row tauc_causal's `tauc_margin_ps`, the lines over the fit
@@ -348,7 +371,9 @@ pub fn delay_figures(d: &crate::extract::delay::Delays) -> Vec<(String, Option<f
     v.push(("tauec_intercept_ps".into(), d.tauec_line.as_ref().ok().map(|l| ps(l.intercept))));
     v.push(("tauec_intercept_eq19_ps".into(), d.tauec_intercept_eq19.map(ps)));
     v.push(("tauf_two_point_diff_pct".into(), d.tau_f_two_point_diff_pct));
+    v.push(("tauf_two_point_bound_pct".into(), d.tau_f.as_ref().ok().and_then(|l| crate::extract::delay::tau_f_two_point_bound_pct(l).ok())));
     v.push(("ft_vs_crossing_pct".into(), d.ft_vs_crossing.as_ref().and_then(|r| r.as_ref().ok()).map(|s| s.diff_pct)));
+    v.push(("ft_vs_crossing_bound_pct".into(), d.ft_vs_crossing.as_ref().and_then(|r| r.as_ref().ok()).map(|s| s.bound_pct)));
     for b in &d.per_bias {
         let Ok(sec) = crate::subckt::section_name(b.target) else {
             v.push((format!("bias_{:e}_named", b.target), None));
@@ -364,7 +389,7 @@ pub fn delay_figures(d: &crate::extract::delay::Delays) -> Vec<(String, Option<f
         put("taub_ps", f7.map(|f| ps(f.tau_b)));
         put("tauc_ps", f7.map(|f| ps(f.tau_c)));
         put("tauc_sigma_ps", f7.map(|f| ps(f.tau_c_sigma)));
-        put("taud_ps", Some(ps(b.tau_d)));
+        put("taud_ps", f7.map(|_| ps(b.tau_d)));
         put("tauec_ps", te.map(|t| ps(t.tauec)));
         put("inv_2pi_ft_ps", ft.map(|f| ps(f.inv_2pi_ft)));
         put("ft_minus_tauec_ps", b.ft_minus_tauec().map(ps));
@@ -528,7 +553,9 @@ mod tests {
             assert_eq!(get(n), None, "{n}");
         }
         assert!(get("ic20u_tauc_ps").is_some() && get("ic20u_taub_ps").is_some());
-        assert_eq!(get("ic40u_taud_ps"), Some(0.0));
+        // tauD without the Fig. 7 lines is not measured: absent, never 0.
+        assert_eq!(get("ic40u_taud_ps"), None);
+        assert_eq!(get("ic20u_taud_ps"), Some(0.0));
     }
 
     #[test]

@@ -41,7 +41,15 @@
 //!   to leading order, would grow (0.026 rad at w tauD = 1.9, tauD = 1 ps at 300 GHz).
 //!
 //! A window holds at least fit::MIN_POINTS points by count; fewer leaves that figure absent,
-//! with the reason by name. A figure is never 0 for a step that did not run.
+//! with the reason by name, but for the Fig. 7 lines: without them a fit current's tauD is not
+//! measured, and the analysis stops by name (`tau_d_unmeasured`). A figure is never 0 for a
+//! step that did not run.
+//!
+//! Second figures (issue 9), each with a bound derived from the approximation that sets it:
+//! tauF of the line against the intercept through the window's first and last points
+//! (`tau_f_two_point_bound_pct`), and fT by extrapolation against the frequency where |h21| of
+//! the bench run (a second deck and run, on the fit grid) falls through 1 (`FtSecond`,
+//! `ft_crossing_bound_pct`).
 
 use super::{ExtractError, HotResult, NamedFit, Outer, alg, omega, peel};
 use crate::fit::LineFit;
@@ -221,15 +229,20 @@ pub struct Delays {
     /// current has no tauC.
     pub tauc_margin: Option<f64>,
     /// Second figure: tauF from the line against the intercept through the window's first and
-    /// last points of the table, 100 (line - two points)/two points.
+    /// last points (the same points the line takes), 100 (line - two points)/two points, held to
+    /// `tau_f_two_point_bound_pct`. A check of the line's fit against its window rule; the
+    /// check from the written elements is the test `tau_f_from_two_rows_of_elements_csv`
+    /// (tests/decks.rs).
     pub tau_f_two_point: Option<f64>,
     pub tau_f_two_point_diff_pct: Option<f64>,
-    /// Second figure: fT by extrapolation against the frequency where |h21| of the same sweep
-    /// falls through 1, at one fit current (set by the caller that has the crossing).
+    /// Second figure: fT by extrapolation against the frequency where |h21| of the bench run
+    /// (a second deck and run) falls through 1, at one fit current (set by the caller that has
+    /// the bench run).
     pub ft_vs_crossing: Option<Result<FtSecond, String>>,
 }
 
-/// fT by extrapolation against the unity crossing of |h21| at one fit current.
+/// fT by extrapolation (the delay deck) against the unity crossing of |h21| of the bench run
+/// at the same fit current, both pad-de-embedded with the pads found.
 #[derive(Debug, Clone, Serialize)]
 pub struct FtSecond {
     pub label: String,
@@ -237,6 +250,8 @@ pub struct FtSecond {
     pub crossing: f64,
     /// 100 (fT - crossing)/crossing.
     pub diff_pct: f64,
+    /// The bound on |diff_pct| (`ft_crossing_bound_pct`).
+    pub bound_pct: f64,
 }
 
 fn step_err(msg: String) -> ExtractError {
@@ -322,6 +337,10 @@ fn window_or(what: &str, label: &str, idx: &[usize], rule: &str) -> Result<(), S
 pub fn fig7(label: &str, alpha: &[(f64, C64)], tau_ref: f64, m: f64, alpha0_dc: f64) -> Result<Fig7, String> {
     if !(tau_ref > 0.0 && tau_ref.is_finite()) {
         return Err(format!("{label}: Fig. 7: the hot step's tauA {tau_ref:e} s is not a time above 0"));
+    }
+    // alpha0_ratio divides by the DC alpha0.
+    if !(alpha0_dc > 0.0 && alpha0_dc.is_finite()) {
+        return Err(format!("{label}: Fig. 7: the DC alpha0 {alpha0_dc:e} is not finite and above 0; alpha0_ratio divides by it"));
     }
     let idx: Vec<usize> = (0..alpha.len()).filter(|&i| omega(alpha[i].0) * tau_ref <= W_TAU_MAX).collect();
     window_or("Fig. 7", label, &idx, &format!("w tauA <= {W_TAU_MAX} (tauA {tau_ref:.4e} s)"))?;
@@ -426,17 +445,38 @@ pub fn tauec(p: &DelayPoint, pads: [f64; 3], rej: f64, cbe: f64, c_bc: f64, alph
         Ok(l) => l,
         Err(e) => return Ok(Err(format!("{label}: Re(Z21) against 1/w^2: {e}"))),
     };
+    let (re_z21, g_bc, tauec) = match tauec_of_line(label, &l, c_bc, alpha0) {
+        Ok(v) => v,
+        Err(e) => return Ok(Err(e)),
+    };
     let (f_lo, f_hi) = (f[0], f[f.len() - 1]);
     let win = format!("{f_lo:.4e} Hz to {f_hi:.4e} Hz (w re Cbe <= {W_RE_CBE_MAX})");
     Ok(Ok(Tauec {
         line: NamedFit::new(TAUEC_RE_Z21, "1/w^2 (s^2/rad^2)", "Re(Z21) (Ohm)", win, &l, "values").with_data(STEP, &x_all, &y_all, &in_win)?,
-        re_z21: l.intercept,
-        g_bc: -l.slope * c_bc * c_bc / alpha0,
+        re_z21,
+        g_bc,
         c_bc,
-        tauec: l.intercept * c_bc,
+        tauec,
         f_lo,
         f_hi,
     }))
+}
+
+/// What eq. (20)'s line gives: (R21, G, tauec) = (intercept, -slope C_BC^2/alpha0, intercept
+/// C_BC). Refused by name, the figure absent: an intercept R21 at or below 0 (it would give a
+/// tauec at or below 0, no delay), a C_BC not finite and above 0, and an alpha0 not finite and
+/// above 0 (G divides by it).
+pub fn tauec_of_line(label: &str, l: &LineFit, c_bc: f64, alpha0: f64) -> Result<(f64, f64, f64), String> {
+    if !(alpha0 > 0.0 && alpha0.is_finite()) {
+        return Err(format!("{label}: Re(Z21) (eq. (20)): alpha0 {alpha0:e} is not finite and above 0; the junction conductance divides by it"));
+    }
+    if !(c_bc > 0.0 && c_bc.is_finite()) {
+        return Err(format!("{label}: Re(Z21) (eq. (20)): C_BC = Cbci + Cbcx + Cbco = {c_bc:e} F is not finite and above 0"));
+    }
+    if !(l.intercept > 0.0 && l.intercept.is_finite()) {
+        return Err(format!("{label}: Re(Z21) (eq. (20)): the intercept R21 = {:e} Ohm is not above 0; no tauec", l.intercept));
+    }
+    Ok((l.intercept, -l.slope * c_bc * c_bc / alpha0, l.intercept * c_bc))
 }
 
 /// h21 of the pad-de-embedded two-port with bn on the emitter at the point's frequencies from
@@ -570,6 +610,82 @@ pub fn two_point_intercept(p1: (f64, f64), p2: (f64, f64)) -> f64 {
     (p1.1 * p2.0 - p2.1 * p1.0) / (p2.0 - p1.0)
 }
 
+/// The bound on |100 (tauF - t2)/t2| of the tauF second figure, t2 the intercept through the
+/// window's first and last points (percent). The line is fitted by least squares over the
+/// window's n points (x_k = re, y_k = re Cbe); write y_k = t2 + S x_k + r_k about the chord
+/// through points 0 and n - 1 (slope S, r_0 = r_{n-1} = 0). A line fit is linear in its data and
+/// exact on a line, so tauF - t2 = sum b_k r_k, b_k the intercept's least-squares weights,
+/// b_k = 1/n - xm (x_k - xm)/Sxx. With the local slopes s_j = (y_j - y_{j-1})/(x_j - x_{j-1}),
+/// r_k = sum_{j <= k} (s_j - S) dx_j = -sum_{j > k} (s_j - S) dx_j, and S is a weighted mean of
+/// the s_j, so |r_k| <= (s_max - s_min) min(|x_k - x_0|, |x_{n-1} - x_k|). The window rule
+/// (`step_window`) keeps each s_j within SLOPE_STEP_TOL of s_{j-1}, so s_max/s_min <=
+/// q^(n-2), q = 1/(1 - SLOPE_STEP_TOL), and s_max - s_min <= |S| (q^(n-2) - 1). Bound:
+/// 100 |S| (q^(n-2) - 1) sum |b_k| min(|x_k - x_0|, |x_{n-1} - x_k|) / |t2|.
+pub fn tau_f_two_point_bound_pct(l: &CurrentLine) -> Result<f64, String> {
+    let n = l.ics.len();
+    if n < crate::fit::MIN_POINTS || l.points.len() < n {
+        return Err(format!("tauF second figure: {n} window currents against {} points; at least {} needed", l.points.len(), crate::fit::MIN_POINTS));
+    }
+    let (x, y): (Vec<f64>, Vec<f64>) = l.points[..n].iter().cloned().unzip();
+    if x.iter().chain(&y).any(|v| !v.is_finite()) {
+        return Err("tauF second figure: a window point is not finite".into());
+    }
+    let t2 = two_point_intercept(l.points[0], l.points[n - 1]);
+    let s = (y[n - 1] - y[0]) / (x[n - 1] - x[0]);
+    if !(t2.is_finite() && t2 != 0.0 && s.is_finite()) {
+        return Err(format!("tauF second figure: the two-point intercept {t2:e} s (chord slope {s:e}) is not finite and non-zero"));
+    }
+    let nf = n as f64;
+    let xm = x.iter().sum::<f64>() / nf;
+    let sxx: f64 = x.iter().map(|v| (v - xm) * (v - xm)).sum();
+    let q = 1.0 / (1.0 - SLOPE_STEP_TOL);
+    let spread = s.abs() * (q.powi(n as i32 - 2) - 1.0);
+    let sum: f64 = (0..n).map(|k| (1.0 / nf - xm * (x[k] - xm) / sxx).abs() * (x[k] - x[0]).abs().min((x[n - 1] - x[k]).abs())).sum();
+    Ok(100.0 * spread * sum / t2.abs())
+}
+
+/// The bound on |100 (fT - f1)/f1| of the fT second figure (percent), f1 the frequency where
+/// |h21| falls through 1, read by `runs::h21_unity_crossing` on the grid `freqs` (the bench
+/// run's). From a single pole, h21 = beta0/(1 + j f/fbeta), and what the measured line leaves:
+/// - the single pole crosses 1 at f1 = fbeta sqrt(beta0^2 - 1) = fT sqrt(1 - 1/beta0^2), fT =
+///   beta0 fbeta: fT/f1 - 1 = 1/sqrt(1 - 1/beta0^2) - 1;
+/// - the extrapolation carries the -20 dB/decade line from the window's centroid (lc, dc)
+///   (mean log10 f and mean dB; the least-squares line passes through it) to 0 dB, log10 fT =
+///   lc + dc/20, while the measured slope s (with its standard error e) carried on would
+///   meet 0 dB at lc + dc/|s|: at most dc max over |s| +- e of |1/|s| - 1/20| decades;
+/// - the crossing's log-log interpolation over the grid interval [f0, f0 r] that holds it: the
+///   chord departs from ln|h21| by at most (ln r)^2/8 max|y''|, y'' = -2 u (1 - u), u =
+///   x^2/(1 + x^2), x = f/fbeta, and |y'| >= u(f0), so ln f moves by at most (ln r)^2/8
+///   2 (1 - u0)/u0 for u0 >= 1/2 (u(1 - u) falls above 1/2; tests/decks.rs
+///   h21_crossing_of_a_single_pole_off_the_grid).
+/// The three factors multiplied: (1 + a)(1 + b)(1 + c) - 1. A factor 2 in fT is +100 % or -50 %.
+pub fn ft_crossing_bound_pct(ft: &Ft, beta0: f64, freqs: &[f64], crossing: f64) -> Result<f64, String> {
+    if !(beta0 > 1.0 && beta0.is_finite()) {
+        return Err(format!("fT second figure: beta0 {beta0:e} is not finite and above 1; a single pole with it does not cross 1"));
+    }
+    let a = 1.0 / (1.0 - 1.0 / (beta0 * beta0)).sqrt() - 1.0;
+    let db: Vec<f64> = ft.line.points.iter().filter(|p| p.in_window).map(|p| p.y).collect();
+    if db.len() < crate::fit::MIN_POINTS || db.len() != ft.line.n {
+        return Err(format!("fT second figure: the fT line's window holds {} points against the fit's {}", db.len(), ft.line.n));
+    }
+    let dc = db.iter().sum::<f64>() / db.len() as f64;
+    let (s, e) = (ft.slope_db_dec.abs(), ft.slope_std_err.abs());
+    if !(s > e && dc.is_finite() && e.is_finite()) {
+        return Err(format!("fT second figure: slope {:e} dB/decade +- {e:e}, centroid {dc:e} dB: not a roll-off", ft.slope_db_dec));
+    }
+    let dev = dc.abs() * [s - e, s, s + e].iter().map(|v| (1.0 / v - 1.0 / SLOPE_DB.abs()).abs()).fold(0.0, f64::max);
+    let b = 10f64.powf(dev) - 1.0;
+    let k = freqs.windows(2).position(|w| w[0] <= crossing && crossing <= w[1]).ok_or_else(|| format!("fT second figure: the crossing {crossing:e} Hz lies on no interval of the grid"))?;
+    let (f0, r) = (freqs[k], freqs[k + 1] / freqs[k]);
+    let x2 = (f0 / ft.f_beta).powi(2);
+    let u0 = x2 / (1.0 + x2);
+    if !(u0 >= 0.5 && r > 1.0) {
+        return Err(format!("fT second figure: the crossing's interval starts at {f0:e} Hz, below fbeta {:e} Hz", ft.f_beta));
+    }
+    let c = (r.ln().powi(2) / 8.0 * 2.0 * (1.0 - u0) / u0).exp() - 1.0;
+    Ok(100.0 * ((1.0 + a) * (1.0 + b) * (1.0 + c) - 1.0))
+}
+
 /// Row tauc_causal's figure: the least over the fit currents of tauC + SIGMAS sigma (s), with
 /// the bias that gives it; absent over no fit current and when some fit current has no tauC
 /// (a figure over a part of the currents would hide the one that failed).
@@ -584,9 +700,21 @@ pub fn tauc_margin(per_bias: &[DelayBias]) -> Result<Option<(String, f64)>, crat
     Ok(crate::fit::least(v)?.map(|(n, x)| (n.to_string(), x)))
 }
 
+/// The stop of a fit current whose Fig. 7 lines failed (`reason`, which names the fit current):
+/// its tauD is not measured, and the elements take no tauD that was not measured.
+pub fn tau_d_unmeasured(reason: &str) -> ExtractError {
+    ExtractError::Stopped {
+        step: STEP,
+        msg: format!("tauD not measured: no Fig. 7 lines ({reason}); no library section is written with a tauD that was not measured"),
+        figures: Vec::new(),
+    }
+}
+
 /// The delay analysis of every fit current. `points` and `hot` are paired by index (the same
 /// bias); `outer` and `pads` are the extraction's; `w_max` the band's top (rad/s). The elements
-/// of each fit current take the tauD (and, where tauD stays, tauA) of the rule.
+/// of each fit current take the tauD (and, where tauD stays, tauA) of the rule. A fit current
+/// whose Fig. 7 lines fail stops the analysis (`tau_d_unmeasured`, ExtractError::Stopped at
+/// step delay): its tauD is not measured.
 pub fn analyse(points: &[DelayPoint], hot: &mut [HotResult], outer: &Outer, pads: [f64; 3], m: f64, w_max: f64) -> Result<Delays, ExtractError> {
     if points.len() != hot.len() {
         return Err(step_err(format!("{} delay points against {} fit currents", points.len(), hot.len())));
@@ -607,9 +735,11 @@ pub fn analyse(points: &[DelayPoint], hot: &mut [HotResult], outer: &Outer, pads
         let c_bc = el.cbci + outer.cbcx + outer.cbco;
         let te = tauec(p, pads, el.rej, el.cbe, c_bc, el.alpha0)?;
         let ftr = ft(&p.label, &h21_points(p, pads)?);
+        // A fit current without the Fig. 7 lines has no measured tauD: the run stops here, so
+        // that no library section is written with a tauD that was not measured.
         let (tau_d, tau_a, rule) = match &f7 {
             Ok(f) => tau_d_rule(f, w_max),
-            Err(e) => (0.0, None, format!("no Fig. 7 lines ({e}): tauD = 0")),
+            Err(e) => return Err(tau_d_unmeasured(e)),
         };
         h.elements.tau_d = tau_d;
         if let Some(a) = tau_a {
@@ -1101,5 +1231,133 @@ mod tests {
         // Equal runs (b = 28: 0 .. 27 and 33 .. 60, 28 points each): the lower.
         let r = ft("t", &h21_of_db(&freqs, &with_break(28), d)).unwrap();
         assert_eq!((r.f_lo, r.f_hi, r.line.n), (freqs[0], freqs[27], 28));
+    }
+
+    /// A LineFit with a given slope and intercept (the other fields as fit_line would give for
+    /// an exact line over 1..5).
+    fn line(slope: f64, intercept: f64) -> LineFit {
+        let x = vec![1.0, 2.0, 3.0, 4.0, 5.0];
+        let y: Vec<f64> = x.iter().map(|v| intercept + slope * v).collect();
+        LineFit { slope, intercept, n: 5, residuals: vec![0.0; 5], x, y, worst_abs_residual: 0.0, slope_std_err: 0.0 }
+    }
+
+    #[test]
+    fn tauec_refuses_an_intercept_at_or_below_zero_and_an_alpha0_or_c_bc_not_above_zero() {
+        let (c_bc, a0) = (1.77e-15, 0.9988);
+        // R21 just above 0 gives a tauec; at 0 and just below, refused by name.
+        let tiny = f64::MIN_POSITIVE;
+        let (r, g, t) = tauec_of_line("ic=2e-5", &line(-5e21, tiny), c_bc, a0).unwrap();
+        assert_eq!((r, t), (tiny, tiny * c_bc));
+        assert!((g / (5e21 * c_bc * c_bc / a0) - 1.0).abs() < 1e-15);
+        for i in [0.0, -tiny, -3668.0, f64::NAN] {
+            let e = tauec_of_line("ic=2e-5", &line(-5e21, i), c_bc, a0).unwrap_err();
+            assert!(e.starts_with("ic=2e-5: Re(Z21) (eq. (20)): the intercept R21") && e.contains("not above 0"), "{e}");
+        }
+        // alpha0 (G divides by it): just above 0 passes; 0, below, not finite refused.
+        assert!(tauec_of_line("t", &line(-5e21, 3668.0), c_bc, tiny).is_ok());
+        for a in [0.0, -tiny, f64::NAN, f64::INFINITY] {
+            let e = tauec_of_line("t", &line(-5e21, 3668.0), c_bc, a).unwrap_err();
+            assert!(e.contains("alpha0") && e.contains("the junction conductance divides by it"), "{e}");
+        }
+        // C_BC likewise.
+        assert!(tauec_of_line("t", &line(-5e21, 3668.0), tiny, a0).is_ok());
+        for c in [0.0, -tiny, f64::NAN] {
+            assert!(tauec_of_line("t", &line(-5e21, 3668.0), c, a0).unwrap_err().contains("C_BC"));
+        }
+    }
+
+    #[test]
+    fn fig7_refuses_a_dc_alpha0_not_above_zero() {
+        let freqs = crate::config::log_grid(1e9, 1e12, 20);
+        let a = single_pole(0.998, 0.37e-12, &freqs);
+        let tiny = f64::MIN_POSITIVE;
+        let f = fig7("t", &a, 0.37e-12, 0.0, tiny).unwrap();
+        assert_eq!(f.alpha0_ratio, f.alpha0_line / tiny);
+        for a0 in [0.0, -tiny, f64::NAN, f64::INFINITY] {
+            let e = fig7("ic=2e-5", &a, 0.37e-12, 0.0, a0).unwrap_err();
+            assert!(e.starts_with("ic=2e-5: Fig. 7: the DC alpha0") && e.contains("alpha0_ratio divides by it"), "{e}");
+        }
+    }
+
+    #[test]
+    fn a_fit_current_without_fig7_lines_stops_the_analysis_by_name() {
+        let e = tau_d_unmeasured("fit Ic=4e-5 A: Fig. 7: 4 frequencies meet w tauA <= 0.3");
+        match &e {
+            ExtractError::Stopped { step, msg, figures } => {
+                assert_eq!(*step, "delay");
+                assert!(msg.starts_with("tauD not measured: no Fig. 7 lines (fit Ic=4e-5 A: Fig. 7: 4 frequencies"), "{msg}");
+                assert!(figures.is_empty());
+            }
+            other => panic!("{other}"),
+        }
+        assert!(e.to_string().starts_with("stopped after step delay: tauD not measured"), "{e}");
+    }
+
+    /// A CurrentLine over the points (x, y) with every point in the window.
+    fn current(x: &[f64], y: &[f64]) -> CurrentLine {
+        let ics: Vec<f64> = (0..x.len()).map(|k| 1e-5 * (k + 1) as f64).collect();
+        current_line(TAU_F_LINE, "re Cbe (s)", &ics, x, y).unwrap()
+    }
+
+    #[test]
+    fn the_tau_f_two_point_bound_holds_on_slopes_at_the_window_rule_and_catches_a_factor_of_two() {
+        // Seven points (the shipped window's count), re from 1300 Ohm falling, local slopes
+        // rising by just under SLOPE_STEP_TOL a step from 2.65 fF (the window keeps all seven),
+        // in both orders of the steps: the line's intercept against the chord's within the bound.
+        let x = [1330.0, 671.0, 341.0, 176.0, 98.0, 63.0, 42.0];
+        let tf = 0.21e-12;
+        for dir in [1.0, -1.0] {
+            let mut y = vec![tf + 2.65e-15 * x[0]];
+            let mut s = 2.65e-15;
+            for k in 1..7 {
+                y.push(y[k - 1] + s * (x[k] - x[k - 1]));
+                s *= 1.0 + dir * SLOPE_STEP_TOL * (1.0 - 1e-6);
+            }
+            let l = current(&x, &y);
+            assert_eq!(l.ics.len(), 7);
+            let t2 = two_point_intercept(l.points[0], l.points[6]);
+            let diff = 100.0 * (l.intercept - t2) / t2;
+            let b = tau_f_two_point_bound_pct(&l).unwrap();
+            println!("slopes {dir:+} 2 % a step: tauF {:.6e} s, two points {t2:.6e} s, {diff:+.3} % against {b:.3} %", l.intercept);
+            assert!(diff.abs() <= b, "{diff} {b}");
+            // A factor of 2 in tauF either way (+100 %, -50 %) lies past the bound.
+            assert!(b < 50.0, "{b}");
+            for f in [2.0, 0.5] {
+                assert!((100.0 * (f * l.intercept - t2) / t2).abs() > b);
+            }
+        }
+        // Fewer than 5 window points or a point not finite: refused.
+        let mut l = current(&x, &x.iter().map(|v| tf + 2.65e-15 * v).collect::<Vec<f64>>());
+        l.points[3].1 = f64::NAN;
+        assert!(tau_f_two_point_bound_pct(&l).is_err());
+        l.ics.truncate(4);
+        assert!(tau_f_two_point_bound_pct(&l).is_err());
+    }
+
+    #[test]
+    fn the_ft_crossing_bound_holds_on_a_single_pole_and_refuses_what_it_cannot_judge() {
+        // h21 = beta0/(1 + j f/fbeta): the extrapolation gives fT within 1.26 % below beta0
+        // fbeta (ft_of_a_single_pole_lies_within_its_window_rules_bound), the crossing on a
+        // 20-a-decade grid from 10 GHz lies within its interpolation bound of f1.
+        let (beta0, fbeta) = (830.0, 29e6);
+        let fine = crate::config::log_grid(1e8, 1e12, 20);
+        let h: Vec<(f64, C64)> = fine.iter().map(|&f| (f, beta0 / C64::new(1.0, f / fbeta))).collect();
+        let r = ft("t", &h).unwrap();
+        let grid = crate::config::log_grid(1e10, 2.8184e11, 20);
+        let hb: Vec<C64> = grid.iter().map(|&f| beta0 / C64::new(1.0, f / fbeta)).collect();
+        let c = crate::runs::h21_unity_crossing(&grid, &hb).unwrap();
+        let b = ft_crossing_bound_pct(&r, beta0, &grid, c).unwrap();
+        let d = 100.0 * (r.ft - c) / c;
+        println!("single pole: fT {:.6e} Hz, crossing {c:.6e} Hz, {d:+.4} % against {b:.4} %", r.ft);
+        assert!(d.abs() <= b && b < 50.0, "{d} {b}");
+        for f in [2.0, 0.5] {
+            assert!((100.0 * (f * r.ft - c) / c).abs() > b);
+        }
+        // beta0 at or below 1, a crossing off the grid, a crossing below fbeta: refused.
+        assert!(ft_crossing_bound_pct(&r, 1.0, &grid, c).unwrap_err().contains("beta0"));
+        assert!(ft_crossing_bound_pct(&r, f64::NAN, &grid, c).is_err());
+        assert!(ft_crossing_bound_pct(&r, beta0, &grid, 1e9).unwrap_err().contains("lies on no interval"));
+        let low = crate::config::log_grid(1e6, 1e8, 20);
+        assert!(ft_crossing_bound_pct(&r, beta0, &low, 2e6).unwrap_err().contains("below fbeta"));
     }
 }
