@@ -953,3 +953,147 @@ fn delay_read_refuses_a_frozen_twin_off_bias_and_a_garbled_or_missing_file() {
     assert!(ngspice::check_outputs(&run.dir, &expected[5..], true).unwrap_err().contains("extra file(s) the deck should not write: delay_0_p1.dat"));
     std::fs::remove_dir_all(&root).unwrap();
 }
+
+// ---------------------------------------------------------------------------------------------
+// The delay analysis's second figures on the shipped configuration (issue 9): each against the
+// bound that src/extract/delay.rs derives for it, held with listed::hold (a miss stands on
+// signoff/pending as miss:NAME), and each shown to catch a factor of 2.
+
+/// The shipped configuration run once through the whole pipeline in a fresh root (ngspice
+/// through the project's runner), its outputs written as `radiohbt-extract run` writes them.
+fn shipped_run() -> &'static (Config, RunCtx, Box<radiohbt_extract::pipeline::Outcome>) {
+    static S: std::sync::OnceLock<(Config, RunCtx, Box<radiohbt_extract::pipeline::Outcome>)> = std::sync::OnceLock::new();
+    S.get_or_init(|| {
+        let c = cfg();
+        let ctx = plain(&fresh_root("second"));
+        let pending = radiohbt_extract::validate::pending_keys(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+        let o = match radiohbt_extract::pipeline::run_config(&c, &ctx, &pending).unwrap() {
+            radiohbt_extract::pipeline::Run::Done(o) => o,
+            radiohbt_extract::pipeline::Run::Stopped { reason, .. } => panic!("the shipped configuration stopped: {reason}"),
+        };
+        radiohbt_extract::report::write_all(&o, &pending).unwrap();
+        (c, ctx, o)
+    })
+}
+
+/// A factor of 2 either way in a figure `x` against the reference `r` (100 (x - r)/r: +100 % or
+/// -50 %) is past `bound` and, not listed, fails listed::judge.
+fn factor_two_fails(name: &str, x: f64, r: f64, bound: f64) {
+    assert!(bound < 50.0, "{name}: bound {bound} % does not catch a factor of 2");
+    for f in [2.0, 0.5] {
+        let d = (100.0 * (f * x - r) / r).abs();
+        let e = radiohbt_extract::listed::judge("", name, d, bound).unwrap_err().to_string();
+        assert!(e.contains("exceeds its bound"), "{e}");
+    }
+}
+
+#[test]
+fn ft_second_figure_against_the_bench_runs_unity_crossing() {
+    // fT by extrapolation on the delay deck against |h21| = 1 of the bench run (a second deck
+    // and run) at the lowest fit current, both de-embedded of the pads found; the bound is
+    // delay::ft_crossing_bound_pct's (a single pole, the measured slope and window, the
+    // crossing's interpolation on the bench grid).
+    let (c, ctx, o) = shipped_run();
+    let d = o.extraction.delays.as_ref().unwrap();
+    let s = d.ft_vs_crossing.as_ref().unwrap().as_ref().unwrap();
+    let k = radiohbt_extract::pipeline::FT_SECOND_INDEX;
+    assert_eq!(k, 0);
+    assert_eq!(s.label, o.extraction.hot[k].label);
+    let f = d.per_bias[k].ft.as_ref().unwrap();
+    assert_eq!(s.ft, f.ft);
+    // The crossing again from the bench run (a cache hit of the same deck): the pads found off,
+    // bn on the emitter, h21 = Y21/Y11.
+    let (bench, sweeps) = runs::run_bench(c, ctx).unwrap();
+    assert!(bench.cached);
+    let b = sweeps.iter().find(|w| w.op.label == s.label).unwrap();
+    let p = &o.extraction.pads;
+    let h: Vec<num_complex::Complex64> = b
+        .freqs
+        .iter()
+        .zip(&b.y3)
+        .map(|(fr, y)| {
+            let yd = twoport::deembed_y3(y, &twoport::pad_y2(p.cpbe, p.cpbc, p.cpce, 2.0 * std::f64::consts::PI * fr));
+            twoport::h21_from_y(&twoport::y2_bn_grounded(&yd))
+        })
+        .collect();
+    assert_eq!(runs::h21_unity_crossing(&b.freqs, &h).unwrap(), s.crossing);
+    // The delay deck's grid differs from the bench's: the crossing is read on another run.
+    assert_ne!(runs::delay_freqs(c).len(), b.freqs.len());
+    // For orientation (no bound): a feed-through floor h of |h21| (its value at the bench grid's
+    // top) moves a single pole's crossing to f1 = fT/sqrt(1 - h^2), 100 (fT - f1)/f1 =
+    // 100 (sqrt(1 - h^2) - 1).
+    let top = h.last().unwrap().norm();
+    println!(
+        "fT second figure at {}: fT {:.6e} Hz (delay deck, slope {:.4} dB/decade) against |h21| = 1 at {:.6e} Hz (bench run): {:+.4} % against its bound {:.4} %; |h21| {top:.4} at {:.4e} Hz, a floor that alone gives {:+.3} %",
+        s.label,
+        s.ft,
+        f.slope_db_dec,
+        s.crossing,
+        s.diff_pct,
+        s.bound_pct,
+        b.freqs.last().unwrap(),
+        100.0 * ((1.0 - top * top).sqrt() - 1.0)
+    );
+    factor_two_fails("ft_vs_crossing_pct", s.ft, s.crossing, s.bound_pct);
+    radiohbt_extract::listed::hold("ft_vs_crossing_pct", s.diff_pct.abs(), s.bound_pct);
+}
+
+/// re (Ohm) and Cbe (F) of the row of elements.csv at measured current `ic` (A), read by
+/// column name. A missing column or row, an unparsed number: refused.
+fn re_cbe_of_csv(text: &str, ic: f64) -> Result<(f64, f64), String> {
+    let mut lines = text.lines().filter(|l| !l.starts_with('#'));
+    let head: Vec<&str> = lines.next().ok_or("no header")?.split(',').collect();
+    let col = |n: &str| head.iter().position(|h| *h == n).ok_or(format!("no column {n}"));
+    let (ci, cr, cc) = (col("Ic_A")?, col("re_Ohm")?, col("Cbe_F")?);
+    let num = |v: Option<&&str>, n: &str| -> Result<f64, String> {
+        let v = v.ok_or(format!("a row without {n}"))?;
+        v.parse::<f64>().map_err(|e| format!("{n} `{v}`: {e}"))
+    };
+    for l in lines {
+        let v: Vec<&str> = l.split(',').collect();
+        if (num(v.get(ci), "Ic_A")? / ic - 1.0).abs() <= 1e-15 {
+            return Ok((num(v.get(cr), "re_Ohm")?, num(v.get(cc), "Cbe_F")?));
+        }
+    }
+    Err(format!("no row at Ic {ic:e} A"))
+}
+
+#[test]
+fn tau_f_from_two_rows_of_elements_csv() {
+    // tauF of the line re Cbe against re, against the intercept through two rows of the run's
+    // written elements.csv (the window's first and last fit currents), by its own arithmetic:
+    // the line through (re1, re1 Cbe1) and (re2, re2 Cbe2) meets re = 0 at
+    // (re1 Cbe1 re2 - re2 Cbe2 re1)/(re2 - re1) = re1 re2 (Cbe1 - Cbe2)/(re2 - re1). Bound:
+    // delay::tau_f_two_point_bound_pct (the window rule's slope spread through the intercept's
+    // weights). The line's own two-point figure is held to the same bound.
+    let (_, _, o) = shipped_run();
+    let d = o.extraction.delays.as_ref().unwrap();
+    let l = d.tau_f.as_ref().unwrap();
+    let n = l.ics.len();
+    let text = std::fs::read_to_string(o.out_dir.join("elements.csv")).unwrap();
+    let (re1, cbe1) = re_cbe_of_csv(&text, l.ics[0]).unwrap();
+    let (re2, cbe2) = re_cbe_of_csv(&text, l.ics[n - 1]).unwrap();
+    let by_rows = |(ra, ca): (f64, f64), (rb, cb): (f64, f64)| ra * rb * (ca - cb) / (rb - ra);
+    let t2 = by_rows((re1, cbe1), (re2, cbe2));
+    // Both orders of the rows give one intercept (to rounding: 6 operations, 6 EPS each side).
+    let t2r = by_rows((re2, cbe2), (re1, cbe1));
+    assert!((t2r / t2 - 1.0).abs() <= 12.0 * f64::EPSILON, "{t2:e} {t2r:e}");
+    let bound = radiohbt_extract::extract::delay::tau_f_two_point_bound_pct(l).unwrap();
+    let diff = 100.0 * (l.intercept - t2) / t2;
+    println!(
+        "tauF second figure: line {:.6e} s over {} to {} A ({n} currents); two rows of elements.csv (re {re1:.6e} Ohm, Cbe {cbe1:.6e} F; re {re2:.6e} Ohm, Cbe {cbe2:.6e} F) {t2:.6e} s: {diff:+.4} % against its bound {bound:.4} %; the line's own two-point figure {:+.4} %",
+        l.intercept,
+        l.ics[0],
+        l.ics[n - 1],
+        d.tau_f_two_point_diff_pct.unwrap()
+    );
+    factor_two_fails("tauf_two_rows_pct", l.intercept, t2, bound);
+    radiohbt_extract::listed::hold("tauf_two_rows_pct", diff.abs(), bound);
+    radiohbt_extract::listed::hold("tauf_two_point_diff_pct", d.tau_f_two_point_diff_pct.unwrap().abs(), bound);
+    // A missing column or row and a garbled number are refused.
+    assert!(re_cbe_of_csv(&text.replace(",Cbe_F,", ",Cxx_F,"), l.ics[0]).unwrap_err().contains("no column Cbe_F"));
+    assert!(re_cbe_of_csv(&text, 1.2345e-7).unwrap_err().contains("no row"));
+    let row = text.lines().find(|r| r.starts_with("ic=2e-5,")).unwrap();
+    let garbled = text.replace(row, &row.replacen(",", ",x", 2));
+    assert!(re_cbe_of_csv(&garbled, l.ics[0]).is_err());
+}

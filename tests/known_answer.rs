@@ -1404,3 +1404,39 @@ fn tauc_against_outer_errors() {
         hold(&k, v, b);
     }
 }
+
+/// A fit current whose Fig. 7 lines fail has no measured tauD: the analysis stops by name at
+/// step delay (ExtractError::Stopped), so that no library section is written with a tauD that
+/// was not measured. On the known-answer set with the true outer network, one fit current's
+/// tauA (the Fig. 7 window's w tauA <= 0.3) is set so that 5 grid points of its sweep meet the
+/// window (1 - 1e-9 of the fifth's bound: the lines stand) or 4 (1 + 1e-9: refused), at the
+/// lowest and at a middle fit current.
+#[test]
+fn a_fit_current_without_fig7_lines_stops_the_delay_step() {
+    let s = set();
+    let (pts, els) = delay_points(&s, None);
+    let outer = true_outer(&s);
+    let pads = [s.cpbe, s.cpbc, s.cpce];
+    for k in [0, pts.len() / 2] {
+        let p = &pts[k];
+        let f: Vec<f64> = p.freqs.iter().cloned().filter(|f| *f >= p.f_start).collect();
+        let at = |scale: f64| {
+            let mut hot: Vec<HotResult> = pts.iter().zip(&els).map(|(p, el)| HotResult { label: p.label.clone(), ic: p.ic, elements: el.clone(), fits: vec![] }).collect();
+            hot[k].elements.tau_a = delay::W_TAU_MAX / omega(f[4]) * scale;
+            delay::analyse(&pts, &mut hot, &outer, pads, 0.0, omega(300e9))
+        };
+        let d = at(1.0 - 1e-9).unwrap();
+        assert_eq!(d.per_bias[k].fig7.as_ref().unwrap().magnitude.n, 5);
+        assert!(d.per_bias.iter().all(|b| b.fig7.is_ok()));
+        match at(1.0 + 1e-9) {
+            Err(radiohbt_extract::extract::ExtractError::Stopped { step, msg, figures }) => {
+                assert_eq!(step, "delay");
+                let want = format!("tauD not measured: no Fig. 7 lines ({}: Fig. 7: 4 frequencies meet w tauA <= 0.3", p.label);
+                assert!(msg.starts_with(&want), "{msg}");
+                assert!(figures.is_empty());
+            }
+            Err(e) => panic!("{}: another error: {e}", p.label),
+            Ok(_) => panic!("{}: the delay step ran on without Fig. 7 lines", p.label),
+        }
+    }
+}
