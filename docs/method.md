@@ -1210,6 +1210,28 @@ intercept is not RCI. No principled rule for RCI at the hot points was found wit
 a rule for RCI belongs to the cold and hot steps (src/extract/cold.rs, hot.rs), and the row stays
 pending.
 
+### 13.8 Second figures
+
+fT: the delay deck's extrapolated fT against the frequency where |h21| of the bench run (a
+second deck and run, on the fit grid 10 GHz to 282 GHz, pads found de-embedded, bn on the
+emitter) falls through 1, at the lowest fit current, 20 uA, where fT lies inside that grid. The
+bound (`delay::ft_crossing_bound_pct`) multiplies a single pole's f1 = fT sqrt(1 - 1/beta0^2),
+what the measured slope leaves when carried from the window's centroid to 0 dB in place of
+-20 dB/decade, and the crossing's log-log interpolation on the grid. On the shipped
+configuration (`ft_second_figure_against_the_bench_runs_unity_crossing`, tests/decks.rs): fT
+24.333 GHz against 26.849 GHz, -9.373 % against the bound 1.055 %, listed as
+miss:ft_vs_crossing_pct. The bench run's |h21| does not fall as a single pole's: it flattens,
+0.496 at 282 GHz, and such a floor h alone puts the crossing at fT/sqrt(1 - h^2), -13.2 %.
+
+tauF: the re Cbe line's intercept against the intercept through two points, the window's first
+and last fit currents (20 uA and 0.8 mA). The bound (`delay::tau_f_two_point_bound_pct`): the
+difference is the intercept's least-squares weights on the residuals from the chord, each at
+most the spread of the local slopes times its distance from the nearer end, and the window rule
+(2 % a step) holds that spread to |S| (1/0.98^(n-2) - 1). From two rows of the written
+elements.csv by its own arithmetic, re1 re2 (Cbe1 - Cbe2)/(re2 - re1) (`tau_f_from_two_rows_of_elements_csv`):
+0.20595 ps against the line's 0.21431 ps, +4.061 % against the bound 17.80 %. A factor of 2 in
+either figure (+100 % or -50 %) lies past its bound; both tests show it.
+
 ## 14. The extracted elements against the instance's card (plan 8.2; findings, no bounds)
 
 `radiohbt-extract vbic --config CONFIG` (src/vbic.rs, decks/vbic.sp.tpl; also a section of every
