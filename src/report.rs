@@ -629,11 +629,12 @@ fn delay_md(s: &mut String, d: Option<&crate::extract::delay::Delays>) {
     let _ = writeln!(s, "\nRow tauc_causal: least tauC + 3 sigma = {} ps (bound: at least 0).", or(d.tauc_margin.map(ps)));
     let _ = writeln!(
         s,
-        "Second figures: tauF from the line against the intercept through the window's first and last points of the table, {} ps, difference {}%; fT by extrapolation against |h21| = 1 of the same sweep: {}.",
+        "Second figures: tauF from the line against the intercept through the window's first and last points of the table, {} ps, difference {}% (bound {}%); fT by extrapolation on the delay sweep against |h21| = 1 of the bench run (a second simulation): {}.",
         or(d.tau_f_two_point.map(ps)),
         or(d.tau_f_two_point_diff_pct.map(|p| format!("{p:.3}"))),
+        or(d.tau_f.as_ref().ok().and_then(|l| crate::extract::delay::tau_f_two_point_bound_pct(l).ok()).map(|p| format!("{p:.3}"))),
         match &d.ft_vs_crossing {
-            Some(Ok(x)) => format!("{} fT {:.4e} Hz, crossing {:.4e} Hz, difference {:.3}%", x.label, x.ft, x.crossing, x.diff_pct),
+            Some(Ok(x)) => format!("{} fT {:.4e} Hz, crossing {:.4e} Hz, difference {:.3}% (bound {:.3}%)", x.label, x.ft, x.crossing, x.diff_pct, x.bound_pct),
             Some(Err(e)) => format!("absent: {e}"),
             None => "absent: not taken".into(),
         }
