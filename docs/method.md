@@ -1266,7 +1266,7 @@ and RC that a short structure gives, as the open structure gives the pads, and R
 branch; the cold relations, the peel, the nodal model, the generator and the written subcircuit
 would all take it. Row tauc_causal stays pending.
 
-### 13.8 Second figures
+### 13.9 Second figures
 
 fT: the delay deck's extrapolated fT against the frequency where |h21| of the bench run (a
 second deck and run, on the fit grid 10 GHz to 282 GHz, pads found de-embedded, bn on the
