@@ -64,8 +64,9 @@ The project needs `signoff`, the machine's tested sign-off command (`signoff hel
 is the verdict, and only `SIGNOFF PASS` is signed off; `scripts/test.sh` also accepts `SIGNOFF OPEN`
 while every open item stands on `signoff/pending` with its reason, and never with an accuracy row
 on that list. The specification's locked part is `signoff/radiohbt.limits.toml` (a copy of the
-lock); `signoff/radiohbt.toml` adds the cell netlist, the bench (`radiohbt-extract bench`) and the
-project's goals. `signoff/pending` lists what is not met or not built yet.
+lock); `signoff/radiohbt.toml` adds the cell netlist, the benches (`radiohbt-extract bench`, `ef` and
+`vbic`), the project's own rows (the de-embedding, gain, playback, follower and tauc_causal rows
+until the lock holds them; the VBIC figures as stretch rows with no bound) and the fault `written_re_scaled`. `signoff/pending` lists what is not met or not built yet.
 
 ## Needs
 
