@@ -54,6 +54,40 @@ pub struct Elements {
 }
 
 impl Elements {
+    /// An SG13G2-like set with every value different (Rbcx and Rbci present, tauD above zero):
+    /// the tests' and examples' common sample. A test that needs another value changes it with
+    /// struct update syntax, `Elements { tau_d: 0.0, ..Elements::sample() }`.
+    pub fn sample() -> Elements {
+        Elements {
+            cpbe: 8e-15,
+            cpbc: 3e-15,
+            cpce: 6e-15,
+            lb: 30e-12,
+            le: 15e-12,
+            lc: 25e-12,
+            cbeo: 0.2e-15,
+            cbco: 0.6e-15,
+            rbx: 30.0,
+            re: 31.0,
+            rcx: 55.0,
+            rci: 50.0,
+            rbi: 60.0,
+            cbcx: 0.83e-15,
+            rbcx: Some(7e6),
+            rbp: 22.0,
+            cbci: 0.36e-15,
+            rbci: Some(5e6),
+            rej: 40.0,
+            cbe: 6e-15,
+            alpha0: 0.9986,
+            tau_a: 0.45e-12,
+            tau_d: 0.07e-12,
+            ccs: 1.1e-15,
+            rsub: 400.0,
+            csub: 21.5e-15,
+        }
+    }
+
     /// (name as written in reports and decks, value, unit) for every element, in a fixed order.
     pub fn named(&self) -> Vec<(&'static str, Option<f64>, &'static str)> {
         vec![

@@ -591,7 +591,7 @@ mod tests {
     /// every other column different too, so that each corner of each interval differs; asked
     /// off the grid in both axes: at currents between the fit currents (the last interval
     /// included) and, through the network, at a frequency off the fit grid, where the rebuilt
-    /// three-port must be the one of the elements interpolated by hand.
+    /// three-port must be the one of the elements interpolated in the test's own arithmetic.
     #[test]
     fn tau_d_interpolates_in_inverse_ic_with_every_corner_different_off_both_grids() {
         let base = crate::extract::testdata::elements();
@@ -626,7 +626,7 @@ mod tests {
             assert!(!ne(e.alpha0, a.alpha0 + t * (b.alpha0 - a.alpha0), rtol) && !ne(e.tau_a, a.tau_a + t * (b.tau_a - a.tau_a), rtol));
             assert_eq!(outside_table(&e), outside_table(&base), "at {ic} A");
             // Off the frequency grid too: the network of the interpolated elements is the
-            // network of the elements interpolated by hand. Only tauD differs between the two,
+            // network of the elements interpolated in the test's own arithmetic. Only tauD differs between the two,
             // by at most rtol of itself; an entry moves by at most S w |d tauD| with S <= 30 (the
             // largest sensitivity of an entry to alpha, plan 8.3) and w tauD <= 0.007 here:
             // 2.1e-13. Bound 1e-9.

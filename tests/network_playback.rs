@@ -22,34 +22,7 @@ const POINTS: usize = 41;
 
 /// SG13G2-like, every value different; Rbcx open, Rbci 5 MOhm, tauD 0.
 fn synthetic() -> Elements {
-    Elements {
-        cpbe: 8e-15,
-        cpbc: 3e-15,
-        cpce: 6e-15,
-        lb: 30e-12,
-        le: 15e-12,
-        lc: 25e-12,
-        cbeo: 0.2e-15,
-        cbco: 0.6e-15,
-        rbx: 30.0,
-        re: 31.0,
-        rcx: 55.0,
-        rci: 50.0,
-        rbi: 60.0,
-        cbcx: 0.83e-15,
-        rbcx: None,
-        rbp: 22.0,
-        cbci: 0.36e-15,
-        rbci: Some(5e6),
-        rej: 40.0,
-        cbe: 6e-15,
-        alpha0: 0.9986,
-        tau_a: 0.45e-12,
-        tau_d: 0.0,
-        ccs: 1.1e-15,
-        rsub: 400.0,
-        csub: 21.5e-15,
-    }
+    Elements { rbcx: None, tau_d: 0.0, ..Elements::sample() }
 }
 
 /// Runs the bench in a fresh folder under target/ and returns its frequencies and three-port Y.

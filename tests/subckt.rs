@@ -405,34 +405,7 @@ fn the_readme_deck_runs_on_the_sample() {
 
 /// SG13G2-like, every value different, tauD as given.
 fn delayed(tau_d: f64) -> Elements {
-    Elements {
-        cpbe: 8e-15,
-        cpbc: 3e-15,
-        cpce: 6e-15,
-        lb: 30e-12,
-        le: 15e-12,
-        lc: 25e-12,
-        cbeo: 0.2e-15,
-        cbco: 0.6e-15,
-        rbx: 30.0,
-        re: 31.0,
-        rcx: 55.0,
-        rci: 50.0,
-        rbi: 60.0,
-        cbcx: 0.83e-15,
-        rbcx: None,
-        rbp: 22.0,
-        cbci: 0.36e-15,
-        rbci: Some(5e6),
-        rej: 40.0,
-        cbe: 6e-15,
-        alpha0: 0.998_765_432_109_876_5,
-        tau_a: 0.45e-12,
-        tau_d,
-        ccs: 1.1e-15,
-        rsub: 400.0,
-        csub: 21.5e-15,
-    }
+    Elements { rbcx: None, alpha0: 0.998_765_432_109_876_5, tau_d, ..Elements::sample() }
 }
 
 /// A library of two sections: ic20u with tauD = 0.05 ps, ic1m2 with tauD = 0.5 ps.

@@ -1099,7 +1099,7 @@ mod tests {
         let l = current_line("re Cbe against re (tauF)", "re Cbe (s)", &ics, &re, &y).unwrap();
         assert_eq!(l.ics.len(), 6);
         assert!((l.intercept / tf - 1.0).abs() < 1e-9 && (l.slope / cje - 1.0).abs() < 1e-12, "{:e} {:e}", l.intercept, l.slope);
-        // Two points by hand: (re, re Cbe) = (10, 3) and (30, 7): slope 0.2, intercept 1.
+        // Two points worked out: (re, re Cbe) = (10, 3) and (30, 7): slope 0.2, intercept 1.
         assert_eq!(two_point_intercept((10.0, 3.0), (30.0, 7.0)), 1.0);
         assert_eq!(two_point_intercept((30.0, 7.0), (10.0, 3.0)), 1.0);
     }
