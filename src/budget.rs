@@ -415,20 +415,17 @@ pub fn measure(a: &Args) -> Result<Vec<Figure>> {
         pipeline::Run::Done(o) => o,
         pipeline::Run::Stopped { reason, .. } => bail!("budget: the cold run stopped: {reason}"),
     };
-    crate::report::write_all(&o, &keys)?;
-    // The VBIC comparison's section, as `run` writes it (its showmod deck is one more run).
-    let sm = crate::vbic::run_showmod(&cfg, &ctx)?;
-    let v = crate::vbic::run_with(&cfg, &ctx, &o.extraction, &sm)?;
-    crate::report::write_vbic(&o.out_dir, &v)?;
+    // The outputs as `run` writes them (the VBIC comparison's showmod deck is one more run).
+    let (_, sm) = pipeline::write_outputs(&cfg, &ctx, &o, &keys)?;
     let wall = t0.elapsed().as_secs_f64();
-    if o.timing.runs == 0 || o.timing.runs_cached != 0 || sm.run.cached {
+    if o.timing.runs == 0 || o.timing.runs_cached != 0 || sm.cached {
         bail!(
             "budget: the cold run took {} of {} decks from the cache; every deck must run",
-            o.timing.runs_cached + usize::from(sm.run.cached),
+            o.timing.runs_cached + usize::from(sm.cached),
             o.timing.runs + 1
         );
     }
-    let ngs = o.timing.ngspice_seconds + sm.run.ngspice_seconds;
+    let ngs = o.timing.ngspice_seconds + sm.ngspice_seconds;
     if !(ngs.is_finite() && ngs > 0.0) {
         bail!("budget: ngspice time {ngs} s is not a figure");
     }

@@ -135,10 +135,8 @@ fn run_one(cfg: &Config, ctx: &RunCtx, pending: &[String]) -> Result<()> {
             return Err(e.context(format!("see {}", dir.join(radiohbt_extract::report::STOPPED).display())));
         }
     };
-    radiohbt_extract::report::write_all(&o, pending)?;
-    // The VBIC comparison's section of report.md (plan 8.2).
-    let v = radiohbt_extract::vbic::run(cfg, ctx, &o.extraction)?;
-    radiohbt_extract::report::write_vbic(&o.out_dir, &v)?;
+    // report.md and the rest, with the VBIC comparison's section (plan 8.2).
+    pipeline::write_outputs(cfg, ctx, &o, pending)?;
     let missed: Vec<String> = o.checks.iter().filter(|c| !c.passes()).map(|c| format!("{} {:.3}%", c.name, c.worst)).collect();
     eprintln!(
         "{}: written to {}; {} bias points checked, missed: {}",
@@ -249,7 +247,7 @@ fn real_main(cli: Cli) -> Result<()> {
                 pipeline::Run::Done(o) => o,
                 pipeline::Run::Stopped { reason, .. } => bail!("ef: {reason}"),
             };
-            radiohbt_extract::report::write_all(&o, &keys)?;
+            pipeline::write_outputs(&cfg, &ctx, &o, &keys)?;
             match &o.ef {
                 Ok(e) => {
                     for (n, v) in radiohbt_extract::ef::figures(e) {
@@ -268,9 +266,7 @@ fn real_main(cli: Cli) -> Result<()> {
                 pipeline::Run::Done(o) => o,
                 pipeline::Run::Stopped { reason, .. } => bail!("vbic: {reason}"),
             };
-            radiohbt_extract::report::write_all(&o, &keys)?;
-            let v = radiohbt_extract::vbic::run(&cfg, &ctx, &o.extraction)?;
-            radiohbt_extract::report::write_vbic(&o.out_dir, &v)?;
+            let (v, _) = pipeline::write_outputs(&cfg, &ctx, &o, &keys)?;
             for (n, x) in radiohbt_extract::vbic::figures(&v)? {
                 println!("{n} = {x:.9e}");
             }

@@ -293,6 +293,17 @@ pub fn run_config_as(cfg: &Config, ctx: &RunCtx, pending: &[String], provenance:
     })))
 }
 
+/// A finished run's outputs as `run` writes them: report::write_all, then the VBIC comparison
+/// (its showmod deck and its section of report.md). Returns the comparison and the showmod run
+/// (the budget counts its ngspice time). One place for `run`, `ef`, `vbic` and `budget`.
+pub fn write_outputs(cfg: &Config, ctx: &RunCtx, o: &Outcome, pending: &[String]) -> Result<(crate::vbic::Comparison, runs::DeckRun)> {
+    crate::report::write_all(o, pending)?;
+    let sm = crate::vbic::run_showmod(cfg, ctx)?;
+    let v = crate::vbic::run_with(cfg, ctx, &o.extraction, &sm)?;
+    crate::report::write_vbic(&o.out_dir, &v)?;
+    Ok((v, sm.run))
+}
+
 /// The fit current at which the fT second figure is taken (index among the rising fit
 /// currents): the lowest. There fT (24 GHz on the shipped configuration) lies inside the bench
 /// deck's fit grid (10 GHz to 282 GHz) and furthest below the frequencies where the
