@@ -295,59 +295,26 @@ fn z_plots(o: &Outcome, dir: &Path) -> Result<(Vec<String>, Vec<PlotFile>)> {
     Ok((picked.iter().map(|r| r.name.clone()).collect(), out))
 }
 
-/// The error of every unseen point per entry of [`ENTRIES`] (percent): each fit current at the
-/// unseen frequencies (the odd places of the reference grid, which interleaves the fit grid
-/// and its log mid-points, runs::reference_freqs), each unseen current at every frequency.
-/// Each point's errors come from the proof's own comparison (validate::compare at that one
-/// frequency, with the elements the proof took: the fit current's, or those interpolated in
-/// 1/Ic); per check, the count and the greatest error per entry must equal the check's
-/// (`points`, `worst_pct`) exactly, or the histograms are refused by name.
+/// Every unseen point's error per entry (the nine of validate::ENTRIES), over every check, as
+/// the check kept them (`BiasCheck::point_pct`): the error histograms' data. A check that kept
+/// another count than it compared is refused by name.
 pub fn unseen_errors(o: &Outcome) -> Result<Vec<Vec<f64>>> {
-    let mut out = vec![Vec::new(); 9];
-    for c in &o.checks {
-        let (r, el, idx) = if c.unseen_current {
-            let (_, r) = o
-                .reference
-                .iter()
-                .find(|(t, _)| c.name == format!("unseen ic={t:e}"))
-                .ok_or_else(|| anyhow::anyhow!("{}: no reference data for the error histograms", c.name))?;
-            let el = crate::validate::elements_at(&o.extraction.hot, r.ic)?;
-            (r, el, (0..r.freqs.len()).collect::<Vec<usize>>())
-        } else {
-            let (_, r) = o
-                .reference
-                .iter()
-                .find(|(t, _)| c.name == format!("ic={t:e}"))
-                .ok_or_else(|| anyhow::anyhow!("{}: no reference data for the error histograms", c.name))?;
-            let label = c.hot_label.as_deref().ok_or_else(|| anyhow::anyhow!("{}: no extracted elements named", c.name))?;
-            let h = o.extraction.hot.iter().find(|h| h.label == label).ok_or_else(|| anyhow::anyhow!("{}: no extracted elements {label}", c.name))?;
-            (r, h.elements.clone(), (0..r.freqs.len()).filter(|k| k % 2 == 1).collect())
-        };
-        let mut worst = [0.0f64; 9];
-        for &k in &idx {
-            let e = crate::validate::compare(&el, r, &[k])?;
-            for i in 0..9 {
-                out[i].push(e[i]);
-                worst[i] = worst[i].max(e[i]);
-            }
-        }
-        per_point_agrees(&c.name, idx.len(), &worst, c)?;
-    }
-    Ok(out)
+    errors_of(&o.checks)
 }
 
-/// The per-point errors of one check against the check itself: the same count and, per entry,
-/// the same greatest error (exactly: both come from the same comparison of the same values).
-fn per_point_agrees(name: &str, points: usize, worst: &[f64; 9], c: &BiasCheck) -> Result<()> {
-    if points != c.points {
-        anyhow::bail!("{name}: {points} unseen points for the histograms against the check's {}", c.points);
-    }
-    for i in 0..9 {
-        if worst[i] != c.worst_pct[i] {
-            anyhow::bail!("{name}: {} greatest per-point error {:e} % against the check's {:e} %", ENTRIES[i], worst[i], c.worst_pct[i]);
+fn errors_of(checks: &[BiasCheck]) -> Result<Vec<Vec<f64>>> {
+    let mut out = vec![Vec::new(); 9];
+    for c in checks {
+        if c.point_pct.len() != c.points {
+            anyhow::bail!("{}: {} per-point errors kept against the check's {} points", c.name, c.point_pct.len(), c.points);
+        }
+        for e in &c.point_pct {
+            for i in 0..9 {
+                out[i].push(e[i]);
+            }
         }
     }
-    Ok(())
+    Ok(out)
 }
 
 /// The section "Plots": links to every plot beside report.md, and the histograms' counts.
@@ -981,7 +948,7 @@ mod tests {
 
     fn bias_check(name: &str, worst_pct: [f64; 9]) -> BiasCheck {
         let worst = worst_pct.iter().cloned().fold(0.0, f64::max);
-        BiasCheck { name: name.into(), ic: 1e-3, unseen_current: name.starts_with("unseen"), hot_label: None, worst_pct, worst, points: 29 }
+        BiasCheck { name: name.into(), ic: 1e-3, unseen_current: name.starts_with("unseen"), hot_label: None, worst_pct, worst, points: 29, point_pct: Vec::new() }
     }
 
     #[test]
@@ -1050,18 +1017,23 @@ mod tests {
     }
 
     #[test]
-    fn per_point_errors_that_disagree_with_their_check_are_refused_by_name() {
-        let want = [0.11, 0.12, 0.21, 0.22, 0.13, 0.23, 0.31, 0.32, 0.33];
-        let c = bias_check("ic=1e-3", want);
-        per_point_agrees("ic=1e-3", 29, &want, &c).unwrap();
-        let e = per_point_agrees("ic=1e-3", 28, &want, &c).unwrap_err().to_string();
-        assert!(e.contains("ic=1e-3: 28 unseen points for the histograms against the check's 29"), "{e}");
-        // One entry's greatest error one ulp off, above or below: refused, naming the entry.
-        for d in [1.0 + f64::EPSILON, 1.0 - f64::EPSILON] {
-            let mut w = want;
-            w[5] *= d;
-            let e = per_point_agrees("ic=1e-3", 29, &w, &c).unwrap_err().to_string();
-            assert!(e.starts_with("ic=1e-3: Z23 greatest per-point error"), "{e}");
+    fn the_histograms_take_each_checks_kept_points_and_refuse_a_count_that_differs() {
+        let mut a = bias_check("ic=1e-3", [0.2; 9]);
+        a.points = 2;
+        a.point_pct = vec![[0.1; 9], [0.2; 9]];
+        let mut b = bias_check("unseen ic=2e-3", [0.5; 9]);
+        b.points = 1;
+        b.point_pct = vec![[0.5, 0.4, 0.3, 0.2, 0.1, 0.6, 0.7, 0.8, 0.9]];
+        let e = errors_of(&[a.clone(), b.clone()]).unwrap();
+        assert_eq!(e.len(), 9);
+        assert_eq!(e[0], vec![0.1, 0.2, 0.5]);
+        assert_eq!(e[8], vec![0.1, 0.2, 0.9]);
+        // A check that kept one point fewer or one more than it counts: refused by name.
+        for n in [1, 3] {
+            let mut c = a.clone();
+            c.points = n;
+            let m = errors_of(&[c, b.clone()]).unwrap_err().to_string();
+            assert!(m.contains(&format!("ic=1e-3: 2 per-point errors kept against the check's {n} points")), "{m}");
         }
     }
 

@@ -49,6 +49,10 @@ pub struct BiasCheck {
     pub worst_pct: [f64; 9],
     pub worst: f64,
     pub points: usize,
+    /// Each compared point's error per entry (percent), in frequency order: what the worst is
+    /// taken over, kept for the report's error histograms.
+    #[serde(skip)]
+    pub point_pct: Vec<[f64; 9]>,
 }
 
 impl BiasCheck {
@@ -205,13 +209,30 @@ fn rebuilt_y3(el: &Elements, r: &Point, k: usize) -> Result<M3, ValidateError> {
 /// Worst error per entry of [`ENTRIES`] of the rebuilt Z against the reference; `yn[m]` is the
 /// rebuilt three-port Y at the reference frequency `idx[m]`.
 fn compare_rebuilt(r: &Point, idx: &[usize], yn: &[M3]) -> Result<[f64; 9], ValidateError> {
+    Ok(worst_of(&point_errors(r, idx, yn)?))
+}
+
+/// The greatest of each entry over the points (0 over none; the callers refuse an empty set).
+fn worst_of(pe: &[[f64; 9]]) -> [f64; 9] {
+    let mut w = [0.0f64; 9];
+    for e in pe {
+        for i in 0..9 {
+            w[i] = w[i].max(e[i]);
+        }
+    }
+    w
+}
+
+/// Each point's error per entry of [`ENTRIES`], |Zrebuilt - Zref|/|Zref| in percent, in the
+/// order of `idx`; `yn[m]` is the rebuilt three-port Y at the reference frequency `idx[m]`.
+pub fn point_errors(r: &Point, idx: &[usize], yn: &[M3]) -> Result<Vec<[f64; 9]>, ValidateError> {
     if idx.is_empty() {
         return err(format!("{}: no frequencies to compare", r.label));
     }
     if idx.len() != yn.len() {
         return err(format!("{}: {} rebuilt frequencies against {} to compare", r.label, yn.len(), idx.len()));
     }
-    let mut w = [0.0f64; 9];
+    let mut out = Vec::with_capacity(idx.len());
     for (&k, yn) in idx.iter().zip(yn) {
         let f = r.freqs[k];
         let zr = zgnd_of_y3(&r.y3[k], &r.label)?;
@@ -219,16 +240,18 @@ fn compare_rebuilt(r: &Point, idx: &[usize], yn: &[M3]) -> Result<[f64; 9], Vali
         let zr3 = z3_of_y3(&r.y3[k], &format!("{} at {f} Hz", r.label))?;
         let zn3 = z3_of_y3(yn, &format!("rebuilt at {f} Hz"))?;
         let pairs = TWO_PORT.iter().map(|&(a, b)| (zn[(a, b)], zr[(a, b)])).chain(PORT3.iter().map(|&(a, b)| (zn3[(a, b)], zr3[(a, b)])));
+        let mut w = [0.0f64; 9];
         for (i, (n, rf)) in pairs.enumerate() {
             let d: C64 = n - rf;
             let e = 100.0 * d.norm() / rf.norm();
             if !e.is_finite() {
                 return err(format!("{}: error of {} at {f} Hz is not finite", r.label, ENTRIES[i]));
             }
-            w[i] = w[i].max(e);
+            w[i] = e;
         }
+        out.push(w);
     }
-    Ok(w)
+    Ok(out)
 }
 
 fn on_grid(f: f64, grid: &[f64]) -> bool {
@@ -297,7 +320,7 @@ pub fn check_all_rebuilt(
         if is_fit == is_unseen {
             return err(format!("{}: target {target} A is neither one fit current nor one unseen current", r.label));
         }
-        let (w, points, name, hot_label) = if is_fit {
+        let (pe, name, hot_label) = if is_fit {
             let h = hot
                 .iter()
                 .zip(fit_targets)
@@ -310,16 +333,20 @@ pub fn check_all_rebuilt(
             }
             let all = (0..r.freqs.len()).map(|k| rebuilt_y3(&h.elements, r, k)).collect::<Result<Vec<M3>, _>>()?;
             let picked: Vec<M3> = idx.iter().map(|&k| all[k]).collect();
-            let w = compare_rebuilt(r, &idx, &picked)?;
+            let pe = point_errors(r, &idx, &picked)?;
             let name = format!("ic={target:e}");
             rebuilt.push(Rebuilt { name: name.clone(), freqs: r.freqs.clone(), y3: all });
-            (w, idx.len(), name, Some(h.label.clone()))
+            (pe, name, Some(h.label.clone()))
         } else {
             let idx: Vec<usize> = (0..r.freqs.len()).collect();
-            (compare(&elements_at(hot, r.ic)?, r, &idx)?, idx.len(), format!("unseen ic={target:e}"), None)
+            let el = elements_at(hot, r.ic)?;
+            let yn = idx.iter().map(|&k| rebuilt_y3(&el, r, k)).collect::<Result<Vec<M3>, _>>()?;
+            (point_errors(r, &idx, &yn)?, format!("unseen ic={target:e}"), None)
         };
+        let w = worst_of(&pe);
         let worst_v = w.iter().cloned().fold(0.0, f64::max);
-        out.push(BiasCheck { name, ic: r.ic, unseen_current: !is_fit, hot_label, worst_pct: w, worst: worst_v, points });
+        let points = pe.len();
+        out.push(BiasCheck { name, ic: r.ic, unseen_current: !is_fit, hot_label, worst_pct: w, worst: worst_v, points, point_pct: pe });
     }
     Ok((out, rebuilt))
 }
@@ -378,7 +405,7 @@ mod tests {
     use crate::extract::HotResult;
 
     fn check(name: &str, worst: f64) -> BiasCheck {
-        BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct: [worst, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], worst, points: 5 }
+        BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct: [worst, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], worst, points: 5, point_pct: Vec::new() }
     }
 
     #[test]
@@ -990,7 +1017,7 @@ mod tests {
 
     #[test]
     fn the_worst_entry_is_the_greatest_in_both_orders_and_the_first_on_a_tie() {
-        let mk = |w: [f64; 9]| BiasCheck { name: "x".into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct: w, worst: w.iter().cloned().fold(0.0, f64::max), points: 5 };
+        let mk = |w: [f64; 9]| BiasCheck { name: "x".into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct: w, worst: w.iter().cloned().fold(0.0, f64::max), points: 5, point_pct: Vec::new() };
         let mut a = [0.0; 9];
         a[2] = 5.5; // Z21
         a[6] = 6.0; // Z31

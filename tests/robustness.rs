@@ -572,7 +572,7 @@ fn a_garbled_row_fails() {
 
 fn check(name: &str, worst_pct: [f64; 9]) -> BiasCheck {
     let worst = worst_pct.iter().cloned().fold(0.0, f64::max);
-    BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct, worst, points: 14 }
+    BiasCheck { name: name.into(), ic: 1e-3, unseen_current: false, hot_label: None, worst_pct, worst, points: 14, point_pct: Vec::new() }
 }
 
 #[test]
