@@ -32,11 +32,14 @@ passed the unseen-point check, named after its fit current (`ic20u` for 20 uA, `
 the same name, pins `c b e s` in npn13G2's order (`s` is the device's substrate pin `bn`): the whole
 extracted network of npn13G2 with its placed wiring, linear R, L, C and controlled sources with 17
 significant digits. Its header says what generated it, from which configuration, corner,
-temperature, kit and ngspice, and each section's worst error against the kit's VBIC netlist at
+temperature, VCB, kit and ngspice, and each section's worst error against the kit's VBIC netlist at
 unseen frequencies; `<config>_<corner>.md` beside it gives each section's figures, and `report.md`
 the playback of each section (ngspice on the written file against the exact nodal model, row
 `playback`). A committed sample is `examples/npn13g2_nx1_typ_typ.lib` with its short report
-(`bash scripts/examples.sh` regenerates both).
+(`bash scripts/examples.sh` regenerates both). A section holds at its fit current with the
+configuration's VCB at npn13G2's own pins (0.5 V for the shipped configuration; the header and the
+short report name it); at VCB = 0 V, where a CML pair commonly runs, the shipped sections miss the
+5 % bound.
 
 Include one section with `.lib /path/npn13g2_nx1_typ_typ.lib ic1m2` and instance it where the
 device and its wiring stand, for instance as an emitter follower into 50 Ohm (collector on AC ground):
@@ -56,7 +59,9 @@ operating point, its DC pin voltages and currents are not the device's, and it k
 large signals or of other currents than its section's. It is for small-signal AC and small-step
 transient analysis about that bias point, proven from the configuration's first to its last
 frequency (10 GHz to 281.8 GHz for the shipped configuration); in a transient, only changes about
-the operating point that the rest of the circuit sets are meaningful.
+the operating point that the rest of the circuit sets are meaningful. Nor is it a noise model: in a
+`.noise` analysis the transport's 1 Ohm helper resistor Rxa adds thermal noise that the device does
+not have, and the output noise reads far above the device's.
 
 ## Sign-off
 

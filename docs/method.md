@@ -1025,9 +1025,10 @@ O((w tauD)^7): at 300 GHz, the shipped configuration's top, 9.8e-4 rad at tauD =
 terms of alpha, which P holds as exp(-s tauD) does, and sets no upper limit on tauD: with m = 0,
 tauD = T - sqrt(K) is at most T/2 (at tauC = 3 tauB), and P's phase error at 300 GHz passes
 4.3e-3 rad (a twelfth of the gate) above tauD = 0.68 ps and 0.026 rad at 1 ps. Every section of the
-shipped configuration has tauD = 0 (tauC is negative at every fit current). The header names the command, configuration, corner, temperature, kit and
-ngspice, what the network is for and is not (no DC model), and each section's worst unseen-point
-error.
+shipped configuration has tauD = 0 (tauC is negative at every fit current). The header names the command, configuration, corner, temperature, the VCB at
+npn13G2's own pins at which every section holds (the configuration's `[bias] vcb`), kit and
+ngspice, what the network is for and is not (no DC model, no noise model: the transport's 1 Ohm
+helper resistor Rxa is a noisy resistor to ngspice), and each section's worst unseen-point error.
 
 Playback (row `playback`): ngspice runs each section, loaded from the written file, in the
 three-port bench of the template (b, c, s against e) on the reference grid, and its Z is compared

@@ -124,3 +124,9 @@ the stop; docs/method.md sections 13 and 14.
 | D20 | tauC >= 0 sits on the true value; a tiny tauC would write a line that stalls a transient; tau_d was not interpolated. | row `tauc_causal` (least tauC + 3 sigma, min 0); tauD a column of the 1/Ic table (`validate::tests`, every corner different, off the grid in both axes, last interval); tauD = 0 where abs(tauC) < 3 sigma or w_max tauD < 1 mrad | tauC -0.0119 ps at 20 uA to -0.0071 ps at 2.5 mA, sigma 5e-5 to 6e-5 ps: the row fails at -0.01168 ps and stands on the pending list as `radiohbt:spec:tauc_causal`. Cause: the peel's RCI, 91.3 Ohm from the cold step against the card's 51.6 Ohm, gives tauC = -Cbci dRCI (-12.7 fs predicted, -11.9 fs measured at 20 uA); not quasi-saturation (qco = gamm = 0 gives the same), not thermal (the frozen twin gives the same); on the exact network tauC is 0 within rounding. The 40 Ohm come from the network's layout: the bench places the wiring resistors at the device's pins, outside cbeo and cbco, where the section-3 network merges them into RBX, RE and RCX inside Cbeo and Cbco, and VBIC's rs has no element; with both placements the cold relations match the run's to 0.008 Ohm (section 13.8 of docs/method.md; `known_answer` `cold_relations_with_the_wiring_at_the_device_pins`). The fix is a change of the network, not built. tauD = 0 at every fit current. A tauD above 0 is written as the second-order Pade all-pass of exp(-s tauD) in both the nodal model and the template (R, C and controlled sources, no lossless line): playback at tauD 0.05 ps and 0.5 ps 2.4e-14 (tests/network_playback.rs); its phase error at 300 GHz 9.8e-4 rad at 0.5 ps; a 1 ns transient takes 120 time points with tauD 0.05 ps as with 0 (the lossless line took 1684 at 0.05 ps and 2175 at 0.1 fs, not D20's estimated 1e7). The rule sets no upper limit on tauD |
 | V1 | The VBIC comparison was not built. | `radiohbt-extract vbic`, bench `vbic` with a stretch row without bound per figure (sign-off's goals bound only the run's figures, and a bench that no row reads is not run, so the issue's goals became stretch rows); `tests/vbic.rs` (showmod reader on committed samples and garbled input, the temperature law against ngspice at 67 °C) | the sums hold where the splits do not: RBX + RBI +1.1 % (RBX +23 %, RBI -5.8 %), Cbci + Cbcx -0.02 % (Cbci -9.3 %, Cbcx +4.0 %); RE less wiring -0.17 % at Tj; Cbe at 0 V -0.006 %; Cbeo +0.06 %, Cbco +0.04 %; tauF +3.0 % |
 | V2 | The report had no plots or error histograms. | `src/plot.rs` (plotters, SVG only); `tests/plot.rs` (well-formed SVG, one named series per data set, histogram counts, empty or non-finite sets refused by name) | the shipped run writes the lines, rebuilt against reference Z per entry at three currents, and nine histograms of 467 points each (worst Z32 2.655 %) |
+
+## Integrator documents (issue 16)
+
+| id | finding | test or run | what it showed |
+|---|---|---|---|
+| I1 | Library and README omitted the sections' VCB and that Rxa's noise rules out `.noise`. | header, short report, README; `tests/subckt.rs` | VCB 0.5 V at the pins written from the configuration; no-noise sentence present |
