@@ -1027,8 +1027,8 @@ tauD = T - sqrt(K) is at most T/2 (at tauC = 3 tauB), and P's phase error at 300
 4.3e-3 rad (a twelfth of the gate) above tauD = 0.68 ps and 0.026 rad at 1 ps. Every section of the
 shipped configuration has tauD = 0 (tauC is negative at every fit current). The header names the command, configuration, corner, temperature, the VCB at
 npn13G2's own pins at which every section holds (the configuration's `[bias] vcb`), kit and
-ngspice, what the network is for and is not (no DC model, no noise model: the transport's 1 Ohm
-helper resistor Rxa is a noisy resistor to ngspice), and each section's worst unseen-point error.
+ngspice, what the network is for and is not (no DC model, no noise model), and each section's
+worst unseen-point error.
 
 Playback (row `playback`): ngspice runs each section, loaded from the written file, in the
 three-port bench of the template (b, c, s against e) on the reference grid, and its Z is compared
